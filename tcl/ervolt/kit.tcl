@@ -1,0 +1,141 @@
+# Kit tables
+
+namespace eval ::ervolt::kit {
+    # flavour table: the one place that maps a flavour to its kit files and devices
+    variable flavours {
+        R  {suffix _ASAP7_75t_R  netlist asap7sc7p5t_28_R.sp  lef asap7sc7p5t_28_R_1x_220121a.lef
+            nmos nmos_rvt  pmos pmos_rvt  liberty RVT}
+        L  {suffix _ASAP7_75t_L  netlist asap7sc7p5t_28_L.sp  lef asap7sc7p5t_28_L_1x_220121a.lef
+            nmos nmos_lvt  pmos pmos_lvt  liberty LVT}
+        SL {suffix _ASAP7_75t_SL netlist asap7sc7p5t_28_SL.sp lef asap7sc7p5t_28_SL_1x_220121a.lef
+            nmos nmos_slvt pmos pmos_slvt liberty SLVT}
+    }
+
+    # cells and the shipped Liberty group that holds each
+    variable cells {
+        INVx1     INVBUF
+        BUFx8     INVBUF
+        NAND2xp5  SIMPLE
+        NAND3xp33 SIMPLE
+        XNOR2xp5  SIMPLE
+        FAx1      SIMPLE
+        AOI22xp5  AO
+        OAI21xp5  OA
+    }
+
+    # cell sets: the sample runs in CI on every landing, the full set before a release
+    variable sets {
+        sample {INVx1 NAND3xp33}
+        full   {INVx1 NAND2xp5 NAND3xp33 XNOR2xp5 AOI22xp5 OAI21xp5 FAx1 BUFx8}
+    }
+
+    # corners of the limits file
+    variable corners {
+        tt0p70  {process tt vdd 0.70  temp 25 method direct}
+        tt0p65  {process tt vdd 0.65  temp 25 method direct}
+        tt0p60  {process tt vdd 0.60  temp 25 method direct}
+        tt0p675 {process tt vdd 0.675 temp 25 method interpolated}
+        tt0p625 {process tt vdd 0.625 temp 25 method interpolated}
+    }
+}
+
+proc ::ervolt::kit::env_path {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "ervolt: environment variable $name is not set; it must point at the installed kit"
+    }
+    return $::env($name)
+}
+
+proc ::ervolt::kit::flavour {name {key ""}} {
+    variable flavours
+    if {![dict exists $flavours $name]} {
+        error "ervolt: unknown flavour '$name' (known: [join [dict keys $flavours] {, }])"
+    }
+    if {$key eq ""} {
+        return [dict get $flavours $name]
+    }
+    return [dict get $flavours $name $key]
+}
+
+proc ::ervolt::kit::flavour_names {} {
+    variable flavours
+    return [dict keys $flavours]
+}
+
+proc ::ervolt::kit::device_model {flavour polarity} {
+    if {$polarity ni {nmos pmos}} {
+        error "ervolt: device polarity must be nmos or pmos, not '$polarity'"
+    }
+    return [flavour $flavour $polarity]
+}
+
+proc ::ervolt::kit::cell_name {cell flavour} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "ervolt: cell '$cell' is not in the cell table (known: [join [dict keys $cells] {, }])"
+    }
+    return $cell[flavour $flavour suffix]
+}
+
+proc ::ervolt::kit::cell_names {} {
+    variable cells
+    return [dict keys $cells]
+}
+
+proc ::ervolt::kit::set_cells {name} {
+    variable sets
+    if {![dict exists $sets $name]} {
+        error "ervolt: unknown cell set '$name' (known: [join [dict keys $sets] {, }])"
+    }
+    return [dict get $sets $name]
+}
+
+proc ::ervolt::kit::corner {name {key ""}} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "ervolt: unknown corner '$name' (known: [join [dict keys $corners] {, }])"
+    }
+    if {$key eq ""} {
+        return [dict get $corners $name]
+    }
+    return [dict get $corners $name $key]
+}
+
+proc ::ervolt::kit::corner_names {} {
+    variable corners
+    return [dict keys $corners]
+}
+
+proc ::ervolt::kit::netlist_file {flavour} {
+    return [file join [env_path PDK_ROOT] asap7 netlist [flavour $flavour netlist]]
+}
+
+proc ::ervolt::kit::lef_file {flavour} {
+    return [file join [env_path FLOW_HOME] platforms asap7 lef [flavour $flavour lef]]
+}
+
+proc ::ervolt::kit::model_file {process} {
+    set file [file join [env_path PDK_ROOT] asap7 models ngspice 7nm_[string toupper $process].pm]
+    if {![file exists $file]} {
+        error "ervolt: no model file for process '$process' ($file)"
+    }
+    return $file
+}
+
+proc ::ervolt::kit::osdi_file {} {
+    return [file join [env_path PDK_ROOT] asap7 models osdi bsimcmg.osdi]
+}
+
+# Find the shipped TT Liberty of a cell's group, plain or gzipped.
+proc ::ervolt::kit::liberty_file {cell flavour} {
+    variable cells
+    cell_name $cell $flavour
+    set group [dict get $cells $cell]
+    set pattern asap7sc7p5t_${group}_[flavour $flavour liberty]_TT_nldm_*.lib*
+    set found [glob -nocomplain -directory \
+        [file join [env_path FLOW_HOME] platforms asap7 lib NLDM] $pattern]
+    if {[llength $found] != 1} {
+        error "ervolt: expected one shipped Liberty matching $pattern, found [llength $found]"
+    }
+    return [lindex $found 0]
+}

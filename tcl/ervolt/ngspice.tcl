@@ -1,0 +1,104 @@
+# ngspice runner
+
+namespace eval ::ervolt::ngspice {
+    # a hang becomes a failure after this long; no result depends on it
+    variable watchdog_seconds 600
+}
+
+# Run one batch session in its own folder and return its log.
+proc ::ervolt::ngspice::run {folder deckText label} {
+    variable watchdog_seconds
+    file mkdir $folder
+    ::ervolt::util::write_file [file join $folder .spiceinit] \
+        "set num_threads=1\nosdi [::ervolt::kit::osdi_file]\n"
+    ::ervolt::util::write_file [file join $folder deck.sp] $deckText
+    set log [file join $folder ngspice.log]
+
+    set command [list timeout -k 10 $watchdog_seconds ngspice -b deck.sp]
+    set code [catch {
+        exec -ignorestderr sh -c {cd "$1" && shift && exec "$@" >ngspice.log 2>&1} \
+            ervolt $folder {*}$command
+    } message options]
+    set text [expr {[file exists $log] ? [::ervolt::util::read_file $log] : ""}]
+
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 0]
+        set exit [lindex [dict get $options -errorcode] 2]
+        if {$status eq "CHILDSTATUS" && $exit == 124} {
+            set point [last_point $text]
+            error "ervolt: $label: ngspice did not finish within $watchdog_seconds s\
+                (watchdog), last point $point, see $log"
+        }
+        error "ervolt: $label: ngspice failed ($message), see $log"
+    }
+    check_errors $text $label $log
+    return $text
+}
+
+proc ::ervolt::ngspice::last_point {text} {
+    set point "before the first point"
+    foreach {whole label} [regexp -all -inline -line {^ERVOLT-BEGIN (\S+)} $text] {
+        set point $label
+    }
+    return $point
+}
+
+# Fail on any simulator error outside a measure; measures are judged per point.
+proc ::ervolt::ngspice::check_errors {text label log} {
+    set inside 0
+    foreach line [split $text \n] {
+        if {[string match ERVOLT-BEGIN* $line]} {
+            set inside 1
+        } elseif {[string match ERVOLT-END* $line]} {
+            set inside 0
+        } elseif {!$inside && [regexp -nocase {^\s*(error|fatal)} $line]} {
+            error "ervolt: $label: ngspice reported '[string trim $line]', see $log"
+        } elseif {[regexp {timestep too small|simulation interrupted|stepping failed|no convergence|aborted} \
+                [string tolower $line]]} {
+            error "ervolt: $label: ngspice reported '[string trim $line]', see $log"
+        }
+    }
+}
+
+# Read the measures of each point: label -> {name value}, plus failures.
+proc ::ervolt::ngspice::points {text} {
+    set result {}
+    set label ""
+    foreach line [split $text \n] {
+        if {[regexp {^ERVOLT-BEGIN (\S+)$} $line -> label]} {
+            dict set result $label {values {} problems {}}
+            continue
+        }
+        if {[regexp {^ERVOLT-END (\S+)$} $line -> ended]} {
+            if {$ended ne $label} {
+                error "ervolt: garbled ngspice log: point $ended ends inside $label"
+            }
+            dict set result $label done 1
+            set label ""
+            continue
+        }
+        if {$label eq ""} {
+            continue
+        }
+        set prefix ${label}_
+        if {[regexp {^(\S+)\s+=\s+(\S+)(\s.*)?$} $line -> name value]} {
+            if {![string match $prefix* $name]} {
+                continue
+            }
+            if {![string is double -strict $value]} {
+                error "ervolt: garbled ngspice log: '$line' in point $label"
+            }
+            dict set result $label values [string range $name [string length $prefix] end] $value
+        } elseif {[regexp -nocase {error|failed|out of interval} $line]} {
+            set problems [dict get $result $label problems]
+            lappend problems [string trim $line]
+            dict set result $label problems $problems
+        } elseif {[string match *$prefix* $line]} {
+            error "ervolt: garbled ngspice log: '$line' in point $label"
+        }
+    }
+    if {$label ne ""} {
+        error "ervolt: garbled ngspice log: point $label has no end marker"
+    }
+    return $result
+}

@@ -1,0 +1,45 @@
+# Small helpers
+
+namespace eval ::ervolt::util {}
+
+proc ::ervolt::util::read_file {path} {
+    if {![file readable $path]} {
+        error "ervolt: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write through a temporary file so that make never sees half a target.
+proc ::ervolt::util::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.partial
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc ::ervolt::util::progress {message} {
+    puts "ervolt: $message"
+    flush stdout
+}
+
+proc ::ervolt::util::build_dir {args} {
+    return [file join $::ervolt::root build {*}$args]
+}
+
+proc ::ervolt::util::median {values} {
+    set count [llength $values]
+    if {$count == 0} {
+        error "ervolt: median of an empty list"
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}

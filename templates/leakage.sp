@@ -1,0 +1,17 @@
+* Ervolt leakage deck @CELL@ @CORNER@
+.include "@MODELS@"
+.include "@NETLIST@"
+.temp @TEMP@
+.option klu noinit
+.param vsup=@VDD@
+
+vdd VDD 0 {vsup}
+vss VSS 0 0
+@INPUTS@
+
+x0 @PORTS@ @CELL@
+
+.control
+@STATES@
+.endc
+.end

@@ -1,0 +1,415 @@
+# Netlist preparation tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ::netlist_test {
+    variable cases [file join [file dirname [file normalize [info script]]] cases]
+    variable scratch
+    variable kitTexts {}
+}
+
+# make a scratch folder outside the checkout
+set channel [file tempfile ::netlist_test::scratch ervolt_netlist]
+close $channel
+file delete $::netlist_test::scratch
+file mkdir $::netlist_test::scratch
+unset channel
+
+proc ::netlist_test::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::netlist_test::kit_text {flavour} {
+    variable kitTexts
+    if {![dict exists $kitTexts $flavour]} {
+        dict set kitTexts $flavour [read_text [::ervolt::kit::netlist_file $flavour]]
+    }
+    return [dict get $kitTexts $flavour]
+}
+
+# Cut one subcircuit out of netlist text, from its .subckt line to its .ends line.
+proc ::netlist_test::subcircuit {text name} {
+    set start [string first "\n.subckt $name " $text]
+    if {$start < 0} {
+        error "no subcircuit $name"
+    }
+    set end [string first "\n.ends" $text $start]
+    return [string range $text [expr {$start + 1}] [expr {$end + 5}]]
+}
+
+# Join continuation lines and drop comments.
+proc ::netlist_test::statements {block} {
+    set result {}
+    foreach line [split [regsub -all {\n\+} $block " "] \n] {
+        set line [string trim [regsub {\s\$.*$} $line ""]]
+        if {$line ne "" && [string index $line 0] ne "*"} {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+proc ::netlist_test::farads {value} {
+    if {[regexp {^([-+0-9.eE]+)f$} $value -> mantissa]} {
+        return [expr {$mantissa * 1e-15}]
+    }
+    return [expr {double($value)}]
+}
+
+# Count the kit's devices, resistors and capacitors of a cell, its called PM_ subcircuits included.
+proc ::netlist_test::kit_counts {flavour cell} {
+    set text [kit_text $flavour]
+    set lines [statements [subcircuit $text [::ervolt::kit::cell_name $cell $flavour]]]
+    set counts [dict create ports [lrange [lindex $lines 0] 2 end] devices {} \
+        resistors 0 capacitors 0 capacitance 0.0]
+    foreach line [lrange $lines 1 end-1] {
+        set words [regexp -inline -all {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            M* {
+                regexp {nfin=(\S+)} $line -> nfin
+                dict lappend counts devices [list [lindex $words 5] $nfin]
+            }
+            x* {
+                foreach parasitic [lrange [statements [subcircuit $text [lindex $words end]]] 1 end-1] {
+                    count_element counts $parasitic
+                }
+            }
+            default {
+                count_element counts $line
+            }
+        }
+    }
+    return $counts
+}
+
+proc ::netlist_test::count_element {countsName line} {
+    upvar 1 $countsName counts
+    set words [regexp -inline -all {\S+} $line]
+    switch -glob -- [string tolower [lindex $words 0]] {
+        r* {dict incr counts resistors}
+        c* {
+            dict incr counts capacitors
+            dict set counts capacitance [expr {[dict get $counts capacitance] + [farads [lindex $words 3]]}]
+        }
+        default {error "unexpected element: $line"}
+    }
+}
+
+# Count the same from a prepared netlist.
+proc ::netlist_test::prepared_counts {path} {
+    set lines [statements [read_text $path]]
+    set counts [dict create ports [lrange [lindex $lines 0] 2 end] devices {} \
+        resistors 0 capacitors 0 capacitance 0.0]
+    foreach line [lrange $lines 1 end-1] {
+        set words [regexp -inline -all {\S+} $line]
+        if {[string match N* [lindex $words 0]]} {
+            regexp {nfin=(\S+)} $line -> nfin
+            dict lappend counts devices [list [lindex $words 5] $nfin]
+        } else {
+            count_element counts $line
+        }
+    }
+    return $counts
+}
+
+proc ::netlist_test::output_path {flavour cell} {
+    variable scratch
+    return [file join $scratch $flavour $cell.sp]
+}
+
+proc ::netlist_test::prepare_case {cell} {
+    variable cases
+    return [::ervolt::netlist::prepare_from [file join $cases netlist_cells.sp] R $cell \
+        [output_path cases $cell]]
+}
+
+# Run NAND3xp33 R prepared and nested side by side, and return the DC outputs and delays.
+proc ::netlist_test::simulate {flatPath} {
+    variable scratch
+    set folder [file join $scratch simulation]
+    file mkdir $folder
+    set text [kit_text R]
+    set cell NAND3xp33_ASAP7_75t_R
+
+    # copy the kit's nested subcircuit with ngspice's device form
+    set nested ""
+    set start 0
+    while {[set start [string first "\n.subckt PM_$cell%" $text $start]] >= 0} {
+        set end [string first "\n.ends" $text $start]
+        append nested [string range $text [expr {$start + 1}] [expr {$end + 5}]] \n
+        set start $end
+    }
+    append nested [regsub "^.subckt $cell " [subcircuit $text $cell] ".subckt KIT_$cell "] \n
+    set nested [regsub -all -line {^M} $nested N]
+    set nested [regsub -all {\sW=\S+} $nested ""]
+
+    # write the run folder
+    set vdd [::ervolt::kit::corner tt0p70 vdd]
+    set half [expr {$vdd / 2.0}]
+    # Tighten the tolerances for the operating point only, because with ngspice's defaults
+    # the two copies part by up to 1e-7 V, near the 1e-6 bound.
+    set operatingOptions "reltol=1e-6 vntol=1e-12 abstol=1e-16"
+
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "osdi [::ervolt::kit::osdi_file]\nset num_threads=1"
+    close $channel
+    set channel [open [file join $folder nested.sp] w]
+    puts $channel $nested
+    close $channel
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join [list \
+        "* NAND3xp33 R prepared netlist against the kit's nested subcircuit" \
+        ".include \"[::ervolt::kit::model_file tt]\"" \
+        ".include \"$flatPath\"" \
+        ".include \"nested.sp\"" \
+        ".temp [::ervolt::kit::corner tt0p70 temp]" \
+        "vdd vdd 0 $vdd" \
+        "va a 0 $vdd" \
+        "vb b 0 $vdd" \
+        "vc c 0 dc $half pwl(0 0 10p 0 30p $vdd)" \
+        "xflat 0 vdd a b c yflat $cell" \
+        "xkit 0 vdd a b c ykit KIT_$cell" \
+        "cflat yflat 0 1f" \
+        "ckit ykit 0 1f" \
+        ".control" \
+        "set numdgt=12" \
+        "option $operatingOptions" \
+        "op" \
+        "print v(yflat) v(ykit)" \
+        "option reltol=1e-3 vntol=1e-6 abstol=1e-12" \
+        "tran 0.1p 100p" \
+        "meas tran tflat trig v(c) val=$half rise=1 targ v(yflat) val=$half fall=1" \
+        "meas tran tkit trig v(c) val=$half rise=1 targ v(ykit) val=$half fall=1" \
+        "print tflat tkit" \
+        ".endc" \
+        ".end"] \n]
+    close $channel
+
+    # run ngspice in the folder and read the printed values
+    set here [pwd]
+    cd $folder
+    try {
+        set log [exec ngspice -b deck.sp 2>@1]
+    } finally {
+        cd $here
+    }
+    set result {}
+    foreach name {v(yflat) v(ykit) tflat tkit} {
+        set pattern "^[string map {( \\( ) \\)} $name]\\s*=\\s*(\\S+)"
+        set found [regexp -all -inline -line $pattern $log]
+        if {[llength $found] == 0} {
+            error "ngspice printed no $name:\n$log"
+        }
+        dict set result $name [lindex $found end]
+    }
+    return $result
+}
+
+proc ::netlist_test::relative {a b} {
+    return [expr {abs($a - $b) / max(abs($a), abs($b))}]
+}
+
+# Kit cells against the kit netlist
+
+foreach {cell flavour models} {
+    INVx1     R  {nmos_rvt pmos_rvt}
+    NAND3xp33 R  {nmos_rvt pmos_rvt}
+    NAND3xp33 SL {nmos_slvt pmos_slvt}
+} {
+    set path [::netlist_test::output_path $flavour $cell]
+    set label "$cell $flavour"
+    set id netlist-1.$cell.$flavour
+
+    test $id.prepare "$label prepares with no model difference line" -body {
+        file tail [::ervolt::netlist::prepare $flavour $cell $path]
+    } -result $cell.sp -output ""
+
+    test $id.header "$label header names the kit netlist and the flavour" -body {
+        lrange [split [::netlist_test::read_text $path] \n] 0 2
+    } -match glob -result [list "\\* [::ervolt::kit::cell_name $cell $flavour] *" \
+        "\\* Generated by Ervolt's netlist preparation from the kit netlist\
+            \$PDK_ROOT/asap7/netlist/[::ervolt::kit::flavour $flavour netlist]" \
+        "\\* Flavour $flavour, *"]
+
+    test $id.ports "$label keeps the kit's ports in order" -body {
+        set kit [dict get [::netlist_test::kit_counts $flavour $cell] ports]
+        list [expr {[dict get [::netlist_test::prepared_counts $path] ports] eq $kit}] \
+            [expr {[::ervolt::netlist::ports $flavour $cell] eq $kit}]
+    } -result {1 1}
+
+    test $id.devices "$label devices are N, without W, with the flavour's models and the kit's nfin" -body {
+        set text [::netlist_test::read_text $path]
+        set kitDevices [dict get [::netlist_test::kit_counts $flavour $cell] devices]
+        set written [lmap device [::ervolt::netlist::devices $path] {
+            list [dict get $device model] [dict get $device nfin]
+        }]
+        list [regexp -line {^[Mm]} $text] [regexp {\sW=} $text] \
+            [lsort -unique [lmap device $kitDevices {lindex $device 0}]] \
+            [expr {$written eq $kitDevices}] \
+            [lsort -unique [lmap device [::ervolt::netlist::devices $path] {dict get $device polarity}]]
+    } -result [list 0 0 $models 1 {nmos pmos}]
+
+    test $id.flat "$label has no parasitic calls or subcircuits left" -body {
+        set lines [::netlist_test::statements [::netlist_test::read_text $path]]
+        list [llength [lsearch -all -nocase $lines x*]] [llength [lsearch -all -nocase $lines {*x_PM_*}]] \
+            [llength [lsearch -all -nocase $lines {.subckt PM_*}]] \
+            [llength [lsearch -all -nocase $lines .subckt*]] [llength [lsearch -all -nocase $lines .ends*]] \
+            [llength [lsearch -all $lines *%*]]
+    } -result {0 0 0 1 1 0}
+
+    test $id.parasitics "$label keeps every resistor and capacitor and the total capacitance" -body {
+        set kit [::netlist_test::kit_counts $flavour $cell]
+        set prepared [::netlist_test::prepared_counts $path]
+        puts "    kit [dict get $kit resistors] R, [dict get $kit capacitors] C,\
+            [format %.6g [dict get $kit capacitance]] F"
+        list [expr {[dict get $prepared resistors] == [dict get $kit resistors]}] \
+            [expr {[dict get $prepared capacitors] == [dict get $kit capacitors]}] \
+            [expr {[::netlist_test::relative [dict get $prepared capacitance] \
+                [dict get $kit capacitance]] <= 1e-6}]
+    } -result {1 1 1}
+}
+unset cell flavour models path label id
+
+# Simulation against the nested kit subcircuit
+
+test netlist-2.1 {NAND3xp33 R prepared and nested agree in ngspice} -body {
+    set values [::netlist_test::simulate [::netlist_test::output_path R NAND3xp33]]
+    set dcError [::netlist_test::relative [dict get $values v(yflat)] [dict get $values v(ykit)]]
+    set delayError [::netlist_test::relative [dict get $values tflat] [dict get $values tkit]]
+    puts "    DC Y at C = VDD/2: [dict get $values v(yflat)] V flat, [dict get $values v(ykit)] V nested"
+    puts "    C to Y fall: [dict get $values tflat] s flat, [dict get $values tkit] s nested"
+    # Compare the delay within 1e-4 only, because ngspice's default reltol of 1e-3 lets
+    # the two copies' Newton iterates part by a few parts per million.
+    list [expr {$dcError <= 1e-6}] [expr {$delayError <= 1e-4}] \
+        [expr {[dict get $values tflat] > 1e-12}]
+} -result {1 1 1}
+
+# Flavour table fault
+
+test netlist-3.1 {SL with the R devices in the flavour table writes nmos_rvt and says so} -setup {
+    set savedFlavours $::ervolt::kit::flavours
+    dict set ::ervolt::kit::flavours SL nmos nmos_rvt
+    dict set ::ervolt::kit::flavours SL pmos pmos_rvt
+} -body {
+    set path [::netlist_test::output_path fault NAND3xp33]
+    ::ervolt::netlist::prepare SL NAND3xp33 $path
+    lsort -unique [lmap device [::ervolt::netlist::devices $path] {dict get $device model}]
+} -cleanup {
+    set ::ervolt::kit::flavours $savedFlavours
+} -result {nmos_rvt pmos_rvt} -output "ervolt: NAND3xp33_ASAP7_75t_SL devices written with the\
+    flavour table's models, which differ from the kit netlist: nmos_slvt -> nmos_rvt, pmos_slvt -> pmos_rvt\n"
+
+test netlist-3.2 {flavour table restored after the fault} {
+    ::ervolt::kit::device_model SL nmos
+} nmos_slvt
+
+# Hand-made cells
+
+test netlist-4.1 {GOODx1 flattens into the hand-worked netlist} -body {
+    set path [::netlist_test::prepare_case GOODx1]
+    join [lrange [split [string trim [::netlist_test::read_text $path]] \n] 3 end] \n
+} -result [join {
+    {.subckt GOODx1_ASAP7_75t_R VSS VDD A Y}
+    {N0 N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=3}
+    {N1 N_M1_d N_M1_g VDD VDD pmos_rvt L=2e-08 nfin=2}
+    {* parasitics of x_PM_GOODx1_ASAP7_75t_R%A}
+    {c_PM_A__1 PM_A__1 VSS 0.5f}
+    {c_PM_A__2 N_M1_g VSS 2e-16}
+    {r_PM_A__1 A PM_A__1 10}
+    {r_PM_A__2 PM_A__1 N_M0_g 20}
+    {r_PM_A__3 PM_A__1 N_M1_g 30}
+    {* parasitics of x_PM_GOODx1_ASAP7_75t_R%Y}
+    {c_PM_Y__1 N_M0_d VSS 0.25f}
+    {r_PM_Y__1 Y PM_Y__1 5}
+    {r_PM_Y__2 PM_Y__1 N_M0_d 6}
+    {r_PM_Y__3 PM_Y__1 N_M1_d 7}
+    {cc_1 N_M0_d N_M0_g 0.1f}
+    {.ends}
+} \n]
+
+test netlist-4.2 {GOODx1 header names a netlist outside the kit by its file name} -body {
+    lindex [split [::netlist_test::read_text [::netlist_test::output_path cases GOODx1]] \n] 1
+} -result "* Generated by Ervolt's netlist preparation from the kit netlist netlist_cells.sp"
+
+test netlist-4.3 {call to an undefined PM_ subcircuit fails} -body {
+    ::netlist_test::prepare_case MISSINGPMx1
+} -returnCodes error -match glob \
+    -result {*MISSINGPMx1_ASAP7_75t_R in *netlist_cells.sp calls PM_MISSINGPMx1_ASAP7_75t_R%A, which is not defined*}
+
+test netlist-4.4 {call with fewer nodes than the PM_ ports fails} -body {
+    ::netlist_test::prepare_case PORTCOUNTx1
+} -returnCodes error -match glob \
+    -result {*PORTCOUNTx1_ASAP7_75t_R*call x_PM_PORTCOUNTx1_ASAP7_75t_R%A gives 3 nodes, but PM_GOODx1_ASAP7_75t_R%A has 4 ports}
+
+test netlist-4.5 {device with no model fails} -body {
+    ::netlist_test::prepare_case NOMODELx1
+} -returnCodes error -match glob \
+    -result {*NOMODELx1_ASAP7_75t_R in *netlist_cells.sp, line *: device M0 has no model*}
+
+test netlist-4.6 {device with no nfin fails} -body {
+    ::netlist_test::prepare_case NONFINx1
+} -returnCodes error -match glob -result {*NONFINx1_ASAP7_75t_R*line *: device M1 has no positive nfin}
+
+test netlist-4.7 {device model that is neither nmos nor pmos fails, naming cell, device and model} -body {
+    ::netlist_test::prepare_case BADMODELx1
+} -returnCodes error -match glob \
+    -result {*BADMODELx1_ASAP7_75t_R*device M1 has model nokit_pfet, which is neither nmos_* nor pmos_*}
+
+test netlist-4.8 {subcircuit with no .ends before the next one fails} -body {
+    ::netlist_test::prepare_case NOENDSx1
+} -returnCodes error -match glob \
+    -result {*subcircuit NOENDSx1_ASAP7_75t_R at line * of *netlist_cells.sp has no .ends before the next .subckt*}
+
+test netlist-4.9 {subcircuit open at the end of the file fails} -body {
+    ::netlist_test::prepare_case OPENx1
+} -returnCodes error -match glob \
+    -result {*subcircuit OPENx1_ASAP7_75t_R at line * of *netlist_cells.sp has no .ends before the end of the file}
+
+test netlist-4.10 {cell missing from a netlist fails} -body {
+    ::netlist_test::prepare_case NOSUCHx1
+} -returnCodes error -match glob -result {*cell NOSUCHx1_ASAP7_75t_R is not in the kit netlist *netlist_cells.sp}
+
+# Missing and unreadable inputs
+
+test netlist-5.1 {cell missing from the cell table fails} -body {
+    ::ervolt::netlist::prepare R NOSUCHx1 [::netlist_test::output_path R NOSUCHx1]
+} -returnCodes error -match glob -result {*cell 'NOSUCHx1' is not in the cell table*}
+
+test netlist-5.2 {cell missing from the kit netlist fails} -body {
+    ::ervolt::netlist::prepare_from [::ervolt::kit::netlist_file R] R NOSUCHx1 \
+        [::netlist_test::output_path R NOSUCHx1]
+} -returnCodes error -match glob -result {*cell NOSUCHx1_ASAP7_75t_R is not in the kit netlist *asap7sc7p5t_28_R.sp}
+
+test netlist-5.3 {unreadable kit netlist fails} -body {
+    ::ervolt::netlist::prepare_from [file join $::netlist_test::scratch nokit.sp] R INVx1 \
+        [::netlist_test::output_path R INVx1]
+} -returnCodes error -match glob -result {*cannot read kit netlist *nokit.sp}
+
+test netlist-5.4 {unknown flavour fails} -body {
+    ::ervolt::netlist::ports nokit INVx1
+} -returnCodes error -match glob -result {*unknown flavour 'nokit'*}
+
+test netlist-5.5 {prepared netlist with a device missing its nfin fails} -body {
+    ::ervolt::netlist::devices [file join $::netlist_test::cases netlist_prepared_garbled.sp]
+} -returnCodes error -match glob \
+    -result {*prepared netlist *netlist_prepared_garbled.sp, line 4: device N1 has no positive nfin}
+
+test netlist-5.6 {missing prepared netlist fails} -body {
+    ::ervolt::netlist::devices [file join $::netlist_test::scratch nokit.sp]
+} -returnCodes error -match glob -result {*cannot read prepared netlist *nokit.sp*}
+
+test netlist-5.7 {SPICE numbers with and without scale} {
+    lmap value {0.00931856f 3.40073e-20 10.3626 2.5meg 1e-3u} {format %.6g [::ervolt::netlist::number $value]}
+} {9.31856e-18 3.40073e-20 10.3626 2.5e+06 1e-09}
+
+test netlist-5.8 {garbled SPICE number fails} -body {
+    ::ervolt::netlist::number 0.1x5f
+} -returnCodes error -result {ervolt: '0.1x5f' is not a SPICE number}
+
+# Clean up
+file delete -force $::netlist_test::scratch
+cleanupTests

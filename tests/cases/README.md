@@ -1,0 +1,3 @@
+# Test cases
+
+Inputs that Ervolt's own tests write or need, made for this project.
