@@ -20,8 +20,15 @@ proc ::tcltest::cleanupTestsHook {} {
     dict set ::totals failed $numTests(Failed)
     dict set ::totals skipped $numTests(Skipped)
 }
-runAllTests
+# a test file that stops with an error counts as one more failure
+set file_errors [runAllTests]
 
 set failed [dict get $totals failed]
+if {$file_errors && $failed == 0} {
+    set failed 1
+}
+if {$file_errors} {
+    puts "a test file stopped with an error or had failures; see the lines 'Test file error' above"
+}
 puts "[dict get $totals passed] passed, $failed failed, [dict get $totals skipped] skipped"
 exit [expr {$failed > 0}]

@@ -151,7 +151,7 @@ proc ::netlist_test::simulate {flatPath} {
     set vdd [::ervolt::kit::corner tt0p70 vdd]
     set half [expr {$vdd / 2.0}]
     # Tighten the tolerances for the operating point only, because with ngspice's defaults
-    # the two copies part by up to 1e-7 V, near the 1e-6 bound.
+    # the two copies part by about 3e-7 of the output, too near the 1e-6 bound.
     set operatingOptions "reltol=1e-6 vntol=1e-12 abstol=1e-16"
 
     set channel [open [file join $folder .spiceinit] w]
@@ -254,11 +254,12 @@ foreach {cell flavour models} {
     } -result [list 0 0 $models 1 {nmos pmos}]
 
     test $id.flat "$label has no parasitic calls or subcircuits left" -body {
-        set lines [::netlist_test::statements [::netlist_test::read_text $path]]
-        list [llength [lsearch -all -nocase $lines x*]] [llength [lsearch -all -nocase $lines {*x_PM_*}]] \
-            [llength [lsearch -all -nocase $lines {.subckt PM_*}]] \
+        set text [::netlist_test::read_text $path]
+        set lines [::netlist_test::statements $text]
+        list [llength [lsearch -all -nocase $lines x*]] [regexp -nocase {x_PM_} $text] \
+            [regexp -nocase -line {^\.subckt\s+PM_} $text] \
             [llength [lsearch -all -nocase $lines .subckt*]] [llength [lsearch -all -nocase $lines .ends*]] \
-            [llength [lsearch -all $lines *%*]]
+            [regexp {%} $text]
     } -result {0 0 0 1 1 0}
 
     test $id.parasitics "$label keeps every resistor and capacitor and the total capacitance" -body {
@@ -316,13 +317,13 @@ test netlist-4.1 {GOODx1 flattens into the hand-worked netlist} -body {
     {.subckt GOODx1_ASAP7_75t_R VSS VDD A Y}
     {N0 N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=3}
     {N1 N_M1_d N_M1_g VDD VDD pmos_rvt L=2e-08 nfin=2}
-    {* parasitics of x_PM_GOODx1_ASAP7_75t_R%A}
+    {* parasitic network PM_A}
     {c_PM_A__1 PM_A__1 VSS 0.5f}
     {c_PM_A__2 N_M1_g VSS 2e-16}
     {r_PM_A__1 A PM_A__1 10}
     {r_PM_A__2 PM_A__1 N_M0_g 20}
     {r_PM_A__3 PM_A__1 N_M1_g 30}
-    {* parasitics of x_PM_GOODx1_ASAP7_75t_R%Y}
+    {* parasitic network PM_Y}
     {c_PM_Y__1 N_M0_d VSS 0.25f}
     {r_PM_Y__1 Y PM_Y__1 5}
     {r_PM_Y__2 PM_Y__1 N_M0_d 6}

@@ -363,8 +363,8 @@ proc ::ervolt::characterise::job {cell flavour corner} {
             set slews_seen [lsort -real -unique [concat {*}[lmap arc $arcs {
                 expr {[dict get $arc input] eq $port ? [dict get $arc slews] : {}}}]]]
             dict set pins $port [dict create direction input \
-                rise_capacitance [expr {max(0, [join [dict get $charges $port,rise] ,]) / $vdd}] \
-                fall_capacitance [expr {max(0, [join [dict get $charges $port,fall] ,]) / $vdd}] \
+                rise_capacitance [expr {[::tcl::mathfunc::max {*}[dict get $charges $port,rise]] / $vdd}] \
+                fall_capacitance [expr {[::tcl::mathfunc::max {*}[dict get $charges $port,fall]] / $vdd}] \
                 max_transition [lindex $slews_seen end]]
         } elseif {$port in $outputs} {
             set loads_seen [lsort -real -unique [concat {*}[lmap arc $arcs {

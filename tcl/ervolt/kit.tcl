@@ -25,7 +25,7 @@ namespace eval ::ervolt::kit {
 
     # cell sets: the sample runs in CI on every landing, the full set before a release
     variable sets {
-        sample {INVx1 NAND3xp33}
+        sample {INVx1 NAND2xp5 NAND3xp33 XNOR2xp5}
         full   {INVx1 NAND2xp5 NAND3xp33 XNOR2xp5 AOI22xp5 OAI21xp5 FAx1 BUFx8}
     }
 

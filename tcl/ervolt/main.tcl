@@ -6,6 +6,9 @@ proc ::ervolt::usage {} {
     return "usage: ervolt prepare CELL FLAVOUR
        ervolt characterise CELL FLAVOUR CORNER
        ervolt assemble FLAVOUR CORNER SET
+       ervolt map FLAVOUR CORNER SET
+       ervolt report REPORT_JSON OUTPUT_MD
+       ervolt pending PENDING_LIST
        ervolt cells SET"
 }
 
@@ -33,6 +36,37 @@ proc ::ervolt::main {arguments} {
                 error [usage]
             }
             ::ervolt::assemble::library {*}$rest
+        }
+        map {
+            if {[llength $rest] != 3} {
+                error [usage]
+            }
+            lassign $rest flavour corner set
+            set name ervolt_${flavour}_$corner
+            ::ervolt::mapping::map [file join $::ervolt::root designs add4.v] add4 \
+                [::ervolt::util::build_dir lib $set $corner $name.lib] \
+                [::ervolt::util::build_dir map $set $corner $flavour]
+        }
+        report {
+            if {[llength $rest] != 2} {
+                error [usage]
+            }
+            lassign $rest input output
+            ::ervolt::util::write_file $output [::ervolt::report::summary $input]
+            ::ervolt::util::progress "wrote $output"
+        }
+        pending {
+            if {[llength $rest] != 1} {
+                error [usage]
+            }
+            set found [::ervolt::pending::accuracy_rows [lindex $rest 0]]
+            foreach row $found {
+                puts stderr "ervolt: accuracy check on the pending list: [join $row {  }]"
+            }
+            if {[llength $found]} {
+                exit 1
+            }
+            ::ervolt::util::progress "no accuracy check stands on [lindex $rest 0]"
         }
         cells {
             if {[llength $rest] != 1} {

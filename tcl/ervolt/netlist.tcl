@@ -135,7 +135,7 @@ proc ::ervolt::netlist::prepare_from {kitPath flavour cell outPath} {
                 foreach pmPort $pmPorts callNode $callNodes {
                     dict set map [string tolower $pmPort] [canonical $callNode $portSpelling]
                 }
-                lappend lines "* parasitics of $instance"
+                lappend lines "* parasitic network PM_$tag"
                 foreach element [dict get $parasitic elements] {
                     set nodes {}
                     foreach node [dict get $element nodes] {
@@ -186,7 +186,7 @@ proc ::ervolt::netlist::devices {path} {
     close $channel
 
     set devices {}
-    foreach statement [statements $lines 0 [llength $lines]] {
+    foreach statement [statements $lines 0 [llength $lines] "" $path] {
         lassign $statement lineNumber tokens
         if {[string tolower [string index [lindex $tokens 0] 0]] ne "n"} {
             continue

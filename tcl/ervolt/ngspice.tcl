@@ -14,7 +14,8 @@ proc ::ervolt::ngspice::run {folder deckText label} {
     ::ervolt::util::write_file [file join $folder deck.sp] $deckText
     set log [file join $folder ngspice.log]
 
-    set command [list timeout -k 10 $watchdog_seconds ngspice -b deck.sp]
+    # line-buffer ngspice, or a killed session loses the log that names its last point
+    set command [list timeout -k 10 $watchdog_seconds stdbuf -oL ngspice -b deck.sp]
     set code [catch {
         exec -ignorestderr sh -c {cd "$1" && shift && exec "$@" >ngspice.log 2>&1} \
             ervolt $folder {*}$command
@@ -24,11 +25,12 @@ proc ::ervolt::ngspice::run {folder deckText label} {
     if {$code} {
         set status [lindex [dict get $options -errorcode] 0]
         set exit [lindex [dict get $options -errorcode] 2]
-        if {$status eq "CHILDSTATUS" && $exit == 124} {
+        if {$status eq "CHILDSTATUS" && $exit in {124 137}} {
             set point [last_point $text]
             error "ervolt: $label: ngspice did not finish within $watchdog_seconds s\
                 (watchdog), last point $point, see $log"
         }
+        check_errors $text $label $log
         error "ervolt: $label: ngspice failed ($message), see $log"
     }
     check_errors $text $label $log
@@ -43,18 +45,20 @@ proc ::ervolt::ngspice::last_point {text} {
     return $point
 }
 
-# Fail on any simulator error outside a measure; measures are judged per point.
+# Fail on any simulator error but a failed measure, which is judged per point.
 proc ::ervolt::ngspice::check_errors {text label log} {
     set inside 0
     foreach line [split $text \n] {
+        set lower [string tolower [string trim $line]]
         if {[string match ERVOLT-BEGIN* $line]} {
             set inside 1
         } elseif {[string match ERVOLT-END* $line]} {
             set inside 0
-        } elseif {!$inside && [regexp -nocase {^\s*(error|fatal)} $line]} {
-            error "ervolt: $label: ngspice reported '[string trim $line]', see $log"
-        } elseif {[regexp {timestep too small|simulation interrupted|stepping failed|no convergence|aborted} \
-                [string tolower $line]]} {
+        } elseif {$inside && ([string match "error: measure *" $lower]
+                || [regexp {^meas\s.*failed!$} $lower])} {
+            continue
+        } elseif {[regexp {^(error|fatal)} $lower]
+                || [regexp {timestep too small|simulation interrupted|no convergence|aborted} $lower]} {
             error "ervolt: $label: ngspice reported '[string trim $line]', see $log"
         }
     }
@@ -65,7 +69,11 @@ proc ::ervolt::ngspice::points {text} {
     set result {}
     set label ""
     foreach line [split $text \n] {
-        if {[regexp {^ERVOLT-BEGIN (\S+)$} $line -> label]} {
+        if {[regexp {^ERVOLT-BEGIN (\S+)$} $line -> opened]} {
+            if {$label ne ""} {
+                error "ervolt: garbled ngspice log: point $label has no end marker before $opened begins"
+            }
+            set label $opened
             dict set result $label {values {} problems {}}
             continue
         }
@@ -85,7 +93,7 @@ proc ::ervolt::ngspice::points {text} {
             if {![string match $prefix* $name]} {
                 continue
             }
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 error "ervolt: garbled ngspice log: '$line' in point $label"
             }
             dict set result $label values [string range $name [string length $prefix] end] $value

@@ -1,0 +1,40 @@
+# Pending list rules
+
+namespace eval ::ervolt::pending {
+    # checks whose figures are accuracy gates, which never stand on the list
+    variable accuracy_checks {arcs reference spec}
+}
+
+# Read the pending list as {key reason} pairs, failing on a row with no reason.
+proc ::ervolt::pending::rows {path} {
+    set rows {}
+    set number 0
+    foreach line [split [::ervolt::util::read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "ervolt: $path line $number: a row must hold a key and its reason"
+        }
+        if {[llength [split $key :]] < 2 || [regexp {::|:$|^:} $key]} {
+            error "ervolt: $path line $number: key '$key' is not NAME:CHECK or NAME:CHECK:ITEM"
+        }
+        lappend rows [list $key $reason]
+    }
+    return $rows
+}
+
+# Return the rows whose check is an accuracy gate, or a wildcard that could cover one.
+proc ::ervolt::pending::accuracy_rows {path} {
+    variable accuracy_checks
+    set found {}
+    foreach row [rows $path] {
+        set check [lindex [split [lindex $row 0] :] 1]
+        if {$check in $accuracy_checks || [string first * $check] >= 0} {
+            lappend found $row
+        }
+    }
+    return $found
+}

@@ -1,0 +1,50 @@
+# Pending list tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ::pending_test {
+    variable cases [file join $::ervolt::root tests cases pending]
+    proc accuracy {name} {
+        variable cases
+        lmap row [::ervolt::pending::accuracy_rows [file join $cases $name]] {lindex $row 0}
+    }
+}
+
+test pending-1.1 {a list of unbuilt parts holds no accuracy check} {
+    ::pending_test::accuracy clean
+} {}
+
+test pending-1.2 {an arcs row is an accuracy check} {
+    ::pending_test::accuracy arcs
+} {ervolt:arcs:INVx1_ASAP7_75t_R/tt0p70/delay/A-Y/rise}
+
+test pending-1.3 {a reference row is an accuracy check} {
+    ::pending_test::accuracy reference
+} {ervolt:reference}
+
+test pending-1.4 {a spec row is an accuracy check} {
+    ::pending_test::accuracy spec
+} {ervolt:spec:path_error}
+
+test pending-1.5 {a wildcard check could cover an accuracy check} {
+    ::pending_test::accuracy wildcard
+} {ervolt:*}
+
+test pending-1.6 {the project's own pending list holds no accuracy check} {
+    ::ervolt::pending::accuracy_rows [file join $::ervolt::root signoff pending]
+} {}
+
+test pending-2.1 {a row with no reason fails} -body {
+    ::pending_test::accuracy no_reason
+} -returnCodes error -match glob -result {*line 1: a row must hold a key and its reason}
+
+test pending-2.2 {a key with no check fails} -body {
+    ::pending_test::accuracy bad_key
+} -returnCodes error -match glob -result {*key 'justakey' is not NAME:CHECK*}
+
+test pending-2.3 {a missing list fails} -body {
+    ::pending_test::accuracy none
+} -returnCodes error -match glob -result {ervolt: cannot read *none}
+
+cleanupTests

@@ -1,0 +1,143 @@
+# Ervolt
+
+Ervolt characterises ASAP7 combinational cells below the nominal supply and tells you which entry of the kit's shipped timing tables is wrong and why. It is a Tcl application that runs inside OpenSTA (`sta`). It prepares each cell's netlist from the kit, drives ngspice in batch mode with the kit's BSIM-CMG models (`bsimcmg.osdi` and `7nm_TT.pm`), and writes Liberty that OpenSTA and Yosys read. Every number in a written library comes from Ervolt's own ngspice runs. No table is copied from a shipped library.
+
+The shipped NLDM tables of ASAP7 hold one corner (TT, 0.70 V, 25 C). Ervolt characterises the cells from 0.70 V down to 0.60 V, the low end of the low-Vdd range of 0.6 to 1.0 V named in "Advanced Compact Models: Gateway to Modern CMOS Design" (Introduction).
+
+## Quick start
+
+On a machine with the tools listed below, these two commands characterise the sample set and run the tests:
+
+```
+make
+make test
+```
+
+`make` writes one library per flavour and corner under `build/lib/sample/`. `make test` runs the tcltest suites and ends with a line `N passed, N failed`. To sign the libraries off, run the sign-off command on what `make` has just built:
+
+```
+signoff run signoff/ervolt.toml
+```
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| OpenSTA (`sta`) | runs Ervolt, reads the written Liberty |
+| ngspice 45 with OSDI | every simulation, one thread a session |
+| `signoff` | the project's sign-off: reads the libraries with OpenSTA and Yosys, simulates every cell again, compares with the kit's tables |
+| ASAP7 in `$PDK_ROOT/asap7` | cell netlists (`netlist/*.sp`), device models (`models/ngspice/7nm_TT.pm`, `models/osdi/bsimcmg.osdi`) |
+| OpenROAD-flow-scripts in `$FLOW_HOME` | the shipped Liberty (`platforms/asap7/lib/NLDM`) and LEF (`platforms/asap7/lef`) |
+| GNU Make | runs the jobs, as many at once as there are cores |
+
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `.ci/run` installs the Debian packages and the Python environment that CI uses, then runs `make test`, `make`, and `signoff run signoff/ervolt.toml`, prints the pending list and fails if that list holds an accuracy check.
+
+## Cells, flavours and corners
+
+Ervolt characterises the cells AOI22xp5, OAI21xp5, FAx1, XNOR2xp5, NAND3xp33 and BUFx8, with INVx1 and NAND2xp5 as supporting cells, because Yosys cannot map a design without an inverter and a two-input NAND or NOR. Each cell is built in the three threshold flavours.
+
+| Flavour | Cell suffix | Kit netlist | Devices | Shipped Liberty |
+|---|---|---|---|---|
+| R | `_ASAP7_75t_R` | `asap7sc7p5t_28_R.sp` | `nmos_rvt`, `pmos_rvt` | `*_RVT_TT_*` |
+| L | `_ASAP7_75t_L` | `asap7sc7p5t_28_L.sp` | `nmos_lvt`, `pmos_lvt` | `*_LVT_TT_*` |
+| SL | `_ASAP7_75t_SL` | `asap7sc7p5t_28_SL.sp` | `nmos_slvt`, `pmos_slvt` | `*_SLVT_TT_*` |
+
+The flavour table in `tcl/ervolt/kit.tcl` is the only place that maps a flavour to its files and devices.
+
+| Set | Cells | Use |
+|---|---|---|
+| sample | INVx1, NAND3xp33 | CI, on every landing (`make`) |
+| full | all eight cells | `make SET=full`, before a release |
+
+| Corner | Supply | Temperature | Made by | State |
+|---|---|---|---|---|
+| tt0p70 | 0.70 V | 25 C | direct ngspice runs | built |
+| tt0p65 | 0.65 V | 25 C | direct ngspice runs | not built yet |
+| tt0p60 | 0.60 V | 25 C | direct ngspice runs | not built yet |
+| tt0p675 | 0.675 V | 25 C | supply interpolation | not built yet |
+| tt0p625 | 0.625 V | 25 C | supply interpolation | not built yet |
+
+The corners and limits are in `signoff/ervolt.limits.toml`, a locked copy that must not be edited.
+
+## How a cell is characterised
+
+Each job characterises one cell in one flavour at one supply, in its own run folder under `build/runs/CORNER/CELL/`. Make runs the jobs in parallel.
+
+1. **Netlist.** The cell's subcircuit is cut out of the kit's `.sp` netlist, and its `PM_` parasitic subcircuits are flattened into it (write_path_spice cannot read the nested calls). Devices are renamed from `M` to `N`, because ngspice gives OSDI devices that prefix, and `W=` is dropped, because BSIM-CMG takes `nfin`. Each device's model is written from the flavour table. The result is `build/netlists/FLAVOUR/CELL.sp`.
+2. **Header and grid.** The shipped TT Liberty of the same flavour gives the units, thresholds, slew derate, templates, pin directions and function strings. The slew and load index of each arc are read from its own tables, because a cell may override its template's index. Area comes from the kit's LEF.
+3. **Arcs.** For each output and input, every assignment of the other inputs under which the output follows the input is a side state, with its own sense. A cell with one side state per arc (INVx1, NAND3xp33) gets one timing group per arc. A cell with several side states gets a `when` group for each state, and one default group per sense that holds, entry by entry, the slowest state of that sense.
+4. **Decks.** One ngspice session runs one arc and side state over the whole grid (`templates/arc.sp`). The side inputs are tied to the rails, the active input is a straight ramp whose 10 to 90 % time is the index slew, and the output carries the index load. Each grid point runs one transient with the input rising and then falling.
+5. **Measures.** Delay runs from 50 % of the input to 50 % of the output, and transition from 10 % to 90 % of the output.
+6. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`). Pin capacitance is the charge drawn from the input source over one swing, divided by the supply. The largest value over the pin's side states is written, for rise and fall. Internal energy is the supply energy of an edge less the load's C·V² on a rising output, and less the leakage over the window.
+7. **Library.** Each cell is written as a fragment under `build/cells/CORNER/FLAVOUR/`, and `bin/ervolt assemble` joins the fragments of a set under the header of the shipped Liberty, with only the supply changed.
+
+Each deck sets `.temp` to the corner's temperature (ngspice's default is 27 C) and runs with `.option klu method=gear` and a `.nodeset` of the outputs from the logic state. The header carries no `normalized_driver_waveform`, so OpenSTA and `signoff` apply the same straight ramp as the decks.
+
+### When a job fails
+
+A job writes no table unless every point of it has passed. These failures stop the job and name the cell, arc, side state and point:
+
+| Failure | Rule |
+|---|---|
+| output not settled | the window of a point starts from an estimate and doubles, at most three times, until the output lies within 1 % of its rail before the next edge |
+| output already switched | the output is not at its starting rail when the input ramp starts |
+| short transition | an output transition below 1 ps |
+| failed measure | any measure that ngspice cannot make |
+| simulator error | any ngspice error, a convergence failure, or a session that runs past the 10-minute watchdog |
+
+Negative delays are physical and are kept. With a 320 ps input slew into a light load, the output of a fast cell crosses 50 % before its input does. The watchdog only turns a hang into a failure, and no result depends on it.
+
+## Outputs
+
+| Path | Contents |
+|---|---|
+| `build/lib/SET/CORNER/ervolt_FLAVOUR_CORNER.lib` | the libraries |
+| `build/cells/CORNER/FLAVOUR/CELL.lib`, `CELL.tcl` | one cell's Liberty fragment and its measured data |
+| `build/netlists/FLAVOUR/CELL.sp` | prepared flat netlists |
+| `build/runs/CORNER/CELL/` | decks and ngspice logs of each job |
+| `build/signoff/ervolt/report.json` | the sign-off report |
+| `lib/ervolt_R_tt0p70.lib` | a committed sample, written by `bin/ervolt assemble R tt0p70 sample`; `signoff` checks that it equals the one just built |
+
+## Commands
+
+| Command | Action |
+|---|---|
+| `bin/ervolt prepare CELL FLAVOUR` | write the flat netlist of one cell |
+| `bin/ervolt characterise CELL FLAVOUR CORNER` | run one job |
+| `bin/ervolt assemble FLAVOUR CORNER SET` | write one library from its fragments |
+| `bin/ervolt cells SET` | list the cells of a set |
+| `make fault-build CELL= FLAVOUR= CORNER=` | rebuild one cell's job and its library with no dependency check, for a planted fault |
+
+`bin/ervolt` starts `sta` with the application. Because `sta` takes no arguments after its script, the arguments reach it through the environment variable `ERVOLT_ARGS`.
+
+## Sign-off and the pending list
+
+`signoff/ervolt.toml` includes the locked limits and the cell set (`signoff/cells-sample.toml` or `signoff/cells-full.toml`, chosen with `-D set=full`). `signoff` reads every library with OpenSTA and Yosys, checks the logic of each cell in ngspice, simulates each delay and slew table again on and between grid points against the 5 % or 2 ps bound, compares capacitance, leakage and energy roughly, and compares the tables with the kit's at tt0p70 against the 25 % median bound for plain netlists. Ervolt does not repeat these checks.
+
+`signoff/pending` lists every figure not yet met and every part of the specification not yet built, each with its reason. A missing corner stands as `ervolt:liberty:CORNER/present`, and parts that `signoff` does not judge stand under the project's own keys (`build:`). An accuracy check (`arcs`, `reference`, or a `spec` row) never stands on the list, and CI fails if one does.
+
+The planted fault `tests/faults/sl_uses_r_models.patch` gives the SL flavour the R devices. Its `[[fault]]` entry rebuilds INVx1 SL and its library, and must fail the `arcs` delay item of INVx1 SL.
+
+## Figures
+
+From `signoff run signoff/ervolt.toml` on the sample set at tt0p70 (`build/signoff/ervolt/report.json`, the run made for this revision):
+
+| Figure | Value | Bound |
+|---|---|---|
+| kit median error, tt0p70, plain netlists | 2.34 % (of 2,352 entries) | 25 % |
+| arcs items passed | 135 of 135 | 5 % or 2 ps |
+
+## Repository layout
+
+| Path | Contents |
+|---|---|
+| `bin/ervolt` | command entry |
+| `tcl/ervolt/` | the package: kit, netlist, liberty, lef, arcs, deck, ngspice, characterise, writer, assemble |
+| `templates/` | SPICE deck templates |
+| `signoff/` | sign-off configuration, cell sets, pending list |
+| `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/` (from elsewhere), `faults/` |
+| `lib/` | committed Liberty sample |
+| `doc/design_review.rst` | the design review table |
+| `reports/` | short committed reports |
