@@ -19,10 +19,12 @@ proc ::ervolt::assemble::quoted {value} {
 
 proc ::ervolt::assemble::template_group {kind name template} {
     set lines [list "  $kind ($name) \{"]
-    foreach variable {variable_1 variable_2} index {index_1 index_2} {
+    foreach variable {variable_1 variable_2} {
         if {[dict exists $template $variable]} {
             lappend lines "    $variable : [dict get $template $variable];"
         }
+    }
+    foreach index {index_1 index_2} {
         if {[dict exists $template $index] && [llength [dict get $template $index]]} {
             lappend lines "    $index (\"[::ervolt::writer::numbers [dict get $template $index]]\");"
         }
@@ -92,10 +94,13 @@ proc ::ervolt::assemble::library {flavour corner set} {
     set groups {}
     foreach cell $cells {
         set data [::ervolt::util::read_file [file join $folder $cell.tcl]]
-        if {[catch {dict size $data}]
-                || [llength [lmap key {cell corner flavour units arcs shipped} {
-                    expr {[dict exists $data $key] ? [continue] : $key}}]]} {
+        if {[catch {dict size $data}]} {
             error "ervolt: [file join $folder $cell.tcl] is not a characterised cell"
+        }
+        foreach key {cell corner flavour units arcs shipped} {
+            if {![dict exists $data $key]} {
+                error "ervolt: [file join $folder $cell.tcl] is not a characterised cell (no $key)"
+            }
         }
         if {[dict get $data corner] ne $corner || [dict get $data flavour] ne $flavour} {
             error "ervolt: [file join $folder $cell.tcl] holds [dict get $data flavour]\

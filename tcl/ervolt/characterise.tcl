@@ -200,6 +200,13 @@ proc ::ervolt::characterise::leakage_of {leakage assignment} {
     error "ervolt: no leakage for input state $assignment"
 }
 
+# Internal energy of an edge: the supply's energy less the load's CV2 on a
+# rising output and less the leakage over the window.
+proc ::ervolt::characterise::internal_energy {supply load vdd output_rises leakage window} {
+    set load_energy [expr {$output_rises ? $load * $vdd ** 2 : 0.0}]
+    return [expr {$supply - $load_energy - $leakage * $window}]
+}
+
 # Characterise one cell in one flavour at one direct corner.
 proc ::ervolt::characterise::job {cell flavour corner} {
     variable tstart
@@ -253,6 +260,11 @@ proc ::ervolt::characterise::job {cell flavour corner} {
         leakage [::ervolt::writer::unit_scale [dict get $header leakage_power_unit]] \
         voltage [::ervolt::writer::unit_scale [dict get $header voltage_unit]]]
     dict set units energy [expr {[dict get $units capacitance] * [dict get $units voltage] ** 2}]
+
+    # the decks take slews in ps and loads in fF
+    if {[dict get $units time] != 1e-12 || [dict get $units capacitance] != 1e-15} {
+        error "ervolt: $shipped: time and load units other than 1ps and 1ff are not built yet"
+    }
 
     set base [dict create cell $full corner $corner vdd $vdd temp [dict get $conditions temp] \
         models [::ervolt::kit::model_file [dict get $conditions process]] \
@@ -314,9 +326,9 @@ proc ::ervolt::characterise::job {cell flavour corner} {
                     set row {}
                     foreach j [lsearch -all $loads *] {
                         set point [dict get $results p${i}_$j $direction]
-                        set load_energy [expr {$output_rises ? [lindex $loads $j] * 1e-15 * $vdd ** 2 : 0}]
-                        lappend row [expr {[dict get $point supply_energy] - $load_energy
-                            - $after * [dict get $point window]}]
+                        lappend row [internal_energy [dict get $point supply_energy] \
+                            [expr {[lindex $loads $j] * [dict get $units capacitance]}] $vdd \
+                            $output_rises $after [dict get $point window]]
                     }
                     lappend rows $row
                 }

@@ -1,0 +1,141 @@
+# Liberty writer and assembly tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ::writer_test {
+    variable folder [makeDirectory writer_runs]
+    variable cases [file join $::ervolt::root tests cases]
+
+    # A characterised inverter with tables whose entries all differ.
+    proc inverter {} {
+        set slews {5 10}
+        set loads {1 2}
+        set tables {}
+        foreach {name base} {cell_rise 10 cell_fall 20 rise_transition 30 fall_transition 40} {
+            dict set tables $name [dict create index_1 $slews index_2 $loads \
+                values [list [list ${base}e-12 [expr {$base + 1}]e-12] [list [expr {$base + 2}]e-12 [expr {$base + 3}]e-12]]]
+        }
+        dict set tables rise_internal [dict create index_1 $slews index_2 $loads values {{1e-16 2e-16} {3e-16 4e-16}}]
+        dict set tables fall_internal [dict create index_1 $slews index_2 $loads values {{5e-16 6e-16} {7e-16 8e-16}}]
+        set state [dict create side {} sense negative_unate when "" power_when "" tables $tables]
+        set timing [dict filter $tables key cell_* *_transition]
+        return [dict create cell INVT_ASAP7_75t_R area 0.04374 \
+            units {time 1e-12 capacitance 1e-15 leakage 1e-12 voltage 1 energy 1e-15
+                   delay_template delay_template_2x2 power_template power_template_2x2} \
+            pins {A {direction input rise_capacitance 6e-16 fall_capacitance 5e-16 max_transition 10}
+                  Y {direction output function "!A" max_capacitance 2}} \
+            leakage {{inputs {A 0} power 3e-11 when "!A"} {inputs {A 1} power 5e-11 when "A"}} \
+            arcs [list [dict create output Y input A states [list $state] \
+                groups [list [dict create sense negative_unate when "" tables $timing]]]]]
+    }
+
+    proc templates {} {
+        return [list \
+            lu_table_template delay_template_2x2 {variable_1 input_net_transition
+                variable_2 total_output_net_capacitance index_1 {5 10} index_2 {1 2}} \
+            power_lut_template power_template_2x2 {variable_1 input_transition_time
+                variable_2 total_output_net_capacitance index_1 {5 10} index_2 {1 2}}]
+    }
+
+    proc library_text {} {
+        set header [::ervolt::liberty::header [file join [::ervolt::kit::liberty_file INVx1 R]]]
+        return "[::ervolt::assemble::header writer_test $header 0.65 25 [templates]]\n[::ervolt::writer::cell [inverter]]\n\}\n"
+    }
+}
+
+test writer-1.1 {Liberty unit strings give their scale} {
+    lmap unit {1ps 1pW {1 ff} 1kohm 1V 1mA 10ps} {::ervolt::writer::unit_scale $unit}
+} {1e-12 1e-12 1e-15 1000.0 1 0.001 1e-11}
+
+test writer-1.2 {a garbled unit fails} -body {
+    ::ervolt::writer::unit_scale "1 parsec"
+} -returnCodes error -result {ervolt: cannot read the Liberty unit '1 parsec'}
+
+test writer-1.3 {a unit with no number fails} -body {
+    ::ervolt::writer::unit_scale ps
+} -returnCodes error -match glob -result {ervolt: cannot read the Liberty unit*}
+
+test writer-1.4 {numbers print with six digits and no negative zero} {
+    lmap value {1.23456789 -0.0 1e-7 320} {::ervolt::writer::number $value}
+} {1.23457 0 1e-07 320}
+
+test writer-2.1 {values are written in library units, rows by slew} -body {
+    set text [::ervolt::writer::cell [::writer_test::inverter]]
+    regexp {cell_rise \(delay_template_2x2\) \{[^\}]*values \( \\\s*"([^"]*)", \\\s*"([^"]*)"} $text -> first second
+    list $first $second
+} -result {{10, 11} {12, 13}}
+
+test writer-2.2 {capacitance is the larger of rise and fall, in fF; leakage in pW} -body {
+    set text [::ervolt::writer::cell [::writer_test::inverter]]
+    list [regexp {capacitance : 0.6;} $text] [regexp {rise_capacitance : 0.6;} $text] \
+        [regexp {fall_capacitance : 0.5;} $text] [regexp {cell_leakage_power : 40;} $text]
+} -result {1 1 1 1}
+
+test writer-2.3 {the written library loads in OpenSTA with every value in place} -body {
+    set path [file join $::writer_test::folder writer_test.lib]
+    set channel [open $path w]
+    puts -nonewline $channel [::writer_test::library_text]
+    close $channel
+    read_liberty $path
+    set cell [get_lib_cells writer_test/INVT_ASAP7_75t_R]
+    list [get_property $cell area] [get_full_name $cell]
+} -result {0.043740 writer_test/INVT_ASAP7_75t_R}
+
+test writer-2.4 {the header changes only the supply} -body {
+    set text [::writer_test::library_text]
+    list [regexp {voltage_map \(VDD, 0.65\);} $text] [regexp {nom_voltage : 0.65;} $text] \
+        [regexp {operating_conditions \(PVT_0P65V_25C\)} $text] [regexp {vih : 0.65;} $text] \
+        [regexp {time_unit : "1ps";} $text] [regexp {slew_upper_threshold_pct_rise : 90;} $text] \
+        [regexp {normalized_driver_waveform} $text]
+} -result {1 1 1 1 1 1 0}
+
+test writer-3.1 {the internal energy of a rising output is the supply energy less CV2 and leakage} {
+    # 1 fJ from the supply, 1 fF at 0.7 V takes 0.49 fJ, 50 nW over 200 ps is 0.01 fJ
+    format %.4g [::ervolt::characterise::internal_energy 1e-15 1e-15 0.7 1 50e-9 200e-12]
+} 5e-16
+
+test writer-3.2 {the internal energy of a falling output keeps the load's energy} {
+    format %.4g [::ervolt::characterise::internal_energy 1e-15 1e-15 0.7 0 50e-9 200e-12]
+} 9.9e-16
+
+# Assemble two cells in a scratch project root, each with its own shipped file.
+proc ::writer_test::assemble {second_shipped} {
+    variable folder
+    set saved_root $::ervolt::root
+    set saved_sets $::ervolt::kit::sets
+    set root [file join $folder root]
+    file delete -force $root
+    set cells [file join $root build cells tt0p65 R]
+    file mkdir $cells
+    foreach {cell shipped} [list INVx1 [::ervolt::kit::liberty_file INVx1 R] NAND3xp33 $second_shipped] {
+        set data [dict merge [inverter] [dict create cell ${cell}_ASAP7_75t_R corner tt0p65 flavour R \
+            shipped $shipped]]
+        dict set data units delay_template delay_template_7x7_x1
+        dict set data units power_template power_template_7x7_x1
+        ::ervolt::util::write_file [file join $cells $cell.tcl] $data
+        ::ervolt::util::write_file [file join $cells $cell.lib] [::ervolt::writer::cell $data]
+    }
+    set ::ervolt::root $root
+    dict set ::ervolt::kit::sets pair {INVx1 NAND3xp33}
+    try {
+        ::ervolt::assemble::library R tt0p65 pair
+        return [::ervolt::util::read_file [file join $root build lib pair tt0p65 ervolt_R_tt0p65.lib]]
+    } finally {
+        set ::ervolt::root $saved_root
+        set ::ervolt::kit::sets $saved_sets
+    }
+}
+
+test writer-4.1 {cells from two shipped files that agree assemble into one library} -body {
+    set text [::writer_test::assemble [::ervolt::kit::liberty_file NAND3xp33 R]]
+    list [regexp -all {\n  cell \(} $text] [regexp {library \(ervolt_R_tt0p65\)} $text] \
+        [regexp -all {lu_table_template \(delay_template_7x7_x1\)} $text]
+} -result {2 1 1}
+
+test writer-4.2 {a shipped file whose header disagrees stops the assembly} -body {
+    ::writer_test::assemble [file join $::writer_test::cases liberty_small.lib]
+} -returnCodes error -match glob -result {ervolt: nom_voltage differs between *liberty_small.lib and *}
+
+removeDirectory writer_runs
+cleanupTests

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` writes one library per flavour and corner under `build/lib/sample/`. `make test` runs the tcltest suites and ends with a line `N passed, N failed`. To sign the libraries off, run the sign-off command on what `make` has just built:
+`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys and proves the mapped netlist equal to the RTL. `make test` runs the tcltest suites and ends with a line `N passed, N failed`. To sign the libraries off, run the sign-off command on what `make` has just built:
 
 ```
 signoff run signoff/ervolt.toml
@@ -30,6 +30,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `signoff` | the project's sign-off: reads the libraries with OpenSTA and Yosys, simulates every cell again, compares with the kit's tables |
 | ASAP7 in `$PDK_ROOT/asap7` | cell netlists (`netlist/*.sp`), device models (`models/ngspice/7nm_TT.pm`, `models/osdi/bsimcmg.osdi`) |
 | OpenROAD-flow-scripts in `$FLOW_HOME` | the shipped Liberty (`platforms/asap7/lib/NLDM`) and LEF (`platforms/asap7/lef`) |
+| Yosys with ABC | maps the adder with each written library |
 | GNU Make | runs the jobs, as many at once as there are cores |
 
 `signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `.ci/run` installs the Debian packages and the Python environment that CI uses, then runs `make test`, `make`, and `signoff run signoff/ervolt.toml`, prints the pending list and fails if that list holds an accuracy check.
@@ -48,7 +49,7 @@ The flavour table in `tcl/ervolt/kit.tcl` is the only place that maps a flavour 
 
 | Set | Cells | Use |
 |---|---|---|
-| sample | INVx1, NAND3xp33 | CI, on every landing (`make`) |
+| sample | INVx1, NAND2xp5, NAND3xp33, XNOR2xp5 | CI, on every landing (`make`) |
 | full | all eight cells | `make SET=full`, before a release |
 
 | Corner | Supply | Temperature | Made by | State |
@@ -67,7 +68,7 @@ Each job characterises one cell in one flavour at one supply, in its own run fol
 
 1. **Netlist.** The cell's subcircuit is cut out of the kit's `.sp` netlist, and its `PM_` parasitic subcircuits are flattened into it (write_path_spice cannot read the nested calls). Devices are renamed from `M` to `N`, because ngspice gives OSDI devices that prefix, and `W=` is dropped, because BSIM-CMG takes `nfin`. Each device's model is written from the flavour table. The result is `build/netlists/FLAVOUR/CELL.sp`.
 2. **Header and grid.** The shipped TT Liberty of the same flavour gives the units, thresholds, slew derate, templates, pin directions and function strings. The slew and load index of each arc are read from its own tables, because a cell may override its template's index. Area comes from the kit's LEF.
-3. **Arcs.** For each output and input, every assignment of the other inputs under which the output follows the input is a side state, with its own sense. A cell with one side state per arc (INVx1, NAND3xp33) gets one timing group per arc. A cell with several side states gets a `when` group for each state, and one default group per sense that holds, entry by entry, the slowest state of that sense.
+3. **Arcs.** For each output and input, every assignment of the other inputs under which the output follows the input is a side state, with its own sense. A cell with one side state per arc (INVx1, NAND2xp5, NAND3xp33) gets one timing group per arc. A cell with several side states gets a `when` group for each state, and one default group per sense that holds, entry by entry, the slowest state of that sense. XNOR2xp5 therefore has a positive-unate and a negative-unate default arc from each input, rather than one `non_unate` arc that would mix a rising path with a falling one.
 4. **Decks.** One ngspice session runs one arc and side state over the whole grid (`templates/arc.sp`). The side inputs are tied to the rails, the active input is a straight ramp whose 10 to 90 % time is the index slew, and the output carries the index load. Each grid point runs one transient with the input rising and then falling.
 5. **Measures.** Delay runs from 50 % of the input to 50 % of the output, and transition from 10 % to 90 % of the output.
 6. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`). Pin capacitance is the charge drawn from the input source over one swing, divided by the supply. The largest value over the pin's side states is written, for rise and fall. Internal energy is the supply energy of an edge less the load's C·V² on a rising output, and less the leakage over the window.
@@ -89,6 +90,12 @@ A job writes no table unless every point of it has passed. These failures stop t
 
 Negative delays are physical and are kept. With a 320 ps input slew into a light load, the output of a fast cell crosses 50 % before its input does. The watchdog only turns a hang into a failure, and no result depends on it.
 
+## Mapping check
+
+After a library is written, `bin/ervolt map` has Yosys synthesise `designs/add4.v` (a 4-bit adder with carry in and out), map it with ABC onto the library, and check that no generic gate is left. A second Yosys run reads the cells' Liberty functions and proves the mapped netlist equal to the RTL with `sat` over a miter. The check fails on any Yosys error, an unmapped gate, or a failed proof.
+
+ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` mapper aborts on a library with no buffer cell, and the sample set has none.
+
 ## Outputs
 
 | Path | Contents |
@@ -97,7 +104,9 @@ Negative delays are physical and are kept. With a 320 ps input slew into a light
 | `build/cells/CORNER/FLAVOUR/CELL.lib`, `CELL.tcl` | one cell's Liberty fragment and its measured data |
 | `build/netlists/FLAVOUR/CELL.sp` | prepared flat netlists |
 | `build/runs/CORNER/CELL/` | decks and ngspice logs of each job |
+| `build/map/SET/CORNER/FLAVOUR/add4.v` | the mapped adder, with its Yosys logs |
 | `build/signoff/ervolt/report.json` | the sign-off report |
+| `reports/signoff-sample.md` | a committed summary of one sign-off run, written by `bin/ervolt report` |
 | `lib/ervolt_R_tt0p70.lib` | a committed sample, written by `bin/ervolt assemble R tt0p70 sample`; `signoff` checks that it equals the one just built |
 
 ## Commands
@@ -107,6 +116,9 @@ Negative delays are physical and are kept. With a 320 ps input slew into a light
 | `bin/ervolt prepare CELL FLAVOUR` | write the flat netlist of one cell |
 | `bin/ervolt characterise CELL FLAVOUR CORNER` | run one job |
 | `bin/ervolt assemble FLAVOUR CORNER SET` | write one library from its fragments |
+| `bin/ervolt map FLAVOUR CORNER SET` | map the adder with one library and prove it equal to the RTL |
+| `bin/ervolt report REPORT_JSON OUTPUT` | summarise a sign-off report: the worst delay and slew error per flavour, the figures and the faults |
+| `bin/ervolt pending LIST` | fail if the pending list holds an accuracy check |
 | `bin/ervolt cells SET` | list the cells of a set |
 | `make fault-build CELL= FLAVOUR= CORNER=` | rebuild one cell's job and its library with no dependency check, for a planted fault |
 
@@ -122,12 +134,16 @@ The planted fault `tests/faults/sl_uses_r_models.patch` gives the SL flavour the
 
 ## Figures
 
-From `signoff run signoff/ervolt.toml` on the sample set at tt0p70 (`build/signoff/ervolt/report.json`, the run made for this revision):
+These come from `signoff run signoff/ervolt.toml` on the sample set at tt0p70. `reports/signoff-sample.md` summarises that run's `report.json`, and `.ci/run` prints the same summary for its own run.
 
 | Figure | Value | Bound |
 |---|---|---|
-| kit median error, tt0p70, plain netlists | 2.34 % (of 2,352 entries) | 25 % |
-| arcs items passed | 135 of 135 | 5 % or 2 ps |
+| kit median error, tt0p70, plain netlists | 2.40 % of 8,232 entries (furthest cell NAND3xp33 R, 3.01 %) | 25 % |
+| arcs items passed (delay, slew, capacitance, leakage, energy) | 414 of 414 | 5 % or 2 ps for delay and slew |
+| worst delay error between grid points, R / L / SL | -2.43 % / -2.43 % / -2.21 % | 5 % or 2 ps |
+| worst slew error between grid points, R / L / SL | -2.40 % / -2.43 % / -1.48 % | 5 % or 2 ps |
+| planted fault `sl_uses_r_models` | caught on INVx1 SL rising delay, +39.4 % | must fail |
+| `.ci/run` on two cores (`taskset -c 0,1`), clean clone, empty HOME | 6 min 35 s | 60 minutes |
 
 ## Repository layout
 
