@@ -8,7 +8,7 @@ namespace eval ::deck_test {
     variable spec {
         cell NAND3xp33_ASAP7_75t_R arc A_Y corner tt0p70 label {NAND3xp33_ASAP7_75t_R A->Y case}
         vdd 0.7 temp 25 models models.pm netlist cell.sp ports {VSS VDD A B C Y} inputs {A B C}
-        tstart 10e-12 input_pct_rise 50 input_pct_fall 50 output_pct 50 lower_pct 10 upper_pct 90
+        tstart 10e-12 input_pct_rise 50 input_pct_fall 50 output_pct 50 lower_pct 10 upper_pct 90 derate 1
         pin A output Y side {B 1 C 0} other_loads {CON 1e-15} nodeset {y 1 con 0}
         input_start 0 output_start 1
     }
@@ -86,6 +86,12 @@ test deck-2.1 {the ramp's 10 to 90 % time equals the slew} -body {
         expr {0.8 * [dict get [::ervolt::deck::point_timing $slew 0.72 0.7 0] ramp]}
     }
 } -match close -result {5e-12 20e-12 320e-12}
+
+test deck-2.1b {other slew thresholds and a derate stretch the ramp} -body {
+    # 20 to 80 % holds 0.6 of the swing; a derate of 0.5 halves the full swing
+    list [dict get [::ervolt::deck::point_timing 30 0.72 0.7 0 0.6 1.0] ramp] \
+        [dict get [::ervolt::deck::point_timing 30 0.72 0.7 0 0.8 0.5] ramp]
+} -match close -result {50e-12 18.75e-12}
 
 test deck-2.2 {the first window is the ramp and the settling estimate} -body {
     # 25 ps ramp and 100 + 40 * 2.88 = 215.2 ps, scaled by (0.7 / 0.6)^2 at 0.6 V

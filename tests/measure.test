@@ -9,7 +9,7 @@ namespace eval ::measure_test {
     # an INVx1 arc at 0.70 V with the thresholds of the shipped ASAP7 headers
     variable spec {
         label {INVx1_ASAP7_75t_R A->Y state 0 at tt0p70} vdd 0.7 tstart 10e-12
-        input_pct_rise 50 input_pct_fall 50 output_pct 50 lower_pct 10 upper_pct 90
+        input_pct_rise 50 input_pct_fall 50 output_pct 50 lower_pct 10 upper_pct 90 derate 1
         input_start 0 output_start 1
     }
     variable point {label p0_0 slew 20 load 2.88 ramp 25e-12 window 240.2e-12}
@@ -127,12 +127,13 @@ test measure-2.2 {supply energy and input charge carry the sign of the energy dr
 } -match close -result {-4.820032e-17 1.651181e-15 4.30371e-16 -4.30459e-16 240.2e-12 240.2e-12}
 
 test measure-2.3 {each edge takes the input threshold of its own direction} -body {
-    # rising input at 40 %: 10 + 10 = 20 ps; falling input at 60 %: 250.2 + 15 = 265.2 ps
+    # rising input at 40 %: 10 + 0.4 * 25 = 20 ps; falling input reaches 60 % of the
+    # supply after 40 % of its ramp: 250.2 + 10 = 260.2 ps
     set first [::measure_test::judge {} {input_pct_rise 40 input_pct_fall 60}]
-    # and swapped: 10 + 15 = 25 ps and 250.2 + 10 = 260.2 ps
+    # and swapped: 10 + 15 = 25 ps and 250.2 + 15 = 265.2 ps
     set second [::measure_test::judge {} {input_pct_rise 60 input_pct_fall 40}]
     concat [::measure_test::timing $first] [::measure_test::timing $second]
-} -match close -result {20.62785 22.68083 17.8756 28.6633 15.62785 22.68083 22.8756 28.6633}
+} -match close -result {20.62785 22.68083 22.8756 28.6633 15.62785 22.68083 17.8756 28.6633}
 
 test measure-2.4 {a positive unate arc files edge 1 as the rising output} -body {
     set verdict [::measure_test::judge {v0 0 v1 0.7 v2 1e-7} {output_start 0}]

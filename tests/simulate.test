@@ -54,7 +54,7 @@ proc ::simulate_test::spec {cell flavour pin output side outputStart {corner tt0
         temp [dict get $conditions temp] models $models \
         netlist [netlist $cell $flavour] ports $ports inputs $inputs \
         tstart $::ervolt::characterise::tstart \
-        input_pct_rise 50 input_pct_fall 50 output_pct 50 lower_pct 10 upper_pct 90 \
+        input_pct_rise 50 input_pct_fall 50 output_pct 50 lower_pct 10 upper_pct 90 derate 1 \
         label "$full $pin->$output at $corner" arc ${pin}_$output pin $pin output $output \
         side $side other_loads {} nodeset [dict create [string tolower $output] $outputStart] \
         input_start 0 output_start $outputStart]
@@ -78,8 +78,8 @@ proc ::simulate_test::inverter_run {} {
 # Pass each point's timing through a script that may change the dict in $timing.
 proc ::simulate_test::wrap_timing {script} {
     rename ::ervolt::deck::point_timing ::simulate_test::plain_timing
-    proc ::ervolt::deck::point_timing {slew load vdd doublings} [string cat \
-        {set timing [::simulate_test::plain_timing $slew $load $vdd $doublings]} \n \
+    proc ::ervolt::deck::point_timing {slew load vdd doublings args} [string cat \
+        {set timing [::simulate_test::plain_timing $slew $load $vdd $doublings {*}$args]} \n \
         $script \n {return $timing}]
 }
 

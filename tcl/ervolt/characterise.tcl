@@ -50,8 +50,13 @@ proc ::ervolt::characterise::judge_point {values problems spec point} {
     foreach edge {1 2} begin [list $tstart [expr {$tstart + $window}]] {
         set input_rises [expr {($edge == 1) != [dict get $spec input_start]}]
         set output_rises [expr {($edge == 1) != [dict get $spec output_start]}]
-        set pct [dict get $spec [expr {$input_rises ? "input_pct_rise" : "input_pct_fall"}]]
-        set input_cross [expr {$begin + $ramp * $pct / 100.0}]
+        # a falling ramp reaches a threshold of pct % of the supply after (100 - pct) % of it
+        if {$input_rises} {
+            set share [expr {[dict get $spec input_pct_rise] / 100.0}]
+        } else {
+            set share [expr {1.0 - [dict get $spec input_pct_fall] / 100.0}]
+        }
+        set input_cross [expr {$begin + $ramp * $share}]
         set delay [expr {[dict get $values m$edge] - $input_cross}]
         set transition [expr {abs([dict get $values u$edge] - [dict get $values l$edge])}]
         if {$transition < $min_transition} {
@@ -91,7 +96,8 @@ proc ::ervolt::characterise::run_state {spec slews loads folder} {
                     window doublings"
             }
             set timing [::ervolt::deck::point_timing [lindex $slews $i] [lindex $loads $j] \
-                $vdd $doublings]
+                $vdd $doublings [expr {([dict get $spec upper_pct] - [dict get $spec lower_pct]) / 100.0}] \
+                [dict get $spec derate]]
             lappend points [dict merge $timing [dict create label $label i $i j $j \
                 slew [lindex $slews $i] load [lindex $loads $j] doublings $doublings]]
         }
@@ -273,7 +279,8 @@ proc ::ervolt::characterise::job {cell flavour corner} {
         input_pct_fall [dict get $header input_threshold_pct_fall] \
         output_pct [dict get $header output_threshold_pct_rise] \
         lower_pct [dict get $header slew_lower_threshold_pct_rise] \
-        upper_pct [dict get $header slew_upper_threshold_pct_rise]]
+        upper_pct [dict get $header slew_upper_threshold_pct_rise] \
+        derate [dict get $header slew_derate_from_library]]
     foreach name {output_threshold_pct slew_lower_threshold_pct slew_upper_threshold_pct} {
         if {[dict get $header ${name}_rise] != [dict get $header ${name}_fall]} {
             error "ervolt: $shipped: $name differs between rise and fall, which is not built yet"

@@ -7,10 +7,7 @@ proc ::ervolt::deck::template {name} {
     if {![file readable $path]} {
         error "ervolt: deck template $path is missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [::ervolt::util::read_file $path]
 }
 
 # Fill a template, failing on any placeholder left over.
@@ -30,9 +27,10 @@ proc ::ervolt::deck::seconds {value} {
     return [format %.6g $value]
 }
 
-# Window and time step of one point, in seconds.
-proc ::ervolt::deck::point_timing {slew load vdd doublings} {
-    set ramp [expr {$slew * 1e-12 / 0.8}]
+# Window and time step of one point, in seconds. The ramp's full swing takes
+# the slew over the share of the swing between the slew thresholds, times the derate.
+proc ::ervolt::deck::point_timing {slew load vdd doublings {swing_share 0.8} {derate 1.0}} {
+    set ramp [expr {$slew * 1e-12 * $derate / $swing_share}]
 
     # estimate the settling time from a weak cell, scaled for supply
     set settle [expr {(100e-12 + 40e-12 * $load) * pow(0.7 / $vdd, 2)}]

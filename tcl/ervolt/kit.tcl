@@ -46,15 +46,20 @@ proc ::ervolt::kit::env_path {name} {
     return $::env($name)
 }
 
-proc ::ervolt::kit::flavour {name {key ""}} {
-    variable flavours
-    if {![dict exists $flavours $name]} {
-        error "ervolt: unknown flavour '$name' (known: [join [dict keys $flavours] {, }])"
+# Look up an entry of one of the tables, failing on an unknown name.
+proc ::ervolt::kit::lookup {table kind name key} {
+    if {![dict exists $table $name]} {
+        error "ervolt: unknown $kind '$name' (known: [join [dict keys $table] {, }])"
     }
     if {$key eq ""} {
-        return [dict get $flavours $name]
+        return [dict get $table $name]
     }
-    return [dict get $flavours $name $key]
+    return [dict get $table $name $key]
+}
+
+proc ::ervolt::kit::flavour {name {key ""}} {
+    variable flavours
+    return [lookup $flavours flavour $name $key]
 }
 
 proc ::ervolt::kit::flavour_names {} {
@@ -84,21 +89,12 @@ proc ::ervolt::kit::cell_names {} {
 
 proc ::ervolt::kit::set_cells {name} {
     variable sets
-    if {![dict exists $sets $name]} {
-        error "ervolt: unknown cell set '$name' (known: [join [dict keys $sets] {, }])"
-    }
-    return [dict get $sets $name]
+    return [lookup $sets "cell set" $name ""]
 }
 
 proc ::ervolt::kit::corner {name {key ""}} {
     variable corners
-    if {![dict exists $corners $name]} {
-        error "ervolt: unknown corner '$name' (known: [join [dict keys $corners] {, }])"
-    }
-    if {$key eq ""} {
-        return [dict get $corners $name]
-    }
-    return [dict get $corners $name $key]
+    return [lookup $corners corner $name $key]
 }
 
 proc ::ervolt::kit::corner_names {} {

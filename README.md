@@ -143,7 +143,7 @@ These come from `signoff run signoff/ervolt.toml` on the sample set at tt0p70. `
 | worst delay error between grid points, R / L / SL | -2.43 % / -2.43 % / -2.21 % | 5 % or 2 ps |
 | worst slew error between grid points, R / L / SL | -2.40 % / -2.43 % / -1.48 % | 5 % or 2 ps |
 | planted fault `sl_uses_r_models` | caught on INVx1 SL rising delay, +39.4 % | must fail |
-| `.ci/run` on two cores (`taskset -c 0,1`), clean clone, empty HOME | 6 min 35 s | 60 minutes |
+| `.ci/run` on two cores (`taskset -c 0,1`), clean clone, empty HOME | 7 min 19 s | 60 minutes |
 
 ## Repository layout
 
