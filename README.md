@@ -37,7 +37,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 ## Cells, flavours and corners
 
-Ervolt characterises the cells AOI22xp5, OAI21xp5, FAx1, XNOR2xp5, NAND3xp33 and BUFx8, with INVx1 and NAND2xp5 as supporting cells, because Yosys cannot map a design without an inverter and a two-input NAND or NOR. Each cell is built in the three threshold flavours.
+The cells are AOI22xp5, OAI21xp5, FAx1, XNOR2xp5, NAND3xp33 and BUFx8, with INVx1 and NAND2xp5 as supporting cells, because Yosys cannot map a design without an inverter and a two-input NAND or NOR. Each cell is built in the three threshold flavours. The sample set is built now, and AOI22xp5, OAI21xp5, FAx1 and BUFx8 stand on the pending list.
 
 | Flavour | Cell suffix | Kit netlist | Devices | Shipped Liberty |
 |---|---|---|---|---|
