@@ -18,7 +18,7 @@ all: libs
 
 # one library per flavour and corner, from one fragment per cell
 LIBS := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),build/lib/$(SET)/$(corner)/ervolt_$(flavour)_$(corner).lib))
-MAPS := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),build/map/$(SET)/$(corner)/$(flavour)/add4.v))
+MAPS := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),build/map/$(SET)/$(corner)/$(flavour)/add4.proved))
 libs: $(LIBS) $(MAPS)
 
 define flavour_rules
@@ -35,7 +35,7 @@ build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib: $(foreach cell,$(CELLS),build/cells/
 	$(ERVOLT) assemble $(2) $(1) $(SET)
 
 # map the adder with the library and prove it equal to its RTL
-build/map/$(SET)/$(1)/$(2)/add4.v: build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib designs/add4.v
+build/map/$(SET)/$(1)/$(2)/add4.proved: build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib designs/add4.v
 	$(ERVOLT) map $(2) $(1) $(SET)
 endef
 $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(eval $(call corner_rules,$(corner),$(flavour)))))

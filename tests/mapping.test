@@ -30,6 +30,18 @@ test mapping-1.4 {a missing design fails} -body {
         [file join $::mapping_test::cases mapping_cells.lib] [file join $::mapping_test::folder missing]
 } -returnCodes error -match glob -result {ervolt: cannot read *no_such_design.v}
 
+test mapping-1.5 {a proved mapping leaves its stamp, and a failed run in the same folder removes it} -body {
+    set folder [file join $::mapping_test::folder stamp]
+    ::ervolt::mapping::map $::mapping_test::design add4 \
+        [file join $::mapping_test::cases mapping_cells.lib] $folder
+    set before [file exists [file join $folder add4.proved]]
+    catch {
+        ::ervolt::mapping::map $::mapping_test::design add4 \
+            [file join $::mapping_test::cases mapping_inverter_only.lib] $folder
+    }
+    list $before [file exists [file join $folder add4.proved]]
+} -result {1 0}
+
 # map the planted design, then prove its netlist against the true adder
 test mapping-2.1 {the proof fails on a netlist that differs from the design in one input state} -body {
     set folder [file join $::mapping_test::folder wrong]

@@ -28,6 +28,10 @@ proc ::ervolt::mapping::map {design top liberty folder} {
         }
     }
     file mkdir $folder
+
+    # the stamp is make's target, written only after the proof
+    set stamp [file join $folder $top.proved]
+    file delete $stamp
     set netlist [file join $folder $top.v]
     set report [file join $folder $top.stat]
 
@@ -56,6 +60,7 @@ proc ::ervolt::mapping::map {design top liberty folder} {
     }
 
     prove $design $top $liberty $netlist $folder
+    ::ervolt::util::write_file $stamp "$cells\n"
     ::ervolt::util::progress "mapped $top with [file tail $liberty]: [join [lmap {name count} $cells {
         format "%d %s" $count $name}] {, }], proved equal to [file tail $design]"
     return $cells

@@ -104,7 +104,7 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `build/cells/CORNER/FLAVOUR/CELL.lib`, `CELL.tcl` | one cell's Liberty fragment and its measured data |
 | `build/netlists/FLAVOUR/CELL.sp` | prepared flat netlists |
 | `build/runs/CORNER/CELL/` | decks and ngspice logs of each job |
-| `build/map/SET/CORNER/FLAVOUR/add4.v` | the mapped adder, with its Yosys logs |
+| `build/map/SET/CORNER/FLAVOUR/add4.v`, `add4.proved` | the mapped adder with its Yosys logs, and a stamp written only after the proof |
 | `build/signoff/ervolt/report.json` | the sign-off report |
 | `reports/signoff-sample.md` | a committed summary of one sign-off run, written by `bin/ervolt report` |
 | `lib/ervolt_R_tt0p70.lib` | a committed sample, written by `bin/ervolt assemble R tt0p70 sample`; `signoff` checks that it equals the one just built |
