@@ -137,5 +137,20 @@ test writer-4.2 {a shipped file whose header disagrees stops the assembly} -body
     ::writer_test::assemble [file join $::writer_test::cases liberty_small.lib]
 } -returnCodes error -match glob -result {ervolt: nom_voltage differs between *liberty_small.lib and *}
 
+test writer-3.3 {pin capacitance takes the largest charge in either order} {
+    # 0.42 fC and 0.35 fC over 0.7 V: the larger gives 0.6 fF
+    lmap charges {{0.42e-15 0.35e-15} {0.35e-15 0.42e-15}} {
+        format %.4g [::ervolt::characterise::capacitance $charges 0.7]
+    }
+} {6e-16 6e-16}
+
+test writer-3.4 {pin capacitance with no charge fails} -body {
+    ::ervolt::characterise::capacitance {} 0.7
+} -returnCodes error -result {ervolt: no input charge to take a capacitance from}
+
+test writer-3.5 {a garbled charge fails} -body {
+    ::ervolt::characterise::capacitance {0.4e-15 nan} 0.7
+} -returnCodes error -result {ervolt: input charge 'nan' is not a number}
+
 removeDirectory writer_runs
 cleanupTests

@@ -213,6 +213,19 @@ proc ::ervolt::characterise::internal_energy {supply load vdd output_rises leaka
     return [expr {$supply - $load_energy - $leakage * $window}]
 }
 
+# Pin capacitance: the largest charge over the pin's side states, over the swing.
+proc ::ervolt::characterise::capacitance {charges vdd} {
+    if {[llength $charges] == 0} {
+        error "ervolt: no input charge to take a capacitance from"
+    }
+    foreach charge $charges {
+        if {![::ervolt::util::is_number $charge]} {
+            error "ervolt: input charge '$charge' is not a number"
+        }
+    }
+    return [expr {[::tcl::mathfunc::max {*}$charges] / $vdd}]
+}
+
 # Characterise one cell in one flavour at one direct corner.
 proc ::ervolt::characterise::job {cell flavour corner} {
     variable tstart
@@ -382,8 +395,8 @@ proc ::ervolt::characterise::job {cell flavour corner} {
             set slews_seen [lsort -real -unique [concat {*}[lmap arc $arcs {
                 expr {[dict get $arc input] eq $port ? [dict get $arc slews] : {}}}]]]
             dict set pins $port [dict create direction input \
-                rise_capacitance [expr {[::tcl::mathfunc::max {*}[dict get $charges $port,rise]] / $vdd}] \
-                fall_capacitance [expr {[::tcl::mathfunc::max {*}[dict get $charges $port,fall]] / $vdd}] \
+                rise_capacitance [capacitance [dict get $charges $port,rise] $vdd] \
+                fall_capacitance [capacitance [dict get $charges $port,fall] $vdd] \
                 max_transition [lindex $slews_seen end]]
         } elseif {$port in $outputs} {
             set loads_seen [lsort -real -unique [concat {*}[lmap arc $arcs {

@@ -93,7 +93,7 @@ proc ::ervolt::ngspice::points {text} {
             if {![string match $prefix* $name]} {
                 continue
             }
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            if {![::ervolt::util::is_number $value]} {
                 error "ervolt: garbled ngspice log: '$line' in point $label"
             }
             dict set result $label values [string range $name [string length $prefix] end] $value

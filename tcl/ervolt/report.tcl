@@ -35,7 +35,7 @@ proc ::ervolt::report::worst_arcs {report} {
         set place [expr {[string match */between $name] ? "between" : "grid"}]
         set table [dict get $item table_ps]
         foreach reference [dict get $item ngspice_ps] {
-            if {![string is double -strict $table] || ![string is double -strict $reference]
+            if {![::ervolt::util::is_number $table] || ![::ervolt::util::is_number $reference]
                     || $reference == 0} {
                 error "ervolt: arcs item $name has an unusable value ($table against $reference)"
             }

@@ -22,6 +22,11 @@ proc ::ervolt::util::write_file {path text} {
     file rename -force $temporary $path
 }
 
+# A finite decimal number; string is double also takes nan and inf.
+proc ::ervolt::util::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 proc ::ervolt::util::progress {message} {
     puts "ervolt: $message"
     flush stdout
