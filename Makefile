@@ -4,15 +4,22 @@ SET ?= sample
 FLAVOURS := R L SL
 CORNERS := tt0p70
 ERVOLT := bin/ervolt
-CELLS := $(shell $(ERVOLT) cells $(SET))
-ifeq ($(strip $(CELLS)),)
+
+# the set's cells as FLAVOUR/CELL words, read from signoff/cells-$(SET).toml
+MEMBERS := $(shell $(ERVOLT) cells $(SET))
+ifeq ($(strip $(MEMBERS)),)
 $(error cell set '$(SET)' is unknown or bin/ervolt does not start)
 endif
+cells_of = $(patsubst $(1)/%,%,$(filter $(1)/%,$(MEMBERS)))
 
 MAKEFLAGS += -j$(shell nproc) --no-print-directory
-SOURCES := $(wildcard tcl/ervolt/*.tcl) $(wildcard templates/*.sp)
 
-.PHONY: all libs test fault-build clean
+# the sources that shape each step's output, so that a change elsewhere reruns no ngspice job
+NETLIST_SOURCES := tcl/ervolt/kit.tcl tcl/ervolt/netlist.tcl
+RUN_SOURCES := $(NETLIST_SOURCES) $(addprefix tcl/ervolt/,util.tcl liberty.tcl lef.tcl arcs.tcl \
+	deck.tcl ngspice.tcl characterise.tcl jobs.tcl) $(wildcard templates/*.sp)
+
+.PHONY: all libs runs report test fault-build clean
 .SECONDARY:
 all: libs
 
@@ -20,31 +27,51 @@ all: libs
 LIBS := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),build/lib/$(SET)/$(corner)/ervolt_$(flavour)_$(corner).lib))
 MAPS := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),build/map/$(SET)/$(corner)/$(flavour)/add4.proved))
 libs: $(LIBS) $(MAPS)
+	@$(ERVOLT) runs $(SET) $(CORNERS)
 
 define flavour_rules
-build/netlists/$(1)/%.sp: tcl/ervolt/kit.tcl tcl/ervolt/netlist.tcl
+build/netlists/$(1)/%.sp: $(NETLIST_SOURCES)
 	$(ERVOLT) prepare $$* $(1)
 endef
 $(foreach flavour,$(FLAVOURS),$(eval $(call flavour_rules,$(flavour))))
 
+# A cell's plan writes the make rules of its side-state jobs and its
+# fragment, so one job runs one arc and side state.
 define corner_rules
-build/cells/$(1)/$(2)/%.lib: build/netlists/$(2)/%.sp $(SOURCES)
-	$(ERVOLT) characterise $$* $(2) $(1)
+build/cells/$(1)/$(2)/%/plan.tcl build/cells/$(1)/$(2)/%/jobs.mk: build/netlists/$(2)/%.sp $(RUN_SOURCES)
+	$(ERVOLT) plan $$* $(2) $(1)
 
-build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib: $(foreach cell,$(CELLS),build/cells/$(1)/$(2)/$(cell).lib)
+build/cells/$(1)/$(2)/%/leakage.tcl: build/cells/$(1)/$(2)/%/plan.tcl
+	$(ERVOLT) leakage $$* $(2) $(1)
+
+build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib: $(foreach cell,$(call cells_of,$(2)),build/cells/$(1)/$(2)/$(cell).lib) \
+		tcl/ervolt/assemble.tcl signoff/pending
 	$(ERVOLT) assemble $(2) $(1) $(SET)
 
 # map the adder with the library and prove it equal to its RTL
-build/map/$(SET)/$(1)/$(2)/add4.proved: build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib designs/add4.v
+build/map/$(SET)/$(1)/$(2)/add4.proved: build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib designs/add4.v \
+		tcl/ervolt/mapping.tcl
 	$(ERVOLT) map $(2) $(1) $(SET)
 endef
 $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(eval $(call corner_rules,$(corner),$(flavour)))))
+
+JOB_RULES := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(foreach cell,$(call cells_of,$(flavour)),build/cells/$(corner)/$(flavour)/$(cell)/jobs.mk)))
+ifeq ($(filter test clean fault-build runs report,$(MAKECMDGOALS)),)
+include $(JOB_RULES)
+endif
 
 # Rebuild one cell's jobs and its library with no dependency check, for a planted fault.
 fault-build:
 	$(ERVOLT) prepare $(CELL) $(FLAVOUR)
 	$(ERVOLT) characterise $(CELL) $(FLAVOUR) $(CORNER)
 	$(ERVOLT) assemble $(FLAVOUR) $(CORNER) $(SET)
+
+runs:
+	$(ERVOLT) runs $(SET) $(CORNERS)
+
+# summarise the last sign-off run of this set
+report:
+	$(ERVOLT) report build/signoff/ervolt/report.json build/reports/signoff-$(SET).md $(SET) $(CORNERS)
 
 test:
 	sta -no_splash -no_init -exit tests/all.tcl

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 9
      - FAx1 CI to SN at 0.70 V is 42 ps with CON open and 49 ps with one INVx1 input on CON, which NLDM cannot express.
      - medium
-     - Load the second output as ``signoff`` does, confirmed at one point, keep real side-output loads in path decks and list the error. Not built yet.
-     - Pending (FAx1).
+     - The other output carries the same load as the timed output at every grid point, as the primary decks of ``signoff``'s arcs check load it (``arcs1-*.sp`` put the index load on CON and SN alike). That check also runs the other output at 0 or 0.72 fF and accepts the range. Path decks keep the real side-output loads (not built yet).
+     - ``tests/cells.test`` (cells-4.1: FAx1 SL CI to SN rise at 40 ps and 2.88 fF, 54.40 ps in Ervolt's deck and in ``signoff``'s; cells-4.2: 33.20 ps with CON open), and the full-set ``signoff`` run. The path part is pending (path correlation).
    * - 10
      - The budgets of the first plan put CI past 60 minutes on two cores.
      - high
@@ -70,8 +70,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 12
      - FAx1 R at 0.70 V with default options: the transient operating point did not converge in 12 minutes, and nothing bounded the job.
      - medium
-     - Every deck uses ``.option klu method=gear`` and a ``.nodeset`` from the logic state, iteration limits are counts, and a 10-minute watchdog per session turns a hang into a failure that names the cell, arc and point.
-     - ``tests/simulate.test`` (the watchdog fires on a deck that cannot finish). FAx1 itself is not built yet.
+     - Every deck uses ``.option klu method=gear`` and a ``.nodeset`` from the logic state, iteration limits are counts, and a 10-minute watchdog per session turns a hang into a failure that names the cell, arc and point. The stall that remained is row 16.
+     - ``tests/simulate.test`` (the watchdog fires on a deck that cannot finish), ``tests/cells.test`` (two points of FAx1 R's first arc in one session), and FAx1 in every flavour in the full-set run.
    * - 13
      - A deck with no ``.temp`` runs at 27 C while every corner is 25 C.
      - high
@@ -87,6 +87,16 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - high
      - gm/Id rows join the least squares, and the choice of reference current is made by measured noise. Not built yet.
      - Pending (device extraction).
+   * - 16
+     - FAx1 R and L stopped in their first arc (A to CON, side state 0) with "Timestep too small" at 10 to 60 fs, "trouble with node x0.n_m6_d", on the first point of the 10 ps slew. The kit's parasitic networks hold two 1e-5 Ω resistors in FAx1, whose conductance left every operating point to dynamic gmin stepping, and its inexact solution stalled the first time steps.
+     - high
+     - Netlist preparation writes every resistor below 1 Ω at 1 Ω, as in the netlist that ``signoff`` simulates for leakage (its arc decks use a 0.05 Ω floor). The operating point then converges without gmin stepping. Over the 15 cells of the sample, no delay or slew entry moved by more than 0.27 ps, and no entry of 10 ps or more by more than 0.11 %.
+     - ``tests/cells.test`` (cells-1.1 and 1.2: no gmin stepping with the floor, gmin stepping at every point without it), ``tests/netlist.test`` (the floor on a hand-made cell and on kit cells).
+   * - 17
+     - NAND3xp33 R at 0.60 V with every input low drew 30.2 pA with the kit's resistors, against 21.1 pA with those below 1 Ω raised to 1 Ω, so ``signoff`` found its leakage 45 % high (18.14 against 12.49 pW). With ngspice's default ``abstol`` of 1e-12 A the same state also parted by 3 % between solvers.
+     - high
+     - The resistor floor of row 16, and ``abstol=1e-15`` in the leakage deck. The supply current is still resolved in steps of 2^-42 A (0.23 pA, 1.1 % of this state), so ngspice's sparse solver lands 2.1 % from KLU. That figure stands on the pending list.
+     - ``tests/netlist.test`` (netlist-2.2: the flat netlist against the kit's nested cell with the floor, same solver, within 2 %; netlist-2.3: the kit's own resistors part by more than 2 %; netlist-2.2b: the sparse solver, a listed miss).
    * - R1
      - XNOR2xp5: a ``non_unate`` default arc holds the slower of A rising with B high and A falling with B low, so a path timed with it matches no real transition, and no side state reproduces the STA delay.
      - high
@@ -102,3 +112,28 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - medium
      - Commit one index per cell, flavour and table, the union of the points needed at every direct supply, and characterise every direct supply on it. Not built yet.
      - Pending (grid study).
+   * - W1
+     - nmos_rvt at Vgs 0.01 V: the ±1 mV difference of the terminal current gives gm/Id of 36.2 /V at Vds 0.53 V and 24.5 /V at 0.55 V in one sweep, so no fit can be within 5 % of both.
+     - high
+     - gm is taken from a low-frequency AC analysis of the terminal current, and the sweeps record every reference with its noise. Not built yet.
+     - Pending (device extraction).
+   * - W2
+     - Three ``no_corners`` device benches run once per corner, several at once from the project root, so a bench that fits and writes ``build/devices/`` has five writers on one file.
+     - medium
+     - ``make`` fits, and each bench simulates its held-out points in ``$SIGNOFF_DIR`` and scores the built model, writing nowhere else. Not built yet.
+     - Pending (device extraction).
+   * - W3
+     - Fusion chose η by 5 folds of at least 20 points, so it refused fewer than 100 points, and the curve could never reach fewer points than terms.
+     - medium
+     - Leave-one-out in closed form below 100 points, and the curve runs down to 40 points. Not built yet.
+     - Pending (device extraction).
+   * - W4
+     - One transient measures both edges of a grid point, so a count of transients per entry-edge read 0.5 for a clean run and 1.0 for a run that doubled every window.
+     - medium
+     - Count transients per grid point, with a floor of 1.0. Each side-state job prints its grid points and transients, and ``bin/ervolt runs`` adds them up per set.
+     - ``tests/cells.test`` (cells-2.1: one transient for both edges; cells-2.2: a doubled point counts twice), ``tests/runs.test``, and the full-set figure in the README.
+   * - W5
+     - FAx1's other-output load was left to choice and its test had no bound, so a deck with CON open (42 ps against 49 ps, CI to SN) could pass.
+     - medium
+     - The load is read from ``signoff``'s FAx1 deck (row 9) and matched at one point within 5 % or 2 ps, and a run with the other output open must differ by more than 5 %.
+     - ``tests/cells.test`` (cells-4.1 and 4.2).

@@ -2,7 +2,8 @@
 .include "@MODELS@"
 .include "@NETLIST@"
 .temp @TEMP@
-.option klu noinit
+* resolve supply currents of a few pA
+.option klu abstol=1e-15 noinit
 .param vsup=@VDD@
 
 vdd VDD 0 {vsup}

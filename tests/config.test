@@ -9,20 +9,6 @@ namespace eval ::config_test {
     }
 }
 
-test config-1.1 {each cell set of signoff lists the kit set in every flavour} -body {
-    set problems {}
-    foreach set {sample full} {
-        set listed [lsort [regexp -all -inline {[A-Za-z0-9]+_ASAP7_75t_[A-Z]+} \
-            [::config_test::text cells-$set.toml]]]
-        set expected [lsort [concat {*}[lmap flavour [::ervolt::kit::flavour_names] {
-            lmap cell [::ervolt::kit::set_cells $set] {::ervolt::kit::cell_name $cell $flavour}}]]]
-        if {$listed ne $expected} {
-            lappend problems "$set: $listed against $expected"
-        }
-    }
-    set problems
-} -result {}
-
 test config-1.2 {the kit table holds the corners of the locked limits, in order} -body {
     set text [::config_test::text ervolt.limits.toml]
     set corners {}
@@ -39,9 +25,5 @@ test config-1.3 {the configuration includes the locked limits and the chosen cel
     regexp {include = \["signoff/ervolt.limits.toml", "signoff/cells-\$set.toml"\]} \
         [::config_test::text ervolt.toml]
 } -result 1
-
-test config-1.4 {an unknown cell set fails} -body {
-    ::ervolt::kit::set_cells nokit
-} -returnCodes error -match glob -result {ervolt: unknown cell set 'nokit'*}
 
 cleanupTests

@@ -9,7 +9,7 @@ namespace eval ::deck_test {
         cell NAND3xp33_ASAP7_75t_R arc A_Y corner tt0p70 label {NAND3xp33_ASAP7_75t_R A->Y case}
         vdd 0.7 temp 25 models models.pm netlist cell.sp ports {VSS VDD A B C Y} inputs {A B C}
         tstart 10e-12 input_pct_rise 50 input_pct_fall 50 output_pct 50 lower_pct 10 upper_pct 90 derate 1
-        pin A output Y side {B 1 C 0} other_loads {CON 1e-15} nodeset {y 1 con 0}
+        pin A output Y side {B 1 C 0} other_outputs {CON} nodeset {y 1 con 0}
         input_start 0 output_start 1
     }
 }
@@ -186,7 +186,7 @@ test deck-3.7 {the active input starts at the level the spec gives} -body {
 
 test deck-3.8 {the output and the second output carry their loads} -body {
     ::deck_test::lines_matching [::deck_test::arc] {^(c\S+|x0) }
-} -result {{x0 VSS VDD A B C Y NAND3xp33_ASAP7_75t_R} {cload Y 0 {load}} {ccon CON 0 1e-15}}
+} -result {{x0 VSS VDD A B C Y NAND3xp33_ASAP7_75t_R} {cload Y 0 {load}} {ccon CON 0 {load}}}
 
 # Leakage deck
 

@@ -7,6 +7,7 @@ namespace eval ::netlist_test {
     variable cases [file join [file dirname [file normalize [info script]]] cases]
     variable scratch
     variable kitTexts {}
+    variable leakages {}
 }
 
 # make a scratch folder outside the checkout
@@ -60,12 +61,13 @@ proc ::netlist_test::farads {value} {
     return [expr {double($value)}]
 }
 
-# Count the kit's devices, resistors and capacitors of a cell, its called PM_ subcircuits included.
+# Count the kit's devices, resistors, resistors below 1 ohm and capacitors of a cell, its called
+# PM_ subcircuits included.
 proc ::netlist_test::kit_counts {flavour cell} {
     set text [kit_text $flavour]
     set lines [statements [subcircuit $text [::ervolt::kit::cell_name $cell $flavour]]]
     set counts [dict create ports [lrange [lindex $lines 0] 2 end] devices {} \
-        resistors 0 capacitors 0 capacitance 0.0]
+        resistors 0 small_resistors 0 capacitors 0 capacitance 0.0]
     foreach line [lrange $lines 1 end-1] {
         set words [regexp -inline -all {\S+} $line]
         switch -glob -- [lindex $words 0] {
@@ -90,7 +92,16 @@ proc ::netlist_test::count_element {countsName line} {
     upvar 1 $countsName counts
     set words [regexp -inline -all {\S+} $line]
     switch -glob -- [string tolower [lindex $words 0]] {
-        r* {dict incr counts resistors}
+        r* {
+            dict incr counts resistors
+            set ohms [lindex $words 3]
+            if {![string is double -strict $ohms]} {
+                error "resistor value is not a plain number: $line"
+            }
+            if {$ohms < 1.0} {
+                dict incr counts small_resistors
+            }
+        }
         c* {
             dict incr counts capacitors
             dict set counts capacitance [expr {[dict get $counts capacitance] + [farads [lindex $words 3]]}]
@@ -103,7 +114,7 @@ proc ::netlist_test::count_element {countsName line} {
 proc ::netlist_test::prepared_counts {path} {
     set lines [statements [read_text $path]]
     set counts [dict create ports [lrange [lindex $lines 0] 2 end] devices {} \
-        resistors 0 capacitors 0 capacitance 0.0]
+        resistors 0 small_resistors 0 capacitors 0 capacitance 0.0]
     foreach line [lrange $lines 1 end-1] {
         set words [regexp -inline -all {\S+} $line]
         if {[string match N* [lindex $words 0]]} {
@@ -127,33 +138,49 @@ proc ::netlist_test::prepare_case {cell} {
         [output_path cases $cell]]
 }
 
-# Run NAND3xp33 R prepared and nested side by side, and return the DC outputs and delays.
-proc ::netlist_test::simulate {flatPath} {
-    variable scratch
-    set folder [file join $scratch simulation]
-    file mkdir $folder
-    set text [kit_text R]
-    set cell NAND3xp33_ASAP7_75t_R
+# Raise every resistor below 1 ohm to 1 ohm.
+proc ::netlist_test::floor_resistors {block} {
+    set lines {}
+    foreach line [split $block \n] {
+        if {[regexp -nocase {^(r\S*\s+\S+\s+\S+\s+)(\S+)(.*)$} $line -> head ohms tail]} {
+            if {![string is double -strict $ohms]} {
+                error "resistor value is not a plain number: $line"
+            }
+            if {$ohms < 1.0} {
+                set line ${head}1$tail
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
 
-    # copy the kit's nested subcircuit with ngspice's device form
+# Copy the kit's nested subcircuit of an R cell as KIT_cell, with ngspice's device form.
+proc ::netlist_test::nested {cell floored} {
+    set text [kit_text R]
     set nested ""
     set start 0
     while {[set start [string first "\n.subckt PM_$cell%" $text $start]] >= 0} {
         set end [string first "\n.ends" $text $start]
-        append nested [string range $text [expr {$start + 1}] [expr {$end + 5}]] \n
+        set parasitic [string range $text [expr {$start + 1}] [expr {$end + 5}]]
+        # Preparation writes resistors below 1 ohm at 1 ohm, as signoff simulates the kit,
+        # so the nested copy that it is held against gets the same floor.
+        if {$floored} {
+            set parasitic [floor_resistors $parasitic]
+        }
+        append nested $parasitic \n
         set start $end
     }
     append nested [regsub "^.subckt $cell " [subcircuit $text $cell] ".subckt KIT_$cell "] \n
     set nested [regsub -all -line {^M} $nested N]
-    set nested [regsub -all {\sW=\S+} $nested ""]
+    return [regsub -all {\sW=\S+} $nested ""]
+}
 
-    # write the run folder
-    set vdd [::ervolt::kit::corner tt0p70 vdd]
-    set half [expr {$vdd / 2.0}]
-    # Tighten the tolerances for the operating point only, because with ngspice's defaults
-    # the two copies part by about 3e-7 of the output, too near the 1e-6 bound.
-    set operatingOptions "reltol=1e-6 vntol=1e-12 abstol=1e-16"
-
+# Write a run folder under the scratch folder with a nested copy and a deck, and return ngspice's log.
+proc ::netlist_test::run_ngspice {name nested deckLines} {
+    variable scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "osdi [::ervolt::kit::osdi_file]\nset num_threads=1"
     close $channel
@@ -161,7 +188,42 @@ proc ::netlist_test::simulate {flatPath} {
     puts $channel $nested
     close $channel
     set channel [open [file join $folder deck.sp] w]
-    puts $channel [join [list \
+    puts $channel [join $deckLines \n]
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    try {
+        return [exec ngspice -b deck.sp 2>@1]
+    } finally {
+        cd $here
+    }
+}
+
+# Read the last printed value of each name from an ngspice log.
+proc ::netlist_test::printed {log names} {
+    set result {}
+    foreach name $names {
+        set pattern "^[string map {( \\( ) \\)} $name]\\s*=\\s*(\\S+)"
+        set found [regexp -all -inline -line $pattern $log]
+        if {[llength $found] == 0} {
+            error "ngspice printed no $name:\n$log"
+        }
+        dict set result $name [lindex $found end]
+    }
+    return $result
+}
+
+# Run NAND3xp33 R prepared and nested side by side, and return the DC outputs and delays.
+proc ::netlist_test::simulate {flatPath} {
+    set cell NAND3xp33_ASAP7_75t_R
+    set vdd [::ervolt::kit::corner tt0p70 vdd]
+    set half [expr {$vdd / 2.0}]
+    # Tighten the tolerances for the operating point only, because with ngspice's defaults
+    # the two copies part by about 3e-7 of the output, too near the 1e-6 bound.
+    set operatingOptions "reltol=1e-6 vntol=1e-12 abstol=1e-16"
+
+    set log [run_ngspice simulation [nested $cell 1] [list \
         "* NAND3xp33 R prepared netlist against the kit's nested subcircuit" \
         ".include \"[::ervolt::kit::model_file tt]\"" \
         ".include \"$flatPath\"" \
@@ -186,27 +248,64 @@ proc ::netlist_test::simulate {flatPath} {
         "meas tran tkit trig v(c) val=$half rise=1 targ v(ykit) val=$half fall=1" \
         "print tflat tkit" \
         ".endc" \
-        ".end"] \n]
-    close $channel
+        ".end"]]
+    return [printed $log {v(yflat) v(ykit) tflat tkit}]
+}
 
-    # run ngspice in the folder and read the printed values
-    set here [pwd]
-    cd $folder
-    try {
-        set log [exec ngspice -b deck.sp 2>@1]
-    } finally {
-        cd $here
+# NAND3xp33 R leakage with every input low from Ervolt's own leakage deck on the prepared netlist.
+proc ::netlist_test::ervolt_leakage {corner} {
+    variable scratch
+    variable leakages
+    if {![dict exists $leakages $corner]} {
+        set conditions [::ervolt::kit::corner $corner]
+        set full [::ervolt::kit::cell_name NAND3xp33 R]
+        set inputs {A B C}
+        set spec [dict create cell $full corner $corner vdd [dict get $conditions vdd] \
+            temp [dict get $conditions temp] \
+            models [::ervolt::kit::model_file [dict get $conditions process]] \
+            netlist [output_path R NAND3xp33] ports [::ervolt::netlist::ports R NAND3xp33] \
+            inputs $inputs label "$full $corner"]
+        set states [::ervolt::characterise::leakage $spec $inputs \
+            [file join $scratch leakage ervolt_$corner]]
+        dict set leakages $corner [::ervolt::characterise::leakage_of $states {A 0 B 0 C 0}]
     }
-    set result {}
-    foreach name {v(yflat) v(ykit) tflat tkit} {
-        set pattern "^[string map {( \\( ) \\)} $name]\\s*=\\s*(\\S+)"
-        set found [regexp -all -inline -line $pattern $log]
-        if {[llength $found] == 0} {
-            error "ngspice printed no $name:\n$log"
-        }
-        dict set result $name [lindex $found end]
-    }
-    return $result
+    return [dict get $leakages $corner]
+}
+
+# The same from one operating point of the kit's nested subcircuit: supply current times supply.
+proc ::netlist_test::nested_leakage {corner floored {solver klu}} {
+    set cell NAND3xp33_ASAP7_75t_R
+    set conditions [::ervolt::kit::corner $corner]
+    set vdd [dict get $conditions vdd]
+    set name nested_${corner}_[expr {$floored ? "floored" : "kit"}]_[expr {$solver eq "" ? "sparse" : $solver}]
+    # Resolve currents to 1e-15 A, as the leakage deck does, because ngspice's default
+    # abstol of 1e-12 A leaves a 20 pA supply current a few percent apart between solvers.
+    set log [run_ngspice [file join leakage $name] \
+        [nested $cell $floored] [list \
+        "* NAND3xp33 R kit's nested subcircuit with every input low" \
+        ".include \"[::ervolt::kit::model_file [dict get $conditions process]]\"" \
+        ".include \"nested.sp\"" \
+        ".temp [dict get $conditions temp]" \
+        ".option $solver abstol=1e-15" \
+        "vdd vdd 0 $vdd" \
+        "xkit 0 vdd 0 0 0 y KIT_$cell" \
+        ".control" \
+        "set numdgt=12" \
+        "op" \
+        "let power = -i(vdd) * $vdd" \
+        "print power" \
+        ".endc" \
+        ".end"]]
+    return [dict get [printed $log power] power]
+}
+
+# Relative error of a value against a reference.
+proc ::netlist_test::error_of {value reference} {
+    return [expr {abs($value - $reference) / abs($reference)}]
+}
+
+proc ::netlist_test::picowatts {watts} {
+    return [format %.3f [expr {$watts * 1e12}]]
 }
 
 proc ::netlist_test::relative {a b} {
@@ -228,12 +327,13 @@ foreach {cell flavour models} {
         file tail [::ervolt::netlist::prepare $flavour $cell $path]
     } -result $cell.sp -output ""
 
-    test $id.header "$label header names the kit netlist and the flavour" -body {
-        lrange [split [::netlist_test::read_text $path] \n] 0 2
+    test $id.header "$label header names the kit netlist, the flavour and the resistor floor" -body {
+        lrange [split [::netlist_test::read_text $path] \n] 0 3
     } -match glob -result [list "\\* [::ervolt::kit::cell_name $cell $flavour] *" \
         "\\* Generated by Ervolt's netlist preparation from the kit netlist\
             \$PDK_ROOT/asap7/netlist/[::ervolt::kit::flavour $flavour netlist]" \
-        "\\* Flavour $flavour, *"]
+        "\\* Flavour $flavour, *" \
+        "\\* * resistors below 1 ohm written at 1 ohm"]
 
     test $id.ports "$label keeps the kit's ports in order" -body {
         set kit [dict get [::netlist_test::kit_counts $flavour $cell] ports]
@@ -272,6 +372,14 @@ foreach {cell flavour models} {
             [expr {[::netlist_test::relative [dict get $prepared capacitance] \
                 [dict get $kit capacitance]] <= 1e-6}]
     } -result {1 1 1}
+
+    test $id.floor "$label holds no resistor below 1 ohm, and its header counts the kit's" -body {
+        set small [dict get [::netlist_test::kit_counts $flavour $cell] small_resistors]
+        puts "    kit $small R below 1 ohm"
+        list [expr {$small > 0}] [dict get [::netlist_test::prepared_counts $path] small_resistors] \
+            [expr {[lindex [split [::netlist_test::read_text $path] \n] 3]
+                eq "* $small resistors below 1 ohm written at 1 ohm"}]
+    } -result {1 0 1}
 }
 unset cell flavour models path label id
 
@@ -288,6 +396,38 @@ test netlist-2.1 {NAND3xp33 R prepared and nested agree in ngspice} -body {
     list [expr {$dcError <= 1e-6}] [expr {$delayError <= 1e-4}] \
         [expr {[dict get $values tflat] > 1e-12}]
 } -result {1 1 1}
+
+# The leakage deck's solver and tolerances are kept, so the netlist alone differs.
+test netlist-2.2 {NAND3xp33 R leakage at 0.60 V, inputs low: Ervolt's deck and the floored nested kit agree within 2 %} -body {
+    set ervolt [::netlist_test::ervolt_leakage tt0p60]
+    set nested [::netlist_test::nested_leakage tt0p60 1]
+    set error [::netlist_test::error_of $ervolt $nested]
+    puts "    leakage, inputs low, 0.60 V: [::netlist_test::picowatts $ervolt] pW Ervolt,\
+        [::netlist_test::picowatts $nested] pW nested with the floor, [format %.2f [expr {$error * 100}]] %"
+    expr {$error <= 0.02}
+} -result 1
+
+# The supply current is resolved in steps of 2^-42 A (0.23 pA, 1.1 % of this state), so
+# ngspice's sparse solver lands a step or two away from KLU. The figure is printed and
+# stands on signoff/pending as build:leakage:solver-spread while it misses 2 %.
+test netlist-2.2b {NAND3xp33 R leakage at 0.60 V, inputs low, against the nested kit in ngspice's sparse solver} -body {
+    set ervolt [::netlist_test::ervolt_leakage tt0p60]
+    set nested [::netlist_test::nested_leakage tt0p60 1 ""]
+    set error [::netlist_test::error_of $ervolt $nested]
+    puts "    leakage, inputs low, 0.60 V: [::netlist_test::picowatts $ervolt] pW Ervolt (KLU),\
+        [::netlist_test::picowatts $nested] pW nested (sparse), [format %.2f [expr {$error * 100}]] %\
+        [expr {$error <= 0.02 ? "within 2 %" : "listed miss, beyond 2 %"}]"
+    expr {$error < 0.05}
+} -result 1
+
+test netlist-2.3 {the nested kit without the floor parts from Ervolt's leakage by more than 2 %} -body {
+    set ervolt [::netlist_test::ervolt_leakage tt0p60]
+    set nested [::netlist_test::nested_leakage tt0p60 0]
+    set error [::netlist_test::error_of $ervolt $nested]
+    puts "    leakage, inputs low, 0.60 V: [::netlist_test::picowatts $ervolt] pW Ervolt,\
+        [::netlist_test::picowatts $nested] pW nested without the floor, [format %.2f [expr {$error * 100}]] %"
+    expr {$error > 0.02}
+} -result 1
 
 # Flavour table fault
 
@@ -312,7 +452,7 @@ test netlist-3.2 {flavour table restored after the fault} {
 
 test netlist-4.1 {GOODx1 flattens into the hand-worked netlist} -body {
     set path [::netlist_test::prepare_case GOODx1]
-    join [lrange [split [string trim [::netlist_test::read_text $path]] \n] 3 end] \n
+    join [lrange [split [string trim [::netlist_test::read_text $path]] \n] 4 end] \n
 } -result [join {
     {.subckt GOODx1_ASAP7_75t_R VSS VDD A Y}
     {N0 N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=3}
@@ -410,6 +550,38 @@ test netlist-5.7 {SPICE numbers with and without scale} {
 test netlist-5.8 {garbled SPICE number fails} -body {
     ::ervolt::netlist::number 0.1x5f
 } -returnCodes error -result {ervolt: '0.1x5f' is not a SPICE number}
+
+# Resistor floor
+
+test netlist-6.1 {FLOORx1 writes resistors below 1 ohm at 1 ohm and keeps every other value as written} -body {
+    set path [::netlist_test::prepare_case FLOORx1]
+    join [lrange [split [string trim [::netlist_test::read_text $path]] \n] 4 end] \n
+} -result [join {
+    {.subckt FLOORx1_ASAP7_75t_R VSS VDD A Y}
+    {N0 Y N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=3}
+    {N1 Y N_M1_g VDD VDD pmos_rvt L=2e-08 nfin=3}
+    {* parasitic network PM_A}
+    {c_PM_A__1 PM_A__1 VSS 0.999}
+    {c_PM_A__2 PM_A__4 VSS 1e-5}
+    {r_PM_A__1 A PM_A__1 1}
+    {r_PM_A__2 PM_A__1 PM_A__4 1}
+    {r_PM_A__3 PM_A__4 PM_A__5 1}
+    {r_PM_A__4 PM_A__5 N_M0_g 1.001}
+    {R1 N_M0_g N_1 1}
+    {r2 N_1 N_2 1}
+    {r3 N_2 N_3 1000m}
+    {r4 N_3 N_M1_g 1.001}
+    {cc_1 Y N_M0_g 0.999}
+    {.ends}
+} \n]
+
+test netlist-6.2 {FLOORx1 header counts the four resistors below 1 ohm} -body {
+    lindex [split [::netlist_test::read_text [::netlist_test::prepare_case FLOORx1]] \n] 3
+} -result "* 4 resistors below 1 ohm written at 1 ohm"
+
+test netlist-6.3 {GOODx1 header counts no resistor below 1 ohm} -body {
+    lindex [split [::netlist_test::read_text [::netlist_test::prepare_case GOODx1]] \n] 3
+} -result "* 0 resistors below 1 ohm written at 1 ohm"
 
 # Clean up
 file delete -force $::netlist_test::scratch

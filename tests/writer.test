@@ -100,10 +100,9 @@ test writer-3.2 {the internal energy of a falling output keeps the load's energy
 } 9.9e-16
 
 # Assemble two cells in a scratch project root, each with its own shipped file.
-proc ::writer_test::assemble {second_shipped} {
+proc ::writer_test::assemble {second_shipped {pending ""}} {
     variable folder
     set saved_root $::ervolt::root
-    set saved_sets $::ervolt::kit::sets
     set root [file join $folder root]
     file delete -force $root
     set cells [file join $root build cells tt0p65 R]
@@ -116,14 +115,15 @@ proc ::writer_test::assemble {second_shipped} {
         ::ervolt::util::write_file [file join $cells $cell.tcl] $data
         ::ervolt::util::write_file [file join $cells $cell.lib] [::ervolt::writer::cell $data]
     }
+    ::ervolt::util::write_file [file join $root signoff cells-pair.toml] \
+        "\[library\]\ncells = \[\"INVx1_ASAP7_75t_R\", \"NAND3xp33_ASAP7_75t_R\"\]\n"
+    ::ervolt::util::write_file [file join $root signoff pending] $pending
     set ::ervolt::root $root
-    dict set ::ervolt::kit::sets pair {INVx1 NAND3xp33}
     try {
         ::ervolt::assemble::library R tt0p65 pair
         return [::ervolt::util::read_file [file join $root build lib pair tt0p65 ervolt_R_tt0p65.lib]]
     } finally {
         set ::ervolt::root $saved_root
-        set ::ervolt::kit::sets $saved_sets
     }
 }
 
@@ -136,6 +136,18 @@ test writer-4.1 {cells from two shipped files that agree assemble into one libra
 test writer-4.2 {a shipped file whose header disagrees stops the assembly} -body {
     ::writer_test::assemble [file join $::writer_test::cases liberty_small.lib]
 } -returnCodes error -match glob -result {ervolt: nom_voltage differs between *liberty_small.lib and *}
+
+test writer-4.3 {a cell that stands on the pending list at the corner is left out} -body {
+    set text [::writer_test::assemble [::ervolt::kit::liberty_file NAND3xp33 R] \
+        "ervolt:liberty:NAND3xp33_ASAP7_75t_R/tt0p65/present  delay +6.0 %\n"]
+    list [regexp -all {\n  cell \(} $text] [regexp {cell \(NAND3xp33_ASAP7_75t_R\)} $text]
+} -result {1 0}
+
+test writer-4.4 {a cell that stands on the pending list at another corner stays in} -body {
+    set text [::writer_test::assemble [::ervolt::kit::liberty_file NAND3xp33 R] \
+        "ervolt:liberty:NAND3xp33_ASAP7_75t_R/tt0p60/present  delay +6.0 %\n"]
+    regexp -all {\n  cell \(} $text
+} -result 2
 
 test writer-3.3 {pin capacitance takes the largest charge in either order} {
     # 0.42 fC and 0.35 fC over 0.7 V: the larger gives 0.6 fF

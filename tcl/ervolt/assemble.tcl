@@ -84,8 +84,22 @@ proc ::ervolt::assemble::header {name shipped vdd temperature templates} {
 # Write one library of a flavour and corner from the fragments of a cell set.
 proc ::ervolt::assemble::library {flavour corner set} {
     variable shared_keys
-    set cells [::ervolt::kit::set_cells $set]
     set conditions [::ervolt::kit::corner $corner]
+
+    # leave out the cells that miss a bound, as the pending list names them
+    set missed [::ervolt::pending::left_out [file join $::ervolt::root signoff pending] $corner]
+    set cells {}
+    foreach cell [::ervolt::kit::set_cells $set $flavour] {
+        if {[::ervolt::kit::cell_name $cell $flavour] in $missed} {
+            ::ervolt::util::progress "left out [::ervolt::kit::cell_name $cell $flavour]:\
+                it stands on signoff/pending"
+        } else {
+            lappend cells $cell
+        }
+    }
+    if {[llength $cells] == 0} {
+        error "ervolt: every cell of set $set in $flavour stands on signoff/pending at $corner"
+    }
     set name ervolt_${flavour}_$corner
     set folder [::ervolt::util::build_dir cells $corner $flavour]
 

@@ -73,9 +73,14 @@ proc ::ervolt::characterise::judge_point {values problems spec point} {
     return $result
 }
 
-# Run one arc and side state over its grid, doubling windows that do not settle.
-proc ::ervolt::characterise::run_state {spec slews loads folder} {
+# Run one arc and side state over its grid, doubling windows that do not
+# settle. The number of transients run, reruns included, goes to countVar.
+proc ::ervolt::characterise::run_state {spec slews loads folder {countVar ""}} {
     variable max_doublings
+    if {$countVar ne ""} {
+        upvar 1 $countVar transients
+    }
+    set transients 0
     set vdd [dict get $spec vdd]
     set waiting {}
     foreach i [lsearch -all $slews *] {
@@ -97,7 +102,7 @@ proc ::ervolt::characterise::run_state {spec slews loads folder} {
             }
             set timing [::ervolt::deck::point_timing [lindex $slews $i] [lindex $loads $j] \
                 $vdd $doublings [expr {([dict get $spec upper_pct] - [dict get $spec lower_pct]) / 100.0}] \
-                [dict get $spec derate]]
+                [dict get $spec derate] [dict get $spec largest_load]]
             lappend points [dict merge $timing [dict create label $label i $i j $j \
                 slew [lindex $slews $i] load [lindex $loads $j] doublings $doublings]]
         }
@@ -106,6 +111,7 @@ proc ::ervolt::characterise::run_state {spec slews loads folder} {
         set log [::ervolt::ngspice::run $run_folder [::ervolt::deck::arc $spec $points] \
             [dict get $spec label]]
         set measured [::ervolt::ngspice::points $log]
+        incr transients [llength $points]
 
         set waiting {}
         foreach point $points {
@@ -224,204 +230,4 @@ proc ::ervolt::characterise::capacitance {charges vdd} {
         }
     }
     return [expr {[::tcl::mathfunc::max {*}$charges] / $vdd}]
-}
-
-# Characterise one cell in one flavour at one direct corner.
-proc ::ervolt::characterise::job {cell flavour corner} {
-    variable tstart
-    set full [::ervolt::kit::cell_name $cell $flavour]
-    set conditions [::ervolt::kit::corner $corner]
-    if {[dict get $conditions method] ne "direct"} {
-        error "ervolt: corner $corner is written by supply interpolation, not by direct runs"
-    }
-    set vdd [dict get $conditions vdd]
-    set netlist [::ervolt::util::build_dir netlists $flavour $cell.sp]
-    if {![file readable $netlist]} {
-        error "ervolt: prepared netlist $netlist is missing (run: bin/ervolt prepare $cell $flavour)"
-    }
-    ::ervolt::util::progress "characterising $full at $corner ([format %.3f $vdd] V)"
-
-    # read the shipped cell for its pins, functions and grid
-    set shipped [::ervolt::kit::liberty_file $cell $flavour]
-    set header [::ervolt::liberty::header $shipped]
-    set info [::ervolt::liberty::cell $shipped $full]
-    set grid [::ervolt::liberty::cell_grid $info]
-    set inputs {}
-    set outputs {}
-    set functions {}
-    set ports [::ervolt::netlist::ports $flavour $cell]
-    foreach port $ports {
-        if {$port in {VDD VSS}} {
-            continue
-        }
-        if {![dict exists $info pins $port]} {
-            error "ervolt: $full: netlist port $port is not a pin of the shipped Liberty"
-        }
-        set pin [dict get $info pins $port]
-        switch -- [dict get $pin direction] {
-            input {lappend inputs $port}
-            output {
-                lappend outputs $port
-                dict set functions $port [dict get $pin function]
-            }
-            default {
-                error "ervolt: $full: pin $port is [dict get $pin direction], which is not built yet"
-            }
-        }
-    }
-    if {[llength $inputs] + [llength $outputs] != [dict size [dict get $info pins]]} {
-        error "ervolt: $full: the shipped Liberty has pins that the netlist lacks"
-    }
-
-    set units [dict create \
-        time [::ervolt::writer::unit_scale [dict get $header time_unit]] \
-        capacitance [::ervolt::writer::unit_scale [join [dict get $header capacitive_load_unit]]] \
-        leakage [::ervolt::writer::unit_scale [dict get $header leakage_power_unit]] \
-        voltage [::ervolt::writer::unit_scale [dict get $header voltage_unit]]]
-    dict set units energy [expr {[dict get $units capacitance] * [dict get $units voltage] ** 2}]
-
-    # the decks take slews in ps and loads in fF
-    if {[dict get $units time] != 1e-12 || [dict get $units capacitance] != 1e-15} {
-        error "ervolt: $shipped: time and load units other than 1ps and 1ff are not built yet"
-    }
-
-    set base [dict create cell $full corner $corner vdd $vdd temp [dict get $conditions temp] \
-        models [::ervolt::kit::model_file [dict get $conditions process]] \
-        netlist [file normalize $netlist] ports $ports inputs $inputs tstart $tstart \
-        input_pct_rise [dict get $header input_threshold_pct_rise] \
-        input_pct_fall [dict get $header input_threshold_pct_fall] \
-        output_pct [dict get $header output_threshold_pct_rise] \
-        lower_pct [dict get $header slew_lower_threshold_pct_rise] \
-        upper_pct [dict get $header slew_upper_threshold_pct_rise] \
-        derate [dict get $header slew_derate_from_library]]
-    foreach name {output_threshold_pct slew_lower_threshold_pct slew_upper_threshold_pct} {
-        if {[dict get $header ${name}_rise] != [dict get $header ${name}_fall]} {
-            error "ervolt: $shipped: $name differs between rise and fall, which is not built yet"
-        }
-    }
-    set runs [::ervolt::util::build_dir runs $corner $full]
-
-    # leakage in every input state
-    set leakage [leakage [dict merge $base [dict create label "$full $corner"]] $inputs \
-        [file join $runs leakage]]
-
-    # every arc and side state over the shipped grid
-    set arcs {}
-    set charges {}
-    foreach arc [::ervolt::arcs::enumerate $inputs $outputs $functions] {
-        set output [dict get $arc output]
-        set pin [dict get $arc input]
-        if {![dict exists $grid $output $pin]} {
-            error "ervolt: $full: the shipped Liberty has no tables for $pin -> $output"
-        }
-        set slews [dict get $grid $output $pin index_1]
-        set loads [dict get $grid $output $pin index_2]
-        set by_state {}
-        set states {}
-        foreach state [dict get $arc states] index [lsearch -all [dict get $arc states] *] {
-            set side [dict get $state side]
-            set positive [expr {[dict get $state sense] eq "positive_unate"}]
-            set start [dict merge $side [dict create $pin 0]]
-            set nodeset {}
-            foreach name $outputs {
-                set tree [::ervolt::arcs::parse [dict get $functions $name]]
-                dict set nodeset [string tolower $name] [::ervolt::arcs::evaluate $tree $start]
-            }
-            set label "$full $pin->$output state $index at $corner"
-            set spec [dict merge $base [dict create label $label arc ${pin}_$output \
-                pin $pin output $output side $side other_loads {} nodeset $nodeset \
-                input_start 0 output_start [expr {!$positive}]]]
-            ::ervolt::util::progress "running $label ([llength $slews] by [llength $loads] points)"
-            set results [run_state $spec $slews $loads [file join $runs ${pin}_$output s$index]]
-            set tables [tables $results $slews $loads]
-            dict set by_state $index [dict filter $tables key cell_* *_transition]
-
-            # internal energy: supply energy less the load's CV2 and leakage
-            foreach direction {rise fall} {
-                set rows {}
-                set output_rises [expr {$direction eq "rise"}]
-                set input_after [expr {$output_rises == $positive}]
-                set after [leakage_of $leakage [dict merge $start [dict create $pin $input_after]]]
-                foreach i [lsearch -all $slews *] {
-                    set row {}
-                    foreach j [lsearch -all $loads *] {
-                        set point [dict get $results p${i}_$j $direction]
-                        lappend row [internal_energy [dict get $point supply_energy] \
-                            [expr {[lindex $loads $j] * [dict get $units capacitance]}] $vdd \
-                            $output_rises $after [dict get $point window]]
-                    }
-                    lappend rows $row
-                }
-                dict set tables ${direction}_internal [dict create index_1 $slews index_2 $loads values $rows]
-
-                # input charge at the first point, for pin capacitance
-                set point [dict get $results p0_0 $direction]
-                set input_direction [expr {$input_after ? "rise" : "fall"}]
-                dict lappend charges $pin,$input_direction [expr {abs([dict get $point input_charge])}]
-            }
-            lappend states [dict merge $state [dict create tables $tables \
-                power_when [expr {[llength [dict get $arc states]] > 1 ? [dict get $state when] : ""}]]]
-        }
-
-        # timing groups: one per side state where there are several, and a default per sense
-        set groups {}
-        if {[llength $states] == 1} {
-            set only [lindex $states 0]
-            lappend groups [dict create sense [dict get $only sense] when "" \
-                tables [dict get $by_state 0]]
-        } else {
-            foreach state $states index [lsearch -all $states *] {
-                lappend groups [dict create sense [dict get $state sense] when [dict get $state when] \
-                    tables [dict get $by_state $index]]
-            }
-            foreach default [::ervolt::arcs::default_arcs $arc $by_state] {
-                lappend groups [dict create sense [dict get $default sense] when "" \
-                    tables [dict get $default tables]]
-            }
-        }
-        lappend arcs [dict create output $output input $pin states $states groups $groups \
-            slews $slews loads $loads]
-    }
-
-    # pins: capacitance is the largest charge over any side state, over the swing
-    set pins {}
-    foreach port $ports {
-        if {$port in $inputs} {
-            foreach direction {rise fall} {
-                if {![dict exists $charges $port,$direction]} {
-                    error "ervolt: $full: input $port drives no arc, so its capacitance is not measured"
-                }
-            }
-            set slews_seen [lsort -real -unique [concat {*}[lmap arc $arcs {
-                expr {[dict get $arc input] eq $port ? [dict get $arc slews] : {}}}]]]
-            dict set pins $port [dict create direction input \
-                rise_capacitance [capacitance [dict get $charges $port,rise] $vdd] \
-                fall_capacitance [capacitance [dict get $charges $port,fall] $vdd] \
-                max_transition [lindex $slews_seen end]]
-        } elseif {$port in $outputs} {
-            set loads_seen [lsort -real -unique [concat {*}[lmap arc $arcs {
-                expr {[dict get $arc output] eq $port ? [dict get $arc loads] : {}}}]]]
-            dict set pins $port [dict create direction output \
-                function [dict get $functions $port] max_capacitance [lindex $loads_seen end]]
-        }
-    }
-
-    # the cell's templates from the shipped header
-    set some_arc [lindex $arcs 0]
-    set rows [llength [dict get $some_arc slews]]
-    set columns [llength [dict get $some_arc loads]]
-    dict set units delay_template [template_for [dict get $header lu_table_template] \
-        input_net_transition total_output_net_capacitance $rows $columns]
-    dict set units power_template [template_for [dict get $header power_lut_template] \
-        input_transition_time total_output_net_capacitance $rows $columns]
-
-    set data [dict create cell $full short $cell flavour $flavour corner $corner vdd $vdd \
-        temp [dict get $conditions temp] shipped $shipped units $units \
-        area [::ervolt::lef::cell_area [::ervolt::kit::lef_file $flavour] $full] \
-        pins $pins leakage $leakage arcs $arcs]
-
-    set folder [::ervolt::util::build_dir cells $corner $flavour]
-    ::ervolt::util::write_file [file join $folder $cell.tcl] $data\n
-    ::ervolt::util::write_file [file join $folder $cell.lib] [::ervolt::writer::cell $data]\n
-    ::ervolt::util::progress "wrote [file join $folder $cell.lib]"
 }

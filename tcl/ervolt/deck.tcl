@@ -1,6 +1,9 @@
 # SPICE deck writing
 
-namespace eval ::ervolt::deck {}
+namespace eval ::ervolt::deck {
+    # largest load of the kit's 7 by 7 template, in fF, for which the settling estimate holds
+    variable reference_load 46.08
+}
 
 proc ::ervolt::deck::template {name} {
     set path [file join $::ervolt::root templates $name.sp]
@@ -29,11 +32,18 @@ proc ::ervolt::deck::seconds {value} {
 
 # Window and time step of one point, in seconds. The ramp's full swing takes
 # the slew over the share of the swing between the slew thresholds, times the derate.
-proc ::ervolt::deck::point_timing {slew load vdd doublings {swing_share 0.8} {derate 1.0}} {
+proc ::ervolt::deck::point_timing {slew load vdd doublings {swing_share 0.8} {derate 1.0}
+        {largest_load ""}} {
+    set reference_load $::ervolt::deck::reference_load
+    if {$largest_load eq ""} {
+        set largest_load $reference_load
+    }
     set ramp [expr {$slew * 1e-12 * $derate / $swing_share}]
 
-    # estimate the settling time from a weak cell, scaled for supply
-    set settle [expr {(100e-12 + 40e-12 * $load) * pow(0.7 / $vdd, 2)}]
+    # A cell's load index ends at the largest load it is sized to drive, so
+    # the weak-cell estimate is taken at the load's share of that largest load.
+    set scaled [expr {$load * $reference_load / $largest_load}]
+    set settle [expr {(100e-12 + 40e-12 * $scaled) * pow(0.7 / $vdd, 2)}]
     set window [expr {($ramp + $settle) * pow(2, $doublings)}]
 
     set step [expr {min(max($ramp / 25.0, 0.05e-12), 2e-12)}]
@@ -95,8 +105,8 @@ proc ::ervolt::deck::arc {spec points} {
         lappend sides "v[string tolower $pin] $pin 0 [expr {$value ? {{vsup}} : 0}]"
     }
     set loads {}
-    dict for {pin farads} [dict get $spec other_loads] {
-        lappend loads "c[string tolower $pin] $pin 0 $farads"
+    foreach pin [dict get $spec other_outputs] {
+        lappend loads "c[string tolower $pin] $pin 0 {load}"
     }
     set nodeset {}
     dict for {node value} [dict get $spec nodeset] {

@@ -23,12 +23,6 @@ namespace eval ::ervolt::kit {
         OAI21xp5  OA
     }
 
-    # cell sets: the sample runs in CI on every landing, the full set before a release
-    variable sets {
-        sample {INVx1 NAND2xp5 NAND3xp33 XNOR2xp5}
-        full   {INVx1 NAND2xp5 NAND3xp33 XNOR2xp5 AOI22xp5 OAI21xp5 FAx1 BUFx8}
-    }
-
     # corners of the limits file
     variable corners {
         tt0p70  {process tt vdd 0.70  temp 25 method direct}
@@ -87,9 +81,75 @@ proc ::ervolt::kit::cell_names {} {
     return [dict keys $cells]
 }
 
-proc ::ervolt::kit::set_cells {name} {
-    variable sets
-    return [lookup $sets "cell set" $name ""]
+# A cell set is the cell list of its sign-off file, so make and signoff
+# always see the same cells.
+proc ::ervolt::kit::set_file {name} {
+    return [file join $::ervolt::root signoff cells-$name.toml]
+}
+
+# Read the full cell names of a set as {cell flavour} pairs, in file order.
+proc ::ervolt::kit::set_members {name {path ""}} {
+    if {$path eq ""} {
+        set path [set_file $name]
+    }
+    if {![file exists $path]} {
+        set known [lmap file [glob -nocomplain -directory [file dirname $path] cells-*.toml] {
+            string range [file rootname [file tail $file]] 6 end}]
+        error "ervolt: unknown cell set '$name': no $path (known: [join [lsort $known] {, }])"
+    }
+    set text [regsub -all -line {#.*$} [::ervolt::util::read_file $path] ""]
+    if {![regexp {(?:^|\n)\s*\[library\]\s*\n\s*cells\s*=\s*\[([^\]]*)\]} $text -> body]} {
+        error "ervolt: $path has no cells = \[...\] list under \[library\]"
+    }
+    set members {}
+    foreach item [split $body ,] {
+        set item [string trim $item]
+        if {$item eq ""} {
+            continue
+        }
+        if {![regexp {^"([A-Za-z0-9_]+)"$} $item -> full]} {
+            error "ervolt: $path: '$item' in the cell list is not a quoted cell name"
+        }
+        lappend members [split_name $full $path]
+    }
+    if {[llength $members] == 0} {
+        error "ervolt: $path lists no cells"
+    }
+    if {[llength [lsort -unique $members]] != [llength $members]} {
+        error "ervolt: $path lists a cell twice"
+    }
+    return $members
+}
+
+# Split a full cell name into the cell and its flavour.
+proc ::ervolt::kit::split_name {full where} {
+    variable flavours
+    variable cells
+    dict for {flavour entry} $flavours {
+        set suffix [dict get $entry suffix]
+        if {[string match *$suffix $full]} {
+            set cell [string range $full 0 end-[string length $suffix]]
+            if {![dict exists $cells $cell]} {
+                error "ervolt: $where: cell $cell of $full is not in the cell table\
+                    (known: [join [dict keys $cells] {, }])"
+            }
+            return [list $cell $flavour]
+        }
+    }
+    error "ervolt: $where: $full ends in no flavour suffix of the kit"
+}
+
+# The cells of a set in one flavour.
+proc ::ervolt::kit::set_cells {name flavour} {
+    flavour $flavour
+    set cells {}
+    foreach member [set_members $name] {
+        lassign $member cell member_flavour
+        if {$member_flavour eq $flavour} {
+            lappend cells $cell
+        }
+    }
+    return $cells
 }
 
 proc ::ervolt::kit::corner {name {key ""}} {

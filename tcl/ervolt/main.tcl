@@ -2,82 +2,102 @@
 
 source [file join [file dirname [info script]] ervolt.tcl]
 
+namespace eval ::ervolt {
+    # command, its arguments, and the procedure that runs it
+    variable commands {
+        prepare     {{CELL FLAVOUR} ::ervolt::command_prepare}
+        plan        {{CELL FLAVOUR CORNER} ::ervolt::jobs::write_plan}
+        leakage     {{CELL FLAVOUR CORNER} ::ervolt::command_leakage}
+        state       {{CELL FLAVOUR CORNER ARC STATE} ::ervolt::command_state}
+        finish      {{CELL FLAVOUR CORNER} ::ervolt::command_finish}
+        characterise {{CELL FLAVOUR CORNER} ::ervolt::jobs::characterise}
+        assemble    {{FLAVOUR CORNER SET} ::ervolt::assemble::library}
+        map         {{FLAVOUR CORNER SET} ::ervolt::command_map}
+        report      {{REPORT_JSON OUTPUT_MD SET CORNER...} ::ervolt::command_report}
+        runs        {{SET CORNER...} ::ervolt::command_runs}
+        pending     {{PENDING_LIST} ::ervolt::command_pending}
+        cells       {{SET} ::ervolt::command_cells}
+    }
+}
+
 proc ::ervolt::usage {} {
-    return "usage: ervolt prepare CELL FLAVOUR
-       ervolt characterise CELL FLAVOUR CORNER
-       ervolt assemble FLAVOUR CORNER SET
-       ervolt map FLAVOUR CORNER SET
-       ervolt report REPORT_JSON OUTPUT_MD
-       ervolt pending PENDING_LIST
-       ervolt cells SET"
+    variable commands
+    set lines {}
+    dict for {name entry} $commands {
+        lappend lines "ervolt $name [join [lindex $entry 0]]"
+    }
+    return "usage: [join $lines "\n       "]"
+}
+
+proc ::ervolt::command_prepare {cell flavour} {
+    set path [::ervolt::util::build_dir netlists $flavour $cell.sp]
+    ::ervolt::netlist::prepare $flavour $cell $path
+    ::ervolt::util::progress "prepared $path"
+}
+
+proc ::ervolt::command_leakage {cell flavour corner} {
+    ::ervolt::jobs::leakage [::ervolt::jobs::load_plan $cell $flavour $corner]
+}
+
+proc ::ervolt::command_state {cell flavour corner arc state} {
+    ::ervolt::jobs::state [::ervolt::jobs::load_plan $cell $flavour $corner] $arc.$state
+}
+
+proc ::ervolt::command_finish {cell flavour corner} {
+    ::ervolt::jobs::finish [::ervolt::jobs::load_plan $cell $flavour $corner]
+}
+
+proc ::ervolt::command_map {flavour corner set} {
+    set name ervolt_${flavour}_$corner
+    ::ervolt::mapping::map [file join $::ervolt::root designs add4.v] add4 \
+        [::ervolt::util::build_dir lib $set $corner $name.lib] \
+        [::ervolt::util::build_dir map $set $corner $flavour]
+}
+
+proc ::ervolt::command_report {input output set args} {
+    ::ervolt::util::write_file $output [::ervolt::report::summary $input $set $args]
+    ::ervolt::util::progress "wrote $output"
+}
+
+proc ::ervolt::command_runs {set args} {
+    puts [::ervolt::report::runs_text [::ervolt::runs::of_set $set $args] $set $args]
+}
+
+proc ::ervolt::command_pending {path} {
+    set found [::ervolt::pending::accuracy_rows $path]
+    foreach row $found {
+        puts stderr "ervolt: accuracy check on the pending list: [join $row {  }]"
+    }
+    if {[llength $found]} {
+        exit 1
+    }
+    ::ervolt::util::progress "no accuracy check stands on $path"
+}
+
+# Print a set as FLAVOUR/CELL words, for make.
+proc ::ervolt::command_cells {set} {
+    puts [join [lmap member [::ervolt::kit::set_members $set] {
+        lassign $member cell flavour
+        string cat $flavour / $cell
+    }]]
 }
 
 proc ::ervolt::main {arguments} {
-    set command [lindex $arguments 0]
-    set rest [lrange $arguments 1 end]
-    switch -- $command {
-        prepare {
-            if {[llength $rest] != 2} {
-                error [usage]
-            }
-            lassign $rest cell flavour
-            set path [::ervolt::util::build_dir netlists $flavour $cell.sp]
-            ::ervolt::netlist::prepare $flavour $cell $path
-            ::ervolt::util::progress "prepared $path"
-        }
-        characterise {
-            if {[llength $rest] != 3} {
-                error [usage]
-            }
-            ::ervolt::characterise::job {*}$rest
-        }
-        assemble {
-            if {[llength $rest] != 3} {
-                error [usage]
-            }
-            ::ervolt::assemble::library {*}$rest
-        }
-        map {
-            if {[llength $rest] != 3} {
-                error [usage]
-            }
-            lassign $rest flavour corner set
-            set name ervolt_${flavour}_$corner
-            ::ervolt::mapping::map [file join $::ervolt::root designs add4.v] add4 \
-                [::ervolt::util::build_dir lib $set $corner $name.lib] \
-                [::ervolt::util::build_dir map $set $corner $flavour]
-        }
-        report {
-            if {[llength $rest] != 2} {
-                error [usage]
-            }
-            lassign $rest input output
-            ::ervolt::util::write_file $output [::ervolt::report::summary $input]
-            ::ervolt::util::progress "wrote $output"
-        }
-        pending {
-            if {[llength $rest] != 1} {
-                error [usage]
-            }
-            set found [::ervolt::pending::accuracy_rows [lindex $rest 0]]
-            foreach row $found {
-                puts stderr "ervolt: accuracy check on the pending list: [join $row {  }]"
-            }
-            if {[llength $found]} {
-                exit 1
-            }
-            ::ervolt::util::progress "no accuracy check stands on [lindex $rest 0]"
-        }
-        cells {
-            if {[llength $rest] != 1} {
-                error [usage]
-            }
-            puts [::ervolt::kit::set_cells [lindex $rest 0]]
-        }
-        default {
+    variable commands
+    set rest [lassign $arguments command]
+    if {![dict exists $commands $command]} {
+        error [usage]
+    }
+    lassign [dict get $commands $command] names procedure
+    set count [llength $names]
+    if {[string match *... [lindex $names end]]} {
+        if {[llength $rest] < $count} {
             error [usage]
         }
+    } elseif {[llength $rest] != $count} {
+        error [usage]
     }
+    $procedure {*}$rest
 }
 
 set arguments [expr {[info exists ::env(ERVOLT_ARGS)] ? $::env(ERVOLT_ARGS) : ""}]

@@ -38,3 +38,16 @@ proc ::ervolt::pending::accuracy_rows {path} {
     }
     return $found
 }
+
+# Full names of the cells left out of the libraries of a corner, each
+# listed as NAME:liberty:CELL/CORNER/present with its measured error.
+proc ::ervolt::pending::left_out {path corner} {
+    set cells {}
+    foreach row [rows $path] {
+        if {[regexp {^[^:]+:liberty:([A-Za-z0-9_]+)/([A-Za-z0-9_]+)/present$} [lindex $row 0] \
+                -> cell row_corner] && $row_corner eq $corner} {
+            lappend cells $cell
+        }
+    }
+    return $cells
+}

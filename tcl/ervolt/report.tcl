@@ -18,69 +18,291 @@ proc ::ervolt::report::load {path} {
     return $report
 }
 
-# Worst delay and slew error per flavour, on and between grid points.
-proc ::ervolt::report::worst_arcs {report} {
+# Signed error of one table entry against signoff's ngspice value, a list of
+# one number or a range {least greatest} over the side states the arc allows.
+proc ::ervolt::report::judged_error {kind table reference} {
+    if {$kind ni {delay slew}} {
+        error "ervolt: only delay and slew errors are judged, not $kind"
+    }
+    if {![::ervolt::util::is_number $table]} {
+        error "ervolt: table value '$table' is not a finite number"
+    }
+    if {[catch {llength $reference} count] || $count < 1 || $count > 2} {
+        error "ervolt: ngspice value '$reference' is not a list of one or two finite numbers"
+    }
+    foreach value $reference {
+        if {![::ervolt::util::is_number $value]} {
+            error "ervolt: ngspice value '$reference' is not a list of one or two finite numbers"
+        }
+    }
+    lassign [list [lindex $reference 0] [lindex $reference end]] low high
+    if {$low > $high} {
+        error "ervolt: ngspice range '$reference' runs from high to low"
+    }
+
+    # Judge a delay against the upper end, because signoff requires the delay
+    # of the slowest side state. Judge a slew against the range as an interval,
+    # because a default arc takes the slew of whichever state is slowest at
+    # that entry and the report gives only the range.
+    set end $high
+    set picoseconds [expr {double($table) - $high}]
+    if {$kind eq "slew" && $table < $low} {
+        set end $low
+        set picoseconds [expr {double($table) - $low}]
+    } elseif {$kind eq "slew" && $table <= $high} {
+        set picoseconds 0.0
+    }
+    if {$end == 0} {
+        error "ervolt: an ngspice value of 0 ps gives no percentage"
+    }
+
+    # share of the bound, 5 % or 2 ps, whichever is larger
+    return [dict create picoseconds $picoseconds percent [expr {100.0 * $picoseconds / abs($end)}] \
+        share [expr {abs($picoseconds) / max(0.05 * abs($end), 2.0)}] reference $end]
+}
+
+# The arcs items of a report, each with a name and a status.
+proc ::ervolt::report::arcs_items {report} {
     if {![dict exists $report checks arcs items]} {
         error "ervolt: the sign-off report has no arcs items"
     }
-    set worst {}
-    foreach item [dict get $report checks arcs items] {
+    set items [dict get $report checks arcs items]
+    foreach item $items {
+        if {[catch {dict exists $item name} present] || !$present || ![dict exists $item status]} {
+            error "ervolt: the sign-off report has an arcs item with no name or status: $item"
+        }
+    }
+    return $items
+}
+
+# Cell and flavour of an item, from the full cell name that starts its name.
+proc ::ervolt::report::cell_of {name} {
+    if {![regexp {^([^/]+)_ASAP7_75t_(R|L|SL)/} $name -> cell flavour]} {
+        error "ervolt: arcs item $name names no ASAP7 cell"
+    }
+    return [list $cell $flavour]
+}
+
+# Judge every delay and slew item of the arcs check.
+proc ::ervolt::report::judged_items {report} {
+    set entries {}
+    foreach item [arcs_items $report] {
         set name [dict get $item name]
-        if {![regexp {^[^/]+_ASAP7_75t_(R|L|SL)/[^/]+/(delay|slew)/} $name -> flavour kind]} {
+        if {![regexp {^[^/]+/[^/]+/(delay|slew)/} $name -> kind]} {
             continue
         }
+        lassign [cell_of $name] cell flavour
         if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} {
             error "ervolt: arcs item $name has no table_ps or ngspice_ps"
         }
-        set place [expr {[string match */between $name] ? "between" : "grid"}]
-        set table [dict get $item table_ps]
-        foreach reference [dict get $item ngspice_ps] {
-            if {![::ervolt::util::is_number $table] || ![::ervolt::util::is_number $reference]
-                    || $reference == 0} {
-                error "ervolt: arcs item $name has an unusable value ($table against $reference)"
-            }
-            set picoseconds [expr {$table - $reference}]
-            set percent [expr {100.0 * $picoseconds / abs($reference)}]
-
-            # rank by the share of the bound used, 5 % or 2 ps, whichever is larger
-            set share [expr {abs($picoseconds) / max(0.05 * abs($reference), 2.0)}]
-            set key $flavour,$kind,$place
-            if {![dict exists $worst $key] || $share > [dict get $worst $key share]} {
-                dict set worst $key [dict create share $share percent $percent \
-                    picoseconds $picoseconds item $name status [dict get $item status]]
-            }
+        if {[catch {judged_error $kind [dict get $item table_ps] [dict get $item ngspice_ps]} error]} {
+            error "ervolt: arcs item $name: [regsub {^ervolt: } $error {}]"
         }
+        set place [expr {[string match */between $name] ? "between" : "grid"}]
+        lappend entries [dict merge $error [dict create cell $cell flavour $flavour kind $kind \
+            place $place item $name status [dict get $item status]]]
     }
-    if {[dict size $worst] == 0} {
+    if {[llength $entries] == 0} {
         error "ervolt: the sign-off report has no delay or slew items"
+    }
+    return $entries
+}
+
+# The worst entry for each key made of the given fields, joined by commas.
+proc ::ervolt::report::worst_of {entries fields} {
+    set worst {}
+    foreach entry $entries {
+        set key [join [lmap field $fields {dict get $entry $field}] ,]
+        if {![dict exists $worst $key]} {
+            dict set worst $key $entry
+            continue
+        }
+
+        # Break a tie in share by the item name, so that the order of the report does not matter.
+        set other [dict get $worst $key]
+        set share [dict get $entry share]
+        set other_share [dict get $other share]
+        if {$share > $other_share || ($share == $other_share
+                && [string compare [dict get $entry item] [dict get $other item]] < 0)} {
+            dict set worst $key $entry
+        }
     }
     return $worst
 }
 
-proc ::ervolt::report::summary {path} {
+# Worst delay and slew error per flavour, on and between grid points.
+proc ::ervolt::report::worst_arcs {report} {
+    return [worst_of [judged_items $report] {flavour kind place}]
+}
+
+# Worst delay and slew error per cell and flavour, on and between grid points.
+proc ::ervolt::report::worst_cells {report} {
+    return [worst_of [judged_items $report] {cell flavour kind place}]
+}
+
+# Passed and all arcs items of each cell and flavour.
+proc ::ervolt::report::cell_counts {report} {
+    set counts {}
+    foreach item [arcs_items $report] {
+        set key [join [cell_of [dict get $item name]] ,]
+        if {![dict exists $counts $key]} {
+            dict set counts $key {passed 0 all 0}
+        }
+        dict with counts $key {
+            incr all
+            if {[dict get $item status] eq "pass"} {
+                incr passed
+            }
+        }
+    }
+    return $counts
+}
+
+# The kit median figures, each as {name value}.
+proc ::ervolt::report::kit_medians {report} {
+    set medians {}
+    if {![catch {dict size [dict get $report figures]}]} {
+        dict for {name figure} [dict get $report figures] {
+            if {![string match kit_median_error_*_pct $name]} {
+                continue
+            }
+            if {[catch {dict get $figure value} value]} {
+                set value $figure
+            }
+            if {![::ervolt::util::is_number $value]} {
+                error "ervolt: figure $name is not a finite number: $figure"
+            }
+            lappend medians [list $name $value]
+        }
+    }
+    if {[llength $medians] == 0} {
+        error "ervolt: the sign-off report has no kit_median_error_*_pct figure"
+    }
+    return $medians
+}
+
+proc ::ervolt::report::reference_items {report} {
+    if {![dict exists $report checks reference items]
+            || [llength [dict get $report checks reference items]] == 0} {
+        error "ervolt: the sign-off report has no reference check items"
+    }
+    set items [dict get $report checks reference items]
+    foreach item $items {
+        if {[catch {dict exists $item name} present] || !$present || ![dict exists $item status]} {
+            error "ervolt: the sign-off report has a reference item with no name or status: $item"
+        }
+    }
+    return $items
+}
+
+# Short commit of the project; a run still happened where git cannot tell.
+proc ::ervolt::report::commit {} {
+    if {[catch {exec git -C $::ervolt::root rev-parse --short HEAD 2>/dev/null} commit]
+            || ![regexp {^[0-9a-f]{4,40}$} $commit]} {
+        return ""
+    }
+    return $commit
+}
+
+proc ::ervolt::report::error_text {entry} {
+    return [format "%+.2f %% (%+.2f ps)" [dict get $entry percent] [dict get $entry picoseconds]]
+}
+
+# Status and text of a check item, with pipes escaped for a Markdown table.
+proc ::ervolt::report::result_text {item} {
+    set text [dict get $item status]
+    if {[dict exists $item text]} {
+        append text ": " [dict get $item text]
+    }
+    return [string map {| \\|} $text]
+}
+
+# Run counts as a table, for the summary and for bin/ervolt runs.
+proc ::ervolt::report::runs_text {totals set corners} {
+    set most [format "%s (%.2f)" [dict get $totals worst] [dict get $totals worst_ratio]]
+    if {[dict get $totals worst_ratio] == [dict get $totals ratio]} {
+        set most [format "every job at %.2f" [dict get $totals ratio]]
+    }
+    set lines [list \
+        "| Set | Corners | Jobs | Grid points | Transients | Transients per grid point | Most per grid point |" \
+        "|---|---|---|---|---|---|---|"]
+    lappend lines [format "| %s | %s | %d | %d | %d | %.2f | %s |" $set [join $corners ", "] \
+        [dict get $totals jobs] [dict get $totals points] [dict get $totals transients] \
+        [dict get $totals ratio] $most]
+    lappend lines "" "One transient measures both edges of a grid point, so the floor is 1.0 transient per grid point."
+    return [join $lines \n]
+}
+
+proc ::ervolt::report::summary {path set corners} {
     set report [load $path]
     set worst [worst_arcs $report]
+    set cells [worst_cells $report]
+    set counts [cell_counts $report]
+    set medians [kit_medians $report]
+    set references [reference_items $report]
+    set totals [::ervolt::runs::of_set $set $corners]
+
+    # name the run
+    set date [exec date -u +%Y-%m-%d]
+    set commit [commit]
+    set commit [expr {$commit eq "" ? "commit unknown" : "at commit $commit"}]
     set lines [list "# Sign-off summary" ""]
-    lappend lines "Generated by \`bin/ervolt report\` from \`$path\`. Verdict of that run: [dict get $report verdict]." ""
+    lappend lines "Summary of \`$path\`, verdict [dict get $report verdict],\
+        written by \`bin/ervolt report\` on $date, $commit." ""
+
+    # worst per flavour
+    lappend lines "## Worst delay and slew error per flavour" ""
     lappend lines "| Flavour | Figure | Place | Worst error | Share of bound | Item |"
     lappend lines "|---|---|---|---|---|---|"
     foreach key [lsort [dict keys $worst]] {
         lassign [split $key ,] flavour kind place
         set entry [dict get $worst $key]
-        lappend lines [format "| %s | %s | %s | %+.2f %% (%+.2f ps) | %.2f | %s |" $flavour $kind \
-            $place [dict get $entry percent] [dict get $entry picoseconds] [dict get $entry share] \
-            [dict get $entry item]]
+        lappend lines [format "| %s | %s | %s | %s | %.2f | %s |" $flavour $kind $place \
+            [error_text $entry] [dict get $entry share] [dict get $entry item]]
     }
-    lappend lines "" "| Figure | Value |" "|---|---|"
-    dict for {name figure} [dict get $report figures] {
-        set value [expr {[dict exists $figure value] ? [dict get $figure value] : $figure}]
-        lappend lines [format "| %s | %.3f |" $name $value]
-    }
-    if {[dict exists $report checks faults items]} {
-        lappend lines "" "| Fault | Result |" "|---|---|"
-        foreach item [dict get $report checks faults items] {
-            lappend lines "| [dict get $item name] | [dict get $item status]: [dict get $item text] |"
+
+    # worst per cell
+    lappend lines "" "## Worst error per cell" ""
+    lappend lines "| Cell | Flavour | Delay, grid | Delay, between | Slew, grid | Slew, between | Arcs items passed |"
+    lappend lines "|---|---|---|---|---|---|---|"
+    foreach cell [lsort -dictionary -unique [lmap key [dict keys $counts] {lindex [split $key ,] 0}]] {
+        foreach flavour [::ervolt::kit::flavour_names] {
+            if {![dict exists $counts $cell,$flavour]} {
+                continue
+            }
+            set row [list $cell $flavour]
+            foreach kind {delay slew} {
+                foreach place {grid between} {
+                    set key $cell,$flavour,$kind,$place
+                    lappend row [expr {[dict exists $cells $key] ? [error_text [dict get $cells $key]] : "-"}]
+                }
+            }
+            dict with counts $cell,$flavour {
+                lappend row "$passed of $all"
+            }
+            lappend lines "| [join $row { | }] |"
         }
     }
+
+    # kit median
+    lappend lines "" "## Kit median" "" "| Figure | Value |" "|---|---|"
+    foreach median $medians {
+        lappend lines [format "| %s | %.2f %% |" {*}$median]
+    }
+    lappend lines "" "| Reference item | Result |" "|---|---|"
+    foreach item $references {
+        lappend lines "| [dict get $item name] | [result_text $item] |"
+    }
+
+    # faults
+    if {[dict exists $report checks faults items]} {
+        lappend lines "" "## Planted faults" "" "| Fault | Result |" "|---|---|"
+        foreach item [dict get $report checks faults items] {
+            lappend lines "| [dict get $item name] | [result_text $item] |"
+        }
+    }
+
+    # run counts
+    lappend lines "" "## Run counts" "" [runs_text $totals $set $corners]
     return [join $lines \n]\n
 }

@@ -1,5 +1,6 @@
 * Cells in the kit netlist format for the netlist preparation tests
-* GOODx1 is well formed, and each other cell breaks one rule.
+* GOODx1 is well formed, FLOORx1 is well formed with resistors around the 1 ohm
+* floor, and each other cell breaks one rule.
 * NOENDSx1 and OPENx1 leave their subcircuits open, so they come last.
 
 .subckt PM_GOODx1_ASAP7_75t_R%A vss 5 2 3
@@ -54,6 +55,26 @@ M1 Y A VDD VDD pmos_rvt L=2e-08 W=8.1e-08
 .subckt BADMODELx1_ASAP7_75t_R VSS VDD A Y
 M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3
 M1 Y A VDD VDD nokit_pfet L=2e-08 W=8.1e-08 nfin=3
+.ends
+
+.subckt PM_FLOORx1_ASAP7_75t_R%A vss 6 2
+c1 1 vss 0.999
+c2 4 vss 1e-5
+r1 6 1 1e-5 $w=1e-08 $l=2e-08 $layer=M1 $thickness=3.6e-08
+r2 1 4 0.999
+r3 4 5 1
+r4 5 2 1.001
+.ends
+
+.subckt FLOORx1_ASAP7_75t_R VSS VDD A Y
+M0 Y N_M0_g VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3
+M1 Y N_M1_g VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3
+x_PM_FLOORx1_ASAP7_75t_R%A vss A N_M0_g PM_FLOORx1_ASAP7_75t_R%A
+R1 N_M0_g N_1 1e-5
+r2 N_1 N_2 999m
+r3 N_2 N_3 1000m
+r4 N_3 N_M1_g 1.001
+cc_1 Y N_M0_g 0.999
 .ends
 
 .subckt NOENDSx1_ASAP7_75t_R VSS VDD A Y

@@ -1,0 +1,402 @@
+# Cell jobs
+
+namespace eval ::ervolt::jobs {}
+
+proc ::ervolt::jobs::folder {cell flavour corner} {
+    return [::ervolt::util::build_dir cells $corner $flavour $cell]
+}
+
+proc ::ervolt::jobs::state_file {plan key} {
+    return [file join [dict get $plan folder] $key.tcl]
+}
+
+# Read a dict that a job wrote, failing on a missing, garbled or foreign file.
+proc ::ervolt::jobs::read_data {path keys} {
+    set data [::ervolt::util::read_file $path]
+    if {[catch {dict size $data}]} {
+        error "ervolt: $path is not a job result"
+    }
+    foreach key $keys {
+        if {![dict exists $data $key]} {
+            error "ervolt: $path is not a job result (no $key)"
+        }
+    }
+    return $data
+}
+
+# Sort the netlist ports into inputs and outputs by the shipped pins.
+proc ::ervolt::jobs::pins_of {full ports info} {
+    set inputs {}
+    set outputs {}
+    set functions {}
+    foreach port $ports {
+        if {$port in {VDD VSS}} {
+            continue
+        }
+        if {![dict exists $info pins $port]} {
+            error "ervolt: $full: netlist port $port is not a pin of the shipped Liberty"
+        }
+        set pin [dict get $info pins $port]
+        switch -- [dict get $pin direction] {
+            input {lappend inputs $port}
+            output {
+                lappend outputs $port
+                dict set functions $port [dict get $pin function]
+            }
+            default {
+                error "ervolt: $full: pin $port is [dict get $pin direction], which is not built yet"
+            }
+        }
+    }
+    if {[llength $inputs] + [llength $outputs] != [dict size [dict get $info pins]]} {
+        error "ervolt: $full: the shipped Liberty has pins that the netlist lacks"
+    }
+    return [list $inputs $outputs $functions]
+}
+
+# Scale factors of the shipped units; the decks take slews in ps and loads in fF.
+proc ::ervolt::jobs::units_of {header shipped} {
+    set scale ::ervolt::writer::unit_scale
+    set units [dict create \
+        time [$scale [dict get $header time_unit]] \
+        capacitance [$scale [join [dict get $header capacitive_load_unit]]] \
+        leakage [$scale [dict get $header leakage_power_unit]] \
+        voltage [$scale [dict get $header voltage_unit]]]
+    dict set units energy [expr {[dict get $units capacitance] * [dict get $units voltage] ** 2}]
+    if {[dict get $units time] != 1e-12 || [dict get $units capacitance] != 1e-15} {
+        error "ervolt: $shipped: time and load units other than 1ps and 1ff are not built yet"
+    }
+    return $units
+}
+
+# Deck settings shared by every arc of a cell, from the corner and the shipped header.
+proc ::ervolt::jobs::base_spec {full corner netlist ports inputs header shipped} {
+    set conditions [::ervolt::kit::corner $corner]
+    foreach name {output_threshold_pct slew_lower_threshold_pct slew_upper_threshold_pct} {
+        if {[dict get $header ${name}_rise] != [dict get $header ${name}_fall]} {
+            error "ervolt: $shipped: $name differs between rise and fall, which is not built yet"
+        }
+    }
+    return [dict create cell $full corner $corner vdd [dict get $conditions vdd] \
+        temp [dict get $conditions temp] \
+        models [::ervolt::kit::model_file [dict get $conditions process]] \
+        netlist [file normalize $netlist] ports $ports inputs $inputs \
+        tstart $::ervolt::characterise::tstart \
+        input_pct_rise [dict get $header input_threshold_pct_rise] \
+        input_pct_fall [dict get $header input_threshold_pct_fall] \
+        output_pct [dict get $header output_threshold_pct_rise] \
+        lower_pct [dict get $header slew_lower_threshold_pct_rise] \
+        upper_pct [dict get $header slew_upper_threshold_pct_rise] \
+        derate [dict get $header slew_derate_from_library]]
+}
+
+# The spec of every side state of one arc, keyed as its job is named.
+proc ::ervolt::jobs::state_specs {base arc outputs functions} {
+    set full [dict get $base cell]
+    set corner [dict get $base corner]
+    set pin [dict get $arc input]
+    set output [dict get $arc output]
+    set specs {}
+    foreach state [dict get $arc states] index [lsearch -all [dict get $arc states] *] {
+        set side [dict get $state side]
+        set start [dict merge $side [dict create $pin 0]]
+        set nodeset {}
+        foreach name $outputs {
+            set tree [::ervolt::arcs::parse [dict get $functions $name]]
+            dict set nodeset [string tolower $name] [::ervolt::arcs::evaluate $tree $start]
+        }
+        set positive [expr {[dict get $state sense] eq "positive_unate"}]
+        dict set specs ${pin}_$output.s$index [dict merge $base [dict create \
+            largest_load [::tcl::mathfunc::max {*}[dict get $arc loads]] \
+            label "$full $pin->$output state $index at $corner" arc ${pin}_$output \
+            pin $pin output $output side $side \
+            other_outputs [lsearch -all -inline -exact -not $outputs $output] \
+            nodeset $nodeset input_start 0 output_start [expr {!$positive}] \
+            run_folder [::ervolt::util::build_dir runs $corner $full ${pin}_$output s$index]]]
+    }
+    return $specs
+}
+
+# Plan one cell in one flavour at one direct corner: its pins, units, grid
+# and the spec of every arc and side state. The netlist defaults to the
+# prepared one under build/.
+proc ::ervolt::jobs::plan {cell flavour corner {netlist ""}} {
+    set full [::ervolt::kit::cell_name $cell $flavour]
+    set conditions [::ervolt::kit::corner $corner]
+    if {[dict get $conditions method] ne "direct"} {
+        error "ervolt: corner $corner is written by supply interpolation, not by direct runs"
+    }
+    if {$netlist eq ""} {
+        set netlist [::ervolt::util::build_dir netlists $flavour $cell.sp]
+    }
+    if {![file readable $netlist]} {
+        error "ervolt: prepared netlist $netlist is missing (run: bin/ervolt prepare $cell $flavour)"
+    }
+
+    # read the shipped cell for its pins, functions and grid
+    set shipped [::ervolt::kit::liberty_file $cell $flavour]
+    set header [::ervolt::liberty::header $shipped]
+    set info [::ervolt::liberty::cell $shipped $full]
+    set grid [::ervolt::liberty::cell_grid $info]
+    set ports [::ervolt::netlist::ports $flavour $cell]
+    lassign [pins_of $full $ports $info] inputs outputs functions
+    set base [base_spec $full $corner $netlist $ports $inputs $header $shipped]
+
+    # every arc and side state over the shipped grid
+    set arcs {}
+    foreach arc [::ervolt::arcs::enumerate $inputs $outputs $functions] {
+        set output [dict get $arc output]
+        set pin [dict get $arc input]
+        if {![dict exists $grid $output $pin]} {
+            error "ervolt: $full: the shipped Liberty has no tables for $pin -> $output"
+        }
+        set arc [dict merge $arc [dict create slews [dict get $grid $output $pin index_1] \
+            loads [dict get $grid $output $pin index_2]]]
+        lappend arcs [dict merge $arc [dict create specs [state_specs $base $arc $outputs $functions]]]
+    }
+
+    # name the shipped templates that fit the grid
+    set units [units_of $header $shipped]
+    set rows [llength [dict get [lindex $arcs 0] slews]]
+    set columns [llength [dict get [lindex $arcs 0] loads]]
+    dict set units delay_template [::ervolt::characterise::template_for \
+        [dict get $header lu_table_template] input_net_transition total_output_net_capacitance \
+        $rows $columns]
+    dict set units power_template [::ervolt::characterise::template_for \
+        [dict get $header power_lut_template] input_transition_time total_output_net_capacitance \
+        $rows $columns]
+
+    return [dict create cell $full short $cell flavour $flavour corner $corner \
+        vdd [dict get $conditions vdd] temp [dict get $conditions temp] \
+        folder [folder $cell $flavour $corner] shipped $shipped units $units \
+        area [::ervolt::lef::cell_area [::ervolt::kit::lef_file $flavour] $full] \
+        inputs $inputs outputs $outputs functions $functions base $base arcs $arcs]
+}
+
+proc ::ervolt::jobs::state_keys {plan} {
+    set keys {}
+    foreach arc [dict get $plan arcs] {
+        lappend keys {*}[dict keys [dict get $arc specs]]
+    }
+    return $keys
+}
+
+# Make rules of one cell: a job for each side state, and the fragment after them.
+proc ::ervolt::jobs::rules {plan} {
+    lassign [list [dict get $plan short] [dict get $plan flavour] [dict get $plan corner]] \
+        cell flavour corner
+    set relative [file join build cells $corner $flavour $cell]
+    set lines [list "# $cell $flavour $corner jobs, written by bin/ervolt plan"]
+    set results {}
+    foreach key [state_keys $plan] {
+        lassign [split $key .] arc state
+        lappend results $relative/$key.tcl
+        lappend lines "$relative/$key.tcl: $relative/plan.tcl" \
+            "\t\$(ERVOLT) state $cell $flavour $corner $arc $state"
+    }
+    lappend lines "build/cells/$corner/$flavour/$cell.lib: $relative/plan.tcl\
+        $relative/leakage.tcl [join $results] tcl/ervolt/writer.tcl" \
+        "\t\$(ERVOLT) finish $cell $flavour $corner"
+    return [join $lines \n]\n
+}
+
+# Write a cell's plan and its make rules.
+proc ::ervolt::jobs::write_plan {cell flavour corner} {
+    set plan [plan $cell $flavour $corner]
+    set folder [dict get $plan folder]
+    ::ervolt::util::write_file [file join $folder plan.tcl] $plan\n
+    ::ervolt::util::write_file [file join $folder jobs.mk] [rules $plan]
+    ::ervolt::util::progress "planned [dict get $plan cell] at $corner:\
+        [llength [state_keys $plan]] side-state jobs"
+    return $plan
+}
+
+proc ::ervolt::jobs::load_plan {cell flavour corner} {
+    set path [file join [folder $cell $flavour $corner] plan.tcl]
+    if {![file exists $path]} {
+        error "ervolt: $path is missing (run: bin/ervolt plan $cell $flavour $corner)"
+    }
+    return [read_data $path {cell flavour corner folder arcs base units}]
+}
+
+# Run the leakage job of a planned cell.
+proc ::ervolt::jobs::leakage {plan} {
+    set base [dict get $plan base]
+    set states [::ervolt::characterise::leakage \
+        [dict merge $base [dict create label "[dict get $plan cell] [dict get $plan corner]"]] \
+        [dict get $plan inputs] \
+        [::ervolt::util::build_dir runs [dict get $plan corner] [dict get $plan cell] leakage]]
+    ::ervolt::util::write_file [file join [dict get $plan folder] leakage.tcl] \
+        [dict create leakage $states]\n
+    ::ervolt::util::progress "[dict get $plan cell] at [dict get $plan corner]:\
+        leakage in [llength $states] input states"
+}
+
+proc ::ervolt::jobs::find_spec {plan key} {
+    foreach arc [dict get $plan arcs] {
+        if {[dict exists $arc specs $key]} {
+            return [list $arc [dict get $arc specs $key]]
+        }
+    }
+    error "ervolt: [dict get $plan cell] has no side state $key (planned: [state_keys $plan])"
+}
+
+# Run one side-state job of a planned cell over its grid.
+proc ::ervolt::jobs::state {plan key} {
+    lassign [find_spec $plan $key] arc spec
+    set slews [dict get $arc slews]
+    set loads [dict get $arc loads]
+    set label [dict get $spec label]
+    ::ervolt::util::progress "running $label ([llength $slews] by [llength $loads] points)"
+    set results [::ervolt::characterise::run_state $spec $slews $loads \
+        [dict get $spec run_folder] transients]
+    set points [expr {[llength $slews] * [llength $loads]}]
+    ::ervolt::util::write_file [state_file $plan $key] \
+        [dict create key $key results $results points $points transients $transients]\n
+    ::ervolt::util::progress "$label: $points grid points, $transients transients"
+}
+
+# Internal energy tables of one side state: supply energy less the load's
+# CV2 and the leakage of the state after the edge.
+proc ::ervolt::jobs::energy_tables {plan arc spec results leakage} {
+    set pin [dict get $arc input]
+    set slews [dict get $arc slews]
+    set loads [dict get $arc loads]
+    set vdd [dict get $plan vdd]
+    set farad [dict get $plan units capacitance]
+    set positive [expr {![dict get $spec output_start]}]
+    set tables {}
+    foreach direction {rise fall} {
+        set output_rises [expr {$direction eq "rise"}]
+        set input_after [expr {$output_rises == $positive}]
+        set after [::ervolt::characterise::leakage_of $leakage \
+            [dict merge [dict get $spec side] [dict create $pin $input_after]]]
+        set rows {}
+        foreach i [lsearch -all $slews *] {
+            set row {}
+            foreach j [lsearch -all $loads *] {
+                set point [dict get $results p${i}_$j $direction]
+                lappend row [::ervolt::characterise::internal_energy \
+                    [dict get $point supply_energy] [expr {[lindex $loads $j] * $farad}] $vdd \
+                    $output_rises $after [dict get $point window]]
+            }
+            lappend rows $row
+        }
+        dict set tables ${direction}_internal [dict create index_1 $slews index_2 $loads values $rows]
+    }
+    return $tables
+}
+
+# Input charge of one side state at the first grid point, by input edge.
+proc ::ervolt::jobs::input_charges {spec results} {
+    set positive [expr {![dict get $spec output_start]}]
+    set charges {}
+    foreach direction {rise fall} {
+        set input_rises [expr {($direction eq "rise") == $positive}]
+        set charge [dict get $results p0_0 $direction input_charge]
+        dict set charges [expr {$input_rises ? "rise" : "fall"}] [expr {abs($charge)}]
+    }
+    return $charges
+}
+
+# Timing groups: one per side state where there are several, and a default per sense.
+proc ::ervolt::jobs::timing_groups {arc states by_state} {
+    if {[llength $states] == 1} {
+        return [list [dict create sense [dict get [lindex $states 0] sense] when "" \
+            tables [dict get $by_state 0]]]
+    }
+    set groups {}
+    foreach state $states index [lsearch -all $states *] {
+        lappend groups [dict create sense [dict get $state sense] when [dict get $state when] \
+            tables [dict get $by_state $index]]
+    }
+    foreach default [::ervolt::arcs::default_arcs $arc $by_state] {
+        lappend groups [dict create sense [dict get $default sense] when "" \
+            tables [dict get $default tables]]
+    }
+    return $groups
+}
+
+# Pin groups: an input's capacitance is the largest charge over its side states.
+proc ::ervolt::jobs::pin_groups {plan arcs charges} {
+    set pins {}
+    foreach port [dict get $plan base ports] {
+        if {$port in [dict get $plan inputs]} {
+            foreach direction {rise fall} {
+                if {![dict exists $charges $port,$direction]} {
+                    error "ervolt: [dict get $plan cell]: input $port drives no arc,\
+                        so its capacitance is not measured"
+                }
+            }
+            set slews_seen [lsort -real -unique [concat {*}[lmap arc $arcs {
+                expr {[dict get $arc input] eq $port ? [dict get $arc slews] : {}}}]]]
+            dict set pins $port [dict create direction input \
+                rise_capacitance [::ervolt::characterise::capacitance \
+                    [dict get $charges $port,rise] [dict get $plan vdd]] \
+                fall_capacitance [::ervolt::characterise::capacitance \
+                    [dict get $charges $port,fall] [dict get $plan vdd]] \
+                max_transition [lindex $slews_seen end]]
+        } elseif {$port in [dict get $plan outputs]} {
+            set loads_seen [lsort -real -unique [concat {*}[lmap arc $arcs {
+                expr {[dict get $arc output] eq $port ? [dict get $arc loads] : {}}}]]]
+            dict set pins $port [dict create direction output \
+                function [dict get $plan functions $port] max_capacitance [lindex $loads_seen end]]
+        }
+    }
+    return $pins
+}
+
+# Join the leakage and side-state results of a planned cell into its fragment.
+proc ::ervolt::jobs::finish {plan} {
+    set leakage [dict get [read_data [file join [dict get $plan folder] leakage.tcl] leakage] leakage]
+    set arcs {}
+    set charges {}
+    set points 0
+    set transients 0
+    foreach arc [dict get $plan arcs] {
+        set by_state {}
+        set states {}
+        set several [expr {[llength [dict get $arc states]] > 1}]
+        foreach state [dict get $arc states] {key spec} [dict get $arc specs] {
+            set result [read_data [state_file $plan $key] {key results points transients}]
+            ::ervolt::runs::check_counts [state_file $plan $key] \
+                [dict get $result points] [dict get $result transients]
+            incr points [dict get $result points]
+            incr transients [dict get $result transients]
+            set results [dict get $result results]
+            set tables [::ervolt::characterise::tables $results \
+                [dict get $arc slews] [dict get $arc loads]]
+            dict set by_state [llength $states] [dict filter $tables key cell_* *_transition]
+            set tables [dict merge $tables [energy_tables $plan $arc $spec $results $leakage]]
+            dict for {direction charge} [input_charges $spec $results] {
+                dict lappend charges [dict get $arc input],$direction $charge
+            }
+            lappend states [dict merge $state [dict create tables $tables \
+                power_when [expr {$several ? [dict get $state when] : ""}]]]
+        }
+        lappend arcs [dict create output [dict get $arc output] input [dict get $arc input] \
+            states $states groups [timing_groups $arc $states $by_state] \
+            slews [dict get $arc slews] loads [dict get $arc loads]]
+    }
+
+    set data [dict merge [dict filter $plan key cell short flavour corner vdd temp shipped \
+        units area] [dict create pins [pin_groups $plan $arcs $charges] leakage $leakage \
+        arcs $arcs points $points transients $transients]]
+    set folder [file dirname [dict get $plan folder]]
+    set short [dict get $plan short]
+    ::ervolt::util::write_file [file join $folder $short.tcl] $data\n
+    ::ervolt::util::write_file [file join $folder $short.lib] [::ervolt::writer::cell $data]\n
+    ::ervolt::util::progress "[dict get $plan cell] at [dict get $plan corner]:\
+        $points grid points, $transients transients"
+    ::ervolt::util::progress "wrote [file join $folder $short.lib]"
+}
+
+# Characterise one cell in one process: plan, leakage, every side state, fragment.
+proc ::ervolt::jobs::characterise {cell flavour corner} {
+    set plan [write_plan $cell $flavour $corner]
+    leakage $plan
+    foreach key [state_keys $plan] {
+        state $plan $key
+    }
+    finish $plan
+}

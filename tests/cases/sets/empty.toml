@@ -1,0 +1,4 @@
+# Cell set with an empty list
+
+[library]
+cells = []

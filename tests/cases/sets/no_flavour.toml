@@ -1,0 +1,6 @@
+# Cell set with a cell in no flavour of the kit
+
+[library]
+cells = [
+    "INVx1_nokit",
+]

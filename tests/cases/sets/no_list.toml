@@ -1,0 +1,4 @@
+# Cell set with no cell list
+
+[library]
+verilog = "verilog/{cell}.v"

@@ -1,0 +1,114 @@
+# Cell set and job tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ::jobs_test {
+    variable cases [file join $::ervolt::root tests cases]
+
+    proc set_case {name} {
+        variable cases
+        return [::ervolt::kit::set_members case [file join $cases sets $name.toml]]
+    }
+}
+
+# Cell sets
+
+test jobs-1.1 {the full set holds every cell of the cell table in every flavour} -body {
+    lmap flavour [::ervolt::kit::flavour_names] {
+        lsort [::ervolt::kit::set_cells full $flavour]
+    }
+} -result [lrepeat 3 [lsort [::ervolt::kit::cell_names]]]
+
+test jobs-1.2 {the sample spreads AOI22xp5, OAI21xp5 and BUFx8 over the flavours} -body {
+    lmap flavour {R L SL} {
+        lsearch -all -inline -not -exact [::ervolt::kit::set_cells sample $flavour] {}
+    }
+} -result {{INVx1 NAND2xp5 NAND3xp33 XNOR2xp5 BUFx8} {INVx1 NAND2xp5 NAND3xp33 XNOR2xp5 OAI21xp5}\
+    {INVx1 NAND2xp5 NAND3xp33 XNOR2xp5 AOI22xp5}}
+
+test jobs-1.3 {a set file is read in order, comments aside} -body {
+    ::jobs_test::set_case two_flavours
+} -result {{NAND2xp5 R} {INVx1 R} {FAx1 SL}}
+
+test jobs-1.4 {an unknown set fails and names the known ones} -body {
+    ::ervolt::kit::set_cells nokit R
+} -returnCodes error -match glob -result {ervolt: unknown cell set 'nokit'*(known: *full*sample*}
+
+test jobs-1.5 {a cell outside the cell table fails} -body {
+    ::jobs_test::set_case unknown_cell
+} -returnCodes error -match glob -result {*cell DFFx1 of DFFx1_ASAP7_75t_R is not in the cell table*}
+
+test jobs-1.6 {a cell in no flavour of the kit fails} -body {
+    ::jobs_test::set_case no_flavour
+} -returnCodes error -match glob -result {*INVx1_nokit ends in no flavour suffix of the kit}
+
+test jobs-1.7 {a cell listed twice fails} -body {
+    ::jobs_test::set_case twice
+} -returnCodes error -match glob -result {*lists a cell twice}
+
+test jobs-1.8 {an unquoted name fails} -body {
+    ::jobs_test::set_case unquoted
+} -returnCodes error -match glob -result {*'NAND2xp5_ASAP7_75t_R' in the cell list is not a quoted cell name}
+
+test jobs-1.9 {an empty list fails} -body {
+    ::jobs_test::set_case empty
+} -returnCodes error -match glob -result {*lists no cells}
+
+test jobs-1.10 {a file with no cell list fails} -body {
+    ::jobs_test::set_case no_list
+} -returnCodes error -match glob -result {*has no cells = \[...\] list under \[library\]}
+
+test jobs-1.11 {an unknown flavour fails} -body {
+    ::ervolt::kit::set_cells sample nokit
+} -returnCodes error -match glob -result {*unknown flavour 'nokit'*}
+
+# Cells left out
+
+test jobs-2.1 {a cell row of the pending list leaves that cell out at its corner only} -body {
+    set path [file join $::jobs_test::cases pending left_out]
+    list [::ervolt::pending::left_out $path tt0p70] [::ervolt::pending::left_out $path tt0p65] \
+        [::ervolt::pending::left_out $path tt0p60]
+} -result {FAx1_ASAP7_75t_R AOI22xp5_ASAP7_75t_L {}}
+
+test jobs-2.2 {a garbled pending list fails} -body {
+    ::ervolt::pending::left_out [file join $::jobs_test::cases pending no_reason] tt0p70
+} -returnCodes error -match glob -result {*a row must hold a key and its reason}
+
+# Make rules
+
+test jobs-3.1 {a plan writes one job per side state and the fragment after them all} -body {
+    ::ervolt::jobs::rules {short AOI tt {} flavour SL corner tt0p70
+        arcs {{specs {A_Y.s0 {} A_Y.s1 {}}} {specs {B_Y.s0 {}}}}}
+} -result [join {
+    {# AOI SL tt0p70 jobs, written by bin/ervolt plan}
+    {build/cells/tt0p70/SL/AOI/A_Y.s0.tcl: build/cells/tt0p70/SL/AOI/plan.tcl}
+    "\t\$(ERVOLT) state AOI SL tt0p70 A_Y s0"
+    {build/cells/tt0p70/SL/AOI/A_Y.s1.tcl: build/cells/tt0p70/SL/AOI/plan.tcl}
+    "\t\$(ERVOLT) state AOI SL tt0p70 A_Y s1"
+    {build/cells/tt0p70/SL/AOI/B_Y.s0.tcl: build/cells/tt0p70/SL/AOI/plan.tcl}
+    "\t\$(ERVOLT) state AOI SL tt0p70 B_Y s0"
+    {build/cells/tt0p70/SL/AOI.lib: build/cells/tt0p70/SL/AOI/plan.tcl build/cells/tt0p70/SL/AOI/leakage.tcl build/cells/tt0p70/SL/AOI/A_Y.s0.tcl build/cells/tt0p70/SL/AOI/A_Y.s1.tcl build/cells/tt0p70/SL/AOI/B_Y.s0.tcl tcl/ervolt/writer.tcl}
+    "\t\$(ERVOLT) finish AOI SL tt0p70"
+    {}
+} \n]
+
+test jobs-3.2 {a side state the plan does not hold fails} -body {
+    ::ervolt::jobs::find_spec {cell AOI arcs {{specs {A_Y.s0 {}}}}} A_Y.s3
+} -returnCodes error -result {ervolt: AOI has no side state A_Y.s3 (planned: A_Y.s0)}
+
+test jobs-3.3 {a job result with a missing key fails} -body {
+    set path [makeFile {key A_Y.s0 points 49} state_result.tcl]
+    ::ervolt::jobs::read_data $path {key results points transients}
+} -cleanup {
+    removeFile state_result.tcl
+} -returnCodes error -match glob -result {*state_result.tcl is not a job result (no results)}
+
+test jobs-3.4 {a garbled job result fails} -body {
+    set path [makeFile "key \{A_Y.s0" state_garbled.tcl]
+    ::ervolt::jobs::read_data $path {key}
+} -cleanup {
+    removeFile state_garbled.tcl
+} -returnCodes error -match glob -result {*state_garbled.tcl is not a job result}
+
+cleanupTests

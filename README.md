@@ -117,7 +117,8 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `bin/ervolt characterise CELL FLAVOUR CORNER` | run one job |
 | `bin/ervolt assemble FLAVOUR CORNER SET` | write one library from its fragments |
 | `bin/ervolt map FLAVOUR CORNER SET` | map the adder with one library and prove it equal to the RTL |
-| `bin/ervolt report REPORT_JSON OUTPUT` | summarise a sign-off report: the worst delay and slew error per flavour, the figures and the faults |
+| `bin/ervolt report REPORT_JSON OUTPUT SET CORNER...` | summarise a sign-off report: the worst delay and slew error per flavour and per cell, the kit median, the faults and the run counts of the set |
+| `bin/ervolt runs SET CORNER...` | print the grid points and transients of a set's jobs |
 | `bin/ervolt pending LIST` | fail if the pending list holds an accuracy check |
 | `bin/ervolt cells SET` | list the cells of a set |
 | `make fault-build CELL= FLAVOUR= CORNER=` | rebuild one cell's job and its library with no dependency check, for a planted fault |
