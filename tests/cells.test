@@ -66,9 +66,11 @@ test cells-1.1 {FAx1 R A to CON runs two 10 ps points in one session with no gmi
         ::cells_test::note "FAx1 R A->CON $label: fall [format %.2f [expr {[dict get $results $label fall delay] * 1e12}]] ps,\
             rise [format %.2f [expr {[dict get $results $label rise delay] * 1e12}]] ps"
     }
-    list [dict get $results p0_0 status] [dict get $results p0_1 status] [dict get $run transients] \
-        [::cells_test::gmin_steps fax1_first_arc]
-} -result {ok ok 2 0}
+    # the 46.08 fF point may rerun in a second session until SN has settled too
+    ::cells_test::note "FAx1 R A->CON: [dict get $run transients] transients for 2 points"
+    list [dict get $results p0_0 status] [dict get $results p0_1 status] \
+        [expr {[dict get $run transients] >= 2}] [::cells_test::gmin_steps fax1_first_arc]
+} -result {ok ok 1 0}
 
 test cells-1.2 {with the kit's resistors below 1 ohm kept, every point needs gmin stepping} -setup {
     set saved $::ervolt::netlist::min_resistance
@@ -153,16 +155,19 @@ proc ::cells_test::signoff_delay {netlist} {
     return $delay
 }
 
-proc ::cells_test::fax1_sn_rise {other_outputs name} {
+# Run CI to SN rising, with CON loaded as planned or left open.
+proc ::cells_test::fax1_sn_rise {loaded name} {
     set plan [plan FAx1 SL tt0p70]
     set spec [spec FAx1 SL tt0p70 [state_key $plan CI SN {A 0 B 1}]]
-    dict set spec other_outputs $other_outputs
+    if {!$loaded} {
+        dict set spec other_after {}
+    }
     return [dict get [run $spec {40} {2.88} $name] results p0_0 rise delay]
 }
 
 test cells-4.1 {FAx1 SL CI to SN at 40 ps and 2.88 fF agrees with signoff's deck within 5 % or 2 ps} -body {
     set reference [::cells_test::signoff_delay [::cells_test::folder netlists SL FAx1.sp]]
-    set ervolt [::cells_test::fax1_sn_rise {CON} fax1_loaded]
+    set ervolt [::cells_test::fax1_sn_rise 1 fax1_loaded]
     ::cells_test::note "CI->SN rise: Ervolt [format %.2f [expr {$ervolt * 1e12}]] ps with CON at 2.88 fF,\
         signoff's deck [format %.2f [expr {$reference * 1e12}]] ps"
     expr {abs($ervolt - $reference) <= max(0.05 * abs($reference), 2e-12)}
@@ -170,7 +175,7 @@ test cells-4.1 {FAx1 SL CI to SN at 40 ps and 2.88 fF agrees with signoff's deck
 
 test cells-4.2 {with CON open the same point departs from signoff's deck by more than 5 %} -body {
     set reference [::cells_test::signoff_delay [::cells_test::folder netlists SL FAx1.sp]]
-    set open [::cells_test::fax1_sn_rise {} fax1_open]
+    set open [::cells_test::fax1_sn_rise 0 fax1_open]
     ::cells_test::note "CI->SN rise: Ervolt [format %.2f [expr {$open * 1e12}]] ps with CON open"
     expr {abs($open - $reference) > 0.05 * abs($reference)}
 } -result 1

@@ -9,7 +9,7 @@ namespace eval ::deck_test {
         cell NAND3xp33_ASAP7_75t_R arc A_Y corner tt0p70 label {NAND3xp33_ASAP7_75t_R A->Y case}
         vdd 0.7 temp 25 models models.pm netlist cell.sp ports {VSS VDD A B C Y} inputs {A B C}
         tstart 10e-12 input_pct_rise 50 input_pct_fall 50 output_pct 50 lower_pct 10 upper_pct 90 derate 1
-        pin A output Y side {B 1 C 0} other_outputs {CON} nodeset {y 1 con 0}
+        pin A output Y side {B 1 C 0} other_after {CON 1} nodeset {y 1 con 0}
         input_start 0 output_start 1
     }
 }
@@ -184,9 +184,15 @@ test deck-3.7 {the active input starts at the level the spec gives} -body {
 } -result {{{vin A 0 pwl(0 0 {tstart} 0 {tstart+ramp} {vsup} {tstart+window} {vsup} {tstart+window+ramp} 0)}}\
     {{vin A 0 pwl(0 {vsup} {tstart} {vsup} {tstart+ramp} 0 {tstart+window} 0 {tstart+window+ramp} {vsup})}}}
 
-test deck-3.8 {the output and the second output carry their loads} -body {
+test deck-3.8 {the output and the second output carry the point's load} -body {
     ::deck_test::lines_matching [::deck_test::arc] {^(c\S+|x0) }
 } -result {{x0 VSS VDD A B C Y NAND3xp33_ASAP7_75t_R} {cload Y 0 {load}} {ccon CON 0 {load}}}
+
+test deck-3.9 {the second output is measured at the start and after each edge} -body {
+    set lines [::deck_test::block [::deck_test::arc] p0_1]
+    lmap line [::deck_test::lines_matching $lines {_o[0-2]_con }] {lrange $line 2 end}
+} -result {{p0_1_o0_con find v(con) at=1e-11} {p0_1_o1_con find v(con) at=1.7385e-10}\
+    {p0_1_o2_con find v(con) at=3.37536e-10}}
 
 # Leakage deck
 

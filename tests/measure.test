@@ -10,7 +10,7 @@ namespace eval ::measure_test {
     variable spec {
         label {INVx1_ASAP7_75t_R A->Y state 0 at tt0p70} vdd 0.7 tstart 10e-12
         input_pct_rise 50 input_pct_fall 50 output_pct 50 lower_pct 10 upper_pct 90 derate 1
-        input_start 0 output_start 1
+        input_start 0 output_start 1 other_after {} nodeset {y 1}
     }
     variable point {label p0_0 slew 20 load 2.88 ramp 25e-12 window 240.2e-12}
 
@@ -207,6 +207,38 @@ test measure-2.17 {a crossing between the ramp's start and the input's 50 % is a
     set verdict [::measure_test::judge {m1 20e-12}]
     list [dict get $verdict status] [dict get $verdict fall delay]
 } -match close -result {ok -2.5e-12}
+
+# Other outputs
+
+# A second output CON that starts low, rises with the first edge and falls with the second.
+proc ::measure_test::judge_other {changes} {
+    set values [dict merge {o0_con 0.0 o1_con 0.7 o2_con 0.0} $changes]
+    return [judge $values {other_after {CON 1} nodeset {y 1 con 0}}]
+}
+
+test measure-2.18 {a second output settled at its levels passes} -body {
+    dict get [::measure_test::judge_other {}] status
+} -result ok
+
+test measure-2.19 {a second output just past 1 % after the first edge is unsettled} -body {
+    ::measure_test::judge_other {o1_con 0.6929}
+} -result {status unsettled}
+
+test measure-2.20 {a second output just inside 1 % after the first edge is settled} -body {
+    dict get [::measure_test::judge_other {o1_con 0.6931}] status
+} -result ok
+
+test measure-2.21 {a second output just past 1 % after the second edge is unsettled} -body {
+    ::measure_test::judge_other {o2_con 0.0071}
+} -result {status unsettled}
+
+test measure-2.22 {a second output off its rail when the input starts fails} -body {
+    ::measure_test::judge_other {o0_con 0.0071}
+} -returnCodes error -match glob -result {*output CON is at 0.0071 V, not at its rail, when the input ramp starts}
+
+test measure-2.23 {a missing measure of the second output fails} -body {
+    ::measure_test::judge [dict create o0_con 0.0 o2_con 0.0] {other_after {CON 1} nodeset {y 1 con 0}}
+} -returnCodes error -match glob -result {*measure o1_con of output CON missing*}
 
 # Simulator errors
 

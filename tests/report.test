@@ -336,7 +336,7 @@ test report-5.5 {a summary of a report with no kit median figure fails naming it
 
 test report-5.6 {a summary of a report with no reference check fails naming it} -body {
     ::report_test::summarise [::report_test::write no_reference $::report_test::items] $::report_test::fragments
-} -returnCodes error -result {ervolt: the sign-off report has no reference check items}
+} -returnCodes error -result {ervolt: the sign-off report has no reference items}
 
 test report-5.7 {a summary of a report with no figures section fails naming it} -body {
     set path [file join $::report_test::folder no_figures.json]

@@ -57,7 +57,7 @@ proc ::simulate_test::spec {cell flavour pin output side outputStart {corner tt0
         input_pct_rise 50 input_pct_fall 50 output_pct 50 lower_pct 10 upper_pct 90 derate 1 \
         largest_load 46.08 \
         label "$full $pin->$output at $corner" arc ${pin}_$output pin $pin output $output \
-        side $side other_outputs {} nodeset [dict create [string tolower $output] $outputStart] \
+        side $side other_after {} nodeset [dict create [string tolower $output] $outputStart] \
         input_start 0 output_start $outputStart]
 }
 

@@ -92,12 +92,45 @@ test writer-2.4 {the header changes only the supply} -body {
 
 test writer-3.1 {the internal energy of a rising output is the supply energy less CV2 and leakage} {
     # 1 fJ from the supply, 1 fF at 0.7 V takes 0.49 fJ, 50 nW over 200 ps is 0.01 fJ
-    format %.4g [::ervolt::characterise::internal_energy 1e-15 1e-15 0.7 1 50e-9 200e-12]
+    format %.4g [::ervolt::characterise::internal_energy 1e-15 1e-15 0.7 50e-9 200e-12]
 } 5e-16
 
-test writer-3.2 {the internal energy of a falling output keeps the load's energy} {
-    format %.4g [::ervolt::characterise::internal_energy 1e-15 1e-15 0.7 0 50e-9 200e-12]
+test writer-3.2 {the internal energy of an edge that charges nothing keeps the load's energy} {
+    format %.4g [::ervolt::characterise::internal_energy 1e-15 0 0.7 50e-9 200e-12]
 } 9.9e-16
+
+namespace eval ::writer_test {
+    variable fax1 {
+        CON {(!A * !B) + (!A * !CI) + (!B * !CI)}
+        SN {(A * B * !CI) + (A * !B * CI) + (!A * B * CI) + (!A * !B * !CI)}
+    }
+}
+
+test writer-3.6 {FAx1 B rising with A high and CI low drops CON and charges SN's load} {
+    ::ervolt::fragment::charged_loads $::writer_test::fax1 {A 1 CI 0} B 1 2e-15
+} 2e-15
+
+test writer-3.7 {FAx1 B falling with A high and CI low charges CON's load} {
+    ::ervolt::fragment::charged_loads $::writer_test::fax1 {A 1 CI 0} B 0 2e-15
+} 2e-15
+
+test writer-3.8 {FAx1 CI rising with A and B high drops SN and charges nothing} {
+    ::ervolt::fragment::charged_loads $::writer_test::fax1 {A 1 B 1} CI 1 2e-15
+} 0.0
+
+test writer-3.9 {FAx1 A falling with B low and CI high raises CON and drops SN} {
+    ::ervolt::fragment::charged_loads $::writer_test::fax1 {B 0 CI 1} A 0 2e-15
+} 2e-15
+
+test writer-3.10 {an inverter charges its load only on the falling input} {
+    list [::ervolt::fragment::charged_loads {Y !A} {} A 1 1e-15] \
+        [::ervolt::fragment::charged_loads {Y !A} {} A 0 1e-15]
+} {0.0 1e-15}
+
+test writer-3.11 {two rising outputs take two loads from the supply energy} {
+    # 2 fJ from the supply, 2 x 1 fF at 0.7 V takes 0.98 fJ, no leakage
+    format %.4g [::ervolt::characterise::internal_energy 2e-15 2e-15 0.7 0 200e-12]
+} 1.02e-15
 
 # Assemble two cells in a scratch project root, each with its own shipped file.
 proc ::writer_test::assemble {second_shipped {pending ""}} {

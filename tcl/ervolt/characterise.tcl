@@ -36,6 +36,26 @@ proc ::ervolt::characterise::judge_point {values problems spec point} {
         return [dict create status unsettled]
     }
 
+    # other outputs: at their start before the first edge, settled after each edge
+    dict for {pin after} [dict get $spec other_after] {
+        set node [string tolower $pin]
+        set before [expr {[dict get $spec nodeset $node] * $vdd}]
+        set after [expr {$after * $vdd}]
+        foreach name [list o0_$node o1_$node o2_$node] {
+            if {![dict exists $values $name]} {
+                error "ervolt: $where: measure $name of output $pin missing ([join $problems {; }])"
+            }
+        }
+        if {abs([dict get $values o0_$node] - $before) > $tolerance} {
+            error "ervolt: $where: output $pin is at [format %.4g [dict get $values o0_$node]] V,\
+                not at its rail, when the input ramp starts"
+        }
+        if {abs([dict get $values o1_$node] - $after) > $tolerance
+                || abs([dict get $values o2_$node] - $before) > $tolerance} {
+            return [dict create status unsettled]
+        }
+    }
+
     foreach name [::ervolt::deck::measure_names] {
         if {![dict exists $values $name]} {
             error "ervolt: $where: measure $name failed ([join $problems {; }])"
@@ -212,11 +232,10 @@ proc ::ervolt::characterise::leakage_of {leakage assignment} {
     error "ervolt: no leakage for input state $assignment"
 }
 
-# Internal energy of an edge: the supply's energy less the load's CV2 on a
-# rising output and less the leakage over the window.
-proc ::ervolt::characterise::internal_energy {supply load vdd output_rises leakage window} {
-    set load_energy [expr {$output_rises ? $load * $vdd ** 2 : 0.0}]
-    return [expr {$supply - $load_energy - $leakage * $window}]
+# Internal energy of an edge: the supply's energy less the CV2 of the
+# capacitance it charged and less the leakage over the window.
+proc ::ervolt::characterise::internal_energy {supply charged vdd leakage window} {
+    return [expr {$supply - $charged * $vdd ** 2 - $leakage * $window}]
 }
 
 # Pin capacitance: the largest charge over the pin's side states, over the swing.

@@ -77,6 +77,14 @@ proc ::ervolt::deck::point_lines {label point spec} {
     lappend lines "meas tran ${prefix}v1 find v($output) at=[seconds $second]"
     # ngspice cannot find a value at the very end of the run
     lappend lines "meas tran ${prefix}v2 find v($output) at=[seconds [expr {$stop - 1e-3 * $window}]]"
+
+    # other outputs, which must settle too before the next edge
+    foreach pin [dict keys [dict get $spec other_after]] {
+        set node [string tolower $pin]
+        foreach index {0 1 2} at [list $first $second [expr {$stop - 1e-3 * $window}]] {
+            lappend lines "meas tran ${prefix}o${index}_$node find v($node) at=[seconds $at]"
+        }
+    }
     foreach edge {1 2} from [list $first $second] to [list $second $stop] {
         set td [seconds $from]
         lappend lines "meas tran ${prefix}m$edge when v($output)=[format %.6g $middle] cross=1 td=$td"
@@ -105,7 +113,7 @@ proc ::ervolt::deck::arc {spec points} {
         lappend sides "v[string tolower $pin] $pin 0 [expr {$value ? {{vsup}} : 0}]"
     }
     set loads {}
-    foreach pin [dict get $spec other_outputs] {
+    foreach pin [dict keys [dict get $spec other_after]] {
         lappend loads "c[string tolower $pin] $pin 0 {load}"
     }
     set nodeset {}

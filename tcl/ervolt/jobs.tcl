@@ -101,16 +101,21 @@ proc ::ervolt::jobs::state_specs {base arc outputs functions} {
         set side [dict get $state side]
         set start [dict merge $side [dict create $pin 0]]
         set nodeset {}
+        set other_after {}
         foreach name $outputs {
             set tree [::ervolt::arcs::parse [dict get $functions $name]]
             dict set nodeset [string tolower $name] [::ervolt::arcs::evaluate $tree $start]
+            if {$name ne $output} {
+                dict set other_after $name \
+                    [::ervolt::arcs::evaluate $tree [dict merge $side [dict create $pin 1]]]
+            }
         }
         set positive [expr {[dict get $state sense] eq "positive_unate"}]
         dict set specs ${pin}_$output.s$index [dict merge $base [dict create \
             largest_load [::tcl::mathfunc::max {*}[dict get $arc loads]] \
             label "$full $pin->$output state $index at $corner" arc ${pin}_$output \
             pin $pin output $output side $side \
-            other_outputs [lsearch -all -inline -exact -not $outputs $output] \
+            other_after $other_after \
             nodeset $nodeset input_start 0 output_start [expr {!$positive}] \
             run_folder [::ervolt::util::build_dir runs $corner $full ${pin}_$output s$index]]]
     }
@@ -195,7 +200,7 @@ proc ::ervolt::jobs::rules {plan} {
             "\t\$(ERVOLT) state $cell $flavour $corner $arc $state"
     }
     lappend lines "build/cells/$corner/$flavour/$cell.lib: $relative/plan.tcl\
-        $relative/leakage.tcl [join $results] tcl/ervolt/writer.tcl" \
+        $relative/leakage.tcl [join $results] tcl/ervolt/fragment.tcl tcl/ervolt/writer.tcl" \
         "\t\$(ERVOLT) finish $cell $flavour $corner"
     return [join $lines \n]\n
 }
@@ -256,141 +261,6 @@ proc ::ervolt::jobs::state {plan key} {
     ::ervolt::util::progress "$label: $points grid points, $transients transients"
 }
 
-# Internal energy tables of one side state: supply energy less the load's
-# CV2 and the leakage of the state after the edge.
-proc ::ervolt::jobs::energy_tables {plan arc spec results leakage} {
-    set pin [dict get $arc input]
-    set slews [dict get $arc slews]
-    set loads [dict get $arc loads]
-    set vdd [dict get $plan vdd]
-    set farad [dict get $plan units capacitance]
-    set positive [expr {![dict get $spec output_start]}]
-    set tables {}
-    foreach direction {rise fall} {
-        set output_rises [expr {$direction eq "rise"}]
-        set input_after [expr {$output_rises == $positive}]
-        set after [::ervolt::characterise::leakage_of $leakage \
-            [dict merge [dict get $spec side] [dict create $pin $input_after]]]
-        set rows {}
-        foreach i [lsearch -all $slews *] {
-            set row {}
-            foreach j [lsearch -all $loads *] {
-                set point [dict get $results p${i}_$j $direction]
-                lappend row [::ervolt::characterise::internal_energy \
-                    [dict get $point supply_energy] [expr {[lindex $loads $j] * $farad}] $vdd \
-                    $output_rises $after [dict get $point window]]
-            }
-            lappend rows $row
-        }
-        dict set tables ${direction}_internal [dict create index_1 $slews index_2 $loads values $rows]
-    }
-    return $tables
-}
-
-# Input charge of one side state at the first grid point, by input edge.
-proc ::ervolt::jobs::input_charges {spec results} {
-    set positive [expr {![dict get $spec output_start]}]
-    set charges {}
-    foreach direction {rise fall} {
-        set input_rises [expr {($direction eq "rise") == $positive}]
-        set charge [dict get $results p0_0 $direction input_charge]
-        dict set charges [expr {$input_rises ? "rise" : "fall"}] [expr {abs($charge)}]
-    }
-    return $charges
-}
-
-# Timing groups: one per side state where there are several, and a default per sense.
-proc ::ervolt::jobs::timing_groups {arc states by_state} {
-    if {[llength $states] == 1} {
-        return [list [dict create sense [dict get [lindex $states 0] sense] when "" \
-            tables [dict get $by_state 0]]]
-    }
-    set groups {}
-    foreach state $states index [lsearch -all $states *] {
-        lappend groups [dict create sense [dict get $state sense] when [dict get $state when] \
-            tables [dict get $by_state $index]]
-    }
-    foreach default [::ervolt::arcs::default_arcs $arc $by_state] {
-        lappend groups [dict create sense [dict get $default sense] when "" \
-            tables [dict get $default tables]]
-    }
-    return $groups
-}
-
-# Pin groups: an input's capacitance is the largest charge over its side states.
-proc ::ervolt::jobs::pin_groups {plan arcs charges} {
-    set pins {}
-    foreach port [dict get $plan base ports] {
-        if {$port in [dict get $plan inputs]} {
-            foreach direction {rise fall} {
-                if {![dict exists $charges $port,$direction]} {
-                    error "ervolt: [dict get $plan cell]: input $port drives no arc,\
-                        so its capacitance is not measured"
-                }
-            }
-            set slews_seen [lsort -real -unique [concat {*}[lmap arc $arcs {
-                expr {[dict get $arc input] eq $port ? [dict get $arc slews] : {}}}]]]
-            dict set pins $port [dict create direction input \
-                rise_capacitance [::ervolt::characterise::capacitance \
-                    [dict get $charges $port,rise] [dict get $plan vdd]] \
-                fall_capacitance [::ervolt::characterise::capacitance \
-                    [dict get $charges $port,fall] [dict get $plan vdd]] \
-                max_transition [lindex $slews_seen end]]
-        } elseif {$port in [dict get $plan outputs]} {
-            set loads_seen [lsort -real -unique [concat {*}[lmap arc $arcs {
-                expr {[dict get $arc output] eq $port ? [dict get $arc loads] : {}}}]]]
-            dict set pins $port [dict create direction output \
-                function [dict get $plan functions $port] max_capacitance [lindex $loads_seen end]]
-        }
-    }
-    return $pins
-}
-
-# Join the leakage and side-state results of a planned cell into its fragment.
-proc ::ervolt::jobs::finish {plan} {
-    set leakage [dict get [read_data [file join [dict get $plan folder] leakage.tcl] leakage] leakage]
-    set arcs {}
-    set charges {}
-    set points 0
-    set transients 0
-    foreach arc [dict get $plan arcs] {
-        set by_state {}
-        set states {}
-        set several [expr {[llength [dict get $arc states]] > 1}]
-        foreach state [dict get $arc states] {key spec} [dict get $arc specs] {
-            set result [read_data [state_file $plan $key] {key results points transients}]
-            ::ervolt::runs::check_counts [state_file $plan $key] \
-                [dict get $result points] [dict get $result transients]
-            incr points [dict get $result points]
-            incr transients [dict get $result transients]
-            set results [dict get $result results]
-            set tables [::ervolt::characterise::tables $results \
-                [dict get $arc slews] [dict get $arc loads]]
-            dict set by_state [llength $states] [dict filter $tables key cell_* *_transition]
-            set tables [dict merge $tables [energy_tables $plan $arc $spec $results $leakage]]
-            dict for {direction charge} [input_charges $spec $results] {
-                dict lappend charges [dict get $arc input],$direction $charge
-            }
-            lappend states [dict merge $state [dict create tables $tables \
-                power_when [expr {$several ? [dict get $state when] : ""}]]]
-        }
-        lappend arcs [dict create output [dict get $arc output] input [dict get $arc input] \
-            states $states groups [timing_groups $arc $states $by_state] \
-            slews [dict get $arc slews] loads [dict get $arc loads]]
-    }
-
-    set data [dict merge [dict filter $plan key cell short flavour corner vdd temp shipped \
-        units area] [dict create pins [pin_groups $plan $arcs $charges] leakage $leakage \
-        arcs $arcs points $points transients $transients]]
-    set folder [file dirname [dict get $plan folder]]
-    set short [dict get $plan short]
-    ::ervolt::util::write_file [file join $folder $short.tcl] $data\n
-    ::ervolt::util::write_file [file join $folder $short.lib] [::ervolt::writer::cell $data]\n
-    ::ervolt::util::progress "[dict get $plan cell] at [dict get $plan corner]:\
-        $points grid points, $transients transients"
-    ::ervolt::util::progress "wrote [file join $folder $short.lib]"
-}
-
 # Characterise one cell in one process: plan, leakage, every side state, fragment.
 proc ::ervolt::jobs::characterise {cell flavour corner} {
     set plan [write_plan $cell $flavour $corner]
@@ -398,5 +268,5 @@ proc ::ervolt::jobs::characterise {cell flavour corner} {
     foreach key [state_keys $plan] {
         state $plan $key
     }
-    finish $plan
+    ::ervolt::fragment::finish $plan
 }

@@ -44,7 +44,7 @@ proc ::ervolt::command_state {cell flavour corner arc state} {
 }
 
 proc ::ervolt::command_finish {cell flavour corner} {
-    ::ervolt::jobs::finish [::ervolt::jobs::load_plan $cell $flavour $corner]
+    ::ervolt::fragment::finish [::ervolt::jobs::load_plan $cell $flavour $corner]
 }
 
 proc ::ervolt::command_map {flavour corner set} {

@@ -61,15 +61,16 @@ proc ::ervolt::report::judged_error {kind table reference} {
         share [expr {abs($picoseconds) / max(0.05 * abs($end), 2.0)}] reference $end]
 }
 
-# The arcs items of a report, each with a name and a status.
-proc ::ervolt::report::arcs_items {report} {
-    if {![dict exists $report checks arcs items]} {
-        error "ervolt: the sign-off report has no arcs items"
+# The items of one check of a report, each with a name and a status.
+proc ::ervolt::report::check_items {report check} {
+    if {![dict exists $report checks $check items]
+            || [llength [dict get $report checks $check items]] == 0} {
+        error "ervolt: the sign-off report has no $check items"
     }
-    set items [dict get $report checks arcs items]
+    set items [dict get $report checks $check items]
     foreach item $items {
         if {[catch {dict exists $item name} present] || !$present || ![dict exists $item status]} {
-            error "ervolt: the sign-off report has an arcs item with no name or status: $item"
+            error "ervolt: the sign-off report has a $check item with no name or status: $item"
         }
     }
     return $items
@@ -86,7 +87,7 @@ proc ::ervolt::report::cell_of {name} {
 # Judge every delay and slew item of the arcs check.
 proc ::ervolt::report::judged_items {report} {
     set entries {}
-    foreach item [arcs_items $report] {
+    foreach item [check_items $report arcs] {
         set name [dict get $item name]
         if {![regexp {^[^/]+/[^/]+/(delay|slew)/} $name -> kind]} {
             continue
@@ -143,7 +144,7 @@ proc ::ervolt::report::worst_cells {report} {
 # Passed and all arcs items of each cell and flavour.
 proc ::ervolt::report::cell_counts {report} {
     set counts {}
-    foreach item [arcs_items $report] {
+    foreach item [check_items $report arcs] {
         set key [join [cell_of [dict get $item name]] ,]
         if {![dict exists $counts $key]} {
             dict set counts $key {passed 0 all 0}
@@ -179,20 +180,6 @@ proc ::ervolt::report::kit_medians {report} {
         error "ervolt: the sign-off report has no kit_median_error_*_pct figure"
     }
     return $medians
-}
-
-proc ::ervolt::report::reference_items {report} {
-    if {![dict exists $report checks reference items]
-            || [llength [dict get $report checks reference items]] == 0} {
-        error "ervolt: the sign-off report has no reference check items"
-    }
-    set items [dict get $report checks reference items]
-    foreach item $items {
-        if {[catch {dict exists $item name} present] || !$present || ![dict exists $item status]} {
-            error "ervolt: the sign-off report has a reference item with no name or status: $item"
-        }
-    }
-    return $items
 }
 
 # Short commit of the project; a run still happened where git cannot tell.
@@ -239,7 +226,7 @@ proc ::ervolt::report::summary {path set corners} {
     set cells [worst_cells $report]
     set counts [cell_counts $report]
     set medians [kit_medians $report]
-    set references [reference_items $report]
+    set references [check_items $report reference]
     set totals [::ervolt::runs::of_set $set $corners]
 
     # name the run

@@ -1,0 +1,154 @@
+# Cell fragments
+
+namespace eval ::ervolt::fragment {}
+
+# Capacitance that the supply charges in one edge: the load of every output
+# that rises, because every output of a cell carries the point's load.
+proc ::ervolt::fragment::charged_loads {functions side pin input_after load} {
+    set before [dict merge $side [dict create $pin [expr {!$input_after}]]]
+    set after [dict merge $side [dict create $pin $input_after]]
+    set charged 0.0
+    dict for {output function} $functions {
+        set tree [::ervolt::arcs::parse $function]
+        if {![::ervolt::arcs::evaluate $tree $before] && [::ervolt::arcs::evaluate $tree $after]} {
+            set charged [expr {$charged + $load}]
+        }
+    }
+    return $charged
+}
+
+# Internal energy tables of one side state: supply energy less the CV2 of
+# every rising output and the leakage of the state after the edge.
+proc ::ervolt::fragment::energy_tables {plan arc spec results leakage} {
+    set pin [dict get $arc input]
+    set slews [dict get $arc slews]
+    set loads [dict get $arc loads]
+    set vdd [dict get $plan vdd]
+    set farad [dict get $plan units capacitance]
+    set positive [expr {![dict get $spec output_start]}]
+    set tables {}
+    foreach direction {rise fall} {
+        set input_after [expr {($direction eq "rise") == $positive}]
+        set after [::ervolt::characterise::leakage_of $leakage \
+            [dict merge [dict get $spec side] [dict create $pin $input_after]]]
+        set rows {}
+        foreach i [lsearch -all $slews *] {
+            set row {}
+            foreach j [lsearch -all $loads *] {
+                set point [dict get $results p${i}_$j $direction]
+                set charged [charged_loads [dict get $plan functions] [dict get $spec side] $pin \
+                    $input_after [expr {[lindex $loads $j] * $farad}]]
+                lappend row [::ervolt::characterise::internal_energy \
+                    [dict get $point supply_energy] $charged $vdd $after [dict get $point window]]
+            }
+            lappend rows $row
+        }
+        dict set tables ${direction}_internal [dict create index_1 $slews index_2 $loads values $rows]
+    }
+    return $tables
+}
+
+# Input charge of one side state at the first grid point, by input edge.
+proc ::ervolt::fragment::input_charges {spec results} {
+    set positive [expr {![dict get $spec output_start]}]
+    set charges {}
+    foreach direction {rise fall} {
+        set input_rises [expr {($direction eq "rise") == $positive}]
+        set charge [dict get $results p0_0 $direction input_charge]
+        dict set charges [expr {$input_rises ? "rise" : "fall"}] [expr {abs($charge)}]
+    }
+    return $charges
+}
+
+# Timing groups: one per side state where there are several, and a default per sense.
+proc ::ervolt::fragment::timing_groups {arc states by_state} {
+    if {[llength $states] == 1} {
+        return [list [dict create sense [dict get [lindex $states 0] sense] when "" \
+            tables [dict get $by_state 0]]]
+    }
+    set groups {}
+    foreach state $states index [lsearch -all $states *] {
+        lappend groups [dict create sense [dict get $state sense] when [dict get $state when] \
+            tables [dict get $by_state $index]]
+    }
+    foreach default [::ervolt::arcs::default_arcs $arc $by_state] {
+        lappend groups [dict create sense [dict get $default sense] when "" \
+            tables [dict get $default tables]]
+    }
+    return $groups
+}
+
+# Pin groups: an input's capacitance is the largest charge over its side states.
+proc ::ervolt::fragment::pin_groups {plan arcs charges} {
+    set pins {}
+    foreach port [dict get $plan base ports] {
+        if {$port in [dict get $plan inputs]} {
+            foreach direction {rise fall} {
+                if {![dict exists $charges $port,$direction]} {
+                    error "ervolt: [dict get $plan cell]: input $port drives no arc,\
+                        so its capacitance is not measured"
+                }
+            }
+            set slews_seen [lsort -real -unique [concat {*}[lmap arc $arcs {
+                expr {[dict get $arc input] eq $port ? [dict get $arc slews] : {}}}]]]
+            dict set pins $port [dict create direction input \
+                rise_capacitance [::ervolt::characterise::capacitance \
+                    [dict get $charges $port,rise] [dict get $plan vdd]] \
+                fall_capacitance [::ervolt::characterise::capacitance \
+                    [dict get $charges $port,fall] [dict get $plan vdd]] \
+                max_transition [lindex $slews_seen end]]
+        } elseif {$port in [dict get $plan outputs]} {
+            set loads_seen [lsort -real -unique [concat {*}[lmap arc $arcs {
+                expr {[dict get $arc output] eq $port ? [dict get $arc loads] : {}}}]]]
+            dict set pins $port [dict create direction output \
+                function [dict get $plan functions $port] max_capacitance [lindex $loads_seen end]]
+        }
+    }
+    return $pins
+}
+
+# Join the leakage and side-state results of a planned cell into its fragment.
+proc ::ervolt::fragment::finish {plan} {
+    set leakage [dict get [::ervolt::jobs::read_data [file join [dict get $plan folder] leakage.tcl] leakage] leakage]
+    set arcs {}
+    set charges {}
+    set points 0
+    set transients 0
+    foreach arc [dict get $plan arcs] {
+        set by_state {}
+        set states {}
+        set several [expr {[llength [dict get $arc states]] > 1}]
+        foreach state [dict get $arc states] {key spec} [dict get $arc specs] {
+            set result [::ervolt::jobs::read_data [::ervolt::jobs::state_file $plan $key] {key results points transients}]
+            ::ervolt::runs::check_counts [::ervolt::jobs::state_file $plan $key] \
+                [dict get $result points] [dict get $result transients]
+            incr points [dict get $result points]
+            incr transients [dict get $result transients]
+            set results [dict get $result results]
+            set tables [::ervolt::characterise::tables $results \
+                [dict get $arc slews] [dict get $arc loads]]
+            dict set by_state [llength $states] [dict filter $tables key cell_* *_transition]
+            set tables [dict merge $tables [energy_tables $plan $arc $spec $results $leakage]]
+            dict for {direction charge} [input_charges $spec $results] {
+                dict lappend charges [dict get $arc input],$direction $charge
+            }
+            lappend states [dict merge $state [dict create tables $tables \
+                power_when [expr {$several ? [dict get $state when] : ""}]]]
+        }
+        lappend arcs [dict create output [dict get $arc output] input [dict get $arc input] \
+            states $states groups [timing_groups $arc $states $by_state] \
+            slews [dict get $arc slews] loads [dict get $arc loads]]
+    }
+
+    set data [dict merge [dict filter $plan key cell short flavour corner vdd temp shipped \
+        units area] [dict create pins [pin_groups $plan $arcs $charges] leakage $leakage \
+        arcs $arcs points $points transients $transients]]
+    set folder [file dirname [dict get $plan folder]]
+    set short [dict get $plan short]
+    ::ervolt::util::write_file [file join $folder $short.tcl] $data\n
+    ::ervolt::util::write_file [file join $folder $short.lib] [::ervolt::writer::cell $data]\n
+    ::ervolt::util::progress "[dict get $plan cell] at [dict get $plan corner]:\
+        $points grid points, $transients transients"
+    ::ervolt::util::progress "wrote [file join $folder $short.lib]"
+}
+

@@ -13,11 +13,14 @@ make
 make test
 ```
 
-`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys and proves the mapped netlist equal to the RTL. `make test` runs the tcltest suites and ends with a line `N passed, N failed`. To sign the libraries off, run the sign-off command on what `make` has just built:
+`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys, proves the mapped netlist equal to the RTL, and prints the run counts of the set. `make test` runs the tcltest suites and ends with a line `N passed, N failed`. To sign the libraries off, run the sign-off command on what `make` has just built, and summarise its report:
 
 ```
 signoff run signoff/ervolt.toml
+make report
 ```
+
+For the full set, add `SET=full` to `make` and `-D set=full` to `signoff run`.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason.
 
@@ -37,7 +40,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 ## Cells, flavours and corners
 
-The cells are AOI22xp5, OAI21xp5, FAx1, XNOR2xp5, NAND3xp33 and BUFx8, with INVx1 and NAND2xp5 as supporting cells, because Yosys cannot map a design without an inverter and a two-input NAND or NOR. Each cell is built in the three threshold flavours. The sample set is built now, and AOI22xp5, OAI21xp5, FAx1 and BUFx8 stand on the pending list.
+The cells are AOI22xp5, OAI21xp5, FAx1, XNOR2xp5, NAND3xp33 and BUFx8, with INVx1 and NAND2xp5 as supporting cells, because Yosys cannot map a design without an inverter and a two-input NAND or NOR. Each cell is built in the three threshold flavours.
 
 | Flavour | Cell suffix | Kit netlist | Devices | Shipped Liberty |
 |---|---|---|---|---|
@@ -47,10 +50,14 @@ The cells are AOI22xp5, OAI21xp5, FAx1, XNOR2xp5, NAND3xp33 and BUFx8, with INVx
 
 The flavour table in `tcl/ervolt/kit.tcl` is the only place that maps a flavour to its files and devices.
 
+A cell set is the cell list of its sign-off file, `signoff/cells-SET.toml`, in full cell names. Make reads it through `bin/ervolt cells SET`, and `signoff` includes it, so a cell added to a set is built and judged alike.
+
 | Set | Cells | Use |
 |---|---|---|
-| sample | INVx1, NAND2xp5, NAND3xp33, XNOR2xp5 | CI, on every landing (`make`) |
-| full | all eight cells | `make SET=full`, before a release |
+| sample | INVx1, NAND2xp5, NAND3xp33 and XNOR2xp5 in every flavour, BUFx8 R, OAI21xp5 L, AOI22xp5 SL | CI, on every landing (`make`) |
+| full | all eight cells in every flavour | `make SET=full`, before a release |
+
+FAx1 is not in the sample. One flavour of it is 18 side-state jobs of 49 grid points, «FIG:fax1cpu» CPU minutes at 0.70 V, which is «FIG:fax1wall» minutes of wall time on two cores, against the 3 minutes a corner that the sample can spend on it. It is judged in the full-set run, and the test suite runs two points of its first arc on every landing (`tests/cells.test`).
 
 | Corner | Supply | Temperature | Made by | State |
 |---|---|---|---|---|
@@ -64,15 +71,26 @@ The corners and limits are in `signoff/ervolt.limits.toml`, a locked copy that m
 
 ## How a cell is characterised
 
-Each job characterises one cell in one flavour at one supply, in its own run folder under `build/runs/CORNER/CELL/`. Make runs the jobs in parallel.
+A cell in one flavour at one supply is characterised by several make jobs, so that a cell with many side states (FAx1 has 18) spreads over the cores:
 
-1. **Netlist.** The cell's subcircuit is cut out of the kit's `.sp` netlist, and its `PM_` parasitic subcircuits are flattened into it (write_path_spice cannot read the nested calls). Devices are renamed from `M` to `N`, because ngspice gives OSDI devices that prefix, and `W=` is dropped, because BSIM-CMG takes `nfin`. Each device's model is written from the flavour table. The result is `build/netlists/FLAVOUR/CELL.sp`.
+| Job | Command | Writes |
+|---|---|---|
+| plan | `bin/ervolt plan CELL FLAVOUR CORNER` | `build/cells/CORNER/FLAVOUR/CELL/plan.tcl` (pins, grid, units and the deck settings of every side state) and `jobs.mk` (the make rules of the jobs below) |
+| leakage | `bin/ervolt leakage CELL FLAVOUR CORNER` | `leakage.tcl` in the same folder |
+| side state | `bin/ervolt state CELL FLAVOUR CORNER ARC STATE` | `ARC.STATE.tcl`, for example `CI_SN.s2.tcl`, from one ngspice session in `build/runs/CORNER/CELL/ARC/STATE/` |
+| fragment | `bin/ervolt finish CELL FLAVOUR CORNER` | `build/cells/CORNER/FLAVOUR/CELL.lib` and `CELL.tcl` |
+
+`bin/ervolt characterise CELL FLAVOUR CORNER` runs the same steps one after another in one process. The steps are:
+
+1. **Netlist.** The cell's subcircuit is cut out of the kit's `.sp` netlist, and its `PM_` parasitic subcircuits are flattened into it (write_path_spice cannot read the nested calls). Devices are renamed from `M` to `N`, because ngspice gives OSDI devices that prefix, and `W=` is dropped, because BSIM-CMG takes `nfin`. Each device's model is written from the flavour table. Every resistor below 1 Ω is written at 1 Ω, as in the netlist that `signoff` simulates for leakage. The kit's parasitic networks hold resistors down to 1e-5 Ω, which left FAx1's operating point to gmin stepping and stalled its first time steps, and made the leakage of NAND3xp33 R at 0.60 V 45 % high. The result is `build/netlists/FLAVOUR/CELL.sp`.
 2. **Header and grid.** The shipped TT Liberty of the same flavour gives the units, thresholds, slew derate, templates, pin directions and function strings. The slew and load index of each arc are read from its own tables, because a cell may override its template's index. Area comes from the kit's LEF.
-3. **Arcs.** For each output and input, every assignment of the other inputs under which the output follows the input is a side state, with its own sense. A cell with one side state per arc (INVx1, NAND2xp5, NAND3xp33) gets one timing group per arc. A cell with several side states gets a `when` group for each state, and one default group per sense that holds, entry by entry, the slowest state of that sense. XNOR2xp5 therefore has a positive-unate and a negative-unate default arc from each input, rather than one `non_unate` arc that would mix a rising path with a falling one.
-4. **Decks.** One ngspice session runs one arc and side state over the whole grid (`templates/arc.sp`). The side inputs are tied to the rails, the active input is a straight ramp whose 10 to 90 % time is the index slew, and the output carries the index load. Each grid point runs one transient with the input rising and then falling.
+3. **Arcs.** For each output and input, every assignment of the other inputs under which the output follows the input is a side state, with its own sense. A cell with one side state per arc (INVx1, NAND2xp5, NAND3xp33) gets one timing group per arc. A cell with several side states gets a `when` group for each state, and one default group per sense that holds, entry by entry, the slowest state of that sense. XNOR2xp5 therefore has a positive-unate and a negative-unate default arc from each input, rather than one `non_unate` arc that would mix a rising path with a falling one. FAx1 has arcs from A, B and CI to CON and to SN. The kit's Liberty also times SN from CON, but CON is an output, and an arc from an output cannot be characterised by driving a pin of the cell, so those arcs are left out. The delay through CON is inside every arc to SN.
+4. **Decks.** One ngspice session runs one arc and side state over the whole grid (`templates/arc.sp`). The side inputs are tied to the rails, the active input is a straight ramp whose 10 to 90 % time is the index slew, and the output carries the index load. A second output (FAx1) carries the same load as the timed output at every grid point, because that is how the decks of `signoff`'s arcs check load it. That check also runs the other output at 0 and at 0.72 fF and accepts the range between. The SN delay of FAx1 depends strongly on the load on CON (CI to SN of FAx1 SL at 40 ps and 2.88 fF: 54.4 ps with CON loaded, 33.2 ps with CON open), which NLDM cannot express, so these tables are the pessimistic end. Each grid point runs one transient with the input rising and then falling. Its window starts from the settling time of a weak cell, 100 ps plus 40 ps/fF, taken at the load's share of the largest load of the cell's own index, because the kit sizes that index to the cell's drive (BUFx8 runs to 368.64 fF).
 5. **Measures.** Delay runs from 50 % of the input to 50 % of the output, and transition from 10 % to 90 % of the output.
-6. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`). Pin capacitance is the charge drawn from the input source over one swing, divided by the supply. The largest value over the pin's side states is written, for rise and fall. Internal energy is the supply energy of an edge less the load's C·V² on a rising output, and less the leakage over the window.
-7. **Library.** Each cell is written as a fragment under `build/cells/CORNER/FLAVOUR/`, and `bin/ervolt assemble` joins the fragments of a set under the header of the shipped Liberty, with only the supply changed.
+6. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`), with `abstol` at 1e-15 A because the currents are a few pA. Pin capacitance is the charge drawn from the input source over one swing, divided by the supply. The largest value over the pin's side states is written, for rise and fall. Internal energy is the supply energy of an edge less the load's C·V² on a rising output, and less the leakage over the window.
+7. **Library.** Each cell is written as a fragment under `build/cells/CORNER/FLAVOUR/`, and `bin/ervolt assemble` joins the fragments of a set under the header of the shipped Liberty, with only the supply changed. A cell that stands on the pending list as `ervolt:liberty:CELL/CORNER/present` is left out of that corner's library.
+
+Each side-state job prints, at its end, the grid points it had to produce and the transients it ran, reruns after a doubled window included. One transient measures both edges of a point, so the floor is 1.0 transient per grid point. The fragment holds the cell's sums, and `bin/ervolt runs SET CORNER...` (or `make runs`) adds them up over a set.
 
 Each deck sets `.temp` to the corner's temperature (ngspice's default is 27 C) and runs with `.option klu method=gear` and a `.nodeset` of the outputs from the logic state. The header carries no `normalized_driver_waveform`, so OpenSTA and `signoff` apply the same straight ramp as the decks.
 
@@ -101,12 +119,14 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | Path | Contents |
 |---|---|
 | `build/lib/SET/CORNER/ervolt_FLAVOUR_CORNER.lib` | the libraries |
-| `build/cells/CORNER/FLAVOUR/CELL.lib`, `CELL.tcl` | one cell's Liberty fragment and its measured data |
+| `build/cells/CORNER/FLAVOUR/CELL.lib`, `CELL.tcl` | one cell's Liberty fragment and its measured data, with its run counts |
+| `build/cells/CORNER/FLAVOUR/CELL/` | the cell's plan, make rules, leakage and side-state results |
 | `build/netlists/FLAVOUR/CELL.sp` | prepared flat netlists |
-| `build/runs/CORNER/CELL/` | decks and ngspice logs of each job |
+| `build/runs/CORNER/CELL/` | decks and ngspice logs of each session |
 | `build/map/SET/CORNER/FLAVOUR/add4.v`, `add4.proved` | the mapped adder with its Yosys logs, and a stamp written only after the proof |
 | `build/signoff/ervolt/report.json` | the sign-off report |
-| `reports/signoff-sample.md` | a committed summary of one sign-off run, written by `bin/ervolt report` |
+| `build/reports/signoff-SET.md` | the summary of the last sign-off run, written by `make report` |
+| `reports/signoff-sample.md`, `reports/signoff-full.md` | committed summaries of one sign-off run of each set, written by `bin/ervolt report` |
 | `lib/ervolt_R_tt0p70.lib` | a committed sample, written by `bin/ervolt assemble R tt0p70 sample`; `signoff` checks that it equals the one just built |
 
 ## Commands
@@ -114,14 +134,19 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | Command | Action |
 |---|---|
 | `bin/ervolt prepare CELL FLAVOUR` | write the flat netlist of one cell |
-| `bin/ervolt characterise CELL FLAVOUR CORNER` | run one job |
+| `bin/ervolt plan CELL FLAVOUR CORNER` | plan one cell and write its make rules |
+| `bin/ervolt leakage CELL FLAVOUR CORNER` | measure a planned cell's leakage |
+| `bin/ervolt state CELL FLAVOUR CORNER ARC STATE` | run one side state of a planned cell, for example `state FAx1 R tt0p70 A_CON s0` |
+| `bin/ervolt finish CELL FLAVOUR CORNER` | write a planned cell's fragment from its results |
+| `bin/ervolt characterise CELL FLAVOUR CORNER` | run all of one cell's steps in one process |
 | `bin/ervolt assemble FLAVOUR CORNER SET` | write one library from its fragments |
 | `bin/ervolt map FLAVOUR CORNER SET` | map the adder with one library and prove it equal to the RTL |
 | `bin/ervolt report REPORT_JSON OUTPUT SET CORNER...` | summarise a sign-off report: the worst delay and slew error per flavour and per cell, the kit median, the faults and the run counts of the set |
 | `bin/ervolt runs SET CORNER...` | print the grid points and transients of a set's jobs |
 | `bin/ervolt pending LIST` | fail if the pending list holds an accuracy check |
-| `bin/ervolt cells SET` | list the cells of a set |
-| `make fault-build CELL= FLAVOUR= CORNER=` | rebuild one cell's job and its library with no dependency check, for a planted fault |
+| `bin/ervolt cells SET` | list the cells of a set as FLAVOUR/CELL |
+| `make runs`, `make report` | print the run counts of the set, summarise the last sign-off run of the set |
+| `make fault-build CELL= FLAVOUR= CORNER=` | rebuild one cell and its library with no dependency check, for a planted fault |
 
 `bin/ervolt` starts `sta` with the application. Because `sta` takes no arguments after its script, the arguments reach it through the environment variable `ERVOLT_ARGS`.
 
@@ -129,7 +154,9 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 
 `signoff/ervolt.toml` includes the locked limits and the cell set (`signoff/cells-sample.toml` or `signoff/cells-full.toml`, chosen with `-D set=full`). `signoff` reads every library with OpenSTA and Yosys, checks the logic of each cell in ngspice, simulates each delay and slew table again on and between grid points against the 5 % or 2 ps bound, compares capacitance, leakage and energy roughly, and compares the tables with the kit's at tt0p70 against the 25 % median bound for plain netlists. Ervolt does not repeat these checks.
 
-`signoff/pending` lists every figure not yet met and every part of the specification not yet built, each with its reason. A missing corner stands as `ervolt:liberty:CORNER/present`, and parts that `signoff` does not judge stand under the project's own keys (`build:`). An accuracy check (`arcs`, `reference`, or a `spec` row) never stands on the list, and CI fails if one does.
+`signoff/pending` lists every figure not yet met and every part of the specification not yet built, each with its reason. A missing corner stands as `ervolt:liberty:CORNER/present`, and parts that `signoff` does not judge stand under the project's own keys (`build:`). An accuracy check (`arcs`, `reference`, or a `spec` row) never stands on the list, and CI fails if one does. A cell whose model misses a bound is left out of the library of that corner and stands on the list as `ervolt:liberty:CELL/CORNER/present`, with its measured error, until it passes.
+
+Where several side states stand behind a default arc, `report.json` gives `ngspice_ps` as a range, the least and the greatest over the states. `signoff` requires a delay to be that of the slowest state, so the summary reads a delay against the upper end of the range. The slew of a default arc is that of whichever state is slowest at that entry, so the summary reads a slew as zero error inside the range and as the distance to the nearer end outside it. On the sample run of 19 December, every one of the 520 delay and slew items passed or failed in `signoff` exactly as this reading says. For FAx1, `signoff` also gives a range for an arc with one side state, over the loads it puts on the other output, and the summary reads it the same way.
 
 The planted fault `tests/faults/sl_uses_r_models.patch` gives the SL flavour the R devices. Its `[[fault]]` entry rebuilds INVx1 SL and its library, and must fail the `arcs` delay item of INVx1 SL.
 
@@ -151,7 +178,7 @@ These come from `signoff run signoff/ervolt.toml` on the sample set at tt0p70. `
 | Path | Contents |
 |---|---|
 | `bin/ervolt` | command entry |
-| `tcl/ervolt/` | the package: kit, netlist, liberty, lef, arcs, deck, ngspice, characterise, writer, assemble |
+| `tcl/ervolt/` | the package: kit, netlist, liberty, lef, arcs, deck, ngspice, characterise, jobs, runs, writer, assemble, mapping, report, pending |
 | `templates/` | SPICE deck templates |
 | `signoff/` | sign-off configuration, cell sets, pending list |
 | `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/` (from elsewhere), `faults/` |
