@@ -111,4 +111,16 @@ test jobs-3.4 {a garbled job result fails} -body {
     removeFile state_garbled.tcl
 } -returnCodes error -match glob -result {*state_garbled.tcl is not a job result}
 
+test jobs-3.5 {a side-state result written for another state fails the fragment} -setup {
+    set folder [makeDirectory fragment_case]
+    ::ervolt::util::write_file [file join $folder leakage.tcl] "leakage {}\n"
+    ::ervolt::util::write_file [file join $folder A_Y.s0.tcl] \
+        "key A_Y.s1 results {} points 49 transients 49\n"
+} -body {
+    ::ervolt::fragment::finish [dict create folder $folder \
+        arcs {{input A output Y states {{side {}}} specs {A_Y.s0 {}}}}]
+} -cleanup {
+    removeDirectory fragment_case
+} -returnCodes error -match glob -result {*A_Y.s0.tcl holds side state A_Y.s1, not A_Y.s0}
+
 cleanupTests

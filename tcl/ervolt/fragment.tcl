@@ -109,7 +109,8 @@ proc ::ervolt::fragment::pin_groups {plan arcs charges} {
 
 # Join the leakage and side-state results of a planned cell into its fragment.
 proc ::ervolt::fragment::finish {plan} {
-    set leakage [dict get [::ervolt::jobs::read_data [file join [dict get $plan folder] leakage.tcl] leakage] leakage]
+    set leakage [::ervolt::jobs::read_data [file join [dict get $plan folder] leakage.tcl] leakage]
+    set leakage [dict get $leakage leakage]
     set arcs {}
     set charges {}
     set points 0
@@ -119,9 +120,12 @@ proc ::ervolt::fragment::finish {plan} {
         set states {}
         set several [expr {[llength [dict get $arc states]] > 1}]
         foreach state [dict get $arc states] {key spec} [dict get $arc specs] {
-            set result [::ervolt::jobs::read_data [::ervolt::jobs::state_file $plan $key] {key results points transients}]
-            ::ervolt::runs::check_counts [::ervolt::jobs::state_file $plan $key] \
-                [dict get $result points] [dict get $result transients]
+            set path [::ervolt::jobs::state_file $plan $key]
+            set result [::ervolt::jobs::read_data $path {key results points transients}]
+            if {[dict get $result key] ne $key} {
+                error "ervolt: $path holds side state [dict get $result key], not $key"
+            }
+            ::ervolt::runs::check_counts $path [dict get $result points] [dict get $result transients]
             incr points [dict get $result points]
             incr transients [dict get $result transients]
             set results [dict get $result results]

@@ -57,7 +57,7 @@ A cell set is the cell list of its sign-off file, `signoff/cells-SET.toml`, in f
 | sample | INVx1, NAND2xp5, NAND3xp33 and XNOR2xp5 in every flavour, BUFx8 R, OAI21xp5 L, AOI22xp5 SL | CI, on every landing (`make`) |
 | full | all eight cells in every flavour | `make SET=full`, before a release |
 
-FAx1 is not in the sample. One flavour of it is 18 side-state jobs of 49 grid points, «FIG:fax1cpu» CPU minutes at 0.70 V, which is «FIG:fax1wall» minutes of wall time on two cores, against the 3 minutes a corner that the sample can spend on it. It is judged in the full-set run, and the test suite runs two points of its first arc on every landing (`tests/cells.test`).
+FAx1 is not in the sample. One flavour of it is 18 side-state jobs of 49 grid points, 20 to 31 CPU minutes at 0.70 V, which is 10 to 16 minutes of wall time on two cores, against the 3 minutes a corner that the sample can spend on it. It is judged in the full-set run, and the test suite runs two points of its first arc on every landing (`tests/cells.test`).
 
 | Corner | Supply | Temperature | Made by | State |
 |---|---|---|---|---|
@@ -87,7 +87,7 @@ A cell in one flavour at one supply is characterised by several make jobs, so th
 3. **Arcs.** For each output and input, every assignment of the other inputs under which the output follows the input is a side state, with its own sense. A cell with one side state per arc (INVx1, NAND2xp5, NAND3xp33) gets one timing group per arc. A cell with several side states gets a `when` group for each state, and one default group per sense that holds, entry by entry, the slowest state of that sense. XNOR2xp5 therefore has a positive-unate and a negative-unate default arc from each input, rather than one `non_unate` arc that would mix a rising path with a falling one. FAx1 has arcs from A, B and CI to CON and to SN. The kit's Liberty also times SN from CON, but CON is an output, and an arc from an output cannot be characterised by driving a pin of the cell, so those arcs are left out. The delay through CON is inside every arc to SN.
 4. **Decks.** One ngspice session runs one arc and side state over the whole grid (`templates/arc.sp`). The side inputs are tied to the rails, the active input is a straight ramp whose 10 to 90 % time is the index slew, and the output carries the index load. A second output (FAx1) carries the same load as the timed output at every grid point, because that is how the decks of `signoff`'s arcs check load it. That check also runs the other output at 0 and at 0.72 fF and accepts the range between. The SN delay of FAx1 depends strongly on the load on CON (CI to SN of FAx1 SL at 40 ps and 2.88 fF: 54.4 ps with CON loaded, 33.2 ps with CON open), which NLDM cannot express, so these tables are the pessimistic end. Each grid point runs one transient with the input rising and then falling. Its window starts from the settling time of a weak cell, 100 ps plus 40 ps/fF, taken at the load's share of the largest load of the cell's own index, because the kit sizes that index to the cell's drive (BUFx8 runs to 368.64 fF).
 5. **Measures.** Delay runs from 50 % of the input to 50 % of the output, and transition from 10 % to 90 % of the output.
-6. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`), with `abstol` at 1e-15 A because the currents are a few pA. Pin capacitance is the charge drawn from the input source over one swing, divided by the supply. The largest value over the pin's side states is written, for rise and fall. Internal energy is the supply energy of an edge less the load's C·V² on a rising output, and less the leakage over the window.
+6. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`), with `abstol` at 1e-15 A because the currents are a few pA. Pin capacitance is the charge drawn from the input source over one swing, divided by the supply. The largest value over the pin's side states is written, for rise and fall. Internal energy is the supply energy of an edge less C·V² for every output that rises in it (each carries the point's load), and less the leakage over the window.
 7. **Library.** Each cell is written as a fragment under `build/cells/CORNER/FLAVOUR/`, and `bin/ervolt assemble` joins the fragments of a set under the header of the shipped Liberty, with only the supply changed. A cell that stands on the pending list as `ervolt:liberty:CELL/CORNER/present` is left out of that corner's library.
 
 Each side-state job prints, at its end, the grid points it had to produce and the transients it ran, reruns after a doubled window included. One transient measures both edges of a point, so the floor is 1.0 transient per grid point. The fragment holds the cell's sums, and `bin/ervolt runs SET CORNER...` (or `make runs`) adds them up over a set.
@@ -100,8 +100,8 @@ A job writes no table unless every point of it has passed. These failures stop t
 
 | Failure | Rule |
 |---|---|
-| output not settled | the window of a point starts from an estimate and doubles, at most three times, until the output lies within 1 % of its rail before the next edge |
-| output already switched | the output is not at its starting rail when the input ramp starts |
+| output not settled | the window of a point starts from an estimate and doubles, at most three times, until every output lies within 1 % of its rail before the next edge |
+| output already switched | an output is not at its starting rail when the input ramp starts |
 | short transition | an output transition below 1 ps |
 | failed measure | any measure that ngspice cannot make |
 | simulator error | any ngspice error, a convergence failure, or a session that runs past the 10-minute watchdog |
@@ -162,16 +162,20 @@ The planted fault `tests/faults/sl_uses_r_models.patch` gives the SL flavour the
 
 ## Figures
 
-These come from `signoff run signoff/ervolt.toml` on the sample set at tt0p70. `reports/signoff-sample.md` summarises that run's `report.json`, and `.ci/run` prints the same summary for its own run.
+The full set was characterised with `make SET=full` and signed off with `signoff run signoff/ervolt.toml -D set=full` on 20 December 2026, at commit a7e631e. `reports/signoff-full.md` summarises that run, cell by cell. The sample figures come from the same commit, and `reports/signoff-sample.md` summarises them. `.ci/run` prints the same summary for its own run.
 
-| Figure | Value | Bound |
-|---|---|---|
-| kit median error, tt0p70, plain netlists | 2.40 % of 8,232 entries (furthest cell NAND3xp33 R, 3.01 %) | 25 % |
-| arcs items passed (delay, slew, capacitance, leakage, energy) | 414 of 414 | 5 % or 2 ps for delay and slew |
-| worst delay error between grid points, R / L / SL | -2.43 % / -2.43 % / -2.21 % | 5 % or 2 ps |
-| worst slew error between grid points, R / L / SL | -2.40 % / -2.43 % / -1.48 % | 5 % or 2 ps |
-| planted fault `sl_uses_r_models` | caught on INVx1 SL rising delay, +39.4 % | must fail |
-| `.ci/run` on two cores (`taskset -c 0,1`), clean clone, empty HOME | 7 min 19 s | 60 minutes |
+| Figure | Full set | Sample | Bound |
+|---|---|---|---|
+| kit median error, tt0p70, plain netlists | 2.33 % of 37,632 entries (furthest cell FAx1 R, 3.02 %) | 2.32 % of 12,740 entries (furthest cell NAND3xp33 R, 3.01 %) | 25 % |
+| arcs items passed (delay, slew, capacitance, leakage, energy) | 1,803 of 1,803 | 620 of 620 | 5 % or 2 ps for delay and slew |
+| worst delay error on grid points, R / L / SL | -3.47 % / -5.26 % (-1.16 ps) / -1.55 % | -0.55 % / -0.58 % / -0.56 % | 5 % or 2 ps |
+| worst delay error between grid points, R / L / SL | -4.03 % / -2.41 % / -2.23 % | -2.43 % / -2.41 % / -2.23 % | 5 % or 2 ps |
+| worst slew error on grid points, R / L / SL | +1.70 % / -1.17 % / +7.20 % (+0.70 ps) | -0.71 % / -1.17 % / +7.20 % (+0.70 ps) | 5 % or 2 ps |
+| worst slew error between grid points, R / L / SL | -2.48 % / -2.40 % / -1.55 % | -2.40 % / -2.40 % / -1.46 % | 5 % or 2 ps |
+| transients per grid point | 1.02 (6,867 for 6,762 points; FAx1 R 1.12) | 1.00 (2,352 for 2,352 points) | at least 1.0 |
+| planted fault `sl_uses_r_models` | caught on INVx1 SL rising delay, +39.4 % | caught, the same item | must fail |
+
+The full set took 12 min 56 s (776 s) of wall time on this machine's 8 cores, against 97 min 55 s (5,875 s) of CPU time, so the wall time is 1.06 times the CPU time over 8 (bound 1.3). `.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took «FIG:ci» at commit «FIG:cicommit» (bound 15 minutes at one corner).
 
 ## Repository layout
 
