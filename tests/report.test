@@ -329,6 +329,12 @@ test report-5.4 {the summary gives the kit median, the reference text and the ru
         [regexp -line {^One transient measures both edges of a grid point, so the floor is 1.0 transient per grid point.$} $text]
 } -result {1 1 1 1}
 
+test report-5.9 {a summary of a run without the faults check says no fault was tried} -body {
+    set text [::report_test::summarise [::report_test::write summary $::report_test::items \
+        ", $::report_test::reference"] $::report_test::fragments]
+    regexp -line {^The faults check did not run in this sign-off run, so no planted fault was tried\.$} $text
+} -result 1
+
 test report-5.5 {a summary of a report with no kit median figure fails naming it} -body {
     ::report_test::summarise [::report_test::write no_median $::report_test::items \
         ", $::report_test::reference" {{"cells_pct": 1.0}}] $::report_test::fragments

@@ -281,12 +281,15 @@ proc ::ervolt::report::summary {path set corners} {
         lappend lines "| [dict get $item name] | [result_text $item] |"
     }
 
-    # faults
+    # faults, which a run with --only may leave out
+    lappend lines "" "## Planted faults" ""
     if {[dict exists $report checks faults items]} {
-        lappend lines "" "## Planted faults" "" "| Fault | Result |" "|---|---|"
+        lappend lines "| Fault | Result |" "|---|---|"
         foreach item [dict get $report checks faults items] {
             lappend lines "| [dict get $item name] | [result_text $item] |"
         }
+    } else {
+        lappend lines "The faults check did not run in this sign-off run, so no planted fault was tried."
     }
 
     # run counts

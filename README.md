@@ -156,7 +156,7 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 
 `signoff/pending` lists every figure not yet met and every part of the specification not yet built, each with its reason. A missing corner stands as `ervolt:liberty:CORNER/present`, and parts that `signoff` does not judge stand under the project's own keys (`build:`). An accuracy check (`arcs`, `reference`, or a `spec` row) never stands on the list, and CI fails if one does. A cell whose model misses a bound is left out of the library of that corner and stands on the list as `ervolt:liberty:CELL/CORNER/present`, with its measured error, until it passes.
 
-Where several side states stand behind a default arc, `report.json` gives `ngspice_ps` as a range, the least and the greatest over the states. `signoff` requires a delay to be that of the slowest state, so the summary reads a delay against the upper end of the range. The slew of a default arc is that of whichever state is slowest at that entry, so the summary reads a slew as zero error inside the range and as the distance to the nearer end outside it. On the sample run of 19 December, every one of the 520 delay and slew items passed or failed in `signoff` exactly as this reading says. For FAx1, `signoff` also gives a range for an arc with one side state, over the loads it puts on the other output, and the summary reads it the same way.
+Where several side states stand behind a default arc, `report.json` gives `ngspice_ps` as a range, the least and the greatest over the states. `signoff` requires a delay to be that of the slowest state, so the summary reads a delay against the upper end of the range. The slew of a default arc is that of whichever state is slowest at that entry, so the summary reads a slew as zero error inside the range and as the distance to the nearer end outside it. On a sample run of 19 December, all 520 delay and slew items passed in `signoff` and all are within the bound by this reading. Because no item failed, that run shows only that the reading is no stricter than `signoff`. For FAx1, `signoff` also gives a range for an arc with one side state, over the loads it puts on the other output, and the summary reads it the same way.
 
 The planted fault `tests/faults/sl_uses_r_models.patch` gives the SL flavour the R devices. Its `[[fault]]` entry rebuilds INVx1 SL and its library, and must fail the `arcs` delay item of INVx1 SL.
 
@@ -175,7 +175,7 @@ The full set was characterised with `make SET=full` and signed off with `signoff
 | transients per grid point | 1.02 (6,867 for 6,762 points; FAx1 R 1.12) | 1.00 (2,352 for 2,352 points) | at least 1.0 |
 | planted fault `sl_uses_r_models` | caught on INVx1 SL rising delay, +39.4 % | caught, the same item | must fail |
 
-The full set took 12 min 56 s (776 s) of wall time on this machine's 8 cores, against 97 min 55 s (5,875 s) of CPU time, so the wall time is 1.06 times the CPU time over 8 (bound 1.3). `.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took «FIG:ci» at commit «FIG:cicommit» (bound 15 minutes at one corner).
+The full set took 12 min 56 s (776 s) of wall time on this machine's 8 cores, against 97 min 55 s (5,875 s) of CPU time, so the wall time is 1.06 times the CPU time over 8 (bound 1.3). `.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 8 min 43 s (523 s) at commit 15389d1 (bound 15 minutes at one corner).
 
 ## Repository layout
 
