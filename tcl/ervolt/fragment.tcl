@@ -31,13 +31,13 @@ proc ::ervolt::fragment::energy_tables {plan arc spec results leakage} {
         set input_after [expr {($direction eq "rise") == $positive}]
         set after [::ervolt::characterise::leakage_of $leakage \
             [dict merge [dict get $spec side] [dict create $pin $input_after]]]
+        set rising [charged_loads [dict get $plan functions] [dict get $spec side] $pin $input_after 1]
         set rows {}
         foreach i [lsearch -all $slews *] {
             set row {}
             foreach j [lsearch -all $loads *] {
                 set point [dict get $results p${i}_$j $direction]
-                set charged [charged_loads [dict get $plan functions] [dict get $spec side] $pin \
-                    $input_after [expr {[lindex $loads $j] * $farad}]]
+                set charged [expr {$rising * [lindex $loads $j] * $farad}]
                 lappend row [::ervolt::characterise::internal_energy \
                     [dict get $point supply_energy] $charged $vdd $after [dict get $point window]]
             }
