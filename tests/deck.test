@@ -99,6 +99,14 @@ test deck-2.2 {the first window is the ramp and the settling estimate} -body {
         [dict get [::ervolt::deck::point_timing 20 2.88 0.6 0] window]
 } -match close -result {240.2e-12 317.91111111111e-12}
 
+test deck-2.2b {the settling estimate scales with the load's share of the index's largest load} -body {
+    # BUFx8: 400 ps ramp and 100 + 40 * 46.08 * (368.64 / 368.64) = 1943.2 ps
+    # NAND3xp33, index to 23.04 fF: 25 ps ramp and 100 + 40 * 46.08 * (2.88 / 23.04) = 330.4 ps
+    list [dict get [::ervolt::deck::point_timing 320 368.64 0.7 0 0.8 1.0 368.64] window] \
+        [dict get [::ervolt::deck::point_timing 20 2.88 0.7 0 0.8 1.0 23.04] window] \
+        [dict get [::ervolt::deck::point_timing 20 2.88 0.7 0 0.8 1.0 46.08] window]
+} -match close -result {2343.2e-12 355.4e-12 240.2e-12}
+
 test deck-2.3 {the window doubles with each doubling} -body {
     set first [dict get [::ervolt::deck::point_timing 80 5.76 0.65 0] window]
     lmap doublings {1 2 3} {
