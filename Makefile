@@ -19,7 +19,7 @@ NETLIST_SOURCES := tcl/ervolt/kit.tcl tcl/ervolt/netlist.tcl
 RUN_SOURCES := $(NETLIST_SOURCES) $(addprefix tcl/ervolt/,util.tcl liberty.tcl lef.tcl arcs.tcl \
 	deck.tcl ngspice.tcl characterise.tcl jobs.tcl) $(wildcard templates/*.sp)
 
-.PHONY: all libs runs report test fault-build clean
+.PHONY: all libs runs report findings test fault-build clean
 .SECONDARY:
 all: libs
 
@@ -56,7 +56,7 @@ endef
 $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(eval $(call corner_rules,$(corner),$(flavour)))))
 
 JOB_RULES := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(foreach cell,$(call cells_of,$(flavour)),build/cells/$(corner)/$(flavour)/$(cell)/jobs.mk)))
-ifeq ($(filter test clean fault-build runs report,$(MAKECMDGOALS)),)
+ifeq ($(filter test clean fault-build runs report findings,$(MAKECMDGOALS)),)
 include $(JOB_RULES)
 endif
 
@@ -72,6 +72,12 @@ runs:
 # summarise the last sign-off run of this set
 report:
 	$(ERVOLT) report build/signoff/ervolt/report.json build/reports/signoff-$(SET).md $(SET) $(CORNERS)
+
+# findings against the shipped tables, from the last sign-off run of this set;
+# AUDIT=kit audits every shipped TT file instead of those of the set's cells
+AUDIT ?= set
+findings:
+	$(ERVOLT) findings -set $(SET) -audit $(AUDIT)
 
 test:
 	sta -no_splash -no_init -exit tests/all.tcl

@@ -35,6 +35,10 @@ test pending-1.6 {the project's own pending list holds no accuracy check} {
     ::ervolt::pending::accuracy_rows [file join $::ervolt::root signoff pending]
 } {}
 
+test pending-1.7 {a per-flavour kit median row is an accuracy check} {
+    ::pending_test::accuracy kit_median
+} {build:kit-median:SL}
+
 test pending-2.1 {a row with no reason fails} -body {
     ::pending_test::accuracy no_reason
 } -returnCodes error -match glob -result {*line 1: a row must hold a key and its reason}

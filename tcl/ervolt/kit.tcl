@@ -182,16 +182,29 @@ proc ::ervolt::kit::osdi_file {} {
     return [file join [env_path PDK_ROOT] asap7 models osdi bsimcmg.osdi]
 }
 
+proc ::ervolt::kit::liberty_dir {} {
+    return [file join [env_path FLOW_HOME] platforms asap7 lib NLDM]
+}
+
 # Find the shipped TT Liberty of a cell's group, plain or gzipped.
 proc ::ervolt::kit::liberty_file {cell flavour} {
     variable cells
     cell_name $cell $flavour
     set group [dict get $cells $cell]
     set pattern asap7sc7p5t_${group}_[flavour $flavour liberty]_TT_nldm_*.lib*
-    set found [glob -nocomplain -directory \
-        [file join [env_path FLOW_HOME] platforms asap7 lib NLDM] $pattern]
+    set found [glob -nocomplain -directory [liberty_dir] $pattern]
     if {[llength $found] != 1} {
         error "ervolt: expected one shipped Liberty matching $pattern, found [llength $found]"
     }
     return [lindex $found 0]
+}
+
+# List every shipped TT Liberty of a flavour, whatever its cell group.
+proc ::ervolt::kit::liberty_files {flavour} {
+    set pattern asap7sc7p5t_*_[flavour $flavour liberty]_TT_nldm_*.lib*
+    set found [lsort [glob -nocomplain -directory [liberty_dir] $pattern]]
+    if {[llength $found] == 0} {
+        error "ervolt: no shipped Liberty matches $pattern in [liberty_dir]"
+    }
+    return $found
 }

@@ -17,6 +17,8 @@ namespace eval ::ervolt {
         runs        {{SET CORNER...} ::ervolt::command_runs}
         pending     {{PENDING_LIST} ::ervolt::command_pending}
         cells       {{SET} ::ervolt::command_cells}
+        findings    {{?-set SET? ?-corner CORNER? ?-reference CSV? ?-audit set|kit? ?-output DIR? ?-report MD?}
+                     ::ervolt::findings::command}
     }
 }
 
@@ -90,7 +92,9 @@ proc ::ervolt::main {arguments} {
     }
     lassign [dict get $commands $command] names procedure
     set count [llength $names]
-    if {[string match *... [lindex $names end]]} {
+    if {[string match ?-* [lindex $names 0]]} {
+        # keyword arguments, checked by the command
+    } elseif {[string match *... [lindex $names end]]} {
         if {[llength $rest] < $count} {
             error [usage]
         }

@@ -1,8 +1,9 @@
 # Pending list rules
 
 namespace eval ::ervolt::pending {
-    # checks whose figures are accuracy gates, which never stand on the list
-    variable accuracy_checks {arcs reference spec}
+    # checks whose figures are accuracy gates, which never stand on the list;
+    # kit-median is the per-flavour median of bin/ervolt findings
+    variable accuracy_checks {arcs reference spec kit-median}
 }
 
 # Read the pending list as {key reason} pairs, failing on a row with no reason.

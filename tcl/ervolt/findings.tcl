@@ -1,0 +1,203 @@
+# Findings against the shipped tables
+
+namespace eval ::ervolt::findings {
+    variable header {cell arc timing_type table index own_ps kit_ps}
+
+    # an entry is a finding past 5 % of Ervolt's value or 2 ps, whichever is larger
+    variable bound_share 0.05
+    variable bound_ps 2.0
+
+    # the specification's acceptance, per flavour
+    variable median_limit_pct 25.0
+
+    # cause limits, in percent of Ervolt's value
+    variable scaled_spread_pct 2.0
+    variable axis_quiet_pct 5.0
+    variable offset_pct 2.5
+}
+
+# Read signoff's entry-by-entry comparison with the kit's tables.
+proc ::ervolt::findings::read_reference {path} {
+    variable header
+    if {![file exists $path]} {
+        error "ervolt: no kit comparison at $path; run signoff first"
+    }
+    set lines [split [string trimright [::ervolt::util::read_file $path] \n] \n]
+    if {[lindex $lines 0] ne [join $header ,]} {
+        error "ervolt: $path: the first line is '[lindex $lines 0]', expected '[join $header ,]'"
+    }
+    if {[llength $lines] < 2} {
+        error "ervolt: $path holds no entries"
+    }
+
+    # A default arc of a non-unate pair appears once per sense under one name,
+    # in library order, so each repeat of a position starts a new instance.
+    set entries {}
+    set seen [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set entry [parse_line $line "$path line $number"]
+        set key [dict get $entry full],[dict get $entry arc],[dict get $entry table]
+        set position "[dict get $entry row] [dict get $entry column]"
+        dict incr seen [list $key $position]
+        dict set entry instance [expr {[dict get $seen [list $key $position]] - 1}]
+        lappend entries $entry
+    }
+    return $entries
+}
+
+# Name the instances of a repeated arc by the senses of Ervolt's own default
+# arcs, checked entry by entry against the own library's values.
+proc ::ervolt::findings::name_senses {entries own_paths} {
+    set repeated [dict create]
+    foreach entry $entries {
+        if {[dict get $entry instance] > 0} {
+            dict set repeated [dict get $entry full] 1
+        }
+    }
+    set senses [dict create]
+    foreach path $own_paths {
+        set library [::ervolt::liberty::read_file $path]
+        foreach group [::ervolt::liberty::children $library cell] {
+            set full [lindex [dict get $group args] 0]
+            if {[dict exists $repeated $full]} {
+                dict set senses $full [default_arcs [::ervolt::liberty::cell $path $full]]
+            }
+        }
+    }
+
+    return [lmap entry $entries {
+        dict with entry {
+            if {![dict exists $repeated $full] || [string match *@* $arc]} {
+                set entry
+            } else {
+                dict set entry arc [sense_arc $senses $entry]
+            }
+        }
+    }]
+}
+
+# Default arcs of a cell as RELATED-OUTPUT to a list of {sense tables}, in file order.
+proc ::ervolt::findings::default_arcs {cell} {
+    set result [dict create]
+    dict for {output pin} [dict get $cell pins] {
+        foreach arc [dict get $pin timing] {
+            if {[dict get $arc when] eq ""} {
+                dict lappend result [dict get $arc related_pin]-$output \
+                    [list [dict get $arc timing_sense] [dict get $arc tables]]
+            }
+        }
+    }
+    return $result
+}
+
+proc ::ervolt::findings::sense_arc {senses entry} {
+    dict with entry {
+        set where "$full $arc $table entry $row $column"
+        if {![dict exists $senses $full $arc]} {
+            error "ervolt: $where repeats, and no own library has a default arc $arc of $full"
+        }
+        set arcs [dict get $senses $full $arc]
+        if {$instance >= [llength $arcs]} {
+            error "ervolt: $where appears [expr {$instance + 1}] times, the own library has\
+                [llength $arcs] default arcs $arc"
+        }
+        lassign [lindex $arcs $instance] sense tables
+        set value [lindex [dict get $tables $table values] $row $column]
+        if {$value != $own} {
+            error "ervolt: $where: instance [expr {$instance + 1}] reads $own ps, the own\
+                library's $sense arc $value ps"
+        }
+        return $arc~[dict get {positive_unate pos negative_unate neg non_unate non} $sense]
+    }
+}
+
+proc ::ervolt::findings::parse_line {line where} {
+    set fields [split $line ,]
+    if {[llength $fields] != 7} {
+        error "ervolt: $where: [llength $fields] fields, expected 7: '$line'"
+    }
+    lassign $fields full arc type table index own kit
+    lassign [::ervolt::kit::split_name $full $where] cell flavour
+    if {![regexp {^([A-Za-z0-9_]+)-([A-Za-z0-9_]+)(?:@(.+))?$} $arc -> related output when]} {
+        error "ervolt: $where: arc '$arc' is not RELATED-OUTPUT or RELATED-OUTPUT@WHEN"
+    }
+    if {$table ni $::ervolt::liberty::delay_tables} {
+        error "ervolt: $where: table '$table' is not a delay or transition table"
+    }
+    if {![regexp {^([0-9]+) ([0-9]+)$} $index -> row column]} {
+        error "ervolt: $where: index '$index' is not two positions"
+    }
+    foreach value [list $own $kit] {
+        if {![::ervolt::util::is_number $value]} {
+            error "ervolt: $where: '$value' is not a finite number"
+        }
+    }
+    if {$own == 0} {
+        error "ervolt: $where: Ervolt's value is 0 ps, which gives no relative error"
+    }
+    return [dict create cell $cell flavour $flavour full $full arc $arc related $related \
+        output $output when $when timing_type $type table $table row $row column $column \
+        own $own kit $kit]
+}
+
+# Signed error of the shipped value against Ervolt's, in ps and in percent of Ervolt's value.
+proc ::ervolt::findings::error_of {own kit} {
+    set picoseconds [expr {double($kit) - $own}]
+    return [list $picoseconds [expr {100.0 * $picoseconds / abs($own)}]]
+}
+
+proc ::ervolt::findings::is_finding {own kit} {
+    variable bound_share
+    variable bound_ps
+    return [expr {abs(double($kit) - $own) > max($bound_share * abs($own), $bound_ps)}]
+}
+
+# Group the entries by table, each a dict of "row column" to {own kit}.
+proc ::ervolt::findings::tables {entries} {
+    set result [dict create]
+    foreach entry $entries {
+        dict with entry {
+            set key [list $full $arc $table]
+            if {[dict exists $result $key values "$row $column"]} {
+                error "ervolt: entry $row $column of $full $arc $table appears twice"
+            }
+            dict set result $key values "$row $column" [list $own $kit]
+        }
+    }
+
+    # require every table to be a full rectangle
+    dict for {key table} $result {
+        set positions [dict keys [dict get $table values]]
+        set rows [expr {1 + [tcl::mathfunc::max {*}[lmap position $positions {lindex $position 0}]]}]
+        set columns [expr {1 + [tcl::mathfunc::max {*}[lmap position $positions {lindex $position 1}]]}]
+        if {[llength $positions] != $rows * $columns} {
+            error "ervolt: [join $key { }] has [llength $positions] entries, not a full\
+                $rows by $columns table"
+        }
+        dict set result $key rows $rows
+        dict set result $key columns $columns
+    }
+    return $result
+}
+
+proc ::ervolt::findings::value {table row column which} {
+    lassign [dict get $table values "$row $column"] own kit
+    return [set $which]
+}
+
+proc ::ervolt::findings::percent_at {table row column} {
+    lassign [dict get $table values "$row $column"] own kit
+    return [lindex [error_of $own $kit] 1]
+}
+
+proc ::ervolt::findings::finding_positions {table} {
+    set found {}
+    dict for {position pair} [dict get $table values] {
+        if {[is_finding {*}$pair]} {
+            lappend found $position
+        }
+    }
+    return $found
+}

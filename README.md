@@ -35,8 +35,9 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | OpenROAD-flow-scripts in `$FLOW_HOME` | the shipped Liberty (`platforms/asap7/lib/NLDM`) and LEF (`platforms/asap7/lef`) |
 | Yosys with ABC | maps the adder with each written library |
 | GNU Make | runs the jobs, as many at once as there are cores |
+| gnuplot | draws the error histograms of the findings |
 
-`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `.ci/run` installs the Debian packages and the Python environment that CI uses, then runs `make test`, `make`, and `signoff run signoff/ervolt.toml`, prints the pending list and fails if that list holds an accuracy check.
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `.ci/run` installs the Debian packages and the Python environment that CI uses, then runs `make test`, `make`, `signoff run signoff/ervolt.toml` and `make findings`, prints the sign-off summary, the findings and the pending list, and fails if that list holds an accuracy check.
 
 ## Cells, flavours and corners
 
@@ -108,6 +109,40 @@ A job writes no table unless every point of it has passed. These failures stop t
 
 Negative delays are physical and are kept. With a 320 ps input slew into a light load, the output of a fast cell crosses 50 % before its input does. The watchdog only turns a hang into a failure, and no result depends on it.
 
+## Findings against the shipped tables
+
+`signoff` compares every delay and slew entry of Ervolt's tables at tt0p70 with the kit's, and writes the comparison entry by entry to `build/signoff/ervolt/models/reference.tt0p70.csv`. `bin/ervolt findings` (or `make findings`) reads that file after a sign-off run and tells you which shipped entries are wrong and why. It compares nothing again. It only reads the two values of each entry and the kit's index for the slew and load.
+
+The error of an entry is the shipped value less Ervolt's, in percent of Ervolt's value, so a positive error means the shipped table is slower than the cell. An entry is a finding where the two differ by more than 5 % of Ervolt's value or 2 ps, whichever is larger, which is the bound that Ervolt's own tables meet against ngspice. Note that `signoff`'s kit median divides by the shipped value, so its figure differs slightly from the medians here.
+
+Each table that holds findings gets one cause, the first of these rules that fits its errors over the grid:
+
+| Cause | Rule |
+|---|---|
+| opposite signs | every finding has the shipped and Ervolt's values of opposite signs (delays near zero at large slews) |
+| shipped line bends | every finding lies on a shipped row or column that rises and falls where Ervolt's same entries are monotonic |
+| one table for every side state | the shipped table has no finding against another side state of Ervolt's, so the kit's single table is that state's |
+| scaled table | the ratio of shipped to Ervolt's value lies within 2 % of its median at every entry of 2 ps or more, which holds every finding |
+| grows with slew (or load) | less the table's median error, the largest error lies at the largest slew (load), the smallest slew (load) stays within 5 %, and so does every finding in the first half of the axis |
+| table-wide offset | the table's median error is 2.5 % or more, and every finding lies within 2.5 % of it |
+| diagonal ridge | two or more findings, all on at most three neighbouring diagonals of the grid, where slew and load grow together |
+| no pattern | none of the above |
+
+A default arc of XNOR2xp5 appears twice in `signoff`'s file under one name, once per sense. The findings name the two by the senses of Ervolt's own default arcs, in library order, and check each entry against the value of that arc in Ervolt's library.
+
+The acceptance of the specification is a median absolute error of 25 % or less in each flavour. `bin/ervolt findings` exits non-zero when a flavour misses it, and CI fails with it. This figure never stands on the pending list.
+
+`bin/ervolt findings` writes these files under `build/reports/`:
+
+| File | Contents |
+|---|---|
+| `findings-tt0p70.md` | the report: histograms and medians per flavour, findings per cause and per cell, the twenty largest findings, and the audit below |
+| `findings-tt0p70.csv` | every finding with its index, both values, the error and the cause |
+| `histogram-tt0p70-FLAVOUR.png` | the histogram of each flavour, drawn by gnuplot in 1 % bins |
+| `audit-tt.csv` | every finding of the audit |
+
+`reports/findings-tt0p70.md` is the committed report of a full-set run, written by `bin/ervolt findings -set full -audit kit -report reports/findings-tt0p70.md`.
+
 ## Mapping check
 
 After a library is written, `bin/ervolt map` has Yosys synthesise `designs/add4.v` (a 4-bit adder with carry in and out), map it with ABC onto the library, and check that no generic gate is left. A second Yosys run reads the cells' Liberty functions and proves the mapped netlist equal to the RTL with `sat` over a miter. The check fails on any Yosys error, an unmapped gate, or a failed proof.
@@ -126,7 +161,9 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `build/map/SET/CORNER/FLAVOUR/add4.v`, `add4.proved` | the mapped adder with its Yosys logs, and a stamp written only after the proof |
 | `build/signoff/ervolt/report.json` | the sign-off report |
 | `build/reports/signoff-SET.md` | the summary of the last sign-off run, written by `make report` |
+| `build/reports/findings-tt0p70.md`, `.csv`, `histogram-*.png`, `audit-tt.csv` | the findings against the shipped tables, written by `make findings` |
 | `reports/signoff-sample.md`, `reports/signoff-full.md` | committed summaries of one sign-off run of each set, written by `bin/ervolt report` |
+| `reports/findings-tt0p70.md` | the committed findings of a full-set run with the audit of the whole kit, written by `bin/ervolt findings` |
 | `lib/ervolt_R_tt0p70.lib` | a committed sample, written by `bin/ervolt assemble R tt0p70 sample`; `signoff` checks that it equals the one just built |
 
 ## Commands
@@ -143,9 +180,10 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `bin/ervolt map FLAVOUR CORNER SET` | map the adder with one library and prove it equal to the RTL |
 | `bin/ervolt report REPORT_JSON OUTPUT SET CORNER...` | summarise a sign-off report: the worst delay and slew error per flavour and per cell, the kit median, the faults and the run counts of the set |
 | `bin/ervolt runs SET CORNER...` | print the grid points and transients of a set's jobs |
+| `bin/ervolt findings ?-set SET? ?-corner CORNER? ?-reference CSV? ?-audit set\|kit? ?-output DIR? ?-report MD?` | write the findings against the shipped tables and the audit of the shipped Liberty from the last sign-off run (defaults: `-set sample -corner tt0p70 -audit set`, output in `build/reports/`) |
 | `bin/ervolt pending LIST` | fail if the pending list holds an accuracy check |
 | `bin/ervolt cells SET` | list the cells of a set as FLAVOUR/CELL |
-| `make runs`, `make report` | print the run counts of the set, summarise the last sign-off run of the set |
+| `make runs`, `make report`, `make findings` | print the run counts of the set, summarise the last sign-off run of the set, write its findings (`AUDIT=kit` audits the whole kit) |
 | `make fault-build CELL= FLAVOUR= CORNER=` | rebuild one cell and its library with no dependency check, for a planted fault |
 
 `bin/ervolt` starts `sta` with the application. Because `sta` takes no arguments after its script, the arguments reach it through the environment variable `ERVOLT_ARGS`.
@@ -182,7 +220,7 @@ The full set took 12 min 56 s (776 s) of wall time on this machine's 8 cores, ag
 | Path | Contents |
 |---|---|
 | `bin/ervolt` | command entry |
-| `tcl/ervolt/` | the package: kit, netlist, liberty, lef, arcs, deck, ngspice, characterise, jobs, runs, writer, assemble, mapping, report, pending |
+| `tcl/ervolt/` | the package: kit, netlist, liberty, lef, arcs, deck, ngspice, characterise, jobs, runs, writer, assemble, mapping, report, pending, findings, causes, findings_report, audit |
 | `templates/` | SPICE deck templates |
 | `signoff/` | sign-off configuration, cell sets, pending list |
 | `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/` (from elsewhere), `faults/` |
