@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, and rows 18 and 19 while the findings against the shipped tables were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,13 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - medium
      - The load is read from ``signoff``'s FAx1 deck (row 9) and matched at one point within 5 % or 2 ps, and a run with the other output open must differ by more than 5 %.
      - ``tests/cells.test`` (cells-4.1 and 4.2).
+   * - 18
+     - ``signoff``'s kit comparison names both default arcs of XNOR2xp5 (A to Y, positive and negative unate) ``A-Y``, so findings keyed by name would mix two tables, 14.95 ps and 7.16 ps at the same entry of XNOR2xp5 L cell_fall.
+     - medium
+     - The repeated arcs are named by the senses of Ervolt's own default arcs in library order, and each entry must equal that arc's value in Ervolt's library, else the findings stop.
+     - ``tests/findings.test`` (findings-1.11: both senses named; findings-1.12: swapped order fails).
+   * - 19
+     - The audit's rule that a transition must not fall as input slew grows, applied with no tolerance, finds 107,000 of 217,371 columns of the whole kit, most by a few thousandths of a ps between 5 and 10 ps.
+     - low
+     - The rule is kept strict, and each finding carries the share of its largest fall. The report counts the findings by that share (below 0.1 %, 0.1 to 1 %, 1 % and above) and lists the largest first.
+     - ``tests/audit.test`` (audit-4.1: a fall in the last digit is found; audit-4.3 and 4.4: the largest fall in either order, and the size bins).

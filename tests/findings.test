@@ -260,6 +260,12 @@ test findings-3.15 {a table with no finding has no cause} -body {
     ::findings_test::kind [::findings_test::table 1.0 {}]
 } -returnCodes error -match glob -result {*a cause was asked for a table with no finding}
 
+test findings-3.16 {the worst finding of a table, in either order} -body {
+    set table [::findings_test::table 0.0 {{1 1 -9.0} {2 2 8.0}}]
+    list [::ervolt::findings::worst_position $table {{1 1} {2 2}}] \
+        [::ervolt::findings::worst_position $table {{2 2} {1 1}}]
+} -result {{1 1} {1 1}}
+
 # per-flavour median
 test findings-4.1 {a median just past 25 % fails, in either flavour order} -body {
     set results {}
@@ -268,7 +274,7 @@ test findings-4.1 {a median just past 25 % fails, in either flavour order} -body
         lappend results $message
     }
     lappend results [::ervolt::findings::judge_medians {R {25.0 -25.0 1.0} L {-25.0 1.0 30.0}}]
-} -result {{ervolt: median error against the shipped tables above the specification's 25.0 %: flavour L 25.01 %} {ervolt: median error against the shipped tables above the specification's 25.0 %: flavour L 25.01 %} {}}
+} -result {{ervolt: median error against the shipped tables above the specification's 25 %: flavour L 25.01 %} {ervolt: median error against the shipped tables above the specification's 25 %: flavour L 25.01 %} {}}
 
 # largest findings
 test findings-5.1 {the largest findings by ps, in either input order} -body {

@@ -245,11 +245,12 @@ proc ::ervolt::findings::table_header {titles} {
     return [list "| [join $titles { | }] |" "|[string repeat ---| [llength $titles]]"]
 }
 
-proc ::ervolt::findings::histogram_section {errors flavours} {
+proc ::ervolt::findings::histogram_section {errors flavours corner} {
     variable median_limit_pct
     set lines [list "## Error histograms" ""]
-    lappend lines "The error is the shipped value less Ervolt's, in percent of Ervolt's value." \
-        "The figures of each flavour are also drawn in \`histogram-CORNER-FLAVOUR.png\` beside the full list." ""
+    lappend lines "The error is the shipped value less Ervolt's, in percent of Ervolt's value.\
+        Each flavour's histogram is also drawn in 1 % bins, in \`histogram-$corner-FLAVOUR.png\`\
+        beside the full list." ""
     lappend lines {*}[table_header [list "Signed error" {*}$flavours]]
     set columns [lmap flavour $flavours {histogram [dict get $errors $flavour]}]
     set bin 0
@@ -260,7 +261,7 @@ proc ::ervolt::findings::histogram_section {errors flavours} {
     set medians [lmap flavour $flavours {median_absolute [dict get $errors $flavour]}]
     lappend lines "| Entries | [join [lmap flavour $flavours {llength [dict get $errors $flavour]}] { | }] |"
     lappend lines "| Median absolute error | [join [lmap median $medians {format {%.2f %%} $median}] { | }] |"
-    lappend lines "| Median at most $median_limit_pct % | [join [lmap median $medians {
+    lappend lines "| Median at most [format %g $median_limit_pct] % | [join [lmap median $medians {
         expr {$median > $median_limit_pct ? "missed" : "met"}}] { | }] |"
     return $lines
 }
@@ -390,7 +391,7 @@ proc ::ervolt::findings::report_text {options entries analysis errors audit} {
         signoff made of the $set set's tables with the kit's. It holds [llength $entries] entries in\
         [dict get $analysis tables] tables. The full list of findings is in \`findings-$corner.csv\`\
         and the audit's in \`audit-tt.csv\`, under \`[project_path $output]\`." ""
-    lappend lines {*}[histogram_section $errors $flavours]
+    lappend lines {*}[histogram_section $errors $flavours $corner]
     lappend lines {*}[cause_section $analysis $flavours]
     lappend lines {*}[cell_section $analysis $entries]
     lappend lines {*}[largest_section $analysis 20]
@@ -429,17 +430,17 @@ proc ::ervolt::findings::options {arguments} {
         }
         dict set options $name $value
     }
-    dict with options {
-        ::ervolt::kit::corner $corner
-        if {$audit ni {set kit}} {
-            error "ervolt: -audit is 'set' or 'kit', not '$audit'"
-        }
-        if {$reference eq ""} {
-            dict set options reference [::ervolt::util::build_dir signoff ervolt models reference.$corner.csv]
-        }
-        if {$report eq ""} {
-            dict set options report [file join $output findings-$corner.md]
-        }
+    set corner [dict get $options corner]
+    ::ervolt::kit::corner $corner
+    if {[dict get $options audit] ni {set kit}} {
+        error "ervolt: -audit is 'set' or 'kit', not '[dict get $options audit]'"
+    }
+    ::ervolt::kit::set_members [dict get $options set]
+    if {[dict get $options reference] eq ""} {
+        dict set options reference [::ervolt::util::build_dir signoff ervolt models reference.$corner.csv]
+    }
+    if {[dict get $options report] eq ""} {
+        dict set options report [file join [dict get $options output] findings-$corner.md]
     }
     dict set options audit_scope [dict get $options audit]
     return $options
@@ -487,7 +488,10 @@ proc ::ervolt::findings::command {args} {
         [dict size [dict get $analysis causes]] of [dict get $analysis tables] tables"
 
     # draw the histograms
-    dict for {flavour percents} $errors {
+    set flavours [lmap flavour [::ervolt::kit::flavour_names] {
+        expr {[dict exists $errors $flavour] ? $flavour : [continue]}}]
+    foreach flavour $flavours {
+        set percents [dict get $errors $flavour]
         set path [file join $output histogram-$corner-$flavour.png]
         plot $flavour $percents [median_absolute $percents] $path
         ::ervolt::util::progress "drew $path"
@@ -502,7 +506,8 @@ proc ::ervolt::findings::command {args} {
     ::ervolt::util::progress "wrote $report"
 
     # judge the acceptance after every file is written
-    dict for {flavour percents} $errors {
+    foreach flavour $flavours {
+        set percents [dict get $errors $flavour]
         ::ervolt::util::progress [format "flavour %s: median absolute error %.2f %% of %d entries" \
             $flavour [median_absolute $percents] [llength $percents]]
     }
@@ -514,6 +519,6 @@ proc ::ervolt::findings::judge_medians {errors} {
     set misses [median_misses $errors]
     if {[llength $misses]} {
         error "ervolt: median error against the shipped tables above the specification's\
-            $median_limit_pct %: [join [lmap miss $misses {format {flavour %s %.2f %%} {*}$miss}] {, }]"
+            [format %g $median_limit_pct] %: [join [lmap miss $misses {format {flavour %s %.2f %%} {*}$miss}] {, }]"
     }
 }
