@@ -21,122 +21,6 @@ namespace eval ::ervolt::findings {
     }
 }
 
-# Read the slew and load index of each cell's arcs from the kit's Liberty.
-proc ::ervolt::findings::kit_grids {fulls} {
-    set by_file [dict create]
-    foreach full [lsort -unique $fulls] {
-        lassign [::ervolt::kit::split_name $full "kit comparison"] cell flavour
-        dict lappend by_file [::ervolt::kit::liberty_file $cell $flavour] $full
-    }
-    set grids [dict create]
-    dict for {path names} $by_file {
-        set header [::ervolt::liberty::header $path]
-        if {[dict get $header time_unit] ne "1ps"
-                || [string tolower [dict get $header capacitive_load_unit]] ne "1 ff"} {
-            error "ervolt: $path: units are [dict get $header time_unit] and\
-                [dict get $header capacitive_load_unit], the findings are written in 1ps and 1 ff"
-        }
-        foreach full $names {
-            dict set grids $full [::ervolt::liberty::cell_grid [::ervolt::liberty::cell $path $full]]
-        }
-
-        # drop the parsed file, because the largest kit files take hundreds of MB each
-        dict unset ::ervolt::liberty::cache [file normalize $path]
-    }
-    return $grids
-}
-
-# The slew and load index of one table, checked against signoff's positions.
-proc ::ervolt::findings::table_grid {grids key table} {
-    lassign $key full arc name
-    lassign [split [lindex [split $arc @~] 0] -] related output
-    if {![dict exists $grids $full $output $related]} {
-        error "ervolt: the kit has no $related to $output arc in $full"
-    }
-    set grid [dict get $grids $full $output $related]
-    set rows [llength [dict get $grid index_1]]
-    set columns [llength [dict get $grid index_2]]
-    if {$rows != [dict get $table rows] || $columns != [dict get $table columns]} {
-        error "ervolt: $full $arc $name: the kit comparison holds [dict get $table rows] by\
-            [dict get $table columns] entries, the kit's table $rows by $columns"
-    }
-    return $grid
-}
-
-# Find the findings and the cause of each table that holds them.
-proc ::ervolt::findings::analyse {entries grids} {
-    set tables [tables $entries]
-    set findings {}
-    set causes [dict create]
-    dict for {key table} $tables {
-        set found [finding_positions $table]
-        if {[llength $found] == 0} {
-            continue
-        }
-        set grid [table_grid $grids $key $table]
-        set cause [cause $table [siblings $tables $key] $grid]
-        dict set causes $key $cause
-        foreach position [lsort -dictionary $found] {
-            lassign $position row column
-            lassign [dict get $table values $position] own kit
-            lassign [error_of $own $kit] picoseconds percent
-            lassign $key full arc name
-            lappend findings [dict create full $full arc $arc table $name row $row column $column \
-                slew [lindex [dict get $grid index_1] $row] load [lindex [dict get $grid index_2] $column] \
-                own $own kit $kit picoseconds $picoseconds percent $percent cause [lindex $cause 0]]
-        }
-    }
-    return [dict create findings $findings causes $causes tables [dict size $tables]]
-}
-
-# Other tables of the same cell, pin pair and table name, when arcs first.
-proc ::ervolt::findings::siblings {tables key} {
-    lassign $key full arc name
-    set pins [lindex [split $arc @~] 0]
-    set states {}
-    set defaults {}
-    dict for {other table} $tables {
-        lassign $other other_full other_arc other_name
-        if {$other eq $key || $other_full ne $full || $other_name ne $name
-                || [lindex [split $other_arc @~] 0] ne $pins} {
-            continue
-        }
-        if {[string match *@* $other_arc]} {
-            lappend states [list $other_arc $table]
-        } else {
-            lappend defaults [list $other_arc $table]
-        }
-    }
-    return [concat $states $defaults]
-}
-
-# Median absolute error per flavour, in percent of Ervolt's value.
-proc ::ervolt::findings::flavour_errors {entries} {
-    set result [dict create]
-    foreach entry $entries {
-        dict lappend result [dict get $entry flavour] \
-            [lindex [error_of [dict get $entry own] [dict get $entry kit]] 1]
-    }
-    return $result
-}
-
-proc ::ervolt::findings::median_absolute {percents} {
-    return [::ervolt::util::median [lmap percent $percents {expr {abs($percent)}}]]
-}
-
-# Flavours whose median misses the acceptance, as {flavour median} pairs.
-proc ::ervolt::findings::median_misses {errors} {
-    variable median_limit_pct
-    set misses {}
-    dict for {flavour percents} $errors {
-        set median [median_absolute $percents]
-        if {$median > $median_limit_pct} {
-            lappend misses [list $flavour $median]
-        }
-    }
-    return $misses
-}
-
 # Count signed errors into the text bins, lowest first.
 proc ::ervolt::findings::histogram {percents} {
     variable bin_edges
@@ -226,15 +110,6 @@ proc ::ervolt::findings::arc_text {arc} {
         append text " when $when"
     }
     return $text
-}
-
-proc ::ervolt::findings::finding_row {finding} {
-    dict with finding {
-        lassign [::ervolt::kit::split_name $full findings] cell flavour
-        return [format "| %s | %s | %s | %s | %d %d | %g | %g | %.2f | %.2f | %+.2f | %+.1f %% | %s |" \
-            $cell $flavour [arc_text $arc] $table $row $column $slew $load $own $kit \
-            $picoseconds $percent [cause_name $cause]]
-    }
 }
 
 proc ::ervolt::findings::flavour_of {full} {
@@ -514,11 +389,3 @@ proc ::ervolt::findings::command {args} {
     judge_medians $errors
 }
 
-proc ::ervolt::findings::judge_medians {errors} {
-    variable median_limit_pct
-    set misses [median_misses $errors]
-    if {[llength $misses]} {
-        error "ervolt: median error against the shipped tables above the specification's\
-            [format %g $median_limit_pct] %: [join [lmap miss $misses {format {flavour %s %.2f %%} {*}$miss}] {, }]"
-    }
-}
