@@ -55,6 +55,17 @@ namespace eval ::findings_test {
         return $overrides
     }
 
+    # A default arc of the other sense with the same shipped values, off them by
+    # percent, and by 30 % at two entries, so that it has findings of its own.
+    proc other_sense {table arc percent} {
+        set values [dict map {position pair} [dict get $table values] {
+            lassign $pair own kit
+            set share [expr {$position in {{0 0} {0 1}} ? 30.0 : $percent}]
+            list [expr {$kit / (1.0 + $share / 100.0)}] $kit
+        }]
+        return [list $arc [dict create values $values rows 7 columns 7 arc $arc]]
+    }
+
     proc transpose {overrides} {
         return [lmap override $overrides {lassign $override row column percent; list $column $row $percent}]
     }
@@ -259,6 +270,24 @@ test findings-3.14 {findings on three neighbouring diagonals are a ridge, on fou
 test findings-3.15 {a table with no finding has no cause} -body {
     ::findings_test::kind [::findings_test::table 1.0 {}]
 } -returnCodes error -match glob -result {*a cause was asked for a table with no finding}
+
+test findings-3.17 {a non_unate table that fits the other sense within 5 % at the median} -body {
+    set table [::findings_test::table 20.0 {}]
+    dict set table arc A-Y~neg
+    list [::findings_test::kind $table [list [::findings_test::other_sense $table A-Y~pos 4.99]]] \
+        [::findings_test::kind $table [list [::findings_test::other_sense $table A-Y~pos 5.01]]] \
+        [::findings_test::kind $table [list [::findings_test::other_sense $table A-Y@B 1.0]]]
+} -result {other_sense scaled scaled}
+
+test findings-3.18 {the other sense names no cause where this table is within 5 % at the median} -body {
+    set results {}
+    foreach median {4.99 5.01} {
+        set table [::findings_test::table $median {{3 3 30.0} {5 1 30.0}}]
+        dict set table arc A-Y~pos
+        lappend results [::findings_test::kind $table [list [::findings_test::other_sense $table A-Y~neg 1.0]]]
+    }
+    set results
+} -result {none other_sense}
 
 test findings-3.16 {the worst finding of a table, in either order} -body {
     set table [::findings_test::table 0.0 {{1 1 -9.0} {2 2 8.0}}]

@@ -2,7 +2,7 @@
 
 namespace eval ::ervolt::findings {
     # rules in the order they are tried; the first that fits names the cause
-    variable rules {opposite_signs bend side_state scaled axis offset diagonal}
+    variable rules {opposite_signs bend side_state other_sense scaled axis offset diagonal}
 }
 
 # Name the cause of a table's findings. Siblings are the other tables of the
@@ -124,12 +124,10 @@ proc ::ervolt::findings::rule_bend {table found siblings grid} {
 # The shipped table is that of another side state: the same shipped values,
 # and no entry of that state past the bound.
 proc ::ervolt::findings::rule_side_state {table found siblings grid} {
-    set kit [lmap position [lsort [dict keys [dict get $table values]]] {value $table {*}$position kit}]
+    set kit [kit_values $table]
     foreach sibling $siblings {
         lassign $sibling arc other
-        set other_kit [lmap position [lsort [dict keys [dict get $other values]]] {
-            value $other {*}$position kit}]
-        if {$other_kit ne $kit || [llength [finding_positions $other]] > 0} {
+        if {[kit_values $other] ne $kit || [llength [finding_positions $other]] > 0} {
             continue
         }
         set worst [worst_position $table $found]
@@ -137,6 +135,43 @@ proc ::ervolt::findings::rule_side_state {table found siblings grid} {
         return [list side_state [format "one shipped table for every side state: it fits %s\
             of Ervolt (%s) and is %+.1f %% off this state at %s" $state $arc \
             [percent_at $table {*}$worst] [point_text $grid {*}$worst]]]
+    }
+    return ""
+}
+
+proc ::ervolt::findings::kit_values {table} {
+    return [lmap position [lsort [dict keys [dict get $table values]]] {value $table {*}$position kit}]
+}
+
+proc ::ervolt::findings::median_absolute_of {table} {
+    return [median_absolute [lmap pair [dict values [dict get $table values]] {
+        lindex [error_of {*}$pair] 1}]]
+}
+
+# A shipped non_unate arc that holds the other sense: Ervolt's default arc of
+# the other sense has the same shipped values and fits them at the median,
+# within 5 %, where this one does not.
+proc ::ervolt::findings::rule_other_sense {table found siblings grid} {
+    variable bound_share
+    set limit [expr {100.0 * $bound_share}]
+    if {![dict exists $table arc] || ![regexp {^([^~@]+)~(pos|neg)$} [dict get $table arc] -> pins sense]} {
+        return ""
+    }
+    set other $pins~[dict get {pos neg neg pos} $sense]
+    set own_median [median_absolute_of $table]
+    foreach sibling $siblings {
+        lassign $sibling arc sibling_table
+        if {$arc ne $other || [kit_values $sibling_table] ne [kit_values $table]} {
+            continue
+        }
+        set other_median [median_absolute_of $sibling_table]
+        if {$own_median > $limit && $other_median <= $limit} {
+            set names {pos positive neg negative}
+            return [list other_sense [format "one shipped non_unate table for both senses: it fits\
+                Ervolt's %s-unate default (median error %.1f %%) and is off this %s-unate one by\
+                %.1f %% at the median" [dict get $names [lindex [split $other ~] 1]] $other_median \
+                [dict get $names $sense] $own_median]]
+        }
     }
     return ""
 }

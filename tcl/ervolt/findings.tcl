@@ -164,6 +164,7 @@ proc ::ervolt::findings::tables {entries} {
                 error "ervolt: entry $row $column of $full $arc $table appears twice"
             }
             dict set result $key values "$row $column" [list $own $kit]
+            dict set result $key arc $arc
         }
     }
 

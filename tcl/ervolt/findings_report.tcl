@@ -11,6 +11,7 @@ namespace eval ::ervolt::findings {
         opposite_signs  "opposite signs"
         bend            "shipped line bends"
         side_state      "one table for every side state"
+        other_sense     "non_unate table holds the other sense"
         scaled          "scaled table"
         slew            "grows with slew"
         load            "grows with load"
@@ -188,15 +189,17 @@ proc ::ervolt::findings::rule_text {kind} {
     variable scaled_spread_pct
     variable axis_quiet_pct
     variable offset_pct
+    variable bound_share
     return [dict get [dict create \
         opposite_signs "every finding has the two values of opposite signs (delays near zero)" \
         bend "every finding lies on a shipped row or column that rises and falls where Ervolt's is monotonic" \
         side_state "the same shipped table has no finding against another side state of Ervolt" \
-        scaled "shipped over Ervolt within $scaled_spread_pct % of its median at every entry of 2 ps or more" \
-        slew "less the table's median error, the largest error is at the largest slew, and the smallest slew and the findings of the first half of the slews are within $axis_quiet_pct %" \
+        other_sense "the same shipped table fits Ervolt's default arc of the other sense within [format %g [expr {100 * $bound_share}]] % at the median, and this one does not" \
+        scaled "shipped over Ervolt within [format %g $scaled_spread_pct] % of its median at every entry of 2 ps or more" \
+        slew "less the table's median error, the largest error is at the largest slew, and the smallest slew and the findings of the first half of the slews are within [format %g $axis_quiet_pct] %" \
         load "the same along the load axis" \
         slew_and_load "both of the above" \
-        offset "the table's median error is $offset_pct % or more, and every finding is within $offset_pct % of it" \
+        offset "the table's median error is [format %g $offset_pct] % or more, and every finding is within [format %g $offset_pct] % of it" \
         diagonal "two or more findings, all on at most three neighbouring diagonals of the grid" \
         none "none of the above"] $kind]
 }
