@@ -289,6 +289,21 @@ test findings-3.18 {the other sense names no cause where this table is within 5 
     set results
 } -result {none other_sense}
 
+test findings-3.19 {a side state fits where the shipped values agree within the bound} -body {
+    set state [::findings_test::table 0.0 {}]
+    set shifted [dict create values [dict map {position pair} [dict get $state values] {
+        lassign $pair own kit
+        list [expr {$own * 1.2}] $kit
+    }] rows 7 columns 7]
+    set results {}
+    foreach share {1.0499 1.0501} {
+        set kit [expr {[::findings_test::own_at 3 3] * $share}]
+        dict set state values "3 3" [list $kit $kit]
+        lappend results [::findings_test::kind $shifted [list [list "A-Y@B" $state]]]
+    }
+    set results
+} -result {side_state scaled}
+
 test findings-3.16 {the worst finding of a table, in either order} -body {
     set table [::findings_test::table 0.0 {{1 1 -9.0} {2 2 8.0}}]
     list [::ervolt::findings::worst_position $table {{1 1} {2 2}}] \

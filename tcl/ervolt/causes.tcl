@@ -2,7 +2,7 @@
 
 namespace eval ::ervolt::findings {
     # rules in the order they are tried; the first that fits names the cause
-    variable rules {opposite_signs bend side_state other_sense scaled axis offset diagonal}
+    variable rules {opposite_signs bend other_sense side_state scaled axis offset diagonal}
 }
 
 # Name the cause of a table's findings. Siblings are the other tables of the
@@ -121,26 +121,34 @@ proc ::ervolt::findings::rule_bend {table found siblings grid} {
         ([llength $bent] such lines)"]
 }
 
-# The shipped table is that of another side state: the same shipped values,
-# and no entry of that state past the bound.
+# The shipped table is that of another side state: shipped values that agree
+# within the bound, and no entry of that state past the bound.
 proc ::ervolt::findings::rule_side_state {table found siblings grid} {
-    set kit [kit_values $table]
     foreach sibling $siblings {
         lassign $sibling arc other
-        if {[kit_values $other] ne $kit || [llength [finding_positions $other]] > 0} {
+        if {![same_shipped $table $other] || [llength [finding_positions $other]] > 0} {
             continue
         }
         set worst [worst_position $table $found]
-        set state [expr {[string match *@* $arc] ? "side state [lindex [split $arc @] 1]" : "the default arc"}]
-        return [list side_state [format "one shipped table for every side state: it fits %s\
-            of Ervolt (%s) and is %+.1f %% off this state at %s" $state $arc \
+        return [list side_state [format "one shipped table for every side state: it fits\
+            Ervolt's arc %s and is %+.1f %% off this one at %s" [arc_text $arc] \
             [percent_at $table {*}$worst] [point_text $grid {*}$worst]]]
     }
     return ""
 }
 
-proc ::ervolt::findings::kit_values {table} {
-    return [lmap position [lsort [dict keys [dict get $table values]]] {value $table {*}$position kit}]
+# Two shipped tables that agree within the finding bound at every entry;
+# signoff may compare two of Ervolt's arcs with shipped values a little apart.
+proc ::ervolt::findings::same_shipped {table other} {
+    if {[lsort [dict keys [dict get $table values]]] ne [lsort [dict keys [dict get $other values]]]} {
+        return 0
+    }
+    dict for {position pair} [dict get $table values] {
+        if {[is_finding [lindex $pair 1] [value $other {*}$position kit]]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc ::ervolt::findings::median_absolute_of {table} {
@@ -149,8 +157,8 @@ proc ::ervolt::findings::median_absolute_of {table} {
 }
 
 # A shipped non_unate arc that holds the other sense: Ervolt's default arc of
-# the other sense has the same shipped values and fits them at the median,
-# within 5 %, where this one does not.
+# the other sense has shipped values that agree within the bound and fits them
+# at the median, within 5 %, where this one does not.
 proc ::ervolt::findings::rule_other_sense {table found siblings grid} {
     variable bound_share
     set limit [expr {100.0 * $bound_share}]
@@ -161,7 +169,7 @@ proc ::ervolt::findings::rule_other_sense {table found siblings grid} {
     set own_median [median_absolute_of $table]
     foreach sibling $siblings {
         lassign $sibling arc sibling_table
-        if {$arc ne $other || [kit_values $sibling_table] ne [kit_values $table]} {
+        if {$arc ne $other || ![same_shipped $table $sibling_table]} {
             continue
         }
         set other_median [median_absolute_of $sibling_table]
