@@ -10,8 +10,8 @@ namespace eval ::ervolt::findings {
     variable cause_names {
         opposite_signs  "opposite signs"
         bend            "shipped line bends"
-        side_state      "one table for every side state"
         other_sense     "non_unate table holds the other sense"
+        side_state      "one table for every side state"
         scaled          "scaled table"
         slew            "grows with slew"
         load            "grows with load"
@@ -193,8 +193,8 @@ proc ::ervolt::findings::rule_text {kind} {
     return [dict get [dict create \
         opposite_signs "every finding has the two values of opposite signs (delays near zero)" \
         bend "every finding lies on a shipped row or column that rises and falls where Ervolt's is monotonic" \
-        side_state "the same shipped table has no finding against another side state of Ervolt" \
-        other_sense "the same shipped table fits Ervolt's default arc of the other sense within [format %g [expr {100 * $bound_share}]] % at the median, and this one does not" \
+        side_state "the shipped values agree within the bound with those compared with another side state of Ervolt's, which has no finding" \
+        other_sense "the shipped values agree within the bound with those compared with Ervolt's default arc of the other sense, which fits them within [format %g [expr {100 * $bound_share}]] % at the median where this one does not" \
         scaled "shipped over Ervolt within [format %g $scaled_spread_pct] % of its median at every entry of 2 ps or more" \
         slew "less the table's median error, the largest error is at the largest slew, and the smallest slew and the findings of the first half of the slews are within [format %g $axis_quiet_pct] %" \
         load "the same along the load axis" \

@@ -121,8 +121,8 @@ Each table that holds findings gets one cause, the first of these rules that fit
 |---|---|
 | opposite signs | every finding has the shipped and Ervolt's values of opposite signs (delays near zero at large slews) |
 | shipped line bends | every finding lies on a shipped row or column that rises and falls where Ervolt's same entries are monotonic |
-| one table for every side state | the shipped table has no finding against another side state of Ervolt's, so the kit's single table is that state's |
 | non_unate table holds the other sense | the shipped table fits Ervolt's default arc of the other sense within 5 % at the median, and this one does not, so the kit's `non_unate` arc holds the slower sense |
+| one table for every side state | the shipped table agrees within the bound with the one compared with another side state of Ervolt's, which has no finding, so the kit's single table is that state's |
 | scaled table | the ratio of shipped to Ervolt's value lies within 2 % of its median at every entry of 2 ps or more, which holds every finding |
 | grows with slew (or load) | less the table's median error, the largest error lies at the largest slew (load), the smallest slew (load) stays within 5 %, and so does every finding in the first half of the axis |
 | table-wide offset | the table's median error is 2.5 % or more, and every finding lies within 2.5 % of it |
