@@ -97,6 +97,16 @@ test audit-4.4 {falls are counted by size, each bin with its low edge} -body {
     lindex [::ervolt::audit::summary_drops [dict create findings $findings]] 2
 } -result {| Delay or transition falls as load grows | 1 | 2 | 1 |}
 
+test audit-4.5 {the largest fall is listed first, in either order} -body {
+    set small [dict create kind load cell SMALLx1 output Y related A when "" timing_type "" \
+        table cell_rise detail small drop 0.5]
+    set large [dict replace $small cell LARGEx1 detail large drop 2.0]
+    lmap findings [list [list $small $large] [list $large $small]] {
+        set lines [::ervolt::audit::summary_findings [dict create findings $findings] load 1]
+        lindex [split [lindex $lines end] |] 1
+    }
+} -result {{ LARGEx1 } { LARGEx1 }}
+
 test audit-5.1 {a when makes an XOR arc unate: right senses pass, wrong ones are found} -body {
     set result [::audit_test::audit audit_xor.lib]
     list [::audit_test::brief $result] [dict get $result checked sense] [dict get $result not_checked]
