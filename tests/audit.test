@@ -107,6 +107,21 @@ test audit-4.5 {the largest fall is listed first, in either order} -body {
     }
 } -result {{ LARGEx1 } { LARGEx1 }}
 
+test audit-4.6 {a visitor sees each file before its audit, while the file is cached} -body {
+    set ::audit_test::visited {}
+    proc ::audit_test::visit {path} {
+        lappend ::audit_test::visited [list [file tail $path] \
+            [dict exists $::ervolt::liberty::cache [file normalize $path]]]
+        ::ervolt::liberty::read_file $path
+    }
+    ::ervolt::audit::run [list [::audit_test::case audit_slew.lib] [::audit_test::case audit_clean.lib]] \
+        {} ::audit_test::visit
+    list $::audit_test::visited [dict exists $::ervolt::liberty::cache \
+        [file normalize [::audit_test::case audit_slew.lib]]]
+} -output {ervolt: audited audit_slew.lib: 3 cells, 5 findings
+ervolt: audited audit_clean.lib: 1 cells, 0 findings
+} -result {{{audit_slew.lib 0} {audit_clean.lib 0}} 0}
+
 test audit-5.1 {a when makes an XOR arc unate: right senses pass, wrong ones are found} -body {
     set result [::audit_test::audit audit_xor.lib]
     list [::audit_test::brief $result] [dict get $result checked sense] [dict get $result not_checked]

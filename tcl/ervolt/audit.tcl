@@ -58,12 +58,17 @@ proc ::ervolt::audit::library {path ownPaths} {
 }
 
 # Audit several files and merge their results
-proc ::ervolt::audit::run {kitPaths ownPaths} {
+# Audit several files and merge their results. A visitor, when given, is
+# called with each path before its audit, while the parsed file is still cached.
+proc ::ervolt::audit::run {kitPaths ownPaths {visitor ""}} {
     if {[llength $kitPaths] == 0} {
         error "ervolt: no shipped Liberty file to audit"
     }
     set result [dict create findings {} checked {} not_checked {} cells {}]
     foreach path $kitPaths {
+        if {$visitor ne ""} {
+            {*}$visitor $path
+        }
         set one [library $path $ownPaths]
         ::ervolt::util::progress "audited [file tail $path]: [dict get $one cells [file tail $path]]\
             cells, [llength [dict get $one findings]] findings"

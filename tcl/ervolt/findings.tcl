@@ -148,10 +148,15 @@ proc ::ervolt::findings::error_of {own kit} {
     return [list $picoseconds [expr {100.0 * $picoseconds / abs($own)}]]
 }
 
-proc ::ervolt::findings::is_finding {own kit} {
+# The bound of an entry: 5 % of the reference value or 2 ps, whichever is larger.
+proc ::ervolt::findings::bound {reference} {
     variable bound_share
     variable bound_ps
-    return [expr {abs(double($kit) - $own) > max($bound_share * abs($own), $bound_ps)}]
+    return [expr {max($bound_share * abs($reference), $bound_ps)}]
+}
+
+proc ::ervolt::findings::is_finding {own kit} {
+    return [expr {abs(double($kit) - $own) > [bound $own]}]
 }
 
 # Group the entries by table, each a dict of "row column" to {own kit}.
@@ -203,27 +208,39 @@ proc ::ervolt::findings::finding_positions {table} {
     return $found
 }
 
-# Read the slew and load index of each cell's arcs from the kit's Liberty.
-proc ::ervolt::findings::kit_grids {fulls} {
+# Group full cell names by the shipped Liberty file that holds them.
+proc ::ervolt::findings::kit_files {fulls} {
     set by_file [dict create]
     foreach full [lsort -unique $fulls] {
         lassign [::ervolt::kit::split_name $full "kit comparison"] cell flavour
-        dict lappend by_file [::ervolt::kit::liberty_file $cell $flavour] $full
+        dict lappend by_file [file normalize [::ervolt::kit::liberty_file $cell $flavour]] $full
+    }
+    return $by_file
+}
+
+# Read the slew and load index of the arcs of some cells of one kit file.
+proc ::ervolt::findings::file_grids {path names} {
+    set header [::ervolt::liberty::header $path]
+    if {[dict get $header time_unit] ne "1ps"
+            || [string tolower [dict get $header capacitive_load_unit]] ne "1 ff"} {
+        error "ervolt: $path: units are [dict get $header time_unit] and\
+            [dict get $header capacitive_load_unit], the findings are written in 1ps and 1 ff"
     }
     set grids [dict create]
-    dict for {path names} $by_file {
-        set header [::ervolt::liberty::header $path]
-        if {[dict get $header time_unit] ne "1ps"
-                || [string tolower [dict get $header capacitive_load_unit]] ne "1 ff"} {
-            error "ervolt: $path: units are [dict get $header time_unit] and\
-                [dict get $header capacitive_load_unit], the findings are written in 1ps and 1 ff"
-        }
-        foreach full $names {
-            dict set grids $full [::ervolt::liberty::cell_grid [::ervolt::liberty::cell $path $full]]
-        }
+    foreach full $names {
+        dict set grids $full [::ervolt::liberty::cell_grid [::ervolt::liberty::cell $path $full]]
+    }
+    return $grids
+}
+
+# Read the grids of cells from the kit's Liberty, one file at a time.
+proc ::ervolt::findings::kit_grids {fulls} {
+    set grids [dict create]
+    dict for {path names} [kit_files $fulls] {
+        set grids [dict merge $grids [file_grids $path $names]]
 
         # drop the parsed file, because the largest kit files take hundreds of MB each
-        dict unset ::ervolt::liberty::cache [file normalize $path]
+        dict unset ::ervolt::liberty::cache $path
     }
     return $grids
 }

@@ -351,6 +351,15 @@ proc ::ervolt::findings::own_libraries {set corner} {
     return $paths
 }
 
+# Read the grids of the compared cells that a kit file holds, as the audit reaches it.
+proc ::ervolt::findings::read_grids {wanted path} {
+    variable grids_read
+    set path [file normalize $path]
+    if {[dict exists $wanted $path]} {
+        dict set grids_read $path [file_grids $path [dict get $wanted $path]]
+    }
+}
+
 proc ::ervolt::findings::command {args} {
     set options [options $args]
     foreach name {corner set reference output report audit_scope} {
@@ -359,7 +368,15 @@ proc ::ervolt::findings::command {args} {
 
     ::ervolt::util::progress "reading $reference"
     set entries [name_senses [read_reference $reference] [own_libraries $set $corner]]
-    set grids [kit_grids [lmap entry $entries {dict get $entry full}]]
+
+    # audit the shipped Liberty, reading the compared cells' grids from each file on the way
+    variable grids_read [dict create]
+    set wanted [kit_files [lmap entry $entries {dict get $entry full}]]
+    set audit [::ervolt::audit::run [audit_files $audit_scope $set] [own_libraries $set $corner] \
+        [list ::ervolt::findings::read_grids $wanted]]
+    set others [concat {*}[dict values [dict remove $wanted {*}[dict keys $grids_read]]]]
+    set grids [dict merge [concat {*}[dict values $grids_read]] [kit_grids $others]]
+
     set analysis [analyse $entries $grids]
     set errors [flavour_errors $entries]
     ::ervolt::util::progress "[llength [dict get $analysis findings]] findings in\
@@ -374,9 +391,6 @@ proc ::ervolt::findings::command {args} {
         plot $flavour $percents [median_absolute $percents] $path
         ::ervolt::util::progress "drew $path"
     }
-
-    # audit the shipped Liberty
-    set audit [::ervolt::audit::run [audit_files $audit_scope $set] [own_libraries $set $corner]]
 
     write_list $analysis [file join $output findings-$corner.csv]
     ::ervolt::audit::write_list $audit [file join $output audit-tt.csv]

@@ -58,7 +58,7 @@ proc ::ervolt::report::judged_error {kind table reference} {
 
     # share of the bound, 5 % or 2 ps, whichever is larger
     return [dict create picoseconds $picoseconds percent [expr {100.0 * $picoseconds / abs($end)}] \
-        share [expr {abs($picoseconds) / max(0.05 * abs($end), 2.0)}] reference $end]
+        share [expr {abs($picoseconds) / [::ervolt::findings::bound $end]}] reference $end]
 }
 
 # The items of one check of a report, each with a name and a status.
