@@ -19,9 +19,9 @@ NETLIST_SOURCES := tcl/ervolt/kit.tcl tcl/ervolt/netlist.tcl
 RUN_SOURCES := $(NETLIST_SOURCES) $(addprefix tcl/ervolt/,util.tcl liberty.tcl lef.tcl arcs.tcl \
 	deck.tcl ngspice.tcl characterise.tcl jobs.tcl) $(wildcard templates/*.sp)
 
-.PHONY: all libs runs report findings test fault-build clean
+.PHONY: all libs devices runs report findings test fault-build clean
 .SECONDARY:
-all: libs
+all: libs devices
 
 # one library per flavour and corner, from one fragment per cell
 LIBS := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),build/lib/$(SET)/$(corner)/ervolt_$(flavour)_$(corner).lib))
@@ -55,8 +55,21 @@ build/map/$(SET)/$(1)/$(2)/add4.proved: build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).l
 endef
 $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(eval $(call corner_rules,$(corner),$(flavour)))))
 
+# device sweeps, one ngspice session per flavour, and their study
+SWEEP_SOURCES := $(addprefix tcl/ervolt/,kit.tcl util.tcl netlist.tcl deck.tcl ngspice.tcl sweep.tcl) \
+	templates/device_sweep.sp
+SWEEP_FILES := nmos.training.sweep nmos.heldout.sweep pmos.training.sweep pmos.heldout.sweep
+SWEEPS := $(foreach flavour,$(FLAVOURS),$(addprefix build/devices/$(flavour)/,$(SWEEP_FILES)))
+devices: build/reports/devices-sweeps.md
+
+$(addprefix build/devices/%/,$(SWEEP_FILES)): $(SWEEP_SOURCES)
+	$(ERVOLT) sweep $*
+
+build/reports/devices-sweeps.md: $(SWEEPS) tcl/ervolt/sweep_study.tcl
+	$(ERVOLT) sweep-report $@
+
 JOB_RULES := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(foreach cell,$(call cells_of,$(flavour)),build/cells/$(corner)/$(flavour)/$(cell)/jobs.mk)))
-ifeq ($(filter test clean fault-build runs report findings,$(MAKECMDGOALS)),)
+ifeq ($(filter test clean fault-build runs report findings devices build/venv/ready,$(MAKECMDGOALS)),)
 include $(JOB_RULES)
 endif
 
@@ -79,8 +92,17 @@ AUDIT ?= set
 findings:
 	$(ERVOLT) findings -set $(SET) -audit $(AUDIT)
 
-test:
-	sta -no_splash -no_init -exit tests/all.tcl
+# the Python environment of the numerics references, made once from tests/requirements.txt
+VENV := build/venv
+PYTHON ?= python3
+$(VENV)/ready: tests/requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r tests/requirements.txt
+	touch $@
+
+test: $(VENV)/ready
+	ERVOLT_PYTHON=$(abspath $(VENV))/bin/python sta -no_splash -no_init -exit tests/all.tcl
 
 clean:
 	rm -rf build

@@ -20,13 +20,13 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 2
      - A log Id fit in tanh(Vds/2Vt) and a polynomial in Vds² misses by 22 % and 0.11 decades at held-out points of nmos_rvt.
      - high
-     - Fit P(u, w) with w = sqrt(Vds² + (2Vt)²), proved on the R sweep against numpy first. Not built yet.
-     - Pending (device extraction).
+     - Fit P(u, w) with w = sqrt(Vds² + (2Vt)²), proved on the R sweep against numpy first. The basis and its derivative in Vgs are built and checked against numpy on a slice of the R sweep. The fit and its held-out gates are not built yet.
+     - ``tests/surface.test`` (the basis against numpy's Legendre functions, the derivative against a finite difference), ``tests/slice.test`` (77 terms with gm/Id rows on the R nmos slice against numpy and scikit-learn). The form's gates are pending (device fit).
    * - 3
      - Sweeping Vds to -0.70 V gives 42 held-out points of negative gm/Id, where a 5 % bound cannot hold, and mirror pairs leak across folds.
      - high
-     - Sweep Vds from 0.02 V only, and prove the symmetry by a swap test on the fit and one swapped ngspice run. Not built yet.
-     - Pending (device extraction).
+     - The training sweep takes Vds from 0.02 V and the held-out sweep from 0.01 V, one sign only (negative for the p device). The symmetry is proved by a swap test on the fit and one swapped ngspice run, which are not built yet.
+     - ``tests/sweep.test`` (sweep-1.1 and 1.2: the grids; sweep-1.7: the p device swept with negative Vgs and Vds only). The swap tests are pending (device symmetry).
    * - 4
      - The fault that gives SL the R devices edited the flavour table, which netlist preparation never read, so the fault went uncaught.
      - high
@@ -60,8 +60,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 10
      - The budgets of the first plan put CI past 60 minutes on two cores.
      - high
-     - The grid study runs with the full set and is committed, the fault build is one cell, OMP updates its QR factor, and budgets come from measured times.
-     - ``.ci/run`` timed under ``taskset -c 0,1`` on every issue (README, Figures).
+     - The grid study runs with the full set and is committed, the fault build is one cell, OMP updates its QR factor, and budgets come from measured times. A 77-term pass of OMP on the 2,520 by 77 system takes 4.0 s in Tcl against 2.6 s for one least-squares solve.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` on every issue (README, Figures), ``tests/numerics.test`` (numerics-2.4: each step of the updated factor equals a fresh solve), and ``bin/ervolt bench numerics``.
    * - 11
      - Least squares from 25 points with 76 terms is underdetermined and QR hits zero pivots.
      - medium
@@ -75,13 +75,13 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 13
      - A deck with no ``.temp`` runs at 27 C while every corner is 25 C.
      - high
-     - Every deck sets ``.temp`` from the corner.
-     - ``tests/simulate.test`` (the temperature read back from a run's log).
+     - Every deck and every device sweep sets ``.temp`` from the corner. The sweep reads the temperature of each of its analyses back from its log and fails on any other.
+     - ``tests/simulate.test`` (the temperature read back from a run's log), ``tests/sweep.test`` (sweep-2.1: all 22 analyses of a small sweep at 25 C; sweep-3.1: a log at 27 C fails).
    * - 14
      - With the default ``abstol`` of 1e-12 A, drain currents near 1e-11 A are noise, and the fit scores 0.0156 decades against 0.0059 with tight tolerances.
      - high
-     - The sweeps run with ``abstol=1e-16``, ``reltol=1e-6`` and ``gmin=1e-15``. Not built yet.
-     - Pending (device extraction).
+     - The sweeps run with ``abstol=1e-16``, ``reltol=1e-6`` and ``gmin=1e-15``.
+     - ``tests/sweep.test`` (sweep-1.7: the options of the sweep deck; sweep-2.2: a sweep point equals a separate ``.op`` run within 1e-5). The held-out log gate is pending (device gates).
    * - 15
      - A value-only fit misses the 5 % gm/Id bound at 114 of 1,225 held-out points, and about 30 misses remain at Vgs of 0.03 V or less, where GIDL is 12 % of the drain current.
      - high
@@ -105,8 +105,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R2
      - If the Id gate is scored against the model's channel current, a fit that matches the channel current exactly still misses the drain current by 0.056 decades at Vgs 0.01 V and Vds 0.49 V, where GIDL is 12 % of it, and the gate passes.
      - high
-     - The Id and gm/Id gates are always scored against the drain terminal current. If a channel form misses, a fitted leakage term that keeps the sign change on swapping is added. Not built yet.
-     - Pending (device extraction).
+     - The sweeps record the drain terminal current, and beside it the model's channel current, GIDL and gate currents, whose shares ``reports/devices-sweeps.md`` gives (GIDL up to 36 % of the nmos_rvt drain current at Vgs 0 V and Vds 0.70 V). The Id and gm/Id gates are always scored against the drain terminal current. If a channel form misses, a fitted leakage term that keeps the sign change on swapping is added. The fit and gates are not built yet.
+     - ``tests/sweep.test`` (sweep-2.2: the swept current equals the terminal current of an ``.op`` run). The gates are pending (device gates).
    * - R3
      - Grids chosen per corner: if one supply gains a slew that another does not, the interpolated corner and the 0.60 V scaling check pair entries at different slews, or find no partner.
      - medium
@@ -115,8 +115,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - W1
      - nmos_rvt at Vgs 0.01 V: the ±1 mV difference of the terminal current gives gm/Id of 36.2 /V at Vds 0.53 V and 24.5 /V at 0.55 V in one sweep, so no fit can be within 5 % of both.
      - high
-     - gm is taken from a low-frequency AC analysis of the terminal current, and the sweeps record every reference with its noise. Not built yet.
-     - Pending (device extraction).
+     - Every sweep point records the AC transconductance of the terminal current and the ±1, ±2 and ±5 mV differences. Their noise is measured, and the reference is chosen by rule (RMS noise below 1 % on every device, and agreement with the differences within 0.1 % in strong inversion). The AC reference was chosen, with RMS noise at most 0.091 % against 2.67 % for ±1 mV (``reports/devices-sweeps.md``).
+     - ``tests/sweep.test`` (sweep-2.3: the AC value against a ±5 mV difference of two ``.op`` runs), ``tests/sweep_study.test`` (the noise, the agreement and the choice at their limits), and ``make devices``.
    * - W2
      - Three ``no_corners`` device benches run once per corner, several at once from the project root, so a bench that fits and writes ``build/devices/`` has five writers on one file.
      - medium

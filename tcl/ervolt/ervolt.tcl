@@ -4,7 +4,8 @@ namespace eval ::ervolt {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable modules {
         kit util netlist liberty lef arcs deck ngspice characterise jobs fragment runs writer assemble
-        mapping report pending findings causes findings_report audit
+        mapping report pending findings causes findings_report audit sweep sweep_study numerics surface
+        bench
     }
 }
 

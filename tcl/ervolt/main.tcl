@@ -17,8 +17,11 @@ namespace eval ::ervolt {
         runs        {{SET CORNER...} ::ervolt::command_runs}
         pending     {{PENDING_LIST} ::ervolt::command_pending}
         cells       {{SET} ::ervolt::command_cells}
+        sweep       {{FLAVOUR} ::ervolt::command_sweep}
+        sweep-report {{OUTPUT_MD} ::ervolt::sweep_study::command}
         findings    {{?-set SET? ?-corner CORNER? ?-reference CSV? ?-audit set|kit? ?-output DIR? ?-report MD?}
                      ::ervolt::findings::command}
+        bench       {{WHAT} ::ervolt::bench::command}
     }
 }
 
@@ -74,6 +77,11 @@ proc ::ervolt::command_pending {path} {
         exit 1
     }
     ::ervolt::util::progress "no accuracy check stands on $path"
+}
+
+proc ::ervolt::command_sweep {flavour} {
+    ::ervolt::kit::flavour $flavour
+    ::ervolt::sweep::run $flavour [::ervolt::util::build_dir devices $flavour]
 }
 
 # Print a set as FLAVOUR/CELL words, for make.

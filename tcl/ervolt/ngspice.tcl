@@ -5,8 +5,10 @@ namespace eval ::ervolt::ngspice {
     variable watchdog_seconds 600
 }
 
-# Run one batch session in its own folder and return its log.
-proc ::ervolt::ngspice::run {folder deckText label} {
+# Run one batch session in its own folder and return its log. With
+# separate set, the notes that ngspice writes to stderr go to ngspice.err,
+# because they can land in the middle of a line of the log.
+proc ::ervolt::ngspice::run {folder deckText label {separate 0}} {
     variable watchdog_seconds
     file mkdir $folder
     ::ervolt::util::write_file [file join $folder .spiceinit] \
@@ -16,11 +18,16 @@ proc ::ervolt::ngspice::run {folder deckText label} {
 
     # line-buffer ngspice, or a killed session loses the log that names its last point
     set command [list timeout -k 10 $watchdog_seconds stdbuf -oL ngspice -b deck.sp]
+    set errors [file join $folder ngspice.err]
+    set redirect [expr {$separate ? "2>ngspice.err" : "2>&1"}]
     set code [catch {
-        exec -ignorestderr sh -c {cd "$1" && shift && exec "$@" >ngspice.log 2>&1} \
+        exec -ignorestderr sh -c "cd \"\$1\" && shift && exec \"\$@\" >ngspice.log $redirect" \
             ervolt $folder {*}$command
     } message options]
     set text [expr {[file exists $log] ? [::ervolt::util::read_file $log] : ""}]
+    if {$separate && [file exists $errors]} {
+        check_errors [::ervolt::util::read_file $errors] $label $errors
+    }
 
     if {$code} {
         set status [lindex [dict get $options -errorcode] 0]

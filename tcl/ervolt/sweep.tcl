@@ -1,0 +1,491 @@
+# Device sweeps
+
+namespace eval ::ervolt::sweep {
+    # bias grids in mV: first, last and step of the gate and drain voltage magnitudes
+    variable grids {
+        training {vgs {0 700 20} vds {20 700 20}}
+        heldout  {vgs {10 690 20} vds {10 690 20}}
+    }
+
+    # half-steps of the central differences of the drain current in Vgs, in mV
+    variable offsets {1 2 5}
+
+    # columns of a sweep file, in order
+    variable columns {vgs vds id gm_ac gm_d1 gm_d2 gm_d5 ids gm_ids igidl igisl igs igd vth}
+
+    # operating-point values that the model reports, as OSDI names them
+    variable reported {ids gm igidl igisl igs igd vth}
+
+    # circuit names of each device, as the deck template places them
+    variable devices {
+        nmos {sign 1  gate vgn drain vdn instance nn}
+        pmos {sign -1 gate vgp drain vdp instance np}
+    }
+}
+
+# List the voltages of one axis of a grid in V, formatted to the mV.
+proc ::ervolt::sweep::axis {grid name} {
+    variable grids
+    if {![dict exists $grids $grid]} {
+        error "ervolt: unknown sweep grid '$grid' (known: [join [dict keys $grids] {, }])"
+    }
+    lassign [dict get $grids $grid $name] first last step
+    set values {}
+    for {set millivolts $first} {$millivolts <= $last} {incr millivolts $step} {
+        lappend values [format %.3f [expr {$millivolts / 1000.0}]]
+    }
+    return $values
+}
+
+proc ::ervolt::sweep::grid_names {} {
+    variable grids
+    return [dict keys $grids]
+}
+
+proc ::ervolt::sweep::device {polarity {key ""}} {
+    variable devices
+    return [::ervolt::kit::lookup $devices device $polarity $key]
+}
+
+# Read the channel length drawn in the kit's cells of one flavour, which must be one value.
+proc ::ervolt::sweep::drawn_length {flavour {kitPath ""} {names ""}} {
+    if {$kitPath eq ""} {
+        set kitPath [::ervolt::kit::netlist_file $flavour]
+    }
+    if {$names eq ""} {
+        set names [lmap cell [::ervolt::kit::cell_names] {::ervolt::kit::cell_name $cell $flavour}]
+    }
+    set kit [::ervolt::netlist::load $kitPath]
+    set lengths {}
+    foreach name $names {
+        foreach statement [lrange [::ervolt::netlist::block $kit $name] 1 end] {
+            set tokens [lindex $statement 1]
+            if {[string tolower [string index [lindex $tokens 0] 0]] ne "m"} {
+                continue
+            }
+            set found ""
+            foreach parameter [lrange $tokens 6 end] {
+                if {[regexp -nocase {^l=(.+)$} $parameter -> value]} {
+                    set found [::ervolt::netlist::number $value]
+                }
+            }
+            if {$found eq ""} {
+                error "ervolt: device [lindex $tokens 0] of $name in $kitPath has no drawn length"
+            }
+            dict set lengths [format %.4g $found] $name
+        }
+    }
+    if {[dict size $lengths] != 1} {
+        error "ervolt: the cells of flavour $flavour in $kitPath draw [dict size $lengths]\
+            channel lengths ([join [dict keys $lengths] {, }]), not one"
+    }
+    return [lindex [dict keys $lengths] 0]
+}
+
+# Format a bias magnitude as the signed voltage of a device, to the mV.
+proc ::ervolt::sweep::signed {polarity magnitude} {
+    set value [format %.3f [expr {[device $polarity sign] * $magnitude}]]
+    if {$value eq "-0.000"} {
+        return 0.000
+    }
+    return $value
+}
+
+# Key a bias pair by whole mV, so that ngspice's summed sweep steps still match.
+proc ::ervolt::sweep::key {vgs vds} {
+    return [format "%d %d" [expr {round($vgs * 1000.0)}] [expr {round($vds * 1000.0)}]]
+}
+
+proc ::ervolt::sweep::vectors {polarity names} {
+    set instance [device $polarity instance]
+    set gate [string range [device $polarity gate] 1 end]
+    set drain [string range [device $polarity drain] 1 end]
+    set result [list v($gate) v($drain) i([device $polarity drain])]
+    foreach name $names {
+        lappend result @$instance\[$name\]
+    }
+    return $result
+}
+
+# Give the start, stop and step of an evenly stepped axis, signed.
+proc ::ervolt::sweep::steps {polarity values} {
+    set step [expr {[lindex $values 1] - [lindex $values 0]}]
+    return [join [list [signed $polarity [lindex $values 0]] [signed $polarity [lindex $values end]] \
+        [signed $polarity $step]]]
+}
+
+# Write the control lines of one device on one grid: the sweep, the fine
+# sweep for the differences, and one AC analysis per point.
+proc ::ervolt::sweep::device_lines {polarity grid} {
+    variable offsets
+    variable reported
+    set gate [device $polarity gate]
+    set drain [device $polarity drain]
+    set vgs [axis $grid vgs]
+    set vds [axis $grid vds]
+    set label $polarity.$grid
+    set span [expr {[lindex [lsort -integer $offsets] end] / 1000.0}]
+    set fine [list [signed $polarity [expr {[lindex $vgs 0] - $span}]] \
+        [signed $polarity [expr {[lindex $vgs end] + $span}]] [signed $polarity 0.001]]
+    set drainSteps [steps $polarity $vds]
+    set gateSteps [steps $polarity $vgs]
+
+    lappend lines "* $polarity, $grid grid" \
+        "echo ERVOLT-BEGIN $label.dc" \
+        "dc $drain $drainSteps $gate $gateSteps" \
+        "wrdata $label.dc [join [vectors $polarity $reported]]" \
+        "destroy all" \
+        "echo ERVOLT-END $label.dc" \
+        "echo ERVOLT-BEGIN $label.fine" \
+        "dc $gate [join $fine] $drain $drainSteps" \
+        "wrdata $label.fine [join [vectors $polarity {}]]" \
+        "destroy all" \
+        "echo ERVOLT-END $label.fine" \
+        "echo ERVOLT-BEGIN $label.ac" \
+        "foreach vds [lmap value $vds {signed $polarity $value}]" \
+        "  alter $drain dc = \$vds" \
+        "  foreach vgs [lmap value $vgs {signed $polarity $value}]" \
+        "    alter $gate dc = \$vgs" \
+        "    ac lin 1 1 1" \
+        "    let gm = -real(i($drain))" \
+        "    echo ERVOLT-AC \$vgs \$vds" \
+        "    print gm" \
+        "    destroy" \
+        "  end" \
+        "end" \
+        "alter $gate dc = 0" \
+        "alter $drain dc = 0" \
+        "echo ERVOLT-END $label.ac"
+    return [join $lines \n]
+}
+
+proc ::ervolt::sweep::deck {flavour gridNames} {
+    variable reported
+    set corner [::ervolt::kit::corner tt0p70]
+    set save {}
+    set sweeps {}
+    foreach polarity {nmos pmos} {
+        lappend save {*}[vectors $polarity $reported]
+        foreach grid $gridNames {
+            lappend sweeps [device_lines $polarity $grid]
+        }
+    }
+    return [::ervolt::deck::render device_sweep [dict create \
+        FLAVOUR $flavour \
+        MODELS [::ervolt::kit::model_file [dict get $corner process]] \
+        TEMP [dict get $corner temp] \
+        NMOS [::ervolt::kit::device_model $flavour nmos] \
+        PMOS [::ervolt::kit::device_model $flavour pmos] \
+        LENGTH [drawn_length $flavour] \
+        SAVE "save [join $save]" \
+        SWEEPS [join $sweeps \n]]]
+}
+
+# Read one wrdata file, checking its vector names, as rows of numbers.
+proc ::ervolt::sweep::read_table {path names} {
+    set lines [split [string trim [::ervolt::util::read_file $path]] \n]
+    set header [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end]
+    if {$header ne $names} {
+        error "ervolt: $path holds the vectors '[join $header]', not '[join $names]'"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [lrange [regexp -all -inline {\S+} $line] 1 end]
+        if {[llength $fields] != [llength $names]} {
+            error "ervolt: $path line $number has [llength $fields] values, not [llength $names]"
+        }
+        foreach field $fields {
+            if {![::ervolt::util::is_number $field]} {
+                error "ervolt: $path line $number: '$field' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# Index the rows of a sweep by bias, checking them against the expected
+# order, so that a point ngspice could not solve is named.
+proc ::ervolt::sweep::index_rows {rows expected what} {
+    set index {}
+    set count [llength $expected]
+    foreach bias $expected row [lrange $rows 0 [expr {$count - 1}]] {
+        lassign $bias vgs vds
+        if {$row eq ""} {
+            error "ervolt: $what stops after [dict size $index] of $count points;\
+                the first missing bias is Vgs = $vgs V, Vds = $vds V"
+        }
+        lassign $row gate drain
+        if {abs($gate - $vgs) > 1e-6 || abs($drain - $vds) > 1e-6} {
+            error "ervolt: $what holds Vgs = $gate V, Vds = $drain V where\
+                Vgs = $vgs V, Vds = $vds V was expected"
+        }
+        dict set index [key $vgs $vds] [lrange $row 2 end]
+    }
+    if {[llength $rows] > $count} {
+        error "ervolt: $what holds [llength $rows] points, more than the $count of its grid"
+    }
+    return $index
+}
+
+# List the signed biases of a sweep in ngspice's order, in which the first
+# source of a dc line steps fastest.
+proc ::ervolt::sweep::biases {polarity vgsValues vdsValues inner} {
+    set result {}
+    if {$inner eq "vds"} {
+        foreach vgs $vgsValues {
+            foreach vds $vdsValues {
+                lappend result [list [signed $polarity $vgs] [signed $polarity $vds]]
+            }
+        }
+    } else {
+        foreach vds $vdsValues {
+            foreach vgs $vgsValues {
+                lappend result [list [signed $polarity $vgs] [signed $polarity $vds]]
+            }
+        }
+    }
+    return $result
+}
+
+# Read the AC transconductance of each point of one block of the log.
+proc ::ervolt::sweep::read_ac {text label} {
+    set result {}
+    set inside 0
+    set bias ""
+    foreach line [split $text \n] {
+        if {$line eq "ERVOLT-BEGIN $label"} {
+            set inside 1
+        } elseif {$line eq "ERVOLT-END $label"} {
+            break
+        } elseif {!$inside} {
+            continue
+        } elseif {[regexp {^ERVOLT-AC (\S+) (\S+)$} $line -> vgs vds]} {
+            if {$bias ne ""} {
+                error "ervolt: $label: no transconductance at Vgs = [lindex $bias 0] V, Vds = [lindex $bias 1] V"
+            }
+            set bias [list $vgs $vds]
+        } elseif {[regexp {^gm = (\S+)$} $line -> value]} {
+            if {$bias eq "" || ![::ervolt::util::is_number $value]} {
+                error "ervolt: $label: garbled line '$line'"
+            }
+            dict set result [key {*}$bias] $value
+            set bias ""
+        }
+    }
+    if {!$inside} {
+        error "ervolt: the log holds no block $label"
+    }
+    if {$bias ne ""} {
+        error "ervolt: $label: no transconductance at Vgs = [lindex $bias 0] V, Vds = [lindex $bias 1] V"
+    }
+    return $result
+}
+
+# Check that every analysis of the log ran at the corner's temperature.
+proc ::ervolt::sweep::check_temperature {text temp what} {
+    set found [regexp -all -inline -line {^Doing analysis at TEMP = (\S+) and} $text]
+    if {[llength $found] == 0} {
+        error "ervolt: $what names no analysis temperature"
+    }
+    foreach {line value} $found {
+        if {![string is double -strict $value] || abs($value - $temp) > 1e-9} {
+            error "ervolt: $what ran an analysis at $value C, not $temp C"
+        }
+    }
+    return [expr {[llength $found] / 2}]
+}
+
+# Build the rows of one device on one grid from its sweep, fine sweep and AC results.
+proc ::ervolt::sweep::assemble {folder text polarity grid} {
+    variable offsets
+    variable reported
+    set label $polarity.$grid
+    set vgs [axis $grid vgs]
+    set vds [axis $grid vds]
+    set span [lindex [lsort -integer $offsets] end]
+    set fineVgs {}
+    for {set millivolts [expr {round([lindex $vgs 0] * 1000) - $span}]} \
+            {$millivolts <= round([lindex $vgs end] * 1000) + $span} {incr millivolts} {
+        lappend fineVgs [expr {$millivolts / 1000.0}]
+    }
+
+    set names [vectors $polarity $reported]
+    set sweep [index_rows [read_table [file join $folder $label.dc] $names] \
+        [biases $polarity $vgs $vds vds] "$label sweep"]
+    set fine [index_rows [read_table [file join $folder $label.fine] [lrange $names 0 2]] \
+        [biases $polarity $fineVgs $vds vgs] "$label fine sweep"]
+    set ac [read_ac $text $label.ac]
+
+    set sign [device $polarity sign]
+    set rows {}
+    foreach bias [biases $polarity $vgs $vds vds] {
+        lassign $bias gate drain
+        set key [key $gate $drain]
+        if {![dict exists $ac $key]} {
+            error "ervolt: $label.ac has no transconductance at Vgs = $gate V, Vds = $drain V"
+        }
+        set values [dict get $sweep $key]
+        set row [list $gate $drain [expr {-[lindex $values 0]}] [dict get $ac $key]]
+        foreach offset [lsort -integer $offsets] {
+            lappend row [difference $fine $gate $drain [expr {$sign * $offset}]]
+        }
+        lappend rows [concat $row [lrange $values 1 end]]
+    }
+    return $rows
+}
+
+# Central difference of the drain current in Vgs over +-offset mV.
+proc ::ervolt::sweep::difference {fine vgs vds offset} {
+    set gate [expr {round($vgs * 1000.0)}]
+    set drain [expr {round($vds * 1000.0)}]
+    set above [lindex [dict get $fine "[expr {$gate + $offset}] $drain"] 0]
+    set below [lindex [dict get $fine "[expr {$gate - $offset}] $drain"] 0]
+    return [expr {-($above - $below) / (2e-3 * $offset)}]
+}
+
+proc ::ervolt::sweep::write_sweep {path header rows} {
+    variable columns
+    set lines [list "# Ervolt device sweep, written by bin/ervolt sweep from its ngspice run"]
+    dict for {name value} $header {
+        lappend lines "$name $value"
+    }
+    lappend lines "columns [join $columns]" "points [llength $rows]" data
+    foreach row $rows {
+        lappend lines [join $row]
+    }
+    ::ervolt::util::write_file $path [join $lines \n]\n
+}
+
+# Read a sweep file. With complete set, its biases must be exactly those of its grid.
+proc ::ervolt::sweep::read_sweep {path {complete 1}} {
+    set lines [split [::ervolt::util::read_file $path] \n]
+    set sweep {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        if {$line eq "data"} {
+            break
+        }
+        if {![regexp {^([a-z]+) (.+)$} $line -> name value]} {
+            error "ervolt: $path line $number: '$line' is not a header line of a sweep"
+        }
+        dict set sweep $name $value
+    }
+    foreach name {flavour polarity model length temp grid columns points} {
+        if {![dict exists $sweep $name]} {
+            error "ervolt: $path has no '$name' line before its data"
+        }
+    }
+    device [dict get $sweep polarity]
+    set names [dict get $sweep columns]
+    foreach name {vgs vds id} {
+        if {$name ni $names} {
+            error "ervolt: $path has no column $name"
+        }
+    }
+    dict set sweep rows [read_rows $path [lrange $lines $number end] $number [llength $names]]
+    if {[llength [dict get $sweep rows]] != [dict get $sweep points]} {
+        error "ervolt: $path holds [llength [dict get $sweep rows]] points, not the\
+            [dict get $sweep points] its header gives"
+    }
+    if {$complete} {
+        check_grid $sweep $path
+    }
+    return $sweep
+}
+
+proc ::ervolt::sweep::read_rows {path lines offset width} {
+    set rows {}
+    set number $offset
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "ervolt: $path line $number has [llength $fields] values, not $width"
+        }
+        foreach field $fields {
+            if {![::ervolt::util::is_number $field]} {
+                error "ervolt: $path line $number: '$field' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# Check that a sweep holds each bias of its grid exactly once.
+proc ::ervolt::sweep::check_grid {sweep path} {
+    set polarity [dict get $sweep polarity]
+    set grid [dict get $sweep grid]
+    set names [dict get $sweep columns]
+    set gate [lsearch -exact $names vgs]
+    set drain [lsearch -exact $names vds]
+    set expected {}
+    foreach bias [biases $polarity [axis $grid vgs] [axis $grid vds] vds] {
+        dict set expected [key {*}$bias] $bias
+    }
+    set seen {}
+    foreach row [dict get $sweep rows] {
+        set vgs [lindex $row $gate]
+        set vds [lindex $row $drain]
+        set key [key $vgs $vds]
+        if {![dict exists $expected $key]} {
+            error "ervolt: $path holds Vgs = $vgs V, Vds = $vds V, which is not on its $grid grid"
+        }
+        if {[dict exists $seen $key]} {
+            error "ervolt: $path holds Vgs = $vgs V, Vds = $vds V twice"
+        }
+        dict set seen $key 1
+    }
+    dict for {key bias} $expected {
+        if {![dict exists $seen $key]} {
+            error "ervolt: $path misses the bias Vgs = [lindex $bias 0] V, Vds = [lindex $bias 1] V\
+                of its $grid grid"
+        }
+    }
+}
+
+# Return one column of a sweep as a list.
+proc ::ervolt::sweep::column {sweep name} {
+    set index [lsearch -exact [dict get $sweep columns] $name]
+    if {$index < 0} {
+        error "ervolt: the sweep has no column $name"
+    }
+    return [lmap row [dict get $sweep rows] {lindex $row $index}]
+}
+
+proc ::ervolt::sweep::path {folder polarity grid} {
+    return [file join $folder $polarity.$grid.sweep]
+}
+
+# Run one flavour's sweeps in one ngspice session and write a sweep file per device and grid.
+proc ::ervolt::sweep::run {flavour folder {gridNames {training heldout}}} {
+    set corner [::ervolt::kit::corner tt0p70]
+    set length [drawn_length $flavour]
+    ::ervolt::util::progress "sweeping the $flavour devices (L = $length m) on the [join $gridNames { and }] grids in $folder"
+    set started [clock milliseconds]
+    set text [::ervolt::ngspice::run $folder [deck $flavour $gridNames] "device sweep $flavour" 1]
+    set analyses [check_temperature $text [dict get $corner temp] [file join $folder ngspice.log]]
+
+    foreach polarity {nmos pmos} {
+        foreach grid $gridNames {
+            set header [dict create flavour $flavour polarity $polarity \
+                model [::ervolt::kit::device_model $flavour $polarity] length $length nfin 1 \
+                temp [dict get $corner temp] grid $grid]
+            set rows [assemble $folder $text $polarity $grid]
+            write_sweep [path $folder $polarity $grid] $header $rows
+            ::ervolt::util::progress "wrote [path $folder $polarity $grid] ([llength $rows] points)"
+        }
+    }
+    set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
+    ::ervolt::util::progress "swept $flavour in $seconds s, $analyses analyses at [dict get $corner temp] C"
+}

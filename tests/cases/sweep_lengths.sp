@@ -1,0 +1,13 @@
+* Cells for the drawn-length tests of the device sweeps
+.subckt ONEx1_ASAP7_75t_R VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3
+M1 Y A VDD VDD pmos_rvt L=20n W=8.1e-08 nfin=3
+.ends
+.subckt TWOx1_ASAP7_75t_R VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3
+M1 Y A VDD VDD pmos_rvt L=3e-08 W=8.1e-08 nfin=3
+.ends
+.subckt NOLENGTHx1_ASAP7_75t_R VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt W=8.1e-08 nfin=3
+M1 Y A VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3
+.ends

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys, proves the mapped netlist equal to the RTL, and prints the run counts of the set. `make test` runs the tcltest suites and ends with a line `N passed, N failed`. To sign the libraries off, run the sign-off command on what `make` has just built, and summarise its report:
+`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys, proves the mapped netlist equal to the RTL, and prints the run counts of the set. It also sweeps the devices of each flavour and writes their study (see Device sweeps). `make test` runs the tcltest suites and ends with a line `N passed, N failed`. On its first run it makes the Python environment of the numerics references in `build/venv` from `tests/requirements.txt`, which needs PyPI. To sign the libraries off, run the sign-off command on what `make` has just built, and summarise its report:
 
 ```
 signoff run signoff/ervolt.toml
@@ -36,8 +36,9 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | Yosys with ABC | maps the adder with each written library |
 | GNU Make | runs the jobs, as many at once as there are cores |
 | gnuplot | draws the error histograms of the findings |
+| Python 3 with venv | the numerics references of the tests (numpy and scikit-learn, pinned in `tests/requirements.txt`) |
 
-`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `.ci/run` installs the Debian packages and the Python environment that CI uses, then runs `make test`, `make`, `signoff run signoff/ervolt.toml` and `make findings`, prints the sign-off summary, the findings and the pending list, and fails if that list holds an accuracy check.
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `.ci/run` installs the Debian packages that CI uses, then runs `make test` (which makes the Python environment), `make`, `signoff run signoff/ervolt.toml` and `make findings`, prints the device sweep study, the sign-off summary, the findings and the pending list, and fails if that list holds an accuracy check.
 
 ## Cells, flavours and corners
 
@@ -144,6 +145,48 @@ The acceptance of the specification is a median absolute error of 25 % or less i
 
 `reports/findings-tt0p70.md` is the committed report of a full-set run, written by `bin/ervolt findings -set full -audit kit -report reports/findings-tt0p70.md`.
 
+## Device sweeps
+
+The device fits of the supply-scaling step start from sweeps of one n and one p device per flavour. Each device has one fin and the channel length drawn in the kit's cells (20 nm, read from the kit netlists, which must draw one length), with source and bulk grounded. One ngspice session per flavour runs both devices at 25 C with `abstol=1e-16`, `reltol=1e-6` and `gmin=1e-15`, because with the default absolute tolerance of 1e-12 A the currents near 1e-11 A in deep subthreshold are noise.
+
+| Grid | Vgs | Vds | Points | Read by |
+|---|---|---|---|---|
+| training | 0 to 0.70 V | 0.02 to 0.70 V | 36 by 35 | the fits |
+| held-out | 0.01 to 0.69 V | 0.01 to 0.69 V | 35 by 35 | the gates only |
+
+Both grids step by 20 mV, so no held-out point is a training point. The p device is swept with negative Vgs and Vds. Negative Vds is not swept, because the fit's form is symmetric in drain and source by construction.
+
+Each point records the drain terminal current and four references for its transconductance. The first is a low-frequency AC analysis (the real part of the drain current at 1 Hz, per volt of gate), which is the model's own derivative of the terminal current. The others are central differences over ±1, ±2 and ±5 mV, taken from a second sweep of Vgs in 1 mV steps. Each point also records the model's channel current and its gm, GIDL, the gate currents and the threshold, as the OSDI model reports them. A point that ngspice cannot solve stops the sweep with its bias, and nothing is filled in. Every analysis must have run at 25 C, as its log line says.
+
+`make devices` (part of `make`) runs the three flavours at once, one thread each, and writes four sweep files per flavour, `build/devices/FLAVOUR/{nmos,pmos}.{training,heldout}.sweep`. A sweep file is a short header (flavour, polarity, model, length, fin count, temperature, grid, columns and point count) and one row per point:
+
+| Column | Contents |
+|---|---|
+| `vgs`, `vds` | the bias in V, signed as applied |
+| `id` | the current into the drain terminal in A |
+| `gm_ac` | dId/dVgs from the AC analysis, in S |
+| `gm_d1`, `gm_d2`, `gm_d5` | dId/dVgs from the ±1, ±2 and ±5 mV differences |
+| `ids`, `gm_ids` | the model's channel current and its gm |
+| `igidl`, `igisl`, `igs`, `igd` | GIDL, GISL and the gate tunnelling currents at source and drain |
+| `vth` | the model's threshold voltage |
+
+`bin/ervolt sweep-report` then studies the sweeps and writes `build/reports/devices-sweeps.md`. It gives each device's on-current (at Vgs = Vds = 0.70 V), the shares of GIDL, gate and all non-channel current at Vgs = 0 V, and the noise of each gm reference. The noise is the scatter of gm/Id about a cubic through each point's four neighbours along Vds, as an RMS over the points that have two neighbours on either side. The gm reference of the device fits is chosen by rule: its RMS noise must be below 1 % on every device, and in strong inversion (Vgs at least 0.2 V past the model's threshold) it must agree with each difference within 0.1 %. The least noisy of those is written to `build/devices/gm_reference`. The fits score gm/Id against that reference, and score Id and gm/Id always on the drain terminal current.
+
+## Fitting numerics
+
+The device fits use numerics written in plain Tcl in `tcl/ervolt/numerics.tcl` and `tcl/ervolt/surface.tcl`, with no compiled extension:
+
+| Procedure | Method |
+|---|---|
+| `numerics::least_squares` | Householder QR with row weights. It fails on an empty system, on fewer rows than columns, and on a rank-deficient one, where a pivot is at most max(rows, columns) times the machine epsilon times its column's norm, and it names the dependent column. |
+| `numerics::omp` | orthogonal matching pursuit. Each step takes the candidate with the largest correlation with the residual over its norm, and adds it to the QR factor by one more reflection, so a whole pass costs about one least-squares solve. A dependent column is never chosen. |
+| `numerics::folds`, `numerics::cross_validate` | k folds from a fixed seed (a Park-Miller generator driving a Fisher-Yates shuffle, cut into blocks as scikit-learn's KFold cuts them), one pass of matching pursuit per fold, the error curve over the number of terms, and the least count at its minimum. The rows of one bias point stay in one fold. |
+| `surface::basis_row`, `surface::derivative_row` | products of Legendre polynomials in u = Vgs - Vds/2 and w = sqrt(Vds² + (2Vt)²), each scaled to [-1, 1] over the training grid, and their derivative in Vgs, so that gm/Id rows join the same least-squares system |
+
+The tests run each of them and numpy or scikit-learn (`tests/numerics_reference.py`, in `build/venv`) on the same data: small systems in `tests/cases/numerics_*.txt`, and a slice of the R nmos training sweep, `tests/cases/sweep_R_nmos_slice.sweep` (324 points, written by `tests/slice_sweep.tcl`). On the slice, with 77 terms and gm/Id rows, the Tcl coefficients agree with `numpy.linalg.lstsq` within 3e-12 of the largest, and matching pursuit and 5-fold cross-validation agree with scikit-learn in every chosen term and within 1e-14 in every coefficient and fold error. The tests hold these to 1e-8.
+
+`bin/ervolt bench numerics` times the Tcl solve and a 77-term pass against numpy and scikit-learn on the same 2,520 by 77 system. It is a benchmark, and nothing gates on it.
+
 ## Mapping check
 
 After a library is written, `bin/ervolt map` has Yosys synthesise `designs/add4.v` (a 4-bit adder with carry in and out), map it with ABC onto the library, and check that no generic gate is left. A second Yosys run reads the cells' Liberty functions and proves the mapped netlist equal to the RTL with `sat` over a miter. The check fails on any Yosys error, an unmapped gate, or a failed proof.
@@ -163,8 +206,12 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `build/signoff/ervolt/report.json` | the sign-off report |
 | `build/reports/signoff-SET.md` | the summary of the last sign-off run, written by `make report` |
 | `build/reports/findings-tt0p70.md`, `.csv`, `histogram-*.png`, `audit-tt.csv` | the findings against the shipped tables, written by `make findings` |
+| `build/devices/FLAVOUR/` | the device sweeps of a flavour, with their deck and ngspice log |
+| `build/devices/gm_reference`, `build/reports/devices-sweeps.md` | the chosen gm reference and the sweep study, written by `make devices` |
+| `build/venv/` | the Python environment of the numerics references, made by `make test` |
 | `reports/signoff-sample.md`, `reports/signoff-full.md` | committed summaries of one sign-off run of each set, written by `bin/ervolt report` |
 | `reports/findings-tt0p70.md` | the committed findings of a full-set run with the audit of the whole kit, written by `bin/ervolt findings` |
+| `reports/devices-sweeps.md` | the committed sweep study, written by `bin/ervolt sweep-report` |
 | `lib/ervolt_R_tt0p70.lib` | a committed sample, written by `bin/ervolt assemble R tt0p70 sample`; `signoff` checks that it equals the one just built |
 
 ## Commands
@@ -182,8 +229,12 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `bin/ervolt report REPORT_JSON OUTPUT SET CORNER...` | summarise a sign-off report: the worst delay and slew error per flavour and per cell, the kit median, the faults and the run counts of the set |
 | `bin/ervolt runs SET CORNER...` | print the grid points and transients of a set's jobs |
 | `bin/ervolt findings ?-set SET? ?-corner CORNER? ?-reference CSV? ?-audit set\|kit? ?-output DIR? ?-report MD?` | write the findings against the shipped tables and the audit of the shipped Liberty from the last sign-off run (defaults: `-set sample -corner tt0p70 -audit set`, output in `build/reports/`) |
+| `bin/ervolt sweep FLAVOUR` | sweep the n and p devices of one flavour into `build/devices/FLAVOUR/` |
+| `bin/ervolt sweep-report OUTPUT` | study the sweeps of every flavour, write the report and choose the gm reference |
+| `bin/ervolt bench numerics` | time the Tcl least squares and matching pursuit against numpy and scikit-learn |
 | `bin/ervolt pending LIST` | fail if the pending list holds an accuracy check |
 | `bin/ervolt cells SET` | list the cells of a set as FLAVOUR/CELL |
+| `make devices` | sweep every flavour's devices and write the study |
 | `make runs`, `make report`, `make findings` | print the run counts of the set, summarise the last sign-off run of the set, write its findings (`AUDIT=kit` audits the whole kit) |
 | `make fault-build CELL= FLAVOUR= CORNER=` | rebuild one cell and its library with no dependency check, for a planted fault |
 
@@ -232,10 +283,10 @@ The largest findings are in the SN tables of FAx1. The kit times A, B and CI to 
 | Path | Contents |
 |---|---|
 | `bin/ervolt` | command entry |
-| `tcl/ervolt/` | the package: kit, netlist, liberty, lef, arcs, deck, ngspice, characterise, jobs, runs, writer, assemble, mapping, report, pending, findings, causes, findings_report, audit |
+| `tcl/ervolt/` | the package: kit, netlist, liberty, lef, arcs, deck, ngspice, characterise, jobs, runs, writer, assemble, mapping, report, pending, findings, causes, findings_report, audit, sweep, sweep_study, numerics, surface, bench |
 | `templates/` | SPICE deck templates |
 | `signoff/` | sign-off configuration, cell sets, pending list |
-| `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/` (from elsewhere), `faults/` |
+| `tests/` | tcltest suites, the numpy and scikit-learn references (`numerics_reference.py`, `requirements.txt`), `cases/` (own inputs), `fixtures/` (from elsewhere), `faults/` |
 | `lib/` | committed Liberty sample |
 | `doc/design_review.rst` | the design review table |
 | `reports/` | short committed reports |
