@@ -98,7 +98,7 @@ PYTHON ?= python3
 $(VENV)/ready: tests/requirements.txt
 	rm -rf $(VENV)
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --no-cache-dir -r tests/requirements.txt
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r tests/requirements.txt
 	touch $@
 
 test: $(VENV)/ready

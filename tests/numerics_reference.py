@@ -205,6 +205,11 @@ def run_kfold(case):
     terms, k = case["terms"], case["folds"]
     fold_of = np.array(fold_of_points(len(target), k, case["seed"]))
     print("folds", *fold_of.tolist())
+    cross_validate(matrix, target, weights, fold_of, k, terms)
+
+
+def cross_validate(matrix, target, weights, fold_of, k, terms):
+    """Print each fold's errors over the counts, the curve and the least count of its minimum."""
     sums, total_weight = np.zeros(terms), 0.0
     for fold in range(k):
         train, held = fold_of != fold, fold_of == fold
@@ -345,17 +350,7 @@ def run_slice(path, u_degree, w_degree, terms, k, seed):
     if stopped is not None:
         print("stopped", stopped)
     fold_of = np.array(fold_of_points(points.max() + 1, k, seed))[points]
-    sums, total_weight = np.zeros(terms), 0.0
-    for fold in range(k):
-        train, held = fold_of != fold, fold_of == fold
-        fold_steps, _ = omp_path(matrix[train], target[train], weights[train], terms)
-        errors = held_errors(matrix[held], target[held], weights[held], fold_steps, terms)
-        show(f"errors {fold}", *errors)
-        sums += np.array(errors) * np.sum(weights[held])
-        total_weight += np.sum(weights[held])
-    curve = sums / total_weight
-    show("curve", *curve)
-    print("count", int(np.argmin(curve)) + 1)
+    cross_validate(matrix, target, weights, fold_of, k, terms)
 
 
 def main(arguments):

@@ -192,18 +192,22 @@ proc ::ervolt::sweep::read_table {path names} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [lrange [regexp -all -inline {\S+} $line] 1 end]
-        if {[llength $fields] != [llength $names]} {
-            error "ervolt: $path line $number has [llength $fields] values, not [llength $names]"
-        }
-        foreach field $fields {
-            if {![::ervolt::util::is_number $field]} {
-                error "ervolt: $path line $number: '$field' is not a number"
-            }
-        }
-        lappend rows $fields
+        lappend rows [numbers $path $number [lrange [regexp -all -inline {\S+} $line] 1 end] [llength $names]]
     }
     return $rows
+}
+
+# Check the fields of one line: width numbers.
+proc ::ervolt::sweep::numbers {path number fields width} {
+    if {[llength $fields] != $width} {
+        error "ervolt: $path line $number has [llength $fields] values, not $width"
+    }
+    foreach field $fields {
+        if {![::ervolt::util::is_number $field]} {
+            error "ervolt: $path line $number: '$field' is not a number"
+        }
+    }
+    return $fields
 }
 
 # Index the rows of a sweep by bias, checking them against the expected
@@ -408,16 +412,7 @@ proc ::ervolt::sweep::read_rows {path lines offset width} {
         if {[string trim $line] eq ""} {
             continue
         }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "ervolt: $path line $number has [llength $fields] values, not $width"
-        }
-        foreach field $fields {
-            if {![::ervolt::util::is_number $field]} {
-                error "ervolt: $path line $number: '$field' is not a number"
-            }
-        }
-        lappend rows $fields
+        lappend rows [numbers $path $number [regexp -all -inline {\S+} $line] $width]
     }
     return $rows
 }

@@ -278,6 +278,30 @@ The full-set findings were written by `bin/ervolt findings -set full -audit kit`
 
 The largest findings are in the SN tables of FAx1. The kit times A, B and CI to SN with one `non_unate` arc whose cell_fall table holds the slower, positive-unate state, so against Ervolt's negative-unate default its median error is +88 to +109 % over the nine tables (FAx1 R, CI to SN at 320 ps and 46.08 fF: 982.9 ps shipped, 499.6 ps in Ervolt's table, which `signoff` confirmed in ngspice). The audit of the whole kit (24 TT files of the three flavours) found no timing sense that disagrees with its function (15,249 arcs checked), 30 arcs related to an output pin (CON to SN of FAx1 and HAxp5), 1 row whose transition falls as load grows (OAI31xp67 SL, A3 to Y, by 0.26 %), 15,369 delay columns that fall as slew grows, and 107,000 transition columns that fall as slew grows, 97,367 of them by less than 0.1 %.
 
+### Device sweeps and numerics
+
+`reports/devices-sweeps.md` was written by `make devices` at commit bccad0c on 20 December 2026, which swept the three flavours at once in 23 s on this machine. The figures below come from that report.
+
+| Flavour | Device | Ion (uA, one fin) | GIDL share at Vgs = 0 V | RMS noise of gm_ac / gm_d1 / gm_d5 |
+|---|---|---|---|---|
+| R | nmos | 35.87 | 36.4 % (Vds = 0.70 V) | 0.091 % / 2.673 % / 0.431 % |
+| R | pmos | 31.86 | 0 | 0.073 % / 1.077 % / 0.324 % |
+| L | nmos | 43.34 | 3.9 % (Vds = 0.70 V) | 0.022 % / 0.152 % / 0.036 % |
+| L | pmos | 38.92 | 0 | 0.017 % / 0.097 % / 0.033 % |
+| SL | nmos | 49.12 | 0.4 % (Vds = 0.70 V) | 0.020 % / 0.026 % / 0.021 % |
+| SL | pmos | 44.75 | 0 | 0.015 % / 0.020 % / 0.015 % |
+
+The AC reference was chosen: its RMS noise is at most 0.091 % (limit 1 %), and in strong inversion it agrees with every difference within 0.0147 % (limit 0.1 %). The ±1 mV difference is the noisiest where GIDL is large. On nmos_rvt at Vgs = 0.01 V it gives 36.2 /V at Vds = 0.53 V and 21.0 /V at 0.55 V, where the AC reference gives 30.7 and 30.1 /V.
+
+`bin/ervolt bench numerics` at commit bccad0c, on the 2,520 by 77 system:
+
+| Step | Tcl | numpy or scikit-learn | Ratio |
+|---|---|---|---|
+| weighted least squares | 2.647 s | 0.0115 s | 230 |
+| matching pursuit, 77 terms | 3.987 s | 0.0050 s | 799 |
+
+The Tcl coefficients agree with numpy's within 3.5e-13 of the largest, and both passes choose the 77 terms in the same order. A pass of matching pursuit costs 1.5 solves in Tcl, against 77 solves if each step solved afresh.
+
 ## Repository layout
 
 | Path | Contents |
