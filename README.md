@@ -265,7 +265,7 @@ The full set was characterised with `make SET=full` and signed off with `signoff
 | transients per grid point | 1.02 (6,867 for 6,762 points; FAx1 R 1.12) | 1.00 (2,352 for 2,352 points) | at least 1.0 |
 | planted fault `sl_uses_r_models` | caught on INVx1 SL rising delay, +39.4 % | caught, the same item | must fail |
 
-The full set took 12 min 56 s (776 s) of wall time on this machine's 8 cores, against 97 min 55 s (5,875 s) of CPU time, so the wall time is 1.06 times the CPU time over 8 (bound 1.3). `.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 10 min 17 s (617 s) at commit 0ec05ef, with the findings and the audit of the sample's kit files (bound 15 minutes at one corner).
+The full set took 12 min 56 s (776 s) of wall time on this machine's 8 cores, against 97 min 55 s (5,875 s) of CPU time, so the wall time is 1.06 times the CPU time over 8 (bound 1.3). `.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 8 min 18 s (498 s) at commit 886982d, with the device sweeps, the findings and the audit of the sample's kit files (bound 15 minutes at one corner).
 
 ### Findings against the shipped tables
 
