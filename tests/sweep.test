@@ -231,5 +231,9 @@ test sweep-4.10 {a sweep of a device that is neither n nor p fails} -body {
     ::ervolt::sweep::read_sweep [::sweep_test::variant polarity {"polarity nmos" "polarity nokit"}]
 } -returnCodes error -result {ervolt: unknown device 'nokit' (known: nmos, pmos)}
 
+test sweep-4.11 {a row that does not fill the columns is not written} -body {
+    ::ervolt::sweep::write_sweep [file join $::sweep_test::folder narrow.sweep] {flavour R} {{0.300 0.300 1e-7}}
+} -returnCodes error -match glob -result {ervolt: a row of *narrow.sweep holds 3 values for the 14 columns}
+
 cleanupTests
 namespace delete ::sweep_test

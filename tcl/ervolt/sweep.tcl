@@ -37,11 +37,6 @@ proc ::ervolt::sweep::axis {grid name} {
     return $values
 }
 
-proc ::ervolt::sweep::grid_names {} {
-    variable grids
-    return [dict keys $grids]
-}
-
 proc ::ervolt::sweep::device {polarity {key ""}} {
     variable devices
     return [::ervolt::kit::lookup $devices device $polarity $key]
@@ -358,6 +353,9 @@ proc ::ervolt::sweep::write_sweep {path header rows} {
     }
     lappend lines "columns [join $columns]" "points [llength $rows]" data
     foreach row $rows {
+        if {[llength $row] != [llength $columns]} {
+            error "ervolt: a row of $path holds [llength $row] values for the [llength $columns] columns"
+        }
         lappend lines [join $row]
     }
     ::ervolt::util::write_file $path [join $lines \n]\n
