@@ -15,9 +15,9 @@ cells_of = $(patsubst $(1)/%,%,$(filter $(1)/%,$(MEMBERS)))
 MAKEFLAGS += -j$(shell nproc) --no-print-directory
 
 # the sources that shape each step's output, so that a change elsewhere reruns no ngspice job
-NETLIST_SOURCES := tcl/ervolt/kit.tcl tcl/ervolt/netlist.tcl
-RUN_SOURCES := $(NETLIST_SOURCES) $(addprefix tcl/ervolt/,util.tcl liberty.tcl lef.tcl arcs.tcl \
-	deck.tcl ngspice.tcl characterise.tcl jobs.tcl) $(wildcard templates/*.sp)
+NETLIST_SOURCES := tcl/ervolt/kit.tcl tcl/ervolt/cells/netlist.tcl
+RUN_SOURCES := $(NETLIST_SOURCES) $(addprefix tcl/ervolt/,util.tcl liberty.tcl lef.tcl ngspice.tcl \
+	cells/arcs.tcl cells/deck.tcl cells/characterise.tcl cells/jobs.tcl) $(wildcard templates/*.sp)
 
 .PHONY: all libs devices runs report findings test fault-build clean
 .SECONDARY:
@@ -45,18 +45,19 @@ build/cells/$(1)/$(2)/%/leakage.tcl: build/cells/$(1)/$(2)/%/plan.tcl
 	$(ERVOLT) leakage $$* $(2) $(1)
 
 build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib: $(foreach cell,$(call cells_of,$(2)),build/cells/$(1)/$(2)/$(cell).lib) \
-		tcl/ervolt/assemble.tcl signoff/pending
+		tcl/ervolt/cells/assemble.tcl signoff/pending
 	$(ERVOLT) assemble $(2) $(1) $(SET)
 
 # map the adder with the library and prove it equal to its RTL
 build/map/$(SET)/$(1)/$(2)/add4.proved: build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib designs/add4.v \
-		tcl/ervolt/mapping.tcl
+		tcl/ervolt/paths/mapping.tcl
 	$(ERVOLT) map $(2) $(1) $(SET)
 endef
 $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(eval $(call corner_rules,$(corner),$(flavour)))))
 
 # device sweeps, one ngspice session per flavour, and their study
-SWEEP_SOURCES := $(addprefix tcl/ervolt/,kit.tcl util.tcl netlist.tcl deck.tcl ngspice.tcl sweep.tcl) \
+SWEEP_SOURCES := $(addprefix tcl/ervolt/,kit.tcl util.tcl ngspice.tcl cells/netlist.tcl cells/deck.tcl \
+	devices/sweep.tcl) \
 	templates/device_sweep.sp
 SWEEP_FILES := nmos.training.sweep nmos.heldout.sweep pmos.training.sweep pmos.heldout.sweep
 SWEEPS := $(foreach flavour,$(FLAVOURS),$(addprefix build/devices/$(flavour)/,$(SWEEP_FILES)))
@@ -65,7 +66,7 @@ devices: build/reports/devices-sweeps.md
 $(addprefix build/devices/%/,$(SWEEP_FILES)): $(SWEEP_SOURCES)
 	$(ERVOLT) sweep $*
 
-build/reports/devices-sweeps.md: $(SWEEPS) tcl/ervolt/sweep_study.tcl
+build/reports/devices-sweeps.md: $(SWEEPS) tcl/ervolt/devices/sweep_study.tcl
 	$(ERVOLT) sweep-report $@
 
 JOB_RULES := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(foreach cell,$(call cells_of,$(flavour)),build/cells/$(corner)/$(flavour)/$(cell)/jobs.mk)))

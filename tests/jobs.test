@@ -88,7 +88,7 @@ test jobs-3.1 {a plan writes one job per side state and the fragment after them 
     "\t\$(ERVOLT) state AOI SL tt0p70 A_Y s1"
     {build/cells/tt0p70/SL/AOI/B_Y.s0.tcl: build/cells/tt0p70/SL/AOI/plan.tcl}
     "\t\$(ERVOLT) state AOI SL tt0p70 B_Y s0"
-    {build/cells/tt0p70/SL/AOI.lib: build/cells/tt0p70/SL/AOI/plan.tcl build/cells/tt0p70/SL/AOI/leakage.tcl build/cells/tt0p70/SL/AOI/A_Y.s0.tcl build/cells/tt0p70/SL/AOI/A_Y.s1.tcl build/cells/tt0p70/SL/AOI/B_Y.s0.tcl tcl/ervolt/fragment.tcl tcl/ervolt/writer.tcl}
+    {build/cells/tt0p70/SL/AOI.lib: build/cells/tt0p70/SL/AOI/plan.tcl build/cells/tt0p70/SL/AOI/leakage.tcl build/cells/tt0p70/SL/AOI/A_Y.s0.tcl build/cells/tt0p70/SL/AOI/A_Y.s1.tcl build/cells/tt0p70/SL/AOI/B_Y.s0.tcl tcl/ervolt/cells/fragment.tcl tcl/ervolt/cells/writer.tcl}
     "\t\$(ERVOLT) finish AOI SL tt0p70"
     {}
 } \n]

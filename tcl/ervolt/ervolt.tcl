@@ -3,9 +3,12 @@
 namespace eval ::ervolt {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable modules {
-        kit util netlist liberty lef arcs deck ngspice characterise jobs fragment runs writer assemble
-        mapping report pending findings causes findings_report audit sweep sweep_study numerics surface
-        bench
+        kit util liberty lef ngspice numerics pending report bench
+        cells/netlist cells/arcs cells/deck cells/characterise cells/jobs cells/fragment cells/runs
+        cells/writer cells/assemble
+        findings/findings findings/causes findings/findings_report findings/audit
+        devices/sweep devices/sweep_study devices/surface
+        paths/mapping
     }
 }
 

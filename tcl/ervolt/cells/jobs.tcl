@@ -200,7 +200,7 @@ proc ::ervolt::jobs::rules {plan} {
             "\t\$(ERVOLT) state $cell $flavour $corner $arc $state"
     }
     lappend lines "build/cells/$corner/$flavour/$cell.lib: $relative/plan.tcl\
-        $relative/leakage.tcl [join $results] tcl/ervolt/fragment.tcl tcl/ervolt/writer.tcl" \
+        $relative/leakage.tcl [join $results] tcl/ervolt/cells/fragment.tcl tcl/ervolt/cells/writer.tcl" \
         "\t\$(ERVOLT) finish $cell $flavour $corner"
     return [join $lines \n]\n
 }

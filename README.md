@@ -174,7 +174,7 @@ Each point records the drain terminal current and four references for its transc
 
 ## Fitting numerics
 
-The device fits use numerics written in plain Tcl in `tcl/ervolt/numerics.tcl` and `tcl/ervolt/surface.tcl`, with no compiled extension:
+The device fits use numerics written in plain Tcl in `tcl/ervolt/numerics.tcl` and `tcl/ervolt/devices/surface.tcl`, with no compiled extension:
 
 | Procedure | Method |
 |---|---|
@@ -307,7 +307,11 @@ The Tcl coefficients agree with numpy's within 3.5e-13 of the largest, and both 
 | Path | Contents |
 |---|---|
 | `bin/ervolt` | command entry |
-| `tcl/ervolt/` | the package: kit, netlist, liberty, lef, arcs, deck, ngspice, characterise, jobs, runs, writer, assemble, mapping, report, pending, findings, causes, findings_report, audit, sweep, sweep_study, numerics, surface, bench |
+| `tcl/ervolt/` | the entry and commands, and what several steps share: kit, util, liberty, lef, ngspice, numerics, pending, report, bench |
+| `tcl/ervolt/cells/` | characterisation: netlist, arcs, deck, characterise, jobs, fragment, runs, writer, assemble |
+| `tcl/ervolt/findings/` | findings against the shipped tables: findings, causes, findings_report, audit |
+| `tcl/ervolt/devices/` | device sweeps and fits: sweep, sweep_study, surface |
+| `tcl/ervolt/paths/` | mapping of the adder |
 | `templates/` | SPICE deck templates |
 | `signoff/` | sign-off configuration, cell sets, pending list |
 | `tests/` | tcltest suites, the numpy and scikit-learn references (`numerics_reference.py`, `requirements.txt`), `cases/` (own inputs), `fixtures/` (from elsewhere), `faults/` |
