@@ -19,7 +19,7 @@ NETLIST_SOURCES := tcl/ervolt/kit.tcl tcl/ervolt/cells/netlist.tcl
 RUN_SOURCES := $(NETLIST_SOURCES) $(addprefix tcl/ervolt/,util.tcl liberty.tcl lef.tcl ngspice.tcl \
 	cells/arcs.tcl cells/deck.tcl cells/characterise.tcl cells/jobs.tcl) $(wildcard templates/*.sp)
 
-.PHONY: all libs devices runs report findings test fault-build clean
+.PHONY: all libs devices runs report findings test fault-build step-check clean
 .SECONDARY:
 all: libs devices
 
@@ -107,3 +107,11 @@ test: $(VENV)/ready
 
 clean:
 	rm -rf build
+
+# Check the deck's step against a fixed step four times finer, on one flavour of
+# every cell of the set, at the corners and centre of each grid (make step-check SET=full).
+STEP_FLAVOUR ?= R
+STEP_CORNER ?= tt0p70
+step-check: $(filter build/cells/$(STEP_CORNER)/$(STEP_FLAVOUR)/%,$(STEP_CHECKS))
+	$(ERVOLT) step-report build/reports/step-check-$(STEP_CORNER)-$(STEP_FLAVOUR).md \
+		$(STEP_CORNER) $(STEP_FLAVOUR) $(call cells_of,$(STEP_FLAVOUR))

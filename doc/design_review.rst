@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, and rows 18 and 19 while the findings against the shipped tables were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, and rows 18 and 19 while the findings against the shipped tables were built. Rows T1 and T6 are cases 1 and 6 of a review of the work items after the third landing, whose other cases come with the parts they concern. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -128,10 +128,10 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Leave-one-out in closed form below 100 points, and the curve runs down to 40 points. Not built yet.
      - Pending (device extraction).
    * - W4
-     - One transient measures both edges of a grid point, so a count of transients per entry-edge read 0.5 for a clean run and 1.0 for a run that doubled every window.
+     - One transient measured both edges of a grid point, so a count of transients per entry-edge read 0.5 for a clean run and 1.0 for a run that doubled every window.
      - medium
-     - Count transients per grid point, with a floor of 1.0. Each side-state job prints its grid points and transients, and ``bin/ervolt runs`` adds them up per set.
-     - ``tests/cells.test`` (cells-2.1: one transient for both edges; cells-2.2: a doubled point counts twice), ``tests/runs.test``, and the full-set figure in the README.
+     - Since row T1, one transient measures one edge, so transients are counted per edge with a floor of 1.0. Each side-state job prints its grid points, edges and transients, and ``bin/ervolt runs`` adds them up per set and corner.
+     - ``tests/cells.test`` (cells-2.1: two transients for the two edges of a point; cells-2.2: a doubled edge counts twice), ``tests/runs.test``, and the full-set figure in the README.
    * - W5
      - FAx1's other-output load was left to choice and its test had no bound, so a deck with CON open (42 ps against 49 ps, CI to SN) could pass.
      - medium
@@ -147,3 +147,13 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - low
      - The rule is kept strict, and each finding carries the share of its largest fall. The report counts the findings by that share (below 0.1 %, 0.1 to 1 %, 1 % and above) and lists the largest first.
      - ``tests/audit.test`` (audit-4.1: a fall in the last digit is found; audit-4.3 and 4.4: the largest fall in either order, and the size bins).
+   * - T1
+     - FAx1 R, A and B high, CI falling at 80 ps, SN rising into 1.44 fF at 0.70 V: the table held 37.28 ps where ``signoff`` reads 38.62 ps, because the CI fall ran in the transient of the CI rise, 257.6 ps after it, and internal nodes that only leakage moves still held that edge's charge (38.65 ps from DC). A centre of the grid study that reads low by bilinear interpolation would add to this offset.
+     - high
+     - Every edge of every grid point is its own transient, from the DC operating point of the input state before it. The two edges of a side state run in two ngspice sessions.
+     - ``tests/cells.test`` (cells-5.1: that point within 0.5 % of a deck written from scratch that starts from DC, 38.653 ps in both), and the full-set sign-off at 0.70 V in the README.
+   * - T6
+     - A step check that bounds internal energy at 0.5 % of the entry fails on near-zero entries, and the energy of INVx1 R at 5 ps into 46.08 fF fell 2.8 % at a 1 ps step while its delay moved 0.1 ps.
+     - medium
+     - Energy is bounded at 0.5 % of the entry or 0.5 % of the table's largest entry, whichever is larger. The supply and input charges are integrated in the deck by a capacitor with the circuit's own integration method, and the load's charge is its capacitance times its swing, so the energy no longer depends on the step: AOI22xp5 R, A1 to rising Y at 5 ps and 23.04 fF, read 0.46560 fJ at the deck's 2.3 ps step and 0.46558 fJ at a fixed 0.0625 ps step.
+     - ``tests/step_check.test`` (the bounds just either side), and ``make step-check SET=full`` (every side state of the R flavour at its four corners and centre, in ``reports/step-check-tt0p70-R.md``).

@@ -77,17 +77,26 @@ test jobs-2.2 {a garbled pending list fails} -body {
 
 # Make rules
 
-test jobs-3.1 {a plan writes one job per side state and the fragment after them all} -body {
+test jobs-3.1 {a plan writes one job and one step check per side state, and the fragment after the jobs} -body {
     ::ervolt::jobs::rules {short AOI tt {} flavour SL corner tt0p70
         arcs {{specs {A_Y.s0 {} A_Y.s1 {}}} {specs {B_Y.s0 {}}}}}
 } -result [join {
     {# AOI SL tt0p70 jobs, written by bin/ervolt plan}
     {build/cells/tt0p70/SL/AOI/A_Y.s0.tcl: build/cells/tt0p70/SL/AOI/plan.tcl}
     "\t\$(ERVOLT) state AOI SL tt0p70 A_Y s0"
+    {STEP_CHECKS += build/cells/tt0p70/SL/AOI/A_Y.s0.step.tcl}
+    {build/cells/tt0p70/SL/AOI/A_Y.s0.step.tcl: build/cells/tt0p70/SL/AOI/plan.tcl build/cells/tt0p70/SL/AOI/leakage.tcl tcl/ervolt/cells/step_check.tcl}
+    "\t\$(ERVOLT) step-check AOI SL tt0p70 A_Y s0"
     {build/cells/tt0p70/SL/AOI/A_Y.s1.tcl: build/cells/tt0p70/SL/AOI/plan.tcl}
     "\t\$(ERVOLT) state AOI SL tt0p70 A_Y s1"
+    {STEP_CHECKS += build/cells/tt0p70/SL/AOI/A_Y.s1.step.tcl}
+    {build/cells/tt0p70/SL/AOI/A_Y.s1.step.tcl: build/cells/tt0p70/SL/AOI/plan.tcl build/cells/tt0p70/SL/AOI/leakage.tcl tcl/ervolt/cells/step_check.tcl}
+    "\t\$(ERVOLT) step-check AOI SL tt0p70 A_Y s1"
     {build/cells/tt0p70/SL/AOI/B_Y.s0.tcl: build/cells/tt0p70/SL/AOI/plan.tcl}
     "\t\$(ERVOLT) state AOI SL tt0p70 B_Y s0"
+    {STEP_CHECKS += build/cells/tt0p70/SL/AOI/B_Y.s0.step.tcl}
+    {build/cells/tt0p70/SL/AOI/B_Y.s0.step.tcl: build/cells/tt0p70/SL/AOI/plan.tcl build/cells/tt0p70/SL/AOI/leakage.tcl tcl/ervolt/cells/step_check.tcl}
+    "\t\$(ERVOLT) step-check AOI SL tt0p70 B_Y s0"
     {build/cells/tt0p70/SL/AOI.lib: build/cells/tt0p70/SL/AOI/plan.tcl build/cells/tt0p70/SL/AOI/leakage.tcl build/cells/tt0p70/SL/AOI/A_Y.s0.tcl build/cells/tt0p70/SL/AOI/A_Y.s1.tcl build/cells/tt0p70/SL/AOI/B_Y.s0.tcl tcl/ervolt/cells/fragment.tcl tcl/ervolt/cells/writer.tcl}
     "\t\$(ERVOLT) finish AOI SL tt0p70"
     {}

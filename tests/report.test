@@ -255,39 +255,43 @@ test report-4.9 {only delay and slew are judged} -body {
 
 # The summary, in a scratch project root with its own cell set and fragments
 
-# Write the set tiny and a fragment for each {cell flavour points transients}; no points, no fragment.
+# Write the set tiny and a fragment for each {cell flavour points transients ?corner?},
+# at tt0p70 unless a corner is given; no points, no fragment.
 proc ::report_test::scratch_root {fragments} {
     variable folder
     set root [file join $folder root]
     file delete -force $root
-    set names [lmap fragment $fragments {
+    set names [lsort -unique [lmap fragment $fragments {
         lassign $fragment cell flavour
         format {"%s"} [::ervolt::kit::cell_name $cell $flavour]
-    }]
+    }]]
     ::ervolt::util::write_file [file join $root signoff cells-tiny.toml] \
         "\[library\]\ncells = \[[join $names {, }]\]\n"
     foreach fragment $fragments {
-        lassign $fragment cell flavour points transients
+        lassign $fragment cell flavour points transients corner
+        if {$corner eq ""} {
+            set corner tt0p70
+        }
         if {$points ne ""} {
-            ::ervolt::util::write_file [file join $root build cells tt0p70 $flavour $cell.tcl] \
+            ::ervolt::util::write_file [file join $root build cells $corner $flavour $cell.tcl] \
                 [dict create cell [::ervolt::kit::cell_name $cell $flavour] points $points transients $transients]
         }
     }
     return $root
 }
 
-proc ::report_test::summarise {path fragments} {
+proc ::report_test::summarise {path fragments {corners tt0p70}} {
     set saved_root $::ervolt::root
     set ::ervolt::root [scratch_root $fragments]
     try {
-        return [::ervolt::report::summary $path tiny tt0p70]
+        return [::ervolt::report::summary $path tiny $corners]
     } finally {
         set ::ervolt::root $saved_root
     }
 }
 
 namespace eval ::report_test {
-    variable fragments {{NAND2xp5 R 98 98} {INVx1 L 49 49}}
+    variable fragments {{NAND2xp5 R 98 196} {INVx1 L 49 98}}
     variable items {
         {NAND2xp5_ASAP7_75t_R/tt0p70/delay/A-Y/rise 101 100}
         {NAND2xp5_ASAP7_75t_R/tt0p70/delay/B-Y/rise/between 96 {60 100}}
@@ -325,8 +329,8 @@ test report-5.4 {the summary gives the kit median, the reference text and the ru
         ", $::report_test::reference"] $::report_test::fragments]
     list [regexp -line {^\| kit_median_error_tt0p70_plain_pct \| 2.40 % \|$} $text] \
         [regexp -line {^\| tt0p70/plain \| pass: .*NAND2xp5_ASAP7_75t_L is furthest, at 3.10% \|$} $text] \
-        [regexp -line {^\| tiny \| tt0p70 \| 2 \| 147 \| 147 \| 1.00 \| every job at 1.00 \|$} $text] \
-        [regexp -line {^One transient measures both edges of a grid point, so the floor is 1.0 transient per grid point.$} $text]
+        [regexp -line {^\| tiny \| tt0p70 \| 2 \| 147 \| 294 \| 294 \| 1.00 \| every job at 1.00 \|$} $text] \
+        [regexp -line {^One transient measures one edge of a grid point, so the floor is 1.0 transient per edge\.$} $text]
 } -result {1 1 1 1}
 
 test report-5.9 {a summary of a run without the faults check says no fault was tried} -body {
@@ -354,8 +358,22 @@ test report-5.7 {a summary of a report with no figures section fails naming it} 
 
 test report-5.8 {a summary with a missing cell fragment fails naming it} -body {
     ::report_test::summarise [::report_test::write summary $::report_test::items \
-        ", $::report_test::reference"] {{NAND2xp5 R 98 98} {INVx1 L}}
+        ", $::report_test::reference"] {{NAND2xp5 R 98 196} {INVx1 L}}
 } -returnCodes error -match glob -result {ervolt: cannot read */build/cells/tt0p70/L/INVx1.tcl}
+
+test report-5.10 {a summary over two corners gives a run count row for each} -body {
+    set text [::report_test::summarise [::report_test::write summary $::report_test::items \
+        ", $::report_test::reference"] {
+            {NAND2xp5 R 98 196 tt0p70} {INVx1 L 49 98 tt0p70}
+            {NAND2xp5 R 98 196 tt0p65} {INVx1 L 49 147 tt0p65}
+        } {tt0p70 tt0p65}]
+    regexp -all -inline -line {^\| tiny \| .*$} $text
+} -result {{| tiny | tt0p70 | 2 | 147 | 294 | 294 | 1.00 | every job at 1.00 |} {| tiny | tt0p65 | 2 | 147 | 294 | 343 | 1.17 | INVx1_ASAP7_75t_L (1.50) |}}
+
+test report-5.11 {a summary with a cell fragment below one transient an edge fails naming it} -body {
+    ::report_test::summarise [::report_test::write summary $::report_test::items \
+        ", $::report_test::reference"] {{NAND2xp5 R 98 196} {INVx1 L 49 97}}
+} -returnCodes error -match glob -result {ervolt: */build/cells/tt0p70/L/INVx1.tcl: 97 transients for 98 edges of 49 grid points, fewer than one an edge}
 
 removeDirectory report_cases
 cleanupTests

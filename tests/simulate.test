@@ -127,7 +127,7 @@ test simulate-1.1 {a window that needs one doubling past the limit fails naming 
 } -cleanup {
     ::simulate_test::restore_timing
     set ::ervolt::characterise::max_doublings $saved
-} -returnCodes error -result {ervolt: INVx1_ASAP7_75t_R A->Y at tt0p70 point p0_0 (slew 20 ps,\
+} -returnCodes error -result {ervolt: INVx1_ASAP7_75t_R A->Y at tt0p70 point p0_0 input rise (slew 20 ps,\
     load 2.88 fF): output did not settle after 1 window doublings}
 
 test simulate-1.2 {a window that settles at the last allowed doubling passes} -setup {
@@ -141,13 +141,15 @@ test simulate-1.2 {a window that settles at the last allowed doubling passes} -s
 } -body {
     set folder [::simulate_test::folder runs limit_inside]
     set results [::ervolt::characterise::run_state [::simulate_test::inverter_spec] {20} {2.88} $folder]
-    # the settled window is the plain one after one doubling, 2 * (25 + 215.2) ps
-    list [dict get $results p0_0 status] [dict get $results p0_0 fall window] \
-        [file isdirectory [file join $folder retry1]] [file exists [file join $folder retry2]]
+    # the settled window is the plain one after one doubling, 2 * (25 + 215.2) ps, for each edge
+    list [dict get $results p0_0 fall window] [dict get $results p0_0 rise window] \
+        [file isdirectory [file join $folder input_rise retry1]] \
+        [file isdirectory [file join $folder input_fall retry1]] \
+        [file exists [file join $folder input_rise retry2]]
 } -cleanup {
     ::simulate_test::restore_timing
     set ::ervolt::characterise::max_doublings $saved
-} -result {ok 4.804e-10 1 0}
+} -result {4.804e-10 4.804e-10 1 1 0}
 
 # Delay and temperature
 
@@ -157,13 +159,13 @@ test simulate-2.1 {NAND2xp5 SL A to falling Y at 320 ps and 0.36 fF keeps its ne
         [::simulate_test::folder runs nand2_negative]]
     set delay [expr {[dict get $results p0_0 fall delay] * 1e12}]
     ::simulate_test::note "NAND2xp5 SL A->Y fall delay [format %.2f $delay] ps"
-    list [dict get $results p0_0 status] [expr {$delay < 0}] [expr {abs($delay + 7.0) < 2.0}]
-} -result {ok 1 1}
+    list [expr {$delay < 0}] [expr {abs($delay + 7.0) < 2.0}]
+} -result {1 1}
 
 test simulate-2.2 {the arc deck runs at 25 C, not ngspice's default 27 C} -body {
     set folder [dict get [::simulate_test::inverter_run] folder]
-    ::simulate_test::temperatures [file join $folder ngspice.log]
-} -result 25.000000
+    lmap edge {rise fall} {::simulate_test::temperatures [file join $folder input_$edge ngspice.log]}
+} -result {25.000000 25.000000}
 
 test simulate-2.3 {the leakage deck runs at 25 C} -body {
     set folder [::simulate_test::folder runs inverter_leakage]
@@ -171,31 +173,27 @@ test simulate-2.3 {the leakage deck runs at 25 C} -body {
     ::simulate_test::temperatures [file join $folder ngspice.log]
 } -result 25.000000
 
-test simulate-2.4 {delay and transition hold within 1 % at a quarter of the time step} -setup {
+test simulate-2.4 {the deck's step agrees with the fine fixed step within the step check's bounds} -body {
     set plain [dict get [::simulate_test::inverter_run] results p0_0]
-    ::simulate_test::wrap_timing {
-        dict set timing step [expr {[dict get $timing step] / 4.0}]
-    }
-} -body {
-    set folder [::simulate_test::folder runs inverter_quarter_step]
-    set fine [dict get [::ervolt::characterise::run_state [::simulate_test::inverter_spec] {20} {2.88} \
-        $folder] p0_0]
+    set spec [dict merge [::simulate_test::inverter_spec] \
+        [dict create step_override ::ervolt::step_check::fine_step]]
+    set folder [::simulate_test::folder runs inverter_fine_step]
+    set fine [dict get [::ervolt::characterise::run_state $spec {20} {2.88} $folder] p0_0]
+    # the fine step is a 100th of the 25 ps ramp
     set steps [lmap {line step} [regexp -all -inline -line {^tran (\S+)} \
-        [::ervolt::util::read_file [file join $folder deck.sp]]] {set step}]
-    set ratios {}
+        [::ervolt::util::read_file [file join $folder input_rise deck.sp]]] {set step}]
+    set rows {}
     foreach direction {rise fall} {
         foreach quantity {delay transition} {
             set value [dict get $plain $direction $quantity]
-            set ratio [expr {[dict get $fine $direction $quantity] / $value}]
+            set reference [dict get $fine $direction $quantity]
             ::simulate_test::note "$direction $quantity: [format %.3f [expr {$value * 1e12}]] ps,\
-                quarter step [format %.4f $ratio] of it"
-            lappend ratios $ratio
+                fine step [format %.3f [expr {$reference * 1e12}]] ps"
+            lappend rows [list p0_0 $direction $quantity $value $reference $reference]
         }
     }
-    list {*}$steps {*}$ratios
-} -cleanup {
-    ::simulate_test::restore_timing
-} -match near -result {{0.25e-12 1e-9} {1 0.01} {1 0.01} {1 0.01} {1 0.01}}
+    list $steps [lmap entry [::ervolt::step_check::compare $rows] {expr {[dict get $entry share] <= 1}}]
+} -result {2.5e-13 {1 1 1 1}}
 
 # Capacitance and leakage of a known circuit
 
@@ -267,8 +265,8 @@ test simulate-4.1 {the watchdog stops a point that cannot finish and names it} -
 } -cleanup {
     ::simulate_test::restore_timing
     set ::ervolt::ngspice::watchdog_seconds $saved
-} -returnCodes error -match glob -result {ervolt: INVx1_ASAP7_75t_R A->Y at tt0p70: ngspice did not\
-    finish within 3 s (watchdog), last point p0_1, see *watchdog_arc/ngspice.log}
+} -returnCodes error -match glob -result {ervolt: INVx1_ASAP7_75t_R A->Y at tt0p70 input rise: ngspice did not\
+    finish within 3 s (watchdog), last point p0_1, see *watchdog_arc/input_rise/ngspice.log}
 
 test simulate-4.2 {the watchdog names the point of a control loop that never ends} -setup {
     set saved $::ervolt::ngspice::watchdog_seconds
@@ -299,7 +297,7 @@ test simulate-4.3 {a deck that includes a missing netlist fails naming the label
         [dict create netlist [::simulate_test::folder nokit.sp]]]
     ::ervolt::characterise::run_state $spec {20} {2.88} [::simulate_test::folder runs missing_include]
 } -returnCodes error -match glob \
-    -result {ervolt: INVx1_ASAP7_75t_R A->Y at tt0p70: ngspice *, see *missing_include/ngspice.log}
+    -result {ervolt: INVx1_ASAP7_75t_R A->Y at tt0p70 input rise: ngspice *, see *missing_include/input_rise/ngspice.log}
 
 test simulate-4.4 {a deck that includes a missing netlist fails quoting ngspice's reason} -body {
     set spec [dict merge [::simulate_test::inverter_spec] \

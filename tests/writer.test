@@ -90,9 +90,9 @@ test writer-2.4 {the header changes only the supply} -body {
         [regexp {normalized_driver_waveform} $text]
 } -result {1 1 1 1 1 1 0}
 
-test writer-3.1 {the internal energy of a rising output is the supply energy less CV2 and leakage} {
-    # 1 fJ from the supply, 1 fF at 0.7 V takes 0.49 fJ, 50 nW over 200 ps is 0.01 fJ
-    format %.4g [::ervolt::characterise::internal_energy 1e-15 1e-15 0.7 50e-9 200e-12]
+test writer-3.1 {the internal energy of a rising output is the supply energy less its load's energy and leakage} {
+    # 1 fJ from the supply, 0.7 fC drawn into the load at 0.7 V is 0.49 fJ, 50 nW over 200 ps is 0.01 fJ
+    format %.4g [::ervolt::characterise::internal_energy 1e-15 0.7e-15 0.7 50e-9 200e-12]
 } 5e-16
 
 test writer-3.2 {the internal energy of an edge that charges nothing keeps the load's energy} {
@@ -106,31 +106,59 @@ namespace eval ::writer_test {
     }
 }
 
-test writer-3.6 {FAx1 B rising with A high and CI low drops CON and charges SN's load} {
-    ::ervolt::fragment::charged_loads $::writer_test::fax1 {A 1 CI 0} B 1 2e-15
-} 2e-15
+test writer-3.6 {FAx1 B rising with A high and CI low drops CON and raises SN} {
+    ::ervolt::fragment::rising_outputs $::writer_test::fax1 {A 1 CI 0} B 1
+} SN
 
-test writer-3.7 {FAx1 B falling with A high and CI low charges CON's load} {
-    ::ervolt::fragment::charged_loads $::writer_test::fax1 {A 1 CI 0} B 0 2e-15
-} 2e-15
+test writer-3.7 {FAx1 B falling with A high and CI low raises CON} {
+    ::ervolt::fragment::rising_outputs $::writer_test::fax1 {A 1 CI 0} B 0
+} CON
 
-test writer-3.8 {FAx1 CI rising with A and B high drops SN and charges nothing} {
-    ::ervolt::fragment::charged_loads $::writer_test::fax1 {A 1 B 1} CI 1 2e-15
-} 0.0
+test writer-3.8 {FAx1 CI rising with A and B high drops SN and raises nothing} {
+    ::ervolt::fragment::rising_outputs $::writer_test::fax1 {A 1 B 1} CI 1
+} {}
 
 test writer-3.9 {FAx1 A falling with B low and CI high raises CON and drops SN} {
-    ::ervolt::fragment::charged_loads $::writer_test::fax1 {B 0 CI 1} A 0 2e-15
-} 2e-15
+    ::ervolt::fragment::rising_outputs $::writer_test::fax1 {B 0 CI 1} A 0
+} CON
 
-test writer-3.10 {an inverter charges its load only on the falling input} {
-    list [::ervolt::fragment::charged_loads {Y !A} {} A 1 1e-15] \
-        [::ervolt::fragment::charged_loads {Y !A} {} A 0 1e-15]
-} {0.0 1e-15}
+test writer-3.10 {an inverter's output rises only on the falling input} {
+    list [::ervolt::fragment::rising_outputs {Y !A} {} A 1] \
+        [::ervolt::fragment::rising_outputs {Y !A} {} A 0]
+} {{} Y}
 
-test writer-3.11 {two rising outputs take two loads from the supply energy} {
-    # 2 fJ from the supply, 2 x 1 fF at 0.7 V takes 0.98 fJ, no leakage
-    format %.4g [::ervolt::characterise::internal_energy 2e-15 2e-15 0.7 0 200e-12]
+test writer-3.11 {two rising outputs take both their load charges from the supply energy} {
+    # 2 fJ from the supply, 2 x 0.7 fC at 0.7 V is 0.98 fJ, no leakage
+    set point {load_charges {con 0.7e-15 sn 0.7e-15}}
+    set charge [::ervolt::fragment::rising_charge $point {CON SN} 1e-15 0.7 here]
+    format %.4g [::ervolt::characterise::internal_energy 2e-15 $charge 0.7 0 200e-12]
 } 1.02e-15
+
+# The measured charge of a rising output must lie within 5 % of its load times the supply.
+test writer-3.12 {a rising output's charge just inside 5 % of C V passes, in either direction} {
+    lmap charge {0.7349e-15 0.6651e-15} {
+        format %.5g [::ervolt::fragment::rising_charge [list load_charges [list y $charge]] Y 1e-15 0.7 here]
+    }
+} {7.349e-16 6.651e-16}
+
+test writer-3.13 {a rising output's charge just past 5 % of C V fails, in either direction} -body {
+    lmap charge {0.7351e-15 0.6649e-15} {
+        catch {::ervolt::fragment::rising_charge [list load_charges [list y $charge]] Y 1e-15 0.7 here} message
+        set message
+    }
+} -result {{ervolt: here: rising output Y drew 7.351e-16 C into its load, not 7e-16 C}\
+    {ervolt: here: rising output Y drew 6.649e-16 C into its load, not 7e-16 C}}
+
+test writer-3.14 {a falling output's charge is not taken, and a charge of the wrong sign fails} -body {
+    set point {load_charges {y -0.7e-15 con 0.7e-15}}
+    list [::ervolt::fragment::rising_charge $point {} 1e-15 0.7 here] \
+        [catch {::ervolt::fragment::rising_charge $point Y 1e-15 0.7 here}]
+} -result {0.0 1}
+
+test writer-3.15 {a rising output with no measured charge fails, and so does a garbled charge} -body {
+    list [catch {::ervolt::fragment::rising_charge {load_charges {con 0.7e-15}} Y 1e-15 0.7 here} one] $one \
+        [catch {::ervolt::fragment::rising_charge {load_charges {y 0.7e-15x}} Y 1e-15 0.7 here}]
+} -result {1 {ervolt: here: no load charge measured for rising output Y} 1}
 
 # Assemble two cells in a scratch project root, each with its own shipped file.
 proc ::writer_test::assemble {second_shipped {pending ""}} {

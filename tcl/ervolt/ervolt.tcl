@@ -5,7 +5,7 @@ namespace eval ::ervolt {
     variable modules {
         kit util liberty lef ngspice numerics pending report bench
         cells/netlist cells/arcs cells/deck cells/characterise cells/jobs cells/fragment cells/runs
-        cells/writer cells/assemble
+        cells/writer cells/assemble cells/step_check
         findings/findings findings/causes findings/findings_report findings/audit
         devices/sweep devices/sweep_study devices/surface
         paths/mapping

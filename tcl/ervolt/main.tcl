@@ -10,6 +10,8 @@ namespace eval ::ervolt {
         leakage     {{CELL FLAVOUR CORNER} ::ervolt::command_leakage}
         state       {{CELL FLAVOUR CORNER ARC STATE} ::ervolt::command_state}
         finish      {{CELL FLAVOUR CORNER} ::ervolt::command_finish}
+        step-check  {{CELL FLAVOUR CORNER ARC STATE} ::ervolt::command_step_check}
+        step-report {{OUTPUT_MD CORNER FLAVOUR CELL...} ::ervolt::command_step_report}
         characterise {{CELL FLAVOUR CORNER} ::ervolt::jobs::characterise}
         assemble    {{FLAVOUR CORNER SET} ::ervolt::assemble::library}
         map         {{FLAVOUR CORNER SET} ::ervolt::command_map}
@@ -50,6 +52,18 @@ proc ::ervolt::command_state {cell flavour corner arc state} {
 
 proc ::ervolt::command_finish {cell flavour corner} {
     ::ervolt::fragment::finish [::ervolt::jobs::load_plan $cell $flavour $corner]
+}
+
+proc ::ervolt::command_step_check {cell flavour corner arc state} {
+    ::ervolt::step_check::state [::ervolt::jobs::load_plan $cell $flavour $corner] $arc.$state
+}
+
+# Write the step check's report, then fail if any comparison is past its bound.
+proc ::ervolt::command_step_report {output corner flavour args} {
+    set misses [::ervolt::step_check::report $corner $flavour $args $output]
+    if {$misses} {
+        error "ervolt: $misses step check comparisons are past their bound, see $output"
+    }
 }
 
 proc ::ervolt::command_map {flavour corner set} {

@@ -204,19 +204,25 @@ proc ::ervolt::report::result_text {item} {
     return [string map {| \\|} $text]
 }
 
-# Run counts as a table, for the summary and for bin/ervolt runs.
+# Run counts as a table, one row per corner, for the summary and for bin/ervolt runs.
 proc ::ervolt::report::runs_text {totals set corners} {
-    set most [format "%s (%.2f)" [dict get $totals worst] [dict get $totals worst_ratio]]
-    if {[dict get $totals worst_ratio] == [dict get $totals ratio]} {
-        set most [format "every job at %.2f" [dict get $totals ratio]]
-    }
     set lines [list \
-        "| Set | Corners | Jobs | Grid points | Transients | Transients per grid point | Most per grid point |" \
-        "|---|---|---|---|---|---|---|"]
-    lappend lines [format "| %s | %s | %d | %d | %d | %.2f | %s |" $set [join $corners ", "] \
-        [dict get $totals jobs] [dict get $totals points] [dict get $totals transients] \
-        [dict get $totals ratio] $most]
-    lappend lines "" "One transient measures both edges of a grid point, so the floor is 1.0 transient per grid point."
+        "| Set | Corner | Jobs | Grid points | Edges | Transients | Transients per edge | Most per edge |" \
+        "|---|---|---|---|---|---|---|---|"]
+    foreach corner $corners {
+        if {![dict exists $totals $corner]} {
+            error "ervolt: no run counts for corner $corner"
+        }
+        set counts [dict get $totals $corner]
+        set most [format "%s (%.2f)" [dict get $counts worst] [dict get $counts worst_ratio]]
+        if {[dict get $counts even]} {
+            set most [format "every job at %.2f" [dict get $counts ratio]]
+        }
+        lappend lines [format "| %s | %s | %d | %d | %d | %d | %.2f | %s |" $set $corner \
+            [dict get $counts jobs] [dict get $counts points] [dict get $counts edges] \
+            [dict get $counts transients] [dict get $counts ratio] $most]
+    }
+    lappend lines "" "One transient measures one edge of a grid point, so the floor is 1.0 transient per edge."
     return [join $lines \n]
 }
 

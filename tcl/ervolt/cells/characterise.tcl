@@ -7,106 +7,124 @@ namespace eval ::ervolt::characterise {
     variable settle_share 0.01
     # shortest transition that is taken as a real edge
     variable min_transition 1e-12
+    # An output edge with fewer steps than this is run again at the step that
+    # puts the deck's count on it, at most this many times.
+    variable least_edge_steps 40
+    variable max_refinements 2
     variable tstart 10e-12
 }
 
-# Decide one point from its measures: ok, unsettled, or an error.
-proc ::ervolt::characterise::judge_point {values problems spec point} {
+# Decide one edge of one point from its measures: ok, unsettled, or an error.
+proc ::ervolt::characterise::judge_point {values problems spec point edge} {
     variable settle_share
     variable min_transition
+    variable least_edge_steps
     set vdd [dict get $spec vdd]
     set label [dict get $point label]
-    set where "[dict get $spec label] point $label\
+    set where "[dict get $spec label] point $label input $edge\
         (slew [dict get $point slew] ps, load [dict get $point load] fF)"
+    set levels [::ervolt::deck::edge_levels $spec $edge]
+    set output [string tolower [dict get $spec output]]
 
-    foreach name {v0 v1 v2} {
-        if {![dict exists $values $name]} {
-            error "ervolt: $where: measure $name missing ([join $problems {; }])"
-        }
+    # every output at its rail when the ramp starts, before any is judged settled
+    set pins [dict create $output [dict get $spec output]]
+    foreach pin [dict keys [dict get $spec other_after]] {
+        dict set pins [string tolower $pin] $pin
     }
-    set start [expr {[dict get $spec output_start] * $vdd}]
-    set other [expr {$vdd - $start}]
+    set others [lrange [dict keys $pins] 1 end]
     set tolerance [expr {$settle_share * $vdd}]
-    if {abs([dict get $values v0] - $start) > $tolerance} {
-        error "ervolt: $where: output is at [format %.4g [dict get $values v0]] V, not at its rail,\
-            when the input ramp starts"
-    }
-    if {abs([dict get $values v1] - $other) > $tolerance
-            || abs([dict get $values v2] - $start) > $tolerance} {
-        return [dict create status unsettled]
-    }
-
-    # other outputs: at their start before the first edge, settled after each edge
-    dict for {pin after} [dict get $spec other_after] {
-        set node [string tolower $pin]
-        set before [expr {[dict get $spec nodeset $node] * $vdd}]
-        set after [expr {$after * $vdd}]
-        foreach name [list o0_$node o1_$node o2_$node] {
+    foreach node [concat [list $output] $others] {
+        set names [expr {$node eq $output ? {v0 v1} : [list o0_$node o1_$node]}]
+        foreach name $names {
             if {![dict exists $values $name]} {
-                error "ervolt: $where: measure $name of output $pin missing ([join $problems {; }])"
+                set of [expr {$node eq $output ? "" : " of output [dict get $pins $node]"}]
+                error "ervolt: $where: measure $name$of missing ([join $problems {; }])"
             }
         }
-        if {abs([dict get $values o0_$node] - $before) > $tolerance} {
-            error "ervolt: $where: output $pin is at [format %.4g [dict get $values o0_$node]] V,\
-                not at its rail, when the input ramp starts"
+        set start [expr {[dict get $levels before $node] * $vdd}]
+        set value [dict get $values [lindex $names 0]]
+        if {abs($value - $start) > $tolerance} {
+            set which [expr {$node eq $output ? "output" : "output [dict get $pins $node]"}]
+            error "ervolt: $where: $which is at [format %.4g $value] V, not at its rail,\
+                when the input ramp starts"
         }
-        if {abs([dict get $values o1_$node] - $after) > $tolerance
-                || abs([dict get $values o2_$node] - $before) > $tolerance} {
+    }
+
+    # every output settled at its rail at the window's end
+    foreach node [concat [list $output] $others] {
+        set name [expr {$node eq $output ? "v1" : "o1_$node"}]
+        if {abs([dict get $values $name] - [dict get $levels after $node] * $vdd) > $tolerance} {
             return [dict create status unsettled]
         }
     }
+    set start [expr {[dict get $levels before $output] * $vdd}]
+    set end [expr {[dict get $levels after $output] * $vdd}]
 
-    foreach name [::ervolt::deck::measure_names] {
+    foreach name [::ervolt::deck::measure_names $spec] {
         if {![dict exists $values $name]} {
             error "ervolt: $where: measure $name failed ([join $problems {; }])"
         }
     }
 
-    # each edge: input 50 % time from the ramp, output crossings from ngspice
-    set ramp [dict get $point ramp]
-    set window [dict get $point window]
-    set tstart [dict get $spec tstart]
-    set result [dict create status ok]
-    foreach edge {1 2} begin [list $tstart [expr {$tstart + $window}]] {
-        set input_rises [expr {($edge == 1) != [dict get $spec input_start]}]
-        set output_rises [expr {($edge == 1) != [dict get $spec output_start]}]
-        # a falling ramp reaches a threshold of pct % of the supply after (100 - pct) % of it
-        if {$input_rises} {
-            set share [expr {[dict get $spec input_pct_rise] / 100.0}]
-        } else {
-            set share [expr {1.0 - [dict get $spec input_pct_fall] / 100.0}]
-        }
-        set input_cross [expr {$begin + $ramp * $share}]
-        set delay [expr {[dict get $values m$edge] - $input_cross}]
-        set transition [expr {abs([dict get $values u$edge] - [dict get $values l$edge])}]
-        if {$transition < $min_transition} {
-            error "ervolt: $where: output transition [format %.3g [expr {$transition * 1e12}]] ps\
-                is shorter than 1 ps"
-        }
-        set direction [expr {$output_rises ? "rise" : "fall"}]
-        dict set result $direction delay $delay
-        dict set result $direction transition $transition
-        dict set result $direction supply_energy [expr {-$vdd * [dict get $values e$edge]}]
-        dict set result $direction input_charge [expr {-[dict get $values q$edge]}]
-        dict set result $direction window $window
+    # input 50 % time from the ramp, output crossings from ngspice; a falling
+    # ramp reaches a threshold of pct % of the supply after (100 - pct) % of it
+    if {[dict get $levels input_after]} {
+        set share [expr {[dict get $spec input_pct_rise] / 100.0}]
+    } else {
+        set share [expr {1.0 - [dict get $spec input_pct_fall] / 100.0}]
     }
-    return $result
+    set input_cross [expr {[dict get $spec tstart] + [dict get $point ramp] * $share}]
+    set delay [expr {[dict get $values m] - $input_cross}]
+    set transition [expr {abs([dict get $values u] - [dict get $values l])}]
+    if {$transition < $min_transition} {
+        error "ervolt: $where: output transition [format %.3g [expr {$transition * 1e12}]] ps\
+            is shorter than 1 ps"
+    }
+    if {![dict exists $spec step_override]
+            && $transition < $least_edge_steps * [dict get $point step]} {
+        return [dict create status coarse \
+            step [expr {$transition / $::ervolt::deck::edge_steps}]]
+    }
+    # Each load is linear, so its charge is its capacitance times its swing.
+    set farad [expr {[dict get $point load] * 1e-15}]
+    set charges [dict create $output [expr {$farad * ([dict get $values v1] - [dict get $values v0])}]]
+    foreach pin [dict keys [dict get $spec other_after]] {
+        set node [string tolower $pin]
+        dict set charges $node [expr {$farad * ([dict get $values o1_$node] - [dict get $values o0_$node])}]
+    }
+    set unit $::ervolt::deck::integrator_charge
+    return [dict create status ok direction [expr {$end > $start ? "rise" : "fall"}] \
+        delay $delay transition $transition \
+        supply_energy [expr {-$vdd * $unit * [dict get $values e]}] \
+        input_charge [expr {-$unit * [dict get $values q]}] load_charges $charges \
+        window [dict get $point window]]
 }
 
-# Run one arc and side state over its grid, doubling windows that do not
-# settle. The number of transients run, reruns included, goes to countVar.
-proc ::ervolt::characterise::run_state {spec slews loads folder {countVar ""}} {
-    variable max_doublings
-    if {$countVar ne ""} {
-        upvar 1 $countVar transients
+# Points of one grid: every slew with every load, or the {i j} pairs given.
+proc ::ervolt::characterise::grid_points {slews loads {pairs ""}} {
+    if {$pairs eq ""} {
+        foreach i [lsearch -all $slews *] {
+            foreach j [lsearch -all $loads *] {
+                lappend pairs [list $i $j]
+            }
+        }
     }
-    set transients 0
+    return $pairs
+}
+
+# Run one edge of one arc and side state over the given points, doubling
+# windows that do not settle and shortening steps that are coarse for the edge. Returns label -> result, and adds the
+# transients run, reruns included, to countVar.
+proc ::ervolt::characterise::run_edge {spec slews loads pairs edge folder countVar} {
+    variable max_doublings
+    variable max_refinements
+    variable least_edge_steps
+    upvar 1 $countVar transients
     set vdd [dict get $spec vdd]
     set waiting {}
-    foreach i [lsearch -all $slews *] {
-        foreach j [lsearch -all $loads *] {
-            dict set waiting p${i}_$j [list $i $j 0]
-        }
+    foreach pair $pairs {
+        lassign $pair i j
+        dict set waiting p${i}_$j [list $i $j 0 0 ""]
     }
 
     set results {}
@@ -114,22 +132,36 @@ proc ::ervolt::characterise::run_state {spec slews loads folder {countVar ""}} {
     while {[dict size $waiting]} {
         set points {}
         dict for {label entry} $waiting {
-            lassign $entry i j doublings
+            lassign $entry i j doublings refinements step
+            if {$refinements > $max_refinements} {
+                error "ervolt: [dict get $spec label] point $label input $edge (slew [lindex $slews $i] ps,\
+                    load [lindex $loads $j] fF): output edge still has fewer than\
+                    $least_edge_steps steps after $max_refinements refinements"
+            }
             if {$doublings > $max_doublings} {
-                error "ervolt: [dict get $spec label] point $label (slew [lindex $slews $i] ps,\
+                error "ervolt: [dict get $spec label] point $label input $edge (slew [lindex $slews $i] ps,\
                     load [lindex $loads $j] fF): output did not settle after $max_doublings\
                     window doublings"
             }
             set timing [::ervolt::deck::point_timing [lindex $slews $i] [lindex $loads $j] \
                 $vdd $doublings [expr {([dict get $spec upper_pct] - [dict get $spec lower_pct]) / 100.0}] \
                 [dict get $spec derate] [dict get $spec largest_load]]
+            if {[dict exists $spec step_override]} {
+                dict set timing step [{*}[dict get $spec step_override] [dict get $timing ramp]]
+            } elseif {$step ne ""} {
+                dict set timing step $step
+            }
             lappend points [dict merge $timing [dict create label $label i $i j $j \
-                slew [lindex $slews $i] load [lindex $loads $j] doublings $doublings]]
+                slew [lindex $slews $i] load [lindex $loads $j] doublings $doublings \
+                refinements $refinements]]
         }
 
-        set run_folder [expr {$session ? [file join $folder retry$session] : $folder}]
-        set log [::ervolt::ngspice::run $run_folder [::ervolt::deck::arc $spec $points] \
-            [dict get $spec label]]
+        set run_folder [file join $folder input_$edge]
+        if {$session} {
+            set run_folder [file join $run_folder retry$session]
+        }
+        set log [::ervolt::ngspice::run $run_folder [::ervolt::deck::arc $spec $points $edge] \
+            "[dict get $spec label] input $edge"]
         set measured [::ervolt::ngspice::points $log]
         incr transients [llength $points]
 
@@ -137,18 +169,47 @@ proc ::ervolt::characterise::run_state {spec slews loads folder {countVar ""}} {
         foreach point $points {
             set label [dict get $point label]
             if {![dict exists $measured $label done]} {
-                error "ervolt: [dict get $spec label] point $label: no measures in the ngspice log"
+                error "ervolt: [dict get $spec label] point $label input $edge: no measures in the ngspice log"
             }
             set verdict [judge_point [dict get $measured $label values] \
-                [dict get $measured $label problems] $spec $point]
+                [dict get $measured $label problems] $spec $point $edge]
+            set entry [list [dict get $point i] [dict get $point j] [dict get $point doublings] \
+                [dict get $point refinements] [dict get $point step]]
             if {[dict get $verdict status] eq "unsettled"} {
-                dict set waiting $label [list [dict get $point i] [dict get $point j] \
-                    [expr {[dict get $point doublings] + 1}]]
+                lset entry 2 [expr {[dict get $point doublings] + 1}]
+                dict set waiting $label $entry
+            } elseif {[dict get $verdict status] eq "coarse"} {
+                lset entry 3 [expr {[dict get $point refinements] + 1}]
+                lset entry 4 [dict get $verdict step]
+                dict set waiting $label $entry
             } else {
                 dict set results $label $verdict
             }
         }
         incr session
+    }
+    return $results
+}
+
+# Run one arc and side state over its grid, each input edge in its own
+# session and each edge from its own DC state. Results are keyed by point
+# and by output direction. The transients run go to countVar.
+proc ::ervolt::characterise::run_state {spec slews loads folder {countVar ""} {pairs ""}} {
+    if {$countVar ne ""} {
+        upvar 1 $countVar transients
+    }
+    set transients 0
+    set pairs [grid_points $slews $loads $pairs]
+    set results {}
+    foreach edge {rise fall} {
+        dict for {label verdict} [run_edge $spec $slews $loads $pairs $edge $folder transients] {
+            set direction [dict get $verdict direction]
+            if {[dict exists $results $label $direction]} {
+                error "ervolt: [dict get $spec label] point $label: both input edges move\
+                    the output in the $direction direction"
+            }
+            dict set results $label $direction [dict remove $verdict status direction]
+        }
     }
     return $results
 }
@@ -232,10 +293,11 @@ proc ::ervolt::characterise::leakage_of {leakage assignment} {
     error "ervolt: no leakage for input state $assignment"
 }
 
-# Internal energy of an edge: the supply's energy less the CV2 of the
-# capacitance it charged and less the leakage over the window.
-proc ::ervolt::characterise::internal_energy {supply charged vdd leakage window} {
-    return [expr {$supply - $charged * $vdd ** 2 - $leakage * $window}]
+# Internal energy of an edge: the supply's energy less the energy of the
+# charge that rising outputs drew into their loads, and less the leakage over
+# the window.
+proc ::ervolt::characterise::internal_energy {supply load_charge vdd leakage window} {
+    return [expr {$supply - $load_charge * $vdd - $leakage * $window}]
 }
 
 # Pin capacitance: the largest charge over the pin's side states, over the swing.

@@ -3,6 +3,17 @@
 namespace eval ::ervolt::deck {
     # largest load of the kit's 7 by 7 template, in fF, for which the settling estimate holds
     variable reference_load 46.08
+    # The input ramp is drawn with this many corners inside it. Each corner is a
+    # breakpoint, after which ngspice restarts with a short step, so the ramp is
+    # resolved however long the largest step is.
+    variable ramp_corners 8
+    # the charge integrators of the template read 1 V for this charge
+    variable integrator_charge 1e-15
+    # The largest step puts this many steps on the output edge, whose 10 to 90 %
+    # time is first taken as this share of the larger of the settling estimate
+    # and the ramp. A faster edge is run again at its own step.
+    variable edge_steps 50
+    variable edge_share 0.1
 }
 
 proc ::ervolt::deck::template {name} {
@@ -30,11 +41,22 @@ proc ::ervolt::deck::seconds {value} {
     return [format %.6g $value]
 }
 
-# Window and time step of one point, in seconds. The ramp's full swing takes
-# the slew over the share of the swing between the slew thresholds, times the derate.
+# The step that the decks took before it followed the point: a 25th of the
+# ramp, from 0.05 to 2 ps. The step check runs at a quarter of it.
+proc ::ervolt::deck::ramp_step {ramp} {
+    return [expr {min(max($ramp / 25.0, 0.05e-12), 2e-12)}]
+}
+
+# Window and largest time step of one edge, in seconds. The ramp's full swing
+# takes the slew over the share of the swing between the slew thresholds,
+# times the derate. The step follows the output edge, which is estimated from
+# the settling time and the ramp, and the ramp's corners keep the input resolved.
 proc ::ervolt::deck::point_timing {slew load vdd doublings {swing_share 0.8} {derate 1.0}
         {largest_load ""}} {
-    set reference_load $::ervolt::deck::reference_load
+    # qualified, because the tests wrap this procedure under another name
+    foreach name {reference_load edge_steps edge_share} {
+        set $name [set ::ervolt::deck::$name]
+    }
     if {$largest_load eq ""} {
         set largest_load $reference_load
     }
@@ -46,67 +68,109 @@ proc ::ervolt::deck::point_timing {slew load vdd doublings {swing_share 0.8} {de
     set settle [expr {(100e-12 + 40e-12 * $scaled) * pow(0.7 / $vdd, 2)}]
     set window [expr {($ramp + $settle) * pow(2, $doublings)}]
 
-    set step [expr {min(max($ramp / 25.0, 0.05e-12), 2e-12)}]
-    return [dict create ramp $ramp window $window step $step]
+    set edge [expr {$edge_share * max($settle, $ramp)}]
+    return [dict create ramp $ramp window $window step [expr {$edge / $edge_steps}]]
 }
 
-# Control lines of one grid point: re-parameterise, run both edges, measure.
+# Levels of one edge of the active input: the input and every output before
+# and after it, and the nodeset of the state before it.
+proc ::ervolt::deck::edge_levels {spec edge} {
+    if {$edge ni {rise fall}} {
+        error "ervolt: input edge '$edge' is neither rise nor fall"
+    }
+    set input_after [expr {$edge eq "rise"}]
+    set input_before [expr {!$input_after}]
+    set output [string tolower [dict get $spec output]]
+
+    # the spec holds every output with the input at its start level, and the
+    # other outputs with the input at the other level
+    set at_start [dict get $spec nodeset]
+    set at_other [dict create $output [expr {![dict get $at_start $output]}]]
+    dict for {pin level} [dict get $spec other_after] {
+        dict set at_other [string tolower $pin] $level
+    }
+    if {$input_before == [dict get $spec input_start]} {
+        lassign [list $at_start $at_other] before after
+    } else {
+        lassign [list $at_other $at_start] before after
+    }
+    return [dict create input_before $input_before input_after $input_after \
+        before $before after $after]
+}
+
+# Input source of one edge: a straight ramp with corners inside it.
+proc ::ervolt::deck::input_source {pin levels} {
+    variable ramp_corners
+    set from [dict get $levels input_before]
+    set to [dict get $levels input_after]
+    set pairs [list 0 [level $from] {{tstart}} [level $from]]
+    for {set k 1} {$k <= $ramp_corners} {incr k} {
+        set share [expr {double($k) / $ramp_corners}]
+        lappend pairs [format {{tstart+ramp*%.6g}} $share] [level [expr {$from + ($to - $from) * $share}]]
+    }
+    return "vin $pin 0 pwl([join $pairs])"
+}
+
+# A level as a share of the supply parameter.
+proc ::ervolt::deck::level {share} {
+    if {$share == 0} {
+        return 0
+    }
+    if {$share == 1} {
+        return {{vsup}}
+    }
+    return [format {{vsup*%.6g}} $share]
+}
+
+# Control lines of one edge at one grid point: re-parameterise, run, measure.
 proc ::ervolt::deck::point_lines {label point spec} {
     set vdd [dict get $spec vdd]
     set output [string tolower [dict get $spec output]]
-    set pin [string tolower [dict get $spec pin]]
     set tstart [dict get $spec tstart]
-    set ramp [dict get $point ramp]
     set window [dict get $point window]
-    set first $tstart
-    set second [expr {$tstart + $window}]
-    set stop [expr {$tstart + 2 * $window}]
+    # ngspice cannot find a value at the very end of a run, so it runs a little past the window
+    set last [expr {$tstart + $window}]
+    set stop [expr {$last + 1e-3 * $window}]
     set middle [expr {[dict get $spec output_pct] / 100.0 * $vdd}]
     set lower [expr {[dict get $spec lower_pct] / 100.0 * $vdd}]
     set upper [expr {[dict get $spec upper_pct] / 100.0 * $vdd}]
 
     set lines [list "echo ERVOLT-BEGIN $label"]
-    lappend lines "alterparam ramp=[seconds $ramp]"
-    lappend lines "alterparam window=[seconds $window]"
+    lappend lines "alterparam ramp=[seconds [dict get $point ramp]]"
     lappend lines "alterparam load=[format %.6g [dict get $point load]]f"
     lappend lines reset
-    lappend lines "tran [seconds [dict get $point step]] [seconds $stop]"
+    set step [seconds [dict get $point step]]
+    lappend lines "tran $step [seconds $stop] 0 $step"
 
     set prefix ${label}_
-    lappend lines "meas tran ${prefix}v0 find v($output) at=[seconds $first]"
-    lappend lines "meas tran ${prefix}v1 find v($output) at=[seconds $second]"
-    # ngspice cannot find a value at the very end of the run
-    lappend lines "meas tran ${prefix}v2 find v($output) at=[seconds [expr {$stop - 1e-3 * $window}]]"
+    set td [seconds $tstart]
+    lappend lines "meas tran ${prefix}v0 find v($output) at=$td"
+    lappend lines "meas tran ${prefix}v1 find v($output) at=[seconds $last]"
+    lappend lines "meas tran ${prefix}m when v($output)=[format %.6g $middle] cross=1 td=$td"
+    lappend lines "meas tran ${prefix}l when v($output)=[format %.6g $lower] cross=1 td=$td"
+    lappend lines "meas tran ${prefix}u when v($output)=[format %.6g $upper] cross=1 td=$td"
+    lappend lines "meas tran ${prefix}e find v(qsupply) at=[seconds $last]"
+    lappend lines "meas tran ${prefix}q find v(qinput) at=[seconds $last]"
 
-    # other outputs, which must settle too before the next edge
+    # other outputs, which must settle too
     foreach pin [dict keys [dict get $spec other_after]] {
         set node [string tolower $pin]
-        foreach index {0 1 2} at [list $first $second [expr {$stop - 1e-3 * $window}]] {
-            lappend lines "meas tran ${prefix}o${index}_$node find v($node) at=[seconds $at]"
-        }
-    }
-    foreach edge {1 2} from [list $first $second] to [list $second $stop] {
-        set td [seconds $from]
-        lappend lines "meas tran ${prefix}m$edge when v($output)=[format %.6g $middle] cross=1 td=$td"
-        lappend lines "meas tran ${prefix}l$edge when v($output)=[format %.6g $lower] cross=1 td=$td"
-        lappend lines "meas tran ${prefix}u$edge when v($output)=[format %.6g $upper] cross=1 td=$td"
-        lappend lines "meas tran ${prefix}e$edge integ i(vdd) from=$td to=[seconds $to]"
-        lappend lines "meas tran ${prefix}q$edge integ i(vin) from=$td to=[seconds $to]"
+        lappend lines "meas tran ${prefix}o0_$node find v($node) at=$td"
+        lappend lines "meas tran ${prefix}o1_$node find v($node) at=[seconds $last]"
     }
     lappend lines "echo ERVOLT-END $label"
     return [join $lines \n]
 }
 
-proc ::ervolt::deck::measure_names {} {
-    return {v0 v1 v2 m1 l1 u1 e1 q1 m2 l2 u2 e2 q2}
+proc ::ervolt::deck::measure_names {spec} {
+    return {v0 v1 m l u e q}
 }
 
-# Arc deck: one session over the given points of one arc and side state.
-proc ::ervolt::deck::arc {spec points} {
+# Arc deck: one session over the given points of one arc, side state and
+# input edge. Each point's transient starts from the DC state before the edge.
+proc ::ervolt::deck::arc {spec points edge} {
     set vdd [dict get $spec vdd]
-    set level [dict get $spec input_start]
-    set v0 [expr {$level ? "{vsup}" : "0"}]
-    set v1 [expr {$level ? "0" : "{vsup}"}]
+    set levels [edge_levels $spec $edge]
 
     set sides {}
     dict for {pin value} [dict get $spec side] {
@@ -117,7 +181,7 @@ proc ::ervolt::deck::arc {spec points} {
         lappend loads "c[string tolower $pin] $pin 0 {load}"
     }
     set nodeset {}
-    dict for {node value} [dict get $spec nodeset] {
+    dict for {node value} [dict get $levels before] {
         lappend nodeset "v($node)=[format %.6g [expr {$value * $vdd}]]"
     }
 
@@ -127,12 +191,12 @@ proc ::ervolt::deck::arc {spec points} {
     }
     set first [lindex $points 0]
     return [render arc [dict create \
-        CELL [dict get $spec cell] ARC [dict get $spec arc] CORNER [dict get $spec corner] \
+        CELL [dict get $spec cell] ARC [dict get $spec arc] EDGE $edge CORNER [dict get $spec corner] \
         MODELS [dict get $spec models] NETLIST [dict get $spec netlist] \
         TEMP [dict get $spec temp] VDD [format %.6g $vdd] \
-        RAMP [seconds [dict get $first ramp]] WINDOW [seconds [dict get $first window]] \
+        RAMP [seconds [dict get $first ramp]] \
         LOAD [format %.6g [dict get $first load]]f TSTART [seconds [dict get $spec tstart]] \
-        SIDES [join $sides \n] PIN [dict get $spec pin] V0 $v0 V1 $v1 \
+        SIDES [join $sides \n] INPUT [input_source [dict get $spec pin] $levels] \
         PORTS [join [dict get $spec ports]] OUTPUT [dict get $spec output] \
         LOADS [join $loads \n] NODESET [join $nodeset] POINTS [join $blocks \n]]]
 }

@@ -1,45 +1,76 @@
 # Cell fragments
 
-namespace eval ::ervolt::fragment {}
+namespace eval ::ervolt::fragment {
+    # a rising output's measured load charge must lie this close to its load times the supply
+    variable charge_share 0.05
+}
 
-# Capacitance that the supply charges in one edge: the load of every output
-# that rises, because every output of a cell carries the point's load.
-proc ::ervolt::fragment::charged_loads {functions side pin input_after load} {
+# Outputs that rise in one edge of the input, by the cell's functions.
+proc ::ervolt::fragment::rising_outputs {functions side pin input_after} {
     set before [dict merge $side [dict create $pin [expr {!$input_after}]]]
     set after [dict merge $side [dict create $pin $input_after]]
-    set charged 0.0
+    set rising {}
     dict for {output function} $functions {
         set tree [::ervolt::arcs::parse $function]
         if {![::ervolt::arcs::evaluate $tree $before] && [::ervolt::arcs::evaluate $tree $after]} {
-            set charged [expr {$charged + $load}]
+            lappend rising $output
         }
     }
-    return $charged
+    return $rising
 }
 
-# Internal energy tables of one side state: supply energy less the CV2 of
-# every rising output and the leakage of the state after the edge.
-proc ::ervolt::fragment::energy_tables {plan arc spec results leakage} {
+# Charge drawn into the loads of the rising outputs at one point, as measured.
+# Each must be near its load times the supply, which catches a charge of the
+# wrong output or sign.
+proc ::ervolt::fragment::rising_charge {point rising load vdd where} {
+    variable charge_share
+    set total 0.0
+    set expected [expr {$load * $vdd}]
+    foreach output $rising {
+        set node [string tolower $output]
+        if {![dict exists $point load_charges $node]} {
+            error "ervolt: $where: no load charge measured for rising output $output"
+        }
+        set charge [dict get $point load_charges $node]
+        if {![::ervolt::util::is_number $charge]
+                || abs($charge - $expected) > $charge_share * $expected} {
+            error "ervolt: $where: rising output $output drew [format %.4g $charge] C into\
+                its load, not [format %.4g $expected] C"
+        }
+        set total [expr {$total + $charge}]
+    }
+    return $total
+}
+
+# Internal energy of one edge at one point: supply energy less the energy of
+# the charge drawn by every rising output and the leakage of the state after the edge.
+proc ::ervolt::fragment::point_energy {plan arc spec point direction leakage load where} {
     set pin [dict get $arc input]
+    set vdd [dict get $plan vdd]
+    set positive [expr {![dict get $spec output_start]}]
+    set input_after [expr {($direction eq "rise") == $positive}]
+    set after [::ervolt::characterise::leakage_of $leakage \
+        [dict merge [dict get $spec side] [dict create $pin $input_after]]]
+    set rising [rising_outputs [dict get $plan functions] [dict get $spec side] $pin $input_after]
+    set charge [rising_charge $point $rising [expr {$load * [dict get $plan units capacitance]}] \
+        $vdd $where]
+    return [::ervolt::characterise::internal_energy \
+        [dict get $point supply_energy] $charge $vdd $after [dict get $point window]]
+}
+
+# Internal energy tables of one side state.
+proc ::ervolt::fragment::energy_tables {plan arc spec results leakage} {
     set slews [dict get $arc slews]
     set loads [dict get $arc loads]
-    set vdd [dict get $plan vdd]
-    set farad [dict get $plan units capacitance]
-    set positive [expr {![dict get $spec output_start]}]
     set tables {}
     foreach direction {rise fall} {
-        set input_after [expr {($direction eq "rise") == $positive}]
-        set after [::ervolt::characterise::leakage_of $leakage \
-            [dict merge [dict get $spec side] [dict create $pin $input_after]]]
-        set rising [charged_loads [dict get $plan functions] [dict get $spec side] $pin $input_after 1]
         set rows {}
         foreach i [lsearch -all $slews *] {
             set row {}
             foreach j [lsearch -all $loads *] {
-                set point [dict get $results p${i}_$j $direction]
-                set charged [expr {$rising * [lindex $loads $j] * $farad}]
-                lappend row [::ervolt::characterise::internal_energy \
-                    [dict get $point supply_energy] $charged $vdd $after [dict get $point window]]
+                lappend row [point_energy $plan $arc $spec [dict get $results p${i}_$j $direction] \
+                    $direction $leakage [lindex $loads $j] \
+                    "[dict get $spec label] point p${i}_$j, output $direction"]
             }
             lappend rows $row
         }
@@ -152,7 +183,7 @@ proc ::ervolt::fragment::finish {plan} {
     ::ervolt::util::write_file [file join $folder $short.tcl] $data\n
     ::ervolt::util::write_file [file join $folder $short.lib] [::ervolt::writer::cell $data]\n
     ::ervolt::util::progress "[dict get $plan cell] at [dict get $plan corner]:\
-        $points grid points, $transients transients"
+        $points grid points, [expr {2 * $points}] edges, $transients transients"
     ::ervolt::util::progress "wrote [file join $folder $short.lib]"
 }
 

@@ -197,7 +197,10 @@ proc ::ervolt::jobs::rules {plan} {
         lassign [split $key .] arc state
         lappend results $relative/$key.tcl
         lappend lines "$relative/$key.tcl: $relative/plan.tcl" \
-            "\t\$(ERVOLT) state $cell $flavour $corner $arc $state"
+            "\t\$(ERVOLT) state $cell $flavour $corner $arc $state" \
+            "STEP_CHECKS += $relative/$key.step.tcl" \
+            "$relative/$key.step.tcl: $relative/plan.tcl $relative/leakage.tcl tcl/ervolt/cells/step_check.tcl" \
+            "\t\$(ERVOLT) step-check $cell $flavour $corner $arc $state"
     }
     lappend lines "build/cells/$corner/$flavour/$cell.lib: $relative/plan.tcl\
         $relative/leakage.tcl [join $results] tcl/ervolt/cells/fragment.tcl tcl/ervolt/cells/writer.tcl" \
@@ -258,7 +261,8 @@ proc ::ervolt::jobs::state {plan key} {
     set points [expr {[llength $slews] * [llength $loads]}]
     ::ervolt::util::write_file [state_file $plan $key] \
         [dict create key $key results $results points $points transients $transients]\n
-    ::ervolt::util::progress "$label: $points grid points, $transients transients"
+    ::ervolt::util::progress "$label: $points grid points, [expr {2 * $points}] edges,\
+        $transients transients"
 }
 
 # Characterise one cell in one process: plan, leakage, every side state, fragment.

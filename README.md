@@ -87,12 +87,13 @@ A cell in one flavour at one supply is characterised by several make jobs, so th
 1. **Netlist.** The cell's subcircuit is cut out of the kit's `.sp` netlist, and its `PM_` parasitic subcircuits are flattened into it (write_path_spice cannot read the nested calls). Devices are renamed from `M` to `N`, because ngspice gives OSDI devices that prefix, and `W=` is dropped, because BSIM-CMG takes `nfin`. Each device's model is written from the flavour table. Every resistor below 1 Ω is written at 1 Ω, as in the netlist that `signoff` simulates for leakage. The kit's parasitic networks hold resistors down to 1e-5 Ω, which left FAx1's operating point to gmin stepping and stalled its first time steps, and made the leakage of NAND3xp33 R at 0.60 V 45 % high. The result is `build/netlists/FLAVOUR/CELL.sp`.
 2. **Header and grid.** The shipped TT Liberty of the same flavour gives the units, thresholds, slew derate, templates, pin directions and function strings. The slew and load index of each arc are read from its own tables, because a cell may override its template's index. Area comes from the kit's LEF.
 3. **Arcs.** For each output and input, every assignment of the other inputs under which the output follows the input is a side state, with its own sense. A cell with one side state per arc (INVx1, NAND2xp5, NAND3xp33) gets one timing group per arc. A cell with several side states gets a `when` group for each state, and one default group per sense that holds, entry by entry, the slowest state of that sense. XNOR2xp5 therefore has a positive-unate and a negative-unate default arc from each input, rather than one `non_unate` arc that would mix a rising path with a falling one. FAx1 has arcs from A, B and CI to CON and to SN. The kit's Liberty also times SN from CON, but CON is an output, and an arc from an output cannot be characterised by driving a pin of the cell, so those arcs are left out. The delay through CON is inside every arc to SN.
-4. **Decks.** One ngspice session runs one arc and side state over the whole grid (`templates/arc.sp`). The side inputs are tied to the rails, the active input is a straight ramp whose 10 to 90 % time is the index slew, and the output carries the index load. A second output (FAx1) carries the same load as the timed output at every grid point, because that is how the decks of `signoff`'s arcs check load it. That check also runs the other output at 0 and at 0.72 fF and accepts the range between. The SN delay of FAx1 depends strongly on the load on CON (CI to SN of FAx1 SL at 40 ps and 2.88 fF: 54.4 ps with CON loaded, 33.2 ps with CON open), which NLDM cannot express, so these tables are the pessimistic end. Each grid point runs one transient with the input rising and then falling. Its window starts from the settling time of a weak cell, 100 ps plus 40 ps/fF, taken at the load's share of the largest load of the cell's own index, because the kit sizes that index to the cell's drive (BUFx8 runs to 368.64 fF).
-5. **Measures.** Delay runs from 50 % of the input to 50 % of the output, and transition from 10 % to 90 % of the output.
-6. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`), with `abstol` at 1e-15 A because the currents are a few pA. Pin capacitance is the charge drawn from the input source over one swing, divided by the supply. The largest value over the pin's side states is written, for rise and fall. Internal energy is the supply energy of an edge less C·V² for every output that rises in it (each carries the point's load), and less the leakage over the window.
-7. **Library.** Each cell is written as a fragment under `build/cells/CORNER/FLAVOUR/`, and `bin/ervolt assemble` joins the fragments of a set under the header of the shipped Liberty, with only the supply changed. A cell that stands on the pending list as `ervolt:liberty:CELL/CORNER/present` is left out of that corner's library.
+4. **Decks.** One ngspice session runs one edge of the active input for one arc and side state over the whole grid (`templates/arc.sp`), so a side state takes two sessions, one with the input rising and one with it falling. Every point's transient starts from the DC operating point of the input state before its edge, so no edge inherits the charge that another edge left on internal nodes. The side inputs are tied to the rails, the active input is a straight ramp whose 10 to 90 % time is the index slew, and the output carries the index load. A second output (FAx1) carries the same load as the timed output at every grid point, because that is how the decks of `signoff`'s arcs check load it. That check also runs the other output at 0 and at 0.72 fF and accepts the range between. The SN delay of FAx1 depends strongly on the load on CON (CI to SN of FAx1 SL at 40 ps and 2.88 fF: 54.4 ps with CON loaded, 33.2 ps with CON open), which NLDM cannot express, so these tables are the pessimistic end. The window of an edge starts from the settling time of a weak cell, 100 ps plus 40 ps/fF, taken at the load's share of the largest load of the cell's own index, because the kit sizes that index to the cell's drive (BUFx8 runs to 368.64 fF).
+5. **Time step.** The largest step of a transient follows its output edge. The edge's 10 to 90 % time is first estimated as the larger of 6 % of the settling time and 5 % of the ramp, and the step is a 50th of that. On the sample at 0.70 V, 4 of 4,704 edges were faster than the estimate. An edge that ends with fewer than 40 steps on its output transition is run again at a 50th of the transition it measured, at most twice. The ramp is drawn with eight corners inside it, and ngspice restarts with a short step at each corner, so the input stays resolved however long the largest step is. A fast ramp into a large load therefore no longer pays for thousands of steps over a slow output edge. `make step-check SET=full` checks this choice against a fixed step of a quarter of the old step (a 100th of the ramp, 0.0125 to 0.5 ps) and writes `build/reports/step-check-tt0p70-R.md` (see Figures).
+6. **Measures.** Delay runs from 50 % of the input to 50 % of the output, and transition from 10 % to 90 % of the output. The charge drawn from the supply and from the input since the ramp started is integrated in the deck by a capacitor (`csupply`, `cinput`), with the circuit's own integration method. A trapezoid over the supply current at the simulator's time points misses the charge stored in the cell by an amount that grows with the step (AOI22xp5 R, A1 to rising Y at 5 ps and 23.04 fF: internal energy -1.4 % at a 2.3 ps step), while the capacitor keeps it to within 0.01 % at the same step.
+7. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`), with `abstol` at 1e-15 A because the currents are a few pA. Pin capacitance is the charge drawn from the input source over one swing, divided by the supply. The largest value over the pin's side states is written, for rise and fall. Internal energy is the supply energy of an edge less the energy of the charge drawn into the load of every output that rises in it (its capacitance times its measured swing, times the supply), and less the leakage over the window.
+8. **Library.** Each cell is written as a fragment under `build/cells/CORNER/FLAVOUR/`, and `bin/ervolt assemble` joins the fragments of a set under the header of the shipped Liberty, with only the supply changed. A cell that stands on the pending list as `ervolt:liberty:CELL/CORNER/present` is left out of that corner's library.
 
-Each side-state job prints, at its end, the grid points it had to produce and the transients it ran, reruns after a doubled window included. One transient measures both edges of a point, so the floor is 1.0 transient per grid point. The fragment holds the cell's sums, and `bin/ervolt runs SET CORNER...` (or `make runs`) adds them up over a set.
+Each side-state job prints, at its end, the grid points it had to produce, their edges (two a point: the input rises, the input falls) and the transients it ran, reruns after a doubled window or at a shorter step included. One transient measures one edge of a grid point from its own DC state, so the floor is 1.0 transient per edge. The fragment holds the cell's sums, and `bin/ervolt runs SET CORNER...` (or `make runs`) adds them up over a set, one row per corner.
 
 Each deck sets `.temp` to the corner's temperature (ngspice's default is 27 C) and runs with `.option klu method=gear` and a `.nodeset` of the outputs from the logic state. The header carries no `normalized_driver_waveform`, so OpenSTA and `signoff` apply the same straight ramp as the decks.
 
@@ -102,7 +103,8 @@ A job writes no table unless every point of it has passed. These failures stop t
 
 | Failure | Rule |
 |---|---|
-| output not settled | the window of a point starts from an estimate and doubles, at most three times, until every output lies within 1 % of its rail before the next edge |
+| output not settled | the window of an edge starts from an estimate and doubles, at most three times, until every output lies within 1 % of its rail at the window's end |
+| coarse step | an output edge still has fewer than 40 steps after two reruns at a shorter step |
 | output already switched | an output is not at its starting rail when the input ramp starts |
 | short transition | an output transition below 1 ps |
 | failed measure | any measure that ngspice cannot make |
