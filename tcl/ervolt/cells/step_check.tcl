@@ -176,8 +176,11 @@ proc ::ervolt::step_check::worst_text {entry} {
 # Compare every checked side state of the given cells and write the report.
 # Returns the number of comparisons past their bound.
 proc ::ervolt::step_check::report {corner flavour cells output} {
+    set commit [::ervolt::report::commit]
+    set commit [expr {$commit eq "" ? "at an unknown commit" : "at commit $commit"}]
+    set date [clock format [clock seconds] -format %Y-%m-%d]
     set lines [list "# Step check at $corner, flavour $flavour" "" \
-        "Written by `bin/ervolt step-report` from the results of `make step-check`.\
+        "Written by `bin/ervolt step-report` on $date, $commit, from the results of `make step-check`.\
         Each side state ran the four corner points and the centre of its grid twice, each edge\
         from the DC state before it: once at the deck's largest step, and once at a fixed step\
         of a quarter of the ramp's step (a 100th of the ramp, 0.0125 to 0.5 ps). A figure is the\

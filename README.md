@@ -59,7 +59,7 @@ A cell set is the cell list of its sign-off file, `signoff/cells-SET.toml`, in f
 | sample | INVx1, NAND2xp5, NAND3xp33 and XNOR2xp5 in every flavour, BUFx8 R, OAI21xp5 L, AOI22xp5 SL | CI, on every landing (`make`) |
 | full | all eight cells in every flavour | `make SET=full`, before a release |
 
-FAx1 is not in the sample. One flavour of it is 18 side-state jobs of 49 grid points, 20 to 31 CPU minutes at 0.70 V, which is 10 to 16 minutes of wall time on two cores, against the 3 minutes a corner that the sample can spend on it. It is judged in the full-set run, and the test suite runs two points of its first arc on every landing (`tests/cells.test`).
+FAx1 is not in the sample. One flavour of it is 18 side-state jobs of 49 grid points, 11 to 15 CPU minutes at 0.70 V, which is 5.5 to 7.5 minutes of wall time on two cores, against the 3 minutes a corner that the sample can spend on it. It is judged in the full-set run, and the test suite runs points of its arcs on every landing (`tests/cells.test`).
 
 | Corner | Supply | Temperature | Made by | State |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ A cell in one flavour at one supply is characterised by several make jobs, so th
 |---|---|---|
 | plan | `bin/ervolt plan CELL FLAVOUR CORNER` | `build/cells/CORNER/FLAVOUR/CELL/plan.tcl` (pins, grid, units and the deck settings of every side state) and `jobs.mk` (the make rules of the jobs below) |
 | leakage | `bin/ervolt leakage CELL FLAVOUR CORNER` | `leakage.tcl` in the same folder |
-| side state | `bin/ervolt state CELL FLAVOUR CORNER ARC STATE` | `ARC.STATE.tcl`, for example `CI_SN.s2.tcl`, from one ngspice session in `build/runs/CORNER/CELL/ARC/STATE/` |
+| side state | `bin/ervolt state CELL FLAVOUR CORNER ARC STATE` | `ARC.STATE.tcl`, for example `CI_SN.s2.tcl`, from two ngspice sessions, one per input edge, in `build/runs/CORNER/CELL/ARC/STATE/` |
 | fragment | `bin/ervolt finish CELL FLAVOUR CORNER` | `build/cells/CORNER/FLAVOUR/CELL.lib` and `CELL.tcl` |
 
 `bin/ervolt characterise CELL FLAVOUR CORNER` runs the same steps one after another in one process. The steps are:
@@ -88,7 +88,7 @@ A cell in one flavour at one supply is characterised by several make jobs, so th
 2. **Header and grid.** The shipped TT Liberty of the same flavour gives the units, thresholds, slew derate, templates, pin directions and function strings. The slew and load index of each arc are read from its own tables, because a cell may override its template's index. Area comes from the kit's LEF.
 3. **Arcs.** For each output and input, every assignment of the other inputs under which the output follows the input is a side state, with its own sense. A cell with one side state per arc (INVx1, NAND2xp5, NAND3xp33) gets one timing group per arc. A cell with several side states gets a `when` group for each state, and one default group per sense that holds, entry by entry, the slowest state of that sense. XNOR2xp5 therefore has a positive-unate and a negative-unate default arc from each input, rather than one `non_unate` arc that would mix a rising path with a falling one. FAx1 has arcs from A, B and CI to CON and to SN. The kit's Liberty also times SN from CON, but CON is an output, and an arc from an output cannot be characterised by driving a pin of the cell, so those arcs are left out. The delay through CON is inside every arc to SN.
 4. **Decks.** One ngspice session runs one edge of the active input for one arc and side state over the whole grid (`templates/arc.sp`), so a side state takes two sessions, one with the input rising and one with it falling. Every point's transient starts from the DC operating point of the input state before its edge, so no edge inherits the charge that another edge left on internal nodes. The side inputs are tied to the rails, the active input is a straight ramp whose 10 to 90 % time is the index slew, and the output carries the index load. A second output (FAx1) carries the same load as the timed output at every grid point, because that is how the decks of `signoff`'s arcs check load it. That check also runs the other output at 0 and at 0.72 fF and accepts the range between. The SN delay of FAx1 depends strongly on the load on CON (CI to SN of FAx1 SL at 40 ps and 2.88 fF: 54.4 ps with CON loaded, 33.2 ps with CON open), which NLDM cannot express, so these tables are the pessimistic end. The window of an edge starts from the settling time of a weak cell, 100 ps plus 40 ps/fF, taken at the load's share of the largest load of the cell's own index, because the kit sizes that index to the cell's drive (BUFx8 runs to 368.64 fF).
-5. **Time step.** The largest step of a transient follows its output edge. The edge's 10 to 90 % time is first estimated as the larger of 6 % of the settling time and 5 % of the ramp, and the step is a 50th of that. On the sample at 0.70 V, 4 of 4,704 edges were faster than the estimate. An edge that ends with fewer than 40 steps on its output transition is run again at a 50th of the transition it measured, at most twice. The ramp is drawn with eight corners inside it, and ngspice restarts with a short step at each corner, so the input stays resolved however long the largest step is. A fast ramp into a large load therefore no longer pays for thousands of steps over a slow output edge. `make step-check SET=full` checks this choice against a fixed step of a quarter of the old step (a 100th of the ramp, 0.0125 to 0.5 ps) and writes `build/reports/step-check-tt0p70-R.md` (see Figures).
+5. **Time step.** The largest step of a transient follows its output edge. The edge's 10 to 90 % time is first taken as a tenth of the larger of the settling estimate and the ramp, and the step is a 50th of that. An edge that ends with fewer than 40 steps on its output transition is run again at a 50th of the transition it measured, at most twice. The ramp is drawn with eight corners inside it, and ngspice restarts with a short step at each corner, so the input stays resolved however long the largest step is. The decks set `chgtol=1e-17`, because ngspice's default charge tolerance of 1e-14 C is more than a cell's internal node holds, so its truncation-error control never shortened a step. At 1e-17 C it does, where an internal stage switches inside a long output edge (XNOR2xp5 R, A to rising Y with B high at 5 ps and 23.04 fF: delay 0.162 ps from the fine step at the default, 0.047 ps at 1e-17 C). A fast ramp into a large load therefore no longer pays for thousands of steps over a slow output edge, and a slow ramp into a light load gets the steps that its fast output edge needs. `make step-check SET=full` checks the choice against a fixed step of a quarter of the old step of a 25th of the ramp (a 100th of the ramp, 0.0125 to 0.5 ps), at the four corner points and the centre of every side state of one flavour (see Figures).
 6. **Measures.** Delay runs from 50 % of the input to 50 % of the output, and transition from 10 % to 90 % of the output. The charge drawn from the supply and from the input since the ramp started is integrated in the deck by a capacitor (`csupply`, `cinput`), with the circuit's own integration method. A trapezoid over the supply current at the simulator's time points misses the charge stored in the cell by an amount that grows with the step (AOI22xp5 R, A1 to rising Y at 5 ps and 23.04 fF: internal energy -1.4 % at a 2.3 ps step), while the capacitor keeps it to within 0.01 % at the same step.
 7. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`), with `abstol` at 1e-15 A because the currents are a few pA. Pin capacitance is the charge drawn from the input source over one swing, divided by the supply. The largest value over the pin's side states is written, for rise and fall. Internal energy is the supply energy of an edge less the energy of the charge drawn into the load of every output that rises in it (its capacitance times its measured swing, times the supply), and less the leakage over the window.
 8. **Library.** Each cell is written as a fragment under `build/cells/CORNER/FLAVOUR/`, and `bin/ervolt assemble` joins the fragments of a set under the header of the shipped Liberty, with only the supply changed. A cell that stands on the pending list as `ervolt:liberty:CELL/CORNER/present` is left out of that corner's library.
@@ -203,10 +203,11 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `build/cells/CORNER/FLAVOUR/CELL.lib`, `CELL.tcl` | one cell's Liberty fragment and its measured data, with its run counts |
 | `build/cells/CORNER/FLAVOUR/CELL/` | the cell's plan, make rules, leakage and side-state results |
 | `build/netlists/FLAVOUR/CELL.sp` | prepared flat netlists |
-| `build/runs/CORNER/CELL/` | decks and ngspice logs of each session |
+| `build/runs/CORNER/CELL/ARC/STATE/input_EDGE/` | the deck and ngspice log of each session, one per input edge, with reruns in `retryN/` |
 | `build/map/SET/CORNER/FLAVOUR/add4.v`, `add4.proved` | the mapped adder with its Yosys logs, and a stamp written only after the proof |
 | `build/signoff/ervolt/report.json` | the sign-off report |
 | `build/reports/signoff-SET.md` | the summary of the last sign-off run, written by `make report` |
+| `build/cells/CORNER/FLAVOUR/CELL/ARC.STATE.step.tcl`, `build/reports/step-check-CORNER-FLAVOUR.md` | the step check of one side state, and the report over the cells, written by `make step-check` |
 | `build/reports/findings-tt0p70.md`, `.csv`, `histogram-*.png`, `audit-tt.csv` | the findings against the shipped tables, written by `make findings` |
 | `build/devices/FLAVOUR/` | the device sweeps of a flavour, with their deck and ngspice log |
 | `build/devices/gm_reference`, `build/reports/devices-sweeps.md` | the chosen gm reference and the sweep study, written by `make devices` |
@@ -214,6 +215,7 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `reports/signoff-sample.md`, `reports/signoff-full.md` | committed summaries of one sign-off run of each set, written by `bin/ervolt report` |
 | `reports/findings-tt0p70.md` | the committed findings of a full-set run with the audit of the whole kit, written by `bin/ervolt findings` |
 | `reports/devices-sweeps.md` | the committed sweep study, written by `bin/ervolt sweep-report` |
+| `reports/step-check-tt0p70-R.md` | the committed step check of the R flavour of every cell, written by `bin/ervolt step-report` |
 | `lib/ervolt_R_tt0p70.lib` | a committed sample, written by `bin/ervolt assemble R tt0p70 sample`; `signoff` checks that it equals the one just built |
 
 ## Commands
@@ -225,6 +227,8 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `bin/ervolt leakage CELL FLAVOUR CORNER` | measure a planned cell's leakage |
 | `bin/ervolt state CELL FLAVOUR CORNER ARC STATE` | run one side state of a planned cell, for example `state FAx1 R tt0p70 A_CON s0` |
 | `bin/ervolt finish CELL FLAVOUR CORNER` | write a planned cell's fragment from its results |
+| `bin/ervolt step-check CELL FLAVOUR CORNER ARC STATE` | run one side state at the corners and centre of its grid at the deck's step and at the fine fixed step |
+| `bin/ervolt step-report OUTPUT CORNER FLAVOUR CELL...` | compare the step checks of the given cells, write the report, and fail if a comparison is past its bound |
 | `bin/ervolt characterise CELL FLAVOUR CORNER` | run all of one cell's steps in one process |
 | `bin/ervolt assemble FLAVOUR CORNER SET` | write one library from its fragments |
 | `bin/ervolt map FLAVOUR CORNER SET` | map the adder with one library and prove it equal to the RTL |
@@ -239,6 +243,7 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `make devices` | sweep every flavour's devices and write the study |
 | `make runs`, `make report`, `make findings` | print the run counts of the set, summarise the last sign-off run of the set, write its findings (`AUDIT=kit` audits the whole kit) |
 | `make fault-build CELL= FLAVOUR= CORNER=` | rebuild one cell and its library with no dependency check, for a planted fault |
+| `make step-check SET=full` | check the deck's step on every side state of one flavour (`STEP_FLAVOUR`, default R) at one corner (`STEP_CORNER`, default tt0p70) |
 
 `bin/ervolt` starts `sta` with the application. Because `sta` takes no arguments after its script, the arguments reach it through the environment variable `ERVOLT_ARGS`.
 
@@ -254,20 +259,35 @@ The planted fault `tests/faults/sl_uses_r_models.patch` gives the SL flavour the
 
 ## Figures
 
-The full set was characterised with `make SET=full` and signed off with `signoff run signoff/ervolt.toml -D set=full` on 20 December 2026, at commit a7e631e. `reports/signoff-full.md` summarises that run, cell by cell. The sample figures come from the same commit, and `reports/signoff-sample.md` summarises them. `.ci/run` prints the same summary for its own run.
+The full set was characterised with `make SET=full` and signed off with `signoff run signoff/ervolt.toml -D set=full` on 20 December 2026, at commit c5408cb. `reports/signoff-full.md` summarises that run, cell by cell. The sample figures come from the same commit, and `reports/signoff-sample.md` summarises them. `.ci/run` prints the same summary for its own run.
 
 | Figure | Full set | Sample | Bound |
 |---|---|---|---|
-| kit median error, tt0p70, plain netlists | 2.33 % of 37,632 entries (furthest cell FAx1 R, 3.02 %) | 2.32 % of 12,740 entries (furthest cell NAND3xp33 R, 3.01 %) | 25 % |
+| kit median error, tt0p70, plain netlists | 2.34 % of 37,632 entries (furthest cell NAND3xp33 R, 3.11 %) | 2.30 % of 12,740 entries (furthest cell NAND3xp33 R, 3.11 %) | 25 % |
 | arcs items passed (delay, slew, capacitance, leakage, energy) | 1,803 of 1,803 | 620 of 620 | 5 % or 2 ps for delay and slew |
-| worst delay error on grid points, R / L / SL | -3.47 % / -5.26 % (-1.16 ps) / -1.55 % | -0.55 % / -0.58 % / -0.56 % | 5 % or 2 ps |
-| worst delay error between grid points, R / L / SL | -4.03 % / -2.41 % / -2.23 % | -2.43 % / -2.41 % / -2.23 % | 5 % or 2 ps |
-| worst slew error on grid points, R / L / SL | +1.70 % / -1.17 % / +7.20 % (+0.70 ps) | -0.71 % / -1.17 % / +7.20 % (+0.70 ps) | 5 % or 2 ps |
-| worst slew error between grid points, R / L / SL | -2.48 % / -2.40 % / -1.55 % | -2.40 % / -2.40 % / -1.46 % | 5 % or 2 ps |
-| transients per grid point | 1.02 (6,867 for 6,762 points; FAx1 R 1.12) | 1.00 (2,352 for 2,352 points) | at least 1.0 |
+| worst delay error on grid points, R / L / SL | -0.55 % / +0.48 % / -0.55 % | -0.55 % / +0.48 % / -0.55 % | 5 % or 2 ps |
+| worst delay error between grid points, R / L / SL | -2.45 % / -2.40 % / -2.20 % | -2.41 % / -2.40 % / -2.20 % | 5 % or 2 ps |
+| worst slew error on grid points, R / L / SL | -1.31 % / -1.33 % / -0.96 % | -1.14 % / -1.33 % / -0.96 % | 5 % or 2 ps |
+| worst slew error between grid points, R / L / SL | -2.69 % / -2.48 % / -1.65 % | -2.63 % / -2.48 % / -1.56 % | 5 % or 2 ps |
+| transients per edge | 1.05 (14,179 for 13,524 edges; XNOR2xp5 SL 1.23) | 1.08 (5,069 for 4,704 edges) | at least 1.0 |
 | planted fault `sl_uses_r_models` | caught on INVx1 SL rising delay, +39.4 % | caught, the same item | must fail |
 
-The full set took 12 min 56 s (776 s) of wall time on this machine's 8 cores, against 97 min 55 s (5,875 s) of CPU time, so the wall time is 1.06 times the CPU time over 8 (bound 1.3). `.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 8 min 18 s (498 s) at commit 886982d, with the device sweeps, the findings and the audit of the sample's kit files (bound 15 minutes at one corner).
+Before every edge started from its own DC state (commit a7e631e), FAx1's tables sat below `signoff`'s runs at grid points: R -3.47 % (CI to SN rising with A and B high, -1.34 ps) and L -5.26 % (A to SN, negative default arc). They now lie within 0.5 % of them. The largest change of any entry was in FAx1's SN transitions, whose second edge had started from the state that the first left (FAx1 R, CI to falling SN with B high and A low, at 5 ps and 1.44 fF: 67.48 ps before, 33.91 ps now).
+
+The full set took 7 min 24 s (444 s) of wall time on this machine's 8 cores, against 54 min 37 s (3,277 s) of CPU time, so the wall time is 1.08 times the CPU time over 8 (bound 1.3). The code before this change, built the same day on the same machine, took 8 min 12 s (492 s) of wall time and 58 min 57 s (3,537 s) of CPU time. One flavour of FAx1 took 11 to 15 CPU minutes, and the sample 607 CPU seconds. `.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 8 min 18 s (498 s) at commit 886982d, with the device sweeps, the findings and the audit of the sample's kit files (bound 15 minutes at one corner).
+
+### Time step
+
+`make step-check SET=full` ran every side state of the R flavour at 0.70 V at its four corner points and its centre, at the deck's step and at a fixed step of a hundredth of the ramp (0.0125 to 0.5 ps), each edge from DC. `reports/step-check-tt0p70-R.md` is its report, written at commit c5408cb. Every comparison was within its bound.
+
+| Figure | Worst share of its bound | Where | Bound |
+|---|---|---|---|
+| delay | 0.74 | XNOR2xp5 R, 320 ps and 23.04 fF, falling output (+0.154 ps) | 0.05 ps or 0.1 %, whichever is larger |
+| transition | 0.52 | AOI22xp5 R, 320 ps and 0.36 fF, falling output (+0.026 ps) | 0.05 ps or 0.1 %, whichever is larger |
+| internal energy | 0.51 | NAND2xp5 R, 320 ps and 23.04 fF, falling output | 0.5 % of the entry or of the largest entry of its table among the points checked, whichever is larger |
+| run time, deck step against fine step | 134 s against 1,549 s of CPU | all 46 side states | none |
+
+The old step of a 25th of the ramp, at most 2 ps, did not meet these bounds where a slow ramp drives a light load: INVx1 R's rising transition at 40 ps and 0.72 fF read 16.73 ps in the old table against 16.24 ps at the fine step. Where a fast ramp drives a large load, the new step is far longer. FAx1 R at 0.60 V, CI to CON with A high and B low at 5 ps into 46.08 fF, took 9.46 s for both edges with the old deck and 0.87 s now, with delays within 0.5 ps of each other. At 5 ps into 0.72 fF the same point took 0.88 s before and 1.07 s now.
 
 ### Findings against the shipped tables
 

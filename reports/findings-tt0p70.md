@@ -1,6 +1,6 @@
 # Findings against the shipped tables at tt0p70
 
-Written by `bin/ervolt findings` at commit 715a800 on 2026-12-20, from `build/signoff/ervolt/models/reference.tt0p70.csv` of 2026-12-20, the entry-by-entry comparison that signoff made of the full set's tables with the kit's. It holds 37632 entries in 768 tables. The full list of findings is in `findings-tt0p70.csv` and the audit's in `audit-tt.csv`, under `build/reports`.
+Written by `bin/ervolt findings` at commit c5408cb on 2026-12-20, from `build/signoff/ervolt/models/reference.tt0p70.csv` of 2026-12-20, the entry-by-entry comparison that signoff made of the full set's tables with the kit's. It holds 37632 entries in 768 tables. The full list of findings is in `findings-tt0p70.csv` and the audit's in `audit-tt.csv`, under `build/reports`.
 
 ## Error histograms
 
@@ -8,20 +8,20 @@ The error is the shipped value less Ervolt's, in percent of Ervolt's value. Each
 
 | Signed error | R | L | SL |
 |---|---|---|---|
-| below -50 % | 13 | 3 | 50 |
-| -50 to -25 % | 5 | 53 | 70 |
-| -25 to -10 % | 253 | 341 | 317 |
-| -10 to -5 % | 853 | 474 | 411 |
-| -5 to -2 % | 5559 | 3919 | 2869 |
-| -2 to 0 % | 2371 | 3800 | 4019 |
-| 0 to 2 % | 1364 | 1884 | 2160 |
-| 2 to 5 % | 1259 | 1486 | 1710 |
-| 5 to 10 % | 523 | 278 | 598 |
-| 10 to 25 % | 64 | 32 | 75 |
-| 25 to 50 % | 136 | 116 | 85 |
-| 50 % and above | 144 | 158 | 180 |
+| below -50 % | 4 | 3 | 50 |
+| -50 to -25 % | 3 | 43 | 61 |
+| -25 to -10 % | 252 | 345 | 322 |
+| -10 to -5 % | 896 | 451 | 387 |
+| -5 to -2 % | 5575 | 3858 | 2737 |
+| -2 to 0 % | 2368 | 3863 | 3994 |
+| 0 to 2 % | 1282 | 1839 | 2255 |
+| 2 to 5 % | 1206 | 1490 | 1717 |
+| 5 to 10 % | 591 | 339 | 678 |
+| 10 to 25 % | 88 | 40 | 79 |
+| 25 to 50 % | 136 | 117 | 98 |
+| 50 % and above | 143 | 156 | 166 |
 | Entries | 12544 | 12544 | 12544 |
-| Median absolute error | 2.77 % | 2.26 % | 2.04 % |
+| Median absolute error | 2.84 % | 2.27 % | 2.02 % |
 | Median at most 25 % | met | met | met |
 
 ## Findings per flavour and cause
@@ -31,45 +31,45 @@ A finding is an entry whose shipped value is off Ervolt's by more than 5 % of Er
 | Cause | Rule | R | L | SL |
 |---|---|---|---|---|
 | opposite signs | every finding has the two values of opposite signs (delays near zero) | 0 | 0 | 0 |
-| shipped line bends | every finding lies on a shipped row or column that rises and falls where Ervolt's is monotonic | 22 (6) | 0 | 0 |
-| non_unate table holds the other sense | the shipped values agree within the bound with those compared with Ervolt's default arc of the other sense, which fits them within 5 % at the median where this one does not | 293 (6) | 196 (4) | 147 (3) |
-| one table for every side state | the shipped values agree within the bound with those compared with another side state of Ervolt's, which has no finding | 12 (2) | 28 (8) | 28 (7) |
+| shipped line bends | every finding lies on a shipped row or column that rises and falls where Ervolt's is monotonic | 13 (2) | 1 (1) | 0 |
+| non_unate table holds the other sense | the shipped values agree within the bound with those compared with Ervolt's default arc of the other sense, which fits them within 5 % at the median where this one does not | 292 (6) | 196 (4) | 147 (3) |
+| one table for every side state | the shipped values agree within the bound with those compared with another side state of Ervolt's, which has no finding | 16 (2) | 35 (8) | 33 (10) |
 | scaled table | shipped over Ervolt within 2 % of its median at every entry of 2 ps or more | 0 | 0 | 0 |
-| grows with slew | less the table's median error, the largest error is at the largest slew, and the smallest slew and the findings of the first half of the slews are within 5 % | 914 (65) | 587 (69) | 926 (113) |
-| grows with load | the same along the load axis | 0 | 8 (1) | 43 (10) |
+| grows with slew | less the table's median error, the largest error is at the largest slew, and the smallest slew and the findings of the first half of the slews are within 5 % | 910 (62) | 578 (68) | 862 (105) |
+| grows with load | the same along the load axis | 0 | 11 (2) | 59 (12) |
 | grows with slew and load | both of the above | 9 (3) | 0 | 0 |
-| table-wide offset | the table's median error is 2.5 % or more, and every finding is within 2.5 % of it | 55 (13) | 0 | 0 |
-| diagonal ridge | two or more findings, all on at most three neighbouring diagonals of the grid | 258 (47) | 98 (26) | 9 (3) |
-| no pattern | none of the above | 106 (19) | 135 (9) | 195 (8) |
+| table-wide offset | the table's median error is 2.5 % or more, and every finding is within 2.5 % of it | 102 (13) | 0 | 0 |
+| diagonal ridge | two or more findings, all on at most three neighbouring diagonals of the grid | 333 (64) | 78 (19) | 9 (3) |
+| no pattern | none of the above | 97 (20) | 170 (21) | 253 (14) |
 
 ## Findings per cell
 
 | Cell | Flavour | Entries | Findings (tables) |
 |---|---|---|---|
-| AOI22xp5 | L | 3136 | 205 (30) |
-| AOI22xp5 | R | 3136 | 340 (37) |
-| AOI22xp5 | SL | 3136 | 331 (39) |
+| AOI22xp5 | L | 3136 | 218 (33) |
+| AOI22xp5 | R | 3136 | 369 (43) |
+| AOI22xp5 | SL | 3136 | 342 (39) |
 | BUFx8 | L | 196 | 10 (1) |
 | BUFx8 | R | 196 | 8 (1) |
 | BUFx8 | SL | 196 | 11 (2) |
-| FAx1 | L | 5292 | 524 (50) |
-| FAx1 | R | 5292 | 792 (70) |
-| FAx1 | SL | 5292 | 627 (61) |
-| INVx1 | L | 196 | 17 (3) |
-| INVx1 | R | 196 | 25 (4) |
-| INVx1 | SL | 196 | 18 (2) |
-| NAND2xp5 | L | 392 | 30 (4) |
-| NAND2xp5 | R | 392 | 60 (7) |
-| NAND2xp5 | SL | 392 | 45 (5) |
-| NAND3xp33 | L | 588 | 49 (6) |
-| NAND3xp33 | R | 588 | 104 (10) |
-| NAND3xp33 | SL | 588 | 53 (6) |
-| OAI21xp5 | L | 1176 | 103 (11) |
-| OAI21xp5 | R | 1176 | 170 (18) |
-| OAI21xp5 | SL | 1176 | 123 (15) |
-| XNOR2xp5 | L | 1568 | 114 (12) |
-| XNOR2xp5 | R | 1568 | 170 (14) |
-| XNOR2xp5 | SL | 1568 | 140 (14) |
+| FAx1 | L | 5292 | 522 (53) |
+| FAx1 | R | 5292 | 847 (72) |
+| FAx1 | SL | 5292 | 615 (64) |
+| INVx1 | L | 196 | 18 (3) |
+| INVx1 | R | 196 | 27 (4) |
+| INVx1 | SL | 196 | 19 (2) |
+| NAND2xp5 | L | 392 | 33 (4) |
+| NAND2xp5 | R | 392 | 61 (7) |
+| NAND2xp5 | SL | 392 | 47 (5) |
+| NAND3xp33 | L | 588 | 50 (6) |
+| NAND3xp33 | R | 588 | 107 (10) |
+| NAND3xp33 | SL | 588 | 56 (6) |
+| OAI21xp5 | L | 1176 | 106 (11) |
+| OAI21xp5 | R | 1176 | 175 (19) |
+| OAI21xp5 | SL | 1176 | 127 (15) |
+| XNOR2xp5 | L | 1568 | 112 (12) |
+| XNOR2xp5 | R | 1568 | 178 (16) |
+| XNOR2xp5 | SL | 1568 | 146 (14) |
 
 ## The 20 largest findings
 
@@ -77,26 +77,26 @@ Sorted by the error in ps. Slew is in ps, load in fF, values in ps.
 
 | Cell | Flavour | Arc | Table | Index | Slew | Load | Ervolt | Shipped | Error (ps) | Error | Cause |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| FAx1 | R | B to SN (negative) | cell_fall | 6 6 | 320 | 46.08 | 466.45 | 973.82 | +507.37 | +108.8 % | non_unate table holds the other sense |
+| FAx1 | R | B to SN (negative) | cell_fall | 6 6 | 320 | 46.08 | 466.45 | 973.82 | +507.38 | +108.8 % | non_unate table holds the other sense |
 | FAx1 | R | B to SN (negative) | cell_fall | 5 6 | 160 | 46.08 | 438.51 | 925.26 | +486.75 | +111.0 % | non_unate table holds the other sense |
-| FAx1 | R | CI to SN (negative) | cell_fall | 6 6 | 320 | 46.08 | 499.56 | 982.93 | +483.37 | +96.8 % | non_unate table holds the other sense |
-| FAx1 | R | A to SN (negative) | cell_fall | 6 6 | 320 | 46.08 | 484.42 | 966.15 | +481.73 | +99.4 % | non_unate table holds the other sense |
-| FAx1 | R | A to SN (negative) | cell_fall | 5 6 | 160 | 46.08 | 447.32 | 925.90 | +478.59 | +107.0 % | non_unate table holds the other sense |
-| FAx1 | R | CI to SN (negative) | cell_fall | 5 6 | 160 | 46.08 | 454.95 | 932.58 | +477.63 | +105.0 % | non_unate table holds the other sense |
-| FAx1 | R | A to SN (negative) | cell_fall | 4 6 | 80 | 46.08 | 428.80 | 904.88 | +476.08 | +111.0 % | non_unate table holds the other sense |
-| FAx1 | R | A to SN (negative) | cell_fall | 3 6 | 40 | 46.08 | 419.55 | 894.37 | +474.82 | +113.2 % | non_unate table holds the other sense |
-| FAx1 | R | CI to SN (negative) | cell_fall | 4 6 | 80 | 46.08 | 432.73 | 907.13 | +474.40 | +109.6 % | non_unate table holds the other sense |
-| FAx1 | R | B to SN (negative) | cell_fall | 4 6 | 80 | 46.08 | 424.57 | 898.67 | +474.09 | +111.7 % | non_unate table holds the other sense |
-| FAx1 | R | A to SN (negative) | cell_fall | 2 6 | 20 | 46.08 | 414.94 | 888.84 | +473.89 | +114.2 % | non_unate table holds the other sense |
-| FAx1 | R | A to SN (negative) | cell_fall | 1 6 | 10 | 46.08 | 412.62 | 885.91 | +473.28 | +114.7 % | non_unate table holds the other sense |
-| FAx1 | R | CI to SN (negative) | cell_fall | 3 6 | 40 | 46.08 | 421.63 | 894.46 | +472.83 | +112.1 % | non_unate table holds the other sense |
+| FAx1 | R | CI to SN (negative) | cell_fall | 6 6 | 320 | 46.08 | 499.55 | 982.93 | +483.38 | +96.8 % | non_unate table holds the other sense |
+| FAx1 | R | A to SN (negative) | cell_fall | 6 6 | 320 | 46.08 | 484.41 | 966.15 | +481.74 | +99.4 % | non_unate table holds the other sense |
+| FAx1 | R | A to SN (negative) | cell_fall | 5 6 | 160 | 46.08 | 447.31 | 925.90 | +478.60 | +107.0 % | non_unate table holds the other sense |
+| FAx1 | R | CI to SN (negative) | cell_fall | 5 6 | 160 | 46.08 | 454.93 | 932.58 | +477.66 | +105.0 % | non_unate table holds the other sense |
+| FAx1 | R | A to SN (negative) | cell_fall | 4 6 | 80 | 46.08 | 428.79 | 904.88 | +476.08 | +111.0 % | non_unate table holds the other sense |
+| FAx1 | R | A to SN (negative) | cell_fall | 3 6 | 40 | 46.08 | 419.54 | 894.37 | +474.83 | +113.2 % | non_unate table holds the other sense |
+| FAx1 | R | CI to SN (negative) | cell_fall | 4 6 | 80 | 46.08 | 432.70 | 907.13 | +474.43 | +109.6 % | non_unate table holds the other sense |
+| FAx1 | R | B to SN (negative) | cell_fall | 4 6 | 80 | 46.08 | 424.59 | 898.67 | +474.08 | +111.7 % | non_unate table holds the other sense |
+| FAx1 | R | A to SN (negative) | cell_fall | 2 6 | 20 | 46.08 | 414.94 | 888.84 | +473.90 | +114.2 % | non_unate table holds the other sense |
+| FAx1 | R | A to SN (negative) | cell_fall | 1 6 | 10 | 46.08 | 412.62 | 885.91 | +473.29 | +114.7 % | non_unate table holds the other sense |
+| FAx1 | R | CI to SN (negative) | cell_fall | 3 6 | 40 | 46.08 | 421.62 | 894.46 | +472.85 | +112.1 % | non_unate table holds the other sense |
 | FAx1 | R | A to SN (negative) | cell_fall | 0 6 | 5 | 46.08 | 411.39 | 884.12 | +472.73 | +114.9 % | non_unate table holds the other sense |
-| FAx1 | R | CI to SN (negative) | cell_fall | 2 6 | 20 | 46.08 | 416.12 | 888.17 | +472.06 | +113.4 % | non_unate table holds the other sense |
+| FAx1 | R | CI to SN (negative) | cell_fall | 2 6 | 20 | 46.08 | 416.11 | 888.17 | +472.06 | +113.4 % | non_unate table holds the other sense |
 | FAx1 | R | CI to SN (negative) | cell_fall | 1 6 | 10 | 46.08 | 413.37 | 885.15 | +471.78 | +114.1 % | non_unate table holds the other sense |
 | FAx1 | R | CI to SN (negative) | cell_fall | 0 6 | 5 | 46.08 | 412.01 | 883.36 | +471.35 | +114.4 % | non_unate table holds the other sense |
 | FAx1 | R | B to SN (negative) | cell_fall | 3 6 | 40 | 46.08 | 417.58 | 885.52 | +467.94 | +112.1 % | non_unate table holds the other sense |
-| FAx1 | R | B to SN (negative) | cell_fall | 2 6 | 20 | 46.08 | 413.95 | 879.26 | +465.31 | +112.4 % | non_unate table holds the other sense |
-| FAx1 | R | B to SN (negative) | cell_fall | 1 6 | 10 | 46.08 | 411.94 | 876.01 | +464.07 | +112.7 % | non_unate table holds the other sense |
+| FAx1 | R | B to SN (negative) | cell_fall | 2 6 | 20 | 46.08 | 413.94 | 879.26 | +465.33 | +112.4 % | non_unate table holds the other sense |
+| FAx1 | R | B to SN (negative) | cell_fall | 1 6 | 10 | 46.08 | 411.94 | 876.01 | +464.08 | +112.7 % | non_unate table holds the other sense |
 
 ## Shipped-table audit
 
