@@ -155,5 +155,5 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - T6
      - A step check that bounds internal energy at 0.5 % of the entry fails on near-zero entries, and the energy of INVx1 R at 5 ps into 46.08 fF fell 2.8 % at a 1 ps step while its delay moved 0.1 ps.
      - medium
-     - Energy is bounded at 0.5 % of the entry or 0.5 % of the table's largest entry, whichever is larger. The supply and input charges are integrated in the deck by a capacitor with the circuit's own integration method, and the load's charge is its capacitance times its swing, so the energy no longer depends on the step: AOI22xp5 R, A1 to rising Y at 5 ps and 23.04 fF, read 0.46560 fJ at the deck's 2.3 ps step and 0.46558 fJ at a fixed 0.0625 ps step.
+     - Energy is bounded at 0.5 % of the entry or 0.5 % of the largest entry of its table among the points checked, whichever is larger. The supply and input charges are integrated in the deck by a capacitor with the circuit's own integration method, and the load's charge is its capacitance times its swing, so the energy no longer depends on the step: AOI22xp5 R, A1 to rising Y at 5 ps and 23.04 fF, read 0.46560 fJ at the deck's 2.3 ps step and 0.46558 fJ at a fixed 0.0625 ps step.
      - ``tests/step_check.test`` (the bounds just either side), and ``make step-check SET=full`` (every side state of the R flavour at its four corners and centre, in ``reports/step-check-tt0p70-R.md``).

@@ -378,8 +378,8 @@ test findings-7.2 {a comparison that does not fit the kit's grid fails} -body {
 } -returnCodes error -match glob -result {*holds 1 by 1 entries, the kit's table 2 by 2}
 
 # one finding worked by hand from the two Liberty files: NAND2xp5 R, A to Y,
-# cell_rise at 320 ps and 23.04 fF reads 248.239 ps in Ervolt's sample library
-# and 263.09 ps in the kit's, so +14.851 ps, +5.983 % of 248.239, past 12.41 ps
+# cell_rise at 320 ps and 23.04 fF reads 248.231 ps in Ervolt's sample library
+# and 263.09 ps in the kit's, so +14.859 ps, +5.986 % of 248.231, past 12.41 ps
 test findings-8.1 {a finding agrees with a hand calculation from both Liberty tables} -body {
     set own_cell [::ervolt::liberty::cell [file join $::ervolt::root lib ervolt_R_tt0p70.lib] NAND2xp5_ASAP7_75t_R]
     set kit_cell [::ervolt::liberty::cell [::ervolt::kit::liberty_file NAND2xp5 R] NAND2xp5_ASAP7_75t_R]
@@ -405,6 +405,6 @@ test findings-8.1 {a finding agrees with a hand calculation from both Liberty ta
     dict with finding {
         list $row $column $own $kit $slew $load [format %.3f $picoseconds] [format %.3f $percent]
     }
-} -result {6 6 248.239 263.09 320 23.04 14.851 5.983}
+} -result {6 6 248.231 263.09 320 23.04 14.859 5.986}
 
 cleanupTests

@@ -291,14 +291,14 @@ The old step of a 25th of the ramp, at most 2 ps, did not meet these bounds wher
 
 ### Findings against the shipped tables
 
-The full-set findings were written by `bin/ervolt findings -set full -audit kit` at commit 715a800, from the kit comparison of a full-set sign-off run of 20 December 2026 (`make SET=full` at commit 5bf0de1, whose characterisation sources are unchanged since but for two new procedures in `kit.tcl`; SIGNOFF OPEN, with the `reference` and `arcs` checks passed). `reports/findings-tt0p70.md` is that report. The sample figures come from a sample sign-off run of the same day, read by `make findings`.
+The full-set findings were written by `bin/ervolt findings -set full -audit kit` at commit c5408cb, from the kit comparison of the full-set sign-off run above (SIGNOFF OPEN, with the `reference` and `arcs` checks passed). `reports/findings-tt0p70.md` is that report. The sample figures come from the sample sign-off run of the same commit, read by `make findings`.
 
 | Figure | Full set | Sample | Bound |
 |---|---|---|---|
-| median absolute error against the shipped tables, R / L / SL | 2.77 % / 2.26 % / 2.04 % (12,544 entries each) | 2.85 % / 2.36 % / 2.15 % (2,940 / 3,920 / 5,880 entries) | 25 % per flavour |
-| findings, with the tables that hold them, R / L / SL | 1,669 (161) / 1,052 (117) / 1,348 (144) | 367 (36) / 313 (36) / 587 (66) | none (a finding is not a gate) |
+| median absolute error against the shipped tables, R / L / SL | 2.84 % / 2.27 % / 2.02 % (12,544 entries each) | 2.86 % / 2.31 % / 2.13 % (2,940 / 3,920 / 5,880 entries) | 25 % per flavour |
+| findings, with the tables that hold them, R / L / SL | 1,772 (172) / 1,069 (123) / 1,363 (147) | 381 (38) / 319 (36) / 610 (66) | none (a finding is not a gate) |
 
-The largest findings are in the SN tables of FAx1. The kit times A, B and CI to SN with one `non_unate` arc whose cell_fall table holds the slower, positive-unate state, so against Ervolt's negative-unate default its median error is +88 to +109 % over the nine tables (FAx1 R, CI to SN at 320 ps and 46.08 fF: 982.9 ps shipped, 499.6 ps in Ervolt's table, which `signoff` confirmed in ngspice). The audit of the whole kit (24 TT files of the three flavours) found no timing sense that disagrees with its function (15,249 arcs checked), 30 arcs related to an output pin (CON to SN of FAx1 and HAxp5), 1 row whose transition falls as load grows (OAI31xp67 SL, A3 to Y, by 0.26 %), 15,369 delay columns that fall as slew grows, and 107,000 transition columns that fall as slew grows, 97,367 of them by less than 0.1 %.
+The largest findings are in the SN tables of FAx1. The kit times A, B and CI to SN with one `non_unate` arc whose cell_fall table holds the slower, positive-unate state, so against Ervolt's negative-unate default its entries at the largest load are about twice Ervolt's (FAx1 R, CI to SN at 320 ps and 46.08 fF: 982.9 ps shipped, 499.6 ps in Ervolt's table, +96.8 %). The audit of the whole kit (24 TT files of the three flavours) found no timing sense that disagrees with its function (15,249 arcs checked), 30 arcs related to an output pin (CON to SN of FAx1 and HAxp5), 1 row whose transition falls as load grows (OAI31xp67 SL, A3 to Y, by 0.26 %), 15,369 delay columns that fall as slew grows, and 107,000 transition columns that fall as slew grows, 97,367 of them by less than 0.1 %.
 
 ### Device sweeps and numerics
 
