@@ -151,6 +151,39 @@ test simulate-1.2 {a window that settles at the last allowed doubling passes} -s
     set ::ervolt::characterise::max_doublings $saved
 } -result {4.804e-10 4.804e-10 1 1 0}
 
+# Step refinement
+
+test simulate-1.3 {an edge run at a step too long for its output edge is run again at a 50th of its transition} -setup {
+    # a first step of 5 ps puts only a few steps on INVx1's 20 ps edge
+    ::simulate_test::wrap_timing {dict set timing step 5e-12}
+} -body {
+    set folder [::simulate_test::folder runs refined_step]
+    set results [::ervolt::characterise::run_state [::simulate_test::inverter_spec] {20} {2.88} \
+        $folder transients]
+    set rerun [::ervolt::util::read_file [file join $folder input_rise retry1 deck.sp]]
+    regexp -line {^tran (\S+)} $rerun -> step
+    set transition [dict get $results p0_0 fall transition]
+    ::simulate_test::note "rerun step [format %.4f [expr {$step * 1e12}]] ps for a\
+        [format %.3f [expr {$transition * 1e12}]] ps falling transition"
+    # the rerun step comes from the transition read at the coarse step, within a few % of the final one
+    list $transients [expr {abs($step - $transition / 50.0) < 0.1 * $step}]
+} -cleanup {
+    ::simulate_test::restore_timing
+} -result {4 1}
+
+test simulate-1.4 {an edge still coarse past the last refinement fails naming the point} -setup {
+    set saved $::ervolt::characterise::max_refinements
+    set ::ervolt::characterise::max_refinements 0
+    ::simulate_test::wrap_timing {dict set timing step 5e-12}
+} -body {
+    ::ervolt::characterise::run_state [::simulate_test::inverter_spec] {20} {2.88} \
+        [::simulate_test::folder runs refined_limit]
+} -cleanup {
+    ::simulate_test::restore_timing
+    set ::ervolt::characterise::max_refinements $saved
+} -returnCodes error -result {ervolt: INVx1_ASAP7_75t_R A->Y at tt0p70 point p0_0 input rise (slew 20 ps,\
+    load 2.88 fF): output edge still has fewer than 40 steps after 0 refinements}
+
 # Delay and temperature
 
 test simulate-2.1 {NAND2xp5 SL A to falling Y at 320 ps and 0.36 fF keeps its negative delay} -body {

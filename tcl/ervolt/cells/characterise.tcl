@@ -14,52 +14,55 @@ namespace eval ::ervolt::characterise {
     variable tstart 10e-12
 }
 
-# Decide one edge of one point from its measures: ok, unsettled, or an error.
-proc ::ervolt::characterise::judge_point {values problems spec point edge} {
+# Check every output of one edge at its rails: at its start rail when the
+# ramp starts, or fail, and at its end rail at the window's end, or return 0.
+proc ::ervolt::characterise::settled {values problems spec levels where} {
     variable settle_share
-    variable min_transition
-    variable least_edge_steps
     set vdd [dict get $spec vdd]
-    set label [dict get $point label]
-    set where "[dict get $spec label] point $label input $edge\
-        (slew [dict get $point slew] ps, load [dict get $point load] fF)"
-    set levels [::ervolt::deck::edge_levels $spec $edge]
-    set output [string tolower [dict get $spec output]]
+    set tolerance [expr {$settle_share * $vdd}]
+    set pins [list [dict get $spec output] {*}[dict keys [dict get $spec other_after]]]
 
     # every output at its rail when the ramp starts, before any is judged settled
-    set pins [dict create $output [dict get $spec output]]
-    foreach pin [dict keys [dict get $spec other_after]] {
-        dict set pins [string tolower $pin] $pin
-    }
-    set others [lrange [dict keys $pins] 1 end]
-    set tolerance [expr {$settle_share * $vdd}]
-    foreach node [concat [list $output] $others] {
-        set names [expr {$node eq $output ? {v0 v1} : [list o0_$node o1_$node]}]
+    foreach pin $pins index [lsearch -all $pins *] {
+        set node [string tolower $pin]
+        set names [expr {$index == 0 ? {v0 v1} : [list o0_$node o1_$node]}]
+        set which [expr {$index == 0 ? "output" : "output $pin"}]
+        set of [expr {$index == 0 ? "" : " of output $pin"}]
         foreach name $names {
             if {![dict exists $values $name]} {
-                set of [expr {$node eq $output ? "" : " of output [dict get $pins $node]"}]
                 error "ervolt: $where: measure $name$of missing ([join $problems {; }])"
             }
         }
-        set start [expr {[dict get $levels before $node] * $vdd}]
         set value [dict get $values [lindex $names 0]]
-        if {abs($value - $start) > $tolerance} {
-            set which [expr {$node eq $output ? "output" : "output [dict get $pins $node]"}]
+        if {abs($value - [dict get $levels before $node] * $vdd) > $tolerance} {
             error "ervolt: $where: $which is at [format %.4g $value] V, not at its rail,\
                 when the input ramp starts"
         }
     }
 
-    # every output settled at its rail at the window's end
-    foreach node [concat [list $output] $others] {
-        set name [expr {$node eq $output ? "v1" : "o1_$node"}]
+    # every output at its other rail at the window's end
+    foreach pin $pins index [lsearch -all $pins *] {
+        set node [string tolower $pin]
+        set name [expr {$index == 0 ? "v1" : "o1_$node"}]
         if {abs([dict get $values $name] - [dict get $levels after $node] * $vdd) > $tolerance} {
-            return [dict create status unsettled]
+            return 0
         }
     }
-    set start [expr {[dict get $levels before $output] * $vdd}]
-    set end [expr {[dict get $levels after $output] * $vdd}]
+    return 1
+}
 
+# Decide one edge of one point from its measures: ok, unsettled, coarse
+# (with the step to run it again at), or an error.
+proc ::ervolt::characterise::judge_point {values problems spec point edge} {
+    variable min_transition
+    variable least_edge_steps
+    set vdd [dict get $spec vdd]
+    set where "[dict get $spec label] point [dict get $point label] input $edge\
+        (slew [dict get $point slew] ps, load [dict get $point load] fF)"
+    set levels [::ervolt::deck::edge_levels $spec $edge]
+    if {![settled $values $problems $spec $levels $where]} {
+        return [dict create status unsettled]
+    }
     foreach name [::ervolt::deck::measure_names $spec] {
         if {![dict exists $values $name]} {
             error "ervolt: $where: measure $name failed ([join $problems {; }])"
@@ -85,15 +88,18 @@ proc ::ervolt::characterise::judge_point {values problems spec point edge} {
         return [dict create status coarse \
             step [expr {$transition / $::ervolt::deck::edge_steps}]]
     }
+
     # Each load is linear, so its charge is its capacitance times its swing.
     set farad [expr {[dict get $point load] * 1e-15}]
+    set output [string tolower [dict get $spec output]]
     set charges [dict create $output [expr {$farad * ([dict get $values v1] - [dict get $values v0])}]]
     foreach pin [dict keys [dict get $spec other_after]] {
         set node [string tolower $pin]
         dict set charges $node [expr {$farad * ([dict get $values o1_$node] - [dict get $values o0_$node])}]
     }
     set unit $::ervolt::deck::integrator_charge
-    return [dict create status ok direction [expr {$end > $start ? "rise" : "fall"}] \
+    set rises [expr {[dict get $levels after $output] > [dict get $levels before $output]}]
+    return [dict create status ok direction [expr {$rises ? "rise" : "fall"}] \
         delay $delay transition $transition \
         supply_energy [expr {-$vdd * $unit * [dict get $values e]}] \
         input_charge [expr {-$unit * [dict get $values q]}] load_charges $charges \
@@ -112,15 +118,42 @@ proc ::ervolt::characterise::grid_points {slews loads {pairs ""}} {
     return $pairs
 }
 
-# Run one edge of one arc and side state over the given points, doubling
-# windows that do not settle and shortening steps that are coarse for the edge. Returns label -> result, and adds the
-# transients run, reruns included, to countVar.
-proc ::ervolt::characterise::run_edge {spec slews loads pairs edge folder countVar} {
+# A point waiting to run: its window, step and counts, failing past a count.
+# An entry is {i j doublings refinements step}, with an empty step for the deck's.
+proc ::ervolt::characterise::edge_point {spec slews loads label entry edge} {
     variable max_doublings
     variable max_refinements
     variable least_edge_steps
+    lassign $entry i j doublings refinements step
+    set where "[dict get $spec label] point $label input $edge (slew [lindex $slews $i] ps,\
+        load [lindex $loads $j] fF)"
+    if {$refinements > $max_refinements} {
+        error "ervolt: $where: output edge still has fewer than $least_edge_steps steps\
+            after $max_refinements refinements"
+    }
+    if {$doublings > $max_doublings} {
+        error "ervolt: $where: output did not settle after $max_doublings window doublings"
+    }
+    set timing [::ervolt::deck::point_timing [lindex $slews $i] [lindex $loads $j] \
+        [dict get $spec vdd] $doublings \
+        [expr {([dict get $spec upper_pct] - [dict get $spec lower_pct]) / 100.0}] \
+        [dict get $spec derate] [dict get $spec largest_load]]
+    if {[dict exists $spec step_override]} {
+        dict set timing step [{*}[dict get $spec step_override] [dict get $timing ramp]]
+    } elseif {$step ne ""} {
+        dict set timing step $step
+    }
+    return [dict merge $timing [dict create label $label i $i j $j \
+        slew [lindex $slews $i] load [lindex $loads $j] doublings $doublings \
+        refinements $refinements]]
+}
+
+# Run one edge of one arc and side state over the given points, doubling
+# windows that do not settle and shortening steps that are coarse for the
+# output edge. Returns label -> result, and adds the transients run, reruns
+# included, to countVar.
+proc ::ervolt::characterise::run_edge {spec slews loads pairs edge folder countVar} {
     upvar 1 $countVar transients
-    set vdd [dict get $spec vdd]
     set waiting {}
     foreach pair $pairs {
         lassign $pair i j
@@ -130,32 +163,7 @@ proc ::ervolt::characterise::run_edge {spec slews loads pairs edge folder countV
     set results {}
     set session 0
     while {[dict size $waiting]} {
-        set points {}
-        dict for {label entry} $waiting {
-            lassign $entry i j doublings refinements step
-            if {$refinements > $max_refinements} {
-                error "ervolt: [dict get $spec label] point $label input $edge (slew [lindex $slews $i] ps,\
-                    load [lindex $loads $j] fF): output edge still has fewer than\
-                    $least_edge_steps steps after $max_refinements refinements"
-            }
-            if {$doublings > $max_doublings} {
-                error "ervolt: [dict get $spec label] point $label input $edge (slew [lindex $slews $i] ps,\
-                    load [lindex $loads $j] fF): output did not settle after $max_doublings\
-                    window doublings"
-            }
-            set timing [::ervolt::deck::point_timing [lindex $slews $i] [lindex $loads $j] \
-                $vdd $doublings [expr {([dict get $spec upper_pct] - [dict get $spec lower_pct]) / 100.0}] \
-                [dict get $spec derate] [dict get $spec largest_load]]
-            if {[dict exists $spec step_override]} {
-                dict set timing step [{*}[dict get $spec step_override] [dict get $timing ramp]]
-            } elseif {$step ne ""} {
-                dict set timing step $step
-            }
-            lappend points [dict merge $timing [dict create label $label i $i j $j \
-                slew [lindex $slews $i] load [lindex $loads $j] doublings $doublings \
-                refinements $refinements]]
-        }
-
+        set points [lmap {label entry} $waiting {edge_point $spec $slews $loads $label $entry $edge}]
         set run_folder [file join $folder input_$edge]
         if {$session} {
             set run_folder [file join $run_folder retry$session]
@@ -165,6 +173,7 @@ proc ::ervolt::characterise::run_edge {spec slews loads pairs edge folder countV
         set measured [::ervolt::ngspice::points $log]
         incr transients [llength $points]
 
+        # judge each point; an unsettled one doubles its window, a coarse one takes a shorter step
         set waiting {}
         foreach point $points {
             set label [dict get $point label]
@@ -175,15 +184,19 @@ proc ::ervolt::characterise::run_edge {spec slews loads pairs edge folder countV
                 [dict get $measured $label problems] $spec $point $edge]
             set entry [list [dict get $point i] [dict get $point j] [dict get $point doublings] \
                 [dict get $point refinements] [dict get $point step]]
-            if {[dict get $verdict status] eq "unsettled"} {
-                lset entry 2 [expr {[dict get $point doublings] + 1}]
-                dict set waiting $label $entry
-            } elseif {[dict get $verdict status] eq "coarse"} {
-                lset entry 3 [expr {[dict get $point refinements] + 1}]
-                lset entry 4 [dict get $verdict step]
-                dict set waiting $label $entry
-            } else {
-                dict set results $label $verdict
+            switch -- [dict get $verdict status] {
+                unsettled {
+                    lset entry 2 [expr {[dict get $point doublings] + 1}]
+                    dict set waiting $label $entry
+                }
+                coarse {
+                    lset entry 3 [expr {[dict get $point refinements] + 1}]
+                    lset entry 4 [dict get $verdict step]
+                    dict set waiting $label $entry
+                }
+                default {
+                    dict set results $label $verdict
+                }
             }
         }
         incr session

@@ -278,7 +278,7 @@ The full set took 7 min 24 s (444 s) of wall time on this machine's 8 cores, aga
 
 ### Time step
 
-`make step-check SET=full` ran every side state of the R flavour at 0.70 V at its four corner points and its centre, at the deck's step and at a fixed step of a hundredth of the ramp (0.0125 to 0.5 ps), each edge from DC. `reports/step-check-tt0p70-R.md` is its report, written at commit c5408cb. Every comparison was within its bound.
+`make step-check SET=full` ran every side state of the R flavour at 0.70 V at its four corner points and its centre, at the deck's step and at a fixed step of a hundredth of the ramp (0.0125 to 0.5 ps), each edge from DC. `reports/step-check-tt0p70-R.md` is its report, from results of commit c5408cb. Every comparison was within its bound. CI does not run the step check, which takes 26 CPU minutes. On every landing, `tests/simulate.test` compares one INVx1 R point with the fine step instead.
 
 | Figure | Worst share of its bound | Where | Bound |
 |---|---|---|---|
