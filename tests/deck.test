@@ -303,12 +303,12 @@ test deck-5.9 {each point sets its ramp and load, resets, then runs its tran} -b
 } -result {{alterparam alterparam reset tran} {alterparam alterparam reset tran} {alterparam alterparam reset tran}}
 
 test deck-5.10 {the judge's measures are the output's levels, crossings and two charges} -body {
-    ::ervolt::deck::measure_names $::deck_test::spec
+    ::ervolt::deck::measure_names
 } -result {v0 v1 m l u e q}
 
 test deck-5.11 {each point measures every name the judge reads once} -body {
     set text [::deck_test::arc fall]
-    set names [concat [::ervolt::deck::measure_names $::deck_test::spec] o0_con o1_con]
+    set names [concat [::ervolt::deck::measure_names] o0_con o1_con]
     lmap label {p0_0 p0_1 p1_0} {
         set lines [::deck_test::block $text $label]
         lmap name $names {llength [::deck_test::lines_matching $lines "^meas tran ${label}_$name "]}

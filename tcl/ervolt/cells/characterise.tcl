@@ -63,7 +63,7 @@ proc ::ervolt::characterise::judge_point {values problems spec point edge} {
     if {![settled $values $problems $spec $levels $where]} {
         return [dict create status unsettled]
     }
-    foreach name [::ervolt::deck::measure_names $spec] {
+    foreach name [::ervolt::deck::measure_names] {
         if {![dict exists $values $name]} {
             error "ervolt: $where: measure $name failed ([join $problems {; }])"
         }

@@ -162,7 +162,7 @@ proc ::ervolt::deck::point_lines {label point spec} {
     return [join $lines \n]
 }
 
-proc ::ervolt::deck::measure_names {spec} {
+proc ::ervolt::deck::measure_names {} {
     return {v0 v1 m l u e q}
 }
 
