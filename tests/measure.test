@@ -350,6 +350,9 @@ test measure-4.2 {timestep too small fails even inside a point} -body {
 } -returnCodes error -result {ervolt: INVx1 case: ngspice reported 'doAnalyses: TRAN:  Timestep too small;\
     initial timepoint: trouble with node "x0.n_m1_g"', see run/ngspice.log}
 
+# The singular-matrix and gmin-stepping lines of this case were written into a
+# real log, because no deck of this project produced a singular matrix that
+# gmin stepping then resolved.
 test measure-4.3 {a singular matrix that gmin stepping resolved passes} -body {
     ::ervolt::ngspice::check_errors [::measure_test::case_text ngspice_singular_gmin.out] \
         {INVx1 case} run/ngspice.log

@@ -274,7 +274,7 @@ The full set was characterised with `make SET=full` and signed off with `signoff
 
 Before every edge started from its own DC state (commit a7e631e), FAx1's tables sat below `signoff`'s runs at grid points: R -3.47 % (CI to SN rising with A and B high, -1.34 ps) and L -5.26 % (A to SN, negative default arc). They now lie within 0.5 % of them. The largest change of any entry was in FAx1's SN transitions, whose second edge had started from the state that the first left (FAx1 R, CI to falling SN with B high and A low, at 5 ps and 1.44 fF: 67.48 ps before, 33.91 ps now).
 
-The full set took 7 min 24 s (444 s) of wall time on this machine's 8 cores, against 54 min 37 s (3,277 s) of CPU time, so the wall time is 1.08 times the CPU time over 8 (bound 1.3). The code before this change, built the same day on the same machine, took 8 min 12 s (492 s) of wall time and 58 min 57 s (3,537 s) of CPU time. One flavour of FAx1 took 11 to 15 CPU minutes, and the sample 607 CPU seconds. `.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 8 min 18 s (498 s) at commit 886982d, with the device sweeps, the findings and the audit of the sample's kit files (bound 15 minutes at one corner).
+The full set took 7 min 24 s (444 s) of wall time on this machine's 8 cores, against 54 min 37 s (3,277 s) of CPU time, so the wall time is 1.08 times the CPU time over 8 (bound 1.3). The code before this change, built the same day on the same machine, took 8 min 12 s (492 s) of wall time and 58 min 57 s (3,537 s) of CPU time. One flavour of FAx1 took 11 to 15 CPU minutes, and the sample 607 CPU seconds. `.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 9 min 0 s (540 s) at commit ae7f206, with the device sweeps, the findings and the audit of the sample's kit files (bound 15 minutes at one corner). It was 8 min 18 s (498 s) at commit 886982d, before each edge ran in its own transient.
 
 ### Time step
 
