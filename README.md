@@ -95,7 +95,7 @@ A cell in one flavour at one supply is characterised by several make jobs, so th
 
 Each side-state job prints, at its end, the grid points it had to produce, their edges (two a point: the input rises, the input falls) and the transients it ran, reruns after a doubled window or at a shorter step included. One transient measures one edge of a grid point from its own DC state, so the floor is 1.0 transient per edge. The fragment holds the cell's sums, and `bin/ervolt runs SET CORNER...` (or `make runs`) adds them up over a set, one row per corner.
 
-Each deck sets `.temp` to the corner's temperature (ngspice's default is 27 C) and runs with `.option klu method=gear` and a `.nodeset` of the outputs from the logic state. The header carries no `normalized_driver_waveform`, so OpenSTA and `signoff` apply the same straight ramp as the decks.
+Each deck sets `.temp` to the corner's temperature (ngspice's default is 27 C) and runs with `.option klu method=gear` and a `.nodeset` of the outputs from the logic state before the edge. The header carries no `normalized_driver_waveform`, so OpenSTA and `signoff` apply the same straight ramp as the decks.
 
 ### When a job fails
 
