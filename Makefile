@@ -61,13 +61,27 @@ SWEEP_SOURCES := $(addprefix tcl/ervolt/,kit.tcl util.tcl ngspice.tcl cells/netl
 	templates/device_sweep.sp
 SWEEP_FILES := nmos.training.sweep nmos.heldout.sweep pmos.training.sweep pmos.heldout.sweep
 SWEEPS := $(foreach flavour,$(FLAVOURS),$(addprefix build/devices/$(flavour)/,$(SWEEP_FILES)))
-devices: build/reports/devices-sweeps.md
+devices: build/reports/devices-sweeps.md build/reports/devices.md
 
 $(addprefix build/devices/%/,$(SWEEP_FILES)): $(SWEEP_SOURCES)
 	$(ERVOLT) sweep $*
 
 build/reports/devices-sweeps.md: $(SWEEPS) tcl/ervolt/devices/sweep_study.tcl
 	$(ERVOLT) sweep-report $@
+
+# device fits: R chooses its terms, and L and SL are fitted on them
+FIT_SOURCES := $(addprefix tcl/ervolt/,numerics.tcl devices/surface.tcl devices/fit.tcl devices/model.tcl)
+FITS := $(foreach flavour,$(FLAVOURS),build/devices/$(flavour)/fit.tcl)
+build/devices/R/fit.tcl: build/devices/R/nmos.training.sweep build/devices/R/pmos.training.sweep \
+		build/reports/devices-sweeps.md $(FIT_SOURCES)
+	$(ERVOLT) fit R
+
+build/devices/%/fit.tcl: build/devices/%/nmos.training.sweep build/devices/%/pmos.training.sweep \
+		build/devices/R/fit.tcl
+	$(ERVOLT) fit $*
+
+build/reports/devices.md: $(FITS) $(SWEEPS) tcl/ervolt/devices/gates.tcl tcl/ervolt/devices/device_report.tcl
+	$(ERVOLT) device-report $@
 
 JOB_RULES := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(foreach cell,$(call cells_of,$(flavour)),build/cells/$(corner)/$(flavour)/$(cell)/jobs.mk)))
 ifeq ($(filter test clean fault-build runs report findings devices build/venv/ready,$(MAKECMDGOALS)),)

@@ -20,13 +20,13 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 2
      - A log Id fit in tanh(Vds/2Vt) and a polynomial in Vds² misses by 22 % and 0.11 decades at held-out points of nmos_rvt.
      - high
-     - Fit P(u, w) with w = sqrt(Vds² + (2Vt)²), proved on the R sweep against numpy first. The basis and its derivative in Vgs are built and checked against numpy on a slice of the R sweep. The fit and its held-out gates are not built yet.
-     - ``tests/surface.test`` (the basis against numpy's Legendre functions, the derivative against a finite difference), ``tests/slice.test`` (77 terms with gm/Id rows on the R nmos slice against numpy and scikit-learn). The form's gates are pending (device fit).
+     - Fit P in w = sqrt(Vds² + (2Vt)²), proved on the R sweep against numpy first. On the full R sweep the plan's basis (degree 10 in u, 6 in w, 77 terms) still missed with every term (nmos 4.79 %, 0.0249 decades, gm/Id 7.55 %), so the basis was widened to degree 16 and 10, and u was sheared to v = u + (w - 2Vt)/2, whose biases fill a rectangle. L and SL are fitted on the R terms and every lower v degree of each. The forms tried are in the README (Device fits).
+     - ``tests/surface.test`` (the basis against numpy's Legendre functions, the derivative against a finite difference), ``tests/slice.test`` (the fit's system on the R nmos slice against numpy and scikit-learn), and the gates ``devices_R``, ``devices_L`` and ``devices_SL`` in every ``signoff run``.
    * - 3
      - Sweeping Vds to -0.70 V gives 42 held-out points of negative gm/Id, where a 5 % bound cannot hold, and mirror pairs leak across folds.
      - high
-     - The training sweep takes Vds from 0.02 V and the held-out sweep from 0.01 V, one sign only (negative for the p device). The symmetry is proved by a swap test on the fit and one swapped ngspice run, which are not built yet.
-     - ``tests/sweep.test`` (sweep-1.1 and 1.2: the grids; sweep-1.7: the p device swept with negative Vgs and Vds only). The swap tests are pending (device symmetry).
+     - The training sweep takes Vds from 0.02 V and the held-out sweep from 0.01 V, one sign only (negative for the p device). The symmetry is proved by a swap test on the fit and one swapped ngspice run.
+     - ``tests/sweep.test`` (sweep-1.1 and 1.2: the grids; sweep-1.7: the p device swept with negative Vgs and Vds only), ``tests/fit.test`` (fit-2.3: the fit's Id turns sign with the same magnitude at 50 biases; fit-2.7: nmos_rvt in ngspice with drain and source swapped, read at the node held high, against the fit at four biases).
    * - 4
      - The fault that gives SL the R devices edited the flavour table, which netlist preparation never read, so the fault went uncaught.
      - high
@@ -81,12 +81,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - With the default ``abstol`` of 1e-12 A, drain currents near 1e-11 A are noise, and the fit scores 0.0156 decades against 0.0059 with tight tolerances.
      - high
      - The sweeps run with ``abstol=1e-16``, ``reltol=1e-6`` and ``gmin=1e-15``.
-     - ``tests/sweep.test`` (sweep-1.7: the options of the sweep deck; sweep-2.2: a sweep point equals a separate ``.op`` run within 1e-5). The held-out log gate is pending (device gates).
+     - ``tests/sweep.test`` (sweep-1.7: the options of the sweep deck; sweep-2.2: a sweep point equals a separate ``.op`` run within 1e-5), and ``log_id_worst_dec`` of the device gates in every ``signoff run``.
    * - 15
      - A value-only fit misses the 5 % gm/Id bound at 114 of 1,225 held-out points, and about 30 misses remain at Vgs of 0.03 V or less, where GIDL is 12 % of the drain current.
      - high
-     - gm/Id rows join the least squares, and the choice of reference current is made by measured noise. Not built yet.
-     - Pending (device extraction).
+     - gm/Id rows join the least squares, each divided by its own gm/Id. The reference is chosen by measured noise (row W1), and Id and gm/Id are scored on the drain terminal current. With the AC reference and the fit kept, the worst held-out gm/Id error is at Vds = 0.01 V, below the training grid, and no point misses.
+     - ``gm_over_id_worst_pct`` of the device gates in every ``signoff run``, ``tests/fit.test`` (fit-2.4: the fit's gm/Id against a difference of its own Id), and ``tests/sweep.test`` (sweep-2.5: the ±1, ±2 and ±5 mV differences against the AC reference).
    * - 16
      - FAx1 R and L stopped in their first arc (A to CON, side state 0) with "Timestep too small" at 10 to 60 fs, "trouble with node x0.n_m6_d", on the first point of the 10 ps slew. The kit's parasitic networks hold two 1e-5 Ω resistors in FAx1, whose conductance left every operating point to dynamic gmin stepping, and its inexact solution stalled the first time steps.
      - high
@@ -105,8 +105,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R2
      - If the Id gate is scored against the model's channel current, a fit that matches the channel current exactly still misses the drain current by 0.056 decades at Vgs 0.01 V and Vds 0.49 V, where GIDL is 12 % of it, and the gate passes.
      - high
-     - The sweeps record the drain terminal current, and beside it the model's channel current, GIDL and gate currents, whose shares ``reports/devices-sweeps.md`` gives (GIDL up to 36 % of the nmos_rvt drain current at Vgs 0 V and Vds 0.70 V). The Id and gm/Id gates are always scored against the drain terminal current. If a channel form misses, a fitted leakage term that keeps the sign change on swapping is added. The fit and gates are not built yet.
-     - ``tests/sweep.test`` (sweep-2.2: the swept current equals the terminal current of an ``.op`` run). The gates are pending (device gates).
+     - The sweeps record the drain terminal current, and beside it the model's channel current, GIDL and gate currents, whose shares ``reports/devices-sweeps.md`` gives (GIDL up to 36 % of the nmos_rvt drain current at Vgs 0 V and Vds 0.70 V). The Id and gm/Id gates are scored against the drain terminal current. The fit kept needs no separate leakage term: at the held-out point of largest non-channel share (nmos_rvt, Vgs 0.01 V, Vds 0.69 V) it carries that current (``reports/devices.md``).
+     - ``tests/sweep.test`` (sweep-2.2: the swept current equals the terminal current of an ``.op`` run), and the device gates in every ``signoff run``.
    * - R3
      - Grids chosen per corner: if one supply gains a slew that another does not, the interpolated corner and the 0.60 V scaling check pair entries at different slews, or find no partner.
      - medium
@@ -116,12 +116,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - nmos_rvt at Vgs 0.01 V: the ±1 mV difference of the terminal current gives gm/Id of 36.2 /V at Vds 0.53 V and 24.5 /V at 0.55 V in one sweep, so no fit can be within 5 % of both.
      - high
      - Every sweep point records the AC transconductance of the terminal current and the ±1, ±2 and ±5 mV differences. Their noise is measured, and the reference is chosen by rule (RMS noise below 1 % on every device, and agreement with the differences within 0.1 % in strong inversion). The AC reference was chosen, with RMS noise at most 0.091 % against 2.67 % for ±1 mV (``reports/devices-sweeps.md``).
-     - ``tests/sweep.test`` (sweep-2.3: the AC value against a ±5 mV difference of two ``.op`` runs), ``tests/sweep_study.test`` (the noise, the agreement and the choice at their limits), and ``make devices``.
+     - ``tests/sweep.test`` (sweep-2.3: the AC value against a ±5 mV difference of two ``.op`` runs), ``tests/sweep_study.test`` (the noise, the agreement and the choice at their limits), ``make devices``, and the gm/Id gates, which score against the chosen reference.
    * - W2
      - Three ``no_corners`` device benches run once per corner, several at once from the project root, so a bench that fits and writes ``build/devices/`` has five writers on one file.
      - medium
-     - ``make`` fits, and each bench simulates its held-out points in ``$SIGNOFF_DIR`` and scores the built model, writing nowhere else. Not built yet.
-     - Pending (device extraction).
+     - ``make`` fits and writes ``build/devices/FLAVOUR/fit.tcl``. Each bench (``bin/ervolt device-bench FLAVOUR``) sweeps the held-out biases in ``$SIGNOFF_DIR``, reads the fit that ``make`` wrote, and writes nowhere else.
+     - The device gates in every ``signoff run`` (each bench runs once per corner), and ``tests/fit.test`` (fit-3.8: the printed figures; fit-3.9: no ``$SIGNOFF_DIR`` fails).
    * - W3
      - Fusion chose η by 5 folds of at least 20 points, so it refused fewer than 100 points, and the curve could never reach fewer points than terms.
      - medium

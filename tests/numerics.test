@@ -347,7 +347,7 @@ test numerics-4.2 {fold errors and the curve agree with scikit-learn's} -body {
 test numerics-4.3 {a least error at the largest count tried is reported} -body {
     set result [::numerics_test::cross_validate numerics_kfold.txt 2]
     list [dict get $result count] [dict get $result at_largest]
-} -output "ervolt: cross-validation: the least error is at the largest count tried, 2 terms; more terms may fit better\n" \
+} -match glob -output "*ervolt: cross-validation: fold 5 of 5 scored\nervolt: cross-validation: the least error is at the largest count tried, 2 terms; more terms may fit better\n" \
     -result {2 1}
 
 test numerics-4.4 {the least count of the lowest error, in both orders and on a tie} -body {
@@ -374,7 +374,7 @@ test numerics-4.7 {rows given one point each are held together} -body {
     set target {1 1.1 2 2.1 2.9 3 4.2 4 5 5.1 5.8 6.2}
     set result [::ervolt::numerics::cross_validate $columns $target {} 3 9 2 {0 0 1 1 2 2 3 3 4 4 5 5}]
     list [llength [dict get $result folds]] [lsort -unique [lmap fold {0 1 2} {llength [lsearch -all [dict get $result folds] $fold]}]]
-} -output "ervolt: cross-validation: the least error is at the largest count tried, 2 terms; more terms may fit better\n" \
+} -match glob -output "*ervolt: cross-validation: fold 3 of 3 scored\nervolt: cross-validation: the least error is at the largest count tried, 2 terms; more terms may fit better\n" \
     -result {6 2}
 
 # Case files

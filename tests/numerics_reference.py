@@ -228,27 +228,27 @@ def cross_validate(matrix, target, weights, fold_of, k, terms):
 # surface basis
 
 def run_basis(case):
-    u_degree, w_degree = case["degrees"]
+    v_degree, w_degree = case["degrees"]
     thermal = BOLTZMANN * (case["temperature"] + KELVIN) / CHARGE
     points = np.array([point[1:] for point in case["points"]])
     for row, point in enumerate(case["points"]):
         if point[0] == "p":
             points[row] = np.abs(points[row])
     vgs, vds, current = points.T
-    u = vgs - vds / 2
     w = np.sqrt(vds ** 2 + (2 * thermal) ** 2)
-    umin, umax, wmin, wmax = u.min(), u.max(), w.min(), w.max()
-    u_scaled = 2 * (u - umin) / (umax - umin) - 1
+    v = vgs - vds / 2 + (w - 2 * thermal) / 2
+    vmin, vmax, wmin, wmax = v.min(), v.max(), w.min(), w.max()
+    v_scaled = 2 * (v - vmin) / (vmax - vmin) - 1
     w_scaled = 2 * (w - wmin) / (wmax - wmin) - 1
-    u_values = legendre.legvander(u_scaled, u_degree)
+    v_values = legendre.legvander(v_scaled, v_degree)
     w_values = legendre.legvander(w_scaled, w_degree)
-    u_slopes = np.array([legendre.legval(u_scaled, legendre.legder(np.eye(u_degree + 1)[i]))
-                         for i in range(u_degree + 1)]).T * (2 / (umax - umin))
+    v_slopes = np.array([legendre.legval(v_scaled, legendre.legder(np.eye(v_degree + 1)[i]))
+                         for i in range(v_degree + 1)]).T * (2 / (vmax - vmin))
     show("thermal", thermal)
-    show("range", umin, umax, wmin, wmax)
+    show("range", vmin, vmax, wmin, wmax)
     for point in range(len(points)):
-        show("value", *np.outer(u_values[point], w_values[point]).ravel())
-        show("derivative", *np.outer(u_slopes[point], w_values[point]).ravel())
+        show("value", *np.outer(v_values[point], w_values[point]).ravel())
+        show("derivative", *np.outer(v_slopes[point], w_values[point]).ravel())
         show("response", np.log(abs(current[point])) - np.log(np.tanh(abs(vds[point]) / (2 * thermal))))
 
 
@@ -312,34 +312,34 @@ def read_sweep(path):
     return header, {name: np.array([row[i] for row in rows]) for i, name in enumerate(columns)}
 
 
-def slice_system(path, u_degree, w_degree):
+def slice_system(path, v_degree, w_degree):
     """Value and gm/Id rows of each point in turn, weighted so that 1 % in either counts alike."""
     header, columns = read_sweep(path)
     thermal = BOLTZMANN * (float(header["temp"]) + KELVIN) / CHARGE
     vgs, vds = np.abs(columns["vgs"]), np.abs(columns["vds"])
     current, gm = np.abs(columns["id"]), columns["gm_ac"] / columns["id"]
-    u = vgs - vds / 2
     w = np.sqrt(vds ** 2 + (2 * thermal) ** 2)
-    umin, umax, wmin, wmax = u.min(), u.max(), w.min(), w.max()
-    u_scaled = 2 * (u - umin) / (umax - umin) - 1
+    v = vgs - vds / 2 + (w - 2 * thermal) / 2
+    vmin, vmax, wmin, wmax = v.min(), v.max(), w.min(), w.max()
+    v_scaled = 2 * (v - vmin) / (vmax - vmin) - 1
     w_scaled = 2 * (w - wmin) / (wmax - wmin) - 1
-    values = legendre.legvander2d(u_scaled, w_scaled, [u_degree, w_degree])
-    u_slopes = np.stack([legendre.legval(u_scaled, legendre.legder(np.eye(u_degree + 1)[i]))
-                         for i in range(u_degree + 1)], axis=1) * (2 / (umax - umin))
+    values = legendre.legvander2d(v_scaled, w_scaled, [v_degree, w_degree])
+    v_slopes = np.stack([legendre.legval(v_scaled, legendre.legder(np.eye(v_degree + 1)[i]))
+                         for i in range(v_degree + 1)], axis=1) * (2 / (vmax - vmin))
     w_values = legendre.legvander(w_scaled, w_degree)
-    slopes = np.einsum("pi,pj->pij", u_slopes, w_values).reshape(len(u), -1)
+    slopes = np.einsum("pi,pj->pij", v_slopes, w_values).reshape(len(v), -1)
     response = np.log(current) - np.log(np.tanh(vds / (2 * thermal)))
-    matrix = np.empty((2 * len(u), values.shape[1]))
+    matrix = np.empty((2 * len(v), values.shape[1]))
     matrix[0::2], matrix[1::2] = values, slopes
-    target = np.empty(2 * len(u))
+    target = np.empty(2 * len(v))
     target[0::2], target[1::2] = response, gm
-    weights = np.empty(2 * len(u))
+    weights = np.empty(2 * len(v))
     weights[0::2], weights[1::2] = 1.0, 1.0 / gm ** 2
-    return matrix, target, weights, np.repeat(np.arange(len(u)), 2)
+    return matrix, target, weights, np.repeat(np.arange(len(v)), 2)
 
 
-def run_slice(path, u_degree, w_degree, terms, k, seed):
-    matrix, target, weights, points = slice_system(path, u_degree, w_degree)
+def run_slice(path, v_degree, w_degree, terms, k, seed):
+    matrix, target, weights, points = slice_system(path, v_degree, w_degree)
     weighted_matrix, weighted_target = weighted(matrix, target, weights)
     coefficients, _, rank, singular = np.linalg.lstsq(weighted_matrix, weighted_target, rcond=None)
     show("coefficients", *coefficients)

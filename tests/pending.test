@@ -51,4 +51,26 @@ test pending-2.3 {a missing list fails} -body {
     ::pending_test::accuracy none
 } -returnCodes error -match glob -result {ervolt: cannot read *none}
 
+# Corners with no library
+
+test pending-3.1 {a locked corner with neither a library nor a build:corners row is found} -body {
+    set cases $::pending_test::cases
+    ::ervolt::pending::unlisted_corners [file join $cases corners_limits.toml] \
+        [file join $cases corners_config.toml] [file join $cases corners_listed]
+} -result tt0p60
+
+test pending-3.2 {the project's own corners are each given a library or listed} -body {
+    set signoff [file join $::ervolt::root signoff]
+    ::ervolt::pending::unlisted_corners [file join $signoff ervolt.limits.toml] [file join $signoff ervolt.toml] \
+        [file join $signoff pending]
+} -result {}
+
+test pending-3.3 {a corner table with no name fails} -body {
+    ::ervolt::pending::corners [file join $::pending_test::cases corners_no_name.toml]
+} -returnCodes error -match glob -result {*corners_no_name.toml: the \[\[corner\]\] table before line 5 has no name}
+
+test pending-3.4 {corners are read with their library in order} -body {
+    ::ervolt::pending::corners [file join $::pending_test::cases corners_config.toml]
+} -result {{tt0p70 1}}
+
 cleanupTests

@@ -5,42 +5,18 @@ namespace import ::tcltest::*
 
 namespace eval ::slice_test {
     variable path [file join $::ervolt::root tests cases sweep_R_nmos_slice.sweep]
-    variable settings {u 10 w 6 terms 12 folds 5 seed 1}
+    variable settings {v 10 w 6 terms 12 folds 5 seed 1}
 }
 
-# Build the value and gm/Id rows of each slice point in turn, as columns,
-# weighted so that a 1 % error in either counts alike.
+# The value and gm/Id rows of the slice, as the device fit builds them.
 proc ::slice_test::system {} {
     variable path
     variable settings
     set sweep [::ervolt::sweep::read_sweep $path 0]
     set temperature [dict get $sweep temp]
-    set points [lmap vgs [::ervolt::sweep::column $sweep vgs] vds [::ervolt::sweep::column $sweep vds] {
-        list $vgs $vds
-    }]
-    set range [::ervolt::surface::scaling $points $temperature]
-    set rows {}
-    set target {}
-    set weights {}
-    set owners {}
-    set number 0
-    foreach point $points id [::ervolt::sweep::column $sweep id] gm [::ervolt::sweep::column $sweep gm_ac] {
-        lassign $point vgs vds
-        set ratio [expr {$gm / $id}]
-        lappend rows [::ervolt::surface::basis_row $vgs $vds $temperature $range \
-            [dict get $settings u] [dict get $settings w]]
-        lappend rows [::ervolt::surface::derivative_row $vgs $vds $temperature $range \
-            [dict get $settings u] [dict get $settings w]]
-        lappend target [::ervolt::surface::response $vds $id $temperature] $ratio
-        lappend weights 1.0 [expr {1.0 / $ratio ** 2}]
-        lappend owners $number $number
-        incr number
-    }
-    set columns {}
-    for {set column 0} {$column < [llength [lindex $rows 0]]} {incr column} {
-        lappend columns [lmap row $rows {lindex $row $column}]
-    }
-    return [list $columns $target $weights $owners]
+    set samples [::ervolt::fit::samples $sweep gm_ac]
+    return [::ervolt::fit::system $samples $temperature [::ervolt::fit::range_of $samples $temperature] \
+        [dict get $settings v] [dict get $settings w]]
 }
 
 # The numpy and scikit-learn results on the same slice, read once.

@@ -43,14 +43,14 @@ proc ::surface_test::points {case} {
 # Rows of every point of the basis case against numpy's.
 proc ::surface_test::compare_rows {kind procedure} {
     lassign [basis_reference] case output
-    lassign [dict get $case degrees] u_degree w_degree
+    lassign [dict get $case degrees] v_degree w_degree
     set temperature [dict get $case temperature]
     set points [points $case]
     set range [::ervolt::surface::scaling [lmap point $points {lrange $point 0 1}] $temperature]
     set results {}
     foreach point $points reference [::ervolt::numerics::reference_lines $output $kind] {
         lassign $point vgs vds
-        lappend results [within [$procedure $vgs $vds $temperature $range $u_degree $w_degree] $reference 1e-12]
+        lappend results [within [$procedure $vgs $vds $temperature $range $v_degree $w_degree] $reference 1e-12]
     }
     return $results
 }
@@ -66,16 +66,21 @@ test surface-1.2 {a temperature at absolute zero fails, just above passes, a wor
     lmap temperature {-273.15 -273.14 hot} {catch {::ervolt::surface::thermal_voltage $temperature}}
 } -result {1 0 1}
 
-test surface-1.3 {u is Vgs less half Vds, w the root of Vds^2 and (2 Vt)^2} -body {
-    set twice [expr {2.0 * [::ervolt::surface::thermal_voltage 25]}]
-    lassign [::ervolt::surface::coordinates 0.4 0.2 25] u w
-    list [format %.12f $u] [expr {abs($w - sqrt(0.04 + $twice * $twice)) < 1e-15}]
-} -result {0.300000000000 1}
+# w = sqrt(0.2^2 + 0.051385158^2) = 0.206495604, and v = 0.4 - 0.2 / 2 +
+# (0.206495604 - 0.051385158) / 2 = 0.377555223.
+test surface-1.3 {v is Vgs less half Vds plus half of w less 2Vt, w the root of Vds^2 and (2 Vt)^2} -body {
+    lassign [::ervolt::surface::coordinates 0.4 0.2 25] v w
+    list [format %.9f $v] [format %.9f $w]
+} -result {0.377555223 0.206495604}
 
 test surface-1.4 {a p device is fitted on its magnitudes, an unknown type fails} -body {
     list [::ervolt::surface::magnitudes p -0.45 -0.1 -2.5e-5] [::ervolt::surface::magnitudes n 0.45 0.1 2.5e-5] \
         [catch {::ervolt::surface::magnitudes x 0.45 0.1 2.5e-5} message] $message
 } -result {{0.45 0.1 2.5e-5} {0.45 0.1 2.5e-5} 1 {ervolt: surface: device type 'x' is neither n nor p}}
+
+test surface-1.5 {a swap of drain and source keeps v and w and turns the sign of Vds} -body {
+    list [::ervolt::surface::terminal_coordinates 0.5 0.3 0.1 25] [::ervolt::surface::terminal_coordinates 0.5 0.1 0.3 25]
+} -match glob -result {{0.377555222* 0.206495604* 0.19999999999999998} {0.377555222* 0.206495604* -0.19999999999999998}}
 
 # Scaling and terms
 
@@ -83,8 +88,8 @@ test surface-2.1 {the range of the points is the same in both orders} -body {
     set points {{0.0 0.02} {0.7 0.7} {0.35 0.35}}
     set forward [::ervolt::surface::scaling $points 25]
     set backward [::ervolt::surface::scaling [lreverse $points] 25]
-    list [expr {$forward eq $backward}] [lrange $forward 0 1]
-} -result {1 {-0.01 0.35}}
+    list [expr {$forward eq $backward}] [lmap value [lrange $forward 0 1] {format %.6f $value}]
+} -result {1 {-0.008123 0.675249}}
 
 test surface-2.2 {a single point, no point or a garbled range fails} -body {
     set results {}
@@ -92,16 +97,19 @@ test surface-2.2 {a single point, no point or a garbled range fails} -body {
     lappend results [catch {::ervolt::surface::scaling {} 25} message] $message
     lappend results [catch {::ervolt::surface::basis_row 0.3 0.1 25 {0 1 0.1} 1 1} message]
     set results
-} -match glob -result {1 {ervolt: surface: range '0.25 0.25 0.112* 0.112*' is not {umin umax wmin wmax} with each maximum above its minimum} 1 {ervolt: surface: no point to scale the basis by} 1}
+} -match glob -result {1 {ervolt: surface: range '0.28052* 0.28052* 0.112* 0.112*' is not {vmin vmax wmin wmax} with each maximum above its minimum} 1 {ervolt: surface: no point to scale the basis by} 1}
 
 test surface-2.3 {terms run i outer and j inner, 77 at degrees 10 and 6} -body {
     set full [::ervolt::surface::terms 10 6]
     list [::ervolt::surface::terms 1 1] [llength $full] [lindex $full 0] [lindex $full 7] [lindex $full end]
 } -result {{{0 0} {0 1} {1 0} {1 1}} 77 {0 0} {1 0} {10 6}}
 
-test surface-2.4 {degrees to 10 in u and 6 in w pass, one past or below zero fails} -body {
-    lmap degrees {{10 6} {11 6} {10 7} {-1 0} {0 0}} {catch {::ervolt::surface::terms {*}$degrees}}
-} -result {0 1 1 1 0}
+test surface-2.4 {degrees to 16 in v and 10 in w pass, one past or below zero fails} -body {
+    set full [::ervolt::surface::terms 16 10]
+    list [llength $full] [lmap degrees {{16 10} {17 10} {16 11} {-1 0} {0 0}} {
+        catch {::ervolt::surface::terms {*}$degrees}
+    }]
+} -result {187 {0 1 1 1 0}}
 
 # Legendre recurrence
 

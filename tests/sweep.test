@@ -140,8 +140,8 @@ test sweep-2.5 {the differences of the small run agree with the AC reference wit
     set sweep [::ervolt::sweep::read_sweep [::ervolt::sweep::path [::sweep_test::small_run] nmos small]]
     set worst 0.0
     foreach ac [::ervolt::sweep::column $sweep gm_ac] d1 [::ervolt::sweep::column $sweep gm_d1] \
-            d5 [::ervolt::sweep::column $sweep gm_d5] {
-        set worst [expr {max($worst, abs($d1 / $ac - 1), abs($d5 / $ac - 1))}]
+            d2 [::ervolt::sweep::column $sweep gm_d2] d5 [::ervolt::sweep::column $sweep gm_d5] {
+        set worst [expr {max($worst, abs($d1 / $ac - 1), abs($d2 / $ac - 1), abs($d5 / $ac - 1))}]
     }
     expr {$worst < 5e-3}
 } -result 1

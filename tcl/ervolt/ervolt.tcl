@@ -7,7 +7,7 @@ namespace eval ::ervolt {
         cells/netlist cells/arcs cells/deck cells/characterise cells/jobs cells/fragment cells/runs
         cells/writer cells/assemble cells/step_check
         findings/findings findings/causes findings/findings_report findings/audit
-        devices/sweep devices/sweep_study devices/surface
+        devices/sweep devices/sweep_study devices/surface devices/fit devices/model devices/gates devices/device_report
         paths/mapping
     }
 }

@@ -21,6 +21,9 @@ namespace eval ::ervolt {
         cells       {{SET} ::ervolt::command_cells}
         sweep       {{FLAVOUR} ::ervolt::command_sweep}
         sweep-report {{OUTPUT_MD} ::ervolt::sweep_study::command}
+        fit         {{FLAVOUR} ::ervolt::fit::command}
+        device-bench {{FLAVOUR} ::ervolt::gates::bench}
+        device-report {{OUTPUT_MD} ::ervolt::device_report::command}
         findings    {{?-set SET? ?-corner CORNER? ?-reference CSV? ?-audit set|kit? ?-output DIR? ?-report MD?}
                      ::ervolt::findings::command}
         bench       {{WHAT} ::ervolt::bench::command}
@@ -87,10 +90,16 @@ proc ::ervolt::command_pending {path} {
     foreach row $found {
         puts stderr "ervolt: accuracy check on the pending list: [join $row {  }]"
     }
-    if {[llength $found]} {
+    set signoff [file join $::ervolt::root signoff]
+    set unlisted [::ervolt::pending::unlisted_corners [file join $signoff ervolt.limits.toml] \
+        [file join $signoff ervolt.toml] $path]
+    foreach corner $unlisted {
+        puts stderr "ervolt: corner $corner has no library in signoff/ervolt.toml and no build:corners row on $path"
+    }
+    if {[llength $found] || [llength $unlisted]} {
         exit 1
     }
-    ::ervolt::util::progress "no accuracy check stands on $path"
+    ::ervolt::util::progress "no accuracy check stands on $path, and every corner without a library is listed"
 }
 
 proc ::ervolt::command_sweep {flavour} {

@@ -516,6 +516,7 @@ proc ::ervolt::numerics::cross_validate {columns target weights k seed terms {po
         if {$length < $terms} {
             lappend short [list $fold $length]
         }
+        ::ervolt::util::progress "cross-validation: fold [expr {$fold + 1}] of $k scored"
         lappend errors [lmap sum $sums {expr {$sum / $weight}}]
         set totals [lmap total $totals sum $sums {expr {$total + $sum}}]
         set total_weight [expr {$total_weight + $weight}]

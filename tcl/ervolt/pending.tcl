@@ -52,3 +52,52 @@ proc ::ervolt::pending::left_out {path corner} {
     }
     return $cells
 }
+
+# Read the [[corner]] tables of a sign-off configuration as {name has_lib}
+# pairs, failing on a table with no name.
+proc ::ervolt::pending::corners {path} {
+    set corners {}
+    set inside 0
+    set number 0
+    foreach line [concat [split [::ervolt::util::read_file $path] \n] {[end]}] {
+        incr number
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                if {$name eq ""} {
+                    error "ervolt: $path: the \[\[corner\]\] table before line $number has no name"
+                }
+                lappend corners [list $name $lib]
+            }
+            set inside [expr {$line eq "\[\[corner\]\]"}]
+            set name ""
+            set lib 0
+        } elseif {$inside && [regexp {^name\s*=\s*"([^"]+)"} $line -> found]} {
+            set name $found
+        } elseif {$inside && [regexp {^lib\s*=} $line]} {
+            set lib 1
+        }
+    }
+    return $corners
+}
+
+# The corners of the locked limits that have no library in the configuration
+# and no build:corners row. signoff stops failing such a corner once a
+# no_corners bench is judged at it, so this check stands in.
+proc ::ervolt::pending::unlisted_corners {limits config path} {
+    set with_lib {}
+    foreach corner [corners $config] {
+        if {[lindex $corner 1]} {
+            lappend with_lib [lindex $corner 0]
+        }
+    }
+    set listed [lmap row [rows $path] {lindex $row 0}]
+    set missing {}
+    foreach corner [corners $limits] {
+        set name [lindex $corner 0]
+        if {$name ni $with_lib && "build:corners:$name" ni $listed} {
+            lappend missing $name
+        }
+    }
+    return $missing
+}

@@ -5,9 +5,9 @@ namespace eval ::ervolt::surface {
     variable charge 1.602176634e-19
     variable kelvin 273.15
 
-    # largest Legendre degrees in u and w, 11 by 7 polynomials or 77 terms
-    variable largest_u_degree 10
-    variable largest_w_degree 6
+    # largest Legendre degrees in v and w, 17 by 11 polynomials or 187 terms
+    variable largest_v_degree 16
+    variable largest_w_degree 10
 }
 
 proc ::ervolt::surface::thermal_voltage {temperature} {
@@ -29,25 +29,36 @@ proc ::ervolt::surface::magnitudes {type vgs vds id} {
     error "ervolt: surface: device type '$type' is neither n nor p"
 }
 
-# u and w of a point, the source grounded.
+# v and w of a point, the source grounded.
 proc ::ervolt::surface::coordinates {vgs vds temperature} {
-    set twice [expr {2.0 * [thermal_voltage $temperature]}]
-    return [list [expr {$vgs - $vds / 2.0}] [expr {sqrt($vds * $vds + $twice * $twice)}]]
+    return [lrange [terminal_coordinates $vgs $vds 0.0 $temperature] 0 1]
 }
 
-# The range {umin umax wmin wmax} of a list of {vgs vds} points.
+# v, w and Vds of any gate, drain and source voltages. v is u = Vg - (Vd +
+# Vs) / 2 sheared by (w - 2Vt) / 2, which makes it about the gate voltage
+# over the lower of drain and source, so the biases of a sweep fill a
+# rectangle in v and w rather than a parallelogram in u and w. A swap of
+# drain and source leaves v and w as they are and turns the sign of Vds.
+proc ::ervolt::surface::terminal_coordinates {vg vd vs temperature} {
+    set twice [expr {2.0 * [thermal_voltage $temperature]}]
+    set vds [expr {$vd - $vs}]
+    set w [expr {sqrt($vds * $vds + $twice * $twice)}]
+    return [list [expr {$vg - ($vd + $vs) / 2.0 + ($w - $twice) / 2.0}] $w $vds]
+}
+
+# The range {vmin vmax wmin wmax} of a list of {vgs vds} points.
 proc ::ervolt::surface::scaling {points temperature} {
     if {![llength $points]} {
         error "ervolt: surface: no point to scale the basis by"
     }
-    set us {}
+    set gates {}
     set ws {}
     foreach point $points {
-        lassign [coordinates {*}$point $temperature] u w
-        lappend us $u
+        lassign [coordinates {*}$point $temperature] v w
+        lappend gates $v
         lappend ws $w
     }
-    set range [list [tcl::mathfunc::min {*}$us] [tcl::mathfunc::max {*}$us] \
+    set range [list [tcl::mathfunc::min {*}$gates] [tcl::mathfunc::max {*}$gates] \
         [tcl::mathfunc::min {*}$ws] [tcl::mathfunc::max {*}$ws]]
     check_range $range
     return $range
@@ -55,27 +66,27 @@ proc ::ervolt::surface::scaling {points temperature} {
 
 proc ::ervolt::surface::check_range {range} {
     set numbers [lmap value $range {::ervolt::util::is_number $value}]
-    lassign $range umin umax wmin wmax
-    if {$numbers ne {1 1 1 1} || !($umax > $umin) || !($wmax > $wmin)} {
-        error "ervolt: surface: range '$range' is not {umin umax wmin wmax} with each maximum above its minimum"
+    lassign $range vmin vmax wmin wmax
+    if {$numbers ne {1 1 1 1} || !($vmax > $vmin) || !($wmax > $wmin)} {
+        error "ervolt: surface: range '$range' is not {vmin vmax wmin wmax} with each maximum above its minimum"
     }
 }
 
-proc ::ervolt::surface::check_degrees {u_degree w_degree} {
-    variable largest_u_degree
+proc ::ervolt::surface::check_degrees {v_degree w_degree} {
+    variable largest_v_degree
     variable largest_w_degree
-    foreach degree [list $u_degree $w_degree] largest [list $largest_u_degree $largest_w_degree] name {u w} {
+    foreach degree [list $v_degree $w_degree] largest [list $largest_v_degree $largest_w_degree] name {v w} {
         if {![string is integer -strict $degree] || $degree < 0 || $degree > $largest} {
             error "ervolt: surface: degree '$degree' in $name is not from 0 to $largest"
         }
     }
 }
 
-# Terms {i j} of L_i(u') L_j(w'), i outer.
-proc ::ervolt::surface::terms {u_degree w_degree} {
-    check_degrees $u_degree $w_degree
+# Terms {i j} of L_i(v') L_j(w'), i outer.
+proc ::ervolt::surface::terms {v_degree w_degree} {
+    check_degrees $v_degree $w_degree
     set terms {}
-    for {set i 0} {$i <= $u_degree} {incr i} {
+    for {set i 0} {$i <= $v_degree} {incr i} {
         for {set j 0} {$j <= $w_degree} {incr j} {
             lappend terms [list $i $j]
         }
@@ -97,22 +108,25 @@ proc ::ervolt::surface::legendre {x degree} {
     return [list [lrange $values 0 $degree] [lrange $slopes 0 $degree]]
 }
 
-# Legendre values in u' and w', and slopes in u per volt.
-proc ::ervolt::surface::polynomials {vgs vds temperature range u_degree w_degree} {
-    check_degrees $u_degree $w_degree
-    check_range $range
-    lassign $range umin umax wmin wmax
-    lassign [coordinates $vgs $vds $temperature] u w
-    set stretch [expr {2.0 / ($umax - $umin)}]
-    lassign [legendre [expr {$stretch * ($u - $umin) - 1.0}] $u_degree] u_values u_slopes
-    lassign [legendre [expr {2.0 * ($w - $wmin) / ($wmax - $wmin) - 1.0}] $w_degree] w_values
-    return [list $u_values [lmap slope $u_slopes {expr {$slope * $stretch}}] $w_values]
+# Legendre values in v' and w', and slopes in v per volt.
+proc ::ervolt::surface::polynomials {vgs vds temperature range v_degree w_degree} {
+    return [scaled_polynomials {*}[coordinates $vgs $vds $temperature] $range $v_degree $w_degree]
 }
 
-proc ::ervolt::surface::basis_row {vgs vds temperature range u_degree w_degree} {
-    lassign [polynomials $vgs $vds $temperature $range $u_degree $w_degree] u_values - w_values
+proc ::ervolt::surface::scaled_polynomials {v w range v_degree w_degree} {
+    check_degrees $v_degree $w_degree
+    check_range $range
+    lassign $range vmin vmax wmin wmax
+    set stretch [expr {2.0 / ($vmax - $vmin)}]
+    lassign [legendre [expr {$stretch * ($v - $vmin) - 1.0}] $v_degree] v_values v_slopes
+    lassign [legendre [expr {2.0 * ($w - $wmin) / ($wmax - $wmin) - 1.0}] $w_degree] w_values
+    return [list $v_values [lmap slope $v_slopes {expr {$slope * $stretch}}] $w_values]
+}
+
+proc ::ervolt::surface::basis_row {vgs vds temperature range v_degree w_degree} {
+    lassign [polynomials $vgs $vds $temperature $range $v_degree $w_degree] v_values - w_values
     set row {}
-    foreach a $u_values {
+    foreach a $v_values {
         foreach b $w_values {
             lappend row [expr {$a * $b}]
         }
@@ -120,12 +134,12 @@ proc ::ervolt::surface::basis_row {vgs vds temperature range u_degree w_degree} 
     return $row
 }
 
-# d/dVgs of the basis row at fixed Vds; w does not depend on Vgs, and du/dVgs
+# d/dVgs of the basis row at fixed Vds; w does not depend on Vgs, and dv/dVgs
 # is 1. The row times the coefficients is gm/Id.
-proc ::ervolt::surface::derivative_row {vgs vds temperature range u_degree w_degree} {
-    lassign [polynomials $vgs $vds $temperature $range $u_degree $w_degree] - u_slopes w_values
+proc ::ervolt::surface::derivative_row {vgs vds temperature range v_degree w_degree} {
+    lassign [polynomials $vgs $vds $temperature $range $v_degree $w_degree] - v_slopes w_values
     set row {}
-    foreach a $u_slopes {
+    foreach a $v_slopes {
         foreach b $w_values {
             lappend row [expr {$a * $b}]
         }

@@ -1,0 +1,139 @@
+# Device fit report
+
+namespace eval ::ervolt::device_report {
+    # term counts listed from each cross-validation curve, with the chosen one
+    variable curve_counts {1 2 5 10 20 50 100 150}
+}
+
+proc ::ervolt::device_report::bias {vgs vds} {
+    return "[format %.2f $vgs], [format %.2f $vds]"
+}
+
+# The held-out samples of one device and the score of its fit.
+proc ::ervolt::device_report::score {model flavour polarity} {
+    set sweep [::ervolt::sweep::read_sweep [::ervolt::sweep::path [::ervolt::util::build_dir devices $flavour] \
+        $polarity heldout]]
+    set samples [::ervolt::fit::samples $sweep [dict get $model reference]]
+    return [list $sweep [::ervolt::gates::score $model $polarity $samples]]
+}
+
+# The held-out point of largest non-channel share of the drain current, with
+# the same share of the fitted current (the fit less the channel current).
+proc ::ervolt::device_report::non_channel {model polarity sweep} {
+    set sign [::ervolt::sweep::device $polarity sign]
+    set best {}
+    foreach vgs [::ervolt::sweep::column $sweep vgs] vds [::ervolt::sweep::column $sweep vds] \
+            id [::ervolt::sweep::column $sweep id] ids [::ervolt::sweep::column $sweep ids] {
+        set share [expr {($id - $ids) / $id}]
+        if {$best eq "" || $share > [lindex $best 0]} {
+            set best [list $share $vgs $vds $id $ids]
+        }
+    }
+    lassign $best share vgs vds id ids
+    set fitted [lindex [::ervolt::fit::current $model $polarity $vgs $vds 0.0] 0]
+    return [list $share [expr {$sign * $vgs}] [expr {$sign * $vds}] [expr {($fitted - $ids) / $fitted}]]
+}
+
+proc ::ervolt::device_report::gate_lines {rows} {
+    set lines [list \
+        "| Flavour | Device | Terms | Id error (%) | at Vgs, Vds (V) | log10 Id error (decades) | at Vgs, Vds (V) | gm/Id error (%) | at Vgs, Vds (V) |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    foreach row $rows {
+        lassign $row flavour polarity model score
+        set cells [list $flavour $polarity [llength [dict get $model devices $polarity terms]]]
+        foreach name {id log gm} {
+            set entry [dict get $score $name]
+            lappend cells [format [expr {$name eq "log" ? "%.4f" : "%.2f"}] [dict get $entry worst]] \
+                [bias [dict get $entry vgs] [dict get $entry vds]]
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return $lines
+}
+
+# Terms as a v degree and its w degrees, one v degree a line.
+proc ::ervolt::device_report::term_lines {model polarity} {
+    set by_u [dict create]
+    foreach term [lsort -integer -index 1 [lsort -integer -index 0 [dict get $model devices $polarity terms]]] {
+        dict lappend by_u [lindex $term 0] [lindex $term 1]
+    }
+    set lines {}
+    dict for {i degrees} $by_u {
+        lappend lines "- L${i}(v') times L(w') of degree [join $degrees {, }]"
+    }
+    return $lines
+}
+
+proc ::ervolt::device_report::curve_lines {model} {
+    variable curve_counts
+    set lines [list "| Terms | nmos CV error | pmos CV error |" "|---|---|---|"]
+    set chosen [lmap polarity {nmos pmos} {llength [dict get $model devices $polarity terms]}]
+    set largest [llength [dict get $model devices nmos curve]]
+    foreach count [lsort -integer -unique [concat $curve_counts $chosen $largest]] {
+        if {$count > $largest} {
+            continue
+        }
+        set cells [list $count]
+        foreach polarity {nmos pmos} choice $chosen {
+            set value [format %.3g [lindex [dict get $model devices $polarity curve] $count-1]]
+            lappend cells [expr {$count == $choice ? "**$value** (chosen)" : $value}]
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return $lines
+}
+
+proc ::ervolt::device_report::non_channel_lines {rows} {
+    set lines [list "| Flavour | Device | Vgs, Vds (V) | Non-channel share, ngspice | Non-channel share, fit |" \
+        "|---|---|---|---|---|"]
+    foreach row $rows {
+        lassign $row flavour polarity model score sweep
+        lassign [non_channel $model $polarity $sweep] share vgs vds fitted
+        lappend lines "| $flavour | $polarity | [bias $vgs $vds] | [format %.2f [expr {100.0 * $share}]] % |\
+            [format %.2f [expr {100.0 * $fitted}]] % |"
+    }
+    return $lines
+}
+
+proc ::ervolt::device_report::report {models rows} {
+    set base [dict get $models $::ervolt::fit::base_flavour]
+    set bounds "5 %, 0.02 decades and 5 %"
+    set lines [list "# Device fits" "" \
+        "Written by `bin/ervolt device-report` from the fits in `build/devices/*/fit.tcl` and the held-out sweeps beside them. Do not edit it by hand." \
+        "" \
+        "Each device's drain terminal current is fitted as Id = tanh(Vds / 2Vt) exp(P(v, w)), with w = sqrt(Vds^2 + (2Vt)^2) and v = Vg - (Vd + Vs) / 2 + (w - 2Vt) / 2, about the gate voltage over the lower of drain and source. A swap of drain and source keeps v and w and turns the sign of Id. P is a sum of products of Legendre polynomials in v and w, each scaled to the training range, up to degree [lindex [dict get $base devices nmos degrees] 0] in v and [lindex [dict get $base devices nmos degrees] 1] in w. Value rows fit ln Id, and gm/Id rows fit the slope of ln Id in Vgs against [dict get $base reference], each divided by its own gm/Id so that a 1 % error in either counts alike. The $::ervolt::fit::base_flavour terms are chosen by [dict get $base method]. The other flavours are fitted on those terms and every lower v degree of each, because a shift of threshold mixes each v degree with the lower ones." \
+        "" "## Gates" "" \
+        "Scored at the 1,225 held-out points of each device (Vgs and Vds from 0.01 to 0.69 V in 20 mV steps), which no fit reads. The Id error is relative where Id exceeds 1 % of the on-current (Vgs = Vds = 0.70 V) and in log10 below it. The bounds are $bounds." \
+        "" {*}[gate_lines $rows] "" \
+        "## Terms of the $::ervolt::fit::base_flavour fit" ""]
+    foreach polarity {nmos pmos} {
+        lappend lines "$polarity, [llength [dict get $base devices $polarity terms]] terms:" "" \
+            {*}[term_lines $base $polarity] ""
+    }
+    lappend lines "## Cross-validation" "" \
+        "The weighted mean squared error of the held-out folds over all training rows, for the first terms of each matching pursuit." \
+        "" {*}[curve_lines $base] "" \
+        "## Non-channel current" "" \
+        "The fit follows the drain terminal current, which holds GIDL and gate current beside the channel current (the model's ids). At the held-out point where that other current is the largest share of the drain current, the table gives that share, and the share of the fitted current that is not channel current (the fit less ids)." \
+        "" {*}[non_channel_lines $rows] "" \
+        "## Fit time" "" "| Flavour | Method | Seconds |" "|---|---|---|"
+    dict for {flavour model} $models {
+        lappend lines "| $flavour | [dict get $model method] | [dict get $model seconds] |"
+    }
+    return [join $lines \n]\n
+}
+
+proc ::ervolt::device_report::command {output} {
+    set models [dict create]
+    set rows {}
+    foreach flavour [::ervolt::kit::flavour_names] {
+        set model [::ervolt::device_model::read [::ervolt::device_model::path $flavour]]
+        dict set models $flavour $model
+        foreach polarity $::ervolt::device_model::polarities {
+            lassign [score $model $flavour $polarity] sweep score
+            lappend rows [list $flavour $polarity $model $score $sweep]
+        }
+    }
+    ::ervolt::util::write_file $output [report $models $rows]
+    ::ervolt::util::progress "wrote $output"
+}

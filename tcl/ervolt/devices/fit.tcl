@@ -1,0 +1,224 @@
+# Device current fit
+
+namespace eval ::ervolt::fit {
+    # cross-validation of the term count, with a fixed fold seed
+    variable folds 5
+    variable seed 1
+
+    # the flavour whose fit chooses the terms that the others reuse
+    variable base_flavour R
+}
+
+# Samples
+
+# {Vgs Vds Id gm/Id} of each point of a sweep, all in magnitudes: gm/Id is
+# then d ln|Id| / d|Vgs|, which is sign * gm / Id for the signed values.
+proc ::ervolt::fit::samples {sweep reference} {
+    set sign [::ervolt::sweep::device [dict get $sweep polarity] sign]
+    set result {}
+    foreach vgs [::ervolt::sweep::column $sweep vgs] vds [::ervolt::sweep::column $sweep vds] \
+            id [::ervolt::sweep::column $sweep id] gm [::ervolt::sweep::column $sweep $reference] {
+        set current [expr {$sign * $id}]
+        if {$current <= 0.0 || $sign * $vds <= 0.0} {
+            error "ervolt: fit: the [dict get $sweep polarity] sweep holds Id $id A at Vgs $vgs V,\
+                Vds $vds V; a conducting device of this type gives [expr {$sign > 0 ? "positive" : "negative"}] Vds and Id"
+        }
+        set ratio [expr {$sign * $gm / $id}]
+        if {$ratio <= 0.0} {
+            error "ervolt: fit: gm/Id is $ratio /V at Vgs $vgs V, Vds $vds V of the\
+                [dict get $sweep polarity] sweep ($reference); no relative error can be taken of it"
+        }
+        lappend result [list [expr {$sign * $vgs}] [expr {$sign * $vds}] $current $ratio]
+    }
+    if {![llength $result]} {
+        error "ervolt: fit: the [dict get $sweep polarity] sweep holds no point"
+    }
+    return $result
+}
+
+# System
+
+# The value and gm/Id rows of each sample in turn, as columns, with targets,
+# weights and the sample of each row. A gm/Id row is divided by its own
+# gm/Id, so that a 1 % error counts as a 0.01 error of ln Id does.
+proc ::ervolt::fit::system {samples temperature range v_degree w_degree} {
+    set rows {}
+    set target {}
+    set weights {}
+    set owners {}
+    set number 0
+    foreach sample $samples {
+        lassign $sample vgs vds id ratio
+        lappend rows [::ervolt::surface::basis_row $vgs $vds $temperature $range $v_degree $w_degree]
+        lappend rows [::ervolt::surface::derivative_row $vgs $vds $temperature $range $v_degree $w_degree]
+        lappend target [::ervolt::surface::response $vds $id $temperature] $ratio
+        lappend weights 1.0 [expr {1.0 / ($ratio * $ratio)}]
+        lappend owners $number $number
+        incr number
+    }
+    set columns {}
+    for {set column 0} {$column < [llength [lindex $rows 0]]} {incr column} {
+        lappend columns [lmap row $rows {lindex $row $column}]
+    }
+    return [list $columns $target $weights $owners]
+}
+
+proc ::ervolt::fit::range_of {samples temperature} {
+    return [::ervolt::surface::scaling [lmap sample $samples {lrange $sample 0 1}] $temperature]
+}
+
+# Fits
+
+# Choose terms by matching pursuit, their count by cross-validation over the
+# training points, and refit with that count on every training point.
+proc ::ervolt::fit::pursue {samples temperature} {
+    variable folds
+    variable seed
+    set degrees [list $::ervolt::surface::largest_v_degree $::ervolt::surface::largest_w_degree]
+    set range [range_of $samples $temperature]
+    lassign [system $samples $temperature $range {*}$degrees] columns target weights owners
+    set all [llength $columns]
+    set validation [::ervolt::numerics::cross_validate $columns $target $weights $folds $seed $all $owners]
+    set count [dict get $validation count]
+    set path [::ervolt::numerics::omp $columns $target $count $weights]
+    set basis [::ervolt::surface::terms {*}$degrees]
+    set terms [lmap step $path {lindex $basis [dict get $step index]}]
+    return [dict create range $range degrees $degrees terms $terms \
+        coefficients [dict get [lindex $path end] coefficients] points [llength $samples] \
+        curve [dict get $validation curve]]
+}
+
+# Fit the given terms by weighted least squares on every training point.
+proc ::ervolt::fit::least_squares {samples temperature degrees terms} {
+    set range [range_of $samples $temperature]
+    lassign [system $samples $temperature $range {*}$degrees] columns target weights
+    set basis [::ervolt::surface::terms {*}$degrees]
+    set chosen {}
+    foreach term $terms {
+        set index [lsearch -exact $basis $term]
+        if {$index < 0} {
+            error "ervolt: fit: term {$term} is not in the basis of degrees [join $degrees { and }]"
+        }
+        lappend chosen [lindex $columns $index]
+    }
+    return [dict create range $range degrees $degrees terms $terms \
+        coefficients [::ervolt::numerics::least_squares $chosen $target $weights] \
+        points [llength $samples] curve {}]
+}
+
+# The terms with every lower v degree of each, in order of first need. The
+# flavours differ mostly by threshold, and a shift in v mixes each degree
+# in v with all lower ones, so a flavour fitted on another's terms needs them.
+proc ::ervolt::fit::closure {terms} {
+    set result {}
+    foreach term $terms {
+        lassign $term i j
+        for {set lower 0} {$lower <= $i} {incr lower} {
+            set needed [list $lower $j]
+            if {$needed ni $result} {
+                lappend result $needed
+            }
+        }
+    }
+    return $result
+}
+
+# Evaluation
+
+# ln|Id| less ln tanh and its slope in v, at v and w.
+proc ::ervolt::fit::exponent {device v w} {
+    lassign [::ervolt::surface::scaled_polynomials $v $w [dict get $device range] \
+        {*}[dict get $device degrees]] v_values v_slopes w_values
+    set value 0.0
+    set slope 0.0
+    foreach term [dict get $device terms] coefficient [dict get $device coefficients] {
+        lassign $term i j
+        set w_value [lindex $w_values $j]
+        set value [expr {$value + $coefficient * [lindex $v_values $i] * $w_value}]
+        set slope [expr {$slope + $coefficient * [lindex $v_slopes $i] * $w_value}]
+    }
+    return [list $value $slope]
+}
+
+# The drain current of a device at any terminal voltages, signed as ngspice
+# gives it (into the drain), and d ln|Id| / dVg.
+proc ::ervolt::fit::current {model polarity vg vd vs} {
+    set sign [::ervolt::sweep::device $polarity sign]
+    set device [dict get $model devices $polarity]
+    set temperature [dict get $model temp]
+    lassign [::ervolt::surface::terminal_coordinates [expr {$sign * $vg}] [expr {$sign * $vd}] \
+        [expr {$sign * $vs}] $temperature] v w vds
+    lassign [exponent $device $v $w] value slope
+    set ratio [expr {$vds / (2.0 * [::ervolt::surface::thermal_voltage $temperature])}]
+    return [list [expr {$sign * tanh($ratio) * exp($value)}] [expr {$sign * $slope}]]
+}
+
+# The current magnitude and gm/Id of a sample bias, as the samples hold them.
+proc ::ervolt::fit::sample_current {model polarity vgs vds} {
+    set sign [::ervolt::sweep::device $polarity sign]
+    lassign [current $model $polarity [expr {$sign * $vgs}] [expr {$sign * $vds}] 0.0] id ratio
+    return [list [expr {$sign * $id}] [expr {$sign * $ratio}]]
+}
+
+# Command
+
+proc ::ervolt::fit::reference {} {
+    set path [::ervolt::util::build_dir devices gm_reference]
+    if {![file exists $path]} {
+        error "ervolt: fit: no gm reference at $path; bin/ervolt sweep-report chooses it"
+    }
+    set reference [string trim [::ervolt::util::read_file $path]]
+    if {$reference ni $::ervolt::sweep_study::references} {
+        error "ervolt: fit: $path names '$reference', not one of [join $::ervolt::sweep_study::references {, }]"
+    }
+    return $reference
+}
+
+# Fit one device of a flavour from its training sweep, by matching pursuit
+# for the base flavour and on the base flavour's terms for the others.
+proc ::ervolt::fit::device {flavour polarity temperature reference base} {
+    set path [::ervolt::sweep::path [::ervolt::util::build_dir devices $flavour] $polarity training]
+    set sweep [::ervolt::sweep::read_sweep $path]
+    if {[dict get $sweep temp] != $temperature} {
+        error "ervolt: fit: $path was swept at [dict get $sweep temp] C, not $temperature C"
+    }
+    set samples [samples $sweep $reference]
+    ::ervolt::util::progress "fitting $flavour $polarity on [llength $samples] training points"
+    if {$base eq ""} {
+        set device [pursue $samples $temperature]
+    } else {
+        set chosen [dict get $base devices $polarity]
+        set device [least_squares $samples $temperature [dict get $chosen degrees] \
+            [closure [dict get $chosen terms]]]
+    }
+    ::ervolt::util::progress "fitted $flavour $polarity with [llength [dict get $device terms]] terms"
+    return [dict merge [dict create model [dict get $sweep model] \
+        on_current [::ervolt::sweep_study::on_current $sweep]] $device]
+}
+
+# Fit both devices of a flavour and write its model file.
+proc ::ervolt::fit::command {flavour} {
+    variable base_flavour
+    variable folds
+    ::ervolt::kit::flavour $flavour
+    set started [clock milliseconds]
+    set reference [reference]
+    if {$flavour eq $base_flavour} {
+        set base ""
+        set method "matching pursuit, term count by $folds-fold cross-validation"
+    } else {
+        set base [::ervolt::device_model::read [::ervolt::device_model::path $base_flavour]]
+        set method "weighted least squares on the $base_flavour terms and every lower v degree of each"
+    }
+    set temperature [dict get [::ervolt::kit::corner tt0p70] temp]
+    set devices [dict create]
+    foreach polarity $::ervolt::device_model::polarities {
+        dict set devices $polarity [device $flavour $polarity $temperature $reference $base]
+    }
+    set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set model [dict create flavour $flavour method $method temp $temperature reference $reference \
+        seconds $seconds devices $devices]
+    set path [::ervolt::device_model::path $flavour]
+    ::ervolt::device_model::write $path $model "build/devices/$flavour/*.training.sweep"
+    ::ervolt::util::progress "wrote $path in $seconds s"
+}

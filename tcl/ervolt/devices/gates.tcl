@@ -1,0 +1,110 @@
+# Device fit gates
+
+namespace eval ::ervolt::gates {
+    # Id is scored as a relative error above this share of the on-current,
+    # and as a log10 error at or below it
+    variable on_share 0.01
+
+    # figure names as the bench prints them, with their units
+    variable figures {
+        id  {name id_worst_pct unit %}
+        log {name log_id_worst_dec unit decades}
+        gm  {name gm_over_id_worst_pct unit %}
+    }
+}
+
+# Score a fit at held-out samples {Vgs Vds Id gm/Id}: each figure's worst
+# error with its bias, and the count of points it was taken over.
+proc ::ervolt::gates::score {model polarity samples} {
+    variable on_share
+    if {![llength $samples]} {
+        error "ervolt: gates: no held-out point to score the $polarity fit at"
+    }
+    set split [expr {$on_share * [dict get $model devices $polarity on_current]}]
+    set result [dict create]
+    foreach name {id log gm} {
+        dict set result $name {worst -1.0 vgs {} vds {} count 0}
+    }
+    foreach sample $samples {
+        lassign $sample vgs vds id ratio
+        lassign [::ervolt::fit::sample_current $model $polarity $vgs $vds] fitted fitted_ratio
+        if {$id > $split} {
+            set result [record $result id [expr {100.0 * abs($fitted / $id - 1.0)}] $vgs $vds]
+        } else {
+            set result [record $result log [expr {abs(log10($fitted / $id))}] $vgs $vds]
+        }
+        set result [record $result gm [expr {100.0 * abs($fitted_ratio / $ratio - 1.0)}] $vgs $vds]
+    }
+    return $result
+}
+
+# Count an error into a figure, keeping the first of equal worst errors.
+proc ::ervolt::gates::record {result name error vgs vds} {
+    set entry [dict get $result $name]
+    dict incr entry count
+    if {$error > [dict get $entry worst]} {
+        set entry [dict merge $entry [dict create worst $error vgs $vgs vds $vds]]
+    }
+    dict set result $name $entry
+    return $result
+}
+
+# The worst of each figure over the scores of several devices, {device score} pairs.
+proc ::ervolt::gates::worst {scores} {
+    set result [dict create]
+    foreach name {id log gm} {
+        set best {}
+        foreach {device score} $scores {
+            set entry [dict get $score $name]
+            if {[dict get $entry count] == 0} {
+                error "ervolt: gates: the $device fit has no held-out point for its [figure_name $name] figure"
+            }
+            if {$best eq "" || [dict get $entry worst] > [dict get $best worst]} {
+                set best [dict merge $entry [dict create device $device]]
+            }
+        }
+        dict set result $name $best
+    }
+    return $result
+}
+
+proc ::ervolt::gates::figure_name {name} {
+    variable figures
+    return [dict get $figures $name name]
+}
+
+# Print the figures as the bench's name = value lines, and where each worst point lies.
+proc ::ervolt::gates::print {flavour worst} {
+    variable figures
+    foreach name {id log gm} {
+        set entry [dict get $worst $name]
+        set value [format [expr {$name eq "log" ? "%.5f" : "%.3f"}] [dict get $entry worst]]
+        ::ervolt::util::progress "$flavour [figure_name $name]: $value [dict get $figures $name unit]\
+            at Vgs [dict get $entry vgs] V, Vds [dict get $entry vds] V ([dict get $entry device],\
+            [dict get $entry count] points)"
+        puts "[figure_name $name] = $value"
+    }
+}
+
+# Sweep the held-out grid in the folder that signoff gives, and score the
+# fit that make wrote. Nothing is written outside that folder.
+proc ::ervolt::gates::bench {flavour} {
+    ::ervolt::kit::flavour $flavour
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "ervolt: device bench $flavour: SIGNOFF_DIR is not set; signoff runs this bench in its own folder"
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set model [::ervolt::device_model::read [::ervolt::device_model::path $flavour]]
+    if {[dict get $model flavour] ne $flavour} {
+        error "ervolt: device bench $flavour: [::ervolt::device_model::path $flavour] holds the fit of\
+            flavour [dict get $model flavour]"
+    }
+    ::ervolt::sweep::run $flavour $folder heldout
+    set scores {}
+    foreach polarity $::ervolt::device_model::polarities {
+        set sweep [::ervolt::sweep::read_sweep [::ervolt::sweep::path $folder $polarity heldout]]
+        lappend scores $polarity [score $model $polarity \
+            [::ervolt::fit::samples $sweep [dict get $model reference]]]
+    }
+    print $flavour [worst $scores]
+}

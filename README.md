@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys, proves the mapped netlist equal to the RTL, and prints the run counts of the set. It also sweeps the devices of each flavour and writes their study (see Device sweeps). `make test` runs the tcltest suites and ends with a line `N passed, N failed`. On its first run it makes the Python environment of the numerics references in `build/venv` from `tests/requirements.txt`, which needs PyPI. To sign the libraries off, run the sign-off command on what `make` has just built, and summarise its report:
+`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys, proves the mapped netlist equal to the RTL, and prints the run counts of the set. It also sweeps the devices of each flavour, writes their study, and fits them (see Device sweeps and Device fits). `make test` runs the tcltest suites and ends with a line `N passed, N failed`. On its first run it makes the Python environment of the numerics references in `build/venv` from `tests/requirements.txt`, which needs PyPI. To sign the libraries off, run the sign-off command on what `make` has just built, and summarise its report:
 
 ```
 signoff run signoff/ervolt.toml
@@ -22,7 +22,7 @@ make report
 
 For the full set, add `SET=full` to `make` and `-D set=full` to `signoff run`.
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason. No release is cut while that list holds a row: `signoff` judges a corner with no library as present once the device benches run at it, so its last line reads `SIGNOFF PASS` while four corners still have no library (see Sign-off and the pending list).
 
 ## Tools
 
@@ -38,7 +38,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | gnuplot | draws the error histograms of the findings |
 | Python 3 with venv | the numerics references of the tests (numpy and scikit-learn, pinned in `tests/requirements.txt`) |
 
-`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `.ci/run` installs the Debian packages that CI uses, then runs `make test` (which makes the Python environment), `make`, `signoff run signoff/ervolt.toml` and `make findings`, prints the device sweep study, the sign-off summary, the findings and the pending list, and fails if that list holds an accuracy check.
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `.ci/run` installs the Debian packages that CI uses, then runs `make test` (which makes the Python environment), `make`, `signoff run signoff/ervolt.toml` and `make findings`, prints the device sweep study and fit report, the sign-off summary, the findings and the pending list, and fails if that list holds an accuracy check or misses a corner with no library.
 
 ## Cells, flavours and corners
 
@@ -174,6 +174,51 @@ Each point records the drain terminal current and four references for its transc
 
 `bin/ervolt sweep-report` then studies the sweeps and writes `build/reports/devices-sweeps.md`. It gives each device's on-current (at Vgs = Vds = 0.70 V), the shares of GIDL, gate and all non-channel current at Vgs = 0 V, and the noise of each gm reference. The noise is the scatter of gm/Id about a cubic through each point's four neighbours along Vds, as an RMS over the points that have two neighbours on either side. The gm reference of the device fits is chosen by rule: its RMS noise must be below 1 % on every device, and in strong inversion (Vgs at least 0.2 V past the model's threshold) it must agree with each difference within 0.1 %. The least noisy of those is written to `build/devices/gm_reference`. The fits score gm/Id against that reference, and score Id and gm/Id always on the drain terminal current.
 
+## Device fits
+
+`make devices` fits each device's drain terminal current from its training sweep and writes one model file per flavour, `build/devices/FLAVOUR/fit.tcl`. The form keeps source-drain symmetry exactly:
+
+    Id = tanh(Vds / 2Vt) exp(P(v, w)),   w = sqrt(Vds^2 + (2Vt)^2),   v = Vg - (Vd + Vs)/2 + (w - 2Vt)/2
+
+A swap of drain and source keeps v and w and turns the sign of Vds, so Id turns sign with the same magnitude, and every derivative at Vds = 0 is continuous. v is about the gate voltage over the lower of drain and source, so the biases of a sweep fill a rectangle in v and w. P is a sum of products of Legendre polynomials in v (degree up to 16) and w (up to 10), each scaled to the training range. A p device is fitted on the magnitudes of its voltages and current.
+
+The fit is linear in the coefficients of P. Each training point gives a value row (ln Id less ln tanh) and a gm/Id row (the slope of ln Id in Vgs against the chosen gm reference, see Device sweeps), divided by its own gm/Id so that a 1 % error in either counts alike. The R fit chooses its terms by orthogonal matching pursuit and their count by 5-fold cross-validation over the training points, with the rows of a bias kept in one fold. L and SL are fitted by weighted least squares on the R terms and every lower v degree of each, because the flavours differ mostly in threshold, and a shift in v mixes each v degree with all lower ones. Bayesian model fusion will replace the L and SL fits.
+
+A model file is a Tcl dictionary: the flavour, the method, the temperature, the gm reference, the fit time, and per device the kit model, the on-current (at Vgs = Vds = 0.70 V), the scaling range of v and w, the largest degrees, the terms, their coefficients, the training point count and the cross-validation curve. `device_model::read` checks every field and fails on a garbled or missing file, and `fit::current` evaluates the drain current and gm/Id of a model at any terminal voltages.
+
+### Gates
+
+`signoff` holds the fits to the specification's bounds through three benches, `devices_R`, `devices_L` and `devices_SL` (`bin/ervolt device-bench FLAVOUR`), whose limits are in the locked `signoff/ervolt.devices.limits.toml`. A bench sweeps the held-out grid in its own `$SIGNOFF_DIR`, reads the fit that `make` wrote, and prints three figures, each the worst over the n and p devices:
+
+| Figure | Held-out points | Bound |
+|---|---|---|
+| `id_worst_pct` | Id above 1 % of the on-current, relative error of Id | 5 % |
+| `log_id_worst_dec` | Id at or below 1 % of the on-current, error of log10 Id | 0.02 |
+| `gm_over_id_worst_pct` | every point, relative error of gm/Id against the chosen reference | 5 % |
+
+Id and gm/Id are always scored against the drain terminal current, never against the model's channel current. A bench runs once for each locked corner, because no corner bears on it, so it writes nowhere but its own folder. `bin/ervolt device-report` writes `build/reports/devices.md` with the same figures from the sweeps of `make devices`, the terms chosen, the cross-validation curve, the non-channel current that the fit carries, and the fit times.
+
+### The form kept
+
+The plan's basis, degree 10 in u = Vg - (Vd + Vs)/2 and 6 in w (77 terms), missed the bounds on the R sweep with every term. The table gives the forms tried, each fitted on the training sweeps and scored on the held-out sweeps of the run in Figures. The first rows fit every term of the basis by least squares, to find the basis, and the last rows choose the R terms by matching pursuit and cross-validation as `make` does.
+
+| Form | Terms (nmos / pmos) | R nmos: Id, log10 Id, gm/Id | R pmos: Id, log10 Id, gm/Id | L and SL |
+|---|---|---|---|---|
+| u and w, degrees 10 and 6, every term | 77 | 4.79 %, 0.0249, 7.55 % | 3.39 %, 0.0223, 5.67 % | not fitted |
+| u and ln w, degrees 10 and 6, every term | 77 | 3.73 %, 0.0244, 8.23 % | 2.49 %, 0.0224, 5.76 % | not fitted |
+| u and w, degrees 12 and 10, every term | 143 | 1.96 %, 0.0122, 3.29 % | 1.07 %, 0.0069, 3.02 % | not fitted |
+| u and w, degrees 14 and 8, every term | 135 | 1.20 %, 0.0070, 3.48 % | 0.63 %, 0.0066, 1.86 % | not fitted |
+| u and w, degrees 16 and 10, every term | 187 | 0.58 %, 0.0051, 2.08 % | 0.25 %, 0.0033, 3.38 % | all pass with every term |
+| u and w, degrees 16 and 10, R terms chosen | 156 / 185 | 1.29 %, 0.0086, 2.32 % | 0.30 %, 0.0033, 2.39 % | SL nmos gm/Id 5.79 % on the R terms (miss) |
+| v and w, degrees 16 and 10, R terms chosen | 120 / 113 | 0.85 %, 0.0043, 2.11 % | 0.42 %, 0.0042, 2.39 % | L nmos gm/Id 4.85 % on the R terms |
+| v and w, degrees 16 and 10, R terms chosen, lower v degrees added for L and SL (kept) | 120 / 113, L and SL 152 / 146 | 0.85 %, 0.0043, 2.11 % | 0.42 %, 0.0042, 2.39 % | worst 0.64 %, 0.0040, 2.18 % |
+
+Raising the degree in u did most, because the transition from the exponential of weak inversion to the near-linear strong inversion needs it. A logarithm of w did not help, because it puts the held-out row at Vds = 0.01 V further outside the training range in the scaled variable. With u, the biases fill a parallelogram in u and w, and the tensor basis spans its empty corners, so the cross-validation curve jumped by a factor of 30 between neighbouring counts and chose a count by chance (156 terms for nmos, where 150 scored 33 times worse). The shear to v made the curve smooth and the fits smaller. Every lower v degree of each R term was then added for L and SL, which brought L nmos gm/Id from 4.85 % to 1.18 % and needs 152 and 146 terms where every term of the basis would be 187. These figures were made by short scripts that call `fit::least_squares`, `fit::pursue` and `gates::score` at the degrees given, which are not committed. The charge-based difference form and a separate leakage term were not needed.
+
+### Symmetry
+
+`tests/fit.test` swaps drain and source in the fit at 50 biases of both devices and requires Id to turn sign with the same magnitude within 1e-12. It also runs nmos_rvt in ngspice at four biases with drain and source swapped, bulk at 0 V, and compares the current into the node held high with the fit of the committed slice of the R sweep. The transistor's gate and GIDL current leave through gate and bulk, so the current is read where it enters, at the node held high, in both orientations.
+
 ## Fitting numerics
 
 The device fits use numerics written in plain Tcl in `tcl/ervolt/numerics.tcl` and `tcl/ervolt/devices/surface.tcl`, with no compiled extension:
@@ -183,7 +228,7 @@ The device fits use numerics written in plain Tcl in `tcl/ervolt/numerics.tcl` a
 | `numerics::least_squares` | Householder QR with row weights. It fails on an empty system, on fewer rows than columns, and on a rank-deficient one, where a pivot is at most max(rows, columns) times the machine epsilon times its column's norm, and it names the dependent column. |
 | `numerics::omp` | orthogonal matching pursuit. Each step takes the candidate with the largest correlation with the residual over its norm, and adds it to the QR factor by one more reflection, so a whole pass costs about one least-squares solve. A dependent column is never chosen. |
 | `numerics::folds`, `numerics::cross_validate` | k folds from a fixed seed (a Park-Miller generator driving a Fisher-Yates shuffle, cut into blocks as scikit-learn's KFold cuts them), one pass of matching pursuit per fold, the error curve over the number of terms, and the least count at its minimum. The rows of one bias point stay in one fold. |
-| `surface::basis_row`, `surface::derivative_row` | products of Legendre polynomials in u = Vgs - Vds/2 and w = sqrt(Vds² + (2Vt)²), each scaled to [-1, 1] over the training grid, and their derivative in Vgs, so that gm/Id rows join the same least-squares system |
+| `surface::basis_row`, `surface::derivative_row` | products of Legendre polynomials in v and w (see Device fits), each scaled to [-1, 1] over the training grid, and their derivative in Vgs, so that gm/Id rows join the same least-squares system |
 
 The tests run each of them and numpy or scikit-learn (`tests/numerics_reference.py`, in `build/venv`) on the same data: small systems in `tests/cases/numerics_*.txt`, and a slice of the R nmos training sweep, `tests/cases/sweep_R_nmos_slice.sweep` (324 points, written by `tests/slice_sweep.tcl`). On the slice, with 77 terms and gm/Id rows, the Tcl coefficients agree with `numpy.linalg.lstsq` within 3e-12 of the largest, and matching pursuit and 5-fold cross-validation agree with scikit-learn in every chosen term and within 1e-14 in every coefficient and fold error. The tests hold these to 1e-8.
 
@@ -211,10 +256,12 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `build/reports/findings-tt0p70.md`, `.csv`, `histogram-*.png`, `audit-tt.csv` | the findings against the shipped tables, written by `make findings` |
 | `build/devices/FLAVOUR/` | the device sweeps of a flavour, with their deck and ngspice log |
 | `build/devices/gm_reference`, `build/reports/devices-sweeps.md` | the chosen gm reference and the sweep study, written by `make devices` |
+| `build/devices/FLAVOUR/fit.tcl`, `build/reports/devices.md` | the fitted devices of a flavour and the report of every fit, written by `make devices` |
 | `build/venv/` | the Python environment of the numerics references, made by `make test` |
 | `reports/signoff-sample.md`, `reports/signoff-full.md` | committed summaries of one sign-off run of each set, written by `bin/ervolt report` |
 | `reports/findings-tt0p70.md` | the committed findings of a full-set run with the audit of the whole kit, written by `bin/ervolt findings` |
 | `reports/devices-sweeps.md` | the committed sweep study, written by `bin/ervolt sweep-report` |
+| `reports/devices.md` | the committed report of the device fits, written by `bin/ervolt device-report` |
 | `reports/step-check-tt0p70-R.md` | the committed step check of the R flavour of every cell, written by `bin/ervolt step-report` |
 | `lib/ervolt_R_tt0p70.lib` | a committed sample, written by `bin/ervolt assemble R tt0p70 sample`; `signoff` checks that it equals the one just built |
 
@@ -237,10 +284,13 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `bin/ervolt findings ?-set SET? ?-corner CORNER? ?-reference CSV? ?-audit set\|kit? ?-output DIR? ?-report MD?` | write the findings against the shipped tables and the audit of the shipped Liberty from the last sign-off run (defaults: `-set sample -corner tt0p70 -audit set`, output in `build/reports/`) |
 | `bin/ervolt sweep FLAVOUR` | sweep the n and p devices of one flavour into `build/devices/FLAVOUR/` |
 | `bin/ervolt sweep-report OUTPUT` | study the sweeps of every flavour, write the report and choose the gm reference |
+| `bin/ervolt fit FLAVOUR` | fit the n and p devices of one flavour into `build/devices/FLAVOUR/fit.tcl` (R first, because L and SL use its terms) |
+| `bin/ervolt device-bench FLAVOUR` | sweep the held-out grid in `$SIGNOFF_DIR` and print the flavour's three gate figures; `signoff` runs it |
+| `bin/ervolt device-report OUTPUT` | score every fit on the held-out sweeps of `make devices` and write the report |
 | `bin/ervolt bench numerics` | time the Tcl least squares and matching pursuit against numpy and scikit-learn |
-| `bin/ervolt pending LIST` | fail if the pending list holds an accuracy check |
+| `bin/ervolt pending LIST` | fail if the pending list holds an accuracy check, or misses a corner that has no library |
 | `bin/ervolt cells SET` | list the cells of a set as FLAVOUR/CELL |
-| `make devices` | sweep every flavour's devices and write the study |
+| `make devices` | sweep every flavour's devices, write the study, fit the devices and write their report |
 | `make runs`, `make report`, `make findings` | print the run counts of the set, summarise the last sign-off run of the set, write its findings (`AUDIT=kit` audits the whole kit) |
 | `make fault-build CELL= FLAVOUR= CORNER=` | rebuild one cell and its library with no dependency check, for a planted fault |
 | `make step-check SET=full` | check the deck's step on every side state of one flavour (`STEP_FLAVOUR`, default R) at one corner (`STEP_CORNER`, default tt0p70) |
@@ -249,9 +299,9 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 
 ## Sign-off and the pending list
 
-`signoff/ervolt.toml` includes the locked limits and the cell set (`signoff/cells-sample.toml` or `signoff/cells-full.toml`, chosen with `-D set=full`). `signoff` reads every library with OpenSTA and Yosys, checks the logic of each cell in ngspice, simulates each delay and slew table again on and between grid points against the 5 % or 2 ps bound, compares capacitance, leakage and energy roughly, and compares the tables with the kit's at tt0p70 against the 25 % median bound for plain netlists. Ervolt does not repeat these checks.
+`signoff/ervolt.toml` includes the locked limits, the locked device limits and the cell set (`signoff/cells-sample.toml` or `signoff/cells-full.toml`, chosen with `-D set=full`). `signoff` reads every library with OpenSTA and Yosys, checks the logic of each cell in ngspice, simulates each delay and slew table again on and between grid points against the 5 % or 2 ps bound, compares capacitance, leakage and energy roughly, and compares the tables with the kit's at tt0p70 against the 25 % median bound for plain netlists. Ervolt does not repeat these checks. `signoff` also runs the three device benches (see Device fits) and holds their nine figures to the device limits.
 
-`signoff/pending` lists every figure not yet met and every part of the specification not yet built, each with its reason. A missing corner stands as `ervolt:liberty:CORNER/present`, and parts that `signoff` does not judge stand under the project's own keys (`build:`). An accuracy check (`arcs`, `reference`, or a `spec` row) never stands on the list, and CI fails if one does. A cell whose model misses a bound is left out of the library of that corner and stands on the list as `ervolt:liberty:CELL/CORNER/present`, with its measured error, until it passes.
+`signoff/pending` lists every figure not yet met and every part of the specification not yet built, each with its reason. Parts that `signoff` does not judge stand under the project's own keys (`build:`). A missing corner stands as `build:corners:CORNER`, with a reason that starts with `tool:`. `signoff` fails `ervolt:liberty:CORNER/present` only while nothing at all is judged at a corner, and the device benches, which no corner bears on, are judged at every corner, so it passes that item and asks for the row to be removed. `bin/ervolt pending` stands in: it fails when a corner of the locked limits has no library in `signoff/ervolt.toml` and no `build:corners` row. An accuracy check (`arcs`, `reference`, or a `spec` row) never stands on the list, and CI fails if one does. A cell whose model misses a bound is left out of the library of that corner and stands on the list as `ervolt:liberty:CELL/CORNER/present`, with its measured error, until it passes.
 
 Where several side states stand behind a default arc, `report.json` gives `ngspice_ps` as a range, the least and the greatest over the states. `signoff` requires a delay to be that of the slowest state, so the summary reads a delay against the upper end of the range. The slew of a default arc is that of whichever state is slowest at that entry, so the summary reads a slew as zero error inside the range and as the distance to the nearer end outside it. On a sample run of 19 December, all 520 delay and slew items passed in `signoff` and all are within the bound by this reading. Because no item failed, that run shows only that the reading is no stricter than `signoff`. For FAx1, `signoff` also gives a range for an arc with one side state, over the loads it puts on the other output, and the summary reads it the same way.
 
@@ -288,6 +338,19 @@ The full set took 7 min 24 s (444 s) of wall time on this machine's 8 cores, aga
 | run time, deck step against fine step | 134 s against 1,549 s of CPU | all 46 side states | none |
 
 The old step of a 25th of the ramp, at most 2 ps, did not meet these bounds where a slow ramp drives a light load: INVx1 R's rising transition at 40 ps and 0.72 fF read 16.73 ps in the old table against 16.24 ps at the fine step. Where a fast ramp drives a large load, the new step is far longer. FAx1 R at 0.60 V, CI to CON with A high and B low at 5 ps into 46.08 fF, took 9.46 s for both edges with the old deck and 0.87 s now, with delays within 0.5 ps of each other. At 5 ps into 0.72 fF the same point took 0.88 s before and 1.07 s now.
+
+### Device fits
+
+`reports/devices.md` was written by `make devices` on 20 December 2026 from the sweeps of the same run, and `signoff run signoff/ervolt.toml` ran the three device benches on those fits (SIGNOFF PASS, see Sign-off and the pending list for what that verdict leaves out). The bench figures equal the report's, because the bench sweeps the same held-out grid again.
+
+| Flavour | Id error, worst (bias Vgs, Vds) | log10 Id error, worst | gm/Id error, worst | Fit time |
+|---|---|---|---|---|
+| R | 0.85 % (nmos, 0.33, 0.03 V) | 0.0043 (nmos, 0.01, 0.55 V) | 2.39 % (pmos, 0.69, 0.01 V) | 305 s |
+| L | 0.64 % (nmos, 0.27, 0.03 V) | 0.0040 (nmos, 0.19, 0.01 V) | 2.18 % (pmos, 0.69, 0.01 V) | 25 s |
+| SL | 0.51 % (nmos, 0.21, 0.03 V) | 0.0029 (nmos, 0.15, 0.05 V) | 1.36 % (nmos, 0.69, 0.01 V) | 22 s |
+| bound | 5 % | 0.02 | 5 % | none |
+
+The R fit chose 120 terms for nmos and 113 for pmos, and L and SL were fitted on 152 and 146. The fit time is that of one process on this machine's 8 cores while other fits ran, and the R fit is nearly all matching pursuit over six passes (five folds and the final fit) of 187 candidates. Most worst points lie on the held-out row at Vds = 0.01 V, below the training grid's 0.02 V, or at 0.03 V. At the held-out point where GIDL and gate current are the largest share of the nmos_rvt drain current (29.3 % at Vgs 0.01 V, Vds 0.69 V), the fitted current holds 29.1 % that is not channel current.
 
 ### Findings against the shipped tables
 
@@ -332,7 +395,7 @@ The Tcl coefficients agree with numpy's within 3.5e-13 of the largest, and both 
 | `tcl/ervolt/` | the entry and commands, and what several steps share: kit, util, liberty, lef, ngspice, numerics, pending, report, bench |
 | `tcl/ervolt/cells/` | characterisation: netlist, arcs, deck, characterise, jobs, fragment, runs, writer, assemble |
 | `tcl/ervolt/findings/` | findings against the shipped tables: findings, causes, findings_report, audit |
-| `tcl/ervolt/devices/` | device sweeps and fits: sweep, sweep_study, surface |
+| `tcl/ervolt/devices/` | device sweeps and fits: sweep, sweep_study, surface, fit, model (the model files), gates, device_report |
 | `tcl/ervolt/paths/` | mapping of the adder |
 | `templates/` | SPICE deck templates |
 | `signoff/` | sign-off configuration, cell sets, pending list |

@@ -1,0 +1,99 @@
+# Device fits
+
+Written by `bin/ervolt device-report` from the fits in `build/devices/*/fit.tcl` and the held-out sweeps beside them. Do not edit it by hand.
+
+Each device's drain terminal current is fitted as Id = tanh(Vds / 2Vt) exp(P(v, w)), with w = sqrt(Vds^2 + (2Vt)^2) and v = Vg - (Vd + Vs) / 2 + (w - 2Vt) / 2, about the gate voltage over the lower of drain and source. A swap of drain and source keeps v and w and turns the sign of Id. P is a sum of products of Legendre polynomials in v and w, each scaled to the training range, up to degree 16 in v and 10 in w. Value rows fit ln Id, and gm/Id rows fit the slope of ln Id in Vgs against gm_ac, each divided by its own gm/Id so that a 1 % error in either counts alike. The R terms are chosen by matching pursuit, term count by 5-fold cross-validation. The other flavours are fitted on those terms and every lower v degree of each, because a shift of threshold mixes each v degree with the lower ones.
+
+## Gates
+
+Scored at the 1,225 held-out points of each device (Vgs and Vds from 0.01 to 0.69 V in 20 mV steps), which no fit reads. The Id error is relative where Id exceeds 1 % of the on-current (Vgs = Vds = 0.70 V) and in log10 below it. The bounds are 5 %, 0.02 decades and 5 %.
+
+| Flavour | Device | Terms | Id error (%) | at Vgs, Vds (V) | log10 Id error (decades) | at Vgs, Vds (V) | gm/Id error (%) | at Vgs, Vds (V) |
+|---|---|---|---|---|---|---|---|---|
+| R | nmos | 120 | 0.85 | 0.33, 0.03 | 0.0043 | 0.01, 0.55 | 2.11 | 0.01, 0.29 |
+| R | pmos | 113 | 0.42 | 0.31, 0.03 | 0.0042 | 0.27, 0.01 | 2.39 | 0.69, 0.01 |
+| L | nmos | 152 | 0.64 | 0.27, 0.03 | 0.0040 | 0.19, 0.01 | 1.18 | 0.23, 0.03 |
+| L | pmos | 146 | 0.27 | 0.25, 0.05 | 0.0025 | 0.17, 0.03 | 2.18 | 0.69, 0.01 |
+| SL | nmos | 152 | 0.51 | 0.21, 0.03 | 0.0029 | 0.15, 0.05 | 1.36 | 0.69, 0.01 |
+| SL | pmos | 146 | 0.25 | 0.19, 0.05 | 0.0023 | 0.13, 0.05 | 0.77 | 0.19, 0.01 |
+
+## Terms of the R fit
+
+nmos, 120 terms:
+
+- L0(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L1(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L2(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L3(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8
+- L4(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L5(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7
+- L6(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 7, 8
+- L7(v') times L(w') of degree 0, 2, 4, 5, 6, 7, 8
+- L8(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 8
+- L9(v') times L(w') of degree 0, 1, 2, 4, 5, 6, 7, 9
+- L10(v') times L(w') of degree 0, 1, 2, 3, 4
+- L11(v') times L(w') of degree 0, 2, 4, 5, 7, 8
+- L12(v') times L(w') of degree 0, 1, 3, 6, 7
+- L13(v') times L(w') of degree 0, 3, 9
+- L14(v') times L(w') of degree 0, 1, 3, 5, 6
+- L15(v') times L(w') of degree 0, 1
+- L16(v') times L(w') of degree 0, 1, 8
+
+pmos, 113 terms:
+
+- L0(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L1(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L2(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
+- L3(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8
+- L4(v') times L(w') of degree 0, 1, 2, 3, 4, 6, 7, 8, 9
+- L5(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7
+- L6(v') times L(w') of degree 0, 1, 2, 3, 4, 7, 8
+- L7(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6
+- L8(v') times L(w') of degree 0, 1, 2, 3, 4, 7, 8
+- L9(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 10
+- L10(v') times L(w') of degree 0, 1, 2, 7, 8
+- L11(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6
+- L12(v') times L(w') of degree 0
+- L13(v') times L(w') of degree 0, 1, 2, 5, 6
+- L14(v') times L(w') of degree 0, 1
+- L15(v') times L(w') of degree 0, 1, 10
+- L16(v') times L(w') of degree 0, 1, 5
+
+## Cross-validation
+
+The weighted mean squared error of the held-out folds over all training rows, for the first terms of each matching pursuit.
+
+| Terms | nmos CV error | pmos CV error |
+|---|---|---|
+| 1 | 23.1 | 20.7 |
+| 2 | 8.77 | 6.74 |
+| 5 | 0.0942 | 0.0854 |
+| 10 | 0.0368 | 0.0296 |
+| 20 | 0.00623 | 0.00245 |
+| 50 | 0.000169 | 0.000196 |
+| 100 | 0.000168 | 2.37e-5 |
+| 113 | 3.79e-5 | **9.1e-06** (chosen) |
+| 120 | **2.86e-05** (chosen) | 4.41e-5 |
+| 150 | 9.46e-5 | 1.7e-5 |
+| 187 | 0.000145 | 1.15e-5 |
+
+## Non-channel current
+
+The fit follows the drain terminal current, which holds GIDL and gate current beside the channel current (the model's ids). At the held-out point where that other current is the largest share of the drain current, the table gives that share, and the share of the fitted current that is not channel current (the fit less ids).
+
+| Flavour | Device | Vgs, Vds (V) | Non-channel share, ngspice | Non-channel share, fit |
+|---|---|---|---|---|
+| R | nmos | 0.01, 0.69 | 29.31 % | 29.11 % |
+| R | pmos | 0.01, 0.57 | 0.74 % | -0.04 % |
+| L | nmos | 0.01, 0.69 | 2.67 % | 2.66 % |
+| L | pmos | 0.01, 0.27 | 0.08 % | 0.03 % |
+| SL | nmos | 0.01, 0.69 | 0.24 % | 0.08 % |
+| SL | pmos | 0.01, 0.59 | 0.01 % | -0.08 % |
+
+## Fit time
+
+| Flavour | Method | Seconds |
+|---|---|---|
+| R | matching pursuit, term count by 5-fold cross-validation | 305.3 |
+| L | weighted least squares on the R terms and every lower v degree of each | 25.1 |
+| SL | weighted least squares on the R terms and every lower v degree of each | 22.3 |
