@@ -19,7 +19,7 @@ NETLIST_SOURCES := tcl/ervolt/kit.tcl tcl/ervolt/cells/netlist.tcl
 RUN_SOURCES := $(NETLIST_SOURCES) $(addprefix tcl/ervolt/,util.tcl liberty.tcl lef.tcl ngspice.tcl \
 	cells/arcs.tcl cells/deck.tcl cells/characterise.tcl cells/jobs.tcl) $(wildcard templates/*.sp)
 
-.PHONY: all libs devices runs report findings test fault-build step-check clean
+.PHONY: all libs devices runs report findings test fault-build step-check fusion-study clean
 .SECONDARY:
 all: libs devices
 
@@ -77,14 +77,27 @@ build/devices/R/fit.tcl: build/devices/R/nmos.training.sweep build/devices/R/pmo
 	$(ERVOLT) fit R
 
 build/devices/%/fit.tcl: build/devices/%/nmos.training.sweep build/devices/%/pmos.training.sweep \
-		build/devices/R/fit.tcl
+		build/devices/R/fit.tcl tcl/ervolt/fusion.tcl tcl/ervolt/devices/transfer.tcl
 	$(ERVOLT) fit $*
 
 build/reports/devices.md: $(FITS) $(SWEEPS) tcl/ervolt/devices/gates.tcl tcl/ervolt/devices/device_report.tcl
 	$(ERVOLT) device-report $@
 
+# Fit the fused flavours by fusion and by least squares on nested subsets of
+# their training points, a finding that CI does not run (make fusion-study).
+define fusion_study_rule
+build/devices/$(1)/fusion_study.$(2).tcl: $(FITS) build/devices/$(1)/$(2).heldout.sweep \
+		tcl/ervolt/devices/transfer_study.tcl
+	$(ERVOLT) fusion-study $(1) $(2)
+endef
+FUSION_FLAVOURS := $(filter-out R,$(FLAVOURS))
+FUSION_STUDIES := $(foreach flavour,$(FUSION_FLAVOURS),$(foreach polarity,nmos pmos,build/devices/$(flavour)/fusion_study.$(polarity).tcl))
+$(foreach flavour,$(FUSION_FLAVOURS),$(foreach polarity,nmos pmos,$(eval $(call fusion_study_rule,$(flavour),$(polarity)))))
+fusion-study: $(FUSION_STUDIES)
+	$(ERVOLT) fusion-report build/reports/fusion-vs-ls.md
+
 JOB_RULES := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(foreach cell,$(call cells_of,$(flavour)),build/cells/$(corner)/$(flavour)/$(cell)/jobs.mk)))
-ifeq ($(filter test clean fault-build runs report findings devices build/venv/ready,$(MAKECMDGOALS)),)
+ifeq ($(filter test clean fault-build runs report findings devices fusion-study build/venv/ready,$(MAKECMDGOALS)),)
 include $(JOB_RULES)
 endif
 

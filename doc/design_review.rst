@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, and rows 18 and 19 while the findings against the shipped tables were built. Rows T1 and T6 are cases 1 and 6 of a review of the work items after the third landing, whose other cases come with the parts they concern. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, and rows 20 to 23 while the device fits were built. Rows T1 and T6 are cases 1 and 6 of a review of the work items after the third landing, whose other cases come with the parts they concern. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 11
      - Least squares from 25 points with 76 terms is underdetermined and QR hits zero pivots.
      - medium
-     - Least squares starts at twice the number of terms, BMF also runs below it, and each fold keeps at least 20 points. Not built yet.
-     - Pending (device extraction).
+     - Least squares starts at twice the number of terms, fusion also runs below it, and each fold keeps at least 20 points. Fusion solves the normal equations with the prior added to their diagonal, which is positive definite with any number of points.
+     - ``tests/fusion.test`` (fusion-1.2: 60 points and 77 terms against numpy's closed form), and the fusion against least squares study (``reports/fusion-vs-ls.md``), which runs fusion down to 40 points.
    * - 12
      - FAx1 R at 0.70 V with default options: the transient operating point did not converge in 12 minutes, and nothing bounded the job.
      - medium
@@ -125,8 +125,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - W3
      - Fusion chose η by 5 folds of at least 20 points, so it refused fewer than 100 points, and the curve could never reach fewer points than terms.
      - medium
-     - Leave-one-out in closed form below 100 points, and the curve runs down to 40 points. Not built yet.
-     - Pending (device extraction).
+     - Leave-one-out in closed form below 100 points, a point's value and gm/Id rows left out together, and the curve runs down to 40 points.
+     - ``tests/fusion.test`` (fusion-1.3: the closed form against numpy's refits point by point on 60 points; fusion-1.4: five folds on 120 points; fusion-2.1: 99 points take leave-one-out and 100 take five folds).
    * - W4
      - One transient measured both edges of a grid point, so a count of transients per entry-edge read 0.5 for a clean run and 1.0 for a run that doubled every window.
      - medium
@@ -147,6 +147,26 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - low
      - The rule is kept strict, and each finding carries the share of its largest fall. The report counts the findings by that share (below 0.1 %, 0.1 to 1 %, 1 % and above) and lists the largest first.
      - ``tests/audit.test`` (audit-4.1: a fall in the last digit is found; audit-4.3 and 4.4: the largest fall in either order, and the size bins).
+   * - 20
+     - The R fit in u and w, degrees 16 and 10: the biases fill a parallelogram in u and w, and the tensor basis spans its empty corners, so the cross-validation error jumped by a factor of 30 between neighbouring term counts (nmos: 150 terms 3.6e-3, 156 terms 1.1e-4), and the count was chosen by chance.
+     - medium
+     - Shear u to v = u + (w - 2Vt)/2, about the gate voltage over the lower terminal, whose biases fill a rectangle. The curve became smooth, with its least error at 120 terms for nmos.
+     - ``reports/devices.md`` (the cross-validation curve of each R device).
+   * - 21
+     - L and SL fitted on the terms that matching pursuit chose for R: SL nmos gm/Id missed by 5.79 % at Vgs 0.69 V, Vds 0.01 V (bound 5 %), and L nmos reached 4.85 % after the shear.
+     - high
+     - The flavours differ mostly by threshold, and a shift in v mixes each v degree with every lower one, so every lower v degree of each chosen term joins the R terms. R is fitted on them by least squares and every flavour uses them (L nmos gm/Id 1.18 % by least squares on them, 1.27 % by fusion).
+     - ``tests/fit.test`` (fit-2.5: the added degrees), and the device gates in every ``signoff run``.
+   * - 22
+     - ``signoff`` fails ``liberty:CORNER/present`` only while nothing is judged at a corner. Once the device benches, which no corner bears on, ran at every corner, the four corners with no library passed that item, ``signoff`` asked for their pending rows to be removed, and the run ended ``SIGNOFF PASS``.
+     - medium
+     - The missing corners stand as ``build:corners:CORNER`` rows whose reason starts with ``tool:``, and ``bin/ervolt pending`` fails when a corner of the locked limits has neither a library in ``signoff/ervolt.toml`` nor such a row. The README says that the verdict leaves these corners out.
+     - ``tests/pending.test`` (pending-3.1 to 3.4), and ``.ci/run``, which runs ``bin/ervolt pending``.
+   * - 23
+     - Fusion of L and SL on a quarter of their training points, with the prior centred on the R coefficients: cross-validation chose η of 1e-8 to 1e-3, and gm/Id missed at the held-out corner Vgs 0.69 V, Vds 0.01 V, below the training grid (L nmos 288.7 %, SL nmos 739.4 %). The R and L coefficients differ by a median of 105 % of the R coefficient, so the prior is weak.
+     - high
+     - L and SL are fused on three quarters of their training points, the smallest share tried that meets every gate (a half and five eighths each missed on one device).
+     - The device gates in every ``signoff run``, and the table of shares in the README (Fusion).
    * - T1
      - FAx1 R, A and B high, CI falling at 80 ps, SN rising into 1.44 fF at 0.70 V: the table held 37.28 ps where ``signoff`` reads 38.62 ps, because the CI fall ran in the transient of the CI rise, 257.6 ps after it, and internal nodes that only leakage moves still held that edge's charge (38.65 ps from DC). A centre of the grid study that reads low by bilinear interpolation would add to this offset.
      - high

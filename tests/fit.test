@@ -17,7 +17,8 @@ namespace eval ::fit_test {
     proc small_model {{on 1e-3} {coefficients {-12.0 3.0}}} {
         variable range
         set device [dict create model x on_current $on range $range degrees {16 10} \
-            terms {{0 0} {1 0}} coefficients $coefficients points 0 curve {}]
+            terms {{0 0} {1 0}} coefficients $coefficients points 0 curve {} \
+            fusion {eta 0.001 mode 5-fold curve {1.5 1.2}}]
         return [dict create flavour R method test temp 25 reference gm_ac seconds 0 \
             devices [dict create nmos $device pmos $device]]
     }
@@ -178,6 +179,25 @@ test fit-2.6 {a term outside the basis fails the least-squares fit} -body {
     ::ervolt::fit::least_squares {{0.4 0.2 1e-5 5.0} {0.5 0.3 2e-5 4.0}} 25 {10 6} {{0 0} {11 0}}
 } -returnCodes error -result {ervolt: fit: term {11 0} is not in the basis of degrees 10 and 6}
 
+test fit-2.8 {a subset below the least count of 40 points fails, and one of 40 keeps the samples' order} -body {
+    set samples {}
+    for {set i 0} {$i < 100} {incr i} {
+        lappend samples [list $i]
+    }
+    set kept [::ervolt::transfer::subset $samples 40 11]
+    list [catch {::ervolt::transfer::subset $samples 39 11} message] $message [llength $kept] \
+        [expr {$kept eq [lsort -integer -index 0 $kept]}] [llength [lsort -unique $kept]]
+} -result {1 {ervolt: transfer: a subset of 39 points is not from the least count of 40 to the 100 samples} 40 1 40}
+
+test fit-2.9 {a fusion fit keeps the base's scaling and terms and records its eta} -body {
+    set base [dict get [::fit_test::slice_model] devices nmos]
+    set sweep [::ervolt::sweep::read_sweep $::fit_test::slice 0]
+    set samples [::ervolt::transfer::subset [::ervolt::fit::samples $sweep gm_ac] 60 11]
+    set fused [::ervolt::transfer::fuse $samples 25 $base]
+    list [expr {[dict get $fused range] eq [dict get $base range]}] [expr {[dict get $fused terms] eq [dict get $base terms]}] \
+        [dict get $fused fusion mode] [expr {[dict get $fused fusion eta] in $::ervolt::fusion::etas}] [dict get $fused points]
+} -result {1 1 leave-one-out 1 60}
+
 # The slice fit is compared in the bound of the gates: relative where Id is
 # far above 1 % of the on-current, in log10 at Vgs 0.10 V.
 test fit-2.7 {one ngspice run with drain and source swapped agrees with the fit} -body {
@@ -319,6 +339,7 @@ test fit-4.3 {a garbled model file fails, naming what is wrong} -body {
         range {"range {-0.35 0.69 0.05 0.71}" "range {0.69 -0.35 0.05 0.71}"}
         on {"on_current 1e-3" "on_current 0"}
         device {"    pmos \{" "    qmos \{"}
+        fusion {"eta 0.001" "eta small"}
     } {
         catch {::ervolt::device_model::read [::fit_test::garbled $name $mapping]} message
         lappend results [regsub {^ervolt: \S+/} $message {}]
@@ -332,7 +353,8 @@ count.tcl, nmos: 2 terms for 1 coefficients
 term.tcl, nmos: term '17 0' is not two degrees within 16 and 10
 range.tcl, nmos: range '0.69 -0.35 0.05 0.71' is not {vmin vmax wmin wmax} with each maximum above its minimum
 on.tcl, nmos: on-current '0' is not a positive number
-device.tcl: devices fields 'nmos qmos' are not 'nmos pmos'}
+device.tcl: devices fields 'nmos qmos' are not 'nmos pmos'
+fusion.tcl, nmos: fusion value 'small' is not a number}
 
 cleanupTests
 namespace delete ::fit_test

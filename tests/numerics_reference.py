@@ -353,6 +353,52 @@ def run_slice(path, v_degree, w_degree, terms, k, seed):
     cross_validate(matrix, target, weights, fold_of, k, terms)
 
 
+# Bayesian model fusion
+
+FUSION_ETAS = [1e-8, 1e-7, 1e-6, 1e-5, 1e-4, 1e-3, 1e-2, 1e-1, 1.0, 10.0, 100.0]
+FLOOR_SHARE = 1e-6
+
+
+def fusion_solve(matrix, target, weights, prior, eta):
+    """The closed form (G^T W G + eta D) c = G^T W y + eta D prior, D = 1 / scale^2."""
+    scales = np.maximum(np.abs(prior), FLOOR_SHARE * np.max(np.abs(prior)))
+    penalty = eta / scales ** 2
+    gram = matrix.T @ (weights[:, None] * matrix) + np.diag(penalty)
+    return np.linalg.solve(gram, matrix.T @ (weights * target) + penalty * prior)
+
+
+def fusion_errors(matrix, target, weights, prior, held_of):
+    """Weighted squared error of each group of held rows, fitted without them, over the etas."""
+    curve = []
+    for eta in FUSION_ETAS:
+        total = 0.0
+        for held in held_of:
+            train = ~held
+            coefficients = fusion_solve(matrix[train], target[train], weights[train], prior, eta)
+            total += np.sum(weights[held] * (target[held] - matrix[held] @ coefficients) ** 2)
+        curve.append(total / np.sum(weights))
+    return curve
+
+
+def run_fusion(path, v_degree, w_degree, count, seed, eta_index):
+    """Fusion on a subset of the slice, the prior the slice's least squares with every
+    other coefficient raised by a fifth and the rest lowered by a fifth."""
+    matrix, target, weights, points = slice_system(path, v_degree, w_degree)
+    weighted_matrix, weighted_target = weighted(matrix, target, weights)
+    full, _, _, _ = np.linalg.lstsq(weighted_matrix, weighted_target, rcond=None)
+    prior = full * np.array([1.2 if index % 2 == 0 else 0.8 for index in range(len(full))])
+    kept = sorted(shuffle(points.max() + 1, seed)[:count])
+    rows = np.isin(points, kept)
+    matrix, target, weights = matrix[rows], target[rows], weights[rows]
+    renumbered = np.searchsorted(kept, points[rows])
+    show("prior", *prior)
+    show("solve", *fusion_solve(matrix, target, weights, prior, FUSION_ETAS[eta_index]))
+    show("loo", *fusion_errors(matrix, target, weights, prior, [renumbered == point for point in range(count)]))
+    if count >= 5:
+        fold_of = np.array(fold_of_points(count, 5, seed))[renumbered]
+        show("kfold", *fusion_errors(matrix, target, weights, prior, [fold_of == fold for fold in range(5)]))
+
+
 def main(arguments):
     modes = {"lstsq": run_lstsq, "omp": run_omp, "kfold": run_kfold, "basis": run_basis, "bench": run_bench}
     if arguments[:1] == ["slice"]:
@@ -360,6 +406,12 @@ def main(arguments):
             raise CaseError("usage: numerics_reference.py slice SWEEP_FILE U_DEGREE W_DEGREE TERMS FOLDS SEED")
         path, *settings = arguments[1:]
         run_slice(path, *[number(word, "slice setting", integer=True) for word in settings])
+        return
+    if arguments[:1] == ["fusion"]:
+        if len(arguments) != 7:
+            raise CaseError("usage: numerics_reference.py fusion SWEEP_FILE V_DEGREE W_DEGREE POINTS SEED ETA_INDEX")
+        path, *settings = arguments[1:]
+        run_fusion(path, *[number(word, "fusion setting", integer=True) for word in settings])
         return
     if len(arguments) != 2 or arguments[0] not in modes:
         raise CaseError(f"usage: numerics_reference.py {'|'.join(modes)} CASE_FILE")

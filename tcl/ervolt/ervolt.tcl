@@ -3,11 +3,11 @@
 namespace eval ::ervolt {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable modules {
-        kit util liberty lef ngspice numerics pending report bench
+        kit util liberty lef ngspice numerics fusion pending report bench
         cells/netlist cells/arcs cells/deck cells/characterise cells/jobs cells/fragment cells/runs
         cells/writer cells/assemble cells/step_check
-        findings/findings findings/causes findings/findings_report findings/audit
-        devices/sweep devices/sweep_study devices/surface devices/fit devices/model devices/gates devices/device_report
+        findings/findings findings/causes findings/findings_report findings/audit findings/flavour_order
+        devices/sweep devices/sweep_study devices/surface devices/fit devices/transfer devices/model devices/gates devices/device_report devices/transfer_study
         paths/mapping
     }
 }

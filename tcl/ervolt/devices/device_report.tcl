@@ -67,7 +67,7 @@ proc ::ervolt::device_report::term_lines {model polarity} {
 proc ::ervolt::device_report::curve_lines {model} {
     variable curve_counts
     set lines [list "| Terms | nmos CV error | pmos CV error |" "|---|---|---|"]
-    set chosen [lmap polarity {nmos pmos} {llength [dict get $model devices $polarity terms]}]
+    set chosen [lmap polarity {nmos pmos} {::ervolt::numerics::least_count [dict get $model devices $polarity curve]}]
     set largest [llength [dict get $model devices nmos curve]]
     foreach count [lsort -integer -unique [concat $curve_counts $chosen $largest]] {
         if {$count > $largest} {
@@ -79,6 +79,21 @@ proc ::ervolt::device_report::curve_lines {model} {
             lappend cells [expr {$count == $choice ? "**$value** (chosen)" : $value}]
         }
         lappend lines "| [join $cells { | }] |"
+    }
+    return $lines
+}
+
+proc ::ervolt::device_report::fusion_lines {models} {
+    set lines [list "| Flavour | Device | Training points used | eta | Chosen by |" "|---|---|---|---|---|"]
+    dict for {flavour model} $models {
+        foreach polarity $::ervolt::device_model::polarities {
+            set device [dict get $model devices $polarity]
+            if {![llength [dict get $device fusion]]} {
+                continue
+            }
+            lappend lines "| $flavour | $polarity | [dict get $device points] | [dict get $device fusion eta] |\
+                [dict get $device fusion mode] cross-validation |"
+        }
     }
     return $lines
 }
@@ -97,22 +112,28 @@ proc ::ervolt::device_report::non_channel_lines {rows} {
 
 proc ::ervolt::device_report::report {models rows} {
     set base [dict get $models $::ervolt::fit::base_flavour]
+    set other [lindex [dict values [dict remove $models $::ervolt::fit::base_flavour]] 0]
     set bounds "5 %, 0.02 decades and 5 %"
     set lines [list "# Device fits" "" \
         "Written by `bin/ervolt device-report` from the fits in `build/devices/*/fit.tcl` and the held-out sweeps beside them. Do not edit it by hand." \
         "" \
-        "Each device's drain terminal current is fitted as Id = tanh(Vds / 2Vt) exp(P(v, w)), with w = sqrt(Vds^2 + (2Vt)^2) and v = Vg - (Vd + Vs) / 2 + (w - 2Vt) / 2, about the gate voltage over the lower of drain and source. A swap of drain and source keeps v and w and turns the sign of Id. P is a sum of products of Legendre polynomials in v and w, each scaled to the training range, up to degree [lindex [dict get $base devices nmos degrees] 0] in v and [lindex [dict get $base devices nmos degrees] 1] in w. Value rows fit ln Id, and gm/Id rows fit the slope of ln Id in Vgs against [dict get $base reference], each divided by its own gm/Id so that a 1 % error in either counts alike. The $::ervolt::fit::base_flavour terms are chosen by [dict get $base method]. The other flavours are fitted on those terms and every lower v degree of each, because a shift of threshold mixes each v degree with the lower ones." \
+        "Each device's drain terminal current is fitted as Id = tanh(Vds / 2Vt) exp(P(v, w)), with w = sqrt(Vds^2 + (2Vt)^2) and v = Vg - (Vd + Vs) / 2 + (w - 2Vt) / 2, about the gate voltage over the lower of drain and source. A swap of drain and source keeps v and w and turns the sign of Id. P is a sum of products of Legendre polynomials in v and w, each scaled to the training range, up to degree [lindex [dict get $base devices nmos degrees] 0] in v and [lindex [dict get $base devices nmos degrees] 1] in w. Value rows fit ln Id, and gm/Id rows fit the slope of ln Id in Vgs against [dict get $base reference], each divided by its own gm/Id so that a 1 % error in either counts alike. The $::ervolt::fit::base_flavour terms are chosen by [dict get $base method], because the flavours differ mostly in threshold and a shift in v mixes each v degree with the lower ones. The other flavours are fitted on those terms by [dict get $other method], with eta chosen by cross-validation." \
         "" "## Gates" "" \
         "Scored at the 1,225 held-out points of each device (Vgs and Vds from 0.01 to 0.69 V in 20 mV steps), which no fit reads. The Id error is relative where Id exceeds 1 % of the on-current (Vgs = Vds = 0.70 V) and in log10 below it. The bounds are $bounds." \
         "" {*}[gate_lines $rows] "" \
         "## Terms of the $::ervolt::fit::base_flavour fit" ""]
     foreach polarity {nmos pmos} {
-        lappend lines "$polarity, [llength [dict get $base devices $polarity terms]] terms:" "" \
+        set device [dict get $base devices $polarity]
+        lappend lines "$polarity: cross-validation chose [::ervolt::numerics::least_count [dict get $device curve]] terms,\
+            and every lower v degree of each makes [llength [dict get $device terms]]:" "" \
             {*}[term_lines $base $polarity] ""
     }
     lappend lines "## Cross-validation" "" \
         "The weighted mean squared error of the held-out folds over all training rows, for the first terms of each matching pursuit." \
         "" {*}[curve_lines $base] "" \
+        "## Fusion" "" \
+        "Each fused device's training points used, its eta and how eta was chosen (5 folds of at least 20 points, or leave-one-out below 100 points):" "" \
+        {*}[fusion_lines $models] "" \
         "## Non-channel current" "" \
         "The fit follows the drain terminal current, which holds GIDL and gate current beside the channel current (the model's ids). At the held-out point where that other current is the largest share of the drain current, the table gives that share, and the share of the fitted current that is not channel current (the fit less ids)." \
         "" {*}[non_channel_lines $rows] "" \

@@ -7,6 +7,7 @@ namespace eval ::ervolt::fit {
 
     # the flavour whose fit chooses the terms that the others reuse
     variable base_flavour R
+
 }
 
 # Samples
@@ -69,8 +70,9 @@ proc ::ervolt::fit::range_of {samples temperature} {
 
 # Fits
 
-# Choose terms by matching pursuit, their count by cross-validation over the
-# training points, and refit with that count on every training point.
+# Choose terms by matching pursuit and their count by cross-validation over
+# the training points, add every lower v degree of each, and fit those terms
+# by least squares on every training point.
 proc ::ervolt::fit::pursue {samples temperature} {
     variable folds
     variable seed
@@ -79,19 +81,15 @@ proc ::ervolt::fit::pursue {samples temperature} {
     lassign [system $samples $temperature $range {*}$degrees] columns target weights owners
     set all [llength $columns]
     set validation [::ervolt::numerics::cross_validate $columns $target $weights $folds $seed $all $owners]
-    set count [dict get $validation count]
-    set path [::ervolt::numerics::omp $columns $target $count $weights]
+    set path [::ervolt::numerics::omp $columns $target [dict get $validation count] $weights]
     set basis [::ervolt::surface::terms {*}$degrees]
-    set terms [lmap step $path {lindex $basis [dict get $step index]}]
-    return [dict create range $range degrees $degrees terms $terms \
-        coefficients [dict get [lindex $path end] coefficients] points [llength $samples] \
-        curve [dict get $validation curve]]
+    set terms [closure [lmap step $path {lindex $basis [dict get $step index]}]]
+    return [dict merge [least_squares $samples $temperature $degrees $terms $range] \
+        [dict create curve [dict get $validation curve]]]
 }
 
-# Fit the given terms by weighted least squares on every training point.
-proc ::ervolt::fit::least_squares {samples temperature degrees terms} {
-    set range [range_of $samples $temperature]
-    lassign [system $samples $temperature $range {*}$degrees] columns target weights
+# The columns of the given terms, from a system built on the whole basis.
+proc ::ervolt::fit::term_columns {columns degrees terms} {
     set basis [::ervolt::surface::terms {*}$degrees]
     set chosen {}
     foreach term $terms {
@@ -101,9 +99,19 @@ proc ::ervolt::fit::least_squares {samples temperature degrees terms} {
         }
         lappend chosen [lindex $columns $index]
     }
+    return $chosen
+}
+
+# Fit the given terms by weighted least squares on every sample, the basis
+# scaled to the range given or else to the samples' own.
+proc ::ervolt::fit::least_squares {samples temperature degrees terms {range ""}} {
+    if {$range eq ""} {
+        set range [range_of $samples $temperature]
+    }
+    lassign [system $samples $temperature $range {*}$degrees] columns target weights
     return [dict create range $range degrees $degrees terms $terms \
-        coefficients [::ervolt::numerics::least_squares $chosen $target $weights] \
-        points [llength $samples] curve {}]
+        coefficients [::ervolt::numerics::least_squares [term_columns $columns $degrees $terms] $target $weights] \
+        points [llength $samples] curve {} fusion {}]
 }
 
 # The terms with every lower v degree of each, in order of first need. The
@@ -187,9 +195,9 @@ proc ::ervolt::fit::device {flavour polarity temperature reference base} {
     if {$base eq ""} {
         set device [pursue $samples $temperature]
     } else {
-        set chosen [dict get $base devices $polarity]
-        set device [least_squares $samples $temperature [dict get $chosen degrees] \
-            [closure [dict get $chosen terms]]]
+        set device [::ervolt::transfer::fit $samples $temperature [dict get $base devices $polarity]]
+        ::ervolt::util::progress "fused $flavour $polarity on [dict get $device points] of [llength $samples]\
+            training points, eta [dict get $device fusion eta] by [dict get $device fusion mode] cross-validation"
     }
     ::ervolt::util::progress "fitted $flavour $polarity with [llength [dict get $device terms]] terms"
     return [dict merge [dict create model [dict get $sweep model] \
@@ -205,10 +213,10 @@ proc ::ervolt::fit::command {flavour} {
     set reference [reference]
     if {$flavour eq $base_flavour} {
         set base ""
-        set method "matching pursuit, term count by $folds-fold cross-validation"
+        set method "matching pursuit, term count by $folds-fold cross-validation, every lower v degree of each term added"
     } else {
         set base [::ervolt::device_model::read [::ervolt::device_model::path $base_flavour]]
-        set method "weighted least squares on the $base_flavour terms and every lower v degree of each"
+        set method [::ervolt::transfer::method $base_flavour]
     }
     set temperature [dict get [::ervolt::kit::corner tt0p70] temp]
     set devices [dict create]

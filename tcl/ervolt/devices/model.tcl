@@ -2,7 +2,7 @@
 
 namespace eval ::ervolt::device_model {
     variable fields {flavour method temp reference seconds devices}
-    variable device_fields {model on_current range degrees terms coefficients points curve}
+    variable device_fields {model on_current range degrees terms coefficients points curve fusion}
     variable polarities {nmos pmos}
 }
 
@@ -108,6 +108,22 @@ proc ::ervolt::device_model::check_device {path polarity device} {
     foreach value [dict get $device curve] {
         if {![::ervolt::util::is_number $value]} {
             error "ervolt: $where: cross-validation error '$value' is not a number"
+        }
+    }
+    check_fusion $where [dict get $device fusion]
+}
+
+# A fused fit names its eta, how eta was chosen, and the error at each eta tried.
+proc ::ervolt::device_model::check_fusion {where fusion} {
+    if {![llength $fusion]} {
+        return
+    }
+    if {![string is list $fusion] || [llength $fusion] % 2 || [lsort [dict keys $fusion]] ne {curve eta mode}} {
+        error "ervolt: $where: fusion '$fusion' is not eta, mode and curve"
+    }
+    foreach value [concat [dict get $fusion eta] [dict get $fusion curve]] {
+        if {![::ervolt::util::is_number $value]} {
+            error "ervolt: $where: fusion value '$value' is not a number"
         }
     }
 }

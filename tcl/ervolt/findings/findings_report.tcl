@@ -278,9 +278,8 @@ proc ::ervolt::findings::report_text {options entries analysis errors audit} {
         ? "every file of the R, L and SL flavours"
         : "the files that hold the $set set's cells"}]." ""
     lappend lines [::ervolt::audit::summary $audit 5]
-    lappend lines "" "## Not reported yet" ""
-    lappend lines "Flavour order against the fitted drive strengths needs the device fits and\
-        stands on the pending list."
+    lappend lines "" {*}[::ervolt::flavour_order::section [dict get $analysis strengths] \
+        [dict get $analysis order] [dict get $analysis order_cells]]
     return [join $lines \n]\n
 }
 
@@ -382,6 +381,15 @@ proc ::ervolt::findings::command {args} {
     ::ervolt::util::progress "[llength [dict get $analysis findings]] findings in\
         [dict size [dict get $analysis causes]] of [dict get $analysis tables] tables"
 
+    # order the flavours of each entry against the fitted drive strengths
+    set cells [::ervolt::flavour_order::common_cells $set]
+    set strengths [::ervolt::flavour_order::strengths [::ervolt::kit::flavour_names]]
+    dict set analysis order [::ervolt::flavour_order::compare $entries $grids $strengths $cells]
+    dict set analysis strengths $strengths
+    dict set analysis order_cells $cells
+    ::ervolt::util::progress "[llength [dict get $analysis order findings]] flavour-order findings in\
+        [dict get $analysis order compared] pairs of entries"
+
     # draw the histograms
     set flavours [lmap flavour [::ervolt::kit::flavour_names] {
         expr {[dict exists $errors $flavour] ? $flavour : [continue]}}]
@@ -393,6 +401,7 @@ proc ::ervolt::findings::command {args} {
     }
 
     write_list $analysis [file join $output findings-$corner.csv]
+    ::ervolt::flavour_order::write_list [dict get $analysis order] [file join $output flavour-order-$corner.csv]
     ::ervolt::audit::write_list $audit [file join $output audit-tt.csv]
     ::ervolt::util::write_file $report [report_text $options $entries $analysis $errors $audit]
     ::ervolt::util::progress "wrote $report"

@@ -1,0 +1,173 @@
+# Fusion against least squares
+
+namespace eval ::ervolt::transfer_study {
+    # training points per fit, from the whole sweep down to the least count
+    variable counts {1260 945 630 315 160 80 40}
+
+    # the specification's bounds, to find the least count that meets all three
+    variable bounds {id 5.0 log 0.02 gm 5.0}
+}
+
+proc ::ervolt::transfer_study::path {flavour polarity} {
+    return [::ervolt::util::build_dir devices $flavour fusion_study.$polarity.tcl]
+}
+
+proc ::ervolt::transfer_study::meets {score} {
+    variable bounds
+    dict for {name bound} $bounds {
+        if {[dict get $score $name worst] > $bound} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The counts of a study: the fixed counts within the sweep, and twice the
+# term count, where least squares starts.
+proc ::ervolt::transfer_study::study_counts {size terms} {
+    variable counts
+    set result [lmap count $counts {expr {$count <= $size ? $count : [continue]}}]
+    set twice [expr {2 * $terms}]
+    if {$twice <= $size && $twice ni $result} {
+        lappend result $twice
+    }
+    return [lsort -integer -decreasing $result]
+}
+
+# Fit one device of a flavour both ways on nested subsets of its training
+# points, and score each fit on its held-out sweep.
+proc ::ervolt::transfer_study::run {flavour polarity} {
+    set base_model [::ervolt::device_model::read [::ervolt::device_model::path $::ervolt::fit::base_flavour]]
+    set base [dict get $base_model devices $polarity]
+    set folder [::ervolt::util::build_dir devices $flavour]
+    set training [::ervolt::sweep::read_sweep [::ervolt::sweep::path $folder $polarity training]]
+    set temperature [dict get $training temp]
+    set reference [dict get $base_model reference]
+    set samples [::ervolt::fit::samples $training $reference]
+    set heldout [::ervolt::fit::samples [::ervolt::sweep::read_sweep [::ervolt::sweep::path $folder $polarity heldout]] \
+        $reference]
+    set on [::ervolt::sweep_study::on_current $training]
+    set terms [llength [dict get $base terms]]
+
+    set rows {}
+    foreach count [study_counts [llength $samples] $terms] {
+        set subset [::ervolt::transfer::subset $samples $count $::ervolt::transfer::seed]
+        set methods [list fusion]
+        if {$count >= 2 * $terms} {
+            lappend methods least_squares
+        }
+        foreach method $methods {
+            set started [clock milliseconds]
+            if {$method eq "fusion"} {
+                set device [::ervolt::transfer::fuse $subset $temperature $base]
+                set eta [dict get $device fusion eta]
+            } else {
+                set device [::ervolt::fit::least_squares $subset $temperature [dict get $base degrees] \
+                    [dict get $base terms] [dict get $base range]]
+                set eta -
+            }
+            set model [dict create temp $temperature devices [dict create $polarity \
+                [dict merge $device [dict create on_current $on]]]]
+            set score [::ervolt::gates::score $model $polarity $heldout]
+            set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
+            set row [dict create count $count method $method eta $eta seconds $seconds meets [meets $score]]
+            foreach name {id log gm} {
+                dict set row $name [dict get $score $name worst]
+            }
+            lappend rows $row
+            ::ervolt::util::progress "$flavour $polarity, $count points, $method: Id [format %.2f [dict get $row id]] %,\
+                log10 Id [format %.4f [dict get $row log]], gm/Id [format %.2f [dict get $row gm]] % in $seconds s"
+        }
+    }
+    set path [path $flavour $polarity]
+    ::ervolt::util::write_file $path "# Ervolt fusion against least squares, written by bin/ervolt fusion-study\n[list \
+        flavour $flavour polarity $polarity terms $terms rows $rows]\n"
+    ::ervolt::util::progress "wrote $path"
+}
+
+proc ::ervolt::transfer_study::read {path} {
+    if {![file exists $path]} {
+        error "ervolt: no fusion study at $path; make fusion-study writes it"
+    }
+    set text [join [lsearch -all -inline -not -regexp [split [::ervolt::util::read_file $path] \n] {^#}] \n]
+    if {![string is list $text] || [llength $text] % 2 || ![dict exists $text rows] || ![dict exists $text terms]} {
+        error "ervolt: $path is not a fusion study"
+    }
+    foreach row [dict get $text rows] {
+        foreach name {count method eta seconds meets id log gm} {
+            if {![dict exists $row $name]} {
+                error "ervolt: $path: a row has no $name"
+            }
+        }
+    }
+    return $text
+}
+
+# The least count at which a method meets every bound, or "none".
+proc ::ervolt::transfer_study::least_meeting {rows method} {
+    set least none
+    foreach row $rows {
+        if {[dict get $row method] eq $method && [dict get $row meets]
+                && ($least eq "none" || [dict get $row count] < $least)} {
+            set least [dict get $row count]
+        }
+    }
+    return $least
+}
+
+proc ::ervolt::transfer_study::table_lines {study} {
+    set lines [list "| Points | Fusion: Id (%), log10 Id, gm/Id (%) | eta | Least squares: Id (%), log10 Id, gm/Id (%) |" \
+        "|---|---|---|---|"]
+    set by_count [dict create]
+    foreach row [dict get $study rows] {
+        dict set by_count [dict get $row count] [dict get $row method] $row
+    }
+    foreach count [lsort -integer -decreasing [dict keys $by_count]] {
+        set cells [list $count]
+        foreach method {fusion least_squares} {
+            if {![dict exists $by_count $count $method]} {
+                lappend cells "no solution"
+                if {$method eq "fusion"} {
+                    lappend cells -
+                }
+                continue
+            }
+            set row [dict get $by_count $count $method]
+            set text "[format %.2f [dict get $row id]], [format %.4f [dict get $row log]], [format %.2f [dict get $row gm]]"
+            lappend cells [expr {[dict get $row meets] ? $text : "$text (misses)"}]
+            if {$method eq "fusion"} {
+                lappend cells [dict get $row eta]
+            }
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return $lines
+}
+
+proc ::ervolt::transfer_study::report {output} {
+    set lines [list "# Fusion against least squares" "" \
+        "Written by `bin/ervolt fusion-report` from the studies in `build/devices/*/fusion_study.*.tcl`, which `make fusion-study` wrote. Do not edit it by hand." \
+        "" \
+        "Each flavour other than $::ervolt::fit::base_flavour is fitted on the same nested subsets of its training points in two ways, both on the $::ervolt::fit::base_flavour terms and scaling: by Bayesian model fusion with a prior centred on the $::ervolt::fit::base_flavour coefficients, eta chosen by cross-validation, and by plain weighted least squares, which needs at least twice as many points as terms. Each fit is scored on the whole held-out sweep against the bounds of the device gates (5 %, 0.02 decades and 5 %). This is a finding and gates nothing." \
+        "" "| Flavour | Device | Terms | Least count meeting every bound, fusion | Least squares | Ratio |" "|---|---|---|---|---|---|"]
+    set studies {}
+    foreach flavour [::ervolt::kit::flavour_names] {
+        if {$flavour eq $::ervolt::fit::base_flavour} {
+            continue
+        }
+        foreach polarity $::ervolt::device_model::polarities {
+            set study [read [path $flavour $polarity]]
+            lappend studies $study
+            set fused [least_meeting [dict get $study rows] fusion]
+            set plain [least_meeting [dict get $study rows] least_squares]
+            set ratio [expr {$fused ne "none" && $plain ne "none" ? [format %.1f [expr {double($plain) / $fused}]] : "-"}]
+            lappend lines "| $flavour | $polarity | [dict get $study terms] | $fused | $plain | $ratio |"
+        }
+    }
+    lappend lines "" "The least counts are among the counts tried, so each is an upper bound on the true least count." ""
+    foreach study $studies {
+        lappend lines "## [dict get $study flavour] [dict get $study polarity]" "" {*}[table_lines $study] ""
+    }
+    ::ervolt::util::write_file $output [join $lines \n]
+    ::ervolt::util::progress "wrote $output"
+}

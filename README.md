@@ -134,16 +134,19 @@ Each table that holds findings gets one cause, the first of these rules that fit
 
 A default arc of XNOR2xp5 appears twice in `signoff`'s file under one name, once per sense. The findings name the two by the senses of Ervolt's own default arcs, in library order, and check each entry against the value of that arc in Ervolt's library.
 
+The findings also order the flavours at each entry against their fitted drive strengths. A flavour's drive strength for a table is I_eff = (Id(V, V) + Id(V, V/2)) / 2 at V = 0.70 V from its device fit, the n device for falling outputs (cell_fall, fall_transition) and the p device for rising ones. It must agree within 1 % with the same figure from the training sweep's own currents, Id(V, V/2) taken linearly between the two drain voltages that enclose V/2, or the findings stop. For every cell that the set holds in every flavour, every entry is matched by cell, arc, table and its slew and load values, and a stronger flavour whose shipped value exceeds a weaker one's is a finding, with both values and the ratio of drive strengths. A cell missing from one flavour stops the findings. The same comparison on Ervolt's own tables tells you whether a contradiction is physical (Ervolt's tables share it) or the kit's.
+
 The acceptance of the specification is a median absolute error of 25 % or less in each flavour. `bin/ervolt findings` exits non-zero when a flavour misses it, and CI fails with it. This figure never stands on the pending list.
 
 `bin/ervolt findings` writes these files under `build/reports/`:
 
 | File | Contents |
 |---|---|
-| `findings-tt0p70.md` | the report: histograms and medians per flavour, findings per cause and per cell, the twenty largest findings, and the audit below |
+| `findings-tt0p70.md` | the report: histograms and medians per flavour, findings per cause and per cell, the twenty largest findings, the audit below, and the flavour order with the drive strengths |
 | `findings-tt0p70.csv` | every finding with its index, both values, the error and the cause |
 | `histogram-tt0p70-FLAVOUR.png` | the histogram of each flavour, drawn by gnuplot in 1 % bins |
 | `audit-tt.csv` | every finding of the audit |
+| `flavour-order-tt0p70.csv` | every flavour-order finding, with both shipped and both of Ervolt's values, the drive ratio, and whether Ervolt's tables share the order |
 
 `reports/findings-tt0p70.md` is the committed report of a full-set run, written by `bin/ervolt findings -set full -audit kit -report reports/findings-tt0p70.md`.
 
@@ -182,9 +185,9 @@ Each point records the drain terminal current and four references for its transc
 
 A swap of drain and source keeps v and w and turns the sign of Vds, so Id turns sign with the same magnitude, and every derivative at Vds = 0 is continuous. v is about the gate voltage over the lower of drain and source, so the biases of a sweep fill a rectangle in v and w. P is a sum of products of Legendre polynomials in v (degree up to 16) and w (up to 10), each scaled to the training range. A p device is fitted on the magnitudes of its voltages and current.
 
-The fit is linear in the coefficients of P. Each training point gives a value row (ln Id less ln tanh) and a gm/Id row (the slope of ln Id in Vgs against the chosen gm reference, see Device sweeps), divided by its own gm/Id so that a 1 % error in either counts alike. The R fit chooses its terms by orthogonal matching pursuit and their count by 5-fold cross-validation over the training points, with the rows of a bias kept in one fold. L and SL are fitted by weighted least squares on the R terms and every lower v degree of each, because the flavours differ mostly in threshold, and a shift in v mixes each v degree with all lower ones. Bayesian model fusion will replace the L and SL fits.
+The fit is linear in the coefficients of P. Each training point gives a value row (ln Id less ln tanh) and a gm/Id row (the slope of ln Id in Vgs against the chosen gm reference, see Device sweeps), divided by its own gm/Id so that a 1 % error in either counts alike. The R fit chooses its terms by orthogonal matching pursuit and their count by 5-fold cross-validation over the training points, with the rows of a bias kept in one fold. Every lower v degree of each chosen term is then added, because the flavours differ mostly in threshold, and a shift in v mixes each v degree with all lower ones, and R is fitted on those terms by weighted least squares on every training point. L and SL keep the R terms and scaling and are fitted by Bayesian model fusion (see Fusion) on three quarters of their training points.
 
-A model file is a Tcl dictionary: the flavour, the method, the temperature, the gm reference, the fit time, and per device the kit model, the on-current (at Vgs = Vds = 0.70 V), the scaling range of v and w, the largest degrees, the terms, their coefficients, the training point count and the cross-validation curve. `device_model::read` checks every field and fails on a garbled or missing file, and `fit::current` evaluates the drain current and gm/Id of a model at any terminal voltages.
+A model file is a Tcl dictionary: the flavour, the method, the temperature, the gm reference, the fit time, and per device the kit model, the on-current (at Vgs = Vds = 0.70 V), the scaling range of v and w, the largest degrees, the terms, their coefficients, the training point count, the cross-validation curve of the term count (R) and the eta of a fused fit with its cross-validation curve (L and SL). `device_model::read` checks every field and fails on a garbled or missing file, and `fit::current` evaluates the drain current and gm/Id of a model at any terminal voltages.
 
 ### Gates
 
@@ -215,17 +218,33 @@ The plan's basis, degree 10 in u = Vg - (Vd + Vs)/2 and 6 in w (77 terms), misse
 
 Raising the degree in u did most, because the transition from the exponential of weak inversion to the near-linear strong inversion needs it. A logarithm of w did not help, because it puts the held-out row at Vds = 0.01 V further outside the training range in the scaled variable. With u, the biases fill a parallelogram in u and w, and the tensor basis spans its empty corners, so the cross-validation curve jumped by a factor of 30 between neighbouring counts and chose a count by chance (156 terms for nmos, where 150 scored 33 times worse). The shear to v made the curve smooth and the fits smaller. Every lower v degree of each R term was then added for L and SL, which brought L nmos gm/Id from 4.85 % to 1.18 % and needs 152 and 146 terms where every term of the basis would be 187. These figures were made by short scripts that call `fit::least_squares`, `fit::pursue` and `gates::score` at the degrees given, which are not committed. The charge-based difference form and a separate leakage term were not needed.
 
+### Fusion
+
+L and SL are fitted by Bayesian model fusion with a nonzero-mean prior, following the response surface chapter of "Modelling Methodologies in Analogue Integrated Circuit Design" (Bayesian model fusion, nonzero-mean prior distribution). Each coefficient's prior is a normal distribution centred on the R coefficient of the same device type, with a standard deviation proportional to that coefficient's magnitude, floored at a millionth of the largest so that the prior of a zero stays finite. The maximum a posteriori coefficients solve (GᵀWG + ηD) c = GᵀWy + ηD c_R, with D the inverse squared magnitudes, by Cholesky factors (`tcl/ervolt/fusion.tcl`). The normal matrix is positive definite with any number of points, so fusion runs with fewer points than terms. η is chosen from 1e-8 to 100, one value a decade, by 5-fold cross-validation over the points used when each fold holds at least 20 points, and below 100 points by leave-one-out in closed form from the hat matrix, with a point's value and gm/Id rows left out together. An η at either end of the range is reported.
+
+The points used are a fixed subset drawn with a fixed seed (a Park-Miller shuffle, seed 11). A quarter of the training points was not enough, and three quarters is the smallest share tried that meets every gate. Every miss was at the held-out corner Vgs = 0.69 V, Vds = 0.01 V, below the training grid, where a fit on a random subset extrapolates.
+
+| Share of the training points | L nmos gm/Id | L pmos gm/Id | SL nmos gm/Id | SL pmos gm/Id |
+|---|---|---|---|---|
+| a quarter (315 points) | 288.7 % (miss) | 55.7 % (miss) | 739.4 % (miss) | 78.0 % (miss) |
+| a half (630) | 14.5 % (miss) | 4.83 % | 27.9 % (miss) | 1.41 % |
+| five eighths (788) | 1.44 % | 2.24 % | 24.6 % (miss) | 8.29 % (miss) |
+| three quarters (945, kept) | 1.27 % | 1.50 % | 1.13 % | 1.19 % |
+
+Cross-validation chose η between 1e-8 and 1e-3 at every share, a weak prior. The R and L coefficients of the same terms differ by a median of 105 % of the R coefficient (SL: 142 %), because the threshold shift moves every low v degree, and the chapter itself prefers a weaker prior where the early and late coefficients differ that much. The figures of this table were made by short scripts that call `transfer::fuse` and `gates::score` on the sweeps of the run in Figures, which are not committed. `make fusion-study` measures fusion against plain least squares at equal sample counts, which is a finding (see Figures).
+
 ### Symmetry
 
 `tests/fit.test` swaps drain and source in the fit at 50 biases of both devices and requires Id to turn sign with the same magnitude within 1e-12. It also runs nmos_rvt in ngspice at four biases with drain and source swapped, bulk at 0 V, and compares the current into the node held high with the fit of the committed slice of the R sweep. The transistor's gate and GIDL current leave through gate and bulk, so the current is read where it enters, at the node held high, in both orientations.
 
 ## Fitting numerics
 
-The device fits use numerics written in plain Tcl in `tcl/ervolt/numerics.tcl` and `tcl/ervolt/devices/surface.tcl`, with no compiled extension:
+The device fits use numerics written in plain Tcl in `tcl/ervolt/numerics.tcl`, `tcl/ervolt/fusion.tcl` and `tcl/ervolt/devices/surface.tcl`, with no compiled extension:
 
 | Procedure | Method |
 |---|---|
 | `numerics::least_squares` | Householder QR with row weights. It fails on an empty system, on fewer rows than columns, and on a rank-deficient one, where a pivot is at most max(rows, columns) times the machine epsilon times its column's norm, and it names the dependent column. |
+| `fusion::solve`, `fusion::choose` | Bayesian model fusion with a nonzero-mean prior, by the normal equations and Cholesky factors, and the choice of η by k folds or by leave-one-out in closed form (see Fusion) |
 | `numerics::omp` | orthogonal matching pursuit. Each step takes the candidate with the largest correlation with the residual over its norm, and adds it to the QR factor by one more reflection, so a whole pass costs about one least-squares solve. A dependent column is never chosen. |
 | `numerics::folds`, `numerics::cross_validate` | k folds from a fixed seed (a Park-Miller generator driving a Fisher-Yates shuffle, cut into blocks as scikit-learn's KFold cuts them), one pass of matching pursuit per fold, the error curve over the number of terms, and the least count at its minimum. The rows of one bias point stay in one fold. |
 | `surface::basis_row`, `surface::derivative_row` | products of Legendre polynomials in v and w (see Device fits), each scaled to [-1, 1] over the training grid, and their derivative in Vgs, so that gm/Id rows join the same least-squares system |
@@ -262,6 +281,7 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `reports/findings-tt0p70.md` | the committed findings of a full-set run with the audit of the whole kit, written by `bin/ervolt findings` |
 | `reports/devices-sweeps.md` | the committed sweep study, written by `bin/ervolt sweep-report` |
 | `reports/devices.md` | the committed report of the device fits, written by `bin/ervolt device-report` |
+| `build/devices/FLAVOUR/fusion_study.POLARITY.tcl`, `build/reports/fusion-vs-ls.md`, `reports/fusion-vs-ls.md` | the fusion studies, their report, and the committed report, written by `make fusion-study` |
 | `reports/step-check-tt0p70-R.md` | the committed step check of the R flavour of every cell, written by `bin/ervolt step-report` |
 | `lib/ervolt_R_tt0p70.lib` | a committed sample, written by `bin/ervolt assemble R tt0p70 sample`; `signoff` checks that it equals the one just built |
 
@@ -287,12 +307,15 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `bin/ervolt fit FLAVOUR` | fit the n and p devices of one flavour into `build/devices/FLAVOUR/fit.tcl` (R first, because L and SL use its terms) |
 | `bin/ervolt device-bench FLAVOUR` | sweep the held-out grid in `$SIGNOFF_DIR` and print the flavour's three gate figures; `signoff` runs it |
 | `bin/ervolt device-report OUTPUT` | score every fit on the held-out sweeps of `make devices` and write the report |
+| `bin/ervolt fusion-study FLAVOUR POLARITY` | fit one fused device by fusion and by least squares on nested subsets of its training points, and score each on the held-out sweep |
+| `bin/ervolt fusion-report OUTPUT` | compare the fusion studies of every fused device |
 | `bin/ervolt bench numerics` | time the Tcl least squares and matching pursuit against numpy and scikit-learn |
 | `bin/ervolt pending LIST` | fail if the pending list holds an accuracy check, or misses a corner that has no library |
 | `bin/ervolt cells SET` | list the cells of a set as FLAVOUR/CELL |
 | `make devices` | sweep every flavour's devices, write the study, fit the devices and write their report |
 | `make runs`, `make report`, `make findings` | print the run counts of the set, summarise the last sign-off run of the set, write its findings (`AUDIT=kit` audits the whole kit) |
 | `make fault-build CELL= FLAVOUR= CORNER=` | rebuild one cell and its library with no dependency check, for a planted fault |
+| `make fusion-study` | run the four fusion studies at once and write `build/reports/fusion-vs-ls.md` |
 | `make step-check SET=full` | check the deck's step on every side state of one flavour (`STEP_FLAVOUR`, default R) at one corner (`STEP_CORNER`, default tt0p70) |
 
 `bin/ervolt` starts `sta` with the application. Because `sta` takes no arguments after its script, the arguments reach it through the environment variable `ERVOLT_ARGS`.
@@ -341,20 +364,33 @@ The old step of a 25th of the ramp, at most 2 ps, did not meet these bounds wher
 
 ### Device fits
 
-`reports/devices.md` was written by `make devices` on 20 December 2026 from the sweeps of the same run, and `signoff run signoff/ervolt.toml` ran the three device benches on those fits (SIGNOFF PASS, see Sign-off and the pending list for what that verdict leaves out). The bench figures equal the report's, because the bench sweeps the same held-out grid again.
+`reports/devices.md` was written by `make devices` on 20 December 2026, at the commit after de1faa6 that brought fusion, from the sweeps of the same run, and the sample sign-off run of the same code ran the three device benches on those fits (SIGNOFF PASS, see Sign-off and the pending list for what that verdict leaves out). The bench figures equal the report's, because the bench sweeps the same held-out grid again.
 
 | Flavour | Id error, worst (bias Vgs, Vds) | log10 Id error, worst | gm/Id error, worst | Fit time |
 |---|---|---|---|---|
-| R | 0.85 % (nmos, 0.33, 0.03 V) | 0.0043 (nmos, 0.01, 0.55 V) | 2.39 % (pmos, 0.69, 0.01 V) | 305 s |
-| L | 0.64 % (nmos, 0.27, 0.03 V) | 0.0040 (nmos, 0.19, 0.01 V) | 2.18 % (pmos, 0.69, 0.01 V) | 25 s |
-| SL | 0.51 % (nmos, 0.21, 0.03 V) | 0.0029 (nmos, 0.15, 0.05 V) | 1.36 % (nmos, 0.69, 0.01 V) | 22 s |
+| R | 0.65 % (nmos, 0.33, 0.03 V) | 0.0044 (nmos, 0.01, 0.29 V) | 3.74 % (pmos, 0.69, 0.01 V) | 332 s |
+| L | 0.82 % (nmos, 0.27, 0.03 V) | 0.0039 (nmos, 0.21, 0.05 V) | 1.50 % (pmos, 0.25, 0.01 V) | 67 s |
+| SL | 0.46 % (nmos, 0.21, 0.03 V) | 0.0028 (nmos, 0.13, 0.01 V) | 1.19 % (pmos, 0.27, 0.01 V) | 68 s |
 | bound | 5 % | 0.02 | 5 % | none |
 
-The R fit chose 120 terms for nmos and 113 for pmos, and L and SL were fitted on 152 and 146. The fit time is that of one process on this machine's 8 cores while other fits ran, and the R fit is nearly all matching pursuit over six passes (five folds and the final fit) of 187 candidates. Most worst points lie on the held-out row at Vds = 0.01 V, below the training grid's 0.02 V, or at 0.03 V. At the held-out point where GIDL and gate current are the largest share of the nmos_rvt drain current (29.3 % at Vgs 0.01 V, Vds 0.69 V), the fitted current holds 29.1 % that is not channel current.
+Cross-validation chose 120 terms for R nmos and 113 for R pmos, and every lower v degree of each makes 152 and 146, on which all three flavours are fitted. L and SL were fused on 945 of their 1,260 training points, with η of 1e-7 (L nmos), 1e-5 (L pmos), 1e-8 (SL nmos, the end of the range) and 1e-5 (SL pmos). The fit time is that of one process on this machine's 8 cores while other fits ran. The R fit is nearly all matching pursuit over six passes (five folds and the final fit) of 187 candidates, and a fusion fit is nearly all the normal equations of its five folds. Most worst points lie on the held-out rows at Vds = 0.01 V, below the training grid's 0.02 V, or at 0.03 V. At the held-out point where GIDL and gate current are the largest share of the nmos_rvt drain current (29.3 % at Vgs 0.01 V, Vds 0.69 V), the fitted current holds 29.1 % that is not channel current.
+
+Before fusion (commit de1faa6), L and SL were fitted by least squares on every training point, and R on the terms that cross-validation chose alone. `.ci/run` then gave R 0.847 %, 0.00432 and 2.395 %, L 0.640 %, 0.00400 and 2.183 %, and SL 0.506 %, 0.00286 and 1.363 %.
+
+`reports/fusion-vs-ls.md` was written by `make fusion-study` from the same fits. Fusion and least squares were fitted on the same nested subsets (1,260, 945, 630, 315 and twice the term count for both, and 160, 80 and 40 for fusion alone) and scored on the whole held-out sweep. The least counts that meet every bound:
+
+| Device | Fusion | Least squares | Ratio |
+|---|---|---|---|
+| L nmos | 945 | 630 | 0.7 |
+| L pmos | 630 | 1,260 | 2.0 |
+| SL nmos | 945 | 945 | 1.0 |
+| SL pmos | 630 | 945 | 1.5 |
+
+Fusion saved half or a third of the points on the p devices, and nothing on the n devices. No fit of 315 points or fewer met the gm/Id bound by either method: every such fit missed at the held-out corner Vgs = 0.69 V, Vds = 0.01 V. On L nmos at 630 points, fusion missed (14.5 %) where least squares met (2.70 %), because the floored prior holds coefficients that are near zero in R close to zero even at η = 1e-7. The study took about 25 CPU minutes, and CI does not run it.
 
 ### Findings against the shipped tables
 
-The full-set findings were written by `bin/ervolt findings -set full -audit kit` at commit c5408cb, from the kit comparison of the full-set sign-off run above (SIGNOFF OPEN, with the `reference` and `arcs` checks passed). `reports/findings-tt0p70.md` is that report. The sample figures come from the sample sign-off run of the same commit, read by `make findings`.
+The full-set findings were written by `bin/ervolt findings -set full -audit kit` from the kit comparison of a full-set sign-off run of 20 December 2026, with the `reference` and `arcs` checks passed, whose tables equal those of commit c5408cb (`bin/ervolt report` gave the same summary as `reports/signoff-full.md`, entry for entry). `reports/findings-tt0p70.md` is that report, and names the commit that wrote it. The sample figures come from the sample sign-off run of commit c5408cb, read by `make findings`.
 
 | Figure | Full set | Sample | Bound |
 |---|---|---|---|
@@ -362,6 +398,8 @@ The full-set findings were written by `bin/ervolt findings -set full -audit kit`
 | findings, with the tables that hold them, R / L / SL | 1,772 (172) / 1,069 (123) / 1,363 (147) | 381 (38) / 319 (36) / 610 (66) | none (a finding is not a gate) |
 
 The largest findings are in the SN tables of FAx1. The kit times A, B and CI to SN with one `non_unate` arc whose cell_fall table holds the slower, positive-unate state, so against Ervolt's negative-unate default its entries at the largest load are about twice Ervolt's (FAx1 R, CI to SN at 320 ps and 46.08 fF: 982.9 ps shipped, 499.6 ps in Ervolt's table, +96.8 %). The audit of the whole kit (24 TT files of the three flavours) found no timing sense that disagrees with its function (15,249 arcs checked), 30 arcs related to an output pin (CON to SN of FAx1 and HAxp5), 1 row whose transition falls as load grows (OAI31xp67 SL, A3 to Y, by 0.26 %), 15,369 delay columns that fall as slew grows, and 107,000 transition columns that fall as slew grows, 97,367 of them by less than 0.1 %.
+
+The flavour order compared 37,632 pairs of entries of the 8 cells. In 2,399 the shipped value of the stronger flavour exceeds the weaker one's, and Ervolt's own tables share 2,245 of these, so those are physical. Nearly all lie in the transition tables at the 320 ps slew, where a low-threshold device turns on earlier in the slow input ramp and draws its output edge out (NAND3xp33, C to Y rising at 320 ps and 0.36 fF: SL 87.0 ps against R's 58.5 ps in Ervolt's tables, 95.6 ps against 58.5 ps in the kit's). The 154 that Ervolt's tables do not share are the kit's, among them 13 cell_rise entries of SL over L or R. The largest is FAx1, CI to SN rising with A and B low at 320 ps and 1.44 fF, whose shipped transition is 112.7 ps for SL against 107.0 ps for R, where Ervolt's tables give 102.6 and 104.8 ps. The drive strengths from the fits agree with the sweeps within 0.05 %.
 
 ### Device sweeps and numerics
 
@@ -392,10 +430,10 @@ The Tcl coefficients agree with numpy's within 3.5e-13 of the largest, and both 
 | Path | Contents |
 |---|---|
 | `bin/ervolt` | command entry |
-| `tcl/ervolt/` | the entry and commands, and what several steps share: kit, util, liberty, lef, ngspice, numerics, pending, report, bench |
+| `tcl/ervolt/` | the entry and commands, and what several steps share: kit, util, liberty, lef, ngspice, numerics, fusion, pending, report, bench |
 | `tcl/ervolt/cells/` | characterisation: netlist, arcs, deck, characterise, jobs, fragment, runs, writer, assemble |
-| `tcl/ervolt/findings/` | findings against the shipped tables: findings, causes, findings_report, audit |
-| `tcl/ervolt/devices/` | device sweeps and fits: sweep, sweep_study, surface, fit, model (the model files), gates, device_report |
+| `tcl/ervolt/findings/` | findings against the shipped tables: findings, causes, findings_report, audit, flavour_order |
+| `tcl/ervolt/devices/` | device sweeps and fits: sweep, sweep_study, surface, fit, transfer (fusion of L and SL), model (the model files), gates, device_report, transfer_study (fusion against least squares) |
 | `tcl/ervolt/paths/` | mapping of the adder |
 | `templates/` | SPICE deck templates |
 | `signoff/` | sign-off configuration, cell sets, pending list |

@@ -2,7 +2,7 @@
 
 Written by `bin/ervolt device-report` from the fits in `build/devices/*/fit.tcl` and the held-out sweeps beside them. Do not edit it by hand.
 
-Each device's drain terminal current is fitted as Id = tanh(Vds / 2Vt) exp(P(v, w)), with w = sqrt(Vds^2 + (2Vt)^2) and v = Vg - (Vd + Vs) / 2 + (w - 2Vt) / 2, about the gate voltage over the lower of drain and source. A swap of drain and source keeps v and w and turns the sign of Id. P is a sum of products of Legendre polynomials in v and w, each scaled to the training range, up to degree 16 in v and 10 in w. Value rows fit ln Id, and gm/Id rows fit the slope of ln Id in Vgs against gm_ac, each divided by its own gm/Id so that a 1 % error in either counts alike. The R terms are chosen by matching pursuit, term count by 5-fold cross-validation. The other flavours are fitted on those terms and every lower v degree of each, because a shift of threshold mixes each v degree with the lower ones.
+Each device's drain terminal current is fitted as Id = tanh(Vds / 2Vt) exp(P(v, w)), with w = sqrt(Vds^2 + (2Vt)^2) and v = Vg - (Vd + Vs) / 2 + (w - 2Vt) / 2, about the gate voltage over the lower of drain and source. A swap of drain and source keeps v and w and turns the sign of Id. P is a sum of products of Legendre polynomials in v and w, each scaled to the training range, up to degree 16 in v and 10 in w. Value rows fit ln Id, and gm/Id rows fit the slope of ln Id in Vgs against gm_ac, each divided by its own gm/Id so that a 1 % error in either counts alike. The R terms are chosen by matching pursuit, term count by 5-fold cross-validation, every lower v degree of each term added, because the flavours differ mostly in threshold and a shift in v mixes each v degree with the lower ones. The other flavours are fitted on those terms by Bayesian model fusion on 75 % of the training points, prior on the R coefficients, with eta chosen by cross-validation.
 
 ## Gates
 
@@ -10,53 +10,53 @@ Scored at the 1,225 held-out points of each device (Vgs and Vds from 0.01 to 0.6
 
 | Flavour | Device | Terms | Id error (%) | at Vgs, Vds (V) | log10 Id error (decades) | at Vgs, Vds (V) | gm/Id error (%) | at Vgs, Vds (V) |
 |---|---|---|---|---|---|---|---|---|
-| R | nmos | 120 | 0.85 | 0.33, 0.03 | 0.0043 | 0.01, 0.55 | 2.11 | 0.01, 0.29 |
-| R | pmos | 113 | 0.42 | 0.31, 0.03 | 0.0042 | 0.27, 0.01 | 2.39 | 0.69, 0.01 |
-| L | nmos | 152 | 0.64 | 0.27, 0.03 | 0.0040 | 0.19, 0.01 | 1.18 | 0.23, 0.03 |
-| L | pmos | 146 | 0.27 | 0.25, 0.05 | 0.0025 | 0.17, 0.03 | 2.18 | 0.69, 0.01 |
-| SL | nmos | 152 | 0.51 | 0.21, 0.03 | 0.0029 | 0.15, 0.05 | 1.36 | 0.69, 0.01 |
-| SL | pmos | 146 | 0.25 | 0.19, 0.05 | 0.0023 | 0.13, 0.05 | 0.77 | 0.19, 0.01 |
+| R | nmos | 152 | 0.65 | 0.33, 0.03 | 0.0044 | 0.01, 0.29 | 1.99 | 0.01, 0.29 |
+| R | pmos | 146 | 0.39 | 0.31, 0.03 | 0.0030 | 0.23, 0.05 | 3.74 | 0.69, 0.01 |
+| L | nmos | 152 | 0.82 | 0.27, 0.03 | 0.0039 | 0.21, 0.05 | 1.27 | 0.23, 0.03 |
+| L | pmos | 146 | 0.56 | 0.25, 0.05 | 0.0033 | 0.17, 0.05 | 1.50 | 0.25, 0.01 |
+| SL | nmos | 152 | 0.46 | 0.21, 0.03 | 0.0028 | 0.13, 0.01 | 1.13 | 0.29, 0.01 |
+| SL | pmos | 146 | 0.38 | 0.19, 0.05 | 0.0024 | 0.23, 0.01 | 1.19 | 0.27, 0.01 |
 
 ## Terms of the R fit
 
-nmos, 120 terms:
+nmos: cross-validation chose 120 terms, and every lower v degree of each makes 152:
 
 - L0(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
 - L1(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
 - L2(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
-- L3(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8
+- L3(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
 - L4(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
-- L5(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7
-- L6(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 7, 8
-- L7(v') times L(w') of degree 0, 2, 4, 5, 6, 7, 8
-- L8(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 8
-- L9(v') times L(w') of degree 0, 1, 2, 4, 5, 6, 7, 9
-- L10(v') times L(w') of degree 0, 1, 2, 3, 4
-- L11(v') times L(w') of degree 0, 2, 4, 5, 7, 8
-- L12(v') times L(w') of degree 0, 1, 3, 6, 7
-- L13(v') times L(w') of degree 0, 3, 9
-- L14(v') times L(w') of degree 0, 1, 3, 5, 6
-- L15(v') times L(w') of degree 0, 1
+- L5(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
+- L6(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
+- L7(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
+- L8(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
+- L9(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
+- L10(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
+- L11(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
+- L12(v') times L(w') of degree 0, 1, 3, 5, 6, 7, 8, 9
+- L13(v') times L(w') of degree 0, 1, 3, 5, 6, 8, 9
+- L14(v') times L(w') of degree 0, 1, 3, 5, 6, 8
+- L15(v') times L(w') of degree 0, 1, 8
 - L16(v') times L(w') of degree 0, 1, 8
 
-pmos, 113 terms:
+pmos: cross-validation chose 113 terms, and every lower v degree of each makes 146:
 
 - L0(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
 - L1(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
-- L2(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
-- L3(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8
-- L4(v') times L(w') of degree 0, 1, 2, 3, 4, 6, 7, 8, 9
-- L5(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7
-- L6(v') times L(w') of degree 0, 1, 2, 3, 4, 7, 8
-- L7(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6
-- L8(v') times L(w') of degree 0, 1, 2, 3, 4, 7, 8
-- L9(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 10
-- L10(v') times L(w') of degree 0, 1, 2, 7, 8
-- L11(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6
-- L12(v') times L(w') of degree 0
-- L13(v') times L(w') of degree 0, 1, 2, 5, 6
-- L14(v') times L(w') of degree 0, 1
-- L15(v') times L(w') of degree 0, 1, 10
+- L2(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L3(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L4(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L5(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 10
+- L6(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 10
+- L7(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 10
+- L8(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 10
+- L9(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 10
+- L10(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 10
+- L11(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 10
+- L12(v') times L(w') of degree 0, 1, 2, 5, 6, 10
+- L13(v') times L(w') of degree 0, 1, 2, 5, 6, 10
+- L14(v') times L(w') of degree 0, 1, 5, 10
+- L15(v') times L(w') of degree 0, 1, 5, 10
 - L16(v') times L(w') of degree 0, 1, 5
 
 ## Cross-validation
@@ -77,6 +77,17 @@ The weighted mean squared error of the held-out folds over all training rows, fo
 | 150 | 9.46e-5 | 1.7e-5 |
 | 187 | 0.000145 | 1.15e-5 |
 
+## Fusion
+
+Each fused device's training points used, its eta and how eta was chosen (5 folds of at least 20 points, or leave-one-out below 100 points):
+
+| Flavour | Device | Training points used | eta | Chosen by |
+|---|---|---|---|---|
+| L | nmos | 945 | 1e-7 | 5-fold cross-validation |
+| L | pmos | 945 | 1e-5 | 5-fold cross-validation |
+| SL | nmos | 945 | 1e-8 | 5-fold cross-validation |
+| SL | pmos | 945 | 1e-5 | 5-fold cross-validation |
+
 ## Non-channel current
 
 The fit follows the drain terminal current, which holds GIDL and gate current beside the channel current (the model's ids). At the held-out point where that other current is the largest share of the drain current, the table gives that share, and the share of the fitted current that is not channel current (the fit less ids).
@@ -84,16 +95,16 @@ The fit follows the drain terminal current, which holds GIDL and gate current be
 | Flavour | Device | Vgs, Vds (V) | Non-channel share, ngspice | Non-channel share, fit |
 |---|---|---|---|---|
 | R | nmos | 0.01, 0.69 | 29.31 % | 29.11 % |
-| R | pmos | 0.01, 0.57 | 0.74 % | -0.04 % |
-| L | nmos | 0.01, 0.69 | 2.67 % | 2.66 % |
-| L | pmos | 0.01, 0.27 | 0.08 % | 0.03 % |
-| SL | nmos | 0.01, 0.69 | 0.24 % | 0.08 % |
-| SL | pmos | 0.01, 0.59 | 0.01 % | -0.08 % |
+| R | pmos | 0.01, 0.57 | 0.74 % | 0.08 % |
+| L | nmos | 0.01, 0.69 | 2.67 % | 2.59 % |
+| L | pmos | 0.01, 0.27 | 0.08 % | 0.05 % |
+| SL | nmos | 0.01, 0.69 | 0.24 % | 0.01 % |
+| SL | pmos | 0.01, 0.59 | 0.01 % | 0.07 % |
 
 ## Fit time
 
 | Flavour | Method | Seconds |
 |---|---|---|
-| R | matching pursuit, term count by 5-fold cross-validation | 305.3 |
-| L | weighted least squares on the R terms and every lower v degree of each | 25.1 |
-| SL | weighted least squares on the R terms and every lower v degree of each | 22.3 |
+| R | matching pursuit, term count by 5-fold cross-validation, every lower v degree of each term added | 332.0 |
+| L | Bayesian model fusion on 75 % of the training points, prior on the R coefficients | 67.1 |
+| SL | Bayesian model fusion on 75 % of the training points, prior on the R coefficients | 68.1 |

@@ -1,6 +1,6 @@
 # Findings against the shipped tables at tt0p70
 
-Written by `bin/ervolt findings` at commit c5408cb on 2026-12-20, from `build/signoff/ervolt/models/reference.tt0p70.csv` of 2026-12-20, the entry-by-entry comparison that signoff made of the full set's tables with the kit's. It holds 37632 entries in 768 tables. The full list of findings is in `findings-tt0p70.csv` and the audit's in `audit-tt.csv`, under `build/reports`.
+Written by `bin/ervolt findings` at commit de1faa6 on 2026-12-20, from `build/signoff/ervolt/models/reference.tt0p70.csv` of 2026-12-20, the entry-by-entry comparison that signoff made of the full set's tables with the kit's. It holds 37632 entries in 768 tables. The full list of findings is in `findings-tt0p70.csv` and the audit's in `audit-tt.csv`, under `build/reports`.
 
 ## Error histograms
 
@@ -226,6 +226,40 @@ No findings.
 | FAx1_ASAP7_75t_L | CON -> SN when (!A \* B \* !CI) (combinational_rise) | - | related_pin CON is an output pin of the cell, so the arc starts at an output. |
 
 
-## Not reported yet
+## Flavour order
 
-Flavour order against the fitted drive strengths needs the device fits and stands on the pending list.
+Each flavour's drive strength is I_eff = (Id(V, V) + Id(V, V/2)) / 2 at V = 0.70 V, from its device fit, the n device for falling outputs and the p device for rising ones. The sweep's own value, with Id(V, V/2) taken linearly between the two drain voltages that enclose V/2, must agree within 1 %.
+
+| Flavour | nmos I_eff, fit (uA) | nmos, sweep (uA) | pmos I_eff, fit (uA) | pmos, sweep (uA) |
+|---|---|---|---|---|
+| R | 33.863 | 33.856 | 28.555 | 28.540 |
+| L | 40.530 | 40.530 | 34.551 | 34.549 |
+| SL | 45.547 | 45.534 | 39.492 | 39.485 |
+
+At every entry of the cells held in every flavour (FAx1, AOI22xp5, OAI21xp5, XNOR2xp5, NAND3xp33, NAND2xp5, INVx1, BUFx8), the shipped value of a stronger flavour must not exceed that of a weaker one. 37632 flavour pairs of entries were compared, and 2399 contradict the drive strengths in the shipped tables. Ervolt's own tables contradict them at 2517 pairs, and at 2245 of the shipped findings, which are therefore physical rather than the kit's.
+
+| Stronger over weaker | Table | Kit only | Kit and Ervolt |
+|---|---|---|---|
+| SL over L | fall_transition | 41 | 681 |
+| SL over R | fall_transition | 9 | 444 |
+| L over R | fall_transition | 5 | 193 |
+| SL over L | rise_transition | 26 | 557 |
+| SL over R | rise_transition | 21 | 315 |
+| L over R | rise_transition | 39 | 43 |
+| SL over L | cell_rise | 10 | 12 |
+| SL over R | cell_rise | 3 | 0 |
+
+The largest that Ervolt's tables do not share, by the shipped difference:
+
+| Cell | Arc | Table | Slew (ps) | Load (fF) | Stronger, shipped (ps) | Weaker, shipped (ps) | Ervolt, stronger and weaker (ps) | Drive ratio |
+|---|---|---|---|---|---|---|---|---|
+| FAx1 | CI-SN@(!A&!B) | rise_transition | 320 | 1.44 | SL 112.722 | R 106.959 | 102.57, 104.81 | 1.383 |
+| FAx1 | CI-SN~neg | rise_transition | 320 | 1.44 | SL 112.722 | R 106.959 | 102.57, 104.81 | 1.383 |
+| AOI22xp5 | B1-Y | fall_transition | 320 | 0.72 | L 58.6697 | R 54.3197 | 55.14, 55.50 | 1.197 |
+| FAx1 | CI-CON@(A&!B) | rise_transition | 320 | 1.44 | SL 111.333 | R 107.609 | 105.17, 105.59 | 1.383 |
+| AOI22xp5 | B1-Y@(A1&!A2&B2) | rise_transition | 320 | 0.36 | L 58.9263 | R 55.4307 | 56.01, 56.15 | 1.210 |
+| AOI22xp5 | B1-Y@(!A1&A2&B2) | rise_transition | 320 | 0.36 | L 61.0842 | R 58.0415 | 58.08, 58.48 | 1.210 |
+| AOI22xp5 | B1-Y | rise_transition | 320 | 0.36 | L 61.0842 | R 58.0415 | 58.08, 58.48 | 1.210 |
+| NAND2xp5 | A-Y | rise_transition | 320 | 2.88 | SL 111.821 | R 108.81 | 103.64, 103.91 | 1.383 |
+| OAI21xp5 | B-Y | rise_transition | 320 | 0.72 | L 62.9937 | R 60.0267 | 55.37, 56.97 | 1.210 |
+| AOI22xp5 | B2-Y | fall_transition | 320 | 0.72 | L 63.5932 | R 60.8876 | 59.03, 61.97 | 1.197 |
