@@ -364,7 +364,7 @@ The old step of a 25th of the ramp, at most 2 ps, did not meet these bounds wher
 
 ### Device fits
 
-`reports/devices.md` was written by `make devices` on 20 December 2026, at the commit after de1faa6 that brought fusion, from the sweeps of the same run, and the sample sign-off run of the same code ran the three device benches on those fits (SIGNOFF PASS, see Sign-off and the pending list for what that verdict leaves out). The bench figures equal the report's, because the bench sweeps the same held-out grid again.
+`reports/devices.md` was written by `make devices` on 20 December 2026, at commit 40a41f5, from the sweeps of the same run, and the sample sign-off run of the same code ran the three device benches on those fits (SIGNOFF PASS, see Sign-off and the pending list for what that verdict leaves out). The bench figures equal the report's, because the bench sweeps the same held-out grid again.
 
 | Flavour | Id error, worst (bias Vgs, Vds) | log10 Id error, worst | gm/Id error, worst | Fit time |
 |---|---|---|---|---|
