@@ -80,7 +80,16 @@ build/devices/%/fit.tcl: build/devices/%/nmos.training.sweep build/devices/%/pmo
 		build/devices/R/fit.tcl tcl/ervolt/fusion.tcl tcl/ervolt/devices/transfer.tcl
 	$(ERVOLT) fit $*
 
-build/reports/devices.md: $(FITS) $(SWEEPS) tcl/ervolt/devices/gates.tcl tcl/ervolt/devices/device_report.tcl
+# each fit as ngspice subcircuits, played back beside the kit's transistors
+PLAYBACKS := $(foreach flavour,$(FLAVOURS),build/devices/$(flavour)/playback.tcl)
+build/devices/%/fit.sp: build/devices/%/fit.tcl tcl/ervolt/devices/spice.tcl
+	$(ERVOLT) device-spice $*
+
+build/devices/%/playback.tcl: build/devices/%/fit.sp tcl/ervolt/devices/playback.tcl \
+		templates/device_playback.sp templates/device_swap.sp
+	$(ERVOLT) playback $*
+
+build/reports/devices.md: $(FITS) $(SWEEPS) $(PLAYBACKS) tcl/ervolt/devices/gates.tcl tcl/ervolt/devices/device_report.tcl
 	$(ERVOLT) device-report $@
 
 # Fit the fused flavours by fusion and by least squares on nested subsets of

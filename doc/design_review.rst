@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, and rows 20 to 23 while the device fits were built. Rows T1 and T6 are cases 1 and 6 of a review of the work items after the third landing, whose other cases come with the parts they concern. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1, T6 and T7 are cases 1, 6 and 7 of a review of the work items after the third landing, whose other cases come with the parts they concern. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,11 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - high
      - L and SL are fused on three quarters of their training points, the smallest share tried that meets every gate (a half and five eighths each missed on one device).
      - The device gates in every ``signoff run``, and the table of shares in the README (Fusion).
+   * - 24
+     - The specification's CI clause asks that a model which neither OpenSTA nor Yosys reads be played back in ngspice against the transistor netlist. The device fits were scored only by evaluating them in Tcl, so a fit that a simulator evaluates differently (a power of a negative base, which ngspice 45 takes as its magnitude) would pass.
+     - medium
+     - Each fit is written as ngspice subcircuits with explicit products, and the device benches score ngspice's currents of the subcircuits against the transistors in the same session. The Tcl evaluation must agree within 1e-5 at every point, and a swapped run must give the same current into the node held high (row T7).
+     - ``tests/playback.test`` (a three-term subcircuit worked by hand where the scaled v and w are negative, forward and swapped; a log cut short fails; a garbled model fails the writer), and the device gates in every ``signoff run``.
    * - T1
      - FAx1 R, A and B high, CI falling at 80 ps, SN rising into 1.44 fF at 0.70 V: the table held 37.28 ps where ``signoff`` reads 38.62 ps, because the CI fall ran in the transient of the CI rise, 257.6 ps after it, and internal nodes that only leakage moves still held that edge's charge (38.65 ps from DC). A centre of the grid study that reads low by bilinear interpolation would add to this offset.
      - high
@@ -177,3 +182,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - medium
      - Energy is bounded at 0.5 % of the entry or 0.5 % of the largest entry of its table among the points checked, whichever is larger. The supply and input charges are integrated in the deck by a capacitor with the circuit's own integration method, and the load's charge is its capacitance times its swing, so the energy no longer depends on the step: AOI22xp5 R, A1 to rising Y at 5 ps and 23.04 fF, read 0.46560 fJ at the deck's 2.3 ps step and 0.46558 fJ at a fixed 0.0625 ps step.
      - ``tests/step_check.test`` (the bounds just either side), and ``make step-check SET=full`` (every side state of the R flavour at its four corners and centre, in ``reports/step-check-tt0p70-R.md``).
+   * - T7
+     - The fitted subcircuit carries the whole drain current from drain to source, while the transistor loses its GIDL and gate current through bulk and gate (nmos_rvt at Vg 0.01 V and 0.69 V across: 20.92 pA into the drain, 14.79 pA out of the source), so a swap read at the drain ports differs by 41 %.
+     - medium
+     - The swap run reads the current into the node held high in both orientations, for the subcircuit and the transistor alike, and the subcircuits' file and ``reports/devices.md`` say that the subcircuit models the drain current with source and bulk at one potential.
+     - The swap run of every playback (``reports/devices.md``, Playback), and ``tests/playback.test`` (playback-1.5: a subcircuit swapped).

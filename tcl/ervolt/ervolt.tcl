@@ -7,7 +7,7 @@ namespace eval ::ervolt {
         cells/netlist cells/arcs cells/deck cells/characterise cells/jobs cells/fragment cells/runs
         cells/writer cells/assemble cells/step_check
         findings/findings findings/causes findings/findings_report findings/audit findings/flavour_order
-        devices/sweep devices/sweep_study devices/surface devices/fit devices/transfer devices/model devices/gates devices/device_report devices/transfer_study
+        devices/sweep devices/sweep_study devices/surface devices/fit devices/transfer devices/model devices/gates devices/device_report devices/transfer_study devices/spice devices/playback
         paths/mapping
     }
 }

@@ -24,6 +24,8 @@ namespace eval ::ervolt {
         fit         {{FLAVOUR} ::ervolt::fit::command}
         device-bench {{FLAVOUR} ::ervolt::gates::bench}
         device-report {{OUTPUT_MD} ::ervolt::device_report::command}
+        device-spice {{FLAVOUR} ::ervolt::device_spice::write}
+        playback    {{FLAVOUR} ::ervolt::playback::command}
         fusion-study {{FLAVOUR POLARITY} ::ervolt::transfer_study::run}
         fusion-report {{OUTPUT_MD} ::ervolt::transfer_study::report}
         findings    {{?-set SET? ?-corner CORNER? ?-reference CSV? ?-audit set|kit? ?-output DIR? ?-report MD?}

@@ -83,6 +83,34 @@ proc ::ervolt::device_report::curve_lines {model} {
     return $lines
 }
 
+proc ::ervolt::device_report::playback_lines {rows playbacks} {
+    set lines [list "| Flavour | Device | ngspice: Id (%), log10 Id, gm/Id (%) | Tcl: Id (%), log10 Id, gm/Id (%) | Largest difference, ngspice against Tcl |" \
+        "|---|---|---|---|---|"]
+    foreach row $rows {
+        lassign $row flavour polarity model score
+        set played [dict get $playbacks $flavour $polarity score]
+        set texts [lmap entry [list $played $score] {
+            format "%.3f, %.5f, %.3f" [dict get $entry id worst] [dict get $entry log worst] [dict get $entry gm worst]
+        }]
+        lassign [dict get $playbacks $flavour $polarity disagreement] share vgs vds quantity
+        lappend lines "| $flavour | $polarity | [join $texts { | }] | [format %.2g $share] ($quantity at [bias $vgs $vds] V) |"
+    }
+    return $lines
+}
+
+proc ::ervolt::device_report::swap_lines {playbacks} {
+    set lines [list "| Flavour | Device | Vg, Vds (V) | Fit forward (A) | Fit swapped (A) | Transistor forward (A) | Transistor swapped (A) |" \
+        "|---|---|---|---|---|---|---|"]
+    dict for {flavour result} $playbacks {
+        foreach row [dict get $result swaps] {
+            lassign $row polarity vg vds kit_forward kit_swapped fit_forward fit_swapped
+            lappend lines "| $flavour | $polarity | $vg, $vds | [join [lmap value [list $fit_forward $fit_swapped $kit_forward $kit_swapped] {
+                format %.6e $value}] { | }] |"
+        }
+    }
+    return $lines
+}
+
 proc ::ervolt::device_report::fusion_lines {models} {
     set lines [list "| Flavour | Device | Training points used | eta | Chosen by |" "|---|---|---|---|---|"]
     dict for {flavour model} $models {
@@ -110,7 +138,7 @@ proc ::ervolt::device_report::non_channel_lines {rows} {
     return $lines
 }
 
-proc ::ervolt::device_report::report {models rows} {
+proc ::ervolt::device_report::report {models rows playbacks} {
     set base [dict get $models $::ervolt::fit::base_flavour]
     set other [lindex [dict values [dict remove $models $::ervolt::fit::base_flavour]] 0]
     set bounds "5 %, 0.02 decades and 5 %"
@@ -121,6 +149,11 @@ proc ::ervolt::device_report::report {models rows} {
         "" "## Gates" "" \
         "Scored at the 1,225 held-out points of each device (Vgs and Vds from 0.01 to 0.69 V in 20 mV steps), which no fit reads. The Id error is relative where Id exceeds 1 % of the on-current (Vgs = Vds = 0.70 V) and in log10 below it. The bounds are $bounds." \
         "" {*}[gate_lines $rows] "" \
+        "## Playback" "" \
+        "Each fit is written as an ngspice subcircuit per device (`build/devices/FLAVOUR/fit.sp`), a behavioural current source in v and w that carries the fitted drain terminal current from drain to source, so it models the drain current with source and bulk at one potential. It is played back over the held-out grid in one ngspice session per flavour beside the kit's transistors, with the sweeps' tolerances. The figures below come from ngspice's currents and AC transconductances of the subcircuits, scored against the transistors' in the same session, and the device gates judge these. The Tcl evaluation of the same fit must agree with ngspice within 1e-5 at every point, for Id and for gm/Id." \
+        "" {*}[playback_lines $rows $playbacks] "" \
+        "In one more run, each subcircuit and each transistor is placed forward (drain held high) and swapped (source held high), bulk at 0 V, and the current into the node held high is read. The subcircuit's must be the same in both orientations." "" \
+        {*}[swap_lines $playbacks] "" \
         "## Terms of the $::ervolt::fit::base_flavour fit" ""]
     foreach polarity {nmos pmos} {
         set device [dict get $base devices $polarity]
@@ -146,15 +179,17 @@ proc ::ervolt::device_report::report {models rows} {
 
 proc ::ervolt::device_report::command {output} {
     set models [dict create]
+    set playbacks [dict create]
     set rows {}
     foreach flavour [::ervolt::kit::flavour_names] {
         set model [::ervolt::device_model::read [::ervolt::device_model::path $flavour]]
         dict set models $flavour $model
+        dict set playbacks $flavour [::ervolt::playback::read_result $flavour]
         foreach polarity $::ervolt::device_model::polarities {
             lassign [score $model $flavour $polarity] sweep score
             lappend rows [list $flavour $polarity $model $score $sweep]
         }
     }
-    ::ervolt::util::write_file $output [report $models $rows]
+    ::ervolt::util::write_file $output [report $models $rows $playbacks]
     ::ervolt::util::progress "wrote $output"
 }

@@ -13,21 +13,29 @@ namespace eval ::ervolt::gates {
     }
 }
 
-# Score a fit at held-out samples {Vgs Vds Id gm/Id}: each figure's worst
-# error with its bias, and the count of points it was taken over.
+# Score a fit at held-out samples {Vgs Vds Id gm/Id}, the fit evaluated in Tcl.
 proc ::ervolt::gates::score {model polarity samples} {
+    set pairs [lmap sample $samples {
+        lassign $sample vgs vds
+        concat $sample [::ervolt::fit::sample_current $model $polarity $vgs $vds]
+    }]
+    return [score_pairs [dict get $model devices $polarity on_current] $polarity $pairs]
+}
+
+# Score pairs {Vgs Vds Id gm/Id fitted fitted_gm/Id}, all in magnitudes: each
+# figure's worst error with its bias, and the count of points it was taken over.
+proc ::ervolt::gates::score_pairs {on_current polarity pairs} {
     variable on_share
-    if {![llength $samples]} {
+    if {![llength $pairs]} {
         error "ervolt: gates: no held-out point to score the $polarity fit at"
     }
-    set split [expr {$on_share * [dict get $model devices $polarity on_current]}]
+    set split [expr {$on_share * $on_current}]
     set result [dict create]
     foreach name {id log gm} {
         dict set result $name {worst -1.0 vgs {} vds {} count 0}
     }
-    foreach sample $samples {
-        lassign $sample vgs vds id ratio
-        lassign [::ervolt::fit::sample_current $model $polarity $vgs $vds] fitted fitted_ratio
+    foreach pair $pairs {
+        lassign $pair vgs vds id ratio fitted fitted_ratio
         if {$id > $split} {
             set result [record $result id [expr {100.0 * abs($fitted / $id - 1.0)}] $vgs $vds]
         } else {
@@ -86,25 +94,27 @@ proc ::ervolt::gates::print {flavour worst} {
     }
 }
 
-# Sweep the held-out grid in the folder that signoff gives, and score the
-# fit that make wrote. Nothing is written outside that folder.
+# Play the fitted subcircuits back beside the kit's transistors in the folder
+# that signoff gives, and score ngspice's currents of the fit that make
+# wrote. Nothing is written outside that folder.
 proc ::ervolt::gates::bench {flavour} {
     ::ervolt::kit::flavour $flavour
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
         error "ervolt: device bench $flavour: SIGNOFF_DIR is not set; signoff runs this bench in its own folder"
     }
     set folder $::env(SIGNOFF_DIR)
-    set model [::ervolt::device_model::read [::ervolt::device_model::path $flavour]]
-    if {[dict get $model flavour] ne $flavour} {
-        error "ervolt: device bench $flavour: [::ervolt::device_model::path $flavour] holds the fit of\
-            flavour [dict get $model flavour]"
-    }
-    ::ervolt::sweep::run $flavour $folder heldout
+    set result [::ervolt::playback::run $flavour [file join $folder playback]]
     set scores {}
     foreach polarity $::ervolt::device_model::polarities {
-        set sweep [::ervolt::sweep::read_sweep [::ervolt::sweep::path $folder $polarity heldout]]
-        lappend scores $polarity [score $model $polarity \
-            [::ervolt::fit::samples $sweep [dict get $model reference]]]
+        lappend scores $polarity [dict get $result $polarity score]
+        lassign [dict get $result $polarity disagreement] share vgs vds quantity
+        ::ervolt::util::progress "$flavour $polarity: ngspice and the Tcl fit differ by at most [format %.2g $share]\
+            ($quantity at Vgs $vgs V, Vds $vds V)"
+    }
+    foreach row [::ervolt::playback::swap $flavour [file join $folder swap]] {
+        lassign $row polarity vg vds kit_forward kit_swapped fit_forward fit_swapped
+        ::ervolt::util::progress "$flavour $polarity swapped at Vg $vg V, Vds $vds V: fit [format %.6e $fit_forward]\
+            and [format %.6e $fit_swapped] A into the high node, kit [format %.6e $kit_forward] and [format %.6e $kit_swapped] A"
     }
     print $flavour [worst $scores]
 }

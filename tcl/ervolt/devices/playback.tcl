@@ -1,0 +1,325 @@
+# Playback of the fitted devices in ngspice
+
+namespace eval ::ervolt::playback {
+    # sources of each device, as the playback template places them; the
+    # kit's are the sweep's
+    variable fitted {
+        nmos {gate vgnf drain vdnf gm gmnf}
+        pmos {gate vgpf drain vdpf gm gmpf}
+    }
+    variable kit_gm {nmos gmn pmos gmp}
+
+    # ngspice's current and gm/Id of a fitted device must equal the Tcl
+    # evaluation of the same fit within this share, at every point
+    variable agreement 1e-5
+
+    # biases {Vg Vds} of the swap run, in magnitudes
+    variable swaps {{0.50 0.30} {0.30 0.10} {0.66 0.62} {0.10 0.46}}
+}
+
+proc ::ervolt::playback::sources {polarity kind} {
+    variable fitted
+    if {$kind eq "fit"} {
+        return [list [dict get $fitted $polarity gate] [dict get $fitted $polarity drain]]
+    }
+    return [list [::ervolt::sweep::device $polarity gate] [::ervolt::sweep::device $polarity drain]]
+}
+
+proc ::ervolt::playback::gm_name {polarity kind} {
+    variable fitted
+    variable kit_gm
+    return [expr {$kind eq "fit" ? [dict get $fitted $polarity gm] : [dict get $kit_gm $polarity]}]
+}
+
+proc ::ervolt::playback::vectors {polarity kind} {
+    lassign [sources $polarity $kind] gate drain
+    return [list v([string range $gate 1 end]) v([string range $drain 1 end]) i($drain)]
+}
+
+# Control lines: a dc sweep of each device over the held-out grid, and one
+# AC analysis per point with all four devices at that bias.
+proc ::ervolt::playback::control {} {
+    set vgs [::ervolt::sweep::axis heldout vgs]
+    set vds [::ervolt::sweep::axis heldout vds]
+    set lines {}
+    foreach polarity $::ervolt::device_model::polarities {
+        foreach kind {kit fit} {
+            lassign [sources $polarity $kind] gate drain
+            set label $polarity.$kind
+            lappend lines "echo ERVOLT-BEGIN $label.dc" \
+                "dc $drain [::ervolt::sweep::steps $polarity $vds] $gate [::ervolt::sweep::steps $polarity $vgs]" \
+                "wrdata $label.dc [join [vectors $polarity $kind]]" "destroy all" "echo ERVOLT-END $label.dc"
+        }
+    }
+
+    # turn the n bias to each device's own sign
+    set drains {}
+    set gates {}
+    set prints {}
+    foreach polarity $::ervolt::device_model::polarities {
+        set sign [expr {[::ervolt::sweep::device $polarity sign] > 0 ? "" : "-"}]
+        foreach kind {kit fit} {
+            lassign [sources $polarity $kind] gate drain
+            lappend drains "  alter $drain dc = $sign\$vds"
+            lappend gates "    alter $gate dc = $sign\$vgs"
+            lappend prints "    let [gm_name $polarity $kind] = -real(i($drain))" "    print [gm_name $polarity $kind]"
+        }
+    }
+    lappend lines "echo ERVOLT-BEGIN playback.ac" "foreach vds $vds" {*}$drains "  foreach vgs $vgs" {*}$gates \
+        "    ac lin 1 1 1" "    echo ERVOLT-AC \$vgs \$vds" {*}$prints "    destroy" "  end" "end" \
+        "echo ERVOLT-END playback.ac"
+    return [join $lines \n]
+}
+
+proc ::ervolt::playback::deck {flavour} {
+    set corner [::ervolt::kit::corner tt0p70]
+    return [::ervolt::deck::render device_playback [dict create \
+        FLAVOUR $flavour \
+        MODELS [::ervolt::kit::model_file [dict get $corner process]] \
+        FITS [::ervolt::device_spice::path $flavour] \
+        TEMP [dict get $corner temp] \
+        NMOS [::ervolt::kit::device_model $flavour nmos] \
+        PMOS [::ervolt::kit::device_model $flavour pmos] \
+        NFIT [::ervolt::device_spice::name $flavour nmos] \
+        PFIT [::ervolt::device_spice::name $flavour pmos] \
+        LENGTH [::ervolt::sweep::drawn_length $flavour] \
+        CONTROL [control]]]
+}
+
+# The AC transconductances of the log, {Vgs Vds} key to name and value.
+proc ::ervolt::playback::read_ac {text names} {
+    set result [dict create]
+    set inside 0
+    set key ""
+    foreach line [split $text \n] {
+        if {$line eq "ERVOLT-BEGIN playback.ac"} {
+            set inside 1
+        } elseif {$line eq "ERVOLT-END playback.ac"} {
+            set inside 2
+            break
+        } elseif {!$inside} {
+            continue
+        } elseif {[regexp {^ERVOLT-AC (\S+) (\S+)$} $line -> vgs vds]} {
+            set key [::ervolt::sweep::key $vgs $vds]
+        } elseif {[regexp {^(gm[a-z]+) = (\S+)$} $line -> name value]} {
+            if {$key eq "" || ![::ervolt::util::is_number $value]} {
+                error "ervolt: playback: garbled line '$line' in the AC block"
+            }
+            dict set result $key $name $value
+        }
+    }
+    if {$inside != 2} {
+        error "ervolt: playback: the log holds no complete AC block; the run stopped early"
+    }
+    return $result
+}
+
+# The held-out points of one device pair: {Vgs Vds Id gm/Id fitted fitted_gm/Id}
+# in magnitudes, the kit's transistor against the fitted subcircuit.
+proc ::ervolt::playback::pairs {folder text polarity ac} {
+    set vgs [::ervolt::sweep::axis heldout vgs]
+    set vds [::ervolt::sweep::axis heldout vds]
+    set expected [::ervolt::sweep::biases $polarity $vgs $vds vds]
+    set sign [::ervolt::sweep::device $polarity sign]
+    foreach kind {kit fit} {
+        set label $polarity.$kind
+        set rows($kind) [::ervolt::sweep::index_rows [::ervolt::sweep::read_table [file join $folder $label.dc] \
+            [vectors $polarity $kind]] $expected "playback $label"]
+    }
+    set result {}
+    foreach bias $expected {
+        lassign $bias gate drain
+        set magnitudes [list [expr {$sign * $gate}] [expr {$sign * $drain}]]
+        set key [::ervolt::sweep::key {*}$magnitudes]
+        set pair $magnitudes
+        foreach kind {kit fit} {
+            set name [gm_name $polarity $kind]
+            if {![dict exists $ac $key $name]} {
+                error "ervolt: playback: no $name at Vgs $gate V, Vds $drain V"
+            }
+            set id [expr {-[lindex [dict get $rows($kind) [::ervolt::sweep::key $gate $drain]] 0]}]
+            if {$sign * $id <= 0.0} {
+                error "ervolt: playback: the $polarity $kind device carries $id A at Vgs $gate V, Vds $drain V"
+            }
+            lappend pair [expr {$sign * $id}] [expr {$sign * [dict get $ac $key $name] / $id}]
+        }
+        lappend result $pair
+    }
+    return $result
+}
+
+# The largest relative difference between ngspice's and the Tcl evaluation
+# of the fit, over currents and gm/Id: {share Vgs Vds quantity}.
+proc ::ervolt::playback::disagreement {model polarity pairs} {
+    set worst {0.0 {} {} {}}
+    foreach pair $pairs {
+        lassign $pair vgs vds - - fitted fitted_ratio
+        lassign [::ervolt::fit::sample_current $model $polarity $vgs $vds] id ratio
+        foreach quantity {Id gm/Id} played [list $fitted $fitted_ratio] evaluated [list $id $ratio] {
+            set share [expr {abs($played / $evaluated - 1.0)}]
+            if {$share > [lindex $worst 0]} {
+                set worst [list $share $vgs $vds $quantity]
+            }
+        }
+    }
+    return $worst
+}
+
+proc ::ervolt::playback::check_agreement {flavour polarity worst} {
+    variable agreement
+    lassign $worst share vgs vds quantity
+    if {$share > $agreement} {
+        error "ervolt: playback: ngspice's $quantity of the fitted $flavour $polarity differs from the Tcl evaluation\
+            by [format %.3g $share] at Vgs $vgs V, Vds $vds V (bound $agreement)"
+    }
+}
+
+# Run one flavour's playback in a folder: the gate figures from ngspice's
+# currents of the fitted subcircuits, and their agreement with the Tcl fit.
+proc ::ervolt::playback::run {flavour folder} {
+    set model [::ervolt::device_model::read [::ervolt::device_model::path $flavour]]
+    if {![file exists [::ervolt::device_spice::path $flavour]]} {
+        error "ervolt: playback: no fitted subcircuits at [::ervolt::device_spice::path $flavour]; make writes them"
+    }
+    ::ervolt::util::progress "playing back the fitted $flavour devices beside the kit's in $folder"
+    set text [::ervolt::ngspice::run $folder [deck $flavour] "device playback $flavour" 1]
+    ::ervolt::sweep::check_temperature $text [dict get $model temp] [file join $folder ngspice.log]
+    set ac [read_ac $text {}]
+    set result [dict create]
+    foreach polarity $::ervolt::device_model::polarities {
+        set pairs [pairs $folder $text $polarity $ac]
+        set worst [disagreement $model $polarity $pairs]
+        check_agreement $flavour $polarity $worst
+        dict set result $polarity [dict create score [::ervolt::gates::score_pairs \
+            [dict get $model devices $polarity on_current] $polarity $pairs] disagreement $worst]
+    }
+    return $result
+}
+
+# Swap
+
+# Each device forward and swapped at each swap bias, one gate source and
+# one high-node source per instance.
+proc ::ervolt::playback::swap_deck {flavour} {
+    variable swaps
+    set corner [::ervolt::kit::corner tt0p70]
+    set length [::ervolt::sweep::drawn_length $flavour]
+    set devices {}
+    set prints {}
+    set number 0
+    foreach polarity $::ervolt::device_model::polarities {
+        foreach bias $swaps {
+            lassign $bias vg vds
+            incr number
+            set gate [::ervolt::sweep::signed $polarity $vg]
+            set high [::ervolt::sweep::signed $polarity $vds]
+            lappend devices "vg$number g$number 0 $gate"
+            foreach kind {kit fit} {
+                foreach orientation {forward swapped} {
+                    set node h${number}[string index $kind 0][string index $orientation 0]
+                    lappend devices "v$node $node 0 $high"
+                    set terminals [expr {$orientation eq "forward" ? "$node g$number 0 0" : "0 g$number $node 0"}]
+                    if {$kind eq "kit"} {
+                        lappend devices "n$node $terminals [::ervolt::kit::device_model $flavour $polarity] l=$length nfin=1"
+                    } else {
+                        lappend devices "x$node $terminals [::ervolt::device_spice::name $flavour $polarity]"
+                    }
+                    lappend prints "echo ERVOLT-SWAP $polarity $vg $vds $kind $orientation" "print -i(v$node)"
+                }
+            }
+        }
+    }
+    return [::ervolt::deck::render device_swap [dict create \
+        FLAVOUR $flavour \
+        MODELS [::ervolt::kit::model_file [dict get $corner process]] \
+        FITS [::ervolt::device_spice::path $flavour] \
+        TEMP [dict get $corner temp] \
+        DEVICES [join $devices \n] \
+        PRINTS [join $prints \n]]]
+}
+
+# The currents into the node held high: {polarity vg vds kind orientation} to value.
+proc ::ervolt::playback::read_swaps {text} {
+    set result [dict create]
+    set label ""
+    foreach line [split $text \n] {
+        if {[regexp {^ERVOLT-SWAP (.+)$} $line -> label]} {
+            continue
+        }
+        if {$label ne "" && [regexp {^-i\(\S+\) = (\S+)$} $line -> value]} {
+            if {![::ervolt::util::is_number $value]} {
+                error "ervolt: swap run: garbled current '$value' for $label"
+            }
+            dict set result $label $value
+            set label ""
+        }
+    }
+    return $result
+}
+
+# Run the swap session and return, per polarity and bias, the forward and
+# swapped currents into the high node of the kit's and the fitted device,
+# failing where the fitted device's magnitude changes or its sign does not.
+proc ::ervolt::playback::swap {flavour folder} {
+    variable swaps
+    variable agreement
+    set text [::ervolt::ngspice::run $folder [swap_deck $flavour] "device swap $flavour" 1]
+    set currents [read_swaps $text]
+    set rows {}
+    foreach polarity $::ervolt::device_model::polarities {
+        foreach bias $swaps {
+            lassign $bias vg vds
+            set row [list $polarity $vg $vds]
+            foreach kind {kit fit} {
+                foreach orientation {forward swapped} {
+                    set key [list $polarity $vg $vds $kind $orientation]
+                    if {![dict exists $currents $key]} {
+                        error "ervolt: swap run of $flavour: no current for [join $key]; the run stopped early"
+                    }
+                    lappend row [dict get $currents $key]
+                }
+            }
+            lassign $row - - - - - forward swapped
+            if {$forward == 0.0 || abs($swapped / $forward - 1.0) > $agreement} {
+                error "ervolt: swap run of $flavour: the fitted $polarity at Vg $vg V, Vds $vds V draws $forward A\
+                    into the high node forward and $swapped A swapped"
+            }
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+# Command
+
+proc ::ervolt::playback::result_path {flavour} {
+    return [::ervolt::util::build_dir devices $flavour playback.tcl]
+}
+
+# Play one flavour back in its build folder and write the figures for the report.
+proc ::ervolt::playback::command {flavour} {
+    ::ervolt::kit::flavour $flavour
+    set folder [::ervolt::util::build_dir devices $flavour]
+    set result [run $flavour [file join $folder playback]]
+    dict set result swaps [swap $flavour [file join $folder swap]]
+    set path [result_path $flavour]
+    ::ervolt::util::write_file $path "# Ervolt playback of the $flavour fits, written by bin/ervolt playback\n[list {*}$result]\n"
+    ::ervolt::util::progress "wrote $path"
+}
+
+proc ::ervolt::playback::read_result {flavour} {
+    set path [result_path $flavour]
+    if {![file exists $path]} {
+        error "ervolt: no playback result at $path; make writes it"
+    }
+    set text [join [lsearch -all -inline -not -regexp [split [::ervolt::util::read_file $path] \n] {^#}] \n]
+    if {![string is list $text] || [llength $text] % 2 || ![dict exists $text swaps]} {
+        error "ervolt: $path is not a playback result"
+    }
+    foreach polarity $::ervolt::device_model::polarities {
+        if {![dict exists $text $polarity score] || ![dict exists $text $polarity disagreement]} {
+            error "ervolt: $path holds no playback of the $polarity device"
+        }
+    }
+    return $text
+}

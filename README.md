@@ -191,7 +191,7 @@ A model file is a Tcl dictionary: the flavour, the method, the temperature, the 
 
 ### Gates
 
-`signoff` holds the fits to the specification's bounds through three benches, `devices_R`, `devices_L` and `devices_SL` (`bin/ervolt device-bench FLAVOUR`), whose limits are in the locked `signoff/ervolt.devices.limits.toml`. A bench sweeps the held-out grid in its own `$SIGNOFF_DIR`, reads the fit that `make` wrote, and prints three figures, each the worst over the n and p devices:
+`signoff` holds the fits to the specification's bounds through three benches, `devices_R`, `devices_L` and `devices_SL` (`bin/ervolt device-bench FLAVOUR`), whose limits are in the locked `signoff/ervolt.devices.limits.toml`. A bench plays the fitted subcircuits that `make` wrote back in ngspice, in its own `$SIGNOFF_DIR` (see Playback), and prints three figures from ngspice's currents, each the worst over the n and p devices:
 
 | Figure | Held-out points | Bound |
 |---|---|---|
@@ -201,7 +201,12 @@ A model file is a Tcl dictionary: the flavour, the method, the temperature, the 
 
 Id and gm/Id are always scored against the drain terminal current, never against the model's channel current. A bench runs once for each locked corner, because no corner bears on it, so it writes nowhere but its own folder. `bin/ervolt device-report` writes `build/reports/devices.md` with the same figures from the sweeps of `make devices`, the terms chosen, the cross-validation curve, the non-channel current that the fit carries, and the fit times.
 
-### The form kept
+### Playback
+
+Neither OpenSTA nor Yosys reads a device fit, so each is played back in ngspice against the transistor. `make devices` writes each flavour's fit as two subcircuits, `ervolt_FLAVOUR_nmos` and `ervolt_FLAVOUR_pmos` with ports d, g, s and b, in `build/devices/FLAVOUR/fit.sp`, which says that it is generated and by what. A behavioural current source carries the fitted drain current from d to s, in v and w of the terminal voltages over b, so drain and source are interchangeable. Internal nodes hold w and the scaled v and w, and P is written in Horner form with explicit products, because ngspice 45 takes the magnitude of a negative base in `**` and `pow()` (-0.5**3 gives +0.125). The fit is of the drain terminal current, which holds the GIDL and gate current that leave the transistor through bulk and gate, while the subcircuit carries all of it from d to s. So the subcircuit models the drain current with source and bulk at one potential.
+
+`bin/ervolt playback FLAVOUR` runs one ngspice session with the kit's transistors and the fitted subcircuits side by side over the held-out grid, at 25 C with the sweeps' tolerances: a dc sweep of each device, and one AC analysis per point with all four devices at that bias. The gate figures are taken from ngspice's currents and transconductances of the subcircuits against the transistors'. The Tcl evaluation of the same fit must agree with ngspice within 1e-5 of each current and gm/Id at every point, or the run fails. A second, short run places each subcircuit and each transistor forward and swapped at four biases, bulk at 0 V, and reads the current into the node held high, which must be the same for the subcircuit in both orientations. A fit evaluated far outside its training range extrapolates its polynomial, and nothing clamps it.
+
 
 The plan's basis, degree 10 in u = Vg - (Vd + Vs)/2 and 6 in w (77 terms), missed the bounds on the R sweep with every term. The table gives the forms tried, each fitted on the training sweeps and scored on the held-out sweeps of the run in Figures. The first rows fit every term of the basis by least squares, to find the basis, and the last rows choose the R terms by matching pursuit and cross-validation as `make` does.
 
@@ -235,7 +240,7 @@ Cross-validation chose η between 1e-8 and 1e-3 at every share, a weak prior. Th
 
 ### Symmetry
 
-`tests/fit.test` swaps drain and source in the fit at 50 biases of both devices and requires Id to turn sign with the same magnitude within 1e-12. It also runs nmos_rvt in ngspice at four biases with drain and source swapped, bulk at 0 V, and compares the current into the node held high with the fit of the committed slice of the R sweep. The transistor's gate and GIDL current leave through gate and bulk, so the current is read where it enters, at the node held high, in both orientations.
+`tests/fit.test` swaps drain and source in the fit at 50 biases of both devices and requires Id to turn sign with the same magnitude within 1e-12. It also runs nmos_rvt in ngspice at four biases with drain and source swapped, bulk at 0 V, and compares the current into the node held high with the fit of the committed slice of the R sweep. The transistor's gate and GIDL current leave through gate and bulk, so the current is read where it enters, at the node held high, in both orientations. `tests/playback.test` runs a subcircuit of three terms of its own in ngspice, forward and swapped, against currents worked by hand at biases where the scaled v and w are negative, and the playback's swap run does the same for every built fit (see Playback).
 
 ## Fitting numerics
 
@@ -275,7 +280,7 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `build/reports/findings-tt0p70.md`, `.csv`, `histogram-*.png`, `audit-tt.csv` | the findings against the shipped tables, written by `make findings` |
 | `build/devices/FLAVOUR/` | the device sweeps of a flavour, with their deck and ngspice log |
 | `build/devices/gm_reference`, `build/reports/devices-sweeps.md` | the chosen gm reference and the sweep study, written by `make devices` |
-| `build/devices/FLAVOUR/fit.tcl`, `build/reports/devices.md` | the fitted devices of a flavour and the report of every fit, written by `make devices` |
+| `build/devices/FLAVOUR/fit.tcl`, `fit.sp`, `playback.tcl`, `build/reports/devices.md` | the fitted devices of a flavour, as a model file and as ngspice subcircuits, their playback figures, and the report of every fit, written by `make devices` |
 | `build/venv/` | the Python environment of the numerics references, made by `make test` |
 | `reports/signoff-sample.md`, `reports/signoff-full.md` | committed summaries of one sign-off run of each set, written by `bin/ervolt report` |
 | `reports/findings-tt0p70.md` | the committed findings of a full-set run with the audit of the whole kit, written by `bin/ervolt findings` |
@@ -305,14 +310,16 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `bin/ervolt sweep FLAVOUR` | sweep the n and p devices of one flavour into `build/devices/FLAVOUR/` |
 | `bin/ervolt sweep-report OUTPUT` | study the sweeps of every flavour, write the report and choose the gm reference |
 | `bin/ervolt fit FLAVOUR` | fit the n and p devices of one flavour into `build/devices/FLAVOUR/fit.tcl` (R first, because L and SL use its terms) |
-| `bin/ervolt device-bench FLAVOUR` | sweep the held-out grid in `$SIGNOFF_DIR` and print the flavour's three gate figures; `signoff` runs it |
+| `bin/ervolt device-spice FLAVOUR` | write the flavour's fit as ngspice subcircuits, `build/devices/FLAVOUR/fit.sp` |
+| `bin/ervolt playback FLAVOUR` | play the subcircuits back beside the transistors and run the swap, in `build/devices/FLAVOUR/`, and write the figures for the report |
+| `bin/ervolt device-bench FLAVOUR` | the same playback and swap in `$SIGNOFF_DIR`, printing the flavour's three gate figures; `signoff` runs it |
 | `bin/ervolt device-report OUTPUT` | score every fit on the held-out sweeps of `make devices` and write the report |
 | `bin/ervolt fusion-study FLAVOUR POLARITY` | fit one fused device by fusion and by least squares on nested subsets of its training points, and score each on the held-out sweep |
 | `bin/ervolt fusion-report OUTPUT` | compare the fusion studies of every fused device |
 | `bin/ervolt bench numerics` | time the Tcl least squares and matching pursuit against numpy and scikit-learn |
 | `bin/ervolt pending LIST` | fail if the pending list holds an accuracy check, or misses a corner that has no library |
 | `bin/ervolt cells SET` | list the cells of a set as FLAVOUR/CELL |
-| `make devices` | sweep every flavour's devices, write the study, fit the devices and write their report |
+| `make devices` | sweep every flavour's devices, write the study, fit the devices, play them back and write their report |
 | `make runs`, `make report`, `make findings` | print the run counts of the set, summarise the last sign-off run of the set, write its findings (`AUDIT=kit` audits the whole kit) |
 | `make fault-build CELL= FLAVOUR= CORNER=` | rebuild one cell and its library with no dependency check, for a planted fault |
 | `make fusion-study` | run the four fusion studies at once and write `build/reports/fusion-vs-ls.md` |
@@ -375,6 +382,8 @@ The old step of a 25th of the ramp, at most 2 ps, did not meet these bounds wher
 
 Cross-validation chose 120 terms for R nmos and 113 for R pmos, and every lower v degree of each makes 152 and 146, on which all three flavours are fitted. L and SL were fused on 945 of their 1,260 training points, with η of 1e-7 (L nmos), 1e-5 (L pmos), 1e-8 (SL nmos, the end of the range) and 1e-5 (SL pmos). The fit time is that of one process on this machine's 8 cores while other fits ran. The R fit is nearly all matching pursuit over six passes (five folds and the final fit) of 187 candidates, and a fusion fit is nearly all the normal equations of its five folds. Most worst points lie on the held-out rows at Vds = 0.01 V, below the training grid's 0.02 V, or at 0.03 V. At the held-out point where GIDL and gate current are the largest share of the nmos_rvt drain current (29.3 % at Vgs 0.01 V, Vds 0.69 V), the fitted current holds 29.1 % that is not channel current.
 
+The playback in ngspice gives the same figures to the digits printed. Its currents and gm/Id differ from the Tcl evaluation by at most 6.5e-6 (R pmos, Id at Vgs 0.01 V and Vds 0.15 V, about 1e-11 A, where that share is less than ngspice's absolute tolerance of 1e-16 A), against the bound of 1e-5. The subcircuits drew the same current into the node held high, forward and swapped, at all 24 swap biases.
+
 Before fusion (commit de1faa6), L and SL were fitted by least squares on every training point, and R on the terms that cross-validation chose alone. `.ci/run` then gave R 0.847 %, 0.00432 and 2.395 %, L 0.640 %, 0.00400 and 2.183 %, and SL 0.506 %, 0.00286 and 1.363 %.
 
 `reports/fusion-vs-ls.md` was written by `make fusion-study` from the same fits. Fusion and least squares were fitted on the same nested subsets (1,260, 945, 630, 315 and twice the term count for both, and 160, 80 and 40 for fusion alone) and scored on the whole held-out sweep. The least counts that meet every bound:
@@ -433,7 +442,7 @@ The Tcl coefficients agree with numpy's within 3.5e-13 of the largest, and both 
 | `tcl/ervolt/` | the entry and commands, and what several steps share: kit, util, liberty, lef, ngspice, numerics, fusion, pending, report, bench |
 | `tcl/ervolt/cells/` | characterisation: netlist, arcs, deck, characterise, jobs, fragment, runs, writer, assemble |
 | `tcl/ervolt/findings/` | findings against the shipped tables: findings, causes, findings_report, audit, flavour_order |
-| `tcl/ervolt/devices/` | device sweeps and fits: sweep, sweep_study, surface, fit, transfer (fusion of L and SL), model (the model files), gates, device_report, transfer_study (fusion against least squares) |
+| `tcl/ervolt/devices/` | device sweeps and fits: sweep, sweep_study, surface, fit, transfer (fusion of L and SL), model (the model files), gates, device_report, transfer_study (fusion against least squares), spice (the subcircuits), playback |
 | `tcl/ervolt/paths/` | mapping of the adder |
 | `templates/` | SPICE deck templates |
 | `signoff/` | sign-off configuration, cell sets, pending list |

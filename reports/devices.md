@@ -17,6 +17,48 @@ Scored at the 1,225 held-out points of each device (Vgs and Vds from 0.01 to 0.6
 | SL | nmos | 152 | 0.46 | 0.21, 0.03 | 0.0028 | 0.13, 0.01 | 1.13 | 0.29, 0.01 |
 | SL | pmos | 146 | 0.38 | 0.19, 0.05 | 0.0024 | 0.23, 0.01 | 1.19 | 0.27, 0.01 |
 
+## Playback
+
+Each fit is written as an ngspice subcircuit per device (`build/devices/FLAVOUR/fit.sp`), a behavioural current source in v and w that carries the fitted drain terminal current from drain to source, so it models the drain current with source and bulk at one potential. It is played back over the held-out grid in one ngspice session per flavour beside the kit's transistors, with the sweeps' tolerances. The figures below come from ngspice's currents and AC transconductances of the subcircuits, scored against the transistors' in the same session, and the device gates judge these. The Tcl evaluation of the same fit must agree with ngspice within 1e-5 at every point, for Id and for gm/Id.
+
+| Flavour | Device | ngspice: Id (%), log10 Id, gm/Id (%) | Tcl: Id (%), log10 Id, gm/Id (%) | Largest difference, ngspice against Tcl |
+|---|---|---|---|---|
+| R | nmos | 0.654, 0.00443, 1.988 | 0.654, 0.00443, 1.988 | 6.2e-06 (Id at 0.01, 0.15 V) |
+| R | pmos | 0.394, 0.00296, 3.744 | 0.394, 0.00296, 3.744 | 6.5e-06 (Id at 0.01, 0.15 V) |
+| L | nmos | 0.821, 0.00385, 1.270 | 0.821, 0.00385, 1.270 | 1.7e-06 (gm/Id at 0.69, 0.01 V) |
+| L | pmos | 0.558, 0.00334, 1.504 | 0.558, 0.00334, 1.504 | 1.6e-06 (gm/Id at 0.01, 0.19 V) |
+| SL | nmos | 0.460, 0.00283, 1.134 | 0.460, 0.00283, 1.134 | 3.3e-06 (gm/Id at 0.69, 0.01 V) |
+| SL | pmos | 0.375, 0.00242, 1.191 | 0.375, 0.00242, 1.191 | 9.7e-07 (gm/Id at 0.29, 0.13 V) |
+
+In one more run, each subcircuit and each transistor is placed forward (drain held high) and swapped (source held high), bulk at 0 V, and the current into the node held high is read. The subcircuit's must be the same in both orientations.
+
+| Flavour | Device | Vg, Vds (V) | Fit forward (A) | Fit swapped (A) | Transistor forward (A) | Transistor swapped (A) |
+|---|---|---|---|---|---|---|
+| R | nmos | 0.50, 0.30 | 1.265362e-05 | 1.265362e-05 | 1.264894e-05 | 1.264894e-05 |
+| R | nmos | 0.30, 0.10 | 4.090745e-07 | 4.090745e-07 | 4.091774e-07 | 4.091774e-07 |
+| R | nmos | 0.66, 0.62 | 3.115002e-05 | 3.115002e-05 | 3.114684e-05 | 3.114684e-05 |
+| R | nmos | 0.10, 0.46 | 3.641092e-10 | 3.641092e-10 | 3.645937e-10 | 3.645937e-10 |
+| R | pmos | 0.50, 0.30 | -9.521455e-06 | -9.521455e-06 | -9.517139e-06 | -9.517139e-06 |
+| R | pmos | 0.30, 0.10 | -4.423939e-07 | -4.423939e-07 | -4.429403e-07 | -4.429403e-07 |
+| R | pmos | 0.66, 0.62 | -2.691403e-05 | -2.691403e-05 | -2.691163e-05 | -2.691163e-05 |
+| R | pmos | 0.10, 0.46 | -6.125050e-10 | -6.125050e-10 | -6.122036e-10 | -6.122036e-10 |
+| L | nmos | 0.50, 0.30 | 1.944979e-05 | 1.944979e-05 | 1.944486e-05 | 1.944486e-05 |
+| L | nmos | 0.30, 0.10 | 2.227613e-06 | 2.227613e-06 | 2.228242e-06 | 2.228242e-06 |
+| L | nmos | 0.66, 0.62 | 3.875644e-05 | 3.875644e-05 | 3.875426e-05 | 3.875426e-05 |
+| L | nmos | 0.10, 0.46 | 4.717952e-09 | 4.717952e-09 | 4.710557e-09 | 4.710557e-09 |
+| L | pmos | 0.50, 0.30 | -1.439818e-05 | -1.439818e-05 | -1.440124e-05 | -1.440124e-05 |
+| L | pmos | 0.30, 0.10 | -1.554496e-06 | -1.554496e-06 | -1.555229e-06 | -1.555229e-06 |
+| L | pmos | 0.66, 0.62 | -3.385556e-05 | -3.385556e-05 | -3.386297e-05 | -3.386297e-05 |
+| L | pmos | 0.10, 0.46 | -6.018048e-09 | -6.018048e-09 | -6.021992e-09 | -6.021992e-09 |
+| SL | nmos | 0.50, 0.30 | 2.527773e-05 | 2.527773e-05 | 2.527139e-05 | 2.527139e-05 |
+| SL | nmos | 0.30, 0.10 | 5.372960e-06 | 5.372960e-06 | 5.375189e-06 | 5.375189e-06 |
+| SL | nmos | 0.66, 0.62 | 4.478274e-05 | 4.478274e-05 | 4.477392e-05 | 4.477392e-05 |
+| SL | nmos | 0.10, 0.46 | 4.785265e-08 | 4.785265e-08 | 4.790752e-08 | 4.790758e-08 |
+| SL | pmos | 0.50, 0.30 | -1.928892e-05 | -1.928892e-05 | -1.928633e-05 | -1.928633e-05 |
+| SL | pmos | 0.30, 0.10 | -3.423397e-06 | -3.423397e-06 | -3.427529e-06 | -3.427529e-06 |
+| SL | pmos | 0.66, 0.62 | -3.980204e-05 | -3.980204e-05 | -3.981630e-05 | -3.981630e-05 |
+| SL | pmos | 0.10, 0.46 | -5.675015e-08 | -5.675015e-08 | -5.665623e-08 | -5.665629e-08 |
+
 ## Terms of the R fit
 
 nmos: cross-validation chose 120 terms, and every lower v degree of each makes 152:
