@@ -2,7 +2,7 @@
 
 SET ?= sample
 FLAVOURS := R L SL
-CORNERS := tt0p70
+CORNERS := tt0p70 tt0p65 tt0p60
 ERVOLT := bin/ervolt
 
 # the set's cells as FLAVOUR/CELL words, read from signoff/cells-$(SET).toml
@@ -17,7 +17,7 @@ MAKEFLAGS += -j$(shell nproc) --no-print-directory
 # the sources that shape each step's output, so that a change elsewhere reruns no ngspice job
 NETLIST_SOURCES := tcl/ervolt/kit.tcl tcl/ervolt/cells/netlist.tcl
 RUN_SOURCES := $(NETLIST_SOURCES) $(addprefix tcl/ervolt/,util.tcl liberty.tcl lef.tcl ngspice.tcl \
-	cells/arcs.tcl cells/deck.tcl cells/characterise.tcl cells/jobs.tcl) $(wildcard templates/*.sp)
+	cells/arcs.tcl cells/deck.tcl cells/characterise.tcl cells/jobs.tcl) templates/arc.sp templates/leakage.sp
 
 .PHONY: all libs devices runs report findings test fault-build step-check fusion-study clean
 .SECONDARY:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1, T6 and T7 are cases 1, 6 and 7 of a review of the work items after the third landing, whose other cases come with the parts they concern. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T3, T6 and T7 are cases 1 to 3, 6 and 7 of a review of the work items after the third landing, whose other cases come with the parts they concern. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 17
      - NAND3xp33 R at 0.60 V with every input low drew 30.2 pA with the kit's resistors, against 21.1 pA with those below 1 Ω raised to 1 Ω, so ``signoff`` found its leakage 45 % high (18.14 against 12.49 pW). With ngspice's default ``abstol`` of 1e-12 A the same state also parted by 3 % between solvers.
      - high
-     - The resistor floor of row 16, and ``abstol=1e-15`` in the leakage deck. The supply current is still resolved in steps of 2^-42 A (0.23 pA, 1.1 % of this state), so ngspice's sparse solver lands 2.1 % from KLU. That figure stands on the pending list.
+     - The resistor floor of row 16, and ``abstol=1e-15`` in the leakage deck. The supply current is still resolved in steps of 2^-42 A (0.23 pA, 1.1 % of this state), so ngspice's sparse solver lands 2.1 % from KLU. That figure stands on the pending list. A probe at 0.60 V found the operating points of the leakage deck unsettled at pA: with ``reltol=1e-6`` the same deck in KLU gave 25.7 pW for inputs low, moved other states by up to 2.1 times, and did not converge in one, so a tighter tolerance is no fix.
      - ``tests/netlist.test`` (netlist-2.2: the flat netlist against the kit's nested cell with the floor, same solver, within 2 %; netlist-2.3: the kit's own resistors part by more than 2 %; netlist-2.2b: the sparse solver, a listed miss).
    * - R1
      - XNOR2xp5: a ``non_unate`` default arc holds the slower of A rising with B high and A falling with B low, so a path timed with it matches no real transition, and no side state reproduces the STA delay.
@@ -177,6 +177,16 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - high
      - Every edge of every grid point is its own transient, from the DC operating point of the input state before it. The two edges of a side state run in two ngspice sessions.
      - ``tests/cells.test`` (cells-5.1: that point within 0.5 % of a deck written from scratch that starts from DC, 38.653 ps in both), and the full-set sign-off at 0.70 V in the README.
+   * - T2
+     - The sample is 48 arc-states a corner, not 10: one side-state job takes 6.5 s (INVx1 R) to 43 s (BUFx8 R), about 785 CPU s a corner, so three direct corners cost about 22 minutes of characterisation on two cores, and CI passes 30 minutes as later items add work.
+     - medium
+     - CI is budgeted at 45 minutes on two cores, inside the specification's 60. When an item would pass that, a one-flavour cell leaves the sample first, and the README says which.
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` with an empty HOME at the three direct corners (README, Figures).
+   * - T3
+     - The full set with the grid study needs about 9.3 CPU hours before refinement, and with one grids file for every plan a refinement round reruns every job at every supply (about 5.4 CPU hours a round).
+     - medium
+     - Grids are kept per cell and flavour, a plan is rewritten only when its content changes, and the study has a make target per supply, so that a round reruns only the refined arc-states and a session can stop and resume. The grid study is not built yet.
+     - The full set's CPU and wall time per direct corner (README, Figures). The study's run counts are pending (grid study).
    * - T6
      - A step check that bounds internal energy at 0.5 % of the entry fails on near-zero entries, and the energy of INVx1 R at 5 ps into 46.08 fF fell 2.8 % at a 1 ps step while its delay moved 0.1 ps.
      - medium

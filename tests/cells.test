@@ -215,5 +215,32 @@ test cells-5.1 {FAx1 R CI falling with A and B high, SN rising at 80 ps and 1.44
     expr {abs($ervolt - $reference) <= 0.005 * abs($reference)}
 } -result 1
 
+# Supply of a written deck
+
+# The value of a source's level in a written deck, with vsup from its .param line.
+proc ::cells_test::level {word vsup} {
+    set text [string map [list "vsup" $vsup] [string trim $word "{}"]]
+    return [expr $text]
+}
+
+test cells-6.1 {a deck written at 0.60 V holds 0.60 V on the supply and on every driven input's high level} -body {
+    set spec [::cells_test::spec NAND3xp33 R tt0p60 C_Y.s0]
+    ::cells_test::run $spec {20} {0.72} nand3_low_supply
+    set deck [::ervolt::util::read_file [::cells_test::folder runs nand3_low_supply input_rise deck.sp]]
+    if {![regexp -line {^\.param vsup=(\S+) } $deck -> vsup]} {
+        error "no vsup in the deck"
+    }
+    set levels {}
+    foreach line [split $deck \n] {
+        if {[regexp {^v(dd|a|b|in) \S+ 0 (.+)$} $line -> name value]} {
+            set words [regexp -all -inline {\{[^\}]*\}|[-0-9.e]+} [regsub {^pwl\(} $value {}]]
+            set values [lmap word $words {expr {[string match *vsup* $word] || [string is double -strict $word]
+                ? [::cells_test::level $word $vsup] : [continue]}}]
+            lappend levels $name [format %.2f [tcl::mathfunc::max {*}$values]]
+        }
+    }
+    list $vsup $levels
+} -result {0.6 {dd 0.60 a 0.60 b 0.60 in 0.60}}
+
 file delete -force $::cells_test::scratch
 cleanupTests

@@ -183,7 +183,7 @@ test report-3.10 {an equal share picks the same item in both orders} -body {
         [lindex [::report_test::worst [::report_test::write tie_backward [lreverse $items]] R,delay,grid] 3]
 } -result {INVx1_ASAP7_75t_R/tt0p70/delay/A-Y/fall INVx1_ASAP7_75t_R/tt0p70/delay/A-Y/fall}
 
-test report-3.11 {the worst per cell is the same in both orders and keeps cells and flavours apart} -body {
+test report-3.11 {the worst per cell is the same in both orders and keeps cells, flavours and corners apart} -body {
     set items {
         {NAND2xp5_ASAP7_75t_R/tt0p70/delay/A-Y/rise 101 100}
         {NAND2xp5_ASAP7_75t_R/tt0p70/delay/B-Y/rise 104 100}
@@ -194,16 +194,34 @@ test report-3.11 {the worst per cell is the same in both orders and keeps cells 
         set worst [::ervolt::report::worst_cells [::ervolt::report::load [::report_test::write $name $order]]]
         lmap key [lsort [dict keys $worst]] {list $key [dict get $worst $key item]}
     }
-} -result [lrepeat 2 {{INVx1,R,delay,grid INVx1_ASAP7_75t_R/tt0p70/delay/A-Y/rise} {NAND2xp5,L,delay,grid NAND2xp5_ASAP7_75t_L/tt0p70/delay/A-Y/rise} {NAND2xp5,R,delay,grid NAND2xp5_ASAP7_75t_R/tt0p70/delay/B-Y/rise}}]
+} -result [lrepeat 2 {{INVx1,R,tt0p70,delay,grid INVx1_ASAP7_75t_R/tt0p70/delay/A-Y/rise} {NAND2xp5,L,tt0p70,delay,grid NAND2xp5_ASAP7_75t_L/tt0p70/delay/A-Y/rise} {NAND2xp5,R,tt0p70,delay,grid NAND2xp5_ASAP7_75t_R/tt0p70/delay/B-Y/rise}}]
 
-test report-3.12 {each cell and flavour counts its passed arcs items of every kind} -body {
+test report-3.12 {each cell, flavour and corner counts its passed arcs items of every kind} -body {
     ::ervolt::report::cell_counts [::ervolt::report::load [::report_test::write counts {
         {NAND2xp5_ASAP7_75t_R/tt0p70/delay/A-Y/rise 101 100}
         {NAND2xp5_ASAP7_75t_R/tt0p70/capacitance/A - - fail}
         {NAND2xp5_ASAP7_75t_R/tt0p70/leakage/mean - -}
         {NAND2xp5_ASAP7_75t_L/tt0p70/delay/A-Y/rise 120 100 fail}
     }]]
-} -result {NAND2xp5,R {passed 2 all 3} NAND2xp5,L {passed 0 all 1}}
+} -result {NAND2xp5,R,tt0p70 {passed 2 all 3} NAND2xp5,L,tt0p70 {passed 0 all 1}}
+
+test report-3.13 {the worst per cell keeps corners apart, in both orders} -body {
+    set items {
+        {INVx1_ASAP7_75t_R/tt0p60/delay/A-Y/rise 103 100}
+        {INVx1_ASAP7_75t_R/tt0p70/delay/A-Y/rise 101 100}
+        {INVx1_ASAP7_75t_R/tt0p60/delay/A-Y/fall 102 100}
+    }
+    lmap name {corners_forward corners_backward} order [list $items [lreverse $items]] {
+        set worst [::ervolt::report::worst_cells [::ervolt::report::load [::report_test::write $name $order]]]
+        lmap key [lsort [dict keys $worst]] {list $key [dict get $worst $key item]}
+    }
+} -result [lrepeat 2 {{INVx1,R,tt0p60,delay,grid INVx1_ASAP7_75t_R/tt0p60/delay/A-Y/rise} {INVx1,R,tt0p70,delay,grid INVx1_ASAP7_75t_R/tt0p70/delay/A-Y/rise}}]
+
+test report-3.14 {transients per edge of each cell, one column per corner} -body {
+    set totals [dict create tt0p70 [::ervolt::runs::total {{A 49 98} {B 49 147}}] \
+        tt0p60 [::ervolt::runs::total {{A 49 110}}]]
+    lrange [split [::ervolt::report::cell_runs_text $totals {tt0p70 tt0p60}] \n] 2 end
+} -result {{| Cell | tt0p70 | tt0p60 |} |---|---|---| {| A | 1.00 | 1.12 |} {| B | 1.50 | - |}}
 
 # Values that are no usable ngspice reference
 
@@ -322,7 +340,7 @@ test report-5.3 {the summary gives each cell its worst errors and its passed ite
     set text [::report_test::summarise [::report_test::write summary $::report_test::items \
         ", $::report_test::reference"] $::report_test::fragments]
     regexp -all -inline -line {^\| (?:INVx1|NAND2xp5) \| .*$} $text
-} -result {{| INVx1 | L | - | - | - | +7.50 % (+6.00 ps) | 0 of 1 |} {| NAND2xp5 | R | +1.00 % (+1.00 ps) | -4.00 % (-4.00 ps) | -7.50 % (-3.00 ps) | - | 3 of 4 |}}
+} -result {{| INVx1 | L | tt0p70 | - | - | - | +7.50 % (+6.00 ps) | - | 1.50 | 0 of 1 |} {| NAND2xp5 | R | tt0p70 | +1.00 % (+1.00 ps) | -4.00 % (-4.00 ps) | -7.50 % (-3.00 ps) | - | 1.50 | 0.80 | 3 of 4 |}}
 
 test report-5.4 {the summary gives the kit median, the reference text and the run counts} -body {
     set text [::report_test::summarise [::report_test::write summary $::report_test::items \

@@ -86,7 +86,9 @@ proc ::ervolt::command_report {input output set args} {
 }
 
 proc ::ervolt::command_runs {set args} {
-    puts [::ervolt::report::runs_text [::ervolt::runs::of_set $set $args] $set $args]
+    set totals [::ervolt::runs::of_set $set $args]
+    puts [::ervolt::report::runs_text $totals $set $args]
+    puts "\n[::ervolt::report::cell_runs_text $totals $args]"
 }
 
 proc ::ervolt::command_pending {path} {

@@ -84,6 +84,14 @@ proc ::ervolt::report::cell_of {name} {
     return [list $cell $flavour]
 }
 
+# Cell, flavour and corner of an item, the corner second in its name.
+proc ::ervolt::report::place_of {name} {
+    if {![regexp {^[^/]+/([^/]+)/} $name -> corner]} {
+        error "ervolt: arcs item $name names no corner"
+    }
+    return [concat [cell_of $name] [list $corner]]
+}
+
 # Judge every delay and slew item of the arcs check.
 proc ::ervolt::report::judged_items {report} {
     set entries {}
@@ -92,7 +100,7 @@ proc ::ervolt::report::judged_items {report} {
         if {![regexp {^[^/]+/[^/]+/(delay|slew)/} $name -> kind]} {
             continue
         }
-        lassign [cell_of $name] cell flavour
+        lassign [place_of $name] cell flavour corner
         if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} {
             error "ervolt: arcs item $name has no table_ps or ngspice_ps"
         }
@@ -100,7 +108,7 @@ proc ::ervolt::report::judged_items {report} {
             error "ervolt: arcs item $name: [regsub {^ervolt: } $error {}]"
         }
         set place [expr {[string match */between $name] ? "between" : "grid"}]
-        lappend entries [dict merge $error [dict create cell $cell flavour $flavour kind $kind \
+        lappend entries [dict merge $error [dict create cell $cell flavour $flavour corner $corner kind $kind \
             place $place item $name status [dict get $item status]]]
     }
     if {[llength $entries] == 0} {
@@ -136,16 +144,16 @@ proc ::ervolt::report::worst_arcs {report} {
     return [worst_of [judged_items $report] {flavour kind place}]
 }
 
-# Worst delay and slew error per cell and flavour, on and between grid points.
+# Worst delay and slew error per cell, flavour and corner, on and between grid points.
 proc ::ervolt::report::worst_cells {report} {
-    return [worst_of [judged_items $report] {cell flavour kind place}]
+    return [worst_of [judged_items $report] {cell flavour corner kind place}]
 }
 
-# Passed and all arcs items of each cell and flavour.
+# Passed and all arcs items of each cell, flavour and corner.
 proc ::ervolt::report::cell_counts {report} {
     set counts {}
     foreach item [check_items $report arcs] {
-        set key [join [cell_of [dict get $item name]] ,]
+        set key [join [place_of [dict get $item name]] ,]
         if {![dict exists $counts $key]} {
             dict set counts $key {passed 0 all 0}
         }
@@ -205,6 +213,33 @@ proc ::ervolt::report::result_text {item} {
 }
 
 # Run counts as a table, one row per corner, for the summary and for bin/ervolt runs.
+# Transients per edge of each cell and flavour, one column per corner.
+proc ::ervolt::report::cell_runs_text {totals corners} {
+    set ratios [dict create]
+    foreach corner $corners {
+        if {![dict exists $totals $corner cells]} {
+            error "ervolt: no run counts for corner $corner"
+        }
+        foreach job [dict get $totals $corner cells] {
+            lassign $job label points transients
+            dict set ratios $label $corner [format %.2f [expr {double($transients) / (2 * $points)}]]
+        }
+    }
+    set lines [list "| Cell | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"]
+    foreach label [lsort -dictionary [dict keys $ratios]] {
+        set row [list $label]
+        foreach corner $corners {
+            if {[dict exists $ratios $label $corner]} {
+                lappend row [dict get $ratios $label $corner]
+            } else {
+                lappend row -
+            }
+        }
+        lappend lines "| [join $row { | }] |"
+    }
+    return "Transients per edge of each cell and flavour:\n\n[join $lines \n]"
+}
+
 proc ::ervolt::report::runs_text {totals set corners} {
     set lines [list \
         "| Set | Corner | Jobs | Grid points | Edges | Transients | Transients per edge | Most per edge |" \
@@ -224,6 +259,37 @@ proc ::ervolt::report::runs_text {totals set corners} {
     }
     lappend lines "" "One transient measures one edge of a grid point, so the floor is 1.0 transient per edge."
     return [join $lines \n]
+}
+
+# One row of the table per cell: the worst error of each kind and place, and
+# the worst share on and between grid points.
+proc ::ervolt::report::cell_line {cells counts cell flavour corner} {
+    set row [list $cell $flavour $corner]
+    set shares {grid -1 between -1}
+    foreach kind {delay slew} {
+        foreach place {grid between} {
+            set key $cell,$flavour,$corner,$kind,$place
+            if {![dict exists $cells $key]} {
+                lappend row -
+                continue
+            }
+            set entry [dict get $cells $key]
+            lappend row [error_text $entry]
+            dict set shares $place [expr {max([dict get $shares $place], [dict get $entry share])}]
+        }
+    }
+    foreach place {grid between} {
+        set share [dict get $shares $place]
+        if {$share < 0} {
+            lappend row -
+        } else {
+            lappend row [format %.2f $share]
+        }
+    }
+    dict with counts $cell,$flavour,$corner {
+        lappend row "$passed of $all"
+    }
+    return "| [join $row { | }] |"
 }
 
 proc ::ervolt::report::summary {path set corners} {
@@ -256,24 +322,16 @@ proc ::ervolt::report::summary {path set corners} {
 
     # worst per cell
     lappend lines "" "## Worst error per cell" ""
-    lappend lines "| Cell | Flavour | Delay, grid | Delay, between | Slew, grid | Slew, between | Arcs items passed |"
-    lappend lines "|---|---|---|---|---|---|---|"
+    lappend lines "The share is the worst delay or slew item's error as a share of the 5 % or 2 ps bound."
+    lappend lines "" "| Cell | Flavour | Corner | Delay, grid | Delay, between | Slew, grid | Slew, between | Worst share, grid | Worst share, between | Arcs items passed |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     foreach cell [lsort -dictionary -unique [lmap key [dict keys $counts] {lindex [split $key ,] 0}]] {
         foreach flavour [::ervolt::kit::flavour_names] {
-            if {![dict exists $counts $cell,$flavour]} {
-                continue
-            }
-            set row [list $cell $flavour]
-            foreach kind {delay slew} {
-                foreach place {grid between} {
-                    set key $cell,$flavour,$kind,$place
-                    lappend row [expr {[dict exists $cells $key] ? [error_text [dict get $cells $key]] : "-"}]
+            foreach corner $corners {
+                if {[dict exists $counts $cell,$flavour,$corner]} {
+                    lappend lines [cell_line $cells $counts $cell $flavour $corner]
                 }
             }
-            dict with counts $cell,$flavour {
-                lappend row "$passed of $all"
-            }
-            lappend lines "| [join $row { | }] |"
         }
     }
 
@@ -299,6 +357,6 @@ proc ::ervolt::report::summary {path set corners} {
     }
 
     # run counts
-    lappend lines "" "## Run counts" "" [runs_text $totals $set $corners]
+    lappend lines "" "## Run counts" "" [runs_text $totals $set $corners] "" [cell_runs_text $totals $corners]
     return [join $lines \n]\n
 }

@@ -54,7 +54,7 @@ proc ::ervolt::runs::total {jobs} {
     set edges [expr {2 * $points}]
     return [dict create jobs [llength $jobs] points $points edges $edges transients $transients \
         ratio [expr {double($transients) / $edges}] worst $worst_label \
-        worst_ratio [expr {double($worst_runs) / $worst_edges}] even $even]
+        worst_ratio [expr {double($worst_runs) / $worst_edges}] even $even cells $jobs]
 }
 
 # Counts of every cell fragment of a set over its flavours, one total for each

@@ -64,8 +64,8 @@ FAx1 is not in the sample. One flavour of it is 18 side-state jobs of 49 grid po
 | Corner | Supply | Temperature | Made by | State |
 |---|---|---|---|---|
 | tt0p70 | 0.70 V | 25 C | direct ngspice runs | built |
-| tt0p65 | 0.65 V | 25 C | direct ngspice runs | not built yet |
-| tt0p60 | 0.60 V | 25 C | direct ngspice runs | not built yet |
+| tt0p65 | 0.65 V | 25 C | direct ngspice runs | built |
+| tt0p60 | 0.60 V | 25 C | direct ngspice runs | built |
 | tt0p675 | 0.675 V | 25 C | supply interpolation | not built yet |
 | tt0p625 | 0.625 V | 25 C | supply interpolation | not built yet |
 
