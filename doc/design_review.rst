@@ -181,7 +181,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The sample is 48 arc-states a corner, not 10: one side-state job takes 6.5 s (INVx1 R) to 43 s (BUFx8 R), about 785 CPU s a corner, so three direct corners cost about 22 minutes of characterisation on two cores, and CI passes 30 minutes as later items add work.
      - medium
      - CI is budgeted at 45 minutes on two cores, inside the specification's 60. When an item would pass that, a one-flavour cell leaves the sample first, and the README says which.
-     - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` with an empty HOME at the three direct corners (README, Figures).
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` with an empty HOME at the three direct corners: 36 min 28 s at commit 17f6b07, every cell of the sample kept (README, Figures).
    * - T3
      - The full set with the grid study needs about 9.3 CPU hours before refinement, and with one grids file for every plan a refinement round reruns every job at every supply (about 5.4 CPU hours a round).
      - medium

@@ -339,22 +339,30 @@ The planted fault `tests/faults/sl_uses_r_models.patch` gives the SL flavour the
 
 ## Figures
 
-The full set was characterised with `make SET=full` and signed off with `signoff run signoff/ervolt.toml -D set=full` on 20 December 2026, at commit c5408cb. `reports/signoff-full.md` summarises that run, cell by cell. The sample figures come from the same commit, and `reports/signoff-sample.md` summarises them. `.ci/run` prints the same summary for its own run.
+The full set was characterised at the three direct corners with `make SET=full` and signed off with `signoff run signoff/ervolt.toml -D set=full` on 20 December 2026, with the code of commit 17f6b07. `reports/signoff-full.md` summarises that run, cell by cell and corner by corner. The sample figures come from the same code, and `reports/signoff-sample.md` summarises them. `.ci/run` prints the same summary for its own run. Both runs ended `SIGNOFF PASS`, which leaves out the two interpolated corners (see Sign-off and the pending list).
 
 | Figure | Full set | Sample | Bound |
 |---|---|---|---|
-| kit median error, tt0p70, plain netlists | 2.34 % of 37,632 entries (furthest cell NAND3xp33 R, 3.11 %) | 2.30 % of 12,740 entries (furthest cell NAND3xp33 R, 3.11 %) | 25 % |
-| arcs items passed (delay, slew, capacitance, leakage, energy) | 1,803 of 1,803 | 620 of 620 | 5 % or 2 ps for delay and slew |
-| worst delay error on grid points, R / L / SL | -0.55 % / +0.48 % / -0.55 % | -0.55 % / +0.48 % / -0.55 % | 5 % or 2 ps |
-| worst delay error between grid points, R / L / SL | -2.45 % / -2.40 % / -2.20 % | -2.41 % / -2.40 % / -2.20 % | 5 % or 2 ps |
-| worst slew error on grid points, R / L / SL | -1.31 % / -1.33 % / -0.96 % | -1.14 % / -1.33 % / -0.96 % | 5 % or 2 ps |
-| worst slew error between grid points, R / L / SL | -2.69 % / -2.48 % / -1.65 % | -2.63 % / -2.48 % / -1.56 % | 5 % or 2 ps |
-| transients per edge | 1.05 (14,179 for 13,524 edges; XNOR2xp5 SL 1.23) | 1.08 (5,069 for 4,704 edges) | at least 1.0 |
-| planted fault `sl_uses_r_models` | caught on INVx1 SL rising delay, +39.4 % | caught, the same item | must fail |
+| kit median error, tt0p70, plain netlists | 2.34 % of 37,632 entries (furthest cell NAND3xp33 R, 3.11 %) | 2.30 % of 12,740 entries | 25 % |
+| arcs items passed (delay, slew, capacitance, leakage, energy), tt0p70 / tt0p65 / tt0p60 | 1,803 / 1,813 / 1,811, every one | 1,857 over the three corners, every one | 5 % or 2 ps for delay and slew |
+| worst delay or slew item on grid points, as a share of the bound, tt0p70 / tt0p65 / tt0p60 | 0.27 (INVx1 L) / 0.22 (AOI22xp5 SL) / 0.31 (AOI22xp5 R) | 0.27 / 0.22 / 0.26 | 1 |
+| worst delay or slew item between grid points, as a share of the bound, tt0p70 / tt0p65 / tt0p60 | 0.54 (AOI22xp5 R) / 0.59 (AOI22xp5 R) / 0.61 (NAND3xp33 L) | 0.53 / 0.59 / 0.61 | 1 |
+| transients per edge, tt0p70 / tt0p65 / tt0p60 | 1.05 / 1.07 / 1.09 (XNOR2xp5 SL 1.23 / 1.33 / 1.41) | 1.08 / 1.12 / 1.18 | at least 1.0 |
+| planted fault `sl_uses_r_models` | caught on INVx1 SL rising delay | caught, the same item | must fail |
 
-Before every edge started from its own DC state (commit a7e631e), FAx1's tables sat below `signoff`'s runs at grid points: R -3.47 % (CI to SN rising with A and B high, -1.34 ps) and L -5.26 % (A to SN, negative default arc). They now lie within 0.5 % of them. The largest change of any entry was in FAx1's SN transitions, whose second edge had started from the state that the first left (FAx1 R, CI to falling SN with B high and A low, at 5 ps and 1.44 fF: 67.48 ps before, 33.91 ps now).
+Every cell and arc met its bound at every direct corner, so none is left out of a library. Before every edge started from its own DC state (commit a7e631e), FAx1's tables sat below `signoff`'s runs at grid points: R -3.47 % (CI to SN rising with A and B high, -1.34 ps) and L -5.26 % (A to SN, negative default arc). They now lie within 0.5 % of them. The largest change of any entry was in FAx1's SN transitions, whose second edge had started from the state that the first left (FAx1 R, CI to falling SN with B high and A low, at 5 ps and 1.44 fF: 67.48 ps before, 33.91 ps now).
 
-The full set took 7 min 24 s (444 s) of wall time on this machine's 8 cores, against 54 min 37 s (3,277 s) of CPU time, so the wall time is 1.08 times the CPU time over 8 (bound 1.3). The code before this change, built the same day on the same machine, took 8 min 12 s (492 s) of wall time and 58 min 57 s (3,537 s) of CPU time. One flavour of FAx1 took 11 to 15 CPU minutes, and the sample 607 CPU seconds. `.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 9 min 0 s (540 s) at commit ae7f206, with the device sweeps, the findings and the audit of the sample's kit files (bound 15 minutes at one corner). It was 8 min 18 s (498 s) at commit 886982d, before each edge ran in its own transient.
+The full set's time per corner, each corner built alone on this machine:
+
+| Corner | Wall time | CPU time | Cores |
+|---|---|---|---|
+| tt0p70 | 7 min 56 s (476 s) | 57 min 43 s (3,463 s) | 8 |
+| tt0p65 | 8 min 48 s (528 s) | 50 min 14 s (3,014 s) | 6, while CI ran on the other 2 |
+| tt0p60 | 10 min 56 s (656 s) | 62 min 2 s (3,722 s) | 6, while CI ran on the other 2 |
+
+`.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 36 min 28 s (2,188 s) at commit 17f6b07, with the sample at the three direct corners, the device sweeps, fits and playback, the three device benches, and the findings (bound 45 minutes). Of that, the tests took 2 min 32 s, `make` 29 min 0 s and `signoff` 4 min 20 s. In that run the R fit ran alone after the cell jobs, so `make` now starts the devices first. At one corner it took 21 min 54 s (1,314 s) at commit 1e02f13, and 9 min 0 s (540 s) at commit ae7f206, before the device fits. Every cell of the sample stays in it.
+
+The extra transients are nearly all step refinements, where an output edge had fewer than 40 steps at the deck's step and ran again at a shorter one. Only FAx1 R doubled any window: 106, 38 and 36 of its 1,764 edges at 0.70, 0.65 and 0.60 V, each once, at the two largest loads. Its SN output rises through three p devices in series in the state where A, B and CI are all low, 1,188 ps from 10 to 90 % into 46.08 fF at 0.70 V (1,345 ps at 0.65 V), where the settling estimate of the first window allows for about half that. The estimate was left as it is, because a longer one lengthens the step of every edge with it, and would add step refinements in every fast cell to save a second transient on 2 to 6 % of one cell's edges.
 
 ### Time step
 
