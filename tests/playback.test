@@ -89,15 +89,15 @@ test playback-1.6 {a missing or garbled model file fails the writer, and nothing
 # Runs
 
 test playback-2.1 {an AC block that the log cuts short fails} -body {
-    ::ervolt::playback::read_ac "ERVOLT-BEGIN playback.ac\nERVOLT-AC 0.010 0.010\ngmn = 1.0e-5\n" {}
+    ::ervolt::playback::read_ac "ERVOLT-BEGIN playback.ac\nERVOLT-AC 0.010 0.010\ngmn = 1.0e-5\n"
 } -returnCodes error -result {ervolt: playback: the log holds no complete AC block; the run stopped early}
 
 test playback-2.2 {a garbled transconductance fails} -body {
-    ::ervolt::playback::read_ac "ERVOLT-BEGIN playback.ac\nERVOLT-AC 0.010 0.010\ngmn = nan\nERVOLT-END playback.ac\n" {}
+    ::ervolt::playback::read_ac "ERVOLT-BEGIN playback.ac\nERVOLT-AC 0.010 0.010\ngmn = nan\nERVOLT-END playback.ac\n"
 } -returnCodes error -result {ervolt: playback: garbled line 'gmn = nan' in the AC block}
 
 test playback-2.3 {a complete AC block is read by bias and name} -body {
-    ::ervolt::playback::read_ac "ERVOLT-BEGIN playback.ac\nERVOLT-AC 0.010 0.030\ngmn = 1.5e-5\ngmnf = 1.4e-5\nERVOLT-END playback.ac\n" {}
+    ::ervolt::playback::read_ac "ERVOLT-BEGIN playback.ac\nERVOLT-AC 0.010 0.030\ngmn = 1.5e-5\ngmnf = 1.4e-5\nERVOLT-END playback.ac\n"
 } -result {{10 30} {gmn 1.5e-5 gmnf 1.4e-5}}
 
 test playback-2.4 {the Tcl evaluation must agree with ngspice within 1e-5, just inside passes and just past fails} -body {

@@ -87,7 +87,7 @@ proc ::ervolt::playback::deck {flavour} {
 }
 
 # The AC transconductances of the log, {Vgs Vds} key to name and value.
-proc ::ervolt::playback::read_ac {text names} {
+proc ::ervolt::playback::read_ac {text} {
     set result [dict create]
     set inside 0
     set key ""
@@ -116,7 +116,7 @@ proc ::ervolt::playback::read_ac {text names} {
 
 # The held-out points of one device pair: {Vgs Vds Id gm/Id fitted fitted_gm/Id}
 # in magnitudes, the kit's transistor against the fitted subcircuit.
-proc ::ervolt::playback::pairs {folder text polarity ac} {
+proc ::ervolt::playback::pairs {folder polarity ac} {
     set vgs [::ervolt::sweep::axis heldout vgs]
     set vds [::ervolt::sweep::axis heldout vds]
     set expected [::ervolt::sweep::biases $polarity $vgs $vds vds]
@@ -184,10 +184,10 @@ proc ::ervolt::playback::run {flavour folder} {
     ::ervolt::util::progress "playing back the fitted $flavour devices beside the kit's in $folder"
     set text [::ervolt::ngspice::run $folder [deck $flavour] "device playback $flavour" 1]
     ::ervolt::sweep::check_temperature $text [dict get $model temp] [file join $folder ngspice.log]
-    set ac [read_ac $text {}]
+    set ac [read_ac $text]
     set result [dict create]
     foreach polarity $::ervolt::device_model::polarities {
-        set pairs [pairs $folder $text $polarity $ac]
+        set pairs [pairs $folder $polarity $ac]
         set worst [disagreement $model $polarity $pairs]
         check_agreement $flavour $polarity $worst
         dict set result $polarity [dict create score [::ervolt::gates::score_pairs \

@@ -63,7 +63,6 @@ proc ::ervolt::flavour_order::sweep_drive {sweep supply} {
 # its training sweep: {flavour {nmos {fit sweep} pmos {fit sweep}}}.
 proc ::ervolt::flavour_order::strengths {flavours} {
     variable supply
-    variable agreement
     set result [dict create]
     foreach flavour $flavours {
         set model [::ervolt::device_model::read [::ervolt::device_model::path $flavour]]
@@ -172,7 +171,6 @@ proc ::ervolt::flavour_order::common_cells {set} {
 # Report
 
 proc ::ervolt::flavour_order::strength_lines {strengths} {
-    variable supply
     set lines [list "| Flavour | nmos I_eff, fit (uA) | nmos, sweep (uA) | pmos I_eff, fit (uA) | pmos, sweep (uA) |" \
         "|---|---|---|---|---|"]
     dict for {flavour devices} $strengths {
