@@ -21,9 +21,7 @@ RUN_SOURCES := $(NETLIST_SOURCES) $(addprefix tcl/ervolt/,util.tcl liberty.tcl l
 
 .PHONY: all libs devices runs report findings test fault-build step-check fusion-study clean
 .SECONDARY:
-# Start the devices first, because the R fit is several minutes on one core
-# and would otherwise run alone after the cell jobs.
-all: devices libs
+all: libs devices
 
 # one library per flavour and corner, from one fragment per cell
 LIBS := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),build/lib/$(SET)/$(corner)/ervolt_$(flavour)_$(corner).lib))
