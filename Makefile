@@ -38,11 +38,9 @@ $(foreach flavour,$(FLAVOURS),$(eval $(call flavour_rules,$(flavour))))
 # A cell's plan writes the make rules of its side-state jobs and its
 # fragment, so one job runs one arc and side state.
 define corner_rules
-build/cells/$(1)/$(2)/%/plan.tcl build/cells/$(1)/$(2)/%/jobs.mk: build/netlists/$(2)/%.sp $(RUN_SOURCES)
+build/cells/$(1)/$(2)/%/plan.tcl build/cells/$(1)/$(2)/%/jobs.mk: build/netlists/$(2)/%.sp \
+		tcl/ervolt/cells/grids/%-$(2).tcl tcl/ervolt/cells/grids.tcl $(RUN_SOURCES)
 	$(ERVOLT) plan $$* $(2) $(1)
-
-build/cells/$(1)/$(2)/%/leakage.tcl: build/cells/$(1)/$(2)/%/plan.tcl
-	$(ERVOLT) leakage $$* $(2) $(1)
 
 build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib: $(foreach cell,$(call cells_of,$(2)),build/cells/$(1)/$(2)/$(cell).lib) \
 		tcl/ervolt/cells/assemble.tcl signoff/pending
@@ -105,10 +103,27 @@ $(foreach flavour,$(FUSION_FLAVOURS),$(foreach polarity,nmos pmos,$(eval $(call 
 fusion-study: $(FUSION_STUDIES)
 	$(ERVOLT) fusion-report build/reports/fusion-vs-ls.md
 
+# the sign-off report whose on-grid offsets the grid study adds, named before
+# the job rules that depend on it are read
+STUDY_REPORT ?= build/signoff/ervolt/report.json
 JOB_RULES := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(foreach cell,$(call cells_of,$(flavour)),build/cells/$(corner)/$(flavour)/$(cell)/jobs.mk)))
-ifeq ($(filter test clean fault-build runs report findings devices fusion-study build/venv/ready,$(MAKECMDGOALS)),)
+ifeq ($(filter test clean fault-build runs report findings devices fusion-study grid-refine grid-report build/venv/ready,$(MAKECMDGOALS)),)
 include $(JOB_RULES)
 endif
+
+# The grid study, one target per direct supply so that a run can stop and
+# resume: every side state at the centres of its index, checked against
+# bilinear interpolation and the on-grid offsets of the last sign-off report
+# of the set (make grid-study-tt0p70 SET=full). grid-refine adds the points
+# that the checks at every direct supply ask for, and the targets run again on
+# the arcs whose index changed; grid-report writes the study's report.
+$(foreach corner,$(CORNERS),$(eval grid-study-$(corner): $(GRID_CHECKS_$(corner))))
+.PHONY: $(addprefix grid-study-,$(CORNERS)) grid-refine grid-report
+grid-refine:
+	$(ERVOLT) grid-refine $(SET) $(CORNERS)
+
+grid-report:
+	$(ERVOLT) grid-report build/reports/grid-study.md $(SET) $(CORNERS)
 
 # Rebuild one cell's jobs and its library with no dependency check, for a planted fault.
 fault-build:

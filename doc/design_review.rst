@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T3, T6 and T7 are cases 1 to 3, 6 and 7 of a review of the work items after the third landing, whose other cases come with the parts they concern. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T3 and T5 to T7 are cases 1 to 3 and 5 to 7 of a review of the work items after the third landing, whose case 4 comes with path correlation. Rows G1 to G7 were found while the grid study was built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R3
      - Grids chosen per corner: if one supply gains a slew that another does not, the interpolated corner and the 0.60 V scaling check pair entries at different slews, or find no partner.
      - medium
-     - Commit one index per cell, flavour and table, the union of the points needed at every direct supply, and characterise every direct supply on it. Not built yet.
-     - Pending (grid study).
+     - One index per cell, flavour and arc, shared by all its tables and side states, is committed in the cell's grids file (``tcl/ervolt/cells/grids/CELL-FLAVOUR.tcl``). ``bin/ervolt grid-refine`` adds the union of the points that the checks at every direct supply ask for, and every direct supply is characterised on that index.
+     - ``tests/grid_study.test`` (grid-5.1: misses at two supplies add their union in one round; grid-6.3 and 6.4: an index that lacks a shipped value or leaves the shipped range fails the plan), and the study's run on the full set (``reports/grid-study.md``).
    * - W1
      - nmos_rvt at Vgs 0.01 V: the ±1 mV difference of the terminal current gives gm/Id of 36.2 /V at Vds 0.53 V and 24.5 /V at 0.55 V in one sweep, so no fit can be within 5 % of both.
      - high
@@ -185,8 +185,13 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - T3
      - The full set with the grid study needs about 9.3 CPU hours before refinement, and with one grids file for every plan a refinement round reruns every job at every supply (about 5.4 CPU hours a round).
      - medium
-     - Grids are kept per cell and flavour, a plan is rewritten only when its content changes, and the study has a make target per supply, so that a round reruns only the refined arc-states and a session can stop and resume. The grid study is not built yet.
-     - The full set's CPU and wall time per direct corner (README, Figures). The study's run counts are pending (grid study).
+     - Grids are kept per cell and flavour. The plan writes one spec file per job and rewrites it only when its content changes, and each job depends on its own spec file, the netlist and the run sources, so a new index reruns only its arc's side states. The study has a make target per supply, so a session can stop and resume.
+     - ``tests/jobs.test`` (jobs-3.1: the rules; jobs-3.1b: a spec file written again with the same content keeps its time), and the cost of each round in ``reports/grid-study.md``.
+   * - T5
+     - The grid study ran each centre in one transient for both edges, so a centre's second edge inherits charge while its corners start from DC: FAx1 R SN rise at 60 ps and 1.08 fF reads 30.28 ps after the first edge and 31.72 ps from DC, 4.5 % apart, past the 4 % trigger on its own.
+     - high
+     - The centres job runs the same code as the grid job (``characterise::run_state``), so every centre edge is its own transient from the DC state of its inputs.
+     - ``tests/cells.test`` (cells-5.1, the FAx1 point from DC), and the study's FAx1 rows in ``reports/grid-study.md``.
    * - T6
      - A step check that bounds internal energy at 0.5 % of the entry fails on near-zero entries, and the energy of INVx1 R at 5 ps into 46.08 fF fell 2.8 % at a 1 ps step while its delay moved 0.1 ps.
      - medium
@@ -197,3 +202,38 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - medium
      - The swap run reads the current into the node held high in both orientations, for the subcircuit and the transistor alike, and the subcircuits' file and ``reports/devices.md`` say that the subcircuit models the drain current with source and bulk at one potential.
      - The swap run of every playback (``reports/devices.md``, Playback), and ``tests/playback.test`` (playback-1.5: a subcircuit swapped).
+   * - G1
+     - FAx1 R at 0.70 V, CI falling at 5 ps into 0.72 fF with A high and B low: SN dips to 0.608 V (87 % of the supply) before its edge, and the transition, taken from the first crossing of the 90 % threshold, read 46.5 ps where the edge takes 21.8 ps (21.8 ps at 10 ps). The measure jumped wherever the dip's depth passed the threshold, and the grid study's first run found FAx1 CI to SN transitions at 1.6 to 8.5 times the bound at the centres of the grid's first cell, in every flavour and at every supply, which no added index point can interpolate.
+     - high
+     - Every output threshold is taken at the output's last crossing of it, on the edge that settles. At the same point the transition is then 21.8 ps, 27.5 ps at 1.08 fF and 33.1 ps at 1.44 fF, with no step in slew. ``signoff``'s reading at those points is a range that holds both values (21.9 to 46.6 ps).
+     - ``tests/deck.test`` (deck-5.12b: an output that dips past the 90 % threshold 20 ps before a 20 ps edge gives 16.00 ps), and the full set characterised again and signed off at the three direct corners.
+   * - G2
+     - ``signoff`` lists the kit comparison by the position of each entry in Ervolt's index, and where Ervolt's index holds an added value it gives the kit's table interpolated there. Findings that pair entries by position with the kit's index would compare an added 7.5 ps row with the kit's 10 ps row, and every row after it with the next.
+     - high
+     - The findings read each entry's slew and load from Ervolt's own library and pair it with the kit's entry of the same values. Entries at added values are counted as not compared, and no finding, median or flavour order uses them.
+     - ``tests/findings.test`` (findings-7.3: a 3 by 3 kit table and an own table with one slew and one load added; the nine shared entries pair by value and the seven added ones stand apart).
+   * - G3
+     - A refined table's index is longer than the shipped template that it names. A reader that takes the template's size would misread it.
+     - medium
+     - Each table writes its own ``index_1`` and ``index_2``, which Liberty lets a table do. OpenSTA reads a 4 by 3 table under a 3 by 3 template with no warning.
+     - ``tests/grid_study.test`` (grid-1.7: the study's interpolation against OpenSTA's ``report_dcalc`` at 31 ps and 2.1 fF, in the last interval of both axes, within 0.01 ps for the rise and the fall table), and ``signoff``'s liberty check on the refined libraries.
+   * - G4
+     - The on-grid offset that the study adds to each centre is read at one grid point of each table, where ``signoff`` ran. A table whose deck offset changes sign over its grid adds the wrong offset at some centres.
+     - low
+     - Not fixed. The trigger sits at 80 % of the bound, which leaves 20 % for the offset's spread. On the final run no table's offset passed 1.68 % (OAI21xp5 R, A2 to falling Y, transition, at 0.60 V), and ``signoff`` checks one point between grid points of every table on the final index.
+     - The full-set sign-off on the final index (README, Figures).
+   * - G5
+     - A centres file made on an earlier index, or a check made before the grids file changed, would compare centres with the wrong corners.
+     - medium
+     - A centres file records its slews and loads, and the check fails on a file whose midpoints differ from the plan's index. ``grid-refine`` fails on a check whose index differs from the grids file.
+     - ``tests/grid_study.test`` (grid-4.3: a centres file of other loads; grid-5.5: a check of another index).
+   * - G6
+     - A default arc took, entry by entry, the transition of the state with the slowest delay. Where the slowest delay passes from one state to another, their transitions differ (AOI22xp5 SL, B2 to falling Y at 0.65 V, 140 ps and 1.08 fF: 20.4 ps and 46.8 ps in one state, 20.5 ps and 43.6 ps in the other), so the default transition jumped between grid points. The grid study's first run on that rule refined four AOI22xp5 arcs in L and SL twice and still found centres at 0.84 to 1.07 of the bound.
+     - high
+     - The default transition is each entry's largest transition over the states of its sense, which is continuous. ``signoff`` judges a default arc's slew against the range over its states, and the largest lies in it.
+     - ``tests/arcs.test`` (arcs-5.1 and 5.2: states whose transitions are the larger at other entries than their delays, in both orders), and the grid study on the full set (``reports/grid-study.md``).
+   * - G7
+     - ABC stops with an assertion (``Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)`` in its Liberty reader) on a table whose index is longer than the template it names, so Yosys could not map the adder with a library that holds a refined table.
+     - high
+     - A table of another size than the shipped template names a template of its own size, ``ervolt_delay_template_RxC`` or ``ervolt_power_template_RxC``, which the library defines with the shipped template's variables and the index of the first table of that size.
+     - ``tests/writer.test`` (writer-4.5: ABC's ``read_lib`` reads a library with such a table and aborts on the same library with the table naming the shipped template), and the adder mapped with every refined library.

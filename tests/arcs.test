@@ -395,11 +395,13 @@ namespace eval ::arcs_test {
             [list [list [expr {$base + 2}] [expr {$base + 2}] [expr {$base + 2}]] [list [expr {$base + 2}] [expr {$base + 2}] [expr {$base + 2}]]]]
     }
 
+    # the slow state's transitions are the larger at some entries only, and not
+    # always where its delay is, so the default takes each table's own slowest
     variable slow {
         cell_rise       {{10.0 20.0 30.0} {40.0 50.0 -7.0}}
-        rise_transition {{1.0 2.0 3.0} {4.0 5.0 6.0}}
+        rise_transition {{1.0 9.5 3.0} {4.0 5.0 16.0}}
         cell_fall       {{12.0 11.0 30.0} {8.0 60.0 9.0}}
-        fall_transition {{1.5 2.5 3.5} {4.5 5.5 6.5}}
+        fall_transition {{1.5 2.5 13.5} {14.5 5.5 6.5}}
     }
     variable fast {
         cell_rise       {{15.0 18.0 30.0} {35.0 55.0 -10.2}}
@@ -423,25 +425,25 @@ namespace eval ::arcs_test {
     }
 }
 
-test arcs-5.1 {one sense gives one default arc, larger entries in one order} {
+test arcs-5.1 {one sense gives one default arc, each table the larger entry, in one order} {
     set arc [::arcs_test::find_arc [::arcs_test::cell_arcs FAx1] CON A]
     set defaults [::ervolt::arcs::default_arcs $arc [::arcs_test::pair $::arcs_test::slow $::arcs_test::fast]]
     list [llength $defaults] [::arcs_test::summary [lindex $defaults 0]]
 } {1 {sense negative_unate\
  cell_rise {{15.0 20.0 30.0} {40.0 55.0 -7.0}} {{1 0 0} {0 1 0}}\
- rise_transition {{7.0 2.0 3.0} {4.0 11.0 6.0}} {{1 0 0} {0 1 0}}\
+ rise_transition {{7.0 9.5 9.0} {10.0 11.0 16.0}} {{1 0 1} {1 1 0}}\
  cell_fall {{12.0 13.0 30.0} {8.0 61.0 10.0}} {{0 1 0} {0 1 1}}\
- fall_transition {{1.5 8.5 3.5} {4.5 11.5 12.5}} {{0 1 0} {0 1 1}}}}
+ fall_transition {{7.5 8.5 13.5} {14.5 11.5 12.5}} {{1 1 0} {0 1 1}}}}
 
-test arcs-5.2 {one sense gives one default arc, larger entries in the other order} {
+test arcs-5.2 {one sense gives one default arc, each table the larger entry, in the other order} {
     set arc [::arcs_test::find_arc [::arcs_test::cell_arcs FAx1] CON A]
     set defaults [::ervolt::arcs::default_arcs $arc [::arcs_test::pair $::arcs_test::fast $::arcs_test::slow]]
     list [llength $defaults] [::arcs_test::summary [lindex $defaults 0]]
 } {1 {sense negative_unate\
  cell_rise {{15.0 20.0 30.0} {40.0 55.0 -7.0}} {{0 1 0} {1 0 1}}\
- rise_transition {{7.0 2.0 9.0} {4.0 11.0 6.0}} {{0 1 0} {1 0 1}}\
+ rise_transition {{7.0 9.5 9.0} {10.0 11.0 16.0}} {{0 1 0} {0 0 1}}\
  cell_fall {{12.0 13.0 30.0} {8.0 61.0 10.0}} {{1 0 1} {0 0 0}}\
- fall_transition {{1.5 8.5 3.5} {10.5 11.5 12.5}} {{1 0 1} {0 0 0}}}}
+ fall_transition {{7.5 8.5 13.5} {14.5 11.5 12.5}} {{0 0 1} {1 0 0}}}}
 
 test arcs-5.3 {default tables keep the grid of the states} {
     set arc [::arcs_test::find_arc [::arcs_test::cell_arcs FAx1] CON A]

@@ -320,9 +320,27 @@ test deck-5.12 {crossings, settling and charges are taken at the thresholds and 
     set lines [::deck_test::block [::deck_test::arc] p0_1]
     lmap line [::deck_test::lines_matching $lines {_(v0|v1|m|l|u|e|q) }] {lrange $line 2 end}
 } -result {{p0_1_v0 find v(y) at=1e-11} {p0_1_v1 find v(y) at=1.7385e-10}\
-    {p0_1_m when v(y)=0.35 cross=1 td=1e-11} {p0_1_l when v(y)=0.07 cross=1 td=1e-11}\
-    {p0_1_u when v(y)=0.63 cross=1 td=1e-11} {p0_1_e find v(qsupply) at=1.7385e-10}\
+    {p0_1_m when v(y)=0.35 cross=LAST td=1e-11} {p0_1_l when v(y)=0.07 cross=LAST td=1e-11}\
+    {p0_1_u when v(y)=0.63 cross=LAST td=1e-11} {p0_1_e find v(qsupply) at=1.7385e-10}\
     {p0_1_q find v(qinput) at=1.7385e-10}}
+
+test deck-5.12b {a glitch past the 90 % threshold ahead of the edge does not start the transition} -body {
+    # y dips to 0.6 V at 20 ps and returns by 30 ps, then falls linearly from
+    # 0.7 V at 40 ps to 0 at 60 ps: 0.63 V at 42 ps, 0.35 V at 50 ps, 0.07 V at
+    # 58 ps, so the transition is 16 ps. Taken at the dip, it would be 46 ps.
+    set spec {vdd 0.7 output Y tstart 1e-11 output_pct 50 lower_pct 10 upper_pct 90 other_after {}}
+    set point {ramp 10e-12 load 1 step 0.1e-12 window 190e-12}
+    set deck [join [list "* glitch ahead of an edge" ".param ramp=10p load=1f" \
+        "vy y 0 pwl(0 0.7 15p 0.7 20p 0.6 30p 0.7 40p 0.7 60p 0 200p 0)" \
+        "vq qsupply 0 0" "vi qinput 0 0" ".control" \
+        [::ervolt::deck::point_lines p0_0 $point $spec] ".endc" ".end"] \n]\n
+    set log [::ervolt::ngspice::run [file join [temporaryDirectory] deck_glitch] $deck "glitch deck"]
+    set values [dict get [::ervolt::ngspice::points $log] p0_0 values]
+    list [format %.2f [expr {1e12 * ([dict get $values l] - [dict get $values u])}]] \
+        [format %.2f [expr {1e12 * [dict get $values m]}]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] deck_glitch]
+} -result {16.00 50.00}
 
 test deck-5.13 {side inputs sit at the rails, in both assignments} -body {
     list [::deck_test::lines_matching [::deck_test::arc] {^v[bc] }] \

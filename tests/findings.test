@@ -377,6 +377,46 @@ test findings-7.2 {a comparison that does not fit the kit's grid fails} -body {
     ::ervolt::findings::analyse $entries {INVx1_ASAP7_75t_R {Y {A {index_1 {5 10} index_2 {0.5 1}}}}}
 } -returnCodes error -match glob -result {*holds 1 by 1 entries, the kit's table 2 by 2}
 
+# entries at index values that the kit lacks
+test findings-7.3 {with one slew and one load added, every other entry pairs with the kit's by value, and the added ones are apart} -body {
+    # own index 5 7.5 10 20 by 1 2 3 4; the kit's 5 10 20 by 1 2 4. Each own
+    # value is 1000 * slew + load, so a pairing by position would show.
+    set own_slews {5 7.5 10 20}
+    set own_loads {1 2 3 4}
+    set entries {}
+    foreach slew $own_slews row {0 1 2 3} {
+        foreach load $own_loads column {0 1 2 3} {
+            set value [expr {1000 * $slew + $load}]
+            lappend entries [::ervolt::findings::parse_line \
+                "INVx1_ASAP7_75t_R,A-Y,combinational,cell_rise,$row $column,$value,$value" here]
+        }
+    }
+    lassign [::ervolt::findings::kit_positions $entries \
+        [list INVx1_ASAP7_75t_R [list Y [list A [list index_1 $own_slews index_2 $own_loads]]]] \
+        {INVx1_ASAP7_75t_R {Y {A {index_1 {5 10 20} index_2 {1 2 4}}}}}] compared added
+    set kit_slews {5 10 20}
+    set kit_loads {1 2 4}
+    set wrong [lmap entry $compared {
+        set expected [expr {1000 * [lindex $kit_slews [dict get $entry row]] + [lindex $kit_loads [dict get $entry column]]}]
+        expr {[dict get $entry own] == $expected ? [continue] : $entry}
+    }]
+    list [llength $compared] [llength $added] $wrong \
+        [lmap own [lsort -real -unique [lmap entry $added {dict get $entry own}]] {format %g $own}]
+} -result {9 7 {} {5003 7501 7502 7503 7504 10003 20003}}
+
+test findings-7.4 {an entry outside the own library's index fails} -body {
+    ::ervolt::findings::kit_positions [list [::ervolt::findings::parse_line \
+        "INVx1_ASAP7_75t_R,A-Y,combinational,cell_rise,2 0,1.0,1.0" here]] \
+        {INVx1_ASAP7_75t_R {Y {A {index_1 {5 10} index_2 {1 2}}}}} \
+        {INVx1_ASAP7_75t_R {Y {A {index_1 {5 10} index_2 {1 2}}}}}
+} -returnCodes error -result {ervolt: INVx1_ASAP7_75t_R A-Y cell_rise entry 2 0 lies outside the own library's 2 by 2 index}
+
+test findings-7.5 {an arc that the own library lacks fails} -body {
+    ::ervolt::findings::kit_positions [list [::ervolt::findings::parse_line \
+        "INVx1_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,1.0,1.0" here]] {} \
+        {INVx1_ASAP7_75t_R {Y {A {index_1 {5 10} index_2 {1 2}}}}}
+} -returnCodes error -result {ervolt: INVx1_ASAP7_75t_R A-Y cell_rise entry 0 0: the own library has no A to Y arc in INVx1_ASAP7_75t_R}
+
 # one finding worked by hand from the two Liberty files: NAND2xp5 R, A to Y,
 # cell_rise at 320 ps and 23.04 fF reads 248.231 ps in Ervolt's sample library
 # and 263.09 ps in the kit's, so +14.859 ps, +5.986 % of 248.231, past 12.41 ps

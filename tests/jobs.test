@@ -71,36 +71,71 @@ test jobs-2.1 {a cell row of the pending list leaves that cell out at its corner
         [::ervolt::pending::left_out $path tt0p60]
 } -result {FAx1_ASAP7_75t_R AOI22xp5_ASAP7_75t_L {}}
 
+test jobs-2.1b {an arc row of the pending list leaves that arc out at its corner only} -body {
+    set path [file join $::jobs_test::cases pending left_out]
+    list [::ervolt::pending::left_out_arcs $path tt0p60] [::ervolt::pending::left_out_arcs $path tt0p65] \
+        [::ervolt::pending::left_out_arcs $path tt0p70]
+} -result {{XNOR2xp5_ASAP7_75t_SL {{A Y} {B Y}}} {FAx1_ASAP7_75t_R {{CI SN}}} {}}
+
+test jobs-2.1c {leaving an arc out keeps the cell's other arcs} -body {
+    set data {cell X corner tt0p60 arcs {{input A output Y n 1} {input B output Y n 2} {input A output Z n 3}}}
+    dict get [::ervolt::assemble::drop_arcs $data {{A Y}}] arcs
+} -result {{input B output Y n 2} {input A output Z n 3}}
+
+test jobs-2.1d {leaving out an arc that the cell lacks fails} -body {
+    ::ervolt::assemble::drop_arcs {cell X corner tt0p60 arcs {{input A output Y}}} {{C Y}}
+} -returnCodes error -result {ervolt: X has no arc C -> Y to leave out}
+
 test jobs-2.2 {a garbled pending list fails} -body {
     ::ervolt::pending::left_out [file join $::jobs_test::cases pending no_reason] tt0p70
 } -returnCodes error -match glob -result {*a row must hold a key and its reason}
 
 # Make rules
 
-test jobs-3.1 {a plan writes one job and one step check per side state, and the fragment after the jobs} -body {
+test jobs-3.1 {a plan writes the leakage job, one job, centres job and step check per side state, the fragment after the jobs and the grid check after the centres} -body {
     ::ervolt::jobs::rules {short AOI tt {} flavour SL corner tt0p70
-        arcs {{specs {A_Y.s0 {} A_Y.s1 {}}} {specs {B_Y.s0 {}}}}}
+        arcs {{specs {A_Y.s0 {} A_Y.s1 {}}}}}
 } -result [join {
     {# AOI SL tt0p70 jobs, written by bin/ervolt plan}
-    {build/cells/tt0p70/SL/AOI/A_Y.s0.tcl: build/cells/tt0p70/SL/AOI/plan.tcl}
+    {build/cells/tt0p70/SL/AOI/leakage.spec.tcl: build/cells/tt0p70/SL/AOI/plan.tcl ;}
+    {build/cells/tt0p70/SL/AOI/leakage.tcl: build/cells/tt0p70/SL/AOI/leakage.spec.tcl build/netlists/SL/AOI.sp $(RUN_SOURCES)}
+    "\t\$(ERVOLT) leakage AOI SL tt0p70"
+    {build/cells/tt0p70/SL/AOI/A_Y.s0.spec.tcl: build/cells/tt0p70/SL/AOI/plan.tcl ;}
+    {build/cells/tt0p70/SL/AOI/A_Y.s0.tcl: build/cells/tt0p70/SL/AOI/A_Y.s0.spec.tcl build/netlists/SL/AOI.sp $(RUN_SOURCES)}
     "\t\$(ERVOLT) state AOI SL tt0p70 A_Y s0"
+    {build/cells/tt0p70/SL/AOI/A_Y.s0.centres.tcl: build/cells/tt0p70/SL/AOI/A_Y.s0.spec.tcl build/netlists/SL/AOI.sp $(RUN_SOURCES)}
+    "\t\$(ERVOLT) centres AOI SL tt0p70 A_Y s0"
     {STEP_CHECKS += build/cells/tt0p70/SL/AOI/A_Y.s0.step.tcl}
-    {build/cells/tt0p70/SL/AOI/A_Y.s0.step.tcl: build/cells/tt0p70/SL/AOI/plan.tcl build/cells/tt0p70/SL/AOI/leakage.tcl tcl/ervolt/cells/step_check.tcl}
+    {build/cells/tt0p70/SL/AOI/A_Y.s0.step.tcl: build/cells/tt0p70/SL/AOI/A_Y.s0.spec.tcl build/cells/tt0p70/SL/AOI/leakage.tcl tcl/ervolt/cells/step_check.tcl}
     "\t\$(ERVOLT) step-check AOI SL tt0p70 A_Y s0"
-    {build/cells/tt0p70/SL/AOI/A_Y.s1.tcl: build/cells/tt0p70/SL/AOI/plan.tcl}
+    {build/cells/tt0p70/SL/AOI/A_Y.s1.spec.tcl: build/cells/tt0p70/SL/AOI/plan.tcl ;}
+    {build/cells/tt0p70/SL/AOI/A_Y.s1.tcl: build/cells/tt0p70/SL/AOI/A_Y.s1.spec.tcl build/netlists/SL/AOI.sp $(RUN_SOURCES)}
     "\t\$(ERVOLT) state AOI SL tt0p70 A_Y s1"
+    {build/cells/tt0p70/SL/AOI/A_Y.s1.centres.tcl: build/cells/tt0p70/SL/AOI/A_Y.s1.spec.tcl build/netlists/SL/AOI.sp $(RUN_SOURCES)}
+    "\t\$(ERVOLT) centres AOI SL tt0p70 A_Y s1"
     {STEP_CHECKS += build/cells/tt0p70/SL/AOI/A_Y.s1.step.tcl}
-    {build/cells/tt0p70/SL/AOI/A_Y.s1.step.tcl: build/cells/tt0p70/SL/AOI/plan.tcl build/cells/tt0p70/SL/AOI/leakage.tcl tcl/ervolt/cells/step_check.tcl}
+    {build/cells/tt0p70/SL/AOI/A_Y.s1.step.tcl: build/cells/tt0p70/SL/AOI/A_Y.s1.spec.tcl build/cells/tt0p70/SL/AOI/leakage.tcl tcl/ervolt/cells/step_check.tcl}
     "\t\$(ERVOLT) step-check AOI SL tt0p70 A_Y s1"
-    {build/cells/tt0p70/SL/AOI/B_Y.s0.tcl: build/cells/tt0p70/SL/AOI/plan.tcl}
-    "\t\$(ERVOLT) state AOI SL tt0p70 B_Y s0"
-    {STEP_CHECKS += build/cells/tt0p70/SL/AOI/B_Y.s0.step.tcl}
-    {build/cells/tt0p70/SL/AOI/B_Y.s0.step.tcl: build/cells/tt0p70/SL/AOI/plan.tcl build/cells/tt0p70/SL/AOI/leakage.tcl tcl/ervolt/cells/step_check.tcl}
-    "\t\$(ERVOLT) step-check AOI SL tt0p70 B_Y s0"
-    {build/cells/tt0p70/SL/AOI.lib: build/cells/tt0p70/SL/AOI/plan.tcl build/cells/tt0p70/SL/AOI/leakage.tcl build/cells/tt0p70/SL/AOI/A_Y.s0.tcl build/cells/tt0p70/SL/AOI/A_Y.s1.tcl build/cells/tt0p70/SL/AOI/B_Y.s0.tcl tcl/ervolt/cells/fragment.tcl tcl/ervolt/cells/writer.tcl}
+    {build/cells/tt0p70/SL/AOI.lib: build/cells/tt0p70/SL/AOI/plan.tcl build/cells/tt0p70/SL/AOI/leakage.tcl build/cells/tt0p70/SL/AOI/A_Y.s0.tcl build/cells/tt0p70/SL/AOI/A_Y.s1.tcl tcl/ervolt/cells/fragment.tcl tcl/ervolt/cells/writer.tcl}
     "\t\$(ERVOLT) finish AOI SL tt0p70"
+    {GRID_CHECKS_tt0p70 += build/grid-study/tt0p70/SL/AOI.tcl}
+    {build/grid-study/tt0p70/SL/AOI.tcl: build/cells/tt0p70/SL/AOI/plan.tcl build/cells/tt0p70/SL/AOI/A_Y.s0.tcl build/cells/tt0p70/SL/AOI/A_Y.s1.tcl build/cells/tt0p70/SL/AOI/A_Y.s0.centres.tcl build/cells/tt0p70/SL/AOI/A_Y.s1.centres.tcl $(STUDY_REPORT) tcl/ervolt/cells/grid_study.tcl}
+    "\t\$(ERVOLT) grid-check AOI SL tt0p70 $(STUDY_REPORT)"
     {}
 } \n]
+
+test jobs-3.1b {each job's spec file is rewritten only when its content changes} -body {
+    set path [file join [temporaryDirectory] spec_once.tcl]
+    file delete $path
+    set first [::ervolt::util::write_if_changed $path "spec {a 1}\n"]
+    file mtime $path 1000000000
+    set same [::ervolt::util::write_if_changed $path "spec {a 1}\n"]
+    set kept [file mtime $path]
+    set changed [::ervolt::util::write_if_changed $path "spec {a 2}\n"]
+    list $first $same $kept $changed [string trim [::ervolt::util::read_file $path]]
+} -cleanup {
+    file delete $path
+} -result {1 0 1000000000 1 {spec {a 2}}}
 
 test jobs-3.2 {a side state the plan does not hold fails} -body {
     ::ervolt::jobs::find_spec {cell AOI arcs {{specs {A_Y.s0 {}}}}} A_Y.s3

@@ -161,7 +161,7 @@ test writer-3.15 {a rising output with no measured charge fails, and so does a g
 } -result {1 {ervolt: here: no load charge measured for rising output Y} 1}
 
 # Assemble two cells in a scratch project root, each with its own shipped file.
-proc ::writer_test::assemble {second_shipped {pending ""}} {
+proc ::writer_test::assemble {second_shipped {pending ""} {sizes ""}} {
     variable folder
     set saved_root $::ervolt::root
     set root [file join $folder root]
@@ -173,6 +173,10 @@ proc ::writer_test::assemble {second_shipped {pending ""}} {
             shipped $shipped]]
         dict set data units delay_template delay_template_7x7_x1
         dict set data units power_template power_template_7x7_x1
+        if {$sizes ne ""} {
+            dict set data units delay_size $sizes
+            dict set data units power_size $sizes
+        }
         ::ervolt::util::write_file [file join $cells $cell.tcl] $data
         ::ervolt::util::write_file [file join $cells $cell.lib] [::ervolt::writer::cell $data]
     }
@@ -203,6 +207,35 @@ test writer-4.3 {a cell that stands on the pending list at the corner is left ou
         "ervolt:liberty:NAND3xp33_ASAP7_75t_R/tt0p65/present  delay +6.0 %\n"]
     list [regexp -all {\n  cell \(} $text] [regexp {cell \(NAND3xp33_ASAP7_75t_R\)} $text]
 } -result {1 0}
+
+test writer-4.5 {tables of another size than the shipped template name a template of their own size, which the library defines and ABC reads} -body {
+    set text [::writer_test::assemble [::ervolt::kit::liberty_file NAND3xp33 R] "" {7 7}]
+    set folder [file join $::writer_test::folder sized]
+    file mkdir $folder
+
+    # ABC takes one cell class as no library, so the second cell is made a buffer
+    set at [string last {function : "!A";} $text]
+    set text [string replace $text $at [expr {$at + 16}] {function : "A";}]
+    set results {}
+    foreach {name change} {sized {} shipped {{cell_rise (ervolt_delay_template_2x2)} {cell_rise (delay_template_7x7_x1)}}} {
+        set library [file join $folder $name.lib]
+        ::ervolt::util::write_file $library [string map $change $text]
+        lappend results [catch {exec yosys-abc -c "read_lib -v $library" 2>@1} output] \
+            [regexp {Assertion .*Vec_FltSize\(vIndex1\) == Vec_FltSize\(vInd1\)} $output]
+    }
+    list [regexp -all {lu_table_template \(ervolt_delay_template_2x2\)} $text] \
+        [regexp -all {power_lut_template \(ervolt_power_template_2x2\)} $text] \
+        [regexp -all {cell_rise \(ervolt_delay_template_2x2\)} $text] \
+        [regexp {ervolt_delay_template_2x2\) \{\s+variable_1 : input_net_transition;\s+variable_2 : total_output_net_capacitance;\s+index_1 \("5, 10"\);\s+index_2 \("1, 2"\);} $text] \
+        {*}$results
+} -result {1 1 2 1 0 0 1 1}
+
+test writer-4.5b {a table of the shipped template's size names the shipped template} -body {
+    set units {delay_template delay_template_7x7_x1 delay_size {2 2}}
+    list [::ervolt::writer::template_name $units delay {index_1 {5 10} index_2 {1 2}}] \
+        [::ervolt::writer::template_name $units delay {index_1 {5 7.5 10} index_2 {1 2}}] \
+        [::ervolt::writer::template_name {delay_template t} delay {index_1 {5 7.5 10} index_2 {1 2}}]
+} -result {delay_template_7x7_x1 ervolt_delay_template_3x2 t}
 
 test writer-4.4 {a cell that stands on the pending list at another corner stays in} -body {
     set text [::writer_test::assemble [::ervolt::kit::liberty_file NAND3xp33 R] \

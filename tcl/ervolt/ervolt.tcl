@@ -5,7 +5,7 @@ namespace eval ::ervolt {
     variable modules {
         kit util liberty lef ngspice numerics fusion pending report bench
         cells/netlist cells/arcs cells/deck cells/characterise cells/jobs cells/fragment cells/runs
-        cells/writer cells/assemble cells/step_check
+        cells/writer cells/assemble cells/step_check cells/grids cells/grid_study
         findings/findings findings/causes findings/findings_report findings/audit findings/flavour_order
         devices/sweep devices/sweep_study devices/surface devices/fit devices/transfer devices/model devices/gates devices/device_report devices/transfer_study devices/spice devices/playback
         paths/mapping

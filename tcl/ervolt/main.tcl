@@ -31,6 +31,11 @@ namespace eval ::ervolt {
         findings    {{?-set SET? ?-corner CORNER? ?-reference CSV? ?-audit set|kit? ?-output DIR? ?-report MD?}
                      ::ervolt::findings::command}
         bench       {{WHAT} ::ervolt::bench::command}
+        grids       {{CELL FLAVOUR} ::ervolt::grids::command}
+        centres     {{CELL FLAVOUR CORNER ARC STATE} ::ervolt::command_centres}
+        grid-check  {{CELL FLAVOUR CORNER REPORT_JSON} ::ervolt::grid_study::command_check}
+        grid-refine {{SET CORNER...} ::ervolt::grid_study::command_refine}
+        grid-report {{OUTPUT_MD SET CORNER...} ::ervolt::grid_study::command_report}
     }
 }
 
@@ -55,6 +60,10 @@ proc ::ervolt::command_leakage {cell flavour corner} {
 
 proc ::ervolt::command_state {cell flavour corner arc state} {
     ::ervolt::jobs::state [::ervolt::jobs::load_plan $cell $flavour $corner] $arc.$state
+}
+
+proc ::ervolt::command_centres {cell flavour corner arc state} {
+    ::ervolt::jobs::centres [::ervolt::jobs::load_plan $cell $flavour $corner] $arc.$state
 }
 
 proc ::ervolt::command_finish {cell flavour corner} {

@@ -53,6 +53,20 @@ proc ::ervolt::pending::left_out {path corner} {
     return $cells
 }
 
+# Arcs left out of the libraries of a corner because their grid study still
+# missed after the last round, each listed as build:grid:CELL/CORNER/IN-OUT
+# with its measured error: a dict of full cell name to {input output} pairs.
+proc ::ervolt::pending::left_out_arcs {path corner} {
+    set arcs {}
+    foreach row [rows $path] {
+        if {[regexp {^build:grid:([A-Za-z0-9_]+)/([A-Za-z0-9_]+)/([A-Za-z0-9]+)-([A-Za-z0-9]+)$} \
+                [lindex $row 0] -> cell row_corner input output] && $row_corner eq $corner} {
+            dict lappend arcs $cell [list $input $output]
+        }
+    }
+    return $arcs
+}
+
 # Read the [[corner]] tables of a sign-off configuration as {name has_lib}
 # pairs, failing on a table with no name.
 proc ::ervolt::pending::corners {path} {

@@ -48,3 +48,29 @@ proc ::ervolt::util::median {values} {
     }
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
+
+# Write a file only when its text changes, so that make reruns nothing that
+# depends on it otherwise. Returns 1 when it wrote.
+proc ::ervolt::util::write_if_changed {path text} {
+    if {[file exists $path] && [read_file $path] eq $text} {
+        return 0
+    }
+    write_file $path $text
+    return 1
+}
+
+# Read a dictionary file whose lines starting with # are comments, failing on
+# a missing or garbled file or on a missing key.
+proc ::ervolt::util::read_dict {path keys what} {
+    set lines [lsearch -all -inline -not -regexp [split [read_file $path] \n] {^\s*#}]
+    set data [join $lines \n]
+    if {[catch {dict size $data}]} {
+        error "ervolt: $path is not $what"
+    }
+    foreach key $keys {
+        if {![dict exists $data $key]} {
+            error "ervolt: $path is not $what (no $key)"
+        }
+    }
+    return $data
+}

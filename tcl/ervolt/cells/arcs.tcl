@@ -444,10 +444,12 @@ proc ::ervolt::arcs::default_arcs {arc tablesByState} {
             set delayRows {}
             set transitionRows {}
             set fromRows {}
+            set transitionFromRows {}
             for {set row 0} {$row < [llength $index1]} {incr row} {
                 set delayRow {}
                 set transitionRow {}
                 set fromRow {}
+                set transitionFromRow {}
                 for {set column 0} {$column < [llength $index2]} {incr column} {
                     # keep the first state on a tie, so the lower index wins
                     set best [lindex $members 0]
@@ -460,19 +462,36 @@ proc ::ervolt::arcs::default_arcs {arc tablesByState} {
                         }
                     }
                     lappend delayRow $bestValue
-                    lappend transitionRow \
-                        [lindex [dict get $checked $best $transition values] $row $column]
                     lappend fromRow $best
+
+                    # The transition is the slowest state's transition, not that of the
+                    # state with the slowest delay: where the slowest delay passes from
+                    # one state to another, their transitions differ (AOI22xp5 SL B2 to
+                    # Y at 0.65 V, 140 ps and 1.08 fF: 46.8 against 43.6 ps), so that
+                    # state's transition jumps between grid points and no index can
+                    # interpolate it.
+                    set slowest [lindex $members 0]
+                    set slowestValue [lindex [dict get $checked $slowest $transition values] $row $column]
+                    foreach member [lrange $members 1 end] {
+                        set value [lindex [dict get $checked $member $transition values] $row $column]
+                        if {$value > $slowestValue} {
+                            set slowest $member
+                            set slowestValue $value
+                        }
+                    }
+                    lappend transitionRow $slowestValue
+                    lappend transitionFromRow $slowest
                 }
                 lappend delayRows $delayRow
                 lappend transitionRows $transitionRow
                 lappend fromRows $fromRow
+                lappend transitionFromRows $transitionFromRow
             }
             dict set tables $delay [dict create index_1 $index1 index_2 $index2 values $delayRows]
             dict set tables $transition \
                 [dict create index_1 $index1 index_2 $index2 values $transitionRows]
             dict set from $delay $fromRows
-            dict set from $transition $fromRows
+            dict set from $transition $transitionFromRows
         }
 
         # order the tables as the table names are listed

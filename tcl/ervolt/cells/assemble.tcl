@@ -81,13 +81,30 @@ proc ::ervolt::assemble::header {name shipped vdd temperature templates} {
     return [join $lines \n]
 }
 
-# Write one library of a flavour and corner from the fragments of a cell set.
-proc ::ervolt::assemble::library {flavour corner set} {
-    variable shared_keys
-    set conditions [::ervolt::kit::corner $corner]
+# A characterised cell without the arcs given as {input output} pairs, each
+# of which it must hold.
+proc ::ervolt::assemble::drop_arcs {data pairs} {
+    set arcs [dict get $data arcs]
+    foreach pair $pairs {
+        lassign $pair input output
+        set kept [lmap arc $arcs {
+            expr {[dict get $arc input] eq $input && [dict get $arc output] eq $output ? [continue] : $arc}
+        }]
+        if {[llength $kept] == [llength $arcs]} {
+            error "ervolt: [dict get $data cell] has no arc $input -> $output to leave out"
+        }
+        set arcs $kept
+        ::ervolt::util::progress "left out [dict get $data cell] $input -> $output at\
+            [dict get $data corner]: it stands on signoff/pending"
+    }
+    return [dict replace $data arcs $arcs]
+}
 
-    # leave out the cells that miss a bound, as the pending list names them
-    set missed [::ervolt::pending::left_out [file join $::ervolt::root signoff pending] $corner]
+# The cells of a set in one flavour that stand on no pending row at any of
+# the given corners.
+proc ::ervolt::assemble::kept_cells {flavour corners set} {
+    set pending [file join $::ervolt::root signoff pending]
+    set missed [concat {*}[lmap corner $corners {::ervolt::pending::left_out $pending $corner}]]
     set cells {}
     foreach cell [::ervolt::kit::set_cells $set $flavour] {
         if {[::ervolt::kit::cell_name $cell $flavour] in $missed} {
@@ -98,30 +115,94 @@ proc ::ervolt::assemble::library {flavour corner set} {
         }
     }
     if {[llength $cells] == 0} {
-        error "ervolt: every cell of set $set in $flavour stands on signoff/pending at $corner"
+        error "ervolt: every cell of set $set in $flavour stands on signoff/pending at [join $corners {, }]"
+    }
+    return $cells
+}
+
+# Read a characterised cell's data, failing on a file of another corner or flavour.
+proc ::ervolt::assemble::cell_data {flavour corner cell} {
+    set path [::ervolt::util::build_dir cells $corner $flavour $cell.tcl]
+    set data [::ervolt::util::read_file $path]
+    if {[catch {dict size $data}]} {
+        error "ervolt: $path is not a characterised cell"
+    }
+    foreach key {cell corner flavour units arcs shipped} {
+        if {![dict exists $data $key]} {
+            error "ervolt: $path is not a characterised cell (no $key)"
+        }
+    }
+    if {[dict get $data corner] ne $corner || [dict get $data flavour] ne $flavour} {
+        error "ervolt: $path holds [dict get $data flavour] at [dict get $data corner], not $flavour at $corner"
+    }
+    return $data
+}
+
+# Write one library of a flavour and corner from the fragments of a cell set.
+proc ::ervolt::assemble::library {flavour corner set} {
+    set conditions [::ervolt::kit::corner $corner]
+    set folder [::ervolt::util::build_dir cells $corner $flavour]
+    set dropped [::ervolt::pending::left_out_arcs [file join $::ervolt::root signoff pending] $corner]
+    set cells {}
+    set groups {}
+    foreach cell [kept_cells $flavour [list $corner] $set] {
+        set data [cell_data $flavour $corner $cell]
+        lappend cells $data
+        set full [dict get $data cell]
+        if {[dict exists $dropped $full]} {
+            lappend groups [::ervolt::writer::cell [drop_arcs $data [dict get $dropped $full]]]
+        } else {
+            lappend groups [::ervolt::util::read_file [file join $folder $cell.lib]]
+        }
     }
     set name ervolt_${flavour}_$corner
-    set folder [::ervolt::util::build_dir cells $corner $flavour]
+    set text [text $name $cells $groups [dict get $conditions vdd] [dict get $conditions temp] \
+        "bin/ervolt assemble $flavour $corner $set" "from its own\n   ngspice runs on the kit's cell\
+        netlists and 7nm_[string toupper [dict get $conditions process]].pm."]
+    set path [::ervolt::util::build_dir lib $set $corner $name.lib]
+    ::ervolt::util::write_file $path $text
+    ::ervolt::util::progress "wrote $path ([llength $cells] cells)"
+}
 
-    set reference ""
-    set templates {}
-    set groups {}
-    foreach cell $cells {
-        set data [::ervolt::util::read_file [file join $folder $cell.tcl]]
-        if {[catch {dict size $data}]} {
-            error "ervolt: [file join $folder $cell.tcl] is not a characterised cell"
-        }
-        foreach key {cell corner flavour units arcs shipped} {
-            if {![dict exists $data $key]} {
-                error "ervolt: [file join $folder $cell.tcl] is not a characterised cell (no $key)"
+# Templates of the sizes that refined tables name, each with the variables of
+# the shipped template it stands beside and the index of the first table of
+# its size, as {kind name template} triples.
+proc ::ervolt::assemble::sized_templates {cells templates} {
+    set result {}
+    set seen {}
+    foreach data $cells {
+        set units [dict get $data units]
+        foreach arc [dict get $data arcs] {
+            set tables {}
+            foreach group [dict get $arc groups] {
+                lappend tables delay [dict get $group tables cell_rise]
+            }
+            foreach state [dict get $arc states] {
+                lappend tables power [dict get $state tables rise_internal]
+            }
+            foreach {kind table} $tables {
+                set name [::ervolt::writer::template_name $units $kind $table]
+                if {$name eq [dict get $units ${kind}_template] || [dict exists $seen $name]} {
+                    continue
+                }
+                dict set seen $name 1
+                set group [dict get {delay lu_table_template power power_lut_template} $kind]
+                set shipped [dict get $templates $group,[dict get $units ${kind}_template]]
+                lappend result $group $name [dict merge [dict filter $shipped key variable_*] \
+                    [dict filter $table key index_1 index_2]]
             }
         }
-        if {[dict get $data corner] ne $corner || [dict get $data flavour] ne $flavour} {
-            error "ervolt: [file join $folder $cell.tcl] holds [dict get $data flavour]\
-                at [dict get $data corner], not $flavour at $corner"
-        }
+    }
+    return $result
+}
 
-        # require one header for every shipped file of the library
+# The text of a library: a comment that names its generator and source, the
+# shipped header with the supply changed, and the cells' groups. Every shipped file behind the cells must share one header.
+proc ::ervolt::assemble::text {name cells groups vdd temp generator source} {
+    variable shared_keys
+    set reference ""
+    set templates {}
+    foreach data $cells {
         set shipped [::ervolt::liberty::header [dict get $data shipped]]
         if {$reference eq ""} {
             set reference $shipped
@@ -141,7 +222,6 @@ proc ::ervolt::assemble::library {flavour corner set} {
             }
             dict set templates $kind,$template_name $template
         }
-        lappend groups [::ervolt::util::read_file [file join $folder $cell.lib]]
     }
 
     set template_groups {}
@@ -149,15 +229,11 @@ proc ::ervolt::assemble::library {flavour corner set} {
         lassign [split $key ,] kind template_name
         lappend template_groups $kind $template_name $template
     }
-    set text "/* $name: generated by Ervolt (bin/ervolt assemble $flavour $corner $set) from its own\n"
-    append text "   ngspice runs on the kit's cell netlists and 7nm_[string toupper [dict get $conditions process]].pm.\n"
+    lappend template_groups {*}[sized_templates $cells $templates]
+    set text "/* $name: generated by Ervolt ($generator) $source\n"
     append text "   The header follows the kit's shipped TT Liberty with the supply changed. */\n"
-    append text [header $name $reference [dict get $conditions vdd] [dict get $conditions temp] \
-        $template_groups]\n
+    append text [header $name $reference $vdd $temp $template_groups]\n
     append text [join [lmap group $groups {string trimright $group}] \n]\n
     append text "\}\n"
-
-    set path [::ervolt::util::build_dir lib $set $corner $name.lib]
-    ::ervolt::util::write_file $path $text
-    ::ervolt::util::progress "wrote $path ([llength $cells] cells)"
+    return $text
 }

@@ -146,9 +146,14 @@ proc ::ervolt::deck::point_lines {label point spec} {
     set td [seconds $tstart]
     lappend lines "meas tran ${prefix}v0 find v($output) at=$td"
     lappend lines "meas tran ${prefix}v1 find v($output) at=[seconds $last]"
-    lappend lines "meas tran ${prefix}m when v($output)=[format %.6g $middle] cross=1 td=$td"
-    lappend lines "meas tran ${prefix}l when v($output)=[format %.6g $lower] cross=1 td=$td"
-    lappend lines "meas tran ${prefix}u when v($output)=[format %.6g $upper] cross=1 td=$td"
+    # Each threshold is taken at the output's last crossing of it, on the edge
+    # that settles. A glitch ahead of the edge (FAx1 SN at a fast CI ramp dips
+    # to 87 % of the supply) would otherwise start the transition early, and the
+    # transition would jump with slew and load wherever the glitch's depth
+    # passes the threshold.
+    lappend lines "meas tran ${prefix}m when v($output)=[format %.6g $middle] cross=LAST td=$td"
+    lappend lines "meas tran ${prefix}l when v($output)=[format %.6g $lower] cross=LAST td=$td"
+    lappend lines "meas tran ${prefix}u when v($output)=[format %.6g $upper] cross=LAST td=$td"
     lappend lines "meas tran ${prefix}e find v(qsupply) at=[seconds $last]"
     lappend lines "meas tran ${prefix}q find v(qinput) at=[seconds $last]"
 

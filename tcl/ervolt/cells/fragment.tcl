@@ -138,6 +138,19 @@ proc ::ervolt::fragment::pin_groups {plan arcs charges} {
     return $pins
 }
 
+# The plan's units with the size of each shipped template, so that the writer
+# names a template of a table's own size where the grid study refined it.
+proc ::ervolt::fragment::template_sizes {plan} {
+    set units [dict get $plan units]
+    set header [::ervolt::liberty::header [dict get $plan shipped]]
+    foreach {kind group} {delay lu_table_template power power_lut_template} {
+        set template [dict get $header $group [dict get $units ${kind}_template]]
+        dict set units ${kind}_size [list [llength [dict get $template index_1]] \
+            [llength [dict get $template index_2]]]
+    }
+    return $units
+}
+
 # Join the leakage and side-state results of a planned cell into its fragment.
 proc ::ervolt::fragment::finish {plan} {
     set leakage [::ervolt::jobs::read_data [file join [dict get $plan folder] leakage.tcl] leakage]
@@ -176,7 +189,7 @@ proc ::ervolt::fragment::finish {plan} {
     }
 
     set data [dict merge [dict filter $plan key cell short flavour corner vdd temp shipped \
-        units area] [dict create pins [pin_groups $plan $arcs $charges] leakage $leakage \
+        area] [dict create units [template_sizes $plan] pins [pin_groups $plan $arcs $charges] leakage $leakage \
         arcs $arcs points $points transients $transients]]
     set folder [file dirname [dict get $plan folder]]
     set short [dict get $plan short]

@@ -147,7 +147,9 @@ proc ::ervolt::jobs::plan {cell flavour corner {netlist ""}} {
     lassign [pins_of $full $ports $info] inputs outputs functions
     set base [base_spec $full $corner $netlist $ports $inputs $header $shipped]
 
-    # every arc and side state over the shipped grid
+    # every arc and side state over its index, the shipped one with the
+    # points that the grid study added
+    set grids [::ervolt::grids::read $cell $flavour]
     set arcs {}
     foreach arc [::ervolt::arcs::enumerate $inputs $outputs $functions] {
         set output [dict get $arc output]
@@ -155,15 +157,17 @@ proc ::ervolt::jobs::plan {cell flavour corner {netlist ""}} {
         if {![dict exists $grid $output $pin]} {
             error "ervolt: $full: the shipped Liberty has no tables for $pin -> $output"
         }
-        set arc [dict merge $arc [dict create slews [dict get $grid $output $pin index_1] \
-            loads [dict get $grid $output $pin index_2]]]
+        set arc [dict merge $arc [::ervolt::grids::index_of $grids $cell $flavour $output $pin \
+            [dict get $grid $output $pin]]]
         lappend arcs [dict merge $arc [dict create specs [state_specs $base $arc $outputs $functions]]]
     }
 
-    # name the shipped templates that fit the grid
+    # name the shipped templates of the shipped grid; a table that gained
+    # points gives its own index
     set units [units_of $header $shipped]
-    set rows [llength [dict get [lindex $arcs 0] slews]]
-    set columns [llength [dict get [lindex $arcs 0] loads]]
+    set first [lindex [dict values [lindex [dict values $grid] 0]] 0]
+    set rows [llength [dict get $first index_1]]
+    set columns [llength [dict get $first index_2]]
     dict set units delay_template [::ervolt::characterise::template_for \
         [dict get $header lu_table_template] input_net_transition total_output_net_capacitance \
         $rows $columns]
@@ -186,36 +190,73 @@ proc ::ervolt::jobs::state_keys {plan} {
     return $keys
 }
 
-# Make rules of one cell: a job for each side state, and the fragment after them.
+# Make rules of one cell: the leakage job, a job for each side state and its
+# grid-study centres, and the fragment after them. Each job depends on its own
+# spec file, which the plan rewrites only when the job's content changes, so a
+# new index reruns only the side states of its arc.
 proc ::ervolt::jobs::rules {plan} {
     lassign [list [dict get $plan short] [dict get $plan flavour] [dict get $plan corner]] \
         cell flavour corner
     set relative [file join build cells $corner $flavour $cell]
+    set inputs "build/netlists/$flavour/$cell.sp \$(RUN_SOURCES)"
     set lines [list "# $cell $flavour $corner jobs, written by bin/ervolt plan"]
+    lappend lines "$relative/leakage.spec.tcl: $relative/plan.tcl ;" \
+        "$relative/leakage.tcl: $relative/leakage.spec.tcl $inputs" \
+        "\t\$(ERVOLT) leakage $cell $flavour $corner"
     set results {}
+    set centres {}
     foreach key [state_keys $plan] {
         lassign [split $key .] arc state
         lappend results $relative/$key.tcl
-        lappend lines "$relative/$key.tcl: $relative/plan.tcl" \
+        lappend centres $relative/$key.centres.tcl
+        lappend lines "$relative/$key.spec.tcl: $relative/plan.tcl ;" \
+            "$relative/$key.tcl: $relative/$key.spec.tcl $inputs" \
             "\t\$(ERVOLT) state $cell $flavour $corner $arc $state" \
+            "$relative/$key.centres.tcl: $relative/$key.spec.tcl $inputs" \
+            "\t\$(ERVOLT) centres $cell $flavour $corner $arc $state" \
             "STEP_CHECKS += $relative/$key.step.tcl" \
-            "$relative/$key.step.tcl: $relative/plan.tcl $relative/leakage.tcl tcl/ervolt/cells/step_check.tcl" \
+            "$relative/$key.step.tcl: $relative/$key.spec.tcl $relative/leakage.tcl tcl/ervolt/cells/step_check.tcl" \
             "\t\$(ERVOLT) step-check $cell $flavour $corner $arc $state"
     }
     lappend lines "build/cells/$corner/$flavour/$cell.lib: $relative/plan.tcl\
         $relative/leakage.tcl [join $results] tcl/ervolt/cells/fragment.tcl tcl/ervolt/cells/writer.tcl" \
         "\t\$(ERVOLT) finish $cell $flavour $corner"
+    set check build/grid-study/$corner/$flavour/$cell.tcl
+    lappend lines "GRID_CHECKS_$corner += $check" \
+        "$check: $relative/plan.tcl [join $results] [join $centres] \$(STUDY_REPORT)\
+            tcl/ervolt/cells/grid_study.tcl" \
+        "\t\$(ERVOLT) grid-check $cell $flavour $corner \$(STUDY_REPORT)"
     return [join $lines \n]\n
 }
 
-# Write a cell's plan and its make rules.
+# The content of each job's spec file: what its results depend on in the plan.
+proc ::ervolt::jobs::job_specs {plan} {
+    set specs [dict create leakage [dict create base [dict get $plan base] \
+        inputs [dict get $plan inputs]]]
+    foreach arc [dict get $plan arcs] {
+        dict for {key spec} [dict get $arc specs] {
+            dict set specs $key [dict create spec $spec slews [dict get $arc slews] \
+                loads [dict get $arc loads]]
+        }
+    }
+    return $specs
+}
+
+# Write a cell's plan, its make rules, and each job's spec file where it changed.
 proc ::ervolt::jobs::write_plan {cell flavour corner} {
     set plan [plan $cell $flavour $corner]
     set folder [dict get $plan folder]
     ::ervolt::util::write_file [file join $folder plan.tcl] $plan\n
     ::ervolt::util::write_file [file join $folder jobs.mk] [rules $plan]
+    set changed {}
+    dict for {key content} [job_specs $plan] {
+        if {[::ervolt::util::write_if_changed [file join $folder $key.spec.tcl] $content\n]} {
+            lappend changed $key
+        }
+    }
     ::ervolt::util::progress "planned [dict get $plan cell] at $corner:\
-        [llength [state_keys $plan]] side-state jobs"
+        [llength [state_keys $plan]] side-state jobs, spec changed for\
+        [expr {[llength $changed] ? [join $changed {, }] : {none}}]"
     return $plan
 }
 
@@ -256,13 +297,46 @@ proc ::ervolt::jobs::state {plan key} {
     set loads [dict get $arc loads]
     set label [dict get $spec label]
     ::ervolt::util::progress "running $label ([llength $slews] by [llength $loads] points)"
+    set started [clock milliseconds]
     set results [::ervolt::characterise::run_state $spec $slews $loads \
         [dict get $spec run_folder] transients]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set points [expr {[llength $slews] * [llength $loads]}]
     ::ervolt::util::write_file [state_file $plan $key] \
-        [dict create key $key results $results points $points transients $transients]\n
+        [dict create key $key results $results points $points transients $transients \
+            round [dict get $arc round] started [expr {$started / 1000}] seconds $seconds]\n
     ::ervolt::util::progress "$label: $points grid points, [expr {2 * $points}] edges,\
         $transients transients"
+}
+
+# Midpoints of consecutive index values.
+proc ::ervolt::jobs::midpoints {values} {
+    ::ervolt::grids::check_index $values index
+    return [lmap low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        expr {($low + $high) / 2.0}
+    }]
+}
+
+proc ::ervolt::jobs::centres_file {plan key} {
+    return [file join [dict get $plan folder] $key.centres.tcl]
+}
+
+# Run one side-state job at the centre of every cell of its index, for the grid study.
+proc ::ervolt::jobs::centres {plan key} {
+    lassign [::ervolt::jobs::find_spec $plan $key] arc spec
+    set slews [midpoints [dict get $arc slews]]
+    set loads [midpoints [dict get $arc loads]]
+    set label [dict get $spec label]
+    ::ervolt::util::progress "running $label at [llength $slews] by [llength $loads] centres"
+    set started [clock milliseconds]
+    set results [::ervolt::characterise::run_state $spec $slews $loads \
+        "[dict get $spec run_folder].centres" transients]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set points [expr {[llength $slews] * [llength $loads]}]
+    ::ervolt::util::write_file [centres_file $plan $key] [dict create key $key \
+        slews $slews loads $loads round [dict get $arc round] results $results \
+        points $points transients $transients started [expr {$started / 1000}] seconds $seconds]\n
+    ::ervolt::util::progress "$label: $points centres, $transients transients, [format %.1f $seconds] s"
 }
 
 # Characterise one cell in one process: plan, leakage, every side state, fragment.

@@ -56,6 +56,17 @@ proc ::ervolt::writer::table {indent kind template table scale} {
     return [join $lines \n]
 }
 
+# The template a table names: the shipped one where the table has the shipped
+# template's size, else one of its own size, which the library defines. ABC
+# fails on a table whose index is longer than its template's.
+proc ::ervolt::writer::template_name {units kind table} {
+    set size [list [llength [dict get $table index_1]] [llength [dict get $table index_2]]]
+    if {![dict exists $units ${kind}_size] || [dict get $units ${kind}_size] eq $size} {
+        return [dict get $units ${kind}_template]
+    }
+    return ervolt_${kind}_template_[join $size x]
+}
+
 proc ::ervolt::writer::timing_group {related sense when tables units} {
     set lines [list "      timing () \{"]
     lappend lines "        related_pin : \"$related\";"
@@ -65,8 +76,8 @@ proc ::ervolt::writer::timing_group {related sense when tables units} {
         lappend lines "        when : \"$when\";"
     }
     foreach name {cell_rise rise_transition cell_fall fall_transition} {
-        lappend lines [table 8 $name [dict get $units delay_template] [dict get $tables $name] \
-            [dict get $units time]]
+        set table [dict get $tables $name]
+        lappend lines [table 8 $name [template_name $units delay $table] $table [dict get $units time]]
     }
     lappend lines "      \}"
     return [join $lines \n]
@@ -80,8 +91,8 @@ proc ::ervolt::writer::power_group {related when tables units} {
         lappend lines "        when : \"$when\";"
     }
     foreach {name source} {rise_power rise_internal fall_power fall_internal} {
-        lappend lines [table 8 $name [dict get $units power_template] [dict get $tables $source] \
-            [dict get $units energy]]
+        set table [dict get $tables $source]
+        lappend lines [table 8 $name [template_name $units power $table] $table [dict get $units energy]]
     }
     lappend lines "      \}"
     return [join $lines \n]

@@ -38,11 +38,7 @@ proc ::ervolt::device_model::read {path} {
     if {![file exists $path]} {
         error "ervolt: no fitted device model at $path; make writes it"
     }
-    set text [join [lsearch -all -inline -not -regexp [split [::ervolt::util::read_file $path] \n] {^\s*#}] \n]
-    if {![string is list $text] || [llength $text] % 2} {
-        error "ervolt: $path is not a list of field names and values"
-    }
-    set model [dict create {*}$text]
+    set model [::ervolt::util::read_dict $path {} "a list of field names and values"]
     check_names $path "" [dict keys $model] $fields
     if {[catch {::ervolt::kit::flavour [dict get $model flavour]} message]} {
         error "ervolt: $path: [regsub {^ervolt: } $message {}]"

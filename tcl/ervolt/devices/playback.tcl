@@ -312,10 +312,7 @@ proc ::ervolt::playback::read_result {flavour} {
     if {![file exists $path]} {
         error "ervolt: no playback result at $path; make writes it"
     }
-    set text [join [lsearch -all -inline -not -regexp [split [::ervolt::util::read_file $path] \n] {^#}] \n]
-    if {![string is list $text] || [llength $text] % 2 || ![dict exists $text swaps]} {
-        error "ervolt: $path is not a playback result"
-    }
+    set text [::ervolt::util::read_dict $path swaps "a playback result"]
     foreach polarity $::ervolt::device_model::polarities {
         if {![dict exists $text $polarity score] || ![dict exists $text $polarity disagreement]} {
             error "ervolt: $path holds no playback of the $polarity device"

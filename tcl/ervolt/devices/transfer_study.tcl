@@ -89,10 +89,7 @@ proc ::ervolt::transfer_study::read {path} {
     if {![file exists $path]} {
         error "ervolt: no fusion study at $path; make fusion-study writes it"
     }
-    set text [join [lsearch -all -inline -not -regexp [split [::ervolt::util::read_file $path] \n] {^#}] \n]
-    if {![string is list $text] || [llength $text] % 2 || ![dict exists $text rows] || ![dict exists $text terms]} {
-        error "ervolt: $path is not a fusion study"
-    }
+    set text [::ervolt::util::read_dict $path {rows terms} "a fusion study"]
     foreach row [dict get $text rows] {
         foreach name {count method eta seconds meets id log gm} {
             if {![dict exists $row $name]} {

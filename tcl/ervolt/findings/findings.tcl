@@ -262,6 +262,60 @@ proc ::ervolt::findings::table_grid {grids key table} {
     return $grid
 }
 
+# The index of every arc of the named cells in Ervolt's own libraries.
+proc ::ervolt::findings::own_grids {paths fulls} {
+    set grids [dict create]
+    foreach path $paths {
+        set library [::ervolt::liberty::read_file $path]
+        foreach group [::ervolt::liberty::children $library cell] {
+            set full [lindex [dict get $group args] 0]
+            if {$full in $fulls} {
+                dict set grids $full [::ervolt::liberty::cell_grid [::ervolt::liberty::cell $path $full]]
+            }
+        }
+    }
+    return $grids
+}
+
+# Move each entry from its place in Ervolt's index to its place in the kit's,
+# by index value, never by position. signoff lists every entry of Ervolt's
+# tables, with the kit's table interpolated where Ervolt's index has a value
+# that the kit's lacks (a point the grid study added); those entries have no
+# shipped counterpart and are returned apart, as not compared.
+proc ::ervolt::findings::kit_positions {entries own kit} {
+    set compared {}
+    set added {}
+    foreach entry $entries {
+        set full [dict get $entry full]
+        set arc [dict get $entry arc]
+        set where "$full $arc [dict get $entry table] entry [dict get $entry row] [dict get $entry column]"
+        lassign [split [lindex [split $arc @~] 0] -] related output
+        foreach {name grids} [list "own library" $own kit $kit] {
+            if {![dict exists $grids $full $output $related]} {
+                error "ervolt: $where: the $name has no $related to $output arc in $full"
+            }
+        }
+        set own_grid [dict get $own $full $output $related]
+        set slew [lindex [dict get $own_grid index_1] [dict get $entry row]]
+        set load [lindex [dict get $own_grid index_2] [dict get $entry column]]
+        if {$slew eq "" || $load eq ""} {
+            error "ervolt: $where lies outside the own library's\
+                [llength [dict get $own_grid index_1]] by [llength [dict get $own_grid index_2]] index"
+        }
+        set kit_grid [dict get $kit $full $output $related]
+        set row [lsearch -real [dict get $kit_grid index_1] $slew]
+        set column [lsearch -real [dict get $kit_grid index_2] $load]
+        dict set entry slew $slew
+        dict set entry load $load
+        if {$row < 0 || $column < 0} {
+            lappend added $entry
+        } else {
+            lappend compared [dict replace $entry row $row column $column]
+        }
+    }
+    return [list $compared $added]
+}
+
 # Find the findings and the cause of each table that holds them.
 proc ::ervolt::findings::analyse {entries grids} {
     set tables [tables $entries]

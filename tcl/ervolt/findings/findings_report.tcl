@@ -267,7 +267,9 @@ proc ::ervolt::findings::report_text {options entries analysis errors audit} {
     lappend lines "Written by \`bin/ervolt findings\` $commit on [clock format [clock seconds] \
         -format %Y-%m-%d -gmt 1], from \`[project_path $reference]\` of $date, the entry-by-entry comparison that\
         signoff made of the $set set's tables with the kit's. It holds [llength $entries] entries in\
-        [dict get $analysis tables] tables. The full list of findings is in \`findings-$corner.csv\`\
+        [dict get $analysis tables] tables, paired with the kit's by slew and load value.\
+        [dict get $analysis added] more entries lie at index values that the grid study added and the\
+        kit's tables lack; they have no shipped counterpart and are not compared. The full list of findings is in \`findings-$corner.csv\`\
         and the audit's in \`audit-tt.csv\`, under \`[project_path $output]\`." ""
     lappend lines {*}[histogram_section $errors $flavours $corner]
     lappend lines {*}[cause_section $analysis $flavours]
@@ -376,7 +378,14 @@ proc ::ervolt::findings::command {args} {
     set others [concat {*}[dict values [dict remove $wanted {*}[dict keys $grids_read]]]]
     set grids [dict merge [concat {*}[dict values $grids_read]] [kit_grids $others]]
 
+    # pair the entries with the kit's by index value; added points are not compared
+    lassign [kit_positions $entries [own_grids [own_libraries $set $corner] \
+        [lsort -unique [lmap entry $entries {dict get $entry full}]]] $grids] entries added
+    ::ervolt::util::progress "[llength $added] entries lie at index values that the kit's tables\
+        lack, and are not compared"
+
     set analysis [analyse $entries $grids]
+    dict set analysis added [llength $added]
     set errors [flavour_errors $entries]
     ::ervolt::util::progress "[llength [dict get $analysis findings]] findings in\
         [dict size [dict get $analysis causes]] of [dict get $analysis tables] tables"

@@ -1,0 +1,5 @@
+module lookup_one (a, y);
+  input a;
+  output y;
+  INV u1 (.A(a), .Y(y));
+endmodule

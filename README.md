@@ -22,7 +22,7 @@ make report
 
 For the full set, add `SET=full` to `make` and `-D set=full` to `signoff run`.
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason. No release is cut while that list holds a row: `signoff` judges a corner with no library as present once the device benches run at it, so its last line reads `SIGNOFF PASS` while four corners still have no library (see Sign-off and the pending list).
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason. No release is cut while that list holds a row: `signoff` judges a corner with no library as present once the device benches run at it, so its last line reads `SIGNOFF PASS` while two corners still have no library (see Sign-off and the pending list).
 
 ## Tools
 
@@ -77,19 +77,21 @@ A cell in one flavour at one supply is characterised by several make jobs, so th
 
 | Job | Command | Writes |
 |---|---|---|
-| plan | `bin/ervolt plan CELL FLAVOUR CORNER` | `build/cells/CORNER/FLAVOUR/CELL/plan.tcl` (pins, grid, units and the deck settings of every side state) and `jobs.mk` (the make rules of the jobs below) |
+| plan | `bin/ervolt plan CELL FLAVOUR CORNER` | `build/cells/CORNER/FLAVOUR/CELL/plan.tcl` (pins, grid, units and the deck settings of every side state), `jobs.mk` (the make rules of the jobs below), and one spec file per job (`leakage.spec.tcl`, `ARC.STATE.spec.tcl`), each rewritten only when its content changes |
 | leakage | `bin/ervolt leakage CELL FLAVOUR CORNER` | `leakage.tcl` in the same folder |
 | side state | `bin/ervolt state CELL FLAVOUR CORNER ARC STATE` | `ARC.STATE.tcl`, for example `CI_SN.s2.tcl`, from two ngspice sessions, one per input edge, in `build/runs/CORNER/CELL/ARC/STATE/` |
 | fragment | `bin/ervolt finish CELL FLAVOUR CORNER` | `build/cells/CORNER/FLAVOUR/CELL.lib` and `CELL.tcl` |
 
+Each job depends on its own spec file, on the prepared netlist and on the sources that shape a run, not on the plan as a whole. A new index for one arc therefore reruns only that arc's side states.
+
 `bin/ervolt characterise CELL FLAVOUR CORNER` runs the same steps one after another in one process. The steps are:
 
 1. **Netlist.** The cell's subcircuit is cut out of the kit's `.sp` netlist, and its `PM_` parasitic subcircuits are flattened into it (write_path_spice cannot read the nested calls). Devices are renamed from `M` to `N`, because ngspice gives OSDI devices that prefix, and `W=` is dropped, because BSIM-CMG takes `nfin`. Each device's model is written from the flavour table. Every resistor below 1 Ω is written at 1 Ω, as in the netlist that `signoff` simulates for leakage. The kit's parasitic networks hold resistors down to 1e-5 Ω, which left FAx1's operating point to gmin stepping and stalled its first time steps, and made the leakage of NAND3xp33 R at 0.60 V 45 % high. The result is `build/netlists/FLAVOUR/CELL.sp`.
-2. **Header and grid.** The shipped TT Liberty of the same flavour gives the units, thresholds, slew derate, templates, pin directions and function strings. The slew and load index of each arc are read from its own tables, because a cell may override its template's index. Area comes from the kit's LEF.
-3. **Arcs.** For each output and input, every assignment of the other inputs under which the output follows the input is a side state, with its own sense. A cell with one side state per arc (INVx1, NAND2xp5, NAND3xp33) gets one timing group per arc. A cell with several side states gets a `when` group for each state, and one default group per sense that holds, entry by entry, the slowest state of that sense. XNOR2xp5 therefore has a positive-unate and a negative-unate default arc from each input, rather than one `non_unate` arc that would mix a rising path with a falling one. FAx1 has arcs from A, B and CI to CON and to SN. The kit's Liberty also times SN from CON, but CON is an output, and an arc from an output cannot be characterised by driving a pin of the cell, so those arcs are left out. The delay through CON is inside every arc to SN.
+2. **Header and grid.** The shipped TT Liberty of the same flavour gives the units, thresholds, slew derate, templates, pin directions and function strings. The slew and load index of each arc come from the cell's grids file, `tcl/ervolt/cells/grids/CELL-FLAVOUR.tcl`. That file holds the arc's shipped index (read from the arc's own tables, because a cell may override its template's index) with the points that the grid study added (see Grid study). Every direct supply uses the same index. The plan fails if an index lacks a shipped value or runs outside the shipped range. Every table gives its own `index_1` and `index_2`. A table that gained points names a template of its own size (`ervolt_delay_template_8x9`, for example), which the library defines beside the shipped ones, because ABC stops on a table whose index is longer than its template's (design review, row G7). Area comes from the kit's LEF.
+3. **Arcs.** For each output and input, every assignment of the other inputs under which the output follows the input is a side state, with its own sense. A cell with one side state per arc (INVx1, NAND2xp5, NAND3xp33) gets one timing group per arc. A cell with several side states gets a `when` group for each state, and one default group per sense that holds, entry by entry, the slowest delay and the slowest transition among the states of that sense. The transition is each entry's own largest, not that of the state with the slowest delay, because where the slowest delay passes from one state to another their transitions differ (AOI22xp5 SL, B2 to falling Y at 0.65 V, 140 ps and 1.08 fF: 46.8 ps against 43.6 ps), and a default transition that followed the delay's state jumped between grid points where no index point could mend it. XNOR2xp5 therefore has a positive-unate and a negative-unate default arc from each input, rather than one `non_unate` arc that would mix a rising path with a falling one. FAx1 has arcs from A, B and CI to CON and to SN. The kit's Liberty also times SN from CON, but CON is an output, and an arc from an output cannot be characterised by driving a pin of the cell, so those arcs are left out. The delay through CON is inside every arc to SN.
 4. **Decks.** One ngspice session runs one edge of the active input for one arc and side state over the whole grid (`templates/arc.sp`), so a side state takes two sessions, one with the input rising and one with it falling. Every point's transient starts from the DC operating point of the input state before its edge, so no edge inherits the charge that another edge left on internal nodes. The side inputs are tied to the rails, the active input is a straight ramp whose 10 to 90 % time is the index slew, and the output carries the index load. A second output (FAx1) carries the same load as the timed output at every grid point, because that is how the decks of `signoff`'s arcs check load it. That check also runs the other output at 0 and at 0.72 fF and accepts the range between. The SN delay of FAx1 depends strongly on the load on CON (CI to SN of FAx1 SL at 40 ps and 2.88 fF: 54.4 ps with CON loaded, 33.2 ps with CON open), which NLDM cannot express, so these tables are the pessimistic end. The window of an edge starts from the settling time of a weak cell, 100 ps plus 40 ps/fF, taken at the load's share of the largest load of the cell's own index, because the kit sizes that index to the cell's drive (BUFx8 runs to 368.64 fF).
 5. **Time step.** The largest step of a transient follows its output edge. The edge's 10 to 90 % time is first taken as a tenth of the larger of the settling estimate and the ramp, and the step is a 50th of that. An edge that ends with fewer than 40 steps on its output transition is run again at a 50th of the transition it measured, at most twice. The ramp is drawn with eight corners inside it, and ngspice restarts with a short step at each corner, so the input stays resolved however long the largest step is. The decks set `chgtol=1e-17`, because ngspice's default charge tolerance of 1e-14 C is more than a cell's internal node holds, so its truncation-error control never shortened a step. At 1e-17 C it does, where an internal stage switches inside a long output edge (XNOR2xp5 R, A to rising Y with B high at 5 ps and 23.04 fF: delay 0.162 ps from the fine step at the default, 0.047 ps at 1e-17 C). A fast ramp into a large load therefore no longer pays for thousands of steps over a slow output edge, and a slow ramp into a light load gets the steps that its fast output edge needs. `make step-check SET=full` checks the choice against a fixed step of a quarter of the old step of a 25th of the ramp (a 100th of the ramp, 0.0125 to 0.5 ps), at the four corner points and the centre of every side state of one flavour (see Figures).
-6. **Measures.** Delay runs from 50 % of the input to 50 % of the output, and transition from 10 % to 90 % of the output. The charge drawn from the supply and from the input since the ramp started is integrated in the deck by a capacitor (`csupply`, `cinput`), with the circuit's own integration method. A trapezoid over the supply current at the simulator's time points misses the charge stored in the cell by an amount that grows with the step (AOI22xp5 R, A1 to rising Y at 5 ps and 23.04 fF: internal energy -1.4 % at a 2.3 ps step), while the capacitor keeps it to within 0.01 % at the same step.
+6. **Measures.** Delay runs from 50 % of the input to 50 % of the output, and transition from 10 % to 90 % of the output. Each output threshold is taken at the output's last crossing of it, on the edge that settles. With a fast CI ramp, FAx1's SN dips before its edge (R at 0.70 V, CI falling at 5 ps into 0.72 fF: to 0.608 V, 87 % of the supply, 7 ps after the ramp), and a first crossing of the 90 % threshold at the dip made the transition 46.5 ps where the edge itself takes 21.8 ps. The first-crossing transition jumped wherever the dip's depth passed the threshold (21.8 ps at 10 ps), so no index could interpolate it: the grid study found FAx1 CI to SN transitions 1.6 to 8.5 times the bound at the centres of the first cell of the grid. `signoff`'s range at those points runs from the one reading to the other (21.9 to 46.6 ps). The charge drawn from the supply and from the input since the ramp started is integrated in the deck by a capacitor (`csupply`, `cinput`), with the circuit's own integration method. A trapezoid over the supply current at the simulator's time points misses the charge stored in the cell by an amount that grows with the step (AOI22xp5 R, A1 to rising Y at 5 ps and 23.04 fF: internal energy -1.4 % at a 2.3 ps step), while the capacitor keeps it to within 0.01 % at the same step.
 7. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`), with `abstol` at 1e-15 A because the currents are a few pA. Pin capacitance is the charge drawn from the input source over one swing, divided by the supply. The largest value over the pin's side states is written, for rise and fall. Internal energy is the supply energy of an edge less the energy of the charge drawn into the load of every output that rises in it (its capacitance times its measured swing, times the supply), and less the leakage over the window.
 8. **Library.** Each cell is written as a fragment under `build/cells/CORNER/FLAVOUR/`, and `bin/ervolt assemble` joins the fragments of a set under the header of the shipped Liberty, with only the supply changed. A cell that stands on the pending list as `ervolt:liberty:CELL/CORNER/present` is left out of that corner's library.
 
@@ -112,9 +114,28 @@ A job writes no table unless every point of it has passed. These failures stop t
 
 Negative delays are physical and are kept. With a 320 ps input slew into a light load, the output of a fast cell crosses 50 % before its input does. The watchdog only turns a hang into a failure, and no result depends on it.
 
+## Grid study
+
+`signoff` checks one point between grid points per table, and the bound holds at every unseen slew and load, so Ervolt measures the rest itself. The grid study runs every side state at the arithmetic centre of each cell of its arc's index (36 centres on a 7 by 7 grid), at every direct supply. Each centre edge starts from the DC state of its inputs, as on the grid, and the centres of a side state are a make job of their own (`bin/ervolt centres`, `ARC.STATE.centres.tcl`), run beside the grid jobs.
+
+`bin/ervolt grid-check CELL FLAVOUR CORNER REPORT_JSON` then builds the timing groups of each arc from the grid and from the centres, as the fragment builds them: one group per side state and one default per sense, which holds the slowest state entry by entry. Each delay and transition table is compared at every centre with bilinear interpolation of its four corners, by OpenSTA's formula for a two-axis table. A centre's error is that interpolation error plus the table's on-grid offset against `signoff`'s own run, taken as a share of the direct value. The offset comes from the on-grid item of that table (`table_ps` and `ngspice_ps`) in the given sign-off report, at that corner. Tables are concave, so interpolation reads low, and a deck offset in the same direction adds to it. A centre misses when its error passes 80 % of the bound, 4 % or 1.6 ps, whichever is larger. Internal power shares each arc's index and is not checked at the centres.
+
+An arc with a missed centre, in any table and side state, gains the slew midpoint and the load midpoint of that grid cell. `bin/ervolt grid-refine SET CORNER...` adds the points asked for at every direct supply to the cell's grids file, so one index serves every supply. The arc's plan then changes, and the next `make grid-study-CORNER` reruns the grid and the centres of that arc's side states only. There are at most two rounds, a count. An arc that still misses after the second round must stand on `signoff/pending` as `build:grid:CELL/CORNER/IN-OUT`, with its error, and `bin/ervolt assemble` leaves it out of that corner's library. `grid-refine` fails while such an arc is not on the list.
+
+The study runs on the full set, one make target per direct supply, so that a run on two cores can stop and resume:
+
+```
+make SET=full STUDY_REPORT=build/signoff/ervolt/report.json grid-study-tt0p70 grid-study-tt0p65 grid-study-tt0p60
+make SET=full grid-refine
+```
+
+The second command is repeated after the first until it adds no point, at most twice. Because each job depends on a spec file that the plan rewrites only when it changes, `make -n` lists every job of a replanned cell, while a real run reruns only those whose spec file changed. `make SET=full grid-report` writes `build/reports/grid-study.md`, which gives the cost of each round per supply and, per cell, flavour and supply, the centres run, the worst centre with its table and index, and the points added. CI characterises on the committed grids files and does not run the study.
+
 ## Findings against the shipped tables
 
 `signoff` compares every delay and slew entry of Ervolt's tables at tt0p70 with the kit's, and writes the comparison entry by entry to `build/signoff/ervolt/models/reference.tt0p70.csv`. `bin/ervolt findings` (or `make findings`) reads that file after a sign-off run and tells you which shipped entries are wrong and why. It compares nothing again. It only reads the two values of each entry and the kit's index for the slew and load.
+
+`signoff` lists every entry of Ervolt's tables by its place in Ervolt's index, and where that index has a value that the kit's lacks (a point the grid study added), it gives the kit's table interpolated there. The findings therefore pair each entry with the kit's by its slew and load values, read from Ervolt's own library and from the kit's, never by position. Entries at added values have no shipped counterpart: they are counted in the report as not compared, and no finding, median or flavour order uses them.
 
 The error of an entry is the shipped value less Ervolt's, in percent of Ervolt's value, so a positive error means the shipped table is slower than the cell. An entry is a finding where the two differ by more than 5 % of Ervolt's value or 2 ps, whichever is larger, which is the bound that Ervolt's own tables meet against ngspice. Note that `signoff`'s kit median divides by the shipped value, so its figure differs slightly from the medians here.
 
@@ -272,6 +293,9 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `build/cells/CORNER/FLAVOUR/CELL.lib`, `CELL.tcl` | one cell's Liberty fragment and its measured data, with its run counts |
 | `build/cells/CORNER/FLAVOUR/CELL/` | the cell's plan, make rules, leakage and side-state results |
 | `build/netlists/FLAVOUR/CELL.sp` | prepared flat netlists |
+| `tcl/ervolt/cells/grids/CELL-FLAVOUR.tcl` | the committed index of each arc of a cell, written by `bin/ervolt grids` and `bin/ervolt grid-refine` |
+| `build/cells/CORNER/FLAVOUR/CELL/ARC.STATE.centres.tcl`, `build/grid-study/CORNER/FLAVOUR/CELL.tcl`, `build/reports/grid-study.md` | the grid study: each side state's centres, each cell's check at a corner, and the report, written by `make grid-study-CORNER` and `make grid-report` |
+| `reports/grid-study.md` | the committed report of the grid study on the full set |
 | `build/runs/CORNER/CELL/ARC/STATE/input_EDGE/` | the deck and ngspice log of each session, one per input edge, with reruns in `retryN/` |
 | `build/map/SET/CORNER/FLAVOUR/add4.v`, `add4.proved` | the mapped adder with its Yosys logs, and a stamp written only after the proof |
 | `build/signoff/ervolt/report.json` | the sign-off report |
@@ -302,6 +326,11 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `bin/ervolt step-check CELL FLAVOUR CORNER ARC STATE` | run one side state at the corners and centre of its grid at the deck's step and at the fine fixed step |
 | `bin/ervolt step-report OUTPUT CORNER FLAVOUR CELL...` | compare the step checks of the given cells, write the report, and fail if a comparison is past its bound |
 | `bin/ervolt characterise CELL FLAVOUR CORNER` | run all of one cell's steps in one process |
+| `bin/ervolt grids CELL FLAVOUR` | write a cell's grids file from the shipped index, where it has none |
+| `bin/ervolt centres CELL FLAVOUR CORNER ARC STATE` | run one side state of a planned cell at the centres of its index |
+| `bin/ervolt grid-check CELL FLAVOUR CORNER REPORT_JSON` | check a cell's tables at every centre against bilinear interpolation and the on-grid offsets of a sign-off report |
+| `bin/ervolt grid-refine SET CORNER...` | add the midpoints that the checks at the given corners ask for, one round, and fail on an arc that still misses after the last round and is not on the pending list |
+| `bin/ervolt grid-report OUTPUT SET CORNER...` | write the grid study's report |
 | `bin/ervolt assemble FLAVOUR CORNER SET` | write one library from its fragments |
 | `bin/ervolt map FLAVOUR CORNER SET` | map the adder with one library and prove it equal to the RTL |
 | `bin/ervolt report REPORT_JSON OUTPUT SET CORNER...` | summarise a sign-off report: the worst delay and slew error per flavour and per cell, the kit median, the faults and the run counts of the set |
@@ -323,6 +352,7 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `make runs`, `make report`, `make findings` | print the run counts of the set, summarise the last sign-off run of the set, write its findings (`AUDIT=kit` audits the whole kit) |
 | `make fault-build CELL= FLAVOUR= CORNER=` | rebuild one cell and its library with no dependency check, for a planted fault |
 | `make fusion-study` | run the four fusion studies at once and write `build/reports/fusion-vs-ls.md` |
+| `make grid-study-CORNER SET=full`, `make grid-refine SET=full`, `make grid-report SET=full` | run the grid study at one direct corner, refine the grids from the checks at every direct corner, write the study's report (`STUDY_REPORT` names the sign-off report, default `build/signoff/ervolt/report.json`) |
 | `make step-check SET=full` | check the deck's step on every side state of one flavour (`STEP_FLAVOUR`, default R) at one corner (`STEP_CORNER`, default tt0p70) |
 
 `bin/ervolt` starts `sta` with the application. Because `sta` takes no arguments after its script, the arguments reach it through the environment variable `ERVOLT_ARGS`.
@@ -339,16 +369,19 @@ The planted fault `tests/faults/sl_uses_r_models.patch` gives the SL flavour the
 
 ## Figures
 
-The full set was characterised at the three direct corners with `make SET=full` and signed off with `signoff run signoff/ervolt.toml -D set=full` on 20 December 2026, with the code of commit 17f6b07. `reports/signoff-full.md` summarises that run, cell by cell and corner by corner. The sample figures come from the same code, and `reports/signoff-sample.md` summarises them. `.ci/run` prints the same summary for its own run. Both runs ended `SIGNOFF PASS`, which leaves out the two interpolated corners (see Sign-off and the pending list).
+The full set was characterised at the three direct corners with `make SET=full` and signed off with `signoff run signoff/ervolt.toml -D set=full` on 21 December 2026, with the code of the grid study's landing (the commit that adds `reports/grid-study.md`): every output threshold at its last crossing, and each default arc's transition the slowest of its states. `reports/signoff-full.md` summarises that run, cell by cell and corner by corner. The sample figures come from the same code, and `reports/signoff-sample.md` summarises them. `.ci/run` prints the same summary for its own run. Both runs ended `SIGNOFF PASS`, which leaves out the two interpolated corners (see Sign-off and the pending list).
 
 | Figure | Full set | Sample | Bound |
 |---|---|---|---|
-| kit median error, tt0p70, plain netlists | 2.34 % of 37,632 entries (furthest cell NAND3xp33 R, 3.11 %) | 2.30 % of 12,740 entries | 25 % |
-| arcs items passed (delay, slew, capacitance, leakage, energy), tt0p70 / tt0p65 / tt0p60 | 1,803 / 1,813 / 1,811, every one | 1,857 over the three corners, every one | 5 % or 2 ps for delay and slew |
+| kit median error, tt0p70, plain netlists | 2.33 % of 37,632 entries (furthest cell NAND3xp33 R, 3.11 %) | 2.29 % of 12,740 entries | 25 % |
+| arcs items passed (delay, slew, capacitance, leakage, energy), tt0p70 / tt0p65 / tt0p60 | 1,707 / 1,705 / 1,703, every one | 1,857 over the three corners, every one | 5 % or 2 ps for delay and slew |
 | worst delay or slew item on grid points, as a share of the bound, tt0p70 / tt0p65 / tt0p60 | 0.27 (INVx1 L) / 0.22 (AOI22xp5 SL) / 0.31 (AOI22xp5 R) | 0.27 / 0.22 / 0.26 | 1 |
 | worst delay or slew item between grid points, as a share of the bound, tt0p70 / tt0p65 / tt0p60 | 0.54 (AOI22xp5 R) / 0.59 (AOI22xp5 R) / 0.61 (NAND3xp33 L) | 0.53 / 0.59 / 0.61 | 1 |
+| worst grid-study centre, as a share of the bound, tt0p70 / tt0p65 / tt0p60 | 0.67 (NAND2xp5 R) / 0.71 (FAx1 SL) / 0.70 (FAx1 SL) | not run | trigger 0.8 |
 | transients per edge, tt0p70 / tt0p65 / tt0p60 | 1.05 / 1.07 / 1.09 (XNOR2xp5 SL 1.23 / 1.33 / 1.41) | 1.08 / 1.12 / 1.18 | at least 1.0 |
 | planted fault `sl_uses_r_models` | caught on INVx1 SL rising delay | caught, the same item | must fail |
+
+The grid study ran on the full set at the three direct supplies on 21 December 2026 (`reports/grid-study.md`). No centre of any table passed the trigger. The worst were 0.67 of the bound at 0.70 V (NAND2xp5 R, B to rising Y at 240 ps and 4.32 fF, interpolation 2.72 ps low), 0.71 at 0.65 V and 0.70 at 0.60 V (FAx1 SL, CI to falling SN with A and B low), so no arc gained a point and every index is the shipped one. The centres cost 2,811, 2,382 and 2,309 CPU s at 0.70, 0.65 and 0.60 V (4,968 centres each), and the three supplies ran side by side on seven cores, 6 to 7 minutes of wall time each. Two earlier runs of the study found faults in the method rather than in the grid. With the first crossing of each threshold, FAx1's CI to SN transitions at the fastest slews missed by 1.6 to 8.5 times the bound (design review, row G1). With each default arc's transition taken from the state of the slowest delay, four AOI22xp5 arcs in L and SL missed, and two rounds of refinement, up to 10 slews by 12 loads, left centres at 0.84 to 1.07 of the bound (row G6). Both were repaired in the decks and the default arcs, the full set was characterised again, and the grids files were written back to the shipped index before the final run.
 
 Every cell and arc met its bound at every direct corner, so none is left out of a library. Before every edge started from its own DC state (commit a7e631e), FAx1's tables sat below `signoff`'s runs at grid points: R -3.47 % (CI to SN rising with A and B high, -1.34 ps) and L -5.26 % (A to SN, negative default arc). They now lie within 0.5 % of them. The largest change of any entry was in FAx1's SN transitions, whose second edge had started from the state that the first left (FAx1 R, CI to falling SN with B high and A low, at 5 ps and 1.44 fF: 67.48 ps before, 33.91 ps now).
 
@@ -366,7 +399,7 @@ The extra transients are nearly all step refinements, where an output edge had f
 
 ### Time step
 
-`make step-check SET=full` ran every side state of the R flavour at 0.70 V at its four corner points and its centre, at the deck's step and at a fixed step of a hundredth of the ramp (0.0125 to 0.5 ps), each edge from DC. `reports/step-check-tt0p70-R.md` is its report, from results of commit c5408cb. Every comparison was within its bound. CI does not run the step check, which takes 26 CPU minutes. On every landing, `tests/simulate.test` compares one INVx1 R point with the fine step instead.
+`make step-check SET=full` ran every side state of the R flavour at 0.70 V at its four corner points and its centre, at the deck's step and at a fixed step of a hundredth of the ramp (0.0125 to 0.5 ps), each edge from DC. `reports/step-check-tt0p70-R.md` is its report, from results of commit c5408cb. Every comparison was within its bound. That run took each output threshold at its first crossing, before the decks moved to the last crossing (row G1); both steps of a comparison use the same crossing, and the step check was not run again on the final decks. CI does not run the step check, which takes 26 CPU minutes. On every landing, `tests/simulate.test` compares one INVx1 R point with the fine step instead.
 
 | Figure | Worst share of its bound | Where | Bound |
 |---|---|---|---|
@@ -448,7 +481,7 @@ The Tcl coefficients agree with numpy's within 3.5e-13 of the largest, and both 
 |---|---|
 | `bin/ervolt` | command entry |
 | `tcl/ervolt/` | the entry and commands, and what several steps share: kit, util, liberty, lef, ngspice, numerics, fusion, pending, report, bench |
-| `tcl/ervolt/cells/` | characterisation: netlist, arcs, deck, characterise, jobs, fragment, runs, writer, assemble |
+| `tcl/ervolt/cells/` | characterisation: netlist, arcs, deck, characterise, jobs, fragment, runs, writer, assemble, the grids (`grids.tcl`, one file per cell and flavour in `grids/`) and the grid study (`grid_study.tcl`) |
 | `tcl/ervolt/findings/` | findings against the shipped tables: findings, causes, findings_report, audit, flavour_order |
 | `tcl/ervolt/devices/` | device sweeps and fits: sweep, sweep_study, surface, fit, transfer (fusion of L and SL), model (the model files), gates, device_report, transfer_study (fusion against least squares), spice (the subcircuits), playback |
 | `tcl/ervolt/paths/` | mapping of the adder |

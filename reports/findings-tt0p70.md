@@ -1,6 +1,6 @@
 # Findings against the shipped tables at tt0p70
 
-Written by `bin/ervolt findings` at commit 40a41f5 on 2026-12-20, from `build/signoff/ervolt/models/reference.tt0p70.csv` of 2026-12-20, the entry-by-entry comparison that signoff made of the full set's tables with the kit's. It holds 37632 entries in 768 tables. The full list of findings is in `findings-tt0p70.csv` and the audit's in `audit-tt.csv`, under `build/reports`.
+Written by `bin/ervolt findings` at commit ccf2f60 on 2026-12-21, from `build/signoff/ervolt/models/reference.tt0p70.csv` of 2026-12-20, the entry-by-entry comparison that signoff made of the full set's tables with the kit's. It holds 37632 entries in 768 tables, paired with the kit's by slew and load value. 0 more entries lie at index values that the grid study added and the kit's tables lack; they have no shipped counterpart and are not compared. The full list of findings is in `findings-tt0p70.csv` and the audit's in `audit-tt.csv`, under `build/reports`.
 
 ## Error histograms
 
@@ -8,20 +8,20 @@ The error is the shipped value less Ervolt's, in percent of Ervolt's value. Each
 
 | Signed error | R | L | SL |
 |---|---|---|---|
-| below -50 % | 4 | 3 | 50 |
-| -50 to -25 % | 3 | 43 | 61 |
+| below -50 % | 0 | 2 | 50 |
+| -50 to -25 % | 0 | 37 | 56 |
 | -25 to -10 % | 252 | 345 | 322 |
 | -10 to -5 % | 896 | 451 | 387 |
-| -5 to -2 % | 5575 | 3858 | 2737 |
-| -2 to 0 % | 2368 | 3863 | 3994 |
-| 0 to 2 % | 1282 | 1839 | 2255 |
-| 2 to 5 % | 1206 | 1490 | 1717 |
-| 5 to 10 % | 591 | 339 | 678 |
-| 10 to 25 % | 88 | 40 | 79 |
+| -5 to -2 % | 5639 | 3892 | 2768 |
+| -2 to 0 % | 2374 | 3899 | 4036 |
+| 0 to 2 % | 1283 | 1864 | 2289 |
+| 2 to 5 % | 1213 | 1485 | 1702 |
+| 5 to 10 % | 551 | 286 | 622 |
+| 10 to 25 % | 57 | 10 | 48 |
 | 25 to 50 % | 136 | 117 | 98 |
 | 50 % and above | 143 | 156 | 166 |
 | Entries | 12544 | 12544 | 12544 |
-| Median absolute error | 2.84 % | 2.27 % | 2.02 % |
+| Median absolute error | 2.82 % | 2.24 % | 1.97 % |
 | Median at most 25 % | met | met | met |
 
 ## Findings per flavour and cause
@@ -31,30 +31,30 @@ A finding is an entry whose shipped value is off Ervolt's by more than 5 % of Er
 | Cause | Rule | R | L | SL |
 |---|---|---|---|---|
 | opposite signs | every finding has the two values of opposite signs (delays near zero) | 0 | 0 | 0 |
-| shipped line bends | every finding lies on a shipped row or column that rises and falls where Ervolt's is monotonic | 13 (2) | 1 (1) | 0 |
+| shipped line bends | every finding lies on a shipped row or column that rises and falls where Ervolt's is monotonic | 3 (1) | 1 (1) | 1 (1) |
 | non_unate table holds the other sense | the shipped values agree within the bound with those compared with Ervolt's default arc of the other sense, which fits them within 5 % at the median where this one does not | 292 (6) | 196 (4) | 147 (3) |
-| one table for every side state | the shipped values agree within the bound with those compared with another side state of Ervolt's, which has no finding | 16 (2) | 35 (8) | 33 (10) |
+| one table for every side state | the shipped values agree within the bound with those compared with another side state of Ervolt's, which has no finding | 0 | 1 (1) | 3 (3) |
 | scaled table | shipped over Ervolt within 2 % of its median at every entry of 2 ps or more | 0 | 0 | 0 |
-| grows with slew | less the table's median error, the largest error is at the largest slew, and the smallest slew and the findings of the first half of the slews are within 5 % | 910 (62) | 578 (68) | 862 (105) |
-| grows with load | the same along the load axis | 0 | 11 (2) | 59 (12) |
+| grows with slew | less the table's median error, the largest error is at the largest slew, and the smallest slew and the findings of the first half of the slews are within 5 % | 910 (62) | 578 (68) | 873 (107) |
+| grows with load | the same along the load axis | 0 | 11 (2) | 66 (13) |
 | grows with slew and load | both of the above | 9 (3) | 0 | 0 |
 | table-wide offset | the table's median error is 2.5 % or more, and every finding is within 2.5 % of it | 102 (13) | 0 | 0 |
-| diagonal ridge | two or more findings, all on at most three neighbouring diagonals of the grid | 333 (64) | 78 (19) | 9 (3) |
-| no pattern | none of the above | 97 (20) | 170 (21) | 253 (14) |
+| diagonal ridge | two or more findings, all on at most three neighbouring diagonals of the grid | 359 (68) | 85 (20) | 7 (2) |
+| no pattern | none of the above | 29 (11) | 131 (14) | 206 (9) |
 
 ## Findings per cell
 
 | Cell | Flavour | Entries | Findings (tables) |
 |---|---|---|---|
-| AOI22xp5 | L | 3136 | 218 (33) |
-| AOI22xp5 | R | 3136 | 369 (43) |
-| AOI22xp5 | SL | 3136 | 342 (39) |
+| AOI22xp5 | L | 3136 | 195 (29) |
+| AOI22xp5 | R | 3136 | 347 (42) |
+| AOI22xp5 | SL | 3136 | 318 (36) |
 | BUFx8 | L | 196 | 10 (1) |
 | BUFx8 | R | 196 | 8 (1) |
 | BUFx8 | SL | 196 | 11 (2) |
-| FAx1 | L | 5292 | 522 (53) |
-| FAx1 | R | 5292 | 847 (72) |
-| FAx1 | SL | 5292 | 615 (64) |
+| FAx1 | L | 5292 | 496 (44) |
+| FAx1 | R | 5292 | 814 (65) |
+| FAx1 | SL | 5292 | 594 (58) |
 | INVx1 | L | 196 | 18 (3) |
 | INVx1 | R | 196 | 27 (4) |
 | INVx1 | SL | 196 | 19 (2) |
@@ -64,9 +64,9 @@ A finding is an entry whose shipped value is off Ervolt's by more than 5 % of Er
 | NAND3xp33 | L | 588 | 50 (6) |
 | NAND3xp33 | R | 588 | 107 (10) |
 | NAND3xp33 | SL | 588 | 56 (6) |
-| OAI21xp5 | L | 1176 | 106 (11) |
-| OAI21xp5 | R | 1176 | 175 (19) |
-| OAI21xp5 | SL | 1176 | 127 (15) |
+| OAI21xp5 | L | 1176 | 89 (11) |
+| OAI21xp5 | R | 1176 | 162 (19) |
+| OAI21xp5 | SL | 1176 | 112 (15) |
 | XNOR2xp5 | L | 1568 | 112 (12) |
 | XNOR2xp5 | R | 1568 | 178 (16) |
 | XNOR2xp5 | SL | 1568 | 146 (14) |
@@ -236,16 +236,16 @@ Each flavour's drive strength is I_eff = (Id(V, V) + Id(V, V/2)) / 2 at V = 0.70
 | L | 40.530 | 40.530 | 34.551 | 34.549 |
 | SL | 45.547 | 45.534 | 39.492 | 39.485 |
 
-At every entry of the cells held in every flavour (FAx1, AOI22xp5, OAI21xp5, XNOR2xp5, NAND3xp33, NAND2xp5, INVx1, BUFx8), the shipped value of a stronger flavour must not exceed that of a weaker one. 37632 flavour pairs of entries were compared, and 2399 contradict the drive strengths in the shipped tables. Ervolt's own tables contradict them at 2517 pairs, and at 2245 of the shipped findings, which are therefore physical rather than the kit's.
+At every entry of the cells held in every flavour (FAx1, AOI22xp5, OAI21xp5, XNOR2xp5, NAND3xp33, NAND2xp5, INVx1, BUFx8), the shipped value of a stronger flavour must not exceed that of a weaker one. 37632 flavour pairs of entries were compared, and 2399 contradict the drive strengths in the shipped tables. Ervolt's own tables contradict them at 2538 pairs, and at 2251 of the shipped findings, which are therefore physical rather than the kit's.
 
 | Stronger over weaker | Table | Kit only | Kit and Ervolt |
 |---|---|---|---|
-| SL over L | fall_transition | 41 | 681 |
-| SL over R | fall_transition | 9 | 444 |
-| L over R | fall_transition | 5 | 193 |
+| SL over L | fall_transition | 40 | 682 |
+| SL over R | fall_transition | 8 | 445 |
+| L over R | fall_transition | 1 | 197 |
 | SL over L | rise_transition | 26 | 557 |
-| SL over R | rise_transition | 21 | 315 |
-| L over R | rise_transition | 39 | 43 |
+| SL over R | rise_transition | 22 | 314 |
+| L over R | rise_transition | 38 | 44 |
 | SL over L | cell_rise | 10 | 12 |
 | SL over R | cell_rise | 3 | 0 |
 
@@ -255,11 +255,11 @@ The largest that Ervolt's tables do not share, by the shipped difference:
 |---|---|---|---|---|---|---|---|---|
 | FAx1 | CI-SN@(!A&!B) | rise_transition | 320 | 1.44 | SL 112.722 | R 106.959 | 102.57, 104.81 | 1.383 |
 | FAx1 | CI-SN~neg | rise_transition | 320 | 1.44 | SL 112.722 | R 106.959 | 102.57, 104.81 | 1.383 |
-| AOI22xp5 | B1-Y | fall_transition | 320 | 0.72 | L 58.6697 | R 54.3197 | 55.14, 55.50 | 1.197 |
 | FAx1 | CI-CON@(A&!B) | rise_transition | 320 | 1.44 | SL 111.333 | R 107.609 | 105.17, 105.59 | 1.383 |
+| FAx1 | CI-CON~neg | rise_transition | 320 | 1.44 | SL 111.333 | R 107.609 | 105.17, 105.59 | 1.383 |
 | AOI22xp5 | B1-Y@(A1&!A2&B2) | rise_transition | 320 | 0.36 | L 58.9263 | R 55.4307 | 56.01, 56.15 | 1.210 |
 | AOI22xp5 | B1-Y@(!A1&A2&B2) | rise_transition | 320 | 0.36 | L 61.0842 | R 58.0415 | 58.08, 58.48 | 1.210 |
 | AOI22xp5 | B1-Y | rise_transition | 320 | 0.36 | L 61.0842 | R 58.0415 | 58.08, 58.48 | 1.210 |
 | NAND2xp5 | A-Y | rise_transition | 320 | 2.88 | SL 111.821 | R 108.81 | 103.64, 103.91 | 1.383 |
-| OAI21xp5 | B-Y | rise_transition | 320 | 0.72 | L 62.9937 | R 60.0267 | 55.37, 56.97 | 1.210 |
-| AOI22xp5 | B2-Y | fall_transition | 320 | 0.72 | L 63.5932 | R 60.8876 | 59.03, 61.97 | 1.197 |
+| XNOR2xp5 | B-Y@!A | rise_transition | 320 | 0.36 | L 61.0423 | R 58.4282 | 58.05, 58.87 | 1.210 |
+| XNOR2xp5 | B-Y~neg | rise_transition | 320 | 0.36 | L 61.0423 | R 58.4282 | 58.05, 58.87 | 1.210 |

@@ -1,6 +1,6 @@
 # Sign-off summary
 
-Summary of `build/signoff/ervolt/report.json`, verdict PASS, written by `bin/ervolt report` on 2026-12-20, at commit 17f6b07.
+Summary of `build/signoff/ervolt/report.json`, verdict PASS, written by `bin/ervolt report` on 2026-12-21, at commit ccf2f60.
 
 ## Worst delay and slew error per flavour
 
@@ -25,9 +25,9 @@ The share is the worst delay or slew item's error as a share of the 5 % or 2 ps 
 
 | Cell | Flavour | Corner | Delay, grid | Delay, between | Slew, grid | Slew, between | Worst share, grid | Worst share, between | Arcs items passed |
 |---|---|---|---|---|---|---|---|---|---|
-| AOI22xp5 | SL | tt0p70 | -0.55 % (-0.72 ps) | -2.39 % (-0.88 ps) | -0.96 % (-0.92 ps) | -1.53 % (-1.06 ps) | 0.19 | 0.44 | 137 of 137 |
+| AOI22xp5 | SL | tt0p70 | -0.55 % (-0.72 ps) | -2.39 % (-0.88 ps) | -0.96 % (-0.92 ps) | -1.50 % (-1.09 ps) | 0.19 | 0.44 | 137 of 137 |
 | AOI22xp5 | SL | tt0p65 | -0.55 % (-0.41 ps) | -1.90 % (-1.58 ps) | -1.08 % (-0.51 ps) | -1.89 % (-1.28 ps) | 0.22 | 0.38 | 137 of 137 |
-| AOI22xp5 | SL | tt0p60 | -0.45 % (-0.69 ps) | -2.59 % (-1.10 ps) | -0.91 % (-0.42 ps) | -1.91 % (-1.03 ps) | 0.18 | 0.52 | 137 of 137 |
+| AOI22xp5 | SL | tt0p60 | -0.45 % (-0.69 ps) | -2.59 % (-1.10 ps) | -0.91 % (-0.42 ps) | -1.77 % (-1.17 ps) | 0.18 | 0.52 | 137 of 137 |
 | BUFx8 | R | tt0p70 | +0.16 % (+0.11 ps) | -1.35 % (-1.01 ps) | -1.25 % (-0.31 ps) | -1.85 % (-0.46 ps) | 0.16 | 0.27 | 13 of 13 |
 | BUFx8 | R | tt0p65 | -0.17 % (-0.22 ps) | -0.43 % (-0.20 ps) | -0.18 % (-0.45 ps) | -0.45 % (-0.19 ps) | 0.04 | 0.09 | 13 of 13 |
 | BUFx8 | R | tt0p60 | -0.17 % (-0.23 ps) | -1.14 % (-1.38 ps) | -0.61 % (-0.11 ps) | -0.42 % (-0.26 ps) | 0.05 | 0.23 | 13 of 13 |
@@ -59,7 +59,7 @@ The share is the worst delay or slew item's error as a share of the 5 % or 2 ps 
 | NAND3xp33 | SL | tt0p65 | -0.51 % (-0.30 ps) | -2.32 % (-1.52 ps) | -1.17 % (-0.29 ps) | -2.03 % (-2.09 ps) | 0.14 | 0.46 | 31 of 31 |
 | NAND3xp33 | SL | tt0p60 | -0.47 % (-0.34 ps) | -2.33 % (-1.27 ps) | -0.36 % (-0.50 ps) | -1.02 % (-0.61 ps) | 0.09 | 0.47 | 32 of 32 |
 | OAI21xp5 | L | tt0p70 | -0.36 % (-0.19 ps) | -2.09 % (-0.89 ps) | -0.72 % (-0.30 ps) | -2.19 % (-1.27 ps) | 0.14 | 0.44 | 56 of 56 |
-| OAI21xp5 | L | tt0p65 | -0.34 % (-0.52 ps) | -2.65 % (-1.33 ps) | -0.72 % (-0.27 ps) | -2.36 % (-1.62 ps) | 0.13 | 0.53 | 56 of 56 |
+| OAI21xp5 | L | tt0p65 | -0.34 % (-0.52 ps) | -2.65 % (-1.33 ps) | -0.27 % (-0.52 ps) | -2.36 % (-1.62 ps) | 0.07 | 0.53 | 56 of 56 |
 | OAI21xp5 | L | tt0p60 | -0.53 % (-1.06 ps) | -1.93 % (-1.33 ps) | -1.31 % (-0.91 ps) | -2.36 % (-1.09 ps) | 0.26 | 0.47 | 56 of 56 |
 | XNOR2xp5 | R | tt0p70 | -0.30 % (-0.49 ps) | -1.72 % (-1.90 ps) | -0.66 % (-0.30 ps) | -0.67 % (-0.18 ps) | 0.13 | 0.34 | 71 of 71 |
 | XNOR2xp5 | R | tt0p65 | +0.38 % (+0.14 ps) | -2.06 % (-1.39 ps) | -1.00 % (-0.47 ps) | -2.69 % (-2.01 ps) | 0.20 | 0.54 | 71 of 71 |
@@ -75,11 +75,11 @@ The share is the worst delay or slew item's error as a share of the 5 % or 2 ps 
 
 | Figure | Value |
 |---|---|
-| kit_median_error_tt0p70_plain_pct | 2.30 % |
+| kit_median_error_tt0p70_plain_pct | 2.29 % |
 
 | Reference item | Result |
 |---|---|
-| tt0p70/plain | pass: 2.3027 % (at most 25), the median of 12740 entries; NAND3xp33_ASAP7_75t_R is furthest, at 3.11% |
+| tt0p70/plain | pass: 2.2929 % (at most 25), the median of 12740 entries; NAND3xp33_ASAP7_75t_R is furthest, at 3.11% |
 
 ## Planted faults
 
