@@ -1,6 +1,6 @@
 # Findings against the shipped tables at tt0p70
 
-Written by `bin/ervolt findings` at commit ccf2f60 on 2026-12-21, from `build/signoff/ervolt/models/reference.tt0p70.csv` of 2026-12-20, the entry-by-entry comparison that signoff made of the full set's tables with the kit's. It holds 37632 entries in 768 tables, paired with the kit's by slew and load value. 0 more entries lie at index values that the grid study added and the kit's tables lack; they have no shipped counterpart and are not compared. The full list of findings is in `findings-tt0p70.csv` and the audit's in `audit-tt.csv`, under `build/reports`.
+Written by `bin/ervolt findings` at commit 9c61d8b on 2026-12-21, from `build/signoff/ervolt/models/reference.tt0p70.csv` of 2026-12-21, the entry-by-entry comparison that signoff made of the full set's tables with the kit's. It holds 37632 entries in 768 tables, paired with the kit's by slew and load value. 0 more entries lie at index values that the grid study added and the kit's tables lack; they have no shipped counterpart and are not compared. The full list of findings is in `findings-tt0p70.csv` and the audit's in `audit-tt.csv`, under `build/reports`.
 
 ## Error histograms
 

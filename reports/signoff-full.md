@@ -1,6 +1,6 @@
 # Sign-off summary
 
-Summary of `build/signoff/ervolt/report.json`, verdict PASS, written by `bin/ervolt report` on 2026-12-21, at commit ccf2f60.
+Summary of `build/signoff/ervolt/report.json`, verdict PASS, written by `bin/ervolt report` on 2026-12-21, at commit 9c61d8b.
 
 ## Worst delay and slew error per flavour
 
