@@ -3,6 +3,9 @@
 SET ?= sample
 FLAVOURS := R L SL
 CORNERS := tt0p70 tt0p65 tt0p60
+# corners written by supply interpolation between the direct ones, with no run
+INTERPOLATED := tt0p675 tt0p625
+ALL_CORNERS := $(CORNERS) $(INTERPOLATED)
 ERVOLT := bin/ervolt
 
 # the set's cells as FLAVOUR/CELL words, read from signoff/cells-$(SET).toml
@@ -24,9 +27,9 @@ RUN_SOURCES := $(NETLIST_SOURCES) $(addprefix tcl/ervolt/,util.tcl liberty.tcl l
 all: libs devices
 
 # one library per flavour and corner, from one fragment per cell
-LIBS := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),build/lib/$(SET)/$(corner)/ervolt_$(flavour)_$(corner).lib))
-MAPS := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),build/map/$(SET)/$(corner)/$(flavour)/add4.proved))
-libs: $(LIBS) $(MAPS)
+LIBS := $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),build/lib/$(SET)/$(corner)/ervolt_$(flavour)_$(corner).lib))
+MAPS := $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),build/map/$(SET)/$(corner)/$(flavour)/add4.proved))
+libs: $(LIBS) $(MAPS) build/reports/scaling-findings.md
 	@$(ERVOLT) runs $(SET) $(CORNERS)
 
 define flavour_rules
@@ -46,12 +49,32 @@ build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib: $(foreach cell,$(call cells_of,$(2))
 		tcl/ervolt/cells/assemble.tcl signoff/pending
 	$(ERVOLT) assemble $(2) $(1) $(SET)
 
-# map the adder with the library and prove it equal to its RTL
+endef
+$(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(eval $(call corner_rules,$(corner),$(flavour)))))
+
+# A library at an interpolated corner comes from the fragments of the direct
+# corners (through their libraries) and the flavour's device fit, with no run.
+SUPPLY_SOURCES := $(addprefix tcl/ervolt/,supply/scaling.tcl supply/library.tcl cells/assemble.tcl cells/writer.tcl)
+vdd_of = $(subst p,.,$(patsubst tt%,%,$(1)))
+define interpolated_rules
+build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib: $(foreach corner,$(CORNERS),build/lib/$(SET)/$(corner)/ervolt_$(2)_$(corner).lib) \
+		build/devices/$(2)/fit.tcl $(SUPPLY_SOURCES) signoff/pending
+	$(ERVOLT) library -vdd $(call vdd_of,$(1)) -flavour $(2) -set $(SET)
+endef
+$(foreach corner,$(INTERPOLATED),$(foreach flavour,$(FLAVOURS),$(eval $(call interpolated_rules,$(corner),$(flavour)))))
+
+# map the adder with each library and prove it equal to its RTL
+define map_rules
 build/map/$(SET)/$(1)/$(2)/add4.proved: build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib designs/add4.v \
 		tcl/ervolt/paths/mapping.tcl
 	$(ERVOLT) map $(2) $(1) $(SET)
 endef
-$(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(eval $(call corner_rules,$(corner),$(flavour)))))
+$(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),$(eval $(call map_rules,$(corner),$(flavour)))))
+
+# each entry's supply scaling against a straight line in tau, and the spot check at 0.66 V
+build/reports/scaling-findings.md: $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),build/lib/$(SET)/$(corner)/ervolt_$(flavour)_$(corner).lib)) \
+		$(FITS) $(SUPPLY_SOURCES) templates/device_tau.sp
+	$(ERVOLT) scaling $@ $(SET)
 
 # device sweeps, one ngspice session per flavour, and their study
 SWEEP_SOURCES := $(addprefix tcl/ervolt/,kit.tcl util.tcl ngspice.tcl cells/netlist.tcl cells/deck.tcl \
@@ -136,7 +159,7 @@ runs:
 
 # summarise the last sign-off run of this set
 report:
-	$(ERVOLT) report build/signoff/ervolt/report.json build/reports/signoff-$(SET).md $(SET) $(CORNERS)
+	$(ERVOLT) report build/signoff/ervolt/report.json build/reports/signoff-$(SET).md $(SET) $(ALL_CORNERS)
 
 # findings against the shipped tables, from the last sign-off run of this set;
 # AUDIT=kit audits every shipped TT file instead of those of the set's cells

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T3 and T5 to T7 are cases 1 to 3 and 5 to 7 of a review of the work items after the third landing, whose case 4 comes with path correlation. Rows G1 to G7 were found while the grid study was built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T3 and T5 to T7 are cases 1 to 3 and 5 to 7 of a review of the work items after the third landing, whose case 4 comes with path correlation. Rows G1 to G7 were found while the grid study was built, and rows S1 to S4 while supply scaling and the interpolated corners were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 8
      - One τ ratio per entry predicts INVx1 R cell_fall at 320 ps and 0.72 fF at 44.0 ps for 0.60 V against 57.6 ps direct, so a third of a healthy cell's entries become findings.
      - medium
-     - Each entry is a straight line in τ through its own 0.70 and 0.65 V values. Not built yet.
-     - Pending (supply scaling).
+     - Each entry is a straight line in τ through its own 0.70 and 0.65 V values, and predicts its 0.60 V value. On the full set, no R entry departs by more than 5 % and 2 ps (worst AOI22xp5 R, -2.66 ps, -4.32 %); the findings are transitions at the slowest slews and lightest loads of L and SL, all input-slope dominated by the stated rule.
+     - ``tests/supply.test`` (supply-2.7: INVx1 R's own tables at the three supplies give no finding; supply-2.8: one entry moved 10 % gives one finding, its prediction worked from the n device's τ in the test), and ``reports/scaling-findings.md``.
    * - 9
      - FAx1 CI to SN at 0.70 V is 42 ps with CON open and 49 ps with one INVx1 input on CON, which NLDM cannot express.
      - medium
@@ -237,3 +237,23 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - high
      - A table of another size than the shipped template names a template of its own size, ``ervolt_delay_template_RxC`` or ``ervolt_power_template_RxC``, which the library defines with the shipped template's variables and the index of the first table of that size.
      - ``tests/writer.test`` (writer-4.5: ABC's ``read_lib`` reads a library with such a table and aborts on the same library with the table naming the shipped template), and the adder mapped with every refined library.
+   * - S1
+     - The cause rule first named an internal stage where the input drives no transistor that touches the output. AOI22xp5's A1 device sits at the rail end of its stack, so A1 to Y was called an internal stage.
+     - medium
+     - An internal stage is where no channel path from the output to a rail passes a transistor that the input drives. Nets joined by resistors are one node, so the kit's parasitic networks do not break a path.
+     - ``tests/supply.test`` (supply-3.1 and 3.2: a NAND stage into an inverter, with resistors on the output and the input).
+   * - S2
+     - ``bin/ervolt`` took keyword arguments only when a command's first argument was optional, so ``bin/ervolt library -vdd 0.675 -flavour R -set sample`` printed the usage and the interpolated libraries were not written.
+     - medium
+     - A command whose first argument is a keyword checks its own arguments.
+     - ``make``, which writes every interpolated library with the command, and ``tests/supply.test`` (supply-4.6: a missing, an unknown and a garbled argument fail).
+   * - S3
+     - The sign-off summary counted the runs of every corner it was given, and failed at an interpolated corner, which runs none.
+     - low
+     - The run counts cover the direct corners, and the summary says that the interpolated ones run no transients.
+     - ``tests/report.test`` (report-5.12).
+   * - S4
+     - An interpolated library must hold the index of both neighbours, or its entries mix slews (second review, case 3).
+     - high
+     - Every entry is blended from the same place in both neighbours' tables, and a table whose index differs between them fails.
+     - ``tests/supply.test`` (supply-4.3: the blended table keeps both neighbours' index; supply-4.5: another index fails).

@@ -393,5 +393,13 @@ test report-5.11 {a summary with a cell fragment below one transient an edge fai
         ", $::report_test::reference"] {{NAND2xp5 R 98 196} {INVx1 L 49 97}}
 } -returnCodes error -match glob -result {ervolt: */build/cells/tt0p70/L/INVx1.tcl: 97 transients for 98 edges of 49 grid points, fewer than one an edge}
 
+test report-5.12 {an interpolated corner is summarised without run counts, and says why} -body {
+    set text [::report_test::summarise [::report_test::write summary_five $::report_test::items \
+        ", $::report_test::reference"] $::report_test::fragments {tt0p70 tt0p675}]
+    list [regexp -line {^tt0p675 is written by supply interpolation and runs no transients\.$} $text] \
+        [regexp -line {^\| tiny \| tt0p675 \|} $text]
+} -result {1 0}
+
 removeDirectory report_cases
+
 cleanupTests

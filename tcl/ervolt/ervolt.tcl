@@ -8,6 +8,7 @@ namespace eval ::ervolt {
         cells/writer cells/assemble cells/step_check cells/grids cells/grid_study
         findings/findings findings/causes findings/findings_report findings/audit findings/flavour_order
         devices/sweep devices/sweep_study devices/surface devices/fit devices/transfer devices/model devices/gates devices/device_report devices/transfer_study devices/spice devices/playback
+        supply/scaling supply/library
         paths/mapping
     }
 }

@@ -32,6 +32,8 @@ namespace eval ::ervolt {
                      ::ervolt::findings::command}
         bench       {{WHAT} ::ervolt::bench::command}
         grids       {{CELL FLAVOUR} ::ervolt::grids::command}
+        scaling     {{OUTPUT_MD SET} ::ervolt::scaling::command}
+        library     {{-vdd V -flavour F -set S ?-output PATH?} ::ervolt::supply_library::command}
         centres     {{CELL FLAVOUR CORNER ARC STATE} ::ervolt::command_centres}
         grid-check  {{CELL FLAVOUR CORNER REPORT_JSON} ::ervolt::grid_study::command_check}
         grid-refine {{SET CORNER...} ::ervolt::grid_study::command_refine}
@@ -138,7 +140,7 @@ proc ::ervolt::main {arguments} {
     }
     lassign [dict get $commands $command] names procedure
     set count [llength $names]
-    if {[string match ?-* [lindex $names 0]]} {
+    if {[string match ?-* [lindex $names 0]] || [string match -* [lindex $names 0]]} {
         # keyword arguments, checked by the command
     } elseif {[string match *... [lindex $names end]]} {
         if {[llength $rest] < $count} {

@@ -299,7 +299,11 @@ proc ::ervolt::report::summary {path set corners} {
     set counts [cell_counts $report]
     set medians [kit_medians $report]
     set references [check_items $report reference]
-    set totals [::ervolt::runs::of_set $set $corners]
+    set direct [lmap corner $corners {
+        expr {[::ervolt::kit::corner $corner method] eq "direct" ? $corner : [continue]}
+    }]
+    set interpolated [lmap corner $corners {expr {$corner in $direct ? [continue] : $corner}}]
+    set totals [::ervolt::runs::of_set $set $direct]
 
     # name the run
     set date [exec date -u +%Y-%m-%d]
@@ -357,6 +361,10 @@ proc ::ervolt::report::summary {path set corners} {
     }
 
     # run counts
-    lappend lines "" "## Run counts" "" [runs_text $totals $set $corners] "" [cell_runs_text $totals $corners]
+    lappend lines "" "## Run counts" "" [runs_text $totals $set $direct] "" [cell_runs_text $totals $direct]
+    if {[llength $interpolated]} {
+        lappend lines "" "[join $interpolated { and }] [expr {[llength $interpolated] > 1 ? "are" : "is"}]\
+            written by supply interpolation and [expr {[llength $interpolated] > 1 ? "run" : "runs"}] no transients."
+    }
     return [join $lines \n]\n
 }

@@ -22,7 +22,7 @@ make report
 
 For the full set, add `SET=full` to `make` and `-D set=full` to `signoff run`.
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason. No release is cut while that list holds a row: `signoff` judges a corner with no library as present once the device benches run at it, so its last line reads `SIGNOFF PASS` while two corners still have no library (see Sign-off and the pending list).
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason. No release is cut while that list holds a row, and its last line reads `SIGNOFF PASS` while the list still holds parts that are not built (see Sign-off and the pending list).
 
 ## Tools
 
@@ -66,8 +66,8 @@ FAx1 is not in the sample. One flavour of it is 18 side-state jobs of 49 grid po
 | tt0p70 | 0.70 V | 25 C | direct ngspice runs | built |
 | tt0p65 | 0.65 V | 25 C | direct ngspice runs | built |
 | tt0p60 | 0.60 V | 25 C | direct ngspice runs | built |
-| tt0p675 | 0.675 V | 25 C | supply interpolation | not built yet |
-| tt0p625 | 0.625 V | 25 C | supply interpolation | not built yet |
+| tt0p675 | 0.675 V | 25 C | supply interpolation | built |
+| tt0p625 | 0.625 V | 25 C | supply interpolation | built |
 
 The corners and limits are in `signoff/ervolt.limits.toml`, a locked copy that must not be edited.
 
@@ -130,6 +130,21 @@ make SET=full grid-refine
 ```
 
 The second command is repeated after the first until it adds no point, at most twice. Because each job depends on a spec file that the plan rewrites only when it changes, `make -n` lists every job of a replanned cell, while a real run reruns only those whose spec file changed. `make SET=full grid-report` writes `build/reports/grid-study.md`, which gives the cost of each round per supply and, per cell, flavour and supply, the centres run, the worst centre with its table and index, and the points added. CI characterises on the committed grids files and does not run the study.
+
+## Supply scaling and libraries at any supply
+
+Each flavour's time constant per edge is τ(V) = V / I_eff(V), with I_eff(V) = (Id(V, V) + Id(V, V/2)) / 2 of the fitted single-fin device: the n device for falling outputs and the p device for rising ones. `bin/ervolt scaling OUTPUT SET` (part of `make`) computes τ at every direct supply from the fit, and again from ngspice's own drain currents of the kit's devices at the same biases (`templates/device_tau.sp`). The two must agree within 1 %.
+
+**Prediction.** Each delay and transition entry is a straight line in τ. The line through an entry's 0.70 V and 0.65 V values predicts its 0.60 V value, on the one index that every direct supply shares. An entry whose direct 0.60 V value departs from the prediction by more than 5 % and more than 2 ps is a finding. The findings are grouped by table, with the worst entry, its index, the values at every supply, the prediction and a likely cause. The cause is the first of these rules that fits the worst entry:
+
+| Cause | Rule |
+|---|---|
+| input-slope dominated | the entry's rise from the fastest slew at its load exceeds its value at that slew |
+| internal stage | no channel path from the output to a rail passes a transistor that the input drives (from the prepared netlist, with nets joined by resistors taken as one node) |
+| series stack | the shortest such path in the edge's pull network holds two or more channels |
+| none of the three | none of the above |
+
+**Libraries at any supply.** `bin/ervolt library -vdd V -flavour F -set S` writes a library at any supply from 0.60 to 0.70 V with no new run, from the fragments of the two direct supplies that enclose it: each delay and transition entry linear in its edge's τ, pin capacitance linear in the supply, each leakage state linear in its logarithm, and internal energy linear in energy / V². At a direct supply it writes that supply's tables exactly. It refuses a supply outside the range, a garbled value, an unknown set or flavour, and a set that is not built at the two supplies. `make` writes the interpolated corners tt0p675 and tt0p625 this way, and `signoff` judges them as it judges the direct ones, on and between grid points, which are the specification's unseen supply points. The scaling report also writes the R library at 0.66 V, reads it in OpenSTA, and compares one INVx1 entry with a direct ngspice run at 0.66 V, failing past 5 % or 2 ps.
 
 ## Findings against the shipped tables
 
@@ -296,6 +311,9 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `tcl/ervolt/cells/grids/CELL-FLAVOUR.tcl` | the committed index of each arc of a cell, written by `bin/ervolt grids` and `bin/ervolt grid-refine` |
 | `build/cells/CORNER/FLAVOUR/CELL/ARC.STATE.centres.tcl`, `build/grid-study/CORNER/FLAVOUR/CELL.tcl`, `build/reports/grid-study.md` | the grid study: each side state's centres, each cell's check at a corner, and the report, written by `make grid-study-CORNER` and `make grid-report` |
 | `reports/grid-study.md` | the committed report of the grid study on the full set |
+| `build/lib/SET/tt0p675/`, `build/lib/SET/tt0p625/` | the libraries written by supply interpolation, with no run |
+| `build/scaling/FLAVOUR/`, `build/scaling/spot/`, `build/reports/scaling-findings.md` | the drain-current runs behind τ, the spot check's library and run at 0.66 V, and the scaling report, written by `make` |
+| `reports/scaling-findings.md` | the committed scaling report of the full set |
 | `build/runs/CORNER/CELL/ARC/STATE/input_EDGE/` | the deck and ngspice log of each session, one per input edge, with reruns in `retryN/` |
 | `build/map/SET/CORNER/FLAVOUR/add4.v`, `add4.proved` | the mapped adder with its Yosys logs, and a stamp written only after the proof |
 | `build/signoff/ervolt/report.json` | the sign-off report |
@@ -326,6 +344,8 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `bin/ervolt step-check CELL FLAVOUR CORNER ARC STATE` | run one side state at the corners and centre of its grid at the deck's step and at the fine fixed step |
 | `bin/ervolt step-report OUTPUT CORNER FLAVOUR CELL...` | compare the step checks of the given cells, write the report, and fail if a comparison is past its bound |
 | `bin/ervolt characterise CELL FLAVOUR CORNER` | run all of one cell's steps in one process |
+| `bin/ervolt library -vdd V -flavour F -set S ?-output PATH?` | write a flavour's library of a set at any supply from 0.60 to 0.70 V with no run, in `build/lib/SET/CORNER/` by default |
+| `bin/ervolt scaling OUTPUT SET` | compare τ from the fits with ngspice, predict each entry's 0.60 V value, write the findings and the spot check at 0.66 V |
 | `bin/ervolt grids CELL FLAVOUR` | write a cell's grids file from the shipped index, where it has none |
 | `bin/ervolt centres CELL FLAVOUR CORNER ARC STATE` | run one side state of a planned cell at the centres of its index |
 | `bin/ervolt grid-check CELL FLAVOUR CORNER REPORT_JSON` | check a cell's tables at every centre against bilinear interpolation and the on-grid offsets of a sign-off report |
@@ -361,7 +381,7 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 
 `signoff/ervolt.toml` includes the locked limits, the locked device limits and the cell set (`signoff/cells-sample.toml` or `signoff/cells-full.toml`, chosen with `-D set=full`). `signoff` reads every library with OpenSTA and Yosys, checks the logic of each cell in ngspice, simulates each delay and slew table again on and between grid points against the 5 % or 2 ps bound, compares capacitance, leakage and energy roughly, and compares the tables with the kit's at tt0p70 against the 25 % median bound for plain netlists. Ervolt does not repeat these checks. `signoff` also runs the three device benches (see Device fits) and holds their nine figures to the device limits.
 
-`signoff/pending` lists every figure not yet met and every part of the specification not yet built, each with its reason. Parts that `signoff` does not judge stand under the project's own keys (`build:`). A missing corner stands as `build:corners:CORNER`, with a reason that starts with `tool:`. `signoff` fails `ervolt:liberty:CORNER/present` only while nothing at all is judged at a corner, and the device benches, which no corner bears on, are judged at every corner, so it passes that item and asks for the row to be removed. `bin/ervolt pending` stands in: it fails when a corner of the locked limits has no library in `signoff/ervolt.toml` and no `build:corners` row. An accuracy check (`arcs`, `reference`, or a `spec` row) never stands on the list, and CI fails if one does. A cell whose model misses a bound is left out of the library of that corner and stands on the list as `ervolt:liberty:CELL/CORNER/present`, with its measured error, until it passes.
+`signoff/pending` lists every figure not yet met and every part of the specification not yet built, each with its reason. Parts that `signoff` does not judge stand under the project's own keys (`build:`). Every corner of the locked limits now has libraries. `signoff` fails `ervolt:liberty:CORNER/present` only while nothing at all is judged at a corner, and the device benches, which no corner bears on, are judged at every corner, so a corner with no library would pass that item. `bin/ervolt pending` stands in: it fails when a corner of the locked limits has no library in `signoff/ervolt.toml` and no `build:corners:CORNER` row, whose reason must start with `tool:`. An accuracy check (`arcs`, `reference`, or a `spec` row) never stands on the list, and CI fails if one does. A cell whose model misses a bound is left out of the library of that corner and stands on the list as `ervolt:liberty:CELL/CORNER/present`, with its measured error, until it passes.
 
 Where several side states stand behind a default arc, `report.json` gives `ngspice_ps` as a range, the least and the greatest over the states. `signoff` requires a delay to be that of the slowest state, so the summary reads a delay against the upper end of the range. The slew of a default arc is that of whichever state is slowest at that entry, so the summary reads a slew as zero error inside the range and as the distance to the nearer end outside it. On a sample run of 19 December, all 520 delay and slew items passed in `signoff` and all are within the bound by this reading. Because no item failed, that run shows only that the reading is no stricter than `signoff`. For FAx1, `signoff` also gives a range for an arc with one side state, over the loads it puts on the other output, and the summary reads it the same way.
 
@@ -369,7 +389,7 @@ The planted fault `tests/faults/sl_uses_r_models.patch` gives the SL flavour the
 
 ## Figures
 
-The full set was characterised at the three direct corners with `make SET=full` and signed off with `signoff run signoff/ervolt.toml -D set=full` on 21 December 2026, with the code of the grid study's landing (the commit that adds `reports/grid-study.md`): every output threshold at its last crossing, and each default arc's transition the slowest of its states. `reports/signoff-full.md` summarises that run, cell by cell and corner by corner. The sample figures come from the same code, and `reports/signoff-sample.md` summarises them. `.ci/run` prints the same summary for its own run. Both runs ended `SIGNOFF PASS`, which leaves out the two interpolated corners (see Sign-off and the pending list).
+The full set was characterised at the three direct corners with `make SET=full` and signed off with `signoff run signoff/ervolt.toml -D set=full` on 21 December 2026, with the code of the grid study's landing (the commit that adds `reports/grid-study.md`): every output threshold at its last crossing, and each default arc's transition the slowest of its states. `reports/signoff-full.md` summarises that run, cell by cell and corner by corner. The sample figures come from the same code, and `reports/signoff-sample.md` summarises them. `.ci/run` prints the same summary for its own run. Both runs ended `SIGNOFF PASS`. The table gives the three direct corners; the interpolated corners follow it.
 
 | Figure | Full set | Sample | Bound |
 |---|---|---|---|
@@ -383,7 +403,11 @@ The full set was characterised at the three direct corners with `make SET=full` 
 
 The grid study ran on the full set at the three direct supplies on 21 December 2026 (`reports/grid-study.md`). No centre of any table passed the trigger. The worst were 0.67 of the bound at 0.70 V (NAND2xp5 R, B to rising Y at 240 ps and 4.32 fF, interpolation 2.72 ps low), 0.71 at 0.65 V and 0.70 at 0.60 V (FAx1 SL, CI to falling SN with A and B low), so no arc gained a point and every index is the shipped one. The centres cost 2,811, 2,382 and 2,309 CPU s at 0.70, 0.65 and 0.60 V (4,968 centres each), and the three supplies ran side by side on seven cores, 6 to 7 minutes of wall time each. Two earlier runs of the study found faults in the method rather than in the grid. With the first crossing of each threshold, FAx1's CI to SN transitions at the fastest slews missed by 1.6 to 8.5 times the bound (design review, row G1). With each default arc's transition taken from the state of the slowest delay, four AOI22xp5 arcs in L and SL missed, and two rounds of refinement, up to 10 slews by 12 loads, left centres at 0.84 to 1.07 of the bound (row G6). Both were repaired in the decks and the default arcs, the full set was characterised again, and the grids files were written back to the shipped index before the final run.
 
-Every cell and arc met its bound at every direct corner, so none is left out of a library. Before every edge started from its own DC state (commit a7e631e), FAx1's tables sat below `signoff`'s runs at grid points: R -3.47 % (CI to SN rising with A and B high, -1.34 ps) and L -5.26 % (A to SN, negative default arc). They now lie within 0.5 % of them. The largest change of any entry was in FAx1's SN transitions, whose second edge had started from the state that the first left (FAx1 R, CI to falling SN with B high and A low, at 5 ps and 1.44 fF: 67.48 ps before, 33.91 ps now).
+Supply scaling ran on the full set with `make SET=full` on 21 December 2026 (`reports/scaling-findings.md`). τ from the fits agrees with ngspice's drain currents within 0.05 % in every flavour, edge and supply (worst R pmos at 0.70 V, -0.041 %). From 0.70 to 0.60 V, τ grows by 25 % (R nmos) to 31 % (R pmos), by 14 % and 20 % in L, and by 8 % and 12 % in SL. No R entry is a finding: the worst R departure is AOI22xp5 R, A1 to rising Y at 320 ps and 0.36 fF, -2.66 ps (-4.32 %, 0.86 of the threshold), and the worst of each clean R cell lies between 0.62 (BUFx8) and 0.88 (NAND3xp33) of it. L has 14 findings in four cells and SL 81 in six, 72 tables in all, each a transition at 320 ps into 0.36 or 0.72 fF, and each input-slope dominated by the stated rule. The spot check wrote the R library at 0.66 V, which OpenSTA read with no warning, and INVx1 R at 20 ps and 2.88 fF was within 0.07 % of a direct ngspice run at 0.66 V in all four tables.
+
+The same code signed off the full set at all five corners (`signoff run signoff/ervolt.toml -D set=full`, SIGNOFF PASS, 8,519 arcs items, every one passed). At the interpolated corners the worst delay or slew item on grid points was 0.30 of the bound at tt0p675 (AOI22xp5 R) and 0.32 at tt0p625 (OAI21xp5 R), and between grid points 0.66 (NAND2xp5 R) and 0.65 (INVx1 R and L). The sample's run at five corners passed all 3,093 arcs items, with 0.30 / 0.24 on grid points and 0.66 / 0.65 between them at tt0p675 / tt0p625.
+
+Every cell and arc met its bound at every corner, so none is left out of a library. Before every edge started from its own DC state (commit a7e631e), FAx1's tables sat below `signoff`'s runs at grid points: R -3.47 % (CI to SN rising with A and B high, -1.34 ps) and L -5.26 % (A to SN, negative default arc). They now lie within 0.5 % of them. The largest change of any entry was in FAx1's SN transitions, whose second edge had started from the state that the first left (FAx1 R, CI to falling SN with B high and A low, at 5 ps and 1.44 fF: 67.48 ps before, 33.91 ps now).
 
 The full set's time per corner, each corner built alone on this machine:
 
@@ -484,6 +508,7 @@ The Tcl coefficients agree with numpy's within 3.5e-13 of the largest, and both 
 | `tcl/ervolt/cells/` | characterisation: netlist, arcs, deck, characterise, jobs, fragment, runs, writer, assemble, the grids (`grids.tcl`, one file per cell and flavour in `grids/`) and the grid study (`grid_study.tcl`) |
 | `tcl/ervolt/findings/` | findings against the shipped tables: findings, causes, findings_report, audit, flavour_order |
 | `tcl/ervolt/devices/` | device sweeps and fits: sweep, sweep_study, surface, fit, transfer (fusion of L and SL), model (the model files), gates, device_report, transfer_study (fusion against least squares), spice (the subcircuits), playback |
+| `tcl/ervolt/supply/` | supply scaling: scaling (τ, the prediction, its findings and the spot check) and library (libraries at any supply) |
 | `tcl/ervolt/paths/` | mapping of the adder |
 | `templates/` | SPICE deck templates |
 | `signoff/` | sign-off configuration, cell sets, pending list |
