@@ -221,7 +221,7 @@ test supply-4.6 {the library command refuses a missing option, an unknown one an
 # Spot check
 
 test supply-5.1 {a spot check entry just inside 2 ps passes and one just past fails} -body {
-    set spot {cell INVx1_ASAP7_75t_R vdd 0.66 slew 20 load 2.88 library /x/ervolt_R_tt0p66.lib}
+    set spot {cell INVx1_ASAP7_75t_R vdd 0.66 slew 20 load 2.88 library build/scaling/spot/ervolt_R_tt0p66.lib}
     set inside [dict replace $spot checks {{table cell_rise written 20.0 direct 18.05 percent 10.8}}]
     set past [dict replace $spot checks {{table cell_rise written 20.0 direct 17.95 percent 11.4}}]
     list [llength [::ervolt::scaling::spot_lines $inside]] \
