@@ -73,7 +73,7 @@ $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),$(eval $(call map_
 
 # each entry's supply scaling against a straight line in tau, and the spot check at 0.66 V
 build/reports/scaling-findings.md: $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),build/lib/$(SET)/$(corner)/ervolt_$(flavour)_$(corner).lib)) \
-		$(FITS) $(SUPPLY_SOURCES) templates/device_tau.sp
+		$(foreach flavour,$(FLAVOURS),build/devices/$(flavour)/fit.tcl) $(SUPPLY_SOURCES) templates/device_tau.sp
 	$(ERVOLT) scaling $@ $(SET)
 
 # device sweeps, one ngspice session per flavour, and their study
