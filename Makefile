@@ -28,8 +28,9 @@ all: libs devices
 
 # one library per flavour and corner, from one fragment per cell
 LIBS := $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),build/lib/$(SET)/$(corner)/ervolt_$(flavour)_$(corner).lib))
-MAPS := $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),build/map/$(SET)/$(corner)/$(flavour)/add4.proved))
-libs: $(LIBS) $(MAPS) build/reports/scaling-findings.md
+MAPS := $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),build/map/$(SET)/$(corner)/$(flavour)/add4.proved \
+	$(if $(filter $(flavour)/FAx1,$(MEMBERS)),build/map/$(SET)/$(corner)/$(flavour)/add4_fa.proved)))
+libs: $(LIBS) $(MAPS) build/reports/scaling-findings.md build/reports/paths-$(SET).md
 	@$(ERVOLT) runs $(SET) $(CORNERS)
 
 define flavour_rules
@@ -63,10 +64,13 @@ build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib: $(foreach corner,$(CORNERS),build/li
 endef
 $(foreach corner,$(INTERPOLATED),$(foreach flavour,$(FLAVOURS),$(eval $(call interpolated_rules,$(corner),$(flavour)))))
 
-# map the adder with each library and prove it equal to its RTL
+# Map the adder with each library and prove it equal to its RTL. Where the
+# set holds FAx1 in the flavour, the same run maps it onto FAx1 as well, so
+# both stamps are one grouped target.
 define map_rules
-build/map/$(SET)/$(1)/$(2)/add4.proved: build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib designs/add4.v \
-		tcl/ervolt/paths/mapping.tcl
+build/map/$(SET)/$(1)/$(2)/add4.proved $(if $(filter $(2)/FAx1,$(MEMBERS)),build/map/$(SET)/$(1)/$(2)/add4_fa.proved) &: \
+		build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib designs/add4.v \
+		$(if $(filter $(2)/FAx1,$(MEMBERS)),designs/fa_map.v) tcl/ervolt/paths/mapping.tcl
 	$(ERVOLT) map $(2) $(1) $(SET)
 endef
 $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),$(eval $(call map_rules,$(corner),$(flavour)))))
@@ -75,6 +79,31 @@ $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),$(eval $(call map_
 build/reports/scaling-findings.md: $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),build/lib/$(SET)/$(corner)/ervolt_$(flavour)_$(corner).lib)) \
 		$(foreach flavour,$(FLAVOURS),build/devices/$(flavour)/fit.tcl) $(SUPPLY_SOURCES) templates/device_tau.sp
 	$(ERVOLT) scaling $@ $(SET)
+
+# Path correlation: each mapped adder's three worst paths, written by
+# write_path_spice, corrected and run in ngspice, and each of their gates run
+# alone, then the report over every corner.
+PATH_SOURCES := $(addprefix tcl/ervolt/paths/,timing.tcl stage.tcl path_deck.tcl correlation.tcl \
+	extrapolation.tcl) designs/add4.sdc $(RUN_SOURCES)
+mappings_of = abc $(if $(filter $(1)/FAx1,$(MEMBERS)),fa)
+mapped_of = build/map/$(SET)/$(1)/$(2)/$(if $(filter fa,$(3)),add4_fa,add4)
+define path_rules
+build/paths/$(SET)/$(1)/$(2)/$(3)/paths.tcl: $(call mapped_of,$(1),$(2),$(3)).proved \
+		build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib $(PATH_SOURCES)
+	$(ERVOLT) paths -set $(SET) -corner $(1) -flavour $(2) -mapping $(3)
+
+build/paths/$(SET)/$(1)/$(2)/$(3)/extrapolation.tcl: $(call mapped_of,$(1),$(2),$(3)).proved \
+		build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib $(PATH_SOURCES)
+	$(ERVOLT) extrapolation -liberty build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib \
+		-verilog $(call mapped_of,$(1),$(2),$(3)).v -top add4 -output $$@
+endef
+PATHS := $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),$(foreach mapping,$(call mappings_of,$(flavour)),\
+	$(addprefix build/paths/$(SET)/$(corner)/$(flavour)/$(mapping)/,paths.tcl extrapolation.tcl))))
+$(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),$(foreach mapping,$(call mappings_of,$(flavour)),\
+	$(eval $(call path_rules,$(corner),$(flavour),$(mapping))))))
+
+build/reports/paths-$(SET).md: $(PATHS) tcl/ervolt/paths/path_report.tcl
+	$(ERVOLT) paths-report $@ $(SET) $(ALL_CORNERS)
 
 # device sweeps, one ngspice session per flavour, and their study
 SWEEP_SOURCES := $(addprefix tcl/ervolt/,kit.tcl util.tcl ngspice.tcl cells/netlist.tcl cells/deck.tcl \

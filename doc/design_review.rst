@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T3 and T5 to T7 are cases 1 to 3 and 5 to 7 of a review of the work items after the third landing, whose case 4 comes with path correlation. Rows G1 to G7 were found while the grid study was built, and rows S1 to S4 while supply scaling and the interpolated corners were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T7 are cases 1 to 7 of a review of the work items after the third landing. Rows G1 to G7 were found while the grid study was built, rows S1 to S4 while supply scaling and the interpolated corners were built, and rows P1 to P5 while path correlation was built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 5
      - CI's sample has no FAx1, but the plan mapped the adder with FAx1 at every corner.
      - high
-     - CI maps with ABC only, and the FAx1 mapping runs with the full set. Not built yet.
-     - Pending (path correlation).
+     - CI maps with ABC only. The full set is also mapped with FAx1: Yosys finds the full adders with ``extract_fa`` and ``designs/fa_map.v`` places FAx1 with an inverter on each output, and that netlist is proved equal to the RTL as the ABC one is.
+     - ``tests/mapping.test`` (mapping-3.1 to 3.7: the FAx1 mapping onto a test library, a library without the cell, a design with no full adder, a garbled library, a missing design, a techmap that leaves the sum inverted), the path bench in CI (ABC) and the full-set run (both mappings, ``reports/paths.md``).
    * - 6
      - write_path_spice cannot read the nested ``x_PM_`` calls of the kit cells. OpenSTA 3.1.0 gives error 1605 with nonsense subcircuit names, or aborts where a call is followed by a blank line (NAND3xp33 R).
      - high
@@ -45,8 +45,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 7
      - INVx1 to AOI22xp5, 20 ps in, 2 fF out: STA gives 35.3 ps and the written deck 11.4 ps, because write_path_spice adds no port load and ties side inputs to the fastest state.
      - high
-     - Add each port's ``set_load`` capacitor and set each stage's side inputs to the state of the arc that STA used. Not built yet.
-     - Pending (path correlation).
+     - Add each port's ``set_load`` capacitor and set each stage's side inputs to the state of the arc that STA used: the only state that gives the path's edges, or that of the slowest ``when`` arc of those edges at the stage's slew and load, which the default arc holds there.
+     - ``tests/correlation.test`` (correlation-6.1: INVx1 to NAND3xp33 C against a deck written from scratch, 35.61 against 35.61 ps, and 17.84 ps without the port load; correlation-6.5: INVx1 to AOI22xp5 A1, where the state chosen is the slowest of three decks from scratch and the first cube is the fastest, 29.05 against 34.87 ps), and the path bench ``paths`` in every ``signoff run``.
    * - 8
      - One τ ratio per entry predicts INVx1 R cell_fall at 320 ps and 0.72 fF at 44.0 ps for 0.60 V against 57.6 ps direct, so a third of a healthy cell's entries become findings.
      - medium
@@ -55,8 +55,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 9
      - FAx1 CI to SN at 0.70 V is 42 ps with CON open and 49 ps with one INVx1 input on CON, which NLDM cannot express.
      - medium
-     - The other output carries the same load as the timed output at every grid point, as the primary decks of ``signoff``'s arcs check load it (``arcs1-*.sp`` put the index load on CON and SN alike). That check also runs the other output at 0 or 0.72 fF and accepts the range. Path decks keep the real side-output loads (not built yet).
-     - ``tests/cells.test`` (cells-4.1: FAx1 SL CI to SN rise at 40 ps and 2.88 fF, 54.40 ps in Ervolt's deck and in ``signoff``'s; cells-4.2: 33.20 ps with CON open), and the full-set ``signoff`` run. The path part is pending (path correlation).
+     - The other output carries the same load as the timed output at every grid point, as the primary decks of ``signoff``'s arcs check load it (``arcs1-*.sp`` put the index load on CON and SN alike). That check also runs the other output at 0 or 0.72 fF and accepts the range. ``write_path_spice`` leaves a side output open, so the path deck puts STA's capacitance of its net on it, and the FAx1 stages' errors are listed.
+     - ``tests/cells.test`` (cells-4.1: FAx1 SL CI to SN rise at 40 ps and 2.88 fF, 54.40 ps in Ervolt's deck and in ``signoff``'s; cells-4.2: 33.20 ps with CON open), ``tests/correlation.test`` (correlation-5.1: the side-output capacitor), and the full set's FAx1 paths (``reports/paths.md``).
    * - 10
      - The budgets of the first plan put CI past 60 minutes on two cores.
      - high
@@ -100,8 +100,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R1
      - XNOR2xp5: a ``non_unate`` default arc holds the slower of A rising with B high and A falling with B low, so a path timed with it matches no real transition, and no side state reproduces the STA delay.
      - high
-     - Write one default arc per sense, each holding entry by entry the slowest side state of that sense. Path decks choose side states only from those that give the path's edges (not built yet).
-     - ``tests/arcs.test`` (XNOR2xp5 and FAx1 SN give one positive and one negative default).
+     - Write one default arc per sense, each holding entry by entry the slowest side state of that sense. Path decks choose side states only from those that give the path's edges.
+     - ``tests/arcs.test`` (XNOR2xp5 and FAx1 SN give one positive and one negative default), ``tests/correlation.test`` (correlation-3.1 to 3.6: the choice among states in both orders of their delays, and its failures; correlation-6.4: XNOR2xp5 A with B high, where the deck of the first cube makes the other edge).
    * - R2
      - If the Id gate is scored against the model's channel current, a fit that matches the channel current exactly still misses the drain current by 0.056 decades at Vgs 0.01 V and Vds 0.49 V, where GIDL is 12 % of it, and the gate passes.
      - high
@@ -187,6 +187,11 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - medium
      - Grids are kept per cell and flavour. The plan writes one spec file per job and rewrites it only when its content changes, and each job depends on its own spec file, the netlist and the run sources, so a new index reruns only its arc's side states. The study has a make target per supply, so a session can stop and resume.
      - ``tests/jobs.test`` (jobs-3.1: the rules; jobs-3.1b: a spec file written again with the same content keeps its time), and the cost of each round in ``reports/grid-study.md``.
+   * - T4
+     - The hand-worked path INVx1 to NAND3xp33 C has one sensitising state, which is also the first cube that ``write_path_spice`` ties, so a build with no side-state correction passes it.
+     - medium
+     - The path tests add INVx1 to XNOR2xp5 A with B low (A rising, Y falling) and INVx1 to AOI22xp5 A1, each against a deck written from scratch. ``write_path_spice`` ties a side input that the cube leaves free to ground, and XNOR2xp5's cube for A leaves B free, so the B-low case makes the path's edge with no correction. The case with B high, where the deck of the first cube makes the other edge, is tested as well.
+     - ``tests/correlation.test`` (correlation-6.1 to 6.5).
    * - T5
      - The grid study ran each centre in one transient for both edges, so a centre's second edge inherits charge while its corners start from DC: FAx1 R SN rise at 60 ps and 1.08 fF reads 30.28 ps after the first edge and 31.72 ps from DC, 4.5 % apart, past the 4 % trigger on its own.
      - high
@@ -257,3 +262,28 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - high
      - Every entry is blended from the same place in both neighbours' tables, and a table whose index differs between them fails.
      - ``tests/supply.test`` (supply-4.3: the blended table keeps both neighbours' index; supply-4.5: another index fails).
+   * - P1
+     - ``write_path_spice`` writes measure statements for HSPICE only, so an ngspice deck measures nothing, and its ``.print tran`` of every path node puts every time point in the log.
+     - medium
+     - The corrections drop ``.print`` and run the transient in a ``.control`` block that measures the path's delay and every gate's delay, slew and output levels. A run fails unless every gate's output moves from rail to rail in the direction that STA timed.
+     - ``tests/correlation.test`` (correlation-5.1 and 5.2: the measures and their edges; correlation-6.4: a deck that makes the other edge fails).
+   * - P2
+     - ``report_dcalc`` prints no ``when``, so two arcs of one pin pair and one pair of edges, a ``when`` arc and a default, cannot be told apart from its text.
+     - medium
+     - The arc sets come from OpenSTA's timing edges, which list them in the order that ``report_dcalc`` prints them. Each arc's delay must equal ``report_dcalc``'s within 0.001 ps, and a stage's delay on the path must equal its slowest arc's, or the run fails.
+     - ``tests/correlation.test`` (correlation-1.1 to 1.6: the reader of ``report_dcalc`` and its failures), and every path run.
+   * - P3
+     - ``write_path_spice`` asks for a step of 0.1 ps, and the 11-gate path from a[0] to s[3] of the sample's R adder took 16.3 s, so five corners and three flavours in ``make`` and again in ``signoff`` would cost several CPU minutes a landing.
+     - low
+     - The run's largest step is 0.5 ps, which took 3.8 s on that path and moved its delay by 0.045 ps (0.03 %), against a bound of 10 %.
+     - the step comparison on that deck (a short run of it at 0.1, 0.5, 1 and 2 ps), named in ``tcl/ervolt/paths/path_deck.tcl``.
+   * - P4
+     - Pin capacitance was the charge of the input's whole swing, the Miller charge of the cell's output included. A receiver draws that charge after its driver's delay is over, so STA timed the sample's L adder at 0.70 V 10.6 % slow against its path decks (NAND2xp5 L into an INVx1 and a NAND2xp5 B input: 12.40 ps into their 1.173 fF, 10.66 ps with the receivers in place), past the specification's 10 %.
+     - high
+     - Pin capacitance is the charge drawn until the cell's own output crosses its delay threshold, at the first grid point. That is 0.84 to 0.95 of the whole swing's charge on INVx1, NAND2xp5 and BUFx8, inside the factor of 1.35 that ``signoff`` holds capacitance to.
+     - ``tests/simulate.test`` (simulate-3.2b: the behavioural inverter against a hand calculation, 0.587 against 0.58 of its input capacitance), ``tests/measure.test`` and ``tests/deck.test`` (the new measure), ``signoff``'s capacitance items, and the path bench.
+   * - P5
+     - STA's slew at a pin is the largest over every arc that reaches it, not the slew that the path carries (R adder at 0.70 V: 15.29 ps at one NAND2xp5 input where the path's own edge has 11.09 ps), so graph-based timing reads a gate slower than its path deck.
+     - medium
+     - None. It is how OpenSTA times, and the report gives every gate's delay from STA, from the path deck and alone, so the share of each effect can be read.
+     - ``reports/paths.md``.

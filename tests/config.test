@@ -21,8 +21,8 @@ test config-1.2 {the kit table holds the corners of the locked limits, in order}
     expr {[llength $corners] == 5 && [string map {.70 .7 .60 .6} $corners] eq [string map {.70 .7 .60 .6} $kit]}
 } -result 1
 
-test config-1.3 {the configuration includes the locked limits, the locked device limits and the chosen cell set} -body {
-    regexp {include = \["signoff/ervolt.limits.toml", "signoff/ervolt.devices.limits.toml", "signoff/cells-\$set.toml"\]} \
+test config-1.3 {the configuration includes the locked limits, the locked device and path limits and the chosen cell set} -body {
+    regexp {include = \["signoff/ervolt.limits.toml", "signoff/ervolt.devices.limits.toml", "signoff/ervolt.paths.limits.toml", "signoff/cells-\$set.toml"\]} \
         [::config_test::text ervolt.toml]
 } -result 1
 

@@ -302,9 +302,9 @@ test deck-5.9 {each point sets its ramp and load, resets, then runs its tran} -b
     }
 } -result {{alterparam alterparam reset tran} {alterparam alterparam reset tran} {alterparam alterparam reset tran}}
 
-test deck-5.10 {the judge's measures are the output's levels, crossings and two charges} -body {
+test deck-5.10 {the judge's measures are the output's levels, crossings and three charges} -body {
     ::ervolt::deck::measure_names
-} -result {v0 v1 m l u e q}
+} -result {v0 v1 m l u e q c}
 
 test deck-5.11 {each point measures every name the judge reads once} -body {
     set text [::deck_test::arc fall]
@@ -313,16 +313,17 @@ test deck-5.11 {each point measures every name the judge reads once} -body {
         set lines [::deck_test::block $text $label]
         lmap name $names {llength [::deck_test::lines_matching $lines "^meas tran ${label}_$name "]}
     }
-} -result {{1 1 1 1 1 1 1 1 1} {1 1 1 1 1 1 1 1 1} {1 1 1 1 1 1 1 1 1}}
+} -result {{1 1 1 1 1 1 1 1 1 1} {1 1 1 1 1 1 1 1 1 1} {1 1 1 1 1 1 1 1 1 1}}
 
 test deck-5.12 {crossings, settling and charges are taken at the thresholds and times of the point} -body {
     # p0_1: the window ends at 10 + 163.85 = 173.85 ps
     set lines [::deck_test::block [::deck_test::arc] p0_1]
-    lmap line [::deck_test::lines_matching $lines {_(v0|v1|m|l|u|e|q) }] {lrange $line 2 end}
+    lmap line [::deck_test::lines_matching $lines {_(v0|v1|m|l|u|e|q|c) }] {lrange $line 2 end}
 } -result {{p0_1_v0 find v(y) at=1e-11} {p0_1_v1 find v(y) at=1.7385e-10}\
     {p0_1_m when v(y)=0.35 cross=LAST td=1e-11} {p0_1_l when v(y)=0.07 cross=LAST td=1e-11}\
     {p0_1_u when v(y)=0.63 cross=LAST td=1e-11} {p0_1_e find v(qsupply) at=1.7385e-10}\
-    {p0_1_q find v(qinput) at=1.7385e-10}}
+    {p0_1_q find v(qinput) at=1.7385e-10}\
+    {p0_1_c find v(qinput) when v(y)=0.35 cross=LAST td=1e-11}}
 
 test deck-5.12b {a glitch past the 90 % threshold ahead of the edge does not start the transition} -body {
     # y dips to 0.6 V at 20 ps and returns by 30 ps, then falls linearly from

@@ -15,15 +15,17 @@ namespace eval ::measure_test {
     # 20 ps and 2.88 fF: ramp 25 ps, window 25 + 215.2 ps, step 0.06 * 215.2 / 50 ps
     variable point {label p0_0 slew 20 load 2.88 ramp 25e-12 window 240.2e-12 step 0.25824e-12}
 
-    # measures of that point as ngspice printed them in the case logs of each input edge
+    # measures of that point as ngspice printed them in the case logs of each
+    # input edge; the charge to the output's crossing (c), which those logs
+    # predate, from a run of the present deck at the same point
     variable values {
         rise {
             v0 6.999999e-01 v1 1.081188e-07 m 4.064533e-11 l 5.380450e-11 u 3.117380e-11
-            e 6.893345e-02 q -4.305674e-01
+            e 6.893345e-02 q -4.305674e-01 c -3.677296e-01
         }
         fall {
             v0 1.081187e-07 v1 6.999999e-01 m 4.288983e-11 l 3.188390e-11 u 6.052281e-11
-            e -2.361257e+00 q 4.304980e-01
+            e -2.361257e+00 q 4.304980e-01 c 3.661587e-01
         }
     }
 
@@ -36,7 +38,7 @@ namespace eval ::measure_test {
     # its measures at the same point from the second-output case log
     variable adder_values {
         v0 6.999995e-01 v1 2.679426e-04 m 5.442737e-11 l 8.488268e-11 u 3.461726e-11
-        e -2.266267e+00 q -1.171027e+00 o0_sn 4.298396e-07 o1_sn 6.997219e-01
+        e -2.266267e+00 q -1.171027e+00 c -1.170840e+00 o0_sn 4.298396e-07 o1_sn 6.997219e-01
     }
 }
 
@@ -117,14 +119,14 @@ test measure-1.1 {a good log gives every measure of both points} -body {
 
 test measure-1.2 {the first point of each edge's log holds the values judged below} -body {
     lmap {edge name} {rise ngspice_two_points.out fall ngspice_input_fall.out} {
-        ::measure_test::close [dict get $::measure_test::values $edge] \
+        ::measure_test::close [dict remove [dict get $::measure_test::values $edge] c] \
             [dict get [::measure_test::case_points $name] p0_0 values]
     }
 } -result {1 1}
 
 test measure-1.3 {the log of a cell with a second output holds its levels} -body {
     set points [::measure_test::case_points ngspice_second_output.out]
-    list [::measure_test::close $::measure_test::adder_values [dict get $points p0_0 values]] \
+    list [::measure_test::close [dict remove $::measure_test::adder_values c] [dict get $points p0_0 values]] \
         [dict get $points p0_0 problems]
 } -result {1 {}}
 

@@ -268,6 +268,21 @@ test simulate-3.2 {input charge over VDD is the input capacitance, drawn on the 
     list [expr {$rising / $capacitance}] [expr {$falling / $capacitance}]
 } -match near -result {{1 0.01} {-1 0.01}}
 
+# The output (1 kohm into 2.88 fF) crosses 50 % RC ln 2 = 2.0 ps after the
+# drive switches at the input's 50 %, when the 25 ps ramp has moved 8 % more,
+# so the charge to the output's crossing is about 0.58 of the full charge.
+test simulate-3.2b {the charge to the output's crossing over VDD is the capacitance times the input's share then} -body {
+    set spec [::simulate_test::behavioural_spec]
+    set results [::ervolt::characterise::run_state $spec {20} {2.88} \
+        [::simulate_test::folder runs behavioural_switch]]
+    set vdd [dict get $spec vdd]
+    set rising [expr {[dict get $results p0_0 fall switch_charge] / $vdd / $::simulate_test::capacitance}]
+    set falling [expr {-[dict get $results p0_0 rise switch_charge] / $vdd / $::simulate_test::capacitance}]
+    ::simulate_test::note "charge to the output's crossing over VDD and C: [format %.4f $rising] rising,\
+        [format %.4f $falling] falling, hand 0.58"
+    list [expr {abs($rising - 0.58) < 0.04}] [expr {abs($falling - 0.58) < 0.04}]
+} -result {1 1}
+
 test simulate-3.3 {supply energy of each edge is the leakage power over the window} -body {
     # the behavioural drive takes no current from VDD, so only the resistor draws on it
     set spec [::simulate_test::behavioural_spec]

@@ -38,6 +38,11 @@ namespace eval ::ervolt {
         grid-check  {{CELL FLAVOUR CORNER REPORT_JSON} ::ervolt::grid_study::command_check}
         grid-refine {{SET CORNER...} ::ervolt::grid_study::command_refine}
         grid-report {{OUTPUT_MD SET CORNER...} ::ervolt::grid_study::command_report}
+        extrapolation {{-liberty LIB -verilog V -top TOP ?-sdc SDC? ?-output FILE?} ::ervolt::extrapolation::command}
+        paths       {{-set S -corner C -flavour F -mapping abc|fa ?-output DIR? ?-arcs 1|0?}
+                     ::ervolt::correlation::command}
+        path-bench  {{SET} ::ervolt::correlation::bench}
+        paths-report {{OUTPUT_MD SET CORNER...} ::ervolt::path_report::command}
     }
 }
 
@@ -84,11 +89,16 @@ proc ::ervolt::command_step_report {output corner flavour args} {
     }
 }
 
+# Map the adder with one library, and again onto FAx1 where the set holds it
+# in that flavour.
 proc ::ervolt::command_map {flavour corner set} {
-    set name ervolt_${flavour}_$corner
-    ::ervolt::mapping::map [file join $::ervolt::root designs add4.v] add4 \
-        [::ervolt::util::build_dir lib $set $corner $name.lib] \
-        [::ervolt::util::build_dir map $set $corner $flavour]
+    set design [file join $::ervolt::root designs add4.v]
+    set liberty [::ervolt::util::build_dir lib $set $corner ervolt_${flavour}_$corner.lib]
+    set folder [::ervolt::util::build_dir map $set $corner $flavour]
+    ::ervolt::mapping::map $design add4 $liberty $folder
+    if {"FAx1" in [::ervolt::kit::set_cells $set $flavour]} {
+        ::ervolt::mapping::map_fa $design add4 $liberty $folder [::ervolt::kit::cell_name FAx1 $flavour]
+    }
 }
 
 proc ::ervolt::command_report {input output set args} {

@@ -102,7 +102,8 @@ proc ::ervolt::characterise::judge_point {values problems spec point edge} {
     return [dict create status ok direction [expr {$rises ? "rise" : "fall"}] \
         delay $delay transition $transition \
         supply_energy [expr {-$vdd * $unit * [dict get $values e]}] \
-        input_charge [expr {-$unit * [dict get $values q]}] load_charges $charges \
+        input_charge [expr {-$unit * [dict get $values q]}] \
+        switch_charge [expr {-$unit * [dict get $values c]}] load_charges $charges \
         window [dict get $point window]]
 }
 

@@ -156,6 +156,7 @@ proc ::ervolt::deck::point_lines {label point spec} {
     lappend lines "meas tran ${prefix}u when v($output)=[format %.6g $upper] cross=LAST td=$td"
     lappend lines "meas tran ${prefix}e find v(qsupply) at=[seconds $last]"
     lappend lines "meas tran ${prefix}q find v(qinput) at=[seconds $last]"
+    lappend lines "meas tran ${prefix}c find v(qinput) when v($output)=[format %.6g $middle] cross=LAST td=$td"
 
     # other outputs, which must settle too
     foreach pin [dict keys [dict get $spec other_after]] {
@@ -168,7 +169,7 @@ proc ::ervolt::deck::point_lines {label point spec} {
 }
 
 proc ::ervolt::deck::measure_names {} {
-    return {v0 v1 m l u e q}
+    return {v0 v1 m l u e q c}
 }
 
 # Arc deck: one session over the given points of one arc, side state and

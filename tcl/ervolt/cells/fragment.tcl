@@ -79,13 +79,18 @@ proc ::ervolt::fragment::energy_tables {plan arc spec results leakage} {
     return $tables
 }
 
-# Input charge of one side state at the first grid point, by input edge.
+# Input charge of one side state at the first grid point, by input edge:
+# the charge drawn until the cell's output crosses its delay threshold. A
+# receiver draws the rest, the Miller charge of its output's swing, after its
+# driver's delay is over: a NAND2xp5 L driving its two receivers at 0.70 V
+# reached 50 % in 10.66 ps, as into 0.84 fF, where the full charges of their
+# pins add to 1.173 fF and give 12.40 ps.
 proc ::ervolt::fragment::input_charges {spec results} {
     set positive [expr {![dict get $spec output_start]}]
     set charges {}
     foreach direction {rise fall} {
         set input_rises [expr {($direction eq "rise") == $positive}]
-        set charge [dict get $results p0_0 $direction input_charge]
+        set charge [dict get $results p0_0 $direction switch_charge]
         dict set charges [expr {$input_rises ? "rise" : "fall"}] [expr {abs($charge)}]
     }
     return $charges

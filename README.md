@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys, proves the mapped netlist equal to the RTL, and prints the run counts of the set. It also sweeps the devices of each flavour, writes their study, and fits them (see Device sweeps and Device fits). `make test` runs the tcltest suites and ends with a line `N passed, N failed`. On its first run it makes the Python environment of the numerics references in `build/venv` from `tests/requirements.txt`, which needs PyPI. To sign the libraries off, run the sign-off command on what `make` has just built, and summarise its report:
+`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys, proves the mapped netlist equal to the RTL, compares the adder's three worst paths in OpenSTA with ngspice (see Path correlation), and prints the run counts of the set. It also sweeps the devices of each flavour, writes their study, and fits them (see Device sweeps and Device fits). `make test` runs the tcltest suites and ends with a line `N passed, N failed`. On its first run it makes the Python environment of the numerics references in `build/venv` from `tests/requirements.txt`, which needs PyPI. To sign the libraries off, run the sign-off command on what `make` has just built, and summarise its report:
 
 ```
 signoff run signoff/ervolt.toml
@@ -38,7 +38,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | gnuplot | draws the error histograms of the findings |
 | Python 3 with venv | the numerics references of the tests (numpy and scikit-learn, pinned in `tests/requirements.txt`) |
 
-`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `.ci/run` installs the Debian packages that CI uses, then runs `make test` (which makes the Python environment), `make`, `signoff run signoff/ervolt.toml` and `make findings`, prints the device sweep study and fit report, the sign-off summary, the findings and the pending list, and fails if that list holds an accuracy check or misses a corner with no library.
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `.ci/run` installs the Debian packages that CI uses, then runs `make test` (which makes the Python environment), `make`, `signoff run signoff/ervolt.toml` and `make findings`, prints the device sweep study and fit report, the path correlation report, the sign-off summary, the findings and the pending list, and fails if that list holds an accuracy check or misses a corner with no library.
 
 ## Cells, flavours and corners
 
@@ -92,7 +92,7 @@ Each job depends on its own spec file, on the prepared netlist and on the source
 4. **Decks.** One ngspice session runs one edge of the active input for one arc and side state over the whole grid (`templates/arc.sp`), so a side state takes two sessions, one with the input rising and one with it falling. Every point's transient starts from the DC operating point of the input state before its edge, so no edge inherits the charge that another edge left on internal nodes. The side inputs are tied to the rails, the active input is a straight ramp whose 10 to 90 % time is the index slew, and the output carries the index load. A second output (FAx1) carries the same load as the timed output at every grid point, because that is how the decks of `signoff`'s arcs check load it. That check also runs the other output at 0 and at 0.72 fF and accepts the range between. The SN delay of FAx1 depends strongly on the load on CON (CI to SN of FAx1 SL at 40 ps and 2.88 fF: 54.4 ps with CON loaded, 33.2 ps with CON open), which NLDM cannot express, so these tables are the pessimistic end. The window of an edge starts from the settling time of a weak cell, 100 ps plus 40 ps/fF, taken at the load's share of the largest load of the cell's own index, because the kit sizes that index to the cell's drive (BUFx8 runs to 368.64 fF).
 5. **Time step.** The largest step of a transient follows its output edge. The edge's 10 to 90 % time is first taken as a tenth of the larger of the settling estimate and the ramp, and the step is a 50th of that. An edge that ends with fewer than 40 steps on its output transition is run again at a 50th of the transition it measured, at most twice. The ramp is drawn with eight corners inside it, and ngspice restarts with a short step at each corner, so the input stays resolved however long the largest step is. The decks set `chgtol=1e-17`, because ngspice's default charge tolerance of 1e-14 C is more than a cell's internal node holds, so its truncation-error control never shortened a step. At 1e-17 C it does, where an internal stage switches inside a long output edge (XNOR2xp5 R, A to rising Y with B high at 5 ps and 23.04 fF: delay 0.162 ps from the fine step at the default, 0.047 ps at 1e-17 C). A fast ramp into a large load therefore no longer pays for thousands of steps over a slow output edge, and a slow ramp into a light load gets the steps that its fast output edge needs. `make step-check SET=full` checks the choice against a fixed step of a quarter of the old step of a 25th of the ramp (a 100th of the ramp, 0.0125 to 0.5 ps), at the four corner points and the centre of every side state of one flavour (see Figures).
 6. **Measures.** Delay runs from 50 % of the input to 50 % of the output, and transition from 10 % to 90 % of the output. Each output threshold is taken at the output's last crossing of it, on the edge that settles. With a fast CI ramp, FAx1's SN dips before its edge (R at 0.70 V, CI falling at 5 ps into 0.72 fF: to 0.608 V, 87 % of the supply, 7 ps after the ramp), and a first crossing of the 90 % threshold at the dip made the transition 46.5 ps where the edge itself takes 21.8 ps. The first-crossing transition jumped wherever the dip's depth passed the threshold (21.8 ps at 10 ps), so no index could interpolate it: the grid study found FAx1 CI to SN transitions 1.6 to 8.5 times the bound at the centres of the first cell of the grid. `signoff`'s range at those points runs from the one reading to the other (21.9 to 46.6 ps). The charge drawn from the supply and from the input since the ramp started is integrated in the deck by a capacitor (`csupply`, `cinput`), with the circuit's own integration method. A trapezoid over the supply current at the simulator's time points misses the charge stored in the cell by an amount that grows with the step (AOI22xp5 R, A1 to rising Y at 5 ps and 23.04 fF: internal energy -1.4 % at a 2.3 ps step), while the capacitor keeps it to within 0.01 % at the same step.
-7. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`), with `abstol` at 1e-15 A because the currents are a few pA. Pin capacitance is the charge drawn from the input source over one swing, divided by the supply. The largest value over the pin's side states is written, for rise and fall. Internal energy is the supply energy of an edge less the energy of the charge drawn into the load of every output that rises in it (its capacitance times its measured swing, times the supply), and less the leakage over the window.
+7. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`), with `abstol` at 1e-15 A because the currents are a few pA. Pin capacitance is the charge drawn from the input source from the start of the ramp until the cell's output crosses its delay threshold, at the first grid point, divided by the supply. The largest value over the pin's side states is written, for rise and fall. The charge that an input draws after its cell has switched is the Miller charge of the output's swing, and it comes after the driver's delay is over. With the whole swing's charge, as the kit's libraries write it, a NAND2xp5 L driving its two receivers at 0.70 V (an INVx1 and a NAND2xp5 B input, 20 ps ramp) was timed at 12.40 ps into their 1.173 fF where ngspice gave 10.66 ps with the receivers in place, the delay of a lumped 0.84 fF, and STA read the sample's L adder 10.6 % slow. At the first grid point (5 ps into 0.72 fF, 5.76 fF for BUFx8) the charge to the output's crossing is 0.85 to 0.86 of the whole swing's for INVx1 A, 0.84 to 0.85 for NAND2xp5 B and 0.92 to 0.95 for BUFx8 A, in every flavour at 0.70 and 0.60 V (short decks of the prepared netlists), inside the factor of 1.35 to which `signoff` holds capacitance against the whole swing's charge. Internal energy is the supply energy of an edge less the energy of the charge drawn into the load of every output that rises in it (its capacitance times its measured swing, times the supply), and less the leakage over the window.
 8. **Library.** Each cell is written as a fragment under `build/cells/CORNER/FLAVOUR/`, and `bin/ervolt assemble` joins the fragments of a set under the header of the shipped Liberty, with only the supply changed. A cell that stands on the pending list as `ervolt:liberty:CELL/CORNER/present` is left out of that corner's library.
 
 Each side-state job prints, at its end, the grid points it had to produce, their edges (two a point: the input rises, the input falls) and the transients it ran, reruns after a doubled window or at a shorter step included. One transient measures one edge of a grid point from its own DC state, so the floor is 1.0 transient per edge. The fragment holds the cell's sums, and `bin/ervolt runs SET CORNER...` (or `make runs`) adds them up over a set, one row per corner.
@@ -300,6 +300,42 @@ After a library is written, `bin/ervolt map` has Yosys synthesise `designs/add4.
 
 ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` mapper aborts on a library with no buffer cell, and the sample set has none.
 
+Where the set holds FAx1 in the library's flavour, as the full set does, `bin/ervolt map` maps the adder a second time with its full adders on FAx1. After `synth`, Yosys finds the full adders with `extract_fa -fa` and replaces each with the flavour's FAx1 through `designs/fa_map.v`, which takes the cell name as `techmap -D FA_CELL=FAx1_ASAP7_75t_FLAVOUR`. FAx1 drives CON and SN inverted, so the techmap puts a generic inverter on each output, and ABC maps those and any other gate left onto the library as above. This mapping fails if the library has no FAx1 or the result holds none, and is proved equal to the RTL in the same way. It is written beside the ABC netlist as `add4_fa.v` and `add4_fa.stat`, with its stamp `add4_fa.proved`. The sample holds no FAx1 and gets the ABC mapping alone.
+
+## Path correlation
+
+`make` times the mapped adder with every library of the set and compares its three worst paths with ngspice. OpenSTA reads the library and the mapped netlist with the constraints of `designs/add4.sdc`: a 20 ps input transition on every input, 2 fF on every output and no wire parasitics, because the cells have no placement. The three worst paths are the worst path to each of the three endpoints of the largest arrival. With the sample set the adder is mapped by ABC only. With the full set it is also mapped with FAx1 (see Mapping check), and both netlists are timed.
+
+For each path, `write_path_spice` writes a deck from the prepared flat netlists and the kit's model file. The deck is corrected before ngspice runs, because `write_path_spice` leaves out what the timed path depends on:
+
+| Correction | Why |
+|---|---|
+| each gate's side inputs are set to the side state of the arc that STA used | `write_path_spice` ties them from the first cube of the function, and a side input that the cube leaves free goes to ground. That can be the fastest state (AOI22xp5 A1) or give the other edge (XNOR2xp5 A with B high). |
+| a capacitor of the port's `set_load` on every output port | `write_path_spice` loads no port |
+| a capacitor of STA's capacitance on every side output of a gate (CON of FAx1 when SN is timed, and the other way round) | `write_path_spice` leaves side outputs open, while STA's tables carry a load on them |
+| `.temp` of the corner, and the decks' options (`klu`, `method=gear`, `chgtol=1e-17`) | the deck sets no temperature, and ngspice's default is 27 C |
+| the transient in a `.control` block, with the path's delay and each gate's delay, slew and output levels as measures, and no `.print` | `write_path_spice` writes measures only for HSPICE, and `.print` would put every time point in the log |
+
+The side state is chosen among the states of the arc that give the path's input and output edges. Where only one state does (INVx1, NAND2xp5, NAND3xp33, XNOR2xp5), it is that one. Where several do, STA timed the gate with the default arc of that sense, which holds the slowest state entry by entry, so the state is that of the `when` arc with the largest delay at the gate's slew and load. The run takes 1.25 times the stop time that `write_path_spice` writes, at a largest step of 0.5 ps, and fails unless every gate's output moves from rail to rail in the direction that STA timed it.
+
+The path error is STA's arrival less ngspice's path delay, as a share of ngspice's, and the specification bounds it at 10 % over the three paths of every flavour and corner. `signoff` holds it to that bound through the bench `paths` (`bin/ervolt path-bench SET`), whose limit is in the locked `signoff/ervolt.paths.limits.toml`. At each corner the bench times every flavour and mapping of the set in its own `sta`, writes and runs the corrected decks in its own `$SIGNOFF_DIR`, and prints `worst_path_pct`, the largest magnitude of the path errors.
+
+Each gate of the three paths is also run alone in ngspice with the deck of its table (`templates/arc.sp`), at the slew and load that `report_dcalc` looked up and in the side state chosen, and `report_dcalc`'s delay and slew are compared with that run. This arc error is what the table and its interpolation cost. The difference between a gate's delay in the path deck and alone is what NLDM leaves out: the real input waveform, the real receivers in place of their pin capacitance, and the slew that STA merges at a pin from every arc that reaches it.
+
+`bin/ervolt paths -set S -corner C -flavour F -mapping abc|fa` runs one library and mapping and writes `build/paths/S/C/F/MAPPING/paths.tcl`, and `bin/ervolt paths-report` writes `build/reports/paths-SET.md` from all of them.
+
+## Extrapolation report
+
+OpenSTA reads a table beyond its index without a warning. When a stage's input slew or load lies below the first or above the last index value, the delay and slew come from extrapolating the end interval, which the characterisation never simulated. `bin/ervolt extrapolation` lists those arcs for a netlist that you time with a library:
+
+```
+bin/ervolt extrapolation -liberty lib/ervolt_R_tt0p70.lib -verilog build/map/sample/tt0p70/R/add4.v -top add4
+```
+
+The command loads the design in OpenSTA with `designs/add4.sdc` (20 ps on each input, 2 fF on each output and a max-delay constraint) unless you give another file with `-sdc`. For every arc of every instance it takes the input slew and load at which OpenSTA looked the tables up, as `report_dcalc` prints them, and compares them with the index of that arc's tables in the Liberty file itself. It prints one line for each arc outside the index, naming the axis, the end it passes, and the distance past it in ps or fF and as a share of that end, and ends with a line such as `4 of 186 arcs extrapolated`. With `-output FILE.tcl` it also writes the entries as a Tcl dictionary, and with `-output FILE.csv` as a CSV. A value equal to an end of the index counts as inside. OpenSTA keeps slews and loads in single precision, so a load that you set to 46.08 fF reads back as 46.080002 fF, and a value within a millionth of an end is taken as on it.
+
+On the adder mapped with the committed R library at 0.70 V, 4 of 186 arcs lie outside. They are the arcs of the two INVx1 instances that drive a single NAND2xp5 input, whose loads of 0.478 and 0.489 fF lie a third below the first load index value of 0.72 fF. Every instance must be a cell of the library that you name, and only combinational arcs are read, so a sequential cell fails the command. A missing file, an unknown or repeated option, or a top that the netlist lacks also fails it.
+
 ## Outputs
 
 | Path | Contents |
@@ -316,6 +352,9 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `reports/scaling-findings.md` | the committed scaling report of the full set |
 | `build/runs/CORNER/CELL/ARC/STATE/input_EDGE/` | the deck and ngspice log of each session, one per input edge, with reruns in `retryN/` |
 | `build/map/SET/CORNER/FLAVOUR/add4.v`, `add4.proved` | the mapped adder with its Yosys logs, and a stamp written only after the proof |
+| `build/map/SET/CORNER/FLAVOUR/add4_fa.v`, `add4_fa.proved` | the adder mapped with its full adders on FAx1, and its stamp, where the set holds FAx1 in the flavour |
+| `build/paths/SET/CORNER/FLAVOUR/MAPPING/paths.tcl`, `pathN/`, `stages/` | the path correlation of one library and mapping: each path's stages with STA's, the path deck's and the lone run's figures, the corrected decks with their logs, and the lone runs of the gates, written by `bin/ervolt paths` |
+| `build/reports/paths-SET.md`, `reports/paths.md` | the path correlation report of a set, written by `bin/ervolt paths-report`, and the committed report of the full set |
 | `build/signoff/ervolt/report.json` | the sign-off report |
 | `build/reports/signoff-SET.md` | the summary of the last sign-off run, written by `make report` |
 | `build/cells/CORNER/FLAVOUR/CELL/ARC.STATE.step.tcl`, `build/reports/step-check-CORNER-FLAVOUR.md` | the step check of one side state, and the report over the cells, written by `make step-check` |
@@ -352,7 +391,11 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 | `bin/ervolt grid-refine SET CORNER...` | add the midpoints that the checks at the given corners ask for, one round, and fail on an arc that still misses after the last round and is not on the pending list |
 | `bin/ervolt grid-report OUTPUT SET CORNER...` | write the grid study's report |
 | `bin/ervolt assemble FLAVOUR CORNER SET` | write one library from its fragments |
-| `bin/ervolt map FLAVOUR CORNER SET` | map the adder with one library and prove it equal to the RTL |
+| `bin/ervolt map FLAVOUR CORNER SET` | map the adder with one library and prove it equal to the RTL, and map it again onto FAx1 where the set holds FAx1 in that flavour |
+| `bin/ervolt extrapolation -liberty LIB -verilog V -top TOP ?-sdc SDC? ?-output FILE?` | list the arcs of a netlist whose input slew or load in OpenSTA lies outside the index of their tables, and write them to a `.tcl` or `.csv` file |
+| `bin/ervolt paths -set S -corner C -flavour F -mapping abc\|fa ?-output DIR? ?-arcs 1\|0?` | time one mapped adder, run its three worst paths in corrected `write_path_spice` decks and, unless `-arcs 0`, each of their gates alone, and write `paths.tcl` (default folder `build/paths/S/C/F/MAPPING/`) |
+| `bin/ervolt path-bench SET` | the path bench that `signoff` runs at each corner, in `$SIGNOFF_DIR`, printing `worst_path_pct` |
+| `bin/ervolt paths-report OUTPUT SET CORNER...` | write the path correlation report of a set from the runs of `bin/ervolt paths` |
 | `bin/ervolt report REPORT_JSON OUTPUT SET CORNER...` | summarise a sign-off report: the worst delay and slew error per flavour and per cell, the kit median, the faults and the run counts of the set |
 | `bin/ervolt runs SET CORNER...` | print the grid points and transients of a set's jobs |
 | `bin/ervolt findings ?-set SET? ?-corner CORNER? ?-reference CSV? ?-audit set\|kit? ?-output DIR? ?-report MD?` | write the findings against the shipped tables and the audit of the shipped Liberty from the last sign-off run (defaults: `-set sample -corner tt0p70 -audit set`, output in `build/reports/`) |
@@ -379,7 +422,7 @@ ABC runs its classic mapper (`strash; map; topo`), because its default `&nf` map
 
 ## Sign-off and the pending list
 
-`signoff/ervolt.toml` includes the locked limits, the locked device limits and the cell set (`signoff/cells-sample.toml` or `signoff/cells-full.toml`, chosen with `-D set=full`). `signoff` reads every library with OpenSTA and Yosys, checks the logic of each cell in ngspice, simulates each delay and slew table again on and between grid points against the 5 % or 2 ps bound, compares capacitance, leakage and energy roughly, and compares the tables with the kit's at tt0p70 against the 25 % median bound for plain netlists. Ervolt does not repeat these checks. `signoff` also runs the three device benches (see Device fits) and holds their nine figures to the device limits.
+`signoff/ervolt.toml` includes the locked limits, the locked device and path limits and the cell set (`signoff/cells-sample.toml` or `signoff/cells-full.toml`, chosen with `-D set=full`). `signoff` reads every library with OpenSTA and Yosys, checks the logic of each cell in ngspice, simulates each delay and slew table again on and between grid points against the 5 % or 2 ps bound, compares capacitance, leakage and energy roughly, and compares the tables with the kit's at tt0p70 against the 25 % median bound for plain netlists. Ervolt does not repeat these checks. `signoff` also runs the three device benches (see Device fits) and holds their nine figures to the device limits, and runs the path bench at every corner and holds its figure to the specification's 10 % (see Path correlation). The path figure is an accuracy check, so it never stands on the pending list.
 
 `signoff/pending` lists every figure not yet met and every part of the specification not yet built, each with its reason. Parts that `signoff` does not judge stand under the project's own keys (`build:`). Every corner of the locked limits now has libraries. `signoff` fails `ervolt:liberty:CORNER/present` only while nothing at all is judged at a corner, and the device benches, which no corner bears on, are judged at every corner, so a corner with no library would pass that item. `bin/ervolt pending` stands in: it fails when a corner of the locked limits has no library in `signoff/ervolt.toml` and no `build:corners:CORNER` row, whose reason must start with `tool:`. An accuracy check (`arcs`, `reference`, or a `spec` row) never stands on the list, and CI fails if one does. A cell whose model misses a bound is left out of the library of that corner and stands on the list as `ervolt:liberty:CELL/CORNER/present`, with its measured error, until it passes.
 
@@ -509,7 +552,7 @@ The Tcl coefficients agree with numpy's within 3.5e-13 of the largest, and both 
 | `tcl/ervolt/findings/` | findings against the shipped tables: findings, causes, findings_report, audit, flavour_order |
 | `tcl/ervolt/devices/` | device sweeps and fits: sweep, sweep_study, surface, fit, transfer (fusion of L and SL), model (the model files), gates, device_report, transfer_study (fusion against least squares), spice (the subcircuits), playback |
 | `tcl/ervolt/supply/` | supply scaling: scaling (τ, the prediction, its findings and the spot check) and library (libraries at any supply) |
-| `tcl/ervolt/paths/` | mapping of the adder |
+| `tcl/ervolt/paths/` | mapping of the adder, path timing in OpenSTA (timing), side states and lone runs of gates (stage), path deck corrections (path_deck), path correlation and its bench (correlation), its report (path_report), the extrapolation report (extrapolation) |
 | `templates/` | SPICE deck templates |
 | `signoff/` | sign-off configuration, cell sets, pending list |
 | `tests/` | tcltest suites, the numpy and scikit-learn references (`numerics_reference.py`, `requirements.txt`), `cases/` (own inputs), `fixtures/` (from elsewhere), `faults/` |
