@@ -143,7 +143,7 @@ test extrapolation-3.1 {an INVx1 driving one NAND3xp33 input lies below its load
 
     # pin A of NAND3xp33_ASAP7_75t_R in lib/ervolt_R_tt0p70.lib, read by hand;
     # OpenSTA loads a rising output with the rise capacitance
-    set capacitance {rise 0.508438 fall 0.508399}
+    set capacitance {rise 0.389894 fall 0.430155}
     set result [list [dict get $report summary]]
     foreach entry [dict get $report entries] {
         dict with entry {

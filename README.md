@@ -334,7 +334,7 @@ bin/ervolt extrapolation -liberty lib/ervolt_R_tt0p70.lib -verilog build/map/sam
 
 The command loads the design in OpenSTA with `designs/add4.sdc` (20 ps on each input, 2 fF on each output and a max-delay constraint) unless you give another file with `-sdc`. For every arc of every instance it takes the input slew and load at which OpenSTA looked the tables up, as `report_dcalc` prints them, and compares them with the index of that arc's tables in the Liberty file itself. It prints one line for each arc outside the index, naming the axis, the end it passes, and the distance past it in ps or fF and as a share of that end, and ends with a line such as `4 of 186 arcs extrapolated`. With `-output FILE.tcl` it also writes the entries as a Tcl dictionary, and with `-output FILE.csv` as a CSV. A value equal to an end of the index counts as inside. OpenSTA keeps slews and loads in single precision, so a load that you set to 46.08 fF reads back as 46.080002 fF, and a value within a millionth of an end is taken as on it.
 
-On the adder mapped with the committed R library at 0.70 V, 4 of 186 arcs lie outside. They are the arcs of the two INVx1 instances that drive a single NAND2xp5 input, whose loads of 0.478 and 0.489 fF lie a third below the first load index value of 0.72 fF. Every instance must be a cell of the library that you name, and only combinational arcs are read, so a sequential cell fails the command. A missing file, an unknown or repeated option, or a top that the netlist lacks also fails it.
+On the sample's R adder at 0.70 V (the library and netlist of `make` at commit b8402f4), 4 of 186 arcs lie outside. They are the arcs of the two INVx1 instances that drive a single NAND2xp5 input, whose loads of 0.405 fF (rising) and 0.435 fF (falling) lie 40 to 44 % below the first load index value of 0.72 fF. Every instance must be a cell of the library that you name, and only combinational arcs are read, so a sequential cell fails the command. A missing file, an unknown or repeated option, or a top that the netlist lacks also fails it.
 
 ## Outputs
 
