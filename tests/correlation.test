@@ -442,5 +442,29 @@ test correlation-6.5 {INVx1 to AOI22xp5 A1: the state chosen is the slowest of a
         first_cube_faster [expr {$first_cube < [dict get $timed corrected] - 0.2}]
 } -result {chosen_is_slowest 1 agrees 1 first_cube_faster 1}
 
+# A gate alone at a grid point must give its table's entry, since the lone
+# run and the characterisation share one deck; the committed library holds
+# INVx1 R at 0.70 V.
+test correlation-7.1 {INVx1 R alone at 20 ps and 2.88 fF gives the committed table's entries} -body {
+    ::correlation_test::setup
+    set plan [::ervolt::stage::plan INVx1 R [dict get $::correlation_test::netlists INVx1]]
+    set arc [::ervolt::stage::plan_arc $plan A Y]
+    set tables [dict get [lindex [dict get [::ervolt::liberty::cell \
+        [file join $::ervolt::root lib ervolt_R_tt0p70.lib] INVx1_ASAP7_75t_R] pins Y timing] 0] tables]
+    set result {}
+    foreach {input output delay transition} {rise fall cell_fall fall_transition fall rise cell_rise rise_transition} {
+        set stage [dict create input_edge $input output_edge $output input_slew 20 load 2.88]
+        set folder [file join $::correlation_test::scratch alone $input]
+        set run [::ervolt::stage::run [::ervolt::stage::spec $plan $arc 0 tt0p70 $folder] $stage $folder]
+        set table_delay [lindex [dict get $tables $delay values] 2 2]
+        set table_transition [lindex [dict get $tables $transition values] 2 2]
+        ::correlation_test::progress [format "INVx1 alone, input %s: %.3f ps and %.3f ps, table %.3f ps and %.3f ps" \
+            $input [dict get $run delay] [dict get $run transition] $table_delay $table_transition]
+        lappend result [expr {abs([dict get $run delay] - $table_delay) < 0.01}] \
+            [expr {abs([dict get $run transition] - $table_transition) < 0.01}]
+    }
+    set result
+} -result {1 1 1 1}
+
 removeDirectory correlation_paths
 cleanupTests

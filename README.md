@@ -322,7 +322,7 @@ The path error is STA's arrival less ngspice's path delay, as a share of ngspice
 
 Each gate of the three paths is also run alone in ngspice with the deck of its table (`templates/arc.sp`), at the slew and load that `report_dcalc` looked up and in the side state chosen, and `report_dcalc`'s delay and slew are compared with that run. This arc error is what the table and its interpolation cost. The difference between a gate's delay in the path deck and alone is what NLDM leaves out: the real input waveform, the real receivers in place of their pin capacitance, and the slew that STA merges at a pin from every arc that reaches it.
 
-`bin/ervolt paths -set S -corner C -flavour F -mapping abc|fa` runs one library and mapping and writes `build/paths/S/C/F/MAPPING/paths.tcl`, and `bin/ervolt paths-report` writes `build/reports/paths-SET.md` from all of them.
+`bin/ervolt paths -set S -corner C -flavour F -mapping abc|fa` runs one library and mapping and writes `build/paths/S/C/F/MAPPING/paths.tcl`. `make` also runs the extrapolation report (see below) on every mapped adder into `extrapolation.tcl` beside it, and `bin/ervolt paths-report` writes `build/reports/paths-SET.md` from all of them. These runs add 15 path runs and 15 extrapolation reports to the sample's `make`, and the path bench to each corner of `signoff`. The time of `.ci/run` with them is given in the closing note of the landing that adds them.
 
 ## Extrapolation report
 
@@ -432,7 +432,7 @@ The planted fault `tests/faults/sl_uses_r_models.patch` gives the SL flavour the
 
 ## Figures
 
-The full set was characterised at the three direct corners with `make SET=full` and signed off with `signoff run signoff/ervolt.toml -D set=full` on 21 December 2026, with the code of the grid study's landing (the commit that adds `reports/grid-study.md`): every output threshold at its last crossing, and each default arc's transition the slowest of its states. `reports/signoff-full.md` summarises that run, cell by cell and corner by corner. The sample figures come from the same code, and `reports/signoff-sample.md` summarises them. `.ci/run` prints the same summary for its own run. Both runs ended `SIGNOFF PASS`. The table gives the three direct corners; the interpolated corners follow it.
+The full set was characterised at the three direct corners with `make SET=full` and signed off with `signoff run signoff/ervolt.toml -D set=full` on 21 December 2026, with the code of the grid study's landing (the commit that adds `reports/grid-study.md`): every output threshold at its last crossing, and each default arc's transition the slowest of its states. A later run of the same tables is summarised cell by cell and corner by corner in `reports/signoff-full.md` (see below). The sample figures come from the same code, and `reports/signoff-sample.md` summarises them. `.ci/run` prints the same summary for its own run. Both runs ended `SIGNOFF PASS`. The table gives the three direct corners; the interpolated corners follow it.
 
 | Figure | Full set | Sample | Bound |
 |---|---|---|---|
@@ -448,7 +448,7 @@ The grid study ran on the full set at the three direct supplies on 21 December 2
 
 Supply scaling ran on the full set with `make SET=full` on 21 December 2026 (`reports/scaling-findings.md`). τ from the fits agrees with ngspice's drain currents within 0.05 % in every flavour, edge and supply (worst R pmos at 0.70 V, -0.041 %). From 0.70 to 0.60 V, τ grows by 25 % (R nmos) to 31 % (R pmos), by 14 % and 20 % in L, and by 8 % and 12 % in SL. No R entry is a finding: the worst R departure is AOI22xp5 R, A1 to rising Y at 320 ps and 0.36 fF, -2.66 ps (-4.32 %, 0.86 of the threshold), and the worst of each clean R cell lies between 0.62 (BUFx8) and 0.88 (NAND3xp33) of it. L has 14 findings in four cells and SL 81 in six, 72 tables in all, each a transition at 320 ps into 0.36 or 0.72 fF, and each input-slope dominated by the stated rule. The spot check wrote the R library at 0.66 V, which OpenSTA read with no warning, and INVx1 R at 20 ps and 2.88 fF was within 0.07 % of a direct ngspice run at 0.66 V in all four tables.
 
-The same code signed off the full set at all five corners (`signoff run signoff/ervolt.toml -D set=full`, SIGNOFF PASS, 8,519 arcs items, every one passed). At the interpolated corners the worst delay or slew item on grid points was 0.30 of the bound at tt0p675 (AOI22xp5 R) and 0.32 at tt0p625 (OAI21xp5 R), and between grid points 0.66 (NAND2xp5 R) and 0.65 (INVx1 R and L). The sample's run at five corners passed all 3,093 arcs items, with 0.30 / 0.24 on grid points and 0.66 / 0.65 between them at tt0p675 / tt0p625.
+The same code signed off the full set at all five corners (`signoff run signoff/ervolt.toml -D set=full`, SIGNOFF PASS, 8,519 arcs items, every one passed). The full set was characterised and signed off again at commit 855e6f7, which takes pin capacitance to the cell's own switching (see Path correlation below), in 7 min 12 s on six cores: SIGNOFF PASS, every one of the 8,519 arcs items passed with the same worst delay and slew errors in every cell and corner as before, and the path bench read 3.85 to 4.29 % over the five corners. `reports/signoff-full.md` summarises that run. At the interpolated corners the worst delay or slew item on grid points was 0.30 of the bound at tt0p675 (AOI22xp5 R) and 0.32 at tt0p625 (OAI21xp5 R), and between grid points 0.66 (NAND2xp5 R) and 0.65 (INVx1 R and L). The sample's run at five corners passed all 3,093 arcs items, with 0.30 / 0.24 on grid points and 0.66 / 0.65 between them at tt0p675 / tt0p625.
 
 Every cell and arc met its bound at every corner, so none is left out of a library. Before every edge started from its own DC state (commit a7e631e), FAx1's tables sat below `signoff`'s runs at grid points: R -3.47 % (CI to SN rising with A and B high, -1.34 ps) and L -5.26 % (A to SN, negative default arc). They now lie within 0.5 % of them. The largest change of any entry was in FAx1's SN transitions, whose second edge had started from the state that the first left (FAx1 R, CI to falling SN with B high and A low, at 5 ps and 1.44 fF: 67.48 ps before, 33.91 ps now).
 
@@ -463,6 +463,22 @@ The full set's time per corner, each corner built alone on this machine:
 `.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 39 min 2 s (2,342 s) at commit 9c61d8b, the grid study's landing, with the sample at the three direct corners (tests 2 min 36 s, `make` 31 min 40 s, `signoff` 4 min 17 s), while another run held two other cores. The supply scaling landing adds the two interpolated corners to `signoff` and the scaling report to `make`; its run's time is given in that landing's closing note. It took 36 min 28 s (2,188 s) at commit 17f6b07, with the sample at the three direct corners, the device sweeps, fits and playback, the three device benches, and the findings (bound 45 minutes). Of that, the tests took 2 min 32 s, `make` 29 min 0 s and `signoff` 4 min 20 s. In that run the R fit, about 6 minutes on one core, ran alone after the cell jobs. Listing the devices first in `make`'s default goal did not move it (commit 97147b9, 35 min 36 s), because make dispatches the cell jobs before it comes back to the fits, so the order was put back. At one corner it took 21 min 54 s (1,314 s) at commit 1e02f13, and 9 min 0 s (540 s) at commit ae7f206, before the device fits. Every cell of the sample stays in it.
 
 The extra transients are nearly all step refinements, where an output edge had fewer than 40 steps at the deck's step and ran again at a shorter one. Only FAx1 R doubled any window: 106, 38 and 36 of its 1,764 edges at 0.70, 0.65 and 0.60 V, each once, at the two largest loads. Its SN output rises through three p devices in series in the state where A, B and CI are all low, 1,188 ps from 10 to 90 % into 46.08 fF at 0.70 V (1,345 ps at 0.65 V), where the settling estimate of the first window allows for about half that. The estimate was left as it is, because a longer one lengthens the step of every edge with it, and would add step refinements in every fast cell to save a second transient on 2 to 6 % of one cell's edges.
+
+### Path correlation
+
+`reports/paths.md` was written by `bin/ervolt paths-report` at commit 855e6f7 from the path runs of `make SET=full` with that code on 21 December 2026, at every corner, both mappings and every flavour. Every path of the 30 runs is within the specification's 10 %:
+
+| Corner | R, ABC | R, FAx1 | L, ABC | L, FAx1 | SL, ABC | SL, FAx1 |
+|---|---|---|---|---|---|---|
+| tt0p70 | 1.38 % | 3.02 % | 2.29 % | 3.87 % | 3.57 % | 4.29 % |
+| tt0p65 | 0.83 % | 2.30 % | 1.75 % | 3.65 % | 3.11 % | 4.09 % |
+| tt0p60 | 0.78 % | 1.66 % | 1.66 % | 3.36 % | 2.56 % | 3.89 % |
+| tt0p675 | 0.99 % | 2.54 % | 1.89 % | 3.61 % | 3.25 % | 4.10 % |
+| tt0p625 | 0.47 % | 1.78 % | 1.79 % | 3.34 % | 2.71 % | 3.85 % |
+
+Each figure is the largest magnitude of the three paths' errors. STA is slower than ngspice on every path but two, the third R path of the ABC mapping at tt0p60 (-0.78 %) and tt0p625 (-0.47 %). The largest arc error, `report_dcalc` against the gate run alone, is -2.74 % (INVx1 SL at tt0p625, on the FAx1 mapping) for delay and -1.68 % for slew. No stage of an ABC path is extrapolated. On the FAx1 mapping, 11 of the 22 stages of the three paths are, in every run, each an FAx1 whose CON or SN drives one INVx1 input (0.57 fF against a first load index of 0.72 fF), and their arc errors stay within 0.4 %. The extrapolation report lists 16 of the ABC adder's 294 arcs and 216 of the FAx1 adder's 232 arcs, for the same reason. The path decks load FAx1's side output with STA's capacitance of its net, where the gate run alone loads it as the tables do, with the load of the timed output, and the two differ by at most 1.15 ps on the FAx1 stages of these paths (FAx1 R, CI to SN at tt0p60: 50.24 ps in the path deck, 49.09 ps alone).
+
+Before pin capacitance was taken to the cell's own switching, the full set's worst path was 9.76 % (L at tt0p70, ABC), and the sample's L adder at tt0p70 read 10.60 % and at tt0p65 10.22 %, past the bound (design review, row P4). The new definition changes only the capacitance of every pin, since the decks run the same transients, and the committed sample library differs from the last one in its 27 capacitance lines alone.
 
 ### Time step
 

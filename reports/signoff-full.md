@@ -1,6 +1,6 @@
 # Sign-off summary
 
-Summary of `build/grid-study/signoff-full-5corners.json`, verdict PASS, written by `bin/ervolt report` on 2026-12-21, at commit ae1a217.
+Summary of `build/signoff/ervolt/report.json`, verdict PASS, written by `bin/ervolt report` on 2026-12-21, at commit 855e6f7.
 
 ## Worst delay and slew error per flavour
 
