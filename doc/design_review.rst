@@ -275,7 +275,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - P3
      - ``write_path_spice`` asks for a step of 0.1 ps, and the 11-gate path from a[0] to s[3] of the sample's R adder took 16.3 s, so five corners and three flavours in ``make`` and again in ``signoff`` would cost several CPU minutes a landing.
      - low
-     - The run's largest step is 0.5 ps, which took 3.8 s on that path and moved its delay by 0.045 ps (0.03 %), against a bound of 10 %.
+     - The run's largest step is 1 ps, which took 2.4 s on that path and moved its delay by 0.17 ps (0.12 %), against a bound of 10 %. The full set's path report was written at 0.5 ps (3.8 s, 0.045 ps).
      - the step comparison on that deck (a short run of it at 0.1, 0.5, 1 and 2 ps), named in ``tcl/ervolt/paths/path_deck.tcl``.
    * - P4
      - Pin capacitance was the charge of the input's whole swing, the Miller charge of the cell's output included. A receiver draws that charge after its driver's delay is over, so STA timed the sample's L adder at 0.70 V 10.6 % slow against its path decks (NAND2xp5 L into an INVx1 and a NAND2xp5 B input: 12.40 ps into their 1.173 fF, 10.66 ps with the receivers in place), past the specification's 10 %.

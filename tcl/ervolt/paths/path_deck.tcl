@@ -7,9 +7,9 @@ namespace eval ::ervolt::path_deck {
     # every path node ends within this share of the supply from its rail
     variable settle_share 0.01
     # Largest time step of the run. write_path_spice asks for 0.1 ps, which
-    # took 16.3 s on the 11-gate path from a[0] to s[3] of R at tt0p70; 0.5 ps
-    # took 3.8 s and moved its delay by 0.045 ps (0.03 %).
-    variable largest_step 0.5e-12
+    # took 16.3 s on the 11-gate path from a[0] to s[3] of R at tt0p70; 1 ps
+    # took 2.4 s and moved its delay by 0.17 ps (0.12 %).
+    variable largest_step 1e-12
 }
 
 # Read the parts of a write_path_spice deck that the corrections touch: the

@@ -56,10 +56,10 @@ A cell set is the cell list of its sign-off file, `signoff/cells-SET.toml`, in f
 
 | Set | Cells | Use |
 |---|---|---|
-| sample | INVx1, NAND2xp5, NAND3xp33 and XNOR2xp5 in every flavour, BUFx8 R, OAI21xp5 L, AOI22xp5 SL | CI, on every landing (`make`) |
+| sample | INVx1, NAND2xp5, NAND3xp33 and XNOR2xp5 in every flavour, and BUFx8 R | CI, on every landing (`make`) |
 | full | all eight cells in every flavour | `make SET=full`, before a release |
 
-FAx1 is not in the sample. One flavour of it is 18 side-state jobs of 49 grid points, 11 to 15 CPU minutes at 0.70 V, which is 5.5 to 7.5 minutes of wall time on two cores, against the 3 minutes a corner that the sample can spend on it. It is judged in the full-set run, and the test suite runs points of its arcs on every landing (`tests/cells.test`).
+OAI21xp5 L and AOI22xp5 SL left the sample with the path correlation, which adds the path runs to `make` and the path bench to `signoff`. With them, `.ci/run` on two cores of this machine had spent 39 minutes and was still in `make`, short of the interpolated corners, so it would have passed 45 minutes. They are judged with every other cell in the full set. FAx1 is not in the sample. One flavour of it is 18 side-state jobs of 49 grid points, 11 to 15 CPU minutes at 0.70 V, which is 5.5 to 7.5 minutes of wall time on two cores, against the 3 minutes a corner that the sample can spend on it. It is judged in the full-set run, and the test suite runs points of its arcs on every landing (`tests/cells.test`).
 
 | Corner | Supply | Temperature | Made by | State |
 |---|---|---|---|---|
@@ -316,7 +316,7 @@ For each path, `write_path_spice` writes a deck from the prepared flat netlists 
 | `.temp` of the corner, and the decks' options (`klu`, `method=gear`, `chgtol=1e-17`) | the deck sets no temperature, and ngspice's default is 27 C |
 | the transient in a `.control` block, with the path's delay and each gate's delay, slew and output levels as measures, and no `.print` | `write_path_spice` writes measures only for HSPICE, and `.print` would put every time point in the log |
 
-The side state is chosen among the states of the arc that give the path's input and output edges. Where only one state does (INVx1, NAND2xp5, NAND3xp33, XNOR2xp5), it is that one. Where several do, STA timed the gate with the default arc of that sense, which holds the slowest state entry by entry, so the state is that of the `when` arc with the largest delay at the gate's slew and load. The run takes 1.25 times the stop time that `write_path_spice` writes, at a largest step of 0.5 ps, and fails unless every gate's output moves from rail to rail in the direction that STA timed it.
+The side state is chosen among the states of the arc that give the path's input and output edges. Where only one state does (INVx1, NAND2xp5, NAND3xp33, XNOR2xp5), it is that one. Where several do, STA timed the gate with the default arc of that sense, which holds the slowest state entry by entry, so the state is that of the `when` arc with the largest delay at the gate's slew and load. The run takes 1.25 times the stop time that `write_path_spice` writes, at a largest step of 1 ps, and fails unless every gate's output moves from rail to rail in the direction that STA timed it.
 
 The path error is STA's arrival less ngspice's path delay, as a share of ngspice's, and the specification bounds it at 10 % over the three paths of every flavour and corner. `signoff` holds it to that bound through the bench `paths` (`bin/ervolt path-bench SET`), whose limit is in the locked `signoff/ervolt.paths.limits.toml`. At each corner the bench times every flavour and mapping of the set in its own `sta`, writes and runs the corrected decks in its own `$SIGNOFF_DIR`, and prints `worst_path_pct`, the largest magnitude of the path errors.
 
