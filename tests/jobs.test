@@ -20,12 +20,12 @@ test jobs-1.1 {the full set holds every cell of the cell table in every flavour}
     }
 } -result [lrepeat 3 [lsort [::ervolt::kit::cell_names]]]
 
-test jobs-1.2 {the sample spreads AOI22xp5, OAI21xp5 and BUFx8 over the flavours} -body {
+test jobs-1.2 {the sample holds four cells in every flavour and BUFx8 in R} -body {
     lmap flavour {R L SL} {
         lsearch -all -inline -not -exact [::ervolt::kit::set_cells sample $flavour] {}
     }
-} -result {{INVx1 NAND2xp5 NAND3xp33 XNOR2xp5 BUFx8} {INVx1 NAND2xp5 NAND3xp33 XNOR2xp5 OAI21xp5}\
-    {INVx1 NAND2xp5 NAND3xp33 XNOR2xp5 AOI22xp5}}
+} -result {{INVx1 NAND2xp5 NAND3xp33 XNOR2xp5 BUFx8} {INVx1 NAND2xp5 NAND3xp33 XNOR2xp5}\
+    {INVx1 NAND2xp5 NAND3xp33 XNOR2xp5}}
 
 test jobs-1.3 {a set file is read in order, comments aside} -body {
     ::jobs_test::set_case two_flavours
