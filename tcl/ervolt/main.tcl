@@ -96,7 +96,7 @@ proc ::ervolt::command_map {flavour corner set} {
     set liberty [::ervolt::util::build_dir lib $set $corner ervolt_${flavour}_$corner.lib]
     set folder [::ervolt::util::build_dir map $set $corner $flavour]
     ::ervolt::mapping::map $design add4 $liberty $folder
-    if {"FAx1" in [::ervolt::kit::set_cells $set $flavour]} {
+    if {"fa" in [::ervolt::correlation::mappings $set $flavour]} {
         ::ervolt::mapping::map_fa $design add4 $liberty $folder [::ervolt::kit::cell_name FAx1 $flavour]
     }
 }

@@ -51,10 +51,10 @@ proc ::ervolt::correlation::stage_states {stages flavour grids {netlists {}}} {
         set plan [::ervolt::stage::plan $cell $flavour $netlist]
         set arc [::ervolt::stage::plan_arc $plan [dict get $stage input] [dict get $stage output]]
         set index [::ervolt::stage::choose $arc $stage]
+        set side [::ervolt::stage::side $arc $index]
         set grid [dict get $grids [dict get $stage cell] [dict get $stage output] [dict get $stage input]]
         lappend result [dict merge $stage [dict create short $cell netlist $netlist state $index \
-            side [::ervolt::stage::side $arc $index] \
-            when [::ervolt::arcs::when_string [::ervolt::stage::side $arc $index]] \
+            side $side when [::ervolt::arcs::when_string $side] \
             slew_position [::ervolt::extrapolation::position [dict get $stage input_slew] [dict get $grid index_1]] \
             load_position [::ervolt::extrapolation::position [dict get $stage load] [dict get $grid index_2]] \
             index_1 [dict get $grid index_1] index_2 [dict get $grid index_2]]]
@@ -167,14 +167,15 @@ proc ::ervolt::correlation::analyse {set corner flavour mapping folder {arcs 1}}
     ::ervolt::timing::load $liberty $design $top
     set cells [cell_file $set $flavour [file join $folder cells.sp]]
     set paths [::ervolt::timing::worst_paths $path_count]
-    set grids [grids $liberty [concat {*}[lmap path $paths {
-        lmap stage [::ervolt::timing::stages $path] {dict get $stage cell}}]]]
+    set timed [lmap path $paths {::ervolt::timing::stages $path}]
+    set grids [grids $liberty [concat {*}[lmap stages $timed {
+        lmap stage $stages {dict get $stage cell}}]]]
 
     set results {}
     set runs {}
     foreach path $paths number [lsearch -all $paths *] {
         set name path[expr {$number + 1}]
-        set stages [stage_states [::ervolt::timing::stages $path] $flavour $grids]
+        set stages [stage_states [lindex $timed $number] $flavour $grids]
         ::ervolt::util::progress "$flavour $corner $mapping $name: [dict get $path start]\
             [dict get $path start_edge] to [dict get $path end] [dict get $path end_edge],\
             [llength $stages] gates, STA [format %.2f [dict get $path arrival]] ps"
