@@ -109,7 +109,7 @@ build/reports/paths-$(SET).md: $(PATHS) tcl/ervolt/paths/path_report.tcl
 SWEEP_SOURCES := $(addprefix tcl/ervolt/,kit.tcl util.tcl ngspice.tcl cells/netlist.tcl cells/deck.tcl \
 	devices/sweep.tcl) \
 	templates/device_sweep.sp
-SWEEP_FILES := nmos.training.sweep nmos.heldout.sweep pmos.training.sweep pmos.heldout.sweep
+SWEEP_FILES := $(foreach polarity,nmos pmos,$(foreach grid,training heldout probe,$(polarity).$(grid).sweep))
 SWEEPS := $(foreach flavour,$(FLAVOURS),$(addprefix build/devices/$(flavour)/,$(SWEEP_FILES)))
 devices: build/reports/devices-sweeps.md build/reports/devices.md
 
@@ -139,7 +139,8 @@ build/devices/%/playback.tcl: build/devices/%/fit.sp tcl/ervolt/devices/playback
 		templates/device_playback.sp templates/device_swap.sp
 	$(ERVOLT) playback $*
 
-build/reports/devices.md: $(FITS) $(SWEEPS) $(PLAYBACKS) tcl/ervolt/devices/gates.tcl tcl/ervolt/devices/device_report.tcl
+build/reports/devices.md: $(FITS) $(SWEEPS) $(PLAYBACKS) tcl/ervolt/devices/gates.tcl tcl/ervolt/devices/device_report.tcl \
+		signoff/pending
 	$(ERVOLT) device-report $@
 
 # Fit the fused flavours by fusion and by least squares on nested subsets of

@@ -7,8 +7,10 @@ namespace eval ::sweep_test {
     variable cases [file join $::ervolt::root tests cases]
     variable folder [makeDirectory sweep_runs]
 
-    # a 3 by 3 grid in strong enough inversion that every reference is smooth
-    dict set ::ervolt::sweep::grids small {vgs {300 340 20} vds {300 340 20}}
+    # a 3 by 3 grid in strong enough inversion that every reference is smooth,
+    # and one with a second drain segment at a few mV
+    dict set ::ervolt::sweep::grids small {vgs {{300 340 20}} vds {{300 340 20}}}
+    dict set ::ervolt::sweep::grids split {vgs {{300 340 20}} vds {{3 5 2} {300 320 20}}}
 
     proc case {name} {
         variable cases
@@ -105,6 +107,26 @@ test sweep-1.7 {the deck sets the temperature and the tolerances, and sweeps the
         [regexp -line {^dc vgp -0.295 -0.345 -0.001 vdp -0.300 -0.340 -0.020$} $deck]
 } -result {1 1 1 1 1}
 
+test sweep-1.8 {segments must rise without overlap, each a first, last and step in mV} -body {
+    set saved $::ervolt::sweep::grids
+    set results {}
+    foreach vds {{{20 40 20} {40 60 20}} {{20 40 20} {10 12 2}} {{20 40}} {{20 40 0}} {{20 4x 20}} {}} {
+        dict set ::ervolt::sweep::grids bad [list vgs {{0 20 20}} vds $vds]
+        lappend results [catch {::ervolt::sweep::axis bad vds} message]
+    }
+    set ::ervolt::sweep::grids $saved
+    list $results $message
+} -result {{1 1 1 1 1 1} {ervolt: the vds axis of the bad grid has no segment}}
+
+test sweep-1.9 {an axis lists its segments in turn, and a gate axis of two segments fails} -body {
+    list [::ervolt::sweep::axis split vds] [::ervolt::sweep::describe split] [::ervolt::sweep::point_count split] \
+        [catch {::ervolt::sweep::deck R {bad_gate}} message] $message
+} -setup {
+    dict set ::ervolt::sweep::grids bad_gate {vgs {{0 20 20} {100 120 20}} vds {{20 40 20}}}
+} -cleanup {
+    dict unset ::ervolt::sweep::grids bad_gate
+} -result {{0.003 0.005 0.300 0.320} {Vgs from 300 to 340 mV in 20 mV steps, and Vds from 3 to 5 mV in 2 mV steps and from 300 to 320 mV in 20 mV steps} 12 1 {ervolt: the vgs axis of the bad_gate grid holds 2 segments; a gate axis is one}}
+
 # One small run of ngspice
 
 test sweep-2.1 {every analysis of the run is read back from its log at 25 C} -body {
@@ -145,6 +167,16 @@ test sweep-2.5 {the differences of the small run agree with the AC reference wit
     }
     expr {$worst < 5e-3}
 } -result 1
+
+test sweep-2.6 {a grid of two drain segments is swept segment by segment and read back whole} -body {
+    set run [file join $::sweep_test::folder split]
+    ::ervolt::sweep::run R $run {split}
+    set sweep [::ervolt::sweep::read_sweep [::ervolt::sweep::path $run nmos split]]
+    set swept [::sweep_test::value_at $sweep id 0.32 0.003]
+    set single [::sweep_test::op_current nmos_rvt 0.32 0.003]
+    list [llength [dict get $sweep rows]] [expr {abs($swept / $single - 1.0) < 1e-5 ? "equal" : "$swept against $single"}] \
+        [lsort [glob -tails -directory $run nmos.split.*.dc]]
+} -result {12 equal {nmos.split.1.dc nmos.split.2.dc}}
 
 # Failures of a run
 

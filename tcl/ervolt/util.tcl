@@ -32,6 +32,12 @@ proc ::ervolt::util::progress {message} {
     flush stdout
 }
 
+# Write a whole number with a comma between thousands, as the reports do.
+proc ::ervolt::util::thousands {count} {
+    set text [string reverse $count]
+    return [string reverse [string trimright [regsub -all {(\d{3})} $text {\1,}] ,]]
+}
+
 proc ::ervolt::util::build_dir {args} {
     return [file join $::ervolt::root build {*}$args]
 }

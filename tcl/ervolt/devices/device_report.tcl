@@ -3,16 +3,19 @@
 namespace eval ::ervolt::device_report {
     # term counts listed from each cross-validation curve, with the chosen one
     variable curve_counts {1 2 5 10 20 50 100 150}
+
+    # the pending row of a probe that misses a bound
+    variable probe_row build:devices:low-vds
 }
 
 proc ::ervolt::device_report::bias {vgs vds} {
     return "[format %.2f $vgs], [format %.2f $vds]"
 }
 
-# The held-out samples of one device and the score of its fit.
-proc ::ervolt::device_report::score {model flavour polarity} {
+# The samples of one device on a grid that no fit reads, and the score of its fit.
+proc ::ervolt::device_report::score {model flavour polarity {grid heldout}} {
     set sweep [::ervolt::sweep::read_sweep [::ervolt::sweep::path [::ervolt::util::build_dir devices $flavour] \
-        $polarity heldout]]
+        $polarity $grid]]
     set samples [::ervolt::fit::samples $sweep [dict get $model reference]]
     return [list $sweep [::ervolt::gates::score $model $polarity $samples]]
 }
@@ -83,6 +86,47 @@ proc ::ervolt::device_report::curve_lines {model} {
     return $lines
 }
 
+# The probe's misses, one text each, from rows {flavour polarity score}.
+proc ::ervolt::device_report::probe_misses {rows} {
+    set misses {}
+    foreach row $rows {
+        lassign $row flavour polarity score
+        foreach name [::ervolt::gates::misses $score] {
+            set entry [dict get $score $name]
+            lappend misses "$flavour $polarity [::ervolt::gates::figure_name $name]\
+                [format %.4g [dict get $entry worst]] at Vgs [dict get $entry vgs] V, Vds [dict get $entry vds] V\
+                ([dict get $entry past] of [dict get $entry count] points past the bound)"
+        }
+    }
+    return $misses
+}
+
+# A probe that misses must stand on the pending list, and one that passes must not.
+proc ::ervolt::device_report::check_probe {misses pending} {
+    variable probe_row
+    set listed [expr {$probe_row in [lmap row [::ervolt::pending::rows $pending] {lindex $row 0}]}]
+    if {[llength $misses] && !$listed} {
+        error "ervolt: device report: the low-Vds probe misses its bounds ([join $misses {; }]),\
+            and $pending holds no $probe_row row"
+    }
+    if {![llength $misses] && $listed} {
+        error "ervolt: device report: the low-Vds probe meets every bound, so $probe_row must leave $pending"
+    }
+}
+
+proc ::ervolt::device_report::probe_lines {rows} {
+    set lines [list "| Flavour | Device | Id error (%) | log10 Id error (decades) | gm/Id error (%) | at Vgs, Vds (V) | gm/Id points past 5 % |" \
+        "|---|---|---|---|---|---|---|"]
+    foreach row $rows {
+        lassign $row flavour polarity score
+        set gm [dict get $score gm]
+        lappend lines "| $flavour | $polarity | [format %.2f [dict get $score id worst]] |\
+            [format %.4f [dict get $score log worst]] | [format %.2f [dict get $gm worst]] |\
+            [format %.3f [dict get $gm vgs]], [format %.3f [dict get $gm vds]] | [dict get $gm past] of [dict get $gm count] |"
+    }
+    return $lines
+}
+
 proc ::ervolt::device_report::playback_lines {rows playbacks} {
     set lines [list "| Flavour | Device | ngspice: Id (%), log10 Id, gm/Id (%) | Tcl: Id (%), log10 Id, gm/Id (%) | Largest difference, ngspice against Tcl |" \
         "|---|---|---|---|---|"]
@@ -138,7 +182,7 @@ proc ::ervolt::device_report::non_channel_lines {rows} {
     return $lines
 }
 
-proc ::ervolt::device_report::report {models rows playbacks} {
+proc ::ervolt::device_report::report {models rows playbacks probes} {
     set base [dict get $models $::ervolt::fit::base_flavour]
     set other [lindex [dict values [dict remove $models $::ervolt::fit::base_flavour]] 0]
     set bounds "5 %, 0.02 decades and 5 %"
@@ -147,8 +191,11 @@ proc ::ervolt::device_report::report {models rows playbacks} {
         "" \
         "Each device's drain terminal current is fitted as Id = tanh(Vds / 2Vt) exp(P(v, w)), with w = sqrt(Vds^2 + (2Vt)^2) and v = Vg - (Vd + Vs) / 2 + (w - 2Vt) / 2, about the gate voltage over the lower of drain and source. A swap of drain and source keeps v and w and turns the sign of Id. P is a sum of products of Legendre polynomials in v and w, each scaled to the training range, up to degree [lindex [dict get $base devices nmos degrees] 0] in v and [lindex [dict get $base devices nmos degrees] 1] in w. Value rows fit ln Id, and gm/Id rows fit the slope of ln Id in Vgs against [dict get $base reference], each divided by its own gm/Id so that a 1 % error in either counts alike. The $::ervolt::fit::base_flavour terms are chosen by [dict get $base method], because the flavours differ mostly in threshold and a shift in v mixes each v degree with the lower ones. The other flavours are fitted on those terms by [dict get $other method], with eta chosen by cross-validation." \
         "" "## Gates" "" \
-        "Scored at the 1,225 held-out points of each device (Vgs and Vds from 0.01 to 0.69 V in 20 mV steps), which no fit reads. The Id error is relative where Id exceeds 1 % of the on-current (Vgs = Vds = 0.70 V) and in log10 below it. The bounds are $bounds." \
+        "Scored at the [::ervolt::util::thousands [::ervolt::sweep::point_count heldout]] held-out points of each device ([::ervolt::sweep::describe heldout]), which no fit reads. The Id error is relative where Id exceeds 1 % of the on-current (Vgs = Vds = 0.70 V) and in log10 below it. The bounds are $bounds." \
         "" {*}[gate_lines $rows] "" \
+        "## Low drain voltages" "" \
+        "Every switching edge ends with its devices at a few millivolts across. The probe scores each fit at [::ervolt::util::thousands [::ervolt::sweep::point_count probe]] points a device ([::ervolt::sweep::describe probe]) against the same bounds, gm/Id against ngspice's AC transconductance. No fit reads these points, though a few of them share a bias with the training grid. A device that misses stands on `signoff/pending` as `$::ervolt::device_report::probe_row`." \
+        "" {*}[probe_lines $probes] "" \
         "## Playback" "" \
         "Each fit is written as an ngspice subcircuit per device (`build/devices/FLAVOUR/fit.sp`), a behavioural current source in v and w that carries the fitted drain terminal current from drain to source, so it models the drain current with source and bulk at one potential. It is played back over the held-out grid in one ngspice session per flavour beside the kit's transistors, with the sweeps' tolerances. The figures below come from ngspice's currents and AC transconductances of the subcircuits, scored against the transistors' in the same session, and the device gates judge these. The Tcl evaluation of the same fit must agree with ngspice within 1e-5 at every point, for Id and for gm/Id." \
         "" {*}[playback_lines $rows $playbacks] "" \
@@ -181,6 +228,7 @@ proc ::ervolt::device_report::command {output} {
     set models [dict create]
     set playbacks [dict create]
     set rows {}
+    set probes {}
     foreach flavour [::ervolt::kit::flavour_names] {
         set model [::ervolt::device_model::read [::ervolt::device_model::path $flavour]]
         dict set models $flavour $model
@@ -188,8 +236,14 @@ proc ::ervolt::device_report::command {output} {
         foreach polarity $::ervolt::device_model::polarities {
             lassign [score $model $flavour $polarity] sweep score
             lappend rows [list $flavour $polarity $model $score $sweep]
+            lappend probes [list $flavour $polarity [lindex [score $model $flavour $polarity probe] 1]]
         }
     }
-    ::ervolt::util::write_file $output [report $models $rows $playbacks]
+    ::ervolt::util::write_file $output [report $models $rows $playbacks $probes]
     ::ervolt::util::progress "wrote $output"
+    set misses [probe_misses $probes]
+    foreach miss $misses {
+        ::ervolt::util::progress "low-Vds probe misses: $miss"
+    }
+    check_probe $misses [file join $::ervolt::root signoff pending]
 }

@@ -5,6 +5,9 @@ namespace eval ::ervolt::gates {
     # and as a log10 error at or below it
     variable on_share 0.01
 
+    # the specification's bounds of the three figures
+    variable bounds {id 5.0 log 0.02 gm 5.0}
+
     # figure names as the bench prints them, with their units
     variable figures {
         id  {name id_worst_pct unit %}
@@ -32,7 +35,7 @@ proc ::ervolt::gates::score_pairs {on_current polarity pairs} {
     set split [expr {$on_share * $on_current}]
     set result [dict create]
     foreach name {id log gm} {
-        dict set result $name {worst -1.0 vgs {} vds {} count 0}
+        dict set result $name {worst -1.0 vgs {} vds {} count 0 past 0}
     }
     foreach pair $pairs {
         lassign $pair vgs vds id ratio fitted fitted_ratio
@@ -46,10 +49,27 @@ proc ::ervolt::gates::score_pairs {on_current polarity pairs} {
     return $result
 }
 
-# Count an error into a figure, keeping the first of equal worst errors.
+# The figures of a score past their bounds, in the order id, log, gm.
+proc ::ervolt::gates::misses {score} {
+    variable bounds
+    set result {}
+    dict for {name bound} $bounds {
+        if {[dict get $score $name worst] > $bound} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+# Count an error into a figure, and past its bound, keeping the first of
+# equal worst errors.
 proc ::ervolt::gates::record {result name error vgs vds} {
+    variable bounds
     set entry [dict get $result $name]
     dict incr entry count
+    if {$error > [dict get $bounds $name]} {
+        dict incr entry past
+    }
     if {$error > [dict get $entry worst]} {
         set entry [dict merge $entry [dict create worst $error vgs $vgs vds $vds]]
     }

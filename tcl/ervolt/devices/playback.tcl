@@ -39,16 +39,19 @@ proc ::ervolt::playback::vectors {polarity kind} {
 # Control lines: a dc sweep of each device over the held-out grid, and one
 # AC analysis per point with all four devices at that bias.
 proc ::ervolt::playback::control {} {
-    set vgs [::ervolt::sweep::axis heldout vgs]
+    set vgs [::ervolt::sweep::gate_axis heldout]
     set vds [::ervolt::sweep::axis heldout vds]
     set lines {}
     foreach polarity $::ervolt::device_model::polarities {
         foreach kind {kit fit} {
             lassign [sources $polarity $kind] gate drain
-            set label $polarity.$kind
-            lappend lines "echo ERVOLT-BEGIN $label.dc" \
-                "dc $drain [::ervolt::sweep::steps $polarity $vds] $gate [::ervolt::sweep::steps $polarity $vgs]" \
-                "wrdata $label.dc [join [vectors $polarity $kind]]" "destroy all" "echo ERVOLT-END $label.dc"
+            set number 0
+            foreach segment [::ervolt::sweep::segments heldout vds] {
+                set file [::ervolt::sweep::segment_file $polarity.$kind [incr number] dc]
+                lappend lines "echo ERVOLT-BEGIN $file" \
+                    "dc $drain [::ervolt::sweep::steps $polarity $segment] $gate [::ervolt::sweep::steps $polarity $vgs]" \
+                    "wrdata $file [join [vectors $polarity $kind]]" "destroy all" "echo ERVOLT-END $file"
+            }
         }
     }
 
@@ -122,9 +125,8 @@ proc ::ervolt::playback::pairs {folder polarity ac} {
     set expected [::ervolt::sweep::biases $polarity $vgs $vds vds]
     set sign [::ervolt::sweep::device $polarity sign]
     foreach kind {kit fit} {
-        set label $polarity.$kind
-        set rows($kind) [::ervolt::sweep::index_rows [::ervolt::sweep::read_table [file join $folder $label.dc] \
-            [vectors $polarity $kind]] $expected "playback $label"]
+        set rows($kind) [::ervolt::sweep::read_segments $folder $polarity.$kind dc [vectors $polarity $kind] \
+            $polarity heldout $vgs vds]
     }
     set result {}
     foreach bias $expected {

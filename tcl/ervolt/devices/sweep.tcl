@@ -1,10 +1,13 @@
 # Device sweeps
 
 namespace eval ::ervolt::sweep {
-    # bias grids in mV: first, last and step of the gate and drain voltage magnitudes
+    # Bias grids in mV, each axis a list of evenly stepped segments {first
+    # last step} of the voltage magnitudes. The probe holds the drain
+    # voltages at which every switching edge ends, and is scored but never fitted.
     variable grids {
-        training {vgs {0 700 20} vds {20 700 20}}
-        heldout  {vgs {10 690 20} vds {10 690 20}}
+        training {vgs {{0 700 20}} vds {{20 700 20}}}
+        heldout  {vgs {{10 690 20}} vds {{10 690 20}}}
+        probe    {vgs {{7 693 7}} vds {{1 5 1}}}
     }
 
     # half-steps of the central differences of the drain current in Vgs, in mV
@@ -23,18 +26,68 @@ namespace eval ::ervolt::sweep {
     }
 }
 
-# List the voltages of one axis of a grid in V, formatted to the mV.
-proc ::ervolt::sweep::axis {grid name} {
+# List the voltages of each segment of one axis of a grid in V, formatted
+# to the mV. The segments must rise and must not overlap.
+proc ::ervolt::sweep::segments {grid name} {
     variable grids
     if {![dict exists $grids $grid]} {
         error "ervolt: unknown sweep grid '$grid' (known: [join [dict keys $grids] {, }])"
     }
-    lassign [dict get $grids $grid $name] first last step
-    set values {}
-    for {set millivolts $first} {$millivolts <= $last} {incr millivolts $step} {
-        lappend values [format %.3f [expr {$millivolts / 1000.0}]]
+    set result {}
+    set previous -1
+    foreach segment [dict get $grids $grid $name] {
+        lassign $segment first last step
+        if {[llength $segment] != 3 || ![string is integer -strict $first] || ![string is integer -strict $last]
+                || ![string is integer -strict $step] || $step <= 0 || $first <= $previous || $last < $first} {
+            error "ervolt: the $name axis of the $grid grid holds segment '$segment', which is not\
+                {first last step} in mV rising above the segment before it"
+        }
+        set values {}
+        for {set millivolts $first} {$millivolts <= $last} {incr millivolts $step} {
+            lappend values [format %.3f [expr {$millivolts / 1000.0}]]
+            set previous $millivolts
+        }
+        lappend result $values
     }
-    return $values
+    if {![llength $result]} {
+        error "ervolt: the $name axis of the $grid grid has no segment"
+    }
+    return $result
+}
+
+# List the voltages of one axis of a grid in V, every segment in turn.
+proc ::ervolt::sweep::axis {grid name} {
+    return [concat {*}[segments $grid $name]]
+}
+
+# Describe the axes of a grid, as "Vgs from 10 to 690 mV in 20 mV steps, and Vds from ...".
+proc ::ervolt::sweep::describe {grid} {
+    variable grids
+    segments $grid vgs
+    segments $grid vds
+    set parts {}
+    foreach name {vgs vds} label {Vgs Vds} {
+        set texts [lmap segment [dict get $grids $grid $name] {
+            lassign $segment first last step
+            string cat "from $first to $last mV in $step mV steps"
+        }]
+        lappend parts "$label [join $texts { and }]"
+    }
+    return [join $parts {, and }]
+}
+
+# The count of points of a grid.
+proc ::ervolt::sweep::point_count {grid} {
+    return [expr {[llength [axis $grid vgs]] * [llength [axis $grid vds]]}]
+}
+
+# The one segment of a gate axis, which a dc line sweeps in a single run.
+proc ::ervolt::sweep::gate_axis {grid} {
+    set segments [segments $grid vgs]
+    if {[llength $segments] != 1} {
+        error "ervolt: the vgs axis of the $grid grid holds [llength $segments] segments; a gate axis is one"
+    }
+    return [lindex $segments 0]
 }
 
 proc ::ervolt::sweep::device {polarity {key ""}} {
@@ -102,41 +155,52 @@ proc ::ervolt::sweep::vectors {polarity names} {
     return $result
 }
 
-# Give the start, stop and step of an evenly stepped axis, signed.
+# Give the start, stop and step of an evenly stepped segment, signed.
 proc ::ervolt::sweep::steps {polarity values} {
-    set step [expr {[lindex $values 1] - [lindex $values 0]}]
+    set step [expr {[llength $values] > 1 ? [lindex $values 1] - [lindex $values 0] : 0.001}]
     return [join [list [signed $polarity [lindex $values 0]] [signed $polarity [lindex $values end]] \
         [signed $polarity $step]]]
 }
 
-# Write the control lines of one device on one grid: the sweep, the fine
-# sweep for the differences, and one AC analysis per point.
+# The file of one drain segment of a dc or fine sweep.
+proc ::ervolt::sweep::segment_file {label number kind} {
+    return $label.$number.$kind
+}
+
+# Write the control lines of one device on one grid: per drain segment the
+# sweep and the fine sweep for the differences, and one AC analysis per point.
 proc ::ervolt::sweep::device_lines {polarity grid} {
     variable offsets
     variable reported
     set gate [device $polarity gate]
     set drain [device $polarity drain]
-    set vgs [axis $grid vgs]
+    set vgs [gate_axis $grid]
     set vds [axis $grid vds]
     set label $polarity.$grid
     set span [expr {[lindex [lsort -integer $offsets] end] / 1000.0}]
     set fine [list [signed $polarity [expr {[lindex $vgs 0] - $span}]] \
         [signed $polarity [expr {[lindex $vgs end] + $span}]] [signed $polarity 0.001]]
-    set drainSteps [steps $polarity $vds]
     set gateSteps [steps $polarity $vgs]
 
-    lappend lines "* $polarity, $grid grid" \
-        "echo ERVOLT-BEGIN $label.dc" \
-        "dc $drain $drainSteps $gate $gateSteps" \
-        "wrdata $label.dc [join [vectors $polarity $reported]]" \
-        "destroy all" \
-        "echo ERVOLT-END $label.dc" \
-        "echo ERVOLT-BEGIN $label.fine" \
-        "dc $gate [join $fine] $drain $drainSteps" \
-        "wrdata $label.fine [join [vectors $polarity {}]]" \
-        "destroy all" \
-        "echo ERVOLT-END $label.fine" \
-        "echo ERVOLT-BEGIN $label.ac" \
+    lappend lines "* $polarity, $grid grid"
+    set number 0
+    foreach segment [segments $grid vds] {
+        incr number
+        set drainSteps [steps $polarity $segment]
+        set dc [segment_file $label $number dc]
+        set fineFile [segment_file $label $number fine]
+        lappend lines "echo ERVOLT-BEGIN $dc" \
+            "dc $drain $drainSteps $gate $gateSteps" \
+            "wrdata $dc [join [vectors $polarity $reported]]" \
+            "destroy all" \
+            "echo ERVOLT-END $dc" \
+            "echo ERVOLT-BEGIN $fineFile" \
+            "dc $gate [join $fine] $drain $drainSteps" \
+            "wrdata $fineFile [join [vectors $polarity {}]]" \
+            "destroy all" \
+            "echo ERVOLT-END $fineFile"
+    }
+    lappend lines "echo ERVOLT-BEGIN $label.ac" \
         "foreach vds [lmap value $vds {signed $polarity $value}]" \
         "  alter $drain dc = \$vds" \
         "  foreach vgs [lmap value $vgs {signed $polarity $value}]" \
@@ -297,6 +361,19 @@ proc ::ervolt::sweep::check_temperature {text temp what} {
     return [expr {[llength $found] / 2}]
 }
 
+# Index the rows of every drain segment of a dc or fine sweep by bias.
+proc ::ervolt::sweep::read_segments {folder label kind names polarity grid vgs inner} {
+    set index [dict create]
+    set number 0
+    foreach segment [segments $grid vds] {
+        incr number
+        set file [segment_file $label $number $kind]
+        set index [dict merge $index [index_rows [read_table [file join $folder $file] $names] \
+            [biases $polarity $vgs $segment $inner] "$file of the $kind sweep"]]
+    }
+    return $index
+}
+
 # Build the rows of one device on one grid from its sweep, fine sweep and AC results.
 proc ::ervolt::sweep::assemble {folder text polarity grid} {
     variable offsets
@@ -312,10 +389,8 @@ proc ::ervolt::sweep::assemble {folder text polarity grid} {
     }
 
     set names [vectors $polarity $reported]
-    set sweep [index_rows [read_table [file join $folder $label.dc] $names] \
-        [biases $polarity $vgs $vds vds] "$label sweep"]
-    set fine [index_rows [read_table [file join $folder $label.fine] [lrange $names 0 2]] \
-        [biases $polarity $fineVgs $vds vgs] "$label fine sweep"]
+    set sweep [read_segments $folder $label dc $names $polarity $grid $vgs vds]
+    set fine [read_segments $folder $label fine [lrange $names 0 2] $polarity $grid $fineVgs vgs]
     set ac [read_ac $text $label.ac]
 
     set sign [device $polarity sign]
@@ -461,10 +536,10 @@ proc ::ervolt::sweep::path {folder polarity grid} {
 }
 
 # Run one flavour's sweeps in one ngspice session and write a sweep file per device and grid.
-proc ::ervolt::sweep::run {flavour folder {gridNames {training heldout}}} {
+proc ::ervolt::sweep::run {flavour folder {gridNames {training heldout probe}}} {
     set corner [::ervolt::kit::corner tt0p70]
     set length [drawn_length $flavour]
-    ::ervolt::util::progress "sweeping the $flavour devices (L = $length m) on the [join $gridNames { and }] grids in $folder"
+    ::ervolt::util::progress "sweeping the $flavour devices (L = $length m) on the [join $gridNames {, }] grids in $folder"
     set started [clock milliseconds]
     set text [::ervolt::ngspice::run $folder [deck $flavour $gridNames] "device sweep $flavour" 1]
     set analyses [check_temperature $text [dict get $corner temp] [file join $folder ngspice.log]]

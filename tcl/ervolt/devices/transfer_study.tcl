@@ -3,9 +3,6 @@
 namespace eval ::ervolt::transfer_study {
     # training points per fit, from the whole sweep down to the least count
     variable counts {1260 945 630 315 160 80 40}
-
-    # the specification's bounds, to find the least count that meets all three
-    variable bounds {id 5.0 log 0.02 gm 5.0}
 }
 
 proc ::ervolt::transfer_study::path {flavour polarity} {
@@ -13,13 +10,7 @@ proc ::ervolt::transfer_study::path {flavour polarity} {
 }
 
 proc ::ervolt::transfer_study::meets {score} {
-    variable bounds
-    dict for {name bound} $bounds {
-        if {[dict get $score $name worst] > $bound} {
-            return 0
-        }
-    }
-    return 1
+    return [expr {![llength [::ervolt::gates::misses $score]]}]
 }
 
 # The counts of a study: the fixed counts within the sweep, and twice the
