@@ -252,24 +252,69 @@ proc ::netlist_test::simulate {flatPath} {
     return [printed $log {v(yflat) v(ykit) tflat tkit}]
 }
 
-# NAND3xp33 R leakage with every input low from Ervolt's own leakage deck on the prepared netlist.
-proc ::netlist_test::ervolt_leakage {corner} {
+# Run Ervolt's leakage job on NAND3xp33 R in every input state, on the prepared netlist (flat)
+# or the floored nested kit copy (nested), in KLU as the job does or in ngspice's sparse solver.
+proc ::netlist_test::leakage_states {corner netlist solver} {
     variable scratch
     variable leakages
-    if {![dict exists $leakages $corner]} {
-        set conditions [::ervolt::kit::corner $corner]
-        set full [::ervolt::kit::cell_name NAND3xp33 R]
-        set inputs {A B C}
-        set spec [dict create cell $full corner $corner vdd [dict get $conditions vdd] \
-            temp [dict get $conditions temp] \
-            models [::ervolt::kit::model_file [dict get $conditions process]] \
-            netlist [output_path R NAND3xp33] ports [::ervolt::netlist::ports R NAND3xp33] \
-            inputs $inputs label "$full $corner"]
-        set states [::ervolt::characterise::leakage $spec $inputs \
-            [file join $scratch leakage ervolt_$corner]]
-        dict set leakages $corner [::ervolt::characterise::leakage_of $states {A 0 B 0 C 0}]
+    set key [list $corner $netlist $solver]
+    if {[dict exists $leakages $key]} {
+        return [dict get $leakages $key]
     }
-    return [dict get $leakages $corner]
+
+    set conditions [::ervolt::kit::corner $corner]
+    set full [::ervolt::kit::cell_name NAND3xp33 R]
+    set folder [file join $scratch leakage job_${netlist}_${solver}_$corner]
+    file mkdir $folder
+    switch -- $netlist {
+        flat {
+            set cell $full
+            set path [output_path R NAND3xp33]
+        }
+        nested {
+            set cell KIT_$full
+            set path [file join $folder nested.sp]
+            set channel [open $path w]
+            puts $channel [nested $full 1]
+            close $channel
+        }
+        default {error "no netlist form $netlist"}
+    }
+    set inputs {A B C}
+    set spec [dict create cell $cell corner $corner vdd [dict get $conditions vdd] \
+        temp [dict get $conditions temp] \
+        models [::ervolt::kit::model_file [dict get $conditions process]] \
+        netlist $path ports [::ervolt::netlist::ports R NAND3xp33] \
+        inputs $inputs label "$cell $corner"]
+
+    if {$solver eq "klu"} {
+        set states [::ervolt::characterise::leakage $spec $inputs $folder]
+    } elseif {$solver eq "sparse"} {
+        # Wrap the job's deck for this one run, so that the solver option is all that changes.
+        rename ::ervolt::deck::leakage ::ervolt::deck::leakage_in_klu
+        proc ::ervolt::deck::leakage {spec states} {
+            set deck [leakage_in_klu $spec $states]
+            if {![regsub -line {^\.option klu } $deck ".option sparse " deck]} {
+                error "the leakage deck has no '.option klu' line to swap"
+            }
+            return $deck
+        }
+        try {
+            set states [::ervolt::characterise::leakage $spec $inputs $folder]
+        } finally {
+            rename ::ervolt::deck::leakage {}
+            rename ::ervolt::deck::leakage_in_klu ::ervolt::deck::leakage
+        }
+    } else {
+        error "no solver $solver"
+    }
+    dict set leakages $key $states
+    return $states
+}
+
+# NAND3xp33 R leakage with every input low from Ervolt's own leakage deck on the prepared netlist.
+proc ::netlist_test::ervolt_leakage {corner} {
+    return [::ervolt::characterise::leakage_of [leakage_states $corner flat klu] {A 0 B 0 C 0}]
 }
 
 # The same from one operating point of the kit's nested subcircuit: supply current times supply.
@@ -306,6 +351,11 @@ proc ::netlist_test::error_of {value reference} {
 
 proc ::netlist_test::picowatts {watts} {
     return [format %.3f [expr {$watts * 1e12}]]
+}
+
+# Supply current of a leakage power in steps of 2^-42 A, the sparse solver's resolution here.
+proc ::netlist_test::current_steps {watts vdd} {
+    return [format %.2f [expr {$watts / $vdd / 2.0 ** -42}]]
 }
 
 proc ::netlist_test::relative {a b} {
@@ -407,16 +457,24 @@ test netlist-2.2 {NAND3xp33 R leakage at 0.60 V, inputs low: Ervolt's deck and t
     expr {$error <= 0.02}
 } -result 1
 
-# The supply current is resolved in steps of 2^-42 A (0.23 pA, 1.1 % of this state), so
-# ngspice's sparse solver lands a step or two away from KLU. The figure is printed and
-# stands on signoff/pending as build:leakage:solver-spread while it misses 2 %.
+# The job's deck holds to 2 % between the solvers (netlist-2.4), and the flat and nested
+# netlists agree in it (netlist-2.5). The nested kit's one-point deck, with its inputs tied
+# to ground, still lands two steps of 2^-42 A (0.23 pA, 1.1 % of this state) below the job's
+# deck in the sparse solver, which returns this supply current in whole steps. The figure is
+# printed and stands on signoff/pending as build:leakage:solver-spread while it misses 2 %.
 test netlist-2.2b {NAND3xp33 R leakage at 0.60 V, inputs low, against the nested kit in ngspice's sparse solver} -body {
+    set vdd [::ervolt::kit::corner tt0p60 vdd]
     set ervolt [::netlist_test::ervolt_leakage tt0p60]
+    set sparseJob [::ervolt::characterise::leakage_of \
+        [::netlist_test::leakage_states tt0p60 flat sparse] {A 0 B 0 C 0}]
     set nested [::netlist_test::nested_leakage tt0p60 1 ""]
     set error [::netlist_test::error_of $ervolt $nested]
     puts "    leakage, inputs low, 0.60 V: [::netlist_test::picowatts $ervolt] pW Ervolt (KLU),\
         [::netlist_test::picowatts $nested] pW nested (sparse), [format %.2f [expr {$error * 100}]] %\
         [expr {$error <= 0.02 ? "within 2 %" : "listed miss, beyond 2 %"}]"
+    puts "    sparse supply current in steps of 2^-42 A:\
+        [::netlist_test::current_steps $sparseJob $vdd] in Ervolt's deck,\
+        [::netlist_test::current_steps $nested $vdd] in the nested one-point deck"
     expr {$error < 0.05}
 } -result 1
 
@@ -428,6 +486,48 @@ test netlist-2.3 {the nested kit without the floor parts from Ervolt's leakage b
         [::netlist_test::picowatts $nested] pW nested without the floor, [format %.2f [expr {$error * 100}]] %"
     expr {$error > 0.02}
 } -result 1
+
+# The job's deck run unchanged but for its solver option.
+test netlist-2.4 {NAND3xp33 R leakage at 0.60 V, every input state: Ervolt's deck in KLU and in the sparse solver agree within 2 %} -body {
+    set vdd [::ervolt::kit::corner tt0p60 vdd]
+    set largest 0.0
+    foreach klu [::netlist_test::leakage_states tt0p60 flat klu] \
+            sparse [::netlist_test::leakage_states tt0p60 flat sparse] {
+        if {[dict get $klu inputs] ne [dict get $sparse inputs]} {
+            error "the two runs list their input states in different orders"
+        }
+        set error [::netlist_test::error_of [dict get $klu power] [dict get $sparse power]]
+        set largest [expr {max($largest, $error)}]
+        puts "    [dict get $klu inputs]: [::netlist_test::picowatts [dict get $klu power]] pW KLU,\
+            [::netlist_test::picowatts [dict get $sparse power]] pW sparse\
+            ([::netlist_test::current_steps [dict get $sparse power] $vdd] steps of 2^-42 A),\
+            [format %.2f [expr {$error * 100}]] %"
+    }
+    puts "    largest difference [format %.2f [expr {$largest * 100}]] %"
+    expr {$largest <= 0.02}
+} -result 1
+
+# The job's deck run unchanged but for its netlist, in each solver.
+test netlist-2.5 {NAND3xp33 R leakage at 0.60 V, every input state: the prepared netlist and the floored nested kit agree within 2 % in Ervolt's deck} -body {
+    set result {}
+    foreach {solver name} {klu KLU sparse sparse} {
+        set largest 0.0
+        foreach flat [::netlist_test::leakage_states tt0p60 flat $solver] \
+                nested [::netlist_test::leakage_states tt0p60 nested $solver] {
+            if {[dict get $flat inputs] ne [dict get $nested inputs]} {
+                error "the two runs list their input states in different orders"
+            }
+            set error [::netlist_test::error_of [dict get $flat power] [dict get $nested power]]
+            set largest [expr {max($largest, $error)}]
+            puts "    $name [dict get $flat inputs]: [::netlist_test::picowatts [dict get $flat power]] pW flat,\
+                [::netlist_test::picowatts [dict get $nested power]] pW nested with the floor,\
+                [format %.2f [expr {$error * 100}]] %"
+        }
+        puts "    $name largest difference [format %.2f [expr {$largest * 100}]] %"
+        lappend result [expr {$largest <= 0.02}]
+    }
+    return $result
+} -result {1 1}
 
 # Flavour table fault
 
