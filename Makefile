@@ -17,12 +17,28 @@ cells_of = $(patsubst $(1)/%,%,$(filter $(1)/%,$(MEMBERS)))
 
 MAKEFLAGS += -j$(shell nproc) --no-print-directory
 
+# signoff compares the libraries of its [[rebuilt]] tables with their
+# committed copies whatever the set, so a library there of another set is
+# assembled from this set's fragments, which must hold its cells.
+REBUILT := $(shell $(ERVOLT) rebuilt)
+OTHER_REBUILT := $(filter-out $(SET)/%,$(REBUILT))
+rebuilt_field = $(word $(2),$(subst /, ,$(1)))
+rebuilt_path = build/lib/$(call rebuilt_field,$(1),1)/$(call rebuilt_field,$(1),2)/ervolt_$(call rebuilt_field,$(1),3)_$(call rebuilt_field,$(1),2).lib
+define rebuilt_rules
+REBUILT_CELLS := $$(patsubst $(3)/%,%,$$(filter $(3)/%,$$(shell $(ERVOLT) cells $(1))))
+$$(if $$(filter $(2),$(CORNERS)),,$$(error the rebuilt library $(4) is not at a direct corner ($(CORNERS))))
+$$(if $$(filter-out $$(call cells_of,$(3)),$$(REBUILT_CELLS)),$$(error set $(SET) lacks the $(3) cells \
+	$$(filter-out $$(call cells_of,$(3)),$$(REBUILT_CELLS)) of the rebuilt library $(4)))
+$(4): $$(foreach cell,$$(REBUILT_CELLS),build/cells/$(2)/$(3)/$$(cell).lib) tcl/ervolt/cells/assemble.tcl signoff/pending
+	$(ERVOLT) assemble $(3) $(2) $(1)
+endef
+
 # the sources that shape each step's output, so that a change elsewhere reruns no ngspice job
 NETLIST_SOURCES := tcl/ervolt/kit.tcl tcl/ervolt/cells/netlist.tcl
 RUN_SOURCES := $(NETLIST_SOURCES) $(addprefix tcl/ervolt/,util.tcl liberty.tcl lef.tcl ngspice.tcl \
 	cells/arcs.tcl cells/deck.tcl cells/characterise.tcl cells/jobs.tcl) templates/arc.sp templates/leakage.sp
 
-.PHONY: all libs devices runs report findings test fault-build step-check fusion-study clean
+.PHONY: all libs devices runs report findings test fault-build step-check fusion-study cv-study clean
 .SECONDARY:
 all: libs devices
 
@@ -30,7 +46,8 @@ all: libs devices
 LIBS := $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),build/lib/$(SET)/$(corner)/ervolt_$(flavour)_$(corner).lib))
 MAPS := $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),build/map/$(SET)/$(corner)/$(flavour)/add4.proved \
 	$(if $(filter $(flavour)/FAx1,$(MEMBERS)),build/map/$(SET)/$(corner)/$(flavour)/add4_fa.proved)))
-libs: $(LIBS) $(MAPS) build/reports/scaling-findings.md build/reports/paths-$(SET).md
+libs: $(LIBS) $(MAPS) build/reports/scaling-findings.md build/reports/paths-$(SET).md \
+		$(foreach entry,$(OTHER_REBUILT),$(call rebuilt_path,$(entry)))
 	@$(ERVOLT) runs $(SET) $(CORNERS)
 
 define flavour_rules
@@ -52,6 +69,7 @@ build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib: $(foreach cell,$(call cells_of,$(2))
 
 endef
 $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(eval $(call corner_rules,$(corner),$(flavour)))))
+$(foreach entry,$(OTHER_REBUILT),$(eval $(call rebuilt_rules,$(call rebuilt_field,$(entry),1),$(call rebuilt_field,$(entry),2),$(call rebuilt_field,$(entry),3),$(call rebuilt_path,$(entry)))))
 
 # A library at an interpolated corner comes from the fragments of the direct
 # corners (through their libraries) and the flavour's device fit, with no run.
@@ -156,11 +174,24 @@ $(foreach flavour,$(FUSION_FLAVOURS),$(foreach polarity,nmos pmos,$(eval $(call 
 fusion-study: $(FUSION_STUDIES)
 	$(ERVOLT) fusion-report build/reports/fusion-vs-ls.md
 
+# Cross-validate every flavour's pursuit at every term count, the study that
+# sets how far past its least error the R fit's cross-validation runs, which
+# CI does not run (make cv-study).
+CV_STUDIES := $(foreach flavour,$(FLAVOURS),$(foreach polarity,nmos pmos,build/devices/$(flavour)/cv_study.$(polarity).tcl))
+define cv_study_rule
+build/devices/$(1)/cv_study.$(2).tcl: build/devices/$(1)/$(2).training.sweep build/reports/devices-sweeps.md \
+		$(FIT_SOURCES) tcl/ervolt/devices/cv_study.tcl
+	$(ERVOLT) cv-study $(1) $(2)
+endef
+$(foreach flavour,$(FLAVOURS),$(foreach polarity,nmos pmos,$(eval $(call cv_study_rule,$(flavour),$(polarity)))))
+cv-study: $(CV_STUDIES)
+	$(ERVOLT) cv-report build/reports/cv-study.md
+
 # the sign-off report whose on-grid offsets the grid study adds, named before
 # the job rules that depend on it are read
 STUDY_REPORT ?= build/signoff/ervolt/report.json
 JOB_RULES := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(foreach cell,$(call cells_of,$(flavour)),build/cells/$(corner)/$(flavour)/$(cell)/jobs.mk)))
-ifeq ($(filter test clean fault-build runs report findings devices fusion-study grid-refine grid-report build/venv/ready,$(MAKECMDGOALS)),)
+ifeq ($(filter test clean fault-build runs report findings devices fusion-study cv-study grid-refine grid-report build/venv/ready,$(MAKECMDGOALS)),)
 include $(JOB_RULES)
 endif
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T7 are cases 1 to 7 of a review of the work items after the third landing. Rows G1 to G7 were found while the grid study was built, rows S1 to S4 while supply scaling and the interpolated corners were built, and rows P1 to P5 while path correlation was built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T7 are cases 1 to 7 of a review of the work items after the third landing. Rows G1 to G7 were found while the grid study was built, rows S1 to S4 while supply scaling and the interpolated corners were built, rows P1 to P5 while path correlation was built, and rows D1 to D4 are repairs found at review before the process corners. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -287,3 +287,23 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - medium
      - None. It is how OpenSTA times, and the report gives every gate's delay from STA, from the path deck and alone, so the share of each effect can be read.
      - ``reports/paths.md``.
+   * - D1
+     - Every switching edge ends with its devices at a few millivolts across, below the training grid (from 20 mV) and the held-out grid (from 10 mV), where the fit extrapolates in w. A probe at Vgs 7 to 693 mV and Vds 1 to 5 mV found L nmos gm/Id 6.00 % off ngspice's AC gm at Vgs 0.693 V and Vds 1 mV (3 of 495 points past 5 %), and R pmos at 4.12 % (Vgs 0.693 V, Vds 5 mV).
+     - high
+     - The probe is swept in every flavour's session and scored by ``bin/ervolt device-report``, which fails while a miss is not on the pending list or a passing probe still is. The training grid gained drain rows at 2, 4, 6 and 8 mV and the held-out grid rows at 1, 3, 5 and 7 mV, and every flavour was fitted again. The probe's worst gm/Id is now 2.74 % (R pmos), L nmos 1.53 %.
+     - ``bin/ervolt device-report`` in ``make`` (the probe), the three device benches of ``signoff`` on the extended held-out grid, ``tests/device_report.test`` and ``tests/sweep.test`` (sweep-1.1, 1.2, 1.8 to 1.10 and 2.6: the grids and a swept grid of two drain segments).
+   * - D2
+     - The R fit's cross-validation scored every term count up to 187, most of the fit's time, though its least error lies near 100 to 130 terms.
+     - low
+     - The five folds are scored a count at a time and stop 50 counts past the least error. The whole curves of all three flavours (``make cv-study``) wait at most 45 counts between new least errors (L nmos, 90 to 135 terms), so 50 reaches every curve's least count. On the curves of the R fit before D1 it chooses 120 and 113 terms, as the whole curves did. Few terms are left to choose from late in a pursuit, so its late steps are cheap and the stop saves little time (see the README's figures).
+     - ``tests/numerics.test`` (numerics-4.8 to 4.10: the stop, just either side of the patience, and the same count and curve as the whole run), ``tests/fit.test`` (fit-5.1 to 5.5: the waits and the earlier R curves), ``reports/cv-study.md``.
+   * - D3
+     - ``make SET=full`` followed by ``signoff run signoff/ervolt.toml -D set=full`` failed on ``rebuilt`` alone, because ``signoff`` compares the committed R library with the sample's build whatever the set, and ``SET=full`` did not make it.
+     - medium
+     - ``make`` reads the ``[[rebuilt]]`` libraries of the configuration (``bin/ervolt rebuilt``) and assembles any of another set from its own fragments. A set that lacks one of its cells, or a rebuilt library at an interpolated corner, stops ``make`` with the cause.
+     - ``tests/config.test`` (config-2.1 to 2.5), and the full-set run from a fresh clone in the README's figures.
+   * - D4
+     - The pending row of the leakage figure blamed the solvers, but its test compared Ervolt's flat netlist in KLU with the kit's nested netlist in the sparse solver, and the same flat deck in both solvers was 0.09 % apart with every input low.
+     - low
+     - Both parts are measured apart on NAND3xp33 R at 0.60 V. The leakage deck in KLU and in the sparse solver is at most 1.33 % apart over the eight states, and the flat and nested netlists agree in that deck to the digit in both solvers. The 2.13 % lies between two deck forms in the sparse solver, which returns this current in whole steps of 2^-42 A (92 against 90 steps). The row stays, with that reason.
+     - ``tests/netlist.test`` (netlist-2.4: the solvers, netlist-2.5: the netlists, netlist-2.2b: the listed miss).

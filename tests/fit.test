@@ -356,5 +356,37 @@ on.tcl, nmos: on-current '0' is not a positive number
 device.tcl: devices fields 'nmos qmos' are not 'nmos pmos'
 fusion.tcl, nmos: fusion value 'small' is not a number}
 
+# Cross-validation stop
+
+test fit-5.1 {the longest wait between new least errors, in both orders and with a tie} -body {
+    lmap curve {{5 4 4.5 4.2 3 3.5} {5 3 4.5 4.2 4 3.5} {5 4 4 4 4} {7}} {::ervolt::cv_study::longest_wait $curve}
+} -result {3 1 1 0}
+
+test fit-5.2 {a patience equal to the longest wait reaches the least error, and one below it stops short} -body {
+    set curve {5 4 4.5 4.2 3 3.5 3.6 3.7 3.8}
+    list [::ervolt::cv_study::stopped $curve 3] [::ervolt::cv_study::stopped $curve 2] [::ervolt::cv_study::stopped $curve 9]
+} -result {{8 5} {4 2} {9 5}}
+
+test fit-5.3 {an empty curve has no wait} -body {
+    ::ervolt::cv_study::longest_wait {}
+} -returnCodes error -result {ervolt: cross-validation study: an empty curve has no least error}
+
+# The curves of the R fit made before the rows below 10 mV were added, whose
+# least errors chose 120 and 113 terms.
+test fit-5.4 {the fit's patience chooses the counts that the whole curves of the earlier R fit chose} -body {
+    set curves [::ervolt::util::read_dict [file join $::ervolt::root tests cases cv_curves_R_1260.tcl] {nmos pmos} curves]
+    lmap polarity {nmos pmos} {
+        set curve [dict get $curves $polarity]
+        list [::ervolt::numerics::least_count $curve] [::ervolt::cv_study::longest_wait $curve] \
+            [::ervolt::cv_study::stopped $curve $::ervolt::fit::patience]
+    }
+} -result {{120 29 {170 120}} {113 13 {163 113}}}
+
+test fit-5.5 {a study file with no curve fails} -body {
+    set path [file join $::fit_test::folder study.tcl]
+    ::ervolt::util::write_file $path "flavour R\npolarity nmos\npoints 4\nseconds 1.0\n"
+    ::ervolt::cv_study::read $path
+} -returnCodes error -match glob -result {ervolt: *study.tcl is not cross-validation study (no curve)}
+
 cleanupTests
 namespace delete ::fit_test

@@ -347,7 +347,7 @@ test numerics-4.2 {fold errors and the curve agree with scikit-learn's} -body {
 test numerics-4.3 {a least error at the largest count tried is reported} -body {
     set result [::numerics_test::cross_validate numerics_kfold.txt 2]
     list [dict get $result count] [dict get $result at_largest]
-} -match glob -output "*ervolt: cross-validation: fold 5 of 5 scored\nervolt: cross-validation: the least error is at the largest count tried, 2 terms; more terms may fit better\n" \
+} -match glob -output "*ervolt: cross-validation: the least error is at the largest count tried, 2 terms; more terms may fit better\n" \
     -result {2 1}
 
 test numerics-4.4 {the least count of the lowest error, in both orders and on a tie} -body {
@@ -374,8 +374,31 @@ test numerics-4.7 {rows given one point each are held together} -body {
     set target {1 1.1 2 2.1 2.9 3 4.2 4 5 5.1 5.8 6.2}
     set result [::ervolt::numerics::cross_validate $columns $target {} 3 9 2 {0 0 1 1 2 2 3 3 4 4 5 5}]
     list [llength [dict get $result folds]] [lsort -unique [lmap fold {0 1 2} {llength [lsearch -all [dict get $result folds] $fold]}]]
-} -match glob -output "*ervolt: cross-validation: fold 3 of 3 scored\nervolt: cross-validation: the least error is at the largest count tried, 2 terms; more terms may fit better\n" \
+} -match glob -output "*ervolt: cross-validation: the least error is at the largest count tried, 2 terms; more terms may fit better\n" \
     -result {6 2}
+
+test numerics-4.8 {a curve may stop once the patience has passed since its least error, in both orders} -body {
+    list [lmap curve {{3 1 2} {3 1 2 2.5} {3 2 1 2.5} {1 3 4} {4 3 1}} {::ervolt::numerics::may_stop $curve 2}] \
+        [::ervolt::numerics::may_stop {1 2 3 4 5} 0]
+} -result {{0 1 0 1 0} 0}
+
+# The case's curve falls to its least error at three terms and rises after.
+test numerics-4.9 {stopped two counts past the least error, the count and the curve's start are those of the whole run} -body {
+    set case [::numerics_test::read numerics_kfold.txt]
+    set whole [::numerics_test::cross_validate numerics_kfold.txt 8]
+    set stopped [::ervolt::numerics::cross_validate [dict get $case columns] [dict get $case target] \
+        [dict get $case weights] [dict get $case folds] [dict get $case seed] 8 {} 2]
+    set length [llength [dict get $stopped curve]]
+    list [dict get $whole count] [dict get $stopped count] $length \
+        [expr {[dict get $stopped curve] eq [lrange [dict get $whole curve] 0 $length-1]}]
+} -match glob -output "*ervolt: cross-validation: stopped at 5 terms, 2 past the least error at 3\n" -result {3 3 5 1}
+
+test numerics-4.10 {a patience that is not a count of zero or more fails} -body {
+    lmap patience {-1 1.5 two} {
+        catch {::ervolt::numerics::cross_validate {{1 1 1 1}} {1 2 3 4} {} 2 1 1 {} $patience} message
+        set message
+    }
+} -result {{ervolt: cross-validation: a patience of '-1' is not a count of terms of zero or more} {ervolt: cross-validation: a patience of '1.5' is not a count of terms of zero or more} {ervolt: cross-validation: a patience of 'two' is not a count of terms of zero or more}}
 
 # Case files
 

@@ -59,11 +59,19 @@ test pending-3.1 {a locked corner with neither a library nor a build:corners row
         [file join $cases corners_config.toml] [file join $cases corners_listed]
 } -result tt0p60
 
-test pending-3.2 {the project's own corners are each given a library or listed} -body {
-    set signoff [file join $::ervolt::root signoff]
-    ::ervolt::pending::unlisted_corners [file join $signoff ervolt.limits.toml] [file join $signoff ervolt.toml] \
-        [file join $signoff pending]
+test pending-3.2 {the project's own corners, TT and process, are each given a library or listed} -body {
+    ::ervolt::pending::unlisted_corners [::ervolt::pending::signoff_files corner_limits] \
+        [::ervolt::pending::signoff_files configurations] [file join $::ervolt::root signoff pending]
 } -result {}
+
+test pending-3.5 {a corner is found unlisted in either of two limits files, and a library in either configuration serves} -body {
+    set cases $::pending_test::cases
+    set limits [list [file join $cases corners_limits.toml] [file join $cases corners_more_limits.toml]]
+    list [::ervolt::pending::unlisted_corners $limits [list [file join $cases corners_config.toml]] \
+            [file join $cases corners_listed]] \
+        [::ervolt::pending::unlisted_corners $limits [list [file join $cases corners_config.toml] \
+            [file join $cases corners_more_config.toml]] [file join $cases corners_listed]]
+} -result {{tt0p60 ss0p63} tt0p60}
 
 test pending-3.3 {a corner table with no name fails} -body {
     ::ervolt::pending::corners [file join $::pending_test::cases corners_no_name.toml]

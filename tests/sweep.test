@@ -65,13 +65,13 @@ namespace eval ::sweep_test {
 
 # Grids and deck
 
-test sweep-1.1 {the training grid takes Vgs from 0 and Vds from 0.02 V, in 20 mV steps to 0.70 V} -body {
+test sweep-1.1 {the training grid takes Vgs from 0 to 0.70 V in 20 mV steps, and Vds at 2 to 8 mV and from 0.02 to 0.70 V} -body {
+    set vds [::ervolt::sweep::axis training vds]
     list [llength [::ervolt::sweep::axis training vgs]] [lindex [::ervolt::sweep::axis training vgs] 0] \
-        [llength [::ervolt::sweep::axis training vds]] [lindex [::ervolt::sweep::axis training vds] 0] \
-        [lindex [::ervolt::sweep::axis training vds] end]
-} -result {36 0.000 35 0.020 0.700}
+        [llength $vds] [lrange $vds 0 4] [lindex $vds end]
+} -result {36 0.000 39 {0.002 0.004 0.006 0.008 0.020} 0.700}
 
-test sweep-1.2 {the held-out grid is offset by 10 mV, so it shares no point with the training grid} -body {
+test sweep-1.2 {the held-out grid is offset by 10 mV and its rows below 10 mV by 1 mV, so it shares no point with the training grid} -body {
     set shared 0
     foreach vgs [::ervolt::sweep::axis heldout vgs] {
         foreach vds [::ervolt::sweep::axis heldout vds] {
@@ -80,8 +80,15 @@ test sweep-1.2 {the held-out grid is offset by 10 mV, so it shares no point with
             }
         }
     }
-    list [llength [::ervolt::sweep::axis heldout vgs]] [lindex [::ervolt::sweep::axis heldout vgs] 0] $shared
-} -result {35 0.010 0}
+    list [llength [::ervolt::sweep::axis heldout vgs]] [lindex [::ervolt::sweep::axis heldout vgs] 0] \
+        [lrange [::ervolt::sweep::axis heldout vds] 0 4] $shared
+} -result {35 0.010 {0.001 0.003 0.005 0.007 0.010} 0}
+
+test sweep-1.10 {the probe takes Vgs from 7 to 693 mV in 7 mV steps and Vds from 1 to 5 mV} -body {
+    set vgs [::ervolt::sweep::axis probe vgs]
+    list [llength $vgs] [lindex $vgs 0] [lindex $vgs end] [::ervolt::sweep::axis probe vds] \
+        [::ervolt::sweep::point_count probe]
+} -result {99 0.007 0.693 {0.001 0.002 0.003 0.004 0.005} 495}
 
 test sweep-1.3 {the channel length drawn in the kit's cells is read from each flavour's netlist} -body {
     lmap flavour {R L SL} {::ervolt::sweep::drawn_length $flavour}

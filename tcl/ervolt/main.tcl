@@ -19,6 +19,7 @@ namespace eval ::ervolt {
         runs        {{SET CORNER...} ::ervolt::command_runs}
         pending     {{PENDING_LIST} ::ervolt::command_pending}
         cells       {{SET} ::ervolt::command_cells}
+        rebuilt     {{} ::ervolt::command_rebuilt}
         sweep       {{FLAVOUR} ::ervolt::command_sweep}
         sweep-report {{OUTPUT_MD} ::ervolt::sweep_study::command}
         fit         {{FLAVOUR} ::ervolt::fit::command}
@@ -28,6 +29,8 @@ namespace eval ::ervolt {
         playback    {{FLAVOUR} ::ervolt::playback::command}
         fusion-study {{FLAVOUR POLARITY} ::ervolt::transfer_study::run}
         fusion-report {{OUTPUT_MD} ::ervolt::transfer_study::report}
+        cv-study    {{FLAVOUR POLARITY} ::ervolt::cv_study::run}
+        cv-report   {{OUTPUT_MD} ::ervolt::cv_study::report}
         findings    {{?-set SET? ?-corner CORNER? ?-reference CSV? ?-audit set|kit? ?-output DIR? ?-report MD?}
                      ::ervolt::findings::command}
         bench       {{WHAT} ::ervolt::bench::command}
@@ -117,11 +120,11 @@ proc ::ervolt::command_pending {path} {
     foreach row $found {
         puts stderr "ervolt: accuracy check on the pending list: [join $row {  }]"
     }
-    set signoff [file join $::ervolt::root signoff]
-    set unlisted [::ervolt::pending::unlisted_corners [file join $signoff ervolt.limits.toml] \
-        [file join $signoff ervolt.toml] $path]
+    set unlisted [::ervolt::pending::unlisted_corners [::ervolt::pending::signoff_files corner_limits] \
+        [::ervolt::pending::signoff_files configurations] $path]
     foreach corner $unlisted {
-        puts stderr "ervolt: corner $corner has no library in signoff/ervolt.toml and no build:corners row on $path"
+        puts stderr "ervolt: corner $corner has no library in [join $::ervolt::pending::configurations { or }]\
+            and no build:corners row on $path"
     }
     if {[llength $found] || [llength $unlisted]} {
         exit 1
@@ -140,6 +143,10 @@ proc ::ervolt::command_cells {set} {
         lassign $member cell flavour
         string cat $flavour / $cell
     }]]
+}
+
+proc ::ervolt::command_rebuilt {} {
+    puts [join [::ervolt::pending::rebuilt [file join $::ervolt::root signoff ervolt.toml]]]
 }
 
 proc ::ervolt::main {arguments} {

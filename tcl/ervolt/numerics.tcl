@@ -330,16 +330,27 @@ proc ::ervolt::numerics::omp {columns target terms {weights {}}} {
     omp_start state $columns $target
     set path {}
     while {[llength $path] < $terms} {
-        set position [omp_pick state]
-        if {$position < 0} {
+        set step [omp_step state]
+        if {$step eq ""} {
             break
         }
-        omp_add state $position
-        lappend path [dict create index [lindex $state(chosen) end] \
-            coefficients [back_substitute $state(rcolumns) $state(qty)] \
-            residual [expr {sqrt([dot $state(rest) $state(rest)])}]]
+        lappend path $step
     }
     return $path
+}
+
+# Take one more column into a pass: its step of the path, or nothing where
+# every candidate left is dependent.
+proc ::ervolt::numerics::omp_step {stateName} {
+    upvar $stateName state
+    set position [omp_pick state]
+    if {$position < 0} {
+        return ""
+    }
+    omp_add state $position
+    return [dict create index [lindex $state(chosen) end] \
+        coefficients [back_substitute $state(rcolumns) $state(qty)] \
+        residual [expr {sqrt([dot $state(rest) $state(rest)])}]]
 }
 
 # Folds
@@ -421,24 +432,20 @@ proc ::ervolt::numerics::fold_rows {points fold_of k} {
     return [list $held $training]
 }
 
-# The weighted sum of squared errors of the held rows at each count; a count
-# past the end of a short path keeps the path's last model.
-proc ::ervolt::numerics::held_errors {columns target weights path terms} {
+# The weighted sum of squared errors of the held rows with the first count
+# terms of a path.
+proc ::ervolt::numerics::held_error {columns target weights path count} {
     set chosen [lmap step $path {dict get $step index}]
-    set sums {}
-    for {set count 1} {$count <= $terms} {incr count} {
-        set last [expr {min($count, [llength $path]) - 1}]
-        set prediction [lrepeat [llength $target] 0.0]
-        foreach index [lrange $chosen 0 $last] coefficient [dict get [lindex $path $last] coefficients] {
-            set prediction [lmap p $prediction a [lindex $columns $index] {expr {$p + $coefficient * $a}}]
-        }
-        set sum 0.0
-        foreach p $prediction y $target weight $weights {
-            set sum [expr {$sum + $weight * ($y - $p) ** 2}]
-        }
-        lappend sums $sum
+    set last [expr {min($count, [llength $path]) - 1}]
+    set prediction [lrepeat [llength $target] 0.0]
+    foreach index [lrange $chosen 0 $last] coefficient [dict get [lindex $path $last] coefficients] {
+        set prediction [lmap p $prediction a [lindex $columns $index] {expr {$p + $coefficient * $a}}]
     }
-    return $sums
+    set sum 0.0
+    foreach p $prediction y $target weight $weights {
+        set sum [expr {$sum + $weight * ($y - $p) ** 2}]
+    }
+    return $sum
 }
 
 # The least count of the lowest error; counts start at 1.
@@ -452,6 +459,12 @@ proc ::ervolt::numerics::least_count {curve} {
         incr position
     }
     return [expr {$best + 1}]
+}
+
+# Whether a curve scored up to its last count may stop: patience counts
+# have passed since its least error. A patience of 0 never stops.
+proc ::ervolt::numerics::may_stop {curve patience} {
+    return [expr {$patience > 0 && [llength $curve] - [least_count $curve] >= $patience}]
 }
 
 # The count of points, numbered from 0 without a gap.
@@ -471,28 +484,60 @@ proc ::ervolt::numerics::check_points {points rows} {
     return [llength $numbers]
 }
 
-# Fit one fold's training rows and score its held rows: the weighted sums of
-# squared errors at each count, the held weight and the length of the path.
-proc ::ervolt::numerics::score_fold {fold columns target weights train held terms} {
-    set path [omp [lmap column $columns {pick_rows $column $train}] [pick_rows $target $train] \
-        $terms [pick_rows $weights $train]]
-    if {![llength $path]} {
-        error "ervolt: cross-validation: the training rows of fold $fold leave no independent column"
+# Start the pass of one fold on its training rows, in the array named, with
+# its held rows beside it.
+proc ::ervolt::numerics::fold_start {stateName fold columns target weights train held} {
+    upvar $stateName state
+    set what "cross-validation"
+    set trainColumns [lmap column $columns {pick_rows $column $train}]
+    set trainWeights [pick_rows $weights $train]
+    check_system $what $trainColumns [pick_rows $target $train] $trainWeights
+    lassign [weighted $trainColumns [pick_rows $target $train] $trainWeights] trainColumns trainTarget
+    omp_start state $trainColumns $trainTarget
+    set state(fold) $fold
+    set state(path) {}
+    set state(ended) 0
+    set state(held_columns) [lmap column $columns {pick_rows $column $held}]
+    set state(held_target) [pick_rows $target $held]
+    set state(held_weights) [pick_rows $weights $held]
+    set state(weight) [tcl::mathop::+ 0.0 {*}$state(held_weights)]
+    if {$state(weight) == 0.0} {
+        error "ervolt: $what: fold $fold holds no weight"
     }
-    set weight [tcl::mathop::+ 0.0 {*}[pick_rows $weights $held]]
-    set sums [held_errors [lmap column $columns {pick_rows $column $held}] \
-        [pick_rows $target $held] [pick_rows $weights $held] $path $terms]
-    return [list $sums $weight [llength $path]]
 }
 
-# Score k folds of the points over counts 1 to terms. Points is the point of
-# each row, every row its own point when empty, so that a point's rows are
-# held together. The curve is the weighted mean squared error over all held
-# rows; the errors are the same per fold.
-proc ::ervolt::numerics::cross_validate {columns target weights k seed terms {points {}}} {
+# Score one fold at the next count: take one more column while any is
+# left, and give the weighted sum of squared errors of its held rows.
+proc ::ervolt::numerics::fold_advance {stateName count} {
+    upvar $stateName state
+    if {!$state(ended)} {
+        set step [omp_step state]
+        if {$step eq ""} {
+            set state(ended) 1
+        } else {
+            lappend state(path) $step
+        }
+    }
+    if {![llength $state(path)]} {
+        error "ervolt: cross-validation: the training rows of fold $state(fold) leave no independent column"
+    }
+    return [held_error $state(held_columns) $state(held_target) $state(held_weights) $state(path) $count]
+}
+
+# Score k folds of the points over counts 1 to terms, all folds a count at a
+# time. Points is the point of each row, every row its own point when
+# empty, so that a point's rows are held together. The curve is the
+# weighted mean squared error over all held rows; the errors are the same
+# per fold. With a patience above 0 the scoring stops that many counts past
+# the least error, as a curve that has not fallen for so long is taken to
+# rise from there on.
+proc ::ervolt::numerics::cross_validate {columns target weights k seed terms {points {}} {patience 0}} {
     set what "cross-validation"
     check_system $what $columns $target $weights
     check_terms $what $terms [llength $columns]
+    if {![string is integer -strict $patience] || $patience < 0} {
+        error "ervolt: $what: a patience of '$patience' is not a count of terms of zero or more"
+    }
     set rows [llength $target]
     if {![llength $weights]} {
         set weights [lrepeat $rows 1.0]
@@ -502,32 +547,44 @@ proc ::ervolt::numerics::cross_validate {columns target weights k seed terms {po
     }
     set fold_of [folds [check_points $points $rows] $k $seed]
     lassign [fold_rows $points $fold_of $k] held training
-
-    set totals [lrepeat $terms 0.0]
     set total_weight 0.0
-    set errors {}
+    for {set fold 0} {$fold < $k} {incr fold} {
+        fold_start state$fold $fold $columns $target $weights [lindex $training $fold] [lindex $held $fold]
+        set total_weight [expr {$total_weight + [set state${fold}(weight)]}]
+    }
+
+    # score every fold a count at a time
+    set errors [lrepeat $k {}]
+    set curve {}
+    for {set count 1} {$count <= $terms} {incr count} {
+        set total 0.0
+        for {set fold 0} {$fold < $k} {incr fold} {
+            set sum [fold_advance state$fold $count]
+            lset errors $fold [linsert [lindex $errors $fold] end [expr {$sum / [set state${fold}(weight)]}]]
+            set total [expr {$total + $sum}]
+        }
+        lappend curve [expr {$total / $total_weight}]
+        if {$count % 10 == 0} {
+            ::ervolt::util::progress "cross-validation: $count of $terms terms scored, least error at [least_count $curve]"
+        }
+        if {[may_stop $curve $patience]} {
+            ::ervolt::util::progress "cross-validation: stopped at $count terms, $patience past the least error at [least_count $curve]"
+            break
+        }
+    }
     set short {}
     for {set fold 0} {$fold < $k} {incr fold} {
-        lassign [score_fold $fold $columns $target $weights [lindex $training $fold] [lindex $held $fold] $terms] \
-            sums weight length
-        if {$weight == 0.0} {
-            error "ervolt: $what: fold $fold holds no weight"
-        }
-        if {$length < $terms} {
+        set length [llength [set state${fold}(path)]]
+        if {$length < [llength $curve]} {
             lappend short [list $fold $length]
         }
-        ::ervolt::util::progress "cross-validation: fold [expr {$fold + 1}] of $k scored"
-        lappend errors [lmap sum $sums {expr {$sum / $weight}}]
-        set totals [lmap total $totals sum $sums {expr {$total + $sum}}]
-        set total_weight [expr {$total_weight + $weight}]
     }
-    set curve [lmap total $totals {expr {$total / $total_weight}}]
-    return [cross_validation_result $fold_of $errors $curve $short]
+    return [cross_validation_result $fold_of $errors $curve $short $terms]
 }
 
-proc ::ervolt::numerics::cross_validation_result {fold_of errors curve short} {
+proc ::ervolt::numerics::cross_validation_result {fold_of errors curve short terms} {
     set count [least_count $curve]
-    set at_largest [expr {$count == [llength $curve]}]
+    set at_largest [expr {$count == $terms}]
     if {$at_largest} {
         ::ervolt::util::progress "cross-validation: the least error is at the largest count tried, $count terms; more terms may fit better"
     }

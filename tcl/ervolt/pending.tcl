@@ -4,6 +4,15 @@ namespace eval ::ervolt::pending {
     # checks whose figures are accuracy gates, which never stand on the list;
     # kit-median is the per-flavour median of bin/ervolt findings
     variable accuracy_checks {arcs reference spec kit-median}
+
+    # the locked files of corners that have libraries, and the sign-off
+    # configurations that may give them one, in signoff/
+    variable corner_limits {ervolt.limits.toml ervolt.process.limits.toml}
+    variable configurations {ervolt.toml}
+}
+
+proc ::ervolt::pending::signoff_files {name} {
+    return [lmap file [set ::ervolt::pending::$name] {file join $::ervolt::root signoff $file}]
 }
 
 # Read the pending list as {key reason} pairs, failing on a row with no reason.
@@ -95,23 +104,50 @@ proc ::ervolt::pending::corners {path} {
     return $corners
 }
 
-# The corners of the locked limits that have no library in the configuration
-# and no build:corners row. signoff stops failing such a corner once a
-# no_corners bench is judged at it, so this check stands in.
-proc ::ervolt::pending::unlisted_corners {limits config path} {
+# The corners of the locked limits files that have no library in any of the
+# configurations and no build:corners row. signoff stops failing such a
+# corner once a no_corners bench is judged at it, so this check stands in.
+proc ::ervolt::pending::unlisted_corners {limits configs path} {
     set with_lib {}
-    foreach corner [corners $config] {
-        if {[lindex $corner 1]} {
-            lappend with_lib [lindex $corner 0]
+    foreach config $configs {
+        foreach corner [corners $config] {
+            if {[lindex $corner 1]} {
+                lappend with_lib [lindex $corner 0]
+            }
         }
     }
     set listed [lmap row [rows $path] {lindex $row 0}]
     set missing {}
-    foreach corner [corners $limits] {
-        set name [lindex $corner 0]
-        if {$name ni $with_lib && "build:corners:$name" ni $listed} {
-            lappend missing $name
+    foreach file $limits {
+        foreach corner [corners $file] {
+            set name [lindex $corner 0]
+            if {$name ni $with_lib && "build:corners:$name" ni $listed} {
+                lappend missing $name
+            }
         }
     }
     return $missing
+}
+
+# The libraries that the [[rebuilt]] tables of a sign-off configuration
+# compare with their committed copies, each as SET/CORNER/FLAVOUR.
+proc ::ervolt::pending::rebuilt {config} {
+    set result {}
+    set inside 0
+    set number 0
+    foreach line [split [::ervolt::util::read_file $config] \n] {
+        incr number
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            set inside [expr {$line eq "\[\[rebuilt\]\]"}]
+        } elseif {$inside && [regexp {^built\s*=\s*"([^"]*)"} $line -> built]} {
+            if {![regexp {^build/lib/(\w+)/(\w+)/ervolt_(\w+?)_(\w+)\.lib$} $built -> set corner flavour named]
+                    || $named ne $corner} {
+                error "ervolt: $config line $number: built library '$built' is not\
+                    build/lib/SET/CORNER/ervolt_FLAVOUR_CORNER.lib"
+            }
+            lappend result $set/$corner/$flavour
+        }
+    }
+    return $result
 }

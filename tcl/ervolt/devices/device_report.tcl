@@ -9,7 +9,7 @@ namespace eval ::ervolt::device_report {
 }
 
 proc ::ervolt::device_report::bias {vgs vds} {
-    return "[format %.2f $vgs], [format %.2f $vds]"
+    return "[format %.3f $vgs], [format %.3f $vds]"
 }
 
 # The samples of one device on a grid that no fit reads, and the score of its fit.
@@ -71,15 +71,20 @@ proc ::ervolt::device_report::curve_lines {model} {
     variable curve_counts
     set lines [list "| Terms | nmos CV error | pmos CV error |" "|---|---|---|"]
     set chosen [lmap polarity {nmos pmos} {::ervolt::numerics::least_count [dict get $model devices $polarity curve]}]
-    set largest [llength [dict get $model devices nmos curve]]
-    foreach count [lsort -integer -unique [concat $curve_counts $chosen $largest]] {
+    set lengths [lmap polarity {nmos pmos} {llength [dict get $model devices $polarity curve]}]
+    set largest [tcl::mathfunc::max {*}$lengths]
+    foreach count [lsort -integer -unique [concat $curve_counts $chosen $lengths]] {
         if {$count > $largest} {
             continue
         }
         set cells [list $count]
-        foreach polarity {nmos pmos} choice $chosen {
+        foreach polarity {nmos pmos} choice $chosen length $lengths {
+            if {$count > $length} {
+                lappend cells "not scored"
+                continue
+            }
             set value [format %.3g [lindex [dict get $model devices $polarity curve] $count-1]]
-            lappend cells [expr {$count == $choice ? "**$value** (chosen)" : $value}]
+            lappend cells [expr {$count == $choice ? "**$value** (chosen)" : $count == $length ? "$value (stopped)" : $value}]
         }
         lappend lines "| [join $cells { | }] |"
     }
@@ -122,7 +127,7 @@ proc ::ervolt::device_report::probe_lines {rows} {
         set gm [dict get $score gm]
         lappend lines "| $flavour | $polarity | [format %.2f [dict get $score id worst]] |\
             [format %.4f [dict get $score log worst]] | [format %.2f [dict get $gm worst]] |\
-            [format %.3f [dict get $gm vgs]], [format %.3f [dict get $gm vds]] | [dict get $gm past] of [dict get $gm count] |"
+            [bias [dict get $gm vgs] [dict get $gm vds]] | [dict get $gm past] of [dict get $gm count] |"
     }
     return $lines
 }
@@ -209,7 +214,7 @@ proc ::ervolt::device_report::report {models rows playbacks probes} {
             {*}[term_lines $base $polarity] ""
     }
     lappend lines "## Cross-validation" "" \
-        "The weighted mean squared error of the held-out folds over all training rows, for the first terms of each matching pursuit." \
+        "The weighted mean squared error of the held-out folds over all training rows, for the first terms of each matching pursuit, which stops $::ervolt::fit::patience counts past its least error." \
         "" {*}[curve_lines $base] "" \
         "## Fusion" "" \
         "Each fused device's training points used, its eta and how eta was chosen (5 folds of at least 20 points, or leave-one-out below 100 points):" "" \

@@ -1,9 +1,11 @@
 # Device current fit
 
 namespace eval ::ervolt::fit {
-    # cross-validation of the term count, with a fixed fold seed
+    # cross-validation of the term count, with a fixed fold seed, stopped
+    # this many counts past the least error (the cross-validation study)
     variable folds 5
     variable seed 1
+    variable patience 50
 
     # the flavour whose fit chooses the terms that the others reuse
     variable base_flavour R
@@ -74,18 +76,29 @@ proc ::ervolt::fit::range_of {samples temperature} {
 # the training points, add every lower v degree of each, and fit those terms
 # by least squares on every training point.
 proc ::ervolt::fit::pursue {samples temperature} {
-    variable folds
-    variable seed
-    set degrees [list $::ervolt::surface::largest_v_degree $::ervolt::surface::largest_w_degree]
+    variable patience
+    set degrees [largest_degrees]
     set range [range_of $samples $temperature]
     lassign [system $samples $temperature $range {*}$degrees] columns target weights owners
-    set all [llength $columns]
-    set validation [::ervolt::numerics::cross_validate $columns $target $weights $folds $seed $all $owners]
+    set validation [validate $columns $target $weights $owners $patience]
     set path [::ervolt::numerics::omp $columns $target [dict get $validation count] $weights]
     set basis [::ervolt::surface::terms {*}$degrees]
     set terms [closure [lmap step $path {lindex $basis [dict get $step index]}]]
     return [dict merge [least_squares $samples $temperature $degrees $terms $range] \
         [dict create curve [dict get $validation curve]]]
+}
+
+proc ::ervolt::fit::largest_degrees {} {
+    return [list $::ervolt::surface::largest_v_degree $::ervolt::surface::largest_w_degree]
+}
+
+# Cross-validate the term count of a pursuit over the whole basis, a point's
+# value and gm/Id rows held out together.
+proc ::ervolt::fit::validate {columns target weights owners patience} {
+    variable folds
+    variable seed
+    return [::ervolt::numerics::cross_validate $columns $target $weights $folds $seed [llength $columns] \
+        $owners $patience]
 }
 
 # The columns of the given terms, from a system built on the whole basis.

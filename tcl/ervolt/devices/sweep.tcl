@@ -2,11 +2,12 @@
 
 namespace eval ::ervolt::sweep {
     # Bias grids in mV, each axis a list of evenly stepped segments {first
-    # last step} of the voltage magnitudes. The probe holds the drain
-    # voltages at which every switching edge ends, and is scored but never fitted.
+    # last step} of the voltage magnitudes. The rows below 10 mV hold the
+    # drain voltages at which every switching edge ends. The probe is the
+    # low-Vds case of the review, scored but never fitted.
     variable grids {
-        training {vgs {{0 700 20}} vds {{20 700 20}}}
-        heldout  {vgs {{10 690 20}} vds {{10 690 20}}}
+        training {vgs {{0 700 20}} vds {{2 8 2} {20 700 20}}}
+        heldout  {vgs {{10 690 20}} vds {{1 7 2} {10 690 20}}}
         probe    {vgs {{7 693 7}} vds {{1 5 1}}}
     }
 

@@ -321,7 +321,7 @@ proc ::ervolt::sweep_study::report {studies chosen source} {
     set lines [list "# Device sweeps" "" \
         "Written by `bin/ervolt sweep-report` from the sweeps in `$source`. Do not edit it by hand." \
         "" \
-        "Each flavour's n and p devices (one fin, the channel length drawn in the kit's cells, source and bulk grounded) were swept in one ngspice session at 25 C with abstol 1e-16 A, reltol 1e-6 and gmin 1e-15 S. The training grid takes Vgs from 0 to 0.70 V and Vds from 0.02 to 0.70 V in 20 mV steps, and the held-out grid is offset by 10 mV in both. Voltages and currents below are magnitudes." \
+        "Each flavour's n and p devices (one fin, the channel length drawn in the kit's cells, source and bulk grounded) were swept in one ngspice session at 25 C with abstol 1e-16 A, reltol 1e-6 and gmin 1e-15 S. The training grid takes [::ervolt::sweep::describe training], and the held-out grid [::ervolt::sweep::describe heldout]. Voltages and currents below are magnitudes." \
         "" "## On-current and leakage" "" \
         "Ion is the drain current at Vgs = Vds = $on_bias V. The shares are the largest, over Vds, of each current in the drain terminal current at Vgs = 0 V: GIDL (the model's igidl), gate tunnelling at the drain (igd), and all current that is not the channel current (drain current less ids)." \
         "" {*}[current_lines $studies] "" \

@@ -20,7 +20,7 @@ signoff run signoff/ervolt.toml
 make report
 ```
 
-For the full set, add `SET=full` to `make` and `-D set=full` to `signoff run`.
+For the full set, add `SET=full` to `make` and `-D set=full` to `signoff run`. `signoff` compares the committed `lib/ervolt_R_tt0p70.lib` with the sample's R library at tt0p70 whatever the set, so `make SET=full` also assembles that library from the full set's fragments, which hold every sample cell.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason. No release is cut while that list holds a row, and its last line reads `SIGNOFF PASS` while the list still holds parts that are not built (see Sign-off and the pending list).
 
@@ -192,14 +192,15 @@ The device fits of the supply-scaling step start from sweeps of one n and one p 
 
 | Grid | Vgs | Vds | Points | Read by |
 |---|---|---|---|---|
-| training | 0 to 0.70 V | 0.02 to 0.70 V | 36 by 35 | the fits |
-| held-out | 0.01 to 0.69 V | 0.01 to 0.69 V | 35 by 35 | the gates only |
+| training | 0 to 0.70 V in 20 mV steps | 2 to 8 mV in 2 mV steps, and 0.02 to 0.70 V in 20 mV steps | 36 by 39 | the fits |
+| held-out | 0.01 to 0.69 V in 20 mV steps | 1 to 7 mV in 2 mV steps, and 0.01 to 0.69 V in 20 mV steps | 35 by 39 | the gates only |
+| probe | 7 to 693 mV in 7 mV steps | 1 to 5 mV in 1 mV steps | 99 by 5 | the device report only |
 
-Both grids step by 20 mV, so no held-out point is a training point. The p device is swept with negative Vgs and Vds. Negative Vds is not swept, because the fit's form is symmetric in drain and source by construction.
+No held-out point is a training point. The rows below 10 mV are there because every switching edge ends with its devices at a few millivolts across. Without them the fit extrapolated in w below the training grid's 20 mV, and the probe found L nmos gm/Id 6.00 % off ngspice's AC gm at Vgs 0.693 V and Vds 1 mV (3 of 495 points past 5 %). The probe is the grid of that finding. It shares 8 biases with the training grid, so its figures are not held out, and `bin/ervolt device-report` scores it against the bounds of the gates. A probe that misses must stand on `signoff/pending` as `build:devices:low-vds`, and a probe that passes must not. The p device is swept with negative Vgs and Vds. Negative Vds is not swept, because the fit's form is symmetric in drain and source by construction.
 
 Each point records the drain terminal current and four references for its transconductance. The first is a low-frequency AC analysis (the real part of the drain current at 1 Hz, per volt of gate), which is the model's own derivative of the terminal current. The others are central differences over ±1, ±2 and ±5 mV, taken from a second sweep of Vgs in 1 mV steps. Each point also records the model's channel current and its gm, GIDL, the gate currents and the threshold, as the OSDI model reports them. A point that ngspice cannot solve stops the sweep with its bias, and nothing is filled in. Every analysis must have run at 25 C, as its log line says.
 
-`make devices` (part of `make`) runs the three flavours at once, one thread each, and writes four sweep files per flavour, `build/devices/FLAVOUR/{nmos,pmos}.{training,heldout}.sweep`. A sweep file is a short header (flavour, polarity, model, length, fin count, temperature, grid, columns and point count) and one row per point:
+`make devices` (part of `make`) runs the three flavours at once, one thread each, and writes six sweep files per flavour, `build/devices/FLAVOUR/{nmos,pmos}.{training,heldout,probe}.sweep`. Each drain segment of a grid is one dc sweep. A sweep file is a short header (flavour, polarity, model, length, fin count, temperature, grid, columns and point count) and one row per point:
 
 | Column | Contents |
 |---|---|
@@ -221,7 +222,7 @@ Each point records the drain terminal current and four references for its transc
 
 A swap of drain and source keeps v and w and turns the sign of Vds, so Id turns sign with the same magnitude, and every derivative at Vds = 0 is continuous. v is about the gate voltage over the lower of drain and source, so the biases of a sweep fill a rectangle in v and w. P is a sum of products of Legendre polynomials in v (degree up to 16) and w (up to 10), each scaled to the training range. A p device is fitted on the magnitudes of its voltages and current.
 
-The fit is linear in the coefficients of P. Each training point gives a value row (ln Id less ln tanh) and a gm/Id row (the slope of ln Id in Vgs against the chosen gm reference, see Device sweeps), divided by its own gm/Id so that a 1 % error in either counts alike. The R fit chooses its terms by orthogonal matching pursuit and their count by 5-fold cross-validation over the training points, with the rows of a bias kept in one fold. Every lower v degree of each chosen term is then added, because the flavours differ mostly in threshold, and a shift in v mixes each v degree with all lower ones, and R is fitted on those terms by weighted least squares on every training point. L and SL keep the R terms and scaling and are fitted by Bayesian model fusion (see Fusion) on three quarters of their training points.
+The fit is linear in the coefficients of P. Each training point gives a value row (ln Id less ln tanh) and a gm/Id row (the slope of ln Id in Vgs against the chosen gm reference, see Device sweeps), divided by its own gm/Id so that a 1 % error in either counts alike. The R fit chooses its terms by orthogonal matching pursuit and their count by 5-fold cross-validation over the training points, with the rows of a bias kept in one fold. The five folds are scored a count at a time, and the cross-validation stops 50 counts past its least error, a patience set by `make cv-study` (see Figures). Every lower v degree of each chosen term is then added, because the flavours differ mostly in threshold, and a shift in v mixes each v degree with all lower ones, and R is fitted on those terms by weighted least squares on every training point. L and SL keep the R terms and scaling and are fitted by Bayesian model fusion (see Fusion) on three quarters of their training points.
 
 A model file is a Tcl dictionary: the flavour, the method, the temperature, the gm reference, the fit time, and per device the kit model, the on-current (at Vgs = Vds = 0.70 V), the scaling range of v and w, the largest degrees, the terms, their coefficients, the training point count, the cross-validation curve of the term count (R) and the eta of a fused fit with its cross-validation curve (L and SL). `device_model::read` checks every field and fails on a garbled or missing file, and `fit::current` evaluates the drain current and gm/Id of a model at any terminal voltages.
 
@@ -368,6 +369,7 @@ On the sample's R adder at 0.70 V (the library and netlist of `make` at commit b
 | `reports/devices-sweeps.md` | the committed sweep study, written by `bin/ervolt sweep-report` |
 | `reports/devices.md` | the committed report of the device fits, written by `bin/ervolt device-report` |
 | `build/devices/FLAVOUR/fusion_study.POLARITY.tcl`, `build/reports/fusion-vs-ls.md`, `reports/fusion-vs-ls.md` | the fusion studies, their report, and the committed report, written by `make fusion-study` |
+| `build/devices/FLAVOUR/cv_study.POLARITY.tcl`, `build/reports/cv-study.md`, `reports/cv-study.md` | the cross-validation studies, their report, and the committed report, written by `make cv-study` |
 | `reports/step-check-tt0p70-R.md` | the committed step check of the R flavour of every cell, written by `bin/ervolt step-report` |
 | `lib/ervolt_R_tt0p70.lib` | a committed sample, written by `bin/ervolt assemble R tt0p70 sample`; `signoff` checks that it equals the one just built |
 
@@ -408,13 +410,17 @@ On the sample's R adder at 0.70 V (the library and netlist of `make` at commit b
 | `bin/ervolt device-report OUTPUT` | score every fit on the held-out sweeps of `make devices` and write the report |
 | `bin/ervolt fusion-study FLAVOUR POLARITY` | fit one fused device by fusion and by least squares on nested subsets of its training points, and score each on the held-out sweep |
 | `bin/ervolt fusion-report OUTPUT` | compare the fusion studies of every fused device |
+| `bin/ervolt cv-study FLAVOUR POLARITY` | cross-validate one device's matching pursuit at every term count, with no stop |
+| `bin/ervolt cv-report OUTPUT` | give each study's least error, its longest wait between new least errors, and where the fit's patience stops it |
 | `bin/ervolt bench numerics` | time the Tcl least squares and matching pursuit against numpy and scikit-learn |
 | `bin/ervolt pending LIST` | fail if the pending list holds an accuracy check, or misses a corner that has no library |
 | `bin/ervolt cells SET` | list the cells of a set as FLAVOUR/CELL |
+| `bin/ervolt rebuilt` | list the libraries that the `[[rebuilt]]` tables of `signoff/ervolt.toml` compare, as SET/CORNER/FLAVOUR |
 | `make devices` | sweep every flavour's devices, write the study, fit the devices, play them back and write their report |
 | `make runs`, `make report`, `make findings` | print the run counts of the set, summarise the last sign-off run of the set, write its findings (`AUDIT=kit` audits the whole kit) |
 | `make fault-build CELL= FLAVOUR= CORNER=` | rebuild one cell and its library with no dependency check, for a planted fault |
 | `make fusion-study` | run the four fusion studies at once and write `build/reports/fusion-vs-ls.md` |
+| `make cv-study` | run the six cross-validation studies at once and write `build/reports/cv-study.md` |
 | `make grid-study-CORNER SET=full`, `make grid-refine SET=full`, `make grid-report SET=full` | run the grid study at one direct corner, refine the grids from the checks at every direct corner, write the study's report (`STUDY_REPORT` names the sign-off report, default `build/signoff/ervolt/report.json`) |
 | `make step-check SET=full` | check the deck's step on every side state of one flavour (`STEP_FLAVOUR`, default R) at one corner (`STEP_CORNER`, default tt0p70) |
 
@@ -424,7 +430,7 @@ On the sample's R adder at 0.70 V (the library and netlist of `make` at commit b
 
 `signoff/ervolt.toml` includes the locked limits, the locked device and path limits and the cell set (`signoff/cells-sample.toml` or `signoff/cells-full.toml`, chosen with `-D set=full`). `signoff` reads every library with OpenSTA and Yosys, checks the logic of each cell in ngspice, simulates each delay and slew table again on and between grid points against the 5 % or 2 ps bound, compares capacitance, leakage and energy roughly, and compares the tables with the kit's at tt0p70 against the 25 % median bound for plain netlists. Ervolt does not repeat these checks. `signoff` also runs the three device benches (see Device fits) and holds their nine figures to the device limits, and runs the path bench at every corner and holds its figure to the specification's 10 % (see Path correlation). The path figure is an accuracy check, so it never stands on the pending list.
 
-`signoff/pending` lists every figure not yet met and every part of the specification not yet built, each with its reason. Parts that `signoff` does not judge stand under the project's own keys (`build:`). Every corner of the locked limits now has libraries. `signoff` fails `ervolt:liberty:CORNER/present` only while nothing at all is judged at a corner, and the device benches, which no corner bears on, are judged at every corner, so a corner with no library would pass that item. `bin/ervolt pending` stands in: it fails when a corner of the locked limits has no library in `signoff/ervolt.toml` and no `build:corners:CORNER` row, whose reason must start with `tool:`. An accuracy check (`arcs`, `reference`, or a `spec` row) never stands on the list, and CI fails if one does. A cell whose model misses a bound is left out of the library of that corner and stands on the list as `ervolt:liberty:CELL/CORNER/present`, with its measured error, until it passes.
+`signoff/pending` lists every figure not yet met and every part of the specification not yet built, each with its reason. Parts that `signoff` does not judge stand under the project's own keys (`build:`). Every TT corner of the locked limits has libraries. The next release's SS and FF corners (the locked `signoff/ervolt.process.limits.toml` and `signoff/ervolt.devices.corners.toml`, copied but not yet included), their device fits, grid study, scaling and temperature study, and the Kriging surrogate are not built, and each stands on the list with its reason. `signoff` fails `ervolt:liberty:CORNER/present` only while nothing at all is judged at a corner, and the device benches, which no corner bears on, are judged at every corner, so a corner with no library would pass that item. `bin/ervolt pending` stands in: it fails when a corner of `signoff/ervolt.limits.toml` or `signoff/ervolt.process.limits.toml` has no library in `signoff/ervolt.toml` and no `build:corners:CORNER` row. An accuracy check (`arcs`, `reference`, or a `spec` row) never stands on the list, and CI fails if one does. A cell whose model misses a bound is left out of the library of that corner and stands on the list as `ervolt:liberty:CELL/CORNER/present`, with its measured error, until it passes.
 
 Where several side states stand behind a default arc, `report.json` gives `ngspice_ps` as a range, the least and the greatest over the states. `signoff` requires a delay to be that of the slowest state, so the summary reads a delay against the upper end of the range. The slew of a default arc is that of whichever state is slowest at that entry, so the summary reads a slew as zero error inside the range and as the distance to the nearer end outside it. On a sample run of 19 December, all 520 delay and slew items passed in `signoff` and all are within the bound by this reading. Because no item failed, that run shows only that the reading is no stricter than `signoff`. For FAx1, `signoff` also gives a range for an arc with one side state, over the loads it puts on the other output, and the summary reads it the same way.
 
