@@ -273,7 +273,7 @@ The points used are a fixed subset drawn with a fixed seed (a Park-Miller shuffl
 | five eighths (788) | 1.44 % | 2.24 % | 24.6 % (miss) | 8.29 % (miss) |
 | three quarters (945, kept) | 1.27 % | 1.50 % | 1.13 % | 1.19 % |
 
-Cross-validation chose η between 1e-8 and 1e-3 at every share, a weak prior. The R and L coefficients of the same terms differ by a median of 105 % of the R coefficient (SL: 142 %), because the threshold shift moves every low v degree, and the chapter itself prefers a weaker prior where the early and late coefficients differ that much. The figures of this table were made by short scripts that call `transfer::fuse` and `gates::score` on the sweeps of the run in Figures, which are not committed. `make fusion-study` measures fusion against plain least squares at equal sample counts, which is a finding (see Figures).
+Cross-validation chose η between 1e-8 and 1e-3 at every share, a weak prior. The R and L coefficients of the same terms differ by a median of 105 % of the R coefficient (SL: 142 %), because the threshold shift moves every low v degree, and the chapter itself prefers a weaker prior where the early and late coefficients differ that much. The figures of this table were made by short scripts that call `transfer::fuse` and `gates::score` on the sweeps of commit 40a41f5, with the training grid from 20 mV, which are not committed. The share was kept when the rows below 10 mV were added, and the fused fits meet every gate at it (see Figures). `make fusion-study` measures fusion against plain least squares at equal sample counts, which is a finding (see Figures).
 
 ### Symmetry
 
@@ -501,22 +501,34 @@ The old step of a 25th of the ramp, at most 2 ps, did not meet these bounds wher
 
 ### Device fits
 
-`reports/devices.md` was written by `make devices` on 20 December 2026, at commit 40a41f5, from the sweeps of the same run, and the sample sign-off run of the same code ran the three device benches on those fits (SIGNOFF PASS, see Sign-off and the pending list for what that verdict leaves out). The bench figures equal the report's, because the bench sweeps the same held-out grid again.
+`reports/devices.md` was written by `bin/ervolt device-report` on 21 December 2026 from the fits and sweeps that `make devices` built with the code of commit 24cbe3c, which added the drain rows below 10 mV. The gates are scored on the extended held-out grid of 1,365 points a device, and the probe on its 495.
 
-| Flavour | Id error, worst (bias Vgs, Vds) | log10 Id error, worst | gm/Id error, worst | Fit time |
+| Flavour | Id error, worst (bias Vgs, Vds) | log10 Id error, worst | gm/Id error, worst | Probe gm/Id, worst | Fit time |
+|---|---|---|---|---|---|
+| R | 0.54 % (nmos, 0.33, 0.03 V) | 0.0043 (nmos, 0.01, 0.29 V) | 2.62 % (pmos, 0.69, 0.001 V) | 2.74 % (pmos, 0.693, 0.001 V) | 674 s |
+| L | 0.57 % (nmos, 0.27, 0.03 V) | 0.0032 (pmos, 0.17, 0.03 V) | 1.50 % (nmos, 0.69, 0.69 V) | 1.53 % (nmos, 0.693, 0.001 V) | 155 s |
+| SL | 0.52 % (nmos, 0.21, 0.03 V) | 0.0025 (pmos, 0.11, 0.03 V) | 1.64 % (nmos, 0.69, 0.69 V) | 0.90 % (pmos, 0.196, 0.005 V) | 150 s |
+| bound | 5 % | 0.02 | 5 % | 5 % | none |
+
+Before the rows below 10 mV were added, the fits of commit 9eee538 met the gates on the held-out grid of that time, and on the extended grid they give a worst gm/Id of 4.48 % (R pmos, Vgs 0.69 V, Vds 1 mV). The probe found them past the bound on L nmos alone, 6.00 % at Vgs 0.693 V and Vds 1 mV with 3 of 495 points past 5 %, and 4.12 % on R pmos at Vds 5 mV. Those figures are the old fits scored on the new sweeps by `gates::score`, in a short script that is not committed.
+
+Cross-validation chose 130 terms for R nmos and 100 for R pmos (120 and 113 before the new rows), and every lower v degree of each makes 175 and 143, on which all three flavours are fitted. L and SL were fused on 1,053 of their 1,404 training points, with η of 1e-6 (L nmos), 1e-7 (L pmos), 1e-6 (SL nmos) and 1e-5 (SL pmos). The fit times are those of one process each on this machine's 8 cores while other jobs ran. The R fit is nearly all matching pursuit over six passes (five folds and the final fit) of 187 candidates, and a fusion fit is nearly all the normal equations of its five folds, whose cost grows with the square of the terms. At the held-out point where GIDL and gate current are the largest share of the nmos_rvt drain current (29.3 % at Vgs 0.01 V, Vds 0.69 V), the fitted current holds 29.1 % that is not channel current.
+
+`reports/cv-study.md` was written by `make cv-study` from the same sweeps. It scored each device's pursuit at every count up to 187, in 247 to 262 CPU s a device. The longest run of counts from one new least error to the next was 45, on L nmos, whose error fell from 4.1e-5 at 90 terms to 1.1e-5 at 144. The other waits were 9 to 33. A patience of 50 therefore chooses the least count of every one of the six curves, and the R fit stops at 180 and 150 counts. On the curves of the earlier R fit (`tests/cases/cv_curves_R_1260.tcl`, whose longest wait is 29) it chooses 120 and 113 terms, the counts of the whole curves.
+
+| R fit, one process on an otherwise idle core | Training points a device | Counts scored, nmos / pmos | Terms chosen, nmos / pmos | Time |
 |---|---|---|---|---|
-| R | 0.65 % (nmos, 0.33, 0.03 V) | 0.0044 (nmos, 0.01, 0.29 V) | 3.74 % (pmos, 0.69, 0.01 V) | 332 s |
-| L | 0.82 % (nmos, 0.27, 0.03 V) | 0.0039 (nmos, 0.21, 0.05 V) | 1.50 % (pmos, 0.25, 0.01 V) | 67 s |
-| SL | 0.46 % (nmos, 0.21, 0.03 V) | 0.0028 (nmos, 0.13, 0.01 V) | 1.19 % (pmos, 0.27, 0.01 V) | 68 s |
-| bound | 5 % | 0.02 | 5 % | none |
+| code of commit 9eee538, every count | 1,260 | 187 / 187 | 120 / 113 | 590 s |
+| commit 24cbe3c with no stop | 1,404 | 187 / 187 | 130 / 100 | 686 s |
+| commit 24cbe3c, stopped 50 past the least error | 1,404 | 180 / 150 | 130 / 100 | 687 s |
 
-Cross-validation chose 120 terms for R nmos and 113 for R pmos, and every lower v degree of each makes 152 and 146, on which all three flavours are fitted. L and SL were fused on 945 of their 1,260 training points, with η of 1e-7 (L nmos), 1e-5 (L pmos), 1e-8 (SL nmos, the end of the range) and 1e-5 (SL pmos). The fit time is that of one process on this machine's 8 cores while other fits ran. The R fit is nearly all matching pursuit over six passes (five folds and the final fit) of 187 candidates, and a fusion fit is nearly all the normal equations of its five folds. Most worst points lie on the held-out rows at Vds = 0.01 V, below the training grid's 0.02 V, or at 0.03 V. At the held-out point where GIDL and gate current are the largest share of the nmos_rvt drain current (29.3 % at Vgs 0.01 V, Vds 0.69 V), the fitted current holds 29.1 % that is not channel current.
+The stop saves little because a pursuit's late steps are cheap. Each step updates every candidate that is left, so the last 37 of 187 steps cost 15 % of a pass (33.5 and 39.6 s for one fold of the earlier sweep at 150 and 187 counts), and the stop at 180 leaves nmos almost whole. The stopped and whole runs chose the same terms and coefficients, bit for bit, and the stopped curves are the first counts of the whole ones. The whole run shared the machine with two other fits, and the stopped run with a full-set build on five cores, which makes up for the 30 s or so that the stop saves. The new rows add 11 % to every pass, so the R fit is 16 % slower than before.
 
 The playback in ngspice gives the same figures to the digits printed. Its currents and gm/Id differ from the Tcl evaluation by at most 6.5e-6 (R pmos, Id at Vgs 0.01 V and Vds 0.15 V, about 1e-11 A, where that share is less than ngspice's absolute tolerance of 1e-16 A), against the bound of 1e-5. The subcircuits drew the same current into the node held high, forward and swapped, at all 24 swap biases.
 
 Before fusion (commit de1faa6), L and SL were fitted by least squares on every training point, and R on the terms that cross-validation chose alone. `.ci/run` then gave R 0.847 %, 0.00432 and 2.395 %, L 0.640 %, 0.00400 and 2.183 %, and SL 0.506 %, 0.00286 and 1.363 %.
 
-`reports/fusion-vs-ls.md` was written by `make fusion-study` from the same fits. Fusion and least squares were fitted on the same nested subsets (1,260, 945, 630, 315 and twice the term count for both, and 160, 80 and 40 for fusion alone) and scored on the whole held-out sweep. The least counts that meet every bound:
+`reports/fusion-vs-ls.md` was written by `make fusion-study` from the fits of commit 40a41f5, on the training grid from 20 mV, and was not run again on the extended grids. Fusion and least squares were fitted on the same nested subsets (1,260, 945, 630, 315 and twice the term count for both, and 160, 80 and 40 for fusion alone) and scored on the whole held-out sweep. The least counts that meet every bound:
 
 | Device | Fusion | Least squares | Ratio |
 |---|---|---|---|
@@ -542,18 +554,18 @@ The flavour order compared 37,632 pairs of entries of the 8 cells. In 2,399 the 
 
 ### Device sweeps and numerics
 
-`reports/devices-sweeps.md` was written by `make devices` at commit bccad0c on 20 December 2026, which swept the three flavours at once in 23 s on this machine. The figures below come from that report.
+`reports/devices-sweeps.md` was written by `bin/ervolt sweep-report` on 21 December 2026 from the sweeps that `make devices` ran with the code of commit 24cbe3c, which swept the three flavours at once in 33 to 47 s each on this machine. The figures below come from that report.
 
 | Flavour | Device | Ion (uA, one fin) | GIDL share at Vgs = 0 V | RMS noise of gm_ac / gm_d1 / gm_d5 |
 |---|---|---|---|---|
-| R | nmos | 35.87 | 36.4 % (Vds = 0.70 V) | 0.091 % / 2.673 % / 0.431 % |
-| R | pmos | 31.86 | 0 | 0.073 % / 1.077 % / 0.324 % |
-| L | nmos | 43.34 | 3.9 % (Vds = 0.70 V) | 0.022 % / 0.152 % / 0.036 % |
-| L | pmos | 38.92 | 0 | 0.017 % / 0.097 % / 0.033 % |
-| SL | nmos | 49.12 | 0.4 % (Vds = 0.70 V) | 0.020 % / 0.026 % / 0.021 % |
-| SL | pmos | 44.75 | 0 | 0.015 % / 0.020 % / 0.015 % |
+| R | nmos | 35.87 | 36.4 % (Vds = 0.70 V) | 0.086 % / 2.528 % / 0.406 % |
+| R | pmos | 31.86 | 0 | 0.067 % / 1.023 % / 0.302 % |
+| L | nmos | 43.34 | 3.9 % (Vds = 0.70 V) | 0.023 % / 0.142 % / 0.034 % |
+| L | pmos | 38.92 | 0 | 0.018 % / 0.091 % / 0.033 % |
+| SL | nmos | 49.12 | 0.4 % (Vds = 0.70 V) | 0.021 % / 0.026 % / 0.021 % |
+| SL | pmos | 44.75 | 0 | 0.016 % / 0.021 % / 0.016 % |
 
-The AC reference was chosen: its RMS noise is at most 0.091 % (limit 1 %), and in strong inversion it agrees with every difference within 0.0147 % (limit 0.1 %). The ±1 mV difference is the noisiest where GIDL is large. On nmos_rvt at Vgs = 0.01 V it gives 36.2 /V at Vds = 0.53 V and 21.0 /V at 0.55 V, where the AC reference gives 30.7 and 30.1 /V.
+The AC reference was chosen: its RMS noise is at most 0.086 % (limit 1 %), and in strong inversion it agrees with every difference within 0.0147 % (limit 0.1 %). The ±1 mV difference is the noisiest where GIDL is large. On nmos_rvt at Vgs = 0.01 V it gives 36.2 /V at Vds = 0.53 V and 21.0 /V at 0.55 V, where the AC reference gives 30.7 and 30.1 /V.
 
 `bin/ervolt bench numerics` at commit bccad0c, on the 2,520 by 77 system:
 

@@ -6,16 +6,29 @@ Each device's drain terminal current is fitted as Id = tanh(Vds / 2Vt) exp(P(v, 
 
 ## Gates
 
-Scored at the 1,225 held-out points of each device (Vgs and Vds from 0.01 to 0.69 V in 20 mV steps), which no fit reads. The Id error is relative where Id exceeds 1 % of the on-current (Vgs = Vds = 0.70 V) and in log10 below it. The bounds are 5 %, 0.02 decades and 5 %.
+Scored at the 1,365 held-out points of each device (Vgs from 10 to 690 mV in 20 mV steps, and Vds from 1 to 7 mV in 2 mV steps and from 10 to 690 mV in 20 mV steps), which no fit reads. The Id error is relative where Id exceeds 1 % of the on-current (Vgs = Vds = 0.70 V) and in log10 below it. The bounds are 5 %, 0.02 decades and 5 %.
 
 | Flavour | Device | Terms | Id error (%) | at Vgs, Vds (V) | log10 Id error (decades) | at Vgs, Vds (V) | gm/Id error (%) | at Vgs, Vds (V) |
 |---|---|---|---|---|---|---|---|---|
-| R | nmos | 152 | 0.65 | 0.33, 0.03 | 0.0044 | 0.01, 0.29 | 1.99 | 0.01, 0.29 |
-| R | pmos | 146 | 0.39 | 0.31, 0.03 | 0.0030 | 0.23, 0.05 | 3.74 | 0.69, 0.01 |
-| L | nmos | 152 | 0.82 | 0.27, 0.03 | 0.0039 | 0.21, 0.05 | 1.27 | 0.23, 0.03 |
-| L | pmos | 146 | 0.56 | 0.25, 0.05 | 0.0033 | 0.17, 0.05 | 1.50 | 0.25, 0.01 |
-| SL | nmos | 152 | 0.46 | 0.21, 0.03 | 0.0028 | 0.13, 0.01 | 1.13 | 0.29, 0.01 |
-| SL | pmos | 146 | 0.38 | 0.19, 0.05 | 0.0024 | 0.23, 0.01 | 1.19 | 0.27, 0.01 |
+| R | nmos | 175 | 0.54 | 0.330, 0.030 | 0.0043 | 0.010, 0.290 | 2.03 | 0.690, 0.001 |
+| R | pmos | 143 | 0.49 | 0.310, 0.030 | 0.0034 | 0.230, 0.030 | 2.62 | 0.690, 0.001 |
+| L | nmos | 175 | 0.57 | 0.270, 0.030 | 0.0031 | 0.190, 0.001 | 1.50 | 0.690, 0.690 |
+| L | pmos | 143 | 0.34 | 0.250, 0.050 | 0.0032 | 0.170, 0.030 | 1.40 | 0.690, 0.670 |
+| SL | nmos | 175 | 0.52 | 0.210, 0.030 | 0.0022 | 0.130, 0.001 | 1.64 | 0.690, 0.690 |
+| SL | pmos | 143 | 0.45 | 0.210, 0.050 | 0.0025 | 0.110, 0.030 | 1.11 | 0.690, 0.670 |
+
+## Low drain voltages
+
+Every switching edge ends with its devices at a few millivolts across. The probe scores each fit at 495 points a device (Vgs from 7 to 693 mV in 7 mV steps, and Vds from 1 to 5 mV in 1 mV steps) against the same bounds, gm/Id against ngspice's AC transconductance. No fit reads these points, though a few of them share a bias with the training grid. A device that misses stands on `signoff/pending` as `build:devices:low-vds`.
+
+| Flavour | Device | Id error (%) | log10 Id error (decades) | gm/Id error (%) | at Vgs, Vds (V) | gm/Id points past 5 % |
+|---|---|---|---|---|---|---|
+| R | nmos | 0.09 | 0.0031 | 2.25 | 0.693, 0.001 | 0 of 495 |
+| R | pmos | 0.05 | 0.0030 | 2.74 | 0.693, 0.001 | 0 of 495 |
+| L | nmos | 0.08 | 0.0031 | 1.53 | 0.693, 0.001 | 0 of 495 |
+| L | pmos | 0.03 | 0.0027 | 1.51 | 0.693, 0.001 | 0 of 495 |
+| SL | nmos | 0.04 | 0.0023 | 0.87 | 0.161, 0.001 | 0 of 495 |
+| SL | pmos | 0.03 | 0.0021 | 0.90 | 0.196, 0.005 | 0 of 495 |
 
 ## Playback
 
@@ -23,65 +36,65 @@ Each fit is written as an ngspice subcircuit per device (`build/devices/FLAVOUR/
 
 | Flavour | Device | ngspice: Id (%), log10 Id, gm/Id (%) | Tcl: Id (%), log10 Id, gm/Id (%) | Largest difference, ngspice against Tcl |
 |---|---|---|---|---|
-| R | nmos | 0.654, 0.00443, 1.988 | 0.654, 0.00443, 1.988 | 6.2e-06 (Id at 0.01, 0.15 V) |
-| R | pmos | 0.394, 0.00296, 3.744 | 0.394, 0.00296, 3.744 | 6.5e-06 (Id at 0.01, 0.15 V) |
-| L | nmos | 0.821, 0.00385, 1.270 | 0.821, 0.00385, 1.270 | 1.7e-06 (gm/Id at 0.69, 0.01 V) |
-| L | pmos | 0.558, 0.00334, 1.504 | 0.558, 0.00334, 1.504 | 1.6e-06 (gm/Id at 0.01, 0.19 V) |
-| SL | nmos | 0.460, 0.00283, 1.134 | 0.460, 0.00283, 1.134 | 3.3e-06 (gm/Id at 0.69, 0.01 V) |
-| SL | pmos | 0.375, 0.00242, 1.191 | 0.375, 0.00242, 1.191 | 9.7e-07 (gm/Id at 0.29, 0.13 V) |
+| R | nmos | 0.540, 0.00428, 2.028 | 0.540, 0.00428, 2.028 | 6.3e-06 (Id at 0.010, 0.150 V) |
+| R | pmos | 0.492, 0.00345, 2.615 | 0.492, 0.00345, 2.615 | 6.5e-06 (gm/Id at 0.010, 0.150 V) |
+| L | nmos | 0.567, 0.00308, 1.502 | 0.567, 0.00308, 1.502 | 4.9e-06 (gm/Id at 0.690, 0.001 V) |
+| L | pmos | 0.342, 0.00319, 1.401 | 0.342, 0.00319, 1.401 | 1.9e-06 (gm/Id at 0.690, 0.003 V) |
+| SL | nmos | 0.520, 0.00223, 1.639 | 0.520, 0.00223, 1.639 | 9.8e-07 (Id at 0.370, 0.090 V) |
+| SL | pmos | 0.446, 0.00251, 1.115 | 0.446, 0.00251, 1.115 | 9.7e-07 (gm/Id at 0.290, 0.130 V) |
 
 In one more run, each subcircuit and each transistor is placed forward (drain held high) and swapped (source held high), bulk at 0 V, and the current into the node held high is read. The subcircuit's must be the same in both orientations.
 
 | Flavour | Device | Vg, Vds (V) | Fit forward (A) | Fit swapped (A) | Transistor forward (A) | Transistor swapped (A) |
 |---|---|---|---|---|---|---|
-| R | nmos | 0.50, 0.30 | 1.265362e-05 | 1.265362e-05 | 1.264894e-05 | 1.264894e-05 |
-| R | nmos | 0.30, 0.10 | 4.090745e-07 | 4.090745e-07 | 4.091774e-07 | 4.091774e-07 |
-| R | nmos | 0.66, 0.62 | 3.115002e-05 | 3.115002e-05 | 3.114684e-05 | 3.114684e-05 |
-| R | nmos | 0.10, 0.46 | 3.641092e-10 | 3.641092e-10 | 3.645937e-10 | 3.645937e-10 |
-| R | pmos | 0.50, 0.30 | -9.521455e-06 | -9.521455e-06 | -9.517139e-06 | -9.517139e-06 |
-| R | pmos | 0.30, 0.10 | -4.423939e-07 | -4.423939e-07 | -4.429403e-07 | -4.429403e-07 |
-| R | pmos | 0.66, 0.62 | -2.691403e-05 | -2.691403e-05 | -2.691163e-05 | -2.691163e-05 |
-| R | pmos | 0.10, 0.46 | -6.125050e-10 | -6.125050e-10 | -6.122036e-10 | -6.122036e-10 |
-| L | nmos | 0.50, 0.30 | 1.944979e-05 | 1.944979e-05 | 1.944486e-05 | 1.944486e-05 |
-| L | nmos | 0.30, 0.10 | 2.227613e-06 | 2.227613e-06 | 2.228242e-06 | 2.228242e-06 |
-| L | nmos | 0.66, 0.62 | 3.875644e-05 | 3.875644e-05 | 3.875426e-05 | 3.875426e-05 |
-| L | nmos | 0.10, 0.46 | 4.717952e-09 | 4.717952e-09 | 4.710557e-09 | 4.710557e-09 |
-| L | pmos | 0.50, 0.30 | -1.439818e-05 | -1.439818e-05 | -1.440124e-05 | -1.440124e-05 |
-| L | pmos | 0.30, 0.10 | -1.554496e-06 | -1.554496e-06 | -1.555229e-06 | -1.555229e-06 |
-| L | pmos | 0.66, 0.62 | -3.385556e-05 | -3.385556e-05 | -3.386297e-05 | -3.386297e-05 |
-| L | pmos | 0.10, 0.46 | -6.018048e-09 | -6.018048e-09 | -6.021992e-09 | -6.021992e-09 |
-| SL | nmos | 0.50, 0.30 | 2.527773e-05 | 2.527773e-05 | 2.527139e-05 | 2.527139e-05 |
-| SL | nmos | 0.30, 0.10 | 5.372960e-06 | 5.372960e-06 | 5.375189e-06 | 5.375189e-06 |
-| SL | nmos | 0.66, 0.62 | 4.478274e-05 | 4.478274e-05 | 4.477392e-05 | 4.477392e-05 |
-| SL | nmos | 0.10, 0.46 | 4.785265e-08 | 4.785265e-08 | 4.790752e-08 | 4.790758e-08 |
-| SL | pmos | 0.50, 0.30 | -1.928892e-05 | -1.928892e-05 | -1.928633e-05 | -1.928633e-05 |
-| SL | pmos | 0.30, 0.10 | -3.423397e-06 | -3.423397e-06 | -3.427529e-06 | -3.427529e-06 |
-| SL | pmos | 0.66, 0.62 | -3.980204e-05 | -3.980204e-05 | -3.981630e-05 | -3.981630e-05 |
-| SL | pmos | 0.10, 0.46 | -5.675015e-08 | -5.675015e-08 | -5.665623e-08 | -5.665629e-08 |
+| R | nmos | 0.50, 0.30 | 1.265495e-05 | 1.265495e-05 | 1.264894e-05 | 1.264894e-05 |
+| R | nmos | 0.30, 0.10 | 4.088798e-07 | 4.088798e-07 | 4.091774e-07 | 4.091774e-07 |
+| R | nmos | 0.66, 0.62 | 3.115092e-05 | 3.115092e-05 | 3.114684e-05 | 3.114684e-05 |
+| R | nmos | 0.10, 0.46 | 3.639172e-10 | 3.639172e-10 | 3.645937e-10 | 3.645937e-10 |
+| R | pmos | 0.50, 0.30 | -9.521254e-06 | -9.521254e-06 | -9.517139e-06 | -9.517139e-06 |
+| R | pmos | 0.30, 0.10 | -4.429193e-07 | -4.429193e-07 | -4.429403e-07 | -4.429403e-07 |
+| R | pmos | 0.66, 0.62 | -2.691584e-05 | -2.691584e-05 | -2.691163e-05 | -2.691163e-05 |
+| R | pmos | 0.10, 0.46 | -6.117255e-10 | -6.117255e-10 | -6.122036e-10 | -6.122036e-10 |
+| L | nmos | 0.50, 0.30 | 1.944919e-05 | 1.944919e-05 | 1.944486e-05 | 1.944486e-05 |
+| L | nmos | 0.30, 0.10 | 2.227257e-06 | 2.227257e-06 | 2.228242e-06 | 2.228242e-06 |
+| L | nmos | 0.66, 0.62 | 3.875761e-05 | 3.875761e-05 | 3.875426e-05 | 3.875426e-05 |
+| L | nmos | 0.10, 0.46 | 4.722701e-09 | 4.722701e-09 | 4.710557e-09 | 4.710557e-09 |
+| L | pmos | 0.50, 0.30 | -1.440234e-05 | -1.440234e-05 | -1.440124e-05 | -1.440124e-05 |
+| L | pmos | 0.30, 0.10 | -1.554933e-06 | -1.554933e-06 | -1.555229e-06 | -1.555229e-06 |
+| L | pmos | 0.66, 0.62 | -3.386518e-05 | -3.386518e-05 | -3.386297e-05 | -3.386297e-05 |
+| L | pmos | 0.10, 0.46 | -6.031486e-09 | -6.031486e-09 | -6.021992e-09 | -6.021992e-09 |
+| SL | nmos | 0.50, 0.30 | 2.527834e-05 | 2.527834e-05 | 2.527139e-05 | 2.527139e-05 |
+| SL | nmos | 0.30, 0.10 | 5.374472e-06 | 5.374472e-06 | 5.375189e-06 | 5.375189e-06 |
+| SL | nmos | 0.66, 0.62 | 4.477796e-05 | 4.477796e-05 | 4.477392e-05 | 4.477392e-05 |
+| SL | nmos | 0.10, 0.46 | 4.783284e-08 | 4.783284e-08 | 4.790752e-08 | 4.790758e-08 |
+| SL | pmos | 0.50, 0.30 | -1.928805e-05 | -1.928805e-05 | -1.928633e-05 | -1.928633e-05 |
+| SL | pmos | 0.30, 0.10 | -3.422951e-06 | -3.422951e-06 | -3.427529e-06 | -3.427529e-06 |
+| SL | pmos | 0.66, 0.62 | -3.981089e-05 | -3.981089e-05 | -3.981630e-05 | -3.981630e-05 |
+| SL | pmos | 0.10, 0.46 | -5.671393e-08 | -5.671393e-08 | -5.665623e-08 | -5.665629e-08 |
 
 ## Terms of the R fit
 
-nmos: cross-validation chose 120 terms, and every lower v degree of each makes 152:
+nmos: cross-validation chose 130 terms, and every lower v degree of each makes 175:
 
 - L0(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
 - L1(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
 - L2(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
 - L3(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
 - L4(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
-- L5(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
-- L6(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
-- L7(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
-- L8(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
-- L9(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
-- L10(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
-- L11(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
-- L12(v') times L(w') of degree 0, 1, 3, 5, 6, 7, 8, 9
-- L13(v') times L(w') of degree 0, 1, 3, 5, 6, 8, 9
-- L14(v') times L(w') of degree 0, 1, 3, 5, 6, 8
-- L15(v') times L(w') of degree 0, 1, 8
-- L16(v') times L(w') of degree 0, 1, 8
+- L5(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L6(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L7(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L8(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L9(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L10(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L11(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
+- L12(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
+- L13(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
+- L14(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9
+- L15(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 7, 8, 9
+- L16(v') times L(w') of degree 0, 1, 3, 9
 
-pmos: cross-validation chose 113 terms, and every lower v degree of each makes 146:
+pmos: cross-validation chose 100 terms, and every lower v degree of each makes 143:
 
 - L0(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
 - L1(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10
@@ -92,32 +105,31 @@ pmos: cross-validation chose 113 terms, and every lower v degree of each makes 1
 - L6(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 10
 - L7(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 10
 - L8(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 10
-- L9(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 10
-- L10(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 7, 8, 10
-- L11(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 6, 10
-- L12(v') times L(w') of degree 0, 1, 2, 5, 6, 10
-- L13(v') times L(w') of degree 0, 1, 2, 5, 6, 10
-- L14(v') times L(w') of degree 0, 1, 5, 10
-- L15(v') times L(w') of degree 0, 1, 5, 10
-- L16(v') times L(w') of degree 0, 1, 5
+- L9(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 7, 8, 10
+- L10(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 7, 8, 10
+- L11(v') times L(w') of degree 0, 1, 2, 3, 4, 5, 8, 10
+- L12(v') times L(w') of degree 0, 1, 3, 5, 8, 10
+- L13(v') times L(w') of degree 0, 1, 3, 5, 10
+- L14(v') times L(w') of degree 0, 1, 3, 5, 10
+- L15(v') times L(w') of degree 0, 1, 3, 5, 10
+- L16(v') times L(w') of degree 0
 
 ## Cross-validation
 
-The weighted mean squared error of the held-out folds over all training rows, for the first terms of each matching pursuit.
+The weighted mean squared error of the held-out folds over all training rows, for the first terms of each matching pursuit, which stops 50 counts past its least error.
 
 | Terms | nmos CV error | pmos CV error |
 |---|---|---|
-| 1 | 23.1 | 20.7 |
-| 2 | 8.77 | 6.74 |
-| 5 | 0.0942 | 0.0854 |
-| 10 | 0.0368 | 0.0296 |
-| 20 | 0.00623 | 0.00245 |
-| 50 | 0.000169 | 0.000196 |
-| 100 | 0.000168 | 2.37e-5 |
-| 113 | 3.79e-5 | **9.1e-06** (chosen) |
-| 120 | **2.86e-05** (chosen) | 4.41e-5 |
-| 150 | 9.46e-5 | 1.7e-5 |
-| 187 | 0.000145 | 1.15e-5 |
+| 1 | 22.6 | 20.2 |
+| 2 | 9.74 | 7.23 |
+| 5 | 0.126 | 0.121 |
+| 10 | 0.0444 | 0.0407 |
+| 20 | 0.00698 | 0.00324 |
+| 50 | 0.000232 | 0.000261 |
+| 100 | 4.02e-5 | **2.16e-05** (chosen) |
+| 130 | **1.57e-05** (chosen) | 0.000128 |
+| 150 | 8.55e-5 | 7.09e-05 (stopped) |
+| 180 | 0.000192 (stopped) | not scored |
 
 ## Fusion
 
@@ -125,10 +137,10 @@ Each fused device's training points used, its eta and how eta was chosen (5 fold
 
 | Flavour | Device | Training points used | eta | Chosen by |
 |---|---|---|---|---|
-| L | nmos | 945 | 1e-7 | 5-fold cross-validation |
-| L | pmos | 945 | 1e-5 | 5-fold cross-validation |
-| SL | nmos | 945 | 1e-8 | 5-fold cross-validation |
-| SL | pmos | 945 | 1e-5 | 5-fold cross-validation |
+| L | nmos | 1053 | 1e-6 | 5-fold cross-validation |
+| L | pmos | 1053 | 1e-7 | 5-fold cross-validation |
+| SL | nmos | 1053 | 1e-6 | 5-fold cross-validation |
+| SL | pmos | 1053 | 1e-5 | 5-fold cross-validation |
 
 ## Non-channel current
 
@@ -136,17 +148,17 @@ The fit follows the drain terminal current, which holds GIDL and gate current be
 
 | Flavour | Device | Vgs, Vds (V) | Non-channel share, ngspice | Non-channel share, fit |
 |---|---|---|---|---|
-| R | nmos | 0.01, 0.69 | 29.31 % | 29.11 % |
-| R | pmos | 0.01, 0.57 | 0.74 % | 0.08 % |
-| L | nmos | 0.01, 0.69 | 2.67 % | 2.59 % |
-| L | pmos | 0.01, 0.27 | 0.08 % | 0.05 % |
-| SL | nmos | 0.01, 0.69 | 0.24 % | 0.01 % |
-| SL | pmos | 0.01, 0.59 | 0.01 % | 0.07 % |
+| R | nmos | 0.010, 0.690 | 29.31 % | 29.14 % |
+| R | pmos | 0.010, 0.270 | 0.58 % | -0.05 % |
+| L | nmos | 0.010, 0.690 | 2.67 % | 2.73 % |
+| L | pmos | 0.010, 0.670 | 0.08 % | -0.10 % |
+| SL | nmos | 0.010, 0.690 | 0.24 % | 0.12 % |
+| SL | pmos | 0.010, 0.590 | 0.01 % | 0.01 % |
 
 ## Fit time
 
 | Flavour | Method | Seconds |
 |---|---|---|
-| R | matching pursuit, term count by 5-fold cross-validation, every lower v degree of each term added | 332.0 |
-| L | Bayesian model fusion on 75 % of the training points, prior on the R coefficients | 67.1 |
-| SL | Bayesian model fusion on 75 % of the training points, prior on the R coefficients | 68.1 |
+| R | matching pursuit, term count by 5-fold cross-validation, every lower v degree of each term added | 674.0 |
+| L | Bayesian model fusion on 75 % of the training points, prior on the R coefficients | 155.3 |
+| SL | Bayesian model fusion on 75 % of the training points, prior on the R coefficients | 149.5 |
