@@ -438,6 +438,8 @@ The planted fault `tests/faults/sl_uses_r_models.patch` gives the SL flavour the
 
 ## Figures
 
+The README's full-set commands were run again on 21 December 2026 on a fresh clone of commit 24cbe3c, which fits the devices on the extended grids. `make SET=full` took 58 minutes on five cores (249 CPU minutes) and also assembled the sample's R library at tt0p70. `signoff run signoff/ervolt.toml -D set=full` then took 10 minutes and ended `SIGNOFF PASS`, with `rebuilt` 1 of 1, `liberty` 380 of 380, `logic` 135 of 135, `arcs` 8,519 of 8,519 and `spec` 10 of 10 (the path figure 4.13 %, the kit median 2.33 %, and the device figures of `reports/devices.md`). The lock was not compared there, because a clone outside the project folder has no `../shared/lock`.
+
 The full set was characterised at the three direct corners with `make SET=full` and signed off with `signoff run signoff/ervolt.toml -D set=full` on 21 December 2026, with the code of the grid study's landing (the commit that adds `reports/grid-study.md`): every output threshold at its last crossing, and each default arc's transition the slowest of its states. A later run of the same tables is summarised cell by cell and corner by corner in `reports/signoff-full.md` (see below). The sample figures come from the same code, and `reports/signoff-sample.md` summarises them. `.ci/run` prints the same summary for its own run. Both runs ended `SIGNOFF PASS`. The table gives the three direct corners; the interpolated corners follow it.
 
 | Figure | Full set | Sample | Bound |
@@ -516,13 +518,15 @@ Cross-validation chose 130 terms for R nmos and 100 for R pmos (120 and 113 befo
 
 `reports/cv-study.md` was written by `make cv-study` from the same sweeps. It scored each device's pursuit at every count up to 187, in 247 to 262 CPU s a device. The longest run of counts from one new least error to the next was 45, on L nmos, whose error fell from 4.1e-5 at 90 terms to 1.1e-5 at 144. The other waits were 9 to 33. A patience of 50 therefore chooses the least count of every one of the six curves, and the R fit stops at 180 and 150 counts. On the curves of the earlier R fit (`tests/cases/cv_curves_R_1260.tcl`, whose longest wait is 29) it chooses 120 and 113 terms, the counts of the whole curves.
 
-| R fit, one process on an otherwise idle core | Training points a device | Counts scored, nmos / pmos | Terms chosen, nmos / pmos | Time |
-|---|---|---|---|---|
-| code of commit 9eee538, every count | 1,260 | 187 / 187 | 120 / 113 | 590 s |
-| commit 24cbe3c with no stop | 1,404 | 187 / 187 | 130 / 100 | 686 s |
-| commit 24cbe3c, stopped 50 past the least error | 1,404 | 180 / 150 | 130 / 100 | 687 s |
+The R fit took 674 s in that `make devices` and 577 s in a `.ci/run` of the same commit on two cores, against 554 s for the fit of the earlier sweep by the code before (20 December). Its parts were timed for R nmos, one process on one core while the other seven were busy:
 
-The stop saves little because a pursuit's late steps are cheap. Each step updates every candidate that is left, so the last 37 of 187 steps cost 15 % of a pass (33.5 and 39.6 s for one fold of the earlier sweep at 150 and 187 counts), and the stop at 180 leaves nmos almost whole. The stopped and whole runs chose the same terms and coefficients, bit for bit, and the stopped curves are the first counts of the whole ones. The whole run shared the machine with two other fits, and the stopped run with a full-set build on five cores, which makes up for the 30 s or so that the stop saves. The new rows add 11 % to every pass, so the R fit is 16 % slower than before.
+| Code | Training points | Cross-validation | Final pursuit | Least squares |
+|---|---|---|---|---|
+| before the stop (commit 9eee538) | 1,260 | 179 s, 187 counts | not timed | not timed |
+| commit 24cbe3c | 1,260 | 160 s, 170 counts | 38 s, 120 terms | 21 s, 152 terms |
+| commit 24cbe3c | 1,404 | 206 s, 180 counts | 45 s, 130 terms | 32 s, 175 terms |
+
+The stop saves little because a pursuit's late steps are cheap. Each step updates every candidate that is left, so the last 37 of 187 steps cost 15 % of a pass (33.5 and 39.6 s for one fold of the earlier sweep at 150 and 187 counts), and the nmos curve of the extended sweep stops at 180. The new rows cost more than the stop saves: 11 % more rows in every pass, more terms chosen, and a least-squares fit on 175 terms where there were 152. On the earlier sweep the code of commit 24cbe3c chose 120 and 113 terms, with the old fit's coefficients bit for bit. On the extended sweep a run with no stop chose the same terms and coefficients as the stopped one, and the stopped curves are the first counts of the whole ones.
 
 The playback in ngspice gives the same figures to the digits printed. Its currents and gm/Id differ from the Tcl evaluation by at most 6.5e-6 (R pmos, Id at Vgs 0.01 V and Vds 0.15 V, about 1e-11 A, where that share is less than ngspice's absolute tolerance of 1e-16 A), against the bound of 1e-5. The subcircuits drew the same current into the node held high, forward and swapped, at all 24 swap biases.
 
