@@ -40,7 +40,9 @@ RUN_SOURCES := $(NETLIST_SOURCES) $(addprefix tcl/ervolt/,util.tcl liberty.tcl l
 
 .PHONY: all libs devices runs report findings test fault-build step-check fusion-study cv-study clean
 .SECONDARY:
-all: libs devices
+# Start the device sweeps and fits first: the R fit is the longest single
+# job, and the interpolated corners wait for the fits.
+all: devices libs
 
 # one library per flavour and corner, from one fragment per cell
 LIBS := $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),build/lib/$(SET)/$(corner)/ervolt_$(flavour)_$(corner).lib))

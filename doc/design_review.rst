@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T7 are cases 1 to 7 of a review of the work items after the third landing. Rows G1 to G7 were found while the grid study was built, rows S1 to S4 while supply scaling and the interpolated corners were built, rows P1 to P5 while path correlation was built, and rows D1 to D4 are repairs found at review before the process corners. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T7 are cases 1 to 7 of a review of the work items after the third landing. Rows G1 to G7 were found while the grid study was built, rows S1 to S4 while supply scaling and the interpolated corners were built, rows P1 to P5 while path correlation was built, and rows D1 to D4 are repairs found at review before the process corners, with D5 found while they were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +307,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - low
      - Both parts are measured apart on NAND3xp33 R at 0.60 V. The leakage deck in KLU and in the sparse solver is at most 1.33 % apart over the eight states, and the flat and nested netlists agree in that deck to the digit in both solvers. The 2.13 % lies between two deck forms in the sparse solver, which returns this current in whole steps of 2^-42 A (92 against 90 steps). The row stays, with that reason.
      - ``tests/netlist.test`` (netlist-2.4: the solvers, netlist-2.5: the netlists, netlist-2.2b: the listed miss).
+   * - D5
+     - With the held-out rows below 10 mV, the playback's AC loop biased all four devices at once, and at Vds = 1 mV the operating point failed gmin and source stepping and fell back to a transient op. The R playback took 220 s against 40 s before, the 15 device bench runs of ``signoff`` took 17 minutes, and ``.ci/run`` took 64 minutes on two cores.
+     - high
+     - The playback runs one AC loop per device, the other sources at 0 V, as the sweeps do. The R playback then took 68 s, with the same figures to the digits printed.
+     - ``.ci/run`` time on two cores (README's figures), ``tests/playback.test``.

@@ -37,7 +37,7 @@ proc ::ervolt::playback::vectors {polarity kind} {
 }
 
 # Control lines: a dc sweep of each device over the held-out grid, and one
-# AC analysis per point with all four devices at that bias.
+# AC analysis per point and device.
 proc ::ervolt::playback::control {} {
     set vgs [::ervolt::sweep::gate_axis heldout]
     set vds [::ervolt::sweep::axis heldout vds]
@@ -55,22 +55,22 @@ proc ::ervolt::playback::control {} {
         }
     }
 
-    # turn the n bias to each device's own sign
-    set drains {}
-    set gates {}
-    set prints {}
+    # Run the AC points of each device in a loop of its own, the others'
+    # sources at 0 V, as the sweeps do. With all four biased at once, the
+    # operating point at Vds = 1 mV failed gmin and source stepping and fell
+    # back to a transient, which took minutes a point.
+    lappend lines "echo ERVOLT-BEGIN playback.ac"
     foreach polarity $::ervolt::device_model::polarities {
         set sign [expr {[::ervolt::sweep::device $polarity sign] > 0 ? "" : "-"}]
         foreach kind {kit fit} {
             lassign [sources $polarity $kind] gate drain
-            lappend drains "  alter $drain dc = $sign\$vds"
-            lappend gates "    alter $gate dc = $sign\$vgs"
-            lappend prints "    let [gm_name $polarity $kind] = -real(i($drain))" "    print [gm_name $polarity $kind]"
+            lappend lines "foreach vds $vds" "  alter $drain dc = $sign\$vds" "  foreach vgs $vgs" \
+                "    alter $gate dc = $sign\$vgs" "    ac lin 1 1 1" "    echo ERVOLT-AC \$vgs \$vds" \
+                "    let [gm_name $polarity $kind] = -real(i($drain))" "    print [gm_name $polarity $kind]" \
+                "    destroy" "  end" "end" "alter $gate dc = 0" "alter $drain dc = 0"
         }
     }
-    lappend lines "echo ERVOLT-BEGIN playback.ac" "foreach vds $vds" {*}$drains "  foreach vgs $vgs" {*}$gates \
-        "    ac lin 1 1 1" "    echo ERVOLT-AC \$vgs \$vds" {*}$prints "    destroy" "  end" "end" \
-        "echo ERVOLT-END playback.ac"
+    lappend lines "echo ERVOLT-END playback.ac"
     return [join $lines \n]
 }
 

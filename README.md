@@ -242,7 +242,7 @@ Id and gm/Id are always scored against the drain terminal current, never against
 
 Neither OpenSTA nor Yosys reads a device fit, so each is played back in ngspice against the transistor. `make devices` writes each flavour's fit as two subcircuits, `ervolt_FLAVOUR_nmos` and `ervolt_FLAVOUR_pmos` with ports d, g, s and b, in `build/devices/FLAVOUR/fit.sp`, which says that it is generated and by what. A behavioural current source carries the fitted drain current from d to s, in v and w of the terminal voltages over b, so drain and source are interchangeable. Internal nodes hold w and the scaled v and w, and P is written in Horner form with explicit products, because ngspice 45 takes the magnitude of a negative base in `**` and `pow()` (-0.5**3 gives +0.125). The fit is of the drain terminal current, which holds the GIDL and gate current that leave the transistor through bulk and gate, while the subcircuit carries all of it from d to s. So the subcircuit models the drain current with source and bulk at one potential.
 
-`bin/ervolt playback FLAVOUR` runs one ngspice session with the kit's transistors and the fitted subcircuits side by side over the held-out grid, at 25 C with the sweeps' tolerances: a dc sweep of each device, and one AC analysis per point with all four devices at that bias. The gate figures are taken from ngspice's currents and transconductances of the subcircuits against the transistors'. The Tcl evaluation of the same fit must agree with ngspice within 1e-5 of each current and gm/Id at every point, or the run fails. A second, short run places each subcircuit and each transistor forward and swapped at four biases, bulk at 0 V, and reads the current into the node held high, which must be the same for the subcircuit in both orientations. A fit evaluated far outside its training range extrapolates its polynomial, and nothing clamps it.
+`bin/ervolt playback FLAVOUR` runs one ngspice session with the kit's transistors and the fitted subcircuits side by side over the held-out grid, at 25 C with the sweeps' tolerances: a dc sweep of each device, and one AC analysis per point and device, the other devices' sources at 0 V. With all four devices biased at once, the operating point at Vds = 1 mV failed gmin and source stepping and fell back to a transient op, and the R playback took 220 s against 68 s with a loop per device. The gate figures are taken from ngspice's currents and transconductances of the subcircuits against the transistors'. The Tcl evaluation of the same fit must agree with ngspice within 1e-5 of each current and gm/Id at every point, or the run fails. A second, short run places each subcircuit and each transistor forward and swapped at four biases, bulk at 0 V, and reads the current into the node held high, which must be the same for the subcircuit in both orientations. A fit evaluated far outside its training range extrapolates its polynomial, and nothing clamps it.
 
 
 The plan's basis, degree 10 in u = Vg - (Vd + Vs)/2 and 6 in w (77 terms), missed the bounds on the R sweep with every term. The table gives the forms tried, each fitted on the training sweeps and scored on the held-out sweeps of the run in Figures. The first rows fit every term of the basis by least squares, to find the basis, and the last rows choose the R terms by matching pursuit and cross-validation as `make` does.
