@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys, proves the mapped netlist equal to the RTL, compares the adder's three worst paths in OpenSTA with ngspice (see Path correlation), and prints the run counts of the set. It also sweeps the devices of each flavour, writes their study, and fits them (see Device sweeps and Device fits). `make test` runs the tcltest suites and ends with a line `N passed, N failed`. On its first run it makes the Python environment of the numerics references in `build/venv` from `tests/requirements.txt`, which needs PyPI. To sign the libraries off, run the sign-off command on what `make` has just built, and summarise its report:
+`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys, proves the mapped netlist equal to the RTL, compares the adder's three worst paths in OpenSTA with ngspice (see Path correlation), and prints the run counts of the set. It also sweeps the devices of each flavour, writes their study, and fits them (see Device sweeps and Device fits). `make test` runs the tcltest suites and ends with a line `N passed, N failed`. On its first run it makes the Python environment of the numerics references in `build/venv` from `tests/requirements.txt`, which needs PyPI. To sign the libraries off, run the sign-off command on what `make` has just built, and summarise its report: `make` runs the device chain (`make devices`) in a make of its own beside the direct corners' jobs (`make direct`), sharing the cores, and then the interpolated corners and reports (`make libs`), because in one make the R fit, the longest single job, started only after every cell job.
 
 ```
 signoff run signoff/ervolt.toml
@@ -200,7 +200,7 @@ No held-out point is a training point. The rows below 10 mV are there because ev
 
 Each point records the drain terminal current and four references for its transconductance. The first is a low-frequency AC analysis (the real part of the drain current at 1 Hz, per volt of gate), which is the model's own derivative of the terminal current. The others are central differences over ±1, ±2 and ±5 mV, taken from a second sweep of Vgs in 1 mV steps. Each point also records the model's channel current and its gm, GIDL, the gate currents and the threshold, as the OSDI model reports them. A point that ngspice cannot solve stops the sweep with its bias, and nothing is filled in. Every analysis must have run at 25 C, as its log line says.
 
-`make devices` (part of `make`) runs the three flavours at once, one thread each, and writes six sweep files per flavour, `build/devices/FLAVOUR/{nmos,pmos}.{training,heldout,probe}.sweep`. Each drain segment of a grid is one dc sweep. A sweep file is a short header (flavour, polarity, model, length, fin count, temperature, grid, columns and point count) and one row per point:
+`make devices` runs the three flavours at once, one thread each, and writes six sweep files per flavour, `build/devices/FLAVOUR/{nmos,pmos}.{training,heldout,probe}.sweep`. Each drain segment of a grid is one dc sweep. A sweep file is a short header (flavour, polarity, model, length, fin count, temperature, grid, columns and point count) and one row per point:
 
 | Column | Contents |
 |---|---|
