@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys, proves the mapped netlist equal to the RTL, compares the adder's three worst paths in OpenSTA with ngspice (see Path correlation), and prints the run counts of the set. It also sweeps the devices of each flavour, writes their study, and fits them (see Device sweeps and Device fits). `make test` runs the tcltest suites and ends with a line `N passed, N failed`. On its first run it makes the Python environment of the numerics references in `build/venv` from `tests/requirements.txt`, which needs PyPI. To sign the libraries off, run the sign-off command on what `make` has just built, and summarise its report: `make` runs the device chain (`make devices`) in a make of its own beside the direct corners' jobs (`make direct`), sharing the cores, and then the interpolated corners and reports (`make libs`), because in one make the R fit, the longest single job, started only after every cell job.
+`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys, proves the mapped netlist equal to the RTL, compares the adder's three worst paths in OpenSTA with ngspice (see Path correlation), and prints the run counts of the set. It also sweeps the devices of each flavour, writes their study, and fits them (see Device sweeps and Device fits). `make` runs the device chain (`make devices`) in a make of its own beside the direct corners' jobs (`make direct`), sharing the cores, and then the interpolated corners and reports (`make libs`), because in one make the R fit, the longest single job, started only after every cell job. `make test` runs the tcltest suites and ends with a line `N passed, N failed`. On its first run it makes the Python environment of the numerics references in `build/venv` from `tests/requirements.txt`, which needs PyPI. To sign the libraries off, run the sign-off command on what `make` has just built, and summarise its report:
 
 ```
 signoff run signoff/ervolt.toml
