@@ -15,11 +15,7 @@ $(error cell set '$(SET)' is unknown or bin/ervolt does not start)
 endif
 cells_of = $(patsubst $(1)/%,%,$(filter $(1)/%,$(MEMBERS)))
 
-# the sub-makes of all share the jobserver of the top make
-ifeq ($(MAKELEVEL),0)
-MAKEFLAGS += -j$(shell nproc)
-endif
-MAKEFLAGS += --no-print-directory
+MAKEFLAGS += -j$(shell nproc) --no-print-directory
 
 # signoff compares the libraries of its [[rebuilt]] tables with their
 # committed copies whatever the set, so a library there of another set is
@@ -42,15 +38,9 @@ NETLIST_SOURCES := tcl/ervolt/kit.tcl tcl/ervolt/cells/netlist.tcl
 RUN_SOURCES := $(NETLIST_SOURCES) $(addprefix tcl/ervolt/,util.tcl liberty.tcl lef.tcl ngspice.tcl \
 	cells/arcs.tcl cells/deck.tcl cells/characterise.tcl cells/jobs.tcl) templates/arc.sp templates/leakage.sp
 
-.PHONY: all libs direct devices runs report findings test fault-build step-check fusion-study cv-study clean
+.PHONY: all libs devices runs report findings test fault-build step-check fusion-study cv-study clean
 .SECONDARY:
-# Run the device chain in a make of its own beside the direct corners' jobs,
-# then the rest. In one make the chain's jobs became ready only after the
-# sweeps, and make started every ready cell job before it looked again, so
-# the R fit ran last and alone while the interpolated corners waited for it.
-all:
-	$(MAKE) devices & chain=$$!; $(MAKE) direct; status=$$?; wait $$chain && test $$status -eq 0
-	$(MAKE) libs
+all: libs devices
 
 # one library per flavour and corner, from one fragment per cell
 LIBS := $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),build/lib/$(SET)/$(corner)/ervolt_$(flavour)_$(corner).lib))
@@ -130,11 +120,6 @@ PATHS := $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),$(foreach
 $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),$(foreach mapping,$(call mappings_of,$(flavour)),\
 	$(eval $(call path_rules,$(corner),$(flavour),$(mapping))))))
 
-# the libraries, mapped adders and paths of the direct corners, which need no device fit
-DIRECT := $(foreach corner,$(CORNERS),$(filter build/lib/$(SET)/$(corner)/% build/map/$(SET)/$(corner)/% \
-	build/paths/$(SET)/$(corner)/%,$(LIBS) $(MAPS) $(PATHS)))
-direct: $(DIRECT)
-
 build/reports/paths-$(SET).md: $(PATHS) tcl/ervolt/paths/path_report.tcl
 	$(ERVOLT) paths-report $@ $(SET) $(ALL_CORNERS)
 
@@ -206,7 +191,7 @@ cv-study: $(CV_STUDIES)
 # the job rules that depend on it are read
 STUDY_REPORT ?= build/signoff/ervolt/report.json
 JOB_RULES := $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),$(foreach cell,$(call cells_of,$(flavour)),build/cells/$(corner)/$(flavour)/$(cell)/jobs.mk)))
-ifeq ($(filter all test clean fault-build runs report findings devices fusion-study cv-study grid-refine grid-report build/venv/ready,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(filter test clean fault-build runs report findings devices fusion-study cv-study grid-refine grid-report build/venv/ready,$(MAKECMDGOALS)),)
 include $(JOB_RULES)
 endif
 

@@ -490,9 +490,10 @@ proc ::ervolt::numerics::fold_start {stateName fold columns target weights train
     upvar $stateName state
     set what "cross-validation"
     set trainColumns [lmap column $columns {pick_rows $column $train}]
+    set trainTarget [pick_rows $target $train]
     set trainWeights [pick_rows $weights $train]
-    check_system $what $trainColumns [pick_rows $target $train] $trainWeights
-    lassign [weighted $trainColumns [pick_rows $target $train] $trainWeights] trainColumns trainTarget
+    check_system $what $trainColumns $trainTarget $trainWeights
+    lassign [weighted $trainColumns $trainTarget $trainWeights] trainColumns trainTarget
     omp_start state $trainColumns $trainTarget
     set state(fold) $fold
     set state(path) {}
