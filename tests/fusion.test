@@ -109,7 +109,8 @@ test fusion-1.4 {the five-fold curve on 120 points equals numpy's, with the same
     lassign [::fusion_test::subset 120] columns target weights points
     set prior [::fusion_test::prior]
     ::fusion_test::within [::ervolt::fusion::kfold_curve $columns $target $weights $prior \
-        [::ervolt::fusion::scales $prior] $points $::fusion_test::seed] [::fusion_test::lines 120 kfold] 1e-7
+        [::ervolt::fusion::scales $prior] $points $::fusion_test::seed \
+        [::ervolt::fusion::normal $columns $target $weights]] [::fusion_test::lines 120 kfold] 1e-7
 } -result within
 
 test fusion-1.5 {the search range is the reference's} -body {
@@ -164,6 +165,70 @@ test fusion-2.6 {a right prior takes the largest eta, a wrong one the smallest} 
     }
     set results
 } -match glob -output "*eta 100, an end*eta 1e-8, an end*" -result {100 {0.500 1.986} 1e-8 {0.500 2.000}}
+
+# Normal equations
+
+test fusion-3.1 {the sum of products equals one product a pass to the bit, from any running sum} -body {
+    set left {}
+    set right {}
+    set results {}
+    for {set count 0} {$count <= 19} {incr count} {
+        lappend results [expr {[::ervolt::fusion::dot $left $right] eq [::ervolt::numerics::dot $left $right]}]
+        lappend left [expr {sin(1.7 * $count) * 10.0 ** ($count % 7 - 3)}]
+        lappend right [expr {cos(0.3 * $count) - 0.25}]
+    }
+    set carried [::ervolt::fusion::dot [lrange $left 11 end] [lrange $right 11 end] \
+        [::ervolt::fusion::dot [lrange $left 0 10] [lrange $right 0 10]]]
+    lappend results [expr {$carried eq [::ervolt::numerics::dot $left $right]}]
+    lsort -unique $results
+} -result 1
+
+test fusion-3.2 {a Gram matrix summed in blocks of rows equals one summed whole, to the bit} -body {
+    lassign [::fusion_test::subset 60] columns target weights
+    set columns [lrange $columns 0 7]
+    set weighted [lmap column $columns {lmap value $column weight $weights {expr {$value * $weight}}}]
+    set whole [lmap left $weighted {lmap right $columns {::ervolt::numerics::dot $left $right}}]
+    set saved $::ervolt::fusion::block_rows
+    set ::ervolt::fusion::block_rows 13
+    set blocked [::ervolt::fusion::gram $weighted $columns]
+    set ::ervolt::fusion::block_rows $saved
+    list [llength [lindex $columns 0]] [expr {$blocked eq $whole}]
+} -result {120 1}
+
+test fusion-3.3 {the training normal equations, all rows less the held, equal those of the training rows} -body {
+    set columns {{1.0 2.5 -0.75 3.25 0.5 -1.5 2.0 4.75 -2.25 0.125 1.75}
+        {0.3 -1.1 2.9 0.05 -0.7 1.3 -2.6 0.45 3.8 -0.9 0.6}
+        {7.5 1.25 -3.5 2.75 -6.0 0.875 4.5 -1.75 2.25 5.5 -0.625}}
+    set target {1.1 -0.4 2.7 0.9 -1.8 3.3 0.2 -2.6 1.9 0.7 -1.2}
+    set weights {1.0 0.25 2.0 0.5 1.5 0.75 3.0 0.125 1.25 2.5 0.625}
+    set held {1 4 5 9}
+    set training {0 2 3 6 7 8 10}
+    set pick {{values rows} {::ervolt::numerics::pick_rows $values $rows}}
+    set subtracted [::ervolt::fusion::less [::ervolt::fusion::normal $columns $target $weights] \
+        [::ervolt::fusion::normal [lmap column $columns {apply $pick $column $held}] [apply $pick $target $held] \
+            [apply $pick $weights $held]]]
+    set direct [::ervolt::fusion::normal [lmap column $columns {apply $pick $column $training}] \
+        [apply $pick $target $training] [apply $pick $weights $training]]
+    lmap part $subtracted reference $direct {
+        ::fusion_test::within [concat {*}$part] [concat {*}$reference] 1e-14
+    }
+} -result {within within}
+
+test fusion-3.4 {normal equations of another size, garbled or missing cannot be taken from the whole} -body {
+    set whole [::ervolt::fusion::normal {{1.0 2.0 3.0} {0.5 -1.0 2.0}} {1.0 0.0 -1.0} {}]
+    set part [::ervolt::fusion::normal {{1.0 2.0} {0.5 -1.0}} {1.0 0.0} {}]
+    set results {}
+    foreach bad [list [::ervolt::fusion::normal {{1.0 2.0}} {1.0 0.0} {}] [list [lindex $part 0] {1.0}] {}] {
+        lappend results [catch {::ervolt::fusion::less $whole $bad} message] $message
+    }
+    lappend results [llength [lindex [::ervolt::fusion::less $whole $part] 0]]
+} -result {1 {ervolt: fusion: normal equations of 1 columns and 1 moments cannot be taken from those of 2 and 2} 1 {ervolt: fusion: normal equations of 2 columns and 1 moments cannot be taken from those of 2 and 2} 1 {ervolt: fusion: normal equations of 0 columns and 0 moments cannot be taken from those of 2 and 2} 2}
+
+test fusion-3.5 {the Cholesky factor rebuilds its matrix, and a matrix that is not positive definite fails} -body {
+    set matrix {{4.0 2.0 -2.0} {2.0 10.0 2.0} {-2.0 2.0 5.0}}
+    set lower [::ervolt::fusion::cholesky $matrix]
+    list $lower [catch {::ervolt::fusion::cholesky {{1.0 2.0} {2.0 1.0}}} message] $message
+} -result {{{2.0 0.0 0.0} {1.0 3.0 0.0} {-1.0 1.0 1.7320508075688772}} 1 {ervolt: fusion: the regularised normal matrix is not positive definite at column 1}}
 
 cleanupTests
 namespace delete ::fusion_test

@@ -11,6 +11,10 @@ namespace eval ::ervolt::fusion {
     # leave-one-out below the fold count times that
     variable folds 5
     variable least_fold_points 20
+
+    # rows of a Gram matrix taken at a time, so that their columns stay in
+    # the processor's cache
+    variable block_rows 128
 }
 
 # Matrices are lists of rows.
@@ -34,51 +38,102 @@ proc ::ervolt::fusion::scales {prior} {
     return [lmap value $prior {expr {max(abs($value), $floor)}}]
 }
 
+# The sum of the products of left and right added in order to a running
+# sum, eight products a pass. The order is that of one product a pass, so
+# the sum is the same to the bit, in about three quarters of the time.
+proc ::ervolt::fusion::dot {left right {sum 0.0}} {
+    set end [expr {[llength $left] & ~7}]
+    foreach {a0 a1 a2 a3 a4 a5 a6 a7} [lrange $left 0 $end-1] {b0 b1 b2 b3 b4 b5 b6 b7} [lrange $right 0 $end-1] {
+        set sum [expr {$sum + $a0 * $b0 + $a1 * $b1 + $a2 * $b2 + $a3 * $b3 + $a4 * $b4 + $a5 * $b5 + $a6 * $b6 \
+            + $a7 * $b7}]
+    }
+    foreach a [lrange $left $end end] b [lrange $right $end end] {
+        set sum [expr {$sum + $a * $b}]
+    }
+    return $sum
+}
+
 # G^T W G and G^T W y of columns G, weights W and target y.
 proc ::ervolt::fusion::normal {columns target weights} {
     if {![llength $weights]} {
         set weights [lrepeat [llength $target] 1.0]
     }
     set weighted [lmap column $columns {lmap value $column weight $weights {expr {$value * $weight}}}]
-    set gram {}
-    set count [llength $columns]
-    for {set i 0} {$i < $count} {incr i} {
-        set row [lrepeat $count 0.0]
-        set left [lindex $weighted $i]
-        for {set j 0} {$j <= $i} {incr j} {
-            lset row $j [::ervolt::numerics::dot $left [lindex $columns $j]]
-        }
-        lappend gram $row
-    }
-
-    # fill the upper triangle from the lower
-    for {set i 0} {$i < $count} {incr i} {
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lset gram $i $j [lindex $gram $j $i]
-        }
-    }
-    return [list $gram [lmap column $weighted {::ervolt::numerics::dot $column $target}]]
+    return [list [gram $weighted $columns] [lmap column $weighted {dot $column $target}]]
 }
 
-# Lower Cholesky factor of a symmetric positive definite matrix.
-proc ::ervolt::fusion::cholesky {matrix} {
-    set count [llength $matrix]
-    set lower [lrepeat $count [lrepeat $count 0.0]]
-    for {set j 0} {$j < $count} {incr j} {
-        set row [lrange [lindex $lower $j] 0 [expr {$j - 1}]]
-        set diagonal [expr {[lindex $matrix $j $j] - [::ervolt::numerics::dot $row $row]}]
-        if {!($diagonal > 0.0)} {
-            error "ervolt: fusion: the regularised normal matrix is not positive definite at column $j"
-        }
-        set pivot [expr {sqrt($diagonal)}]
-        lset lower $j $j $pivot
-        for {set i [expr {$j + 1}]} {$i < $count} {incr i} {
-            set value [expr {([lindex $matrix $i $j] - [::ervolt::numerics::dot \
-                [lrange [lindex $lower $i] 0 [expr {$j - 1}]] $row]) / $pivot}]
-            lset lower $i $j $value
-        }
+# The product of weighted columns and columns, which is symmetric. Its lower
+# triangle is summed a block of rows at a time, each sum carried on from the
+# block before, so each entry adds its rows in order as one long sum would.
+proc ::ervolt::fusion::gram {weighted columns} {
+    variable block_rows
+    set rows [llength [lindex $columns 0]]
+    set lower {}
+    for {set i 0} {$i < [llength $columns]} {incr i} {
+        lappend lower [lrepeat [expr {$i + 1}] 0.0]
     }
-    return $lower
+    for {set first 0} {$first < $rows} {incr first $block_rows} {
+        set last [expr {$first + $block_rows - 1}]
+        set rights [lmap column $columns {lrange $column $first $last}]
+        set lower [lmap left $weighted sums $lower {
+            set left [lrange $left $first $last]
+            lmap right [lrange $rights 0 [llength $sums]-1] sum $sums {dot $left $right $sum}
+        }]
+    }
+    return [symmetric $lower]
+}
+
+# The square matrix of a lower triangle given by rows, mirrored above the
+# diagonal.
+proc ::ervolt::fusion::symmetric {lower} {
+    set i 0
+    lmap row $lower {
+        set row [concat $row [lmap below [lrange $lower $i+1 end] {lindex $below $i}]]
+        incr i
+        set row
+    }
+}
+
+# The normal equations of some rows, from those of every row less those of
+# the others.
+proc ::ervolt::fusion::less {whole part} {
+    lassign $whole gram moment
+    lassign $part part_gram part_moment
+    if {[llength $part_gram] != [llength $gram] || [llength $part_moment] != [llength $moment]} {
+        error "ervolt: fusion: normal equations of [llength $part_gram] columns and [llength $part_moment]\
+            moments cannot be taken from those of [llength $gram] and [llength $moment]"
+    }
+    return [list [lmap row $gram part_row $part_gram {lmap value $row part $part_row {expr {$value - $part}}}] \
+        [lmap value $moment part $part_moment {expr {$value - $part}}]]
+}
+
+# Lower Cholesky factor of a symmetric positive definite matrix, built a row
+# at a time from the lower triangle.
+proc ::ervolt::fusion::cholesky {matrix} {
+    set strict {}
+    set pivots {}
+    set i 0
+    foreach row $matrix {
+        set left {}
+        foreach above $strict pivot $pivots value [lrange $row 0 $i-1] {
+            lappend left [expr {($value - [dot $left $above]) / $pivot}]
+        }
+        set diagonal [expr {[lindex $row $i] - [dot $left $left]}]
+        if {!($diagonal > 0.0)} {
+            error "ervolt: fusion: the regularised normal matrix is not positive definite at column $i"
+        }
+        lappend strict $left
+        lappend pivots [expr {sqrt($diagonal)}]
+        incr i
+    }
+
+    # pad each row with zeros right of the diagonal
+    set count [llength $matrix]
+    set i 0
+    lmap left $strict pivot $pivots {
+        incr i
+        concat $left [list $pivot] [lrepeat [expr {$count - $i}] 0.0]
+    }
 }
 
 # Solve L y = b.
@@ -86,8 +141,7 @@ proc ::ervolt::fusion::forward_solve {lower right} {
     set result {}
     set i 0
     foreach row $lower value $right {
-        lappend result [expr {($value - [::ervolt::numerics::dot [lrange $row 0 [expr {$i - 1}]] $result]) \
-            / [lindex $row $i]}]
+        lappend result [expr {($value - [dot [lrange $row 0 $i-1] $result]) / [lindex $row $i]}]
         incr i
     }
     return $result
@@ -141,44 +195,42 @@ proc ::ervolt::fusion::solve {columns target weights prior eta} {
 # Choice of eta
 
 # The weighted squared error of held rows at each eta, fitted on the other
-# rows: {sums weight} over the etas.
-proc ::ervolt::fusion::fold_errors {columns target weights prior scales train held} {
+# rows: {sums weight} over the etas. The other rows' normal equations are
+# those of every row, whole, less the held rows' own.
+proc ::ervolt::fusion::fold_errors {columns target weights prior scales whole held} {
     variable etas
     set pick {{values rows} {::ervolt::numerics::pick_rows $values $rows}}
-    lassign [normal [lmap column $columns {apply $pick $column $train}] [apply $pick $target $train] \
-        [apply $pick $weights $train]] gram moment
     set held_columns [lmap column $columns {apply $pick $column $held}]
     set held_target [apply $pick $target $held]
     set held_weights [apply $pick $weights $held]
+    lassign [less $whole [normal $held_columns $held_target $held_weights]] gram moment
+
+    # take the held rows across the columns
+    set held_rows [lmap row $held {lmap column $columns {lindex $column $row}}]
+
     set sums {}
     foreach eta $etas {
         set coefficients [solve_normal $gram $moment $prior $scales $eta]
         set sum 0.0
-        set row 0
-        foreach y $held_target weight $held_weights {
-            set fitted 0.0
-            foreach column $held_columns coefficient $coefficients {
-                set fitted [expr {$fitted + $coefficient * [lindex $column $row]}]
-            }
-            set sum [expr {$sum + $weight * ($y - $fitted) ** 2}]
-            incr row
+        foreach values $held_rows y $held_target weight $held_weights {
+            set sum [expr {$sum + $weight * ($y - [dot $values $coefficients]) ** 2}]
         }
         lappend sums $sum
     }
     return [list $sums [tcl::mathop::+ 0.0 {*}$held_weights]]
 }
 
-# Mean weighted squared error at each eta over k folds of the points.
-proc ::ervolt::fusion::kfold_curve {columns target weights prior scales points seed} {
+# Mean weighted squared error at each eta over k folds of the points, given
+# the normal equations of every row.
+proc ::ervolt::fusion::kfold_curve {columns target weights prior scales points seed whole} {
     variable folds
     set count [::ervolt::numerics::check_points $points [llength $target]]
     set fold_of [::ervolt::numerics::folds $count $folds $seed]
-    lassign [::ervolt::numerics::fold_rows $points $fold_of $folds] held training
+    set held [lindex [::ervolt::numerics::fold_rows $points $fold_of $folds] 0]
     set totals {}
     set total_weight 0.0
     for {set fold 0} {$fold < $folds} {incr fold} {
-        lassign [fold_errors $columns $target $weights $prior $scales [lindex $training $fold] \
-            [lindex $held $fold]] sums weight
+        lassign [fold_errors $columns $target $weights $prior $scales $whole [lindex $held $fold]] sums weight
         if {![llength $totals]} {
             set totals [lrepeat [llength $sums] 0.0]
         }
@@ -208,11 +260,11 @@ proc ::ervolt::fusion::loo_curve {columns target weights prior scales points} {
     set x {}
     for {set row 0} {$row < $rows} {incr row} {
         set values [lmap column $columns {lindex $column $row}]
-        lappend z [expr {[lindex $roots $row] * ([lindex $target $row] - [::ervolt::numerics::dot $values $prior])}]
+        lappend z [expr {[lindex $roots $row] * ([lindex $target $row] - [dot $values $prior])}]
         lappend x [lmap column $scaled {lindex $column $row}]
     }
-    set gram [lmap left $scaled {lmap right $scaled {::ervolt::numerics::dot $left $right}}]
-    set moment [lmap column $scaled {::ervolt::numerics::dot $column $z}]
+    set gram [gram $scaled $scaled]
+    set moment [lmap column $scaled {dot $column $z}]
 
     # the rows of each point
     set blocks [dict create]
@@ -231,15 +283,15 @@ proc ::ervolt::fusion::loo_curve {columns target weights prior scales points} {
         }
         set lower [cholesky $matrix]
         set solution [cholesky_solve $lower $moment]
-        set residuals [lmap values $x value $z {expr {$value - [::ervolt::numerics::dot $values $solution]}}]
+        set residuals [lmap values $x value $z {expr {$value - [dot $values $solution]}}]
         set halves [lmap values $x {forward_solve $lower $values}]
         set sum 0.0
         dict for {point block} $blocks {
             set leverage [lmap a $block {
-                lmap b $block {expr {($a == $b) - [::ervolt::numerics::dot [lindex $halves $a] [lindex $halves $b]]}}
+                lmap b $block {expr {($a == $b) - [dot [lindex $halves $a] [lindex $halves $b]]}}
             }]
             set left_out [cholesky_solve [cholesky $leverage] [lmap a $block {lindex $residuals $a}]]
-            set sum [expr {$sum + [::ervolt::numerics::dot $left_out $left_out]}]
+            set sum [expr {$sum + [dot $left_out $left_out]}]
         }
         lappend curve [expr {$sum / $total_weight}]
     }
@@ -263,15 +315,16 @@ proc ::ervolt::fusion::choose {columns target weights prior points seed} {
         error "ervolt: $what: $count point; eta needs at least two to be chosen"
     }
     set scales [scales $prior]
+    set whole [normal $columns $target $weights]
     if {$count >= $folds * $least_fold_points} {
         set mode "$folds-fold"
-        set curve [kfold_curve $columns $target $weights $prior $scales $points $seed]
+        set curve [kfold_curve $columns $target $weights $prior $scales $points $seed $whole]
     } else {
         set mode "leave-one-out"
         set curve [loo_curve $columns $target $weights $prior $scales $points]
     }
     lassign [pick $curve $mode] eta at_end
-    lassign [normal $columns $target $weights] gram moment
+    lassign $whole gram moment
     return [dict create eta $eta mode $mode curve $curve at_end $at_end \
         coefficients [solve_normal $gram $moment $prior $scales $eta]]
 }

@@ -286,7 +286,7 @@ The device fits use numerics written in plain Tcl in `tcl/ervolt/numerics.tcl`, 
 | Procedure | Method |
 |---|---|
 | `numerics::least_squares` | Householder QR with row weights. It fails on an empty system, on fewer rows than columns, and on a rank-deficient one, where a pivot is at most max(rows, columns) times the machine epsilon times its column's norm, and it names the dependent column. |
-| `fusion::solve`, `fusion::choose` | Bayesian model fusion with a nonzero-mean prior, by the normal equations and Cholesky factors, and the choice of η by k folds or by leave-one-out in closed form (see Fusion) |
+| `fusion::solve`, `fusion::choose` | Bayesian model fusion with a nonzero-mean prior, by the normal equations and Cholesky factors, and the choice of η by k folds or by leave-one-out in closed form (see Fusion). The normal equations of every row are formed once, and a fold's training rows take them less those of its held rows. Sums of products run eight products a pass, and a Gram matrix is summed 128 rows at a time with each sum carried on, so every sum adds in the order of the plain loop and gives its value to the bit. |
 | `numerics::omp` | orthogonal matching pursuit. Each step takes the candidate with the largest correlation with the residual over its norm, and adds it to the QR factor by one more reflection, so a whole pass costs about one least-squares solve. A dependent column is never chosen. |
 | `numerics::folds`, `numerics::cross_validate` | k folds from a fixed seed (a Park-Miller generator driving a Fisher-Yates shuffle, cut into blocks as scikit-learn's KFold cuts them), one pass of matching pursuit per fold, the error curve over the number of terms, and the least count at its minimum. The rows of one bias point stay in one fold. |
 | `surface::basis_row`, `surface::derivative_row` | products of Legendre polynomials in v and w (see Device fits), each scaled to [-1, 1] over the training grid, and their derivative in Vgs, so that gm/Id rows join the same least-squares system |
@@ -514,7 +514,7 @@ The old step of a 25th of the ramp, at most 2 ps, did not meet these bounds wher
 
 Before the rows below 10 mV were added, the fits of commit 9eee538 met the gates on the held-out grid of that time, and on the extended grid they give a worst gm/Id of 4.48 % (R pmos, Vgs 0.69 V, Vds 1 mV). The probe found them past the bound on L nmos alone, 6.00 % at Vgs 0.693 V and Vds 1 mV with 3 of 495 points past 5 %, and 4.12 % on R pmos at Vds 5 mV. Those figures are the old fits scored on the new sweeps by `gates::score`, in a short script that is not committed.
 
-Cross-validation chose 130 terms for R nmos and 100 for R pmos (120 and 113 before the new rows), and every lower v degree of each makes 175 and 143, on which all three flavours are fitted. L and SL were fused on 1,053 of their 1,404 training points, with η of 1e-6 (L nmos), 1e-7 (L pmos), 1e-6 (SL nmos) and 1e-5 (SL pmos). The fit times are those of one process each on this machine's 8 cores while other jobs ran. The R fit is nearly all matching pursuit over six passes (five folds and the final fit) of 187 candidates, and a fusion fit is nearly all the normal equations of its five folds, whose cost grows with the square of the terms. At the held-out point where GIDL and gate current are the largest share of the nmos_rvt drain current (29.3 % at Vgs 0.01 V, Vds 0.69 V), the fitted current holds 29.1 % that is not channel current.
+Cross-validation chose 130 terms for R nmos and 100 for R pmos (120 and 113 before the new rows), and every lower v degree of each makes 175 and 143, on which all three flavours are fitted. L and SL were fused on 1,053 of their 1,404 training points, with η of 1e-6 (L nmos), 1e-7 (L pmos), 1e-6 (SL nmos) and 1e-5 (SL pmos). The fit times are those of one process each on this machine's 8 cores while other jobs ran. The R fit is nearly all matching pursuit over six passes (five folds and the final fit) of 187 candidates, and a fusion fit is nearly all two Gram matrices' worth of products (one of every row and one of each fold's held rows) and 56 Cholesky factors (eleven values of η in each of five folds, and the final fit). `bin/ervolt fit L` took 56 s in that form, against 138 s with the code of commit 06f685a, which formed each fold's normal equations from its training rows; the two ran side by side on one core each while other jobs held the other cores, and gave the same η, terms and coefficients to the bit, with cross-validation errors within 3e-9 of each other. At the held-out point where GIDL and gate current are the largest share of the nmos_rvt drain current (29.3 % at Vgs 0.01 V, Vds 0.69 V), the fitted current holds 29.1 % that is not channel current.
 
 `reports/cv-study.md` was written by `make cv-study` from the same sweeps. It scored each device's pursuit at every count up to 187, in 247 to 262 CPU s a device. The longest run of counts from one new least error to the next was 45, on L nmos, whose error fell from 4.1e-5 at 90 terms to 1.1e-5 at 144. The other waits were 9 to 33. A patience of 50 therefore chooses the least count of every one of the six curves, and the R fit stops at 180 and 150 counts. On the curves of the earlier R fit (`tests/cases/cv_curves_R_1260.tcl`, whose longest wait is 29) it chooses 120 and 113 terms, the counts of the whole curves.
 
