@@ -77,7 +77,7 @@ SUPPLY_SOURCES := $(addprefix tcl/ervolt/,supply/scaling.tcl supply/library.tcl 
 vdd_of = $(subst p,.,$(patsubst tt%,%,$(1)))
 define interpolated_rules
 build/lib/$(SET)/$(1)/ervolt_$(2)_$(1).lib: $(foreach corner,$(CORNERS),build/lib/$(SET)/$(corner)/ervolt_$(2)_$(corner).lib) \
-		build/devices/$(2)/fit.tcl $(SUPPLY_SOURCES) signoff/pending
+		build/devices/tt/$(2)/fit.tcl $(SUPPLY_SOURCES) signoff/pending
 	$(ERVOLT) library -vdd $(call vdd_of,$(1)) -flavour $(2) -set $(SET)
 endef
 $(foreach corner,$(INTERPOLATED),$(foreach flavour,$(FLAVOURS),$(eval $(call interpolated_rules,$(corner),$(flavour)))))
@@ -95,7 +95,7 @@ $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),$(eval $(call map_
 
 # each entry's supply scaling against a straight line in tau, and the spot check at 0.66 V
 build/reports/scaling-findings.md: $(foreach corner,$(CORNERS),$(foreach flavour,$(FLAVOURS),build/lib/$(SET)/$(corner)/ervolt_$(flavour)_$(corner).lib)) \
-		$(foreach flavour,$(FLAVOURS),build/devices/$(flavour)/fit.tcl) $(SUPPLY_SOURCES) templates/device_tau.sp
+		$(FITS) $(SUPPLY_SOURCES) templates/device_tau.sp
 	$(ERVOLT) scaling $@ $(SET)
 
 # Path correlation: each mapped adder's three worst paths, written by
@@ -123,63 +123,70 @@ $(foreach corner,$(ALL_CORNERS),$(foreach flavour,$(FLAVOURS),$(foreach mapping,
 build/reports/paths-$(SET).md: $(PATHS) tcl/ervolt/paths/path_report.tcl
 	$(ERVOLT) paths-report $@ $(SET) $(ALL_CORNERS)
 
-# device sweeps, one ngspice session per flavour, and their study
+# device sweeps, one ngspice session per flavour and process, and their study
 SWEEP_SOURCES := $(addprefix tcl/ervolt/,kit.tcl util.tcl ngspice.tcl cells/netlist.tcl cells/deck.tcl \
-	devices/sweep.tcl) \
-	templates/device_sweep.sp
+	devices/sweep.tcl devices/model.tcl) templates/device_sweep.sp signoff/ervolt.devices.corners.toml
 SWEEP_FILES := $(foreach polarity,nmos pmos,$(foreach grid,training heldout probe,$(polarity).$(grid).sweep))
-SWEEPS := $(foreach flavour,$(FLAVOURS),$(addprefix build/devices/$(flavour)/,$(SWEEP_FILES)))
+# every device fit as PROCESS/FLAVOUR:PRIOR, the prior's PROCESS/FLAVOUR empty for the one that chooses the terms
+DEVICE_FITS := $(shell $(ERVOLT) priors)
+fit_of = $(firstword $(subst :, ,$(1)))
+prior_of = $(word 2,$(subst :, ,$(1)))
+DEVICE_FOLDERS := $(foreach entry,$(DEVICE_FITS),build/devices/$(call fit_of,$(entry)))
+SWEEPS := $(foreach folder,$(DEVICE_FOLDERS),$(addprefix $(folder)/,$(SWEEP_FILES)))
 devices: build/reports/devices-sweeps.md build/reports/devices.md
-
-$(addprefix build/devices/%/,$(SWEEP_FILES)): $(SWEEP_SOURCES)
-	$(ERVOLT) sweep $*
 
 build/reports/devices-sweeps.md: $(SWEEPS) tcl/ervolt/devices/sweep_study.tcl
 	$(ERVOLT) sweep-report $@
 
-# device fits: R chooses its terms, and L and SL are fitted on them
+# device fits, each after its prior
 FIT_SOURCES := $(addprefix tcl/ervolt/,numerics.tcl devices/surface.tcl devices/fit.tcl devices/model.tcl)
-FITS := $(foreach flavour,$(FLAVOURS),build/devices/$(flavour)/fit.tcl)
-build/devices/R/fit.tcl: build/devices/R/nmos.training.sweep build/devices/R/pmos.training.sweep \
-		build/reports/devices-sweeps.md $(FIT_SOURCES)
-	$(ERVOLT) fit R
-
-build/devices/%/fit.tcl: build/devices/%/nmos.training.sweep build/devices/%/pmos.training.sweep \
-		build/devices/R/fit.tcl tcl/ervolt/fusion.tcl tcl/ervolt/devices/transfer.tcl
-	$(ERVOLT) fit $*
+FUSION_SOURCES := tcl/ervolt/fusion.tcl tcl/ervolt/devices/transfer.tcl
+FITS := $(addsuffix /fit.tcl,$(DEVICE_FOLDERS))
 
 # each fit as ngspice subcircuits, played back beside the kit's transistors
-PLAYBACKS := $(foreach flavour,$(FLAVOURS),build/devices/$(flavour)/playback.tcl)
-build/devices/%/fit.sp: build/devices/%/fit.tcl tcl/ervolt/devices/spice.tcl
-	$(ERVOLT) device-spice $*
+PLAYBACKS := $(addsuffix /playback.tcl,$(DEVICE_FOLDERS))
+PLAYBACK_SOURCES := tcl/ervolt/devices/spice.tcl tcl/ervolt/devices/playback.tcl \
+	templates/device_playback.sp templates/device_swap.sp
 
-build/devices/%/playback.tcl: build/devices/%/fit.sp tcl/ervolt/devices/playback.tcl \
-		templates/device_playback.sp templates/device_swap.sp
-	$(ERVOLT) playback $*
+define device_rules
+$(addprefix build/devices/$(1)/$(2)/,$(SWEEP_FILES)) &: $(SWEEP_SOURCES)
+	$(ERVOLT) sweep $(2) $(1)
+
+build/devices/$(1)/$(2)/fit.tcl: build/devices/$(1)/$(2)/nmos.training.sweep build/devices/$(1)/$(2)/pmos.training.sweep \
+		build/reports/devices-sweeps.md $(FIT_SOURCES) $(if $(3),build/devices/$(3)/fit.tcl $(FUSION_SOURCES))
+	$(ERVOLT) fit $(2) $(1)
+
+build/devices/$(1)/$(2)/fit.sp: build/devices/$(1)/$(2)/fit.tcl tcl/ervolt/devices/spice.tcl
+	$(ERVOLT) device-spice $(2) $(1)
+
+build/devices/$(1)/$(2)/playback.tcl: build/devices/$(1)/$(2)/fit.sp $(PLAYBACK_SOURCES)
+	$(ERVOLT) playback $(2) $(1)
+endef
+$(foreach entry,$(DEVICE_FITS),$(eval $(call device_rules,$(word 1,$(subst /, ,$(call fit_of,$(entry)))),$(word 2,$(subst /, ,$(call fit_of,$(entry)))),$(call prior_of,$(entry)))))
 
 build/reports/devices.md: $(FITS) $(SWEEPS) $(PLAYBACKS) tcl/ervolt/devices/gates.tcl tcl/ervolt/devices/device_report.tcl \
 		signoff/pending
 	$(ERVOLT) device-report $@
 
-# Fit the fused flavours by fusion and by least squares on nested subsets of
-# their training points, a finding that CI does not run (make fusion-study).
+# Fit every fused device by fusion and by least squares on nested subsets of
+# its training points, a finding that CI does not run (make fusion-study).
+FUSED := $(foreach entry,$(DEVICE_FITS),$(if $(call prior_of,$(entry)),build/devices/$(call fit_of,$(entry))))
+FUSION_STUDIES := $(foreach folder,$(FUSED),$(foreach polarity,nmos pmos,$(folder)/fusion_study.$(polarity).tcl))
 define fusion_study_rule
-build/devices/$(1)/fusion_study.$(2).tcl: $(FITS) build/devices/$(1)/$(2).heldout.sweep \
+build/devices/$(1)/$(2)/fusion_study.$(3).tcl: $(FITS) build/devices/$(1)/$(2)/$(3).heldout.sweep \
 		tcl/ervolt/devices/transfer_study.tcl
-	$(ERVOLT) fusion-study $(1) $(2)
+	$(ERVOLT) fusion-study $(2) $(1) $(3)
 endef
-FUSION_FLAVOURS := $(filter-out R,$(FLAVOURS))
-FUSION_STUDIES := $(foreach flavour,$(FUSION_FLAVOURS),$(foreach polarity,nmos pmos,build/devices/$(flavour)/fusion_study.$(polarity).tcl))
-$(foreach flavour,$(FUSION_FLAVOURS),$(foreach polarity,nmos pmos,$(eval $(call fusion_study_rule,$(flavour),$(polarity)))))
+$(foreach folder,$(FUSED),$(foreach polarity,nmos pmos,$(eval $(call fusion_study_rule,$(word 3,$(subst /, ,$(folder))),$(word 4,$(subst /, ,$(folder))),$(polarity)))))
 fusion-study: $(FUSION_STUDIES)
 	$(ERVOLT) fusion-report build/reports/fusion-vs-ls.md
 
 # Cross-validate every flavour's pursuit at every term count, the study that
 # sets how far past its least error the R fit's cross-validation runs, which
 # CI does not run (make cv-study).
-CV_STUDIES := $(foreach flavour,$(FLAVOURS),$(foreach polarity,nmos pmos,build/devices/$(flavour)/cv_study.$(polarity).tcl))
+CV_STUDIES := $(foreach flavour,$(FLAVOURS),$(foreach polarity,nmos pmos,build/devices/tt/$(flavour)/cv_study.$(polarity).tcl))
 define cv_study_rule
-build/devices/$(1)/cv_study.$(2).tcl: build/devices/$(1)/$(2).training.sweep build/reports/devices-sweeps.md \
+build/devices/tt/$(1)/cv_study.$(2).tcl: build/devices/tt/$(1)/$(2).training.sweep build/reports/devices-sweeps.md \
 		$(FIT_SOURCES) tcl/ervolt/devices/cv_study.tcl
 	$(ERVOLT) cv-study $(1) $(2)
 endef

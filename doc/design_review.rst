@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T7 are cases 1 to 7 of a review of the work items after the third landing. Rows G1 to G7 were found while the grid study was built, rows S1 to S4 while supply scaling and the interpolated corners were built, rows P1 to P5 while path correlation was built, and rows D1 to D4 are repairs found at review before the process corners, with D5 found while they were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T7 are cases 1 to 7 of a review of the work items after the third landing. Rows G1 to G7 were found while the grid study was built, rows S1 to S4 while supply scaling and the interpolated corners were built, rows P1 to P5 while path correlation was built, and rows D1 to D4 are repairs found at review before the process corners, with D5 found while they were built. Rows C3 and C4 are cases 3 and 4 of the review of the process corners and the Kriging surrogate, and rows C6 to C9 were found while the SS and FF device fits were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -312,3 +312,33 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - high
      - The playback runs one AC loop per device, the other sources at 0 V, as the sweeps do. The R playback then took 68 s, with the same figures to the digits printed.
      - ``.ci/run`` time on two cores (README's figures), ``tests/playback.test``.
+   * - C3
+     - The CI figure for the process corners left out the second ``signoff`` run, whose device benches ran once at each of twelve corners, the temperature study and the six sweeps, about 51 minutes on two cores against 45.
+     - medium
+     - The device benches moved to their own configuration, ``signoff/ervolt-devices.toml``, with the locked device corners (tt25, ss100 and ff0, one a process at its kit temperature) and no Liberty, so each bench runs once a process: 9 runs where the TT configuration ran 15. The process sample (INVx1 and NAND2xp5 R) and the temperature study with the full set only are parts of the process corners, not yet built.
+     - ``tests/config.test`` (config-1.3 and 1.3b), ``.ci/run`` timed on two cores with both configurations (README's figures). The process sample stands on the pending list under ``build:corners:``.
+   * - C4
+     - ff0p77 lies above the fits' range (0 to 0.70 V), where the scaled w of the basis reaches 1.2 and its Legendre terms grow to 13 times their largest value inside the data, so tau, a surrogate and the flavour order there would read an extrapolated fit.
+     - medium
+     - Every process is fitted on the TT grids, 0 to 0.70 V, and tau is taken per process only at the ladder's supplies (0.70, 0.65 and 0.60 V), each within 1 % of ngspice's own currents at the process's temperature. The flavour order at ff0p77 from ngspice's currents at 0.77 V comes with that corner.
+     - ``tests/supply.test`` (supply-1.6: the 1 % agreement either side of its limit, supply-1.7: each process's cards and temperature), the scaling report of ``make``. The flavour order at ff0p77 stands on the pending list as ``build:corners:ff0p77``.
+   * - C6
+     - The fitted subcircuits' playback at ff0 failed its own 1e-5 agreement with the Tcl fit (R nmos, 1.3e-5 at Vgs 0.01 V, Vds 0.13 V), where the fit gives 3.5e-12 A. A dc sweep at abstol 1e-16 stops when its current changes by less than that, 4.6e-17 A short of the value that a lone operating point and the Tcl fit agree on to 3e-8. Tighter reltol and vntol changed nothing.
+     - medium
+     - The playback and swap decks run at abstol 1e-18, with the sweeps' other tolerances. The worst disagreement over the nine fits is then 4.9e-6 (L nmos at tt25).
+     - the playback of ``make`` and the nine device benches of ``signoff``, each of which fails past 1e-5.
+   * - C7
+     - The second sweep of Vgs in 1 mV steps, which gives the ±1, ±2 and ±5 mV differences, was three quarters of a sweep's time, though the differences need six gate voltages about each grid point.
+     - low
+     - Each drain segment is swept six more times with the gate grid shifted by -5, -2, -1, 1, 2 and 5 mV. A sweep takes half the time (R at ss100: 49.5 s against 24.3 s). The differences moved by up to 4 % where they are noisy at the lowest Vgs, and gm_ac is still the reference chosen.
+     - ``tests/sweep.test`` (sweep-1.7: the shifted sweeps of the p device, sweep-2.5: the differences of a small run against the AC reference within 0.5 %).
+   * - C8
+     - The drain current of a sweep comes in whole steps of 2^-44 A (5.7e-14 A), and which step depends on the order of the analyses before it. Reordering the sweeps moved R nmos at ss100 by up to 9.6e-4 of 2.4e-10 A (Vgs 0.02 V, Vds 0.52 V). At 25 C the currents at Vgs = 0 are near 1e-11 A, where a step is 0.6 %.
+     - low
+     - None. The step is 0.002 decades at 1e-11 A, a tenth of the log10 Id bound, and the fits pass with it.
+     - the device gates, which score the fits against these currents.
+   * - C9
+     - A bench that bears on corners but never reads ``$SIGNOFF_HEADER`` could print the TT figures at every corner.
+     - medium
+     - The device benches include the header in their decks and read the process and temperature from ``signoff``, refuse a fit of another process or temperature, and never fall back to TT. ``signoff`` itself refuses a command that bears on corners and never reads the header: a stand-in bench that printed a figure without reading it failed ``spec`` with "the command never read $SIGNOFF_HEADER and printed the same at every corner".
+     - ``tests/fit.test`` (fit-3.9b: a process with no fit, an unknown process and another temperature fail; fit-4.1b: the reader refuses another flavour, process or temperature), ``tests/playback.test`` (playback-1.8: the decks take cards and temperature from the header alone).

@@ -1,9 +1,10 @@
 * Ervolt device playback @FLAVOUR@
-.include "@MODELS@"
+* the device cards and temperature of the process
+.include "@HEADER@"
 .include "@FITS@"
-.temp @TEMP@
-* the sweeps' tolerances
-.option abstol=1e-16 reltol=1e-6 gmin=1e-15
+* the sweeps' tolerances, but abstol: at 0 C the fitted currents reach 1e-12 A, where a dc
+* sweep at abstol 1e-16 stops 1e-5 short of the fit's own value
+.option abstol=1e-18 reltol=1e-6 gmin=1e-15
 
 * the kit's single-fin devices beside the fitted ones, source and bulk grounded
 vdn dn 0 0

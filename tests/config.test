@@ -21,10 +21,17 @@ test config-1.2 {the kit table holds the corners of the locked limits, in order}
     expr {[llength $corners] == 5 && [string map {.70 .7 .60 .6} $corners] eq [string map {.70 .7 .60 .6} $kit]}
 } -result 1
 
-test config-1.3 {the configuration includes the locked limits, the locked device and path limits and the chosen cell set} -body {
-    regexp {include = \["signoff/ervolt.limits.toml", "signoff/ervolt.devices.limits.toml", "signoff/ervolt.paths.limits.toml", "signoff/cells-\$set.toml"\]} \
+test config-1.3 {the configuration includes the locked limits, the locked path limits and the chosen cell set} -body {
+    regexp {include = \["signoff/ervolt.limits.toml", "signoff/ervolt.paths.limits.toml", "signoff/cells-\$set.toml"\]} \
         [::config_test::text ervolt.toml]
 } -result 1
+
+test config-1.3b {the device configuration includes the locked device corners and limits, and holds every device bench} -body {
+    set text [::config_test::text ervolt-devices.toml]
+    list [regexp {include = \["signoff/ervolt.devices.corners.toml", "signoff/ervolt.devices.limits.toml"\]} $text] \
+        [regexp -all -line {^command = "bin/ervolt device-bench (R|L|SL)"$} $text] \
+        [regexp {no_corners|\[\[corner\]\]|lib =} $text] [regexp {device-bench} [::config_test::text ervolt.toml]]
+} -result {1 3 0 0}
 
 # Rebuilt libraries
 

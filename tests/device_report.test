@@ -40,17 +40,17 @@ test device-report-1.2 {points past a bound are counted, whichever comes first} 
 test device-report-1.3 {a probe miss names its device, figure, bias and count} -body {
     set score [::device_report_test::score [list [::device_report_test::pair 0.693 1e-4 1.0 1.06] \
         [::device_report_test::pair 0.686 1e-4 1.0 1.01]]]
-    ::ervolt::device_report::probe_misses [list [list L nmos $score]]
-} -result {{L nmos gm_over_id_worst_pct 6 at Vgs 0.693 V, Vds 0.001 V (1 of 2 points past the bound)}}
+    ::ervolt::device_report::probe_misses [list [list ss L nmos $score]]
+} -result {{ss L nmos gm_over_id_worst_pct 6 at Vgs 0.693 V, Vds 0.001 V (1 of 2 points past the bound)}}
 
 test device-report-1.4 {a probe miss must stand on the pending list, and a probe that passes must leave it} -body {
     set listed [file join $::device_report_test::pending low_vds]
     set clean [file join $::device_report_test::pending clean]
-    set miss {{L nmos gm_over_id_worst_pct 6 at Vgs 0.693 V, Vds 0.001 V (1 of 2 points past the bound)}}
+    set miss {{ss L nmos gm_over_id_worst_pct 6 at Vgs 0.693 V, Vds 0.001 V (1 of 2 points past the bound)}}
     list [catch {::ervolt::device_report::check_probe $miss $clean} message] $message \
         [catch {::ervolt::device_report::check_probe {} $listed} message] $message \
         [catch {::ervolt::device_report::check_probe $miss $listed}] [catch {::ervolt::device_report::check_probe {} $clean}]
-} -match glob -result {1 {ervolt: device report: the low-Vds probe misses its bounds (L nmos *), and */clean holds no build:devices:low-vds row} 1 {ervolt: device report: the low-Vds probe meets every bound, so build:devices:low-vds must leave */low_vds} 0 0}
+} -match glob -result {1 {ervolt: device report: the low-Vds probe misses its bounds (ss L nmos *), and */clean holds no build:devices:low-vds row} 1 {ervolt: device report: the low-Vds probe meets every bound, so build:devices:low-vds must leave */low_vds} 0 0}
 
 test device-report-1.5 {a missing pending list fails the check} -body {
     ::ervolt::device_report::check_probe {} [file join $::device_report_test::pending none]

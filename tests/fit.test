@@ -19,7 +19,7 @@ namespace eval ::fit_test {
         set device [dict create model x on_current $on range $range degrees {16 10} \
             terms {{0 0} {1 0}} coefficients $coefficients points 0 curve {} \
             fusion {eta 0.001 mode 5-fold curve {1.5 1.2}}]
-        return [dict create flavour R method test temp 25 reference gm_ac seconds 0 \
+        return [dict create flavour R process tt method test temp 25 reference gm_ac seconds 0 \
             devices [dict create nmos $device pmos $device]]
     }
 
@@ -294,13 +294,41 @@ test fit-3.8 {the bench prints each figure as name = value} -body {
 } -result {{id_worst_pct = 2.000} {log_id_worst_dec = 0.00432} {gm_over_id_worst_pct = 1.000}}
 
 test fit-3.9 {the bench fails outside signoff's folder and on an unknown flavour} -body {
-    set saved [array get ::env SIGNOFF_DIR]
-    unset -nocomplain ::env(SIGNOFF_DIR)
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
     set results [list [catch {::ervolt::gates::bench R} message] $message \
         [catch {::ervolt::gates::bench nokit} message] $message]
     array set ::env $saved
     set results
-} -result {1 {ervolt: device bench R: SIGNOFF_DIR is not set; signoff runs this bench in its own folder} 1 {ervolt: unknown flavour 'nokit' (known: R, L, SL)}}
+} -result {1 {ervolt: device bench R: SIGNOFF_DIR is not set; signoff runs this bench at each device corner} 1 {ervolt: unknown flavour 'nokit' (known: R, L, SL)}}
+
+# A corner whose process or temperature make did not fit fails, and none falls back to tt.
+test fit-3.9b {the bench fails at a process with no fit, an unknown process and another temperature} -body {
+    set saved [array get ::env SIGNOFF_*]
+    set folder [file join $::fit_test::folder bench]
+    set root $::ervolt::root
+    set ::ervolt::root [file join $::fit_test::folder project]
+    file mkdir [file join $::ervolt::root signoff]
+    file copy -force [file join $root signoff ervolt.devices.corners.toml] [file join $::ervolt::root signoff]
+    ::ervolt::device_model::write [::ervolt::device_model::path tt R] [::fit_test::small_model] test
+    array set ::env [list SIGNOFF_DIR $folder SIGNOFF_HEADER [file join $folder header.spice]]
+    set results {}
+    foreach {process temp} {ss 100 sf 25 tt -40} {
+        array set ::env [list SIGNOFF_PROCESS $process SIGNOFF_TEMP $temp]
+        catch {::ervolt::gates::bench R} message
+        lappend results [regsub -all {/\S+/project/} $message {}]
+    }
+    set ::ervolt::root $root
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    join $results \n
+} -result {ervolt: no fitted device model at build/devices/ss/R/fit.tcl; make writes it
+ervolt: unknown process 'sf' (known: tt, ss, ff)
+ervolt: build/devices/tt/R/fit.tcl holds the fit of R in process tt at 25 C, not of R in process tt at -40 C}
 
 # Report
 
@@ -320,11 +348,31 @@ test fit-3.10 {the point of largest non-channel share is found in either order, 
 test fit-4.1 {a model file reads back as it was written} -body {
     set path [file join $::fit_test::folder written.tcl]
     ::ervolt::device_model::write $path [::fit_test::small_model] test
-    expr {[::ervolt::device_model::read $path] eq [::fit_test::small_model]}
+    expr {[::ervolt::device_model::read $path R tt 25] eq [::fit_test::small_model]}
 } -result 1
 
+test fit-4.1b {the reader refuses the fit of another flavour, process or temperature} -body {
+    set path [file join $::fit_test::folder written.tcl]
+    ::ervolt::device_model::write $path [::fit_test::small_model] test
+    set results {}
+    foreach asked {{L tt 25} {R ss 25} {R tt 100} {R tt 25.0} {R tt hot}} {
+        catch {::ervolt::device_model::read $path {*}$asked} message
+        lappend results [regsub -all {/\S+/} $message {}]
+    }
+    join [lrange $results 0 2] \n
+} -result {ervolt: written.tcl holds the fit of R in process tt at 25 C, not of L in process tt at 25 C
+ervolt: written.tcl holds the fit of R in process tt at 25 C, not of R in process ss at 25 C
+ervolt: written.tcl holds the fit of R in process tt at 25 C, not of R in process tt at 100 C}
+
+test fit-4.1c {the temperature is compared as a number, and one that is no number fails} -body {
+    set path [file join $::fit_test::folder written.tcl]
+    ::ervolt::device_model::write $path [::fit_test::small_model] test
+    list [expr {[::ervolt::device_model::read $path R tt 25.0] ne ""}] \
+        [catch {::ervolt::device_model::read $path R tt hot} message] [regsub -all {/\S+/} $message {}]
+} -result {1 1 {ervolt: the temperature 'hot' asked of written.tcl is not a number}}
+
 test fit-4.2 {a missing model file fails} -body {
-    ::ervolt::device_model::read [file join $::fit_test::folder none.tcl]
+    ::ervolt::device_model::read [file join $::fit_test::folder none.tcl] R tt 25
 } -returnCodes error -match glob -result {ervolt: no fitted device model at */none.tcl; make writes it}
 
 test fit-4.3 {a garbled model file fails, naming what is wrong} -body {
@@ -341,12 +389,12 @@ test fit-4.3 {a garbled model file fails, naming what is wrong} -body {
         device {"    pmos \{" "    qmos \{"}
         fusion {"eta 0.001" "eta small"}
     } {
-        catch {::ervolt::device_model::read [::fit_test::garbled $name $mapping]} message
+        catch {::ervolt::device_model::read [::fit_test::garbled $name $mapping] R tt 25} message
         lappend results [regsub {^ervolt: \S+/} $message {}]
     }
     join $results \n
 } -result {brace.tcl is not a list of field names and values
-field.tcl: fields 'flavour method temp reference secs devices' are not 'flavour method temp reference seconds devices'
+field.tcl: fields 'flavour process method temp reference secs devices' are not 'flavour process method temp reference seconds devices'
 flavour.tcl: unknown flavour 'nokit' (known: R, L, SL)
 coefficient.tcl, nmos: coefficient 'x3' is not a number
 count.tcl, nmos: 2 terms for 1 coefficients

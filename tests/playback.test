@@ -10,7 +10,7 @@ namespace eval ::playback_test {
     proc model {} {
         set device [dict create model x on_current 1e-3 range {-0.35 0.69 0.05 0.71} degrees {16 10} \
             terms {{0 0} {1 0} {0 1}} coefficients {-12.0 3.0 0.5} points 0 curve {} fusion {}]
-        return [dict create flavour R method test temp 25 reference gm_ac seconds 0 \
+        return [dict create flavour R process tt method test temp 25 reference gm_ac seconds 0 \
             devices [dict create nmos $device pmos $device]]
     }
 
@@ -80,11 +80,26 @@ test playback-1.6 {a missing or garbled model file fails the writer, and nothing
     set output [file join $folder written.sp]
     set results {}
     foreach source [list [file join $folder none.tcl] $garbled] {
-        lappend results [catch {::ervolt::device_spice::write R $source $output} message] \
+        lappend results [catch {::ervolt::device_spice::write R tt $source $output} message] \
             [regsub {^ervolt: .*/} $message {}]
     }
     lappend results [file exists $output]
 } -result {1 {none.tcl; make writes it} 1 {garbled.tcl is not a list of field names and values} 0}
+
+test playback-1.7 {the header of a process names its cards and the temperature of its device corner} -body {
+    lmap process {tt ss ff} {
+        set text [::ervolt::playback::header_text $process]
+        list [regexp -inline {7nm_[A-Z]+\.pm} $text] [lindex [regexp -inline -line {^\.temp .*$} $text] 0]
+    }
+} -result {{7nm_TT.pm {.temp 25}} {7nm_SS.pm {.temp 100}} {7nm_FF.pm {.temp 0}}}
+
+test playback-1.8 {the playback and swap decks take the cards and temperature from the header alone} -body {
+    set header /somewhere/header.spice
+    lmap deck [list [::ervolt::playback::deck R ss $header] [::ervolt::playback::swap_deck R ss $header]] {
+        list [regexp -line "^\\.include \"$header\"\$" $deck] [regexp -line {^\.temp} $deck] [regexp {7nm_} $deck] \
+            [regexp -line {^\.include ".*/build/devices/ss/R/fit\.sp"$} $deck]
+    }
+} -result {{1 0 0 1} {1 0 0 1}}
 
 # Runs
 

@@ -49,10 +49,10 @@ proc ::slice_test::within {values references tolerance} {
     return "off by [format %.3g $difference] of the largest, past $tolerance"
 }
 
-test slice-1.1 {the slice holds 324 points of the R nmos training sweep} -body {
+test slice-1.1 {the slice holds 360 points of the R nmos training sweep} -body {
     lassign [::slice_test::system] columns target
     list [llength $columns] [llength $target]
-} -result {77 648}
+} -result {77 720}
 
 test slice-1.2 {least squares on the slice, 77 terms, equals numpy} -body {
     lassign [::slice_test::system] columns target weights

@@ -6,7 +6,7 @@
 #   sta -no_splash -no_init -exit tests/slice_sweep.tcl
 source [file join [file dirname [info script]] .. tcl ervolt ervolt.tcl]
 
-set source [::ervolt::util::build_dir devices R nmos.training.sweep]
+set source [::ervolt::util::build_dir devices tt R nmos.training.sweep]
 set output [file join $::ervolt::root tests cases sweep_R_nmos_slice.sweep]
 set sweep [::ervolt::sweep::read_sweep $source]
 
@@ -22,9 +22,9 @@ foreach row [dict get $sweep rows] {
     }
 }
 
-set lines [list "# Ervolt device sweep slice: every second Vgs and Vds of build/devices/R/nmos.training.sweep," \
+set lines [list "# Ervolt device sweep slice: every second Vgs and Vds of build/devices/tt/R/nmos.training.sweep," \
     "# written by tests/slice_sweep.tcl"]
-foreach name {flavour polarity model length nfin temp grid} {
+foreach name {flavour process polarity model length nfin temp grid} {
     lappend lines "$name [dict get $sweep $name]"
 }
 lappend lines "columns [join $keep]" "points [llength $rows]" data {*}$rows

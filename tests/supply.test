@@ -65,6 +65,21 @@ test supply-1.4 {a garbled current fails} -body {
     ::ervolt::scaling::read_currents "ERVOLT-ID 0.6 0.6 -2.0E-05 nan\n" 0.6
 } -returnCodes error -result {ervolt: drain current 'nan' at Vgs 0.6 V, Vds 0.6 V is not a number}
 
+test supply-1.6 {tau from the fit within 1 % of ngspice's passes, and just past 1 % either way fails} -body {
+    set results {}
+    foreach fitted {1.0099 0.9901 1.0101 0.9899} {
+        lappend results [catch {::ervolt::scaling::check_tau "R nmos in process ss at 0.7 V" $fitted 1.0} message]
+    }
+    list $results $message
+} -result {{0 0 1 1} {ervolt: tau of R nmos in process ss at 0.7 V is -1.01 % from ngspice's (bound 1 %)}}
+
+test supply-1.7 {the drive-current deck of a process takes its cards at the temperature of its device corner} -body {
+    lmap process {tt ss ff} {
+        set deck [::ervolt::scaling::tau_deck R $process {0.7}]
+        list [lindex [regexp -inline {7nm_[A-Z]+\.pm} $deck] 0] [lindex [regexp -inline -line {^\.temp .*$} $deck] 0]
+    }
+} -result {{7nm_TT.pm {.temp 25}} {7nm_SS.pm {.temp 100}} {7nm_FF.pm {.temp 0}}}
+
 test supply-1.5 {rising tables scale with the p device and falling ones with the n device} -body {
     lmap table {cell_rise rise_transition cell_fall fall_transition} {::ervolt::scaling::polarity_of $table}
 } -result {pmos pmos nmos nmos}

@@ -30,7 +30,7 @@ namespace eval ::sweep_test {
         variable folder
         set run [file join $folder R]
         if {![file exists [::ervolt::sweep::path $run pmos small]]} {
-            ::ervolt::sweep::run R $run {small}
+            ::ervolt::sweep::run R tt $run {small}
         }
         return $run
     }
@@ -107,12 +107,25 @@ test sweep-1.6 {a device with no drawn length fails} -body {
 } -returnCodes error -match glob -result {*device M0 of NOLENGTHx1_ASAP7_75t_R in *sweep_lengths.sp has no drawn length}
 
 test sweep-1.7 {the deck sets the temperature and the tolerances, and sweeps the p device with negative voltages} -body {
-    set deck [::ervolt::sweep::deck SL {small}]
+    set deck [::ervolt::sweep::deck SL tt {small}]
     list [regexp -line {^\.temp 25$} $deck] [regexp -line {^\.option abstol=1e-16 reltol=1e-6 gmin=1e-15$} $deck] \
         [regexp -line {^np dp gp 0 0 pmos_slvt l=2e-08 nfin=1$} $deck] \
         [regexp -line {^dc vdp -0.300 -0.340 -0.020 vgp -0.300 -0.340 -0.020$} $deck] \
-        [regexp -line {^dc vgp -0.295 -0.345 -0.001 vdp -0.300 -0.340 -0.020$} $deck]
-} -result {1 1 1 1 1}
+        [regexp -line {^dc vdp -0.300 -0.340 -0.020 vgp -0.295 -0.335 -0.020$} $deck] \
+        [regexp -line {^dc vdp -0.300 -0.340 -0.020 vgp -0.305 -0.345 -0.020$} $deck] \
+        [regexp -all -line {^dc vdp } $deck]
+} -result {1 1 1 1 1 1 7}
+
+test sweep-1.11 {each process's deck takes its own cards at the temperature of its device corner} -body {
+    lmap process {tt ss ff} {
+        set deck [::ervolt::sweep::deck R $process {small}]
+        list [regexp -inline -line {7nm_[A-Z]+\.pm} $deck] [lindex [regexp -inline -line {^\.temp .*$} $deck] 0]
+    }
+} -result {{7nm_TT.pm {.temp 25}} {7nm_SS.pm {.temp 100}} {7nm_FF.pm {.temp 0}}}
+
+test sweep-1.12 {a sweep of an unknown process fails before ngspice runs} -body {
+    ::ervolt::sweep::run R sf [file join $::sweep_test::folder sf] {small}
+} -returnCodes error -result {ervolt: unknown process 'sf' (known: tt, ss, ff)}
 
 test sweep-1.8 {segments must rise without overlap, each a first, last and step in mV} -body {
     set saved $::ervolt::sweep::grids
@@ -127,7 +140,7 @@ test sweep-1.8 {segments must rise without overlap, each a first, last and step 
 
 test sweep-1.9 {an axis lists its segments in turn, and a gate axis of two segments fails} -body {
     list [::ervolt::sweep::axis split vds] [::ervolt::sweep::describe split] [::ervolt::sweep::point_count split] \
-        [catch {::ervolt::sweep::deck R {bad_gate}} message] $message
+        [catch {::ervolt::sweep::deck R tt {bad_gate}} message] $message
 } -setup {
     dict set ::ervolt::sweep::grids bad_gate {vgs {{0 20 20} {100 120 20}} vds {{20 40 20}}}
 } -cleanup {
@@ -140,7 +153,7 @@ test sweep-2.1 {every analysis of the run is read back from its log at 25 C} -bo
     set run [::sweep_test::small_run]
     set log [::ervolt::util::read_file [file join $run ngspice.log]]
     list [::ervolt::sweep::check_temperature $log 25 log] [regexp -all {Doing analysis at TEMP = 25.000000 } $log]
-} -result {22 22}
+} -result {32 32}
 
 test sweep-2.2 {a sweep point equals a separate .op run at the same bias} -body {
     set sweep [::ervolt::sweep::read_sweep [::ervolt::sweep::path [::sweep_test::small_run] nmos small]]
@@ -177,7 +190,7 @@ test sweep-2.5 {the differences of the small run agree with the AC reference wit
 
 test sweep-2.6 {a grid of two drain segments is swept segment by segment and read back whole} -body {
     set run [file join $::sweep_test::folder split]
-    ::ervolt::sweep::run R $run {split}
+    ::ervolt::sweep::run R tt $run {split}
     set sweep [::ervolt::sweep::read_sweep [::ervolt::sweep::path $run nmos split]]
     set swept [::sweep_test::value_at $sweep id 0.32 0.003]
     set single [::sweep_test::op_current nmos_rvt 0.32 0.003]
@@ -190,6 +203,10 @@ test sweep-2.6 {a grid of two drain segments is swept segment by segment and rea
 test sweep-3.1 {a log at 27 C fails} -body {
     ::ervolt::sweep::check_temperature "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000" 25 log
 } -returnCodes error -result {ervolt: log ran an analysis at 27.000000 C, not 25 C}
+
+test sweep-3.1b {a log at 25 C fails a sweep of the SS corner at 100 C} -body {
+    ::ervolt::sweep::check_temperature "Doing analysis at TEMP = 100.000000 and TNOM = 27.000000\nDoing analysis at TEMP = 25.000000 and TNOM = 27.000000" 100 log
+} -returnCodes error -result {ervolt: log ran an analysis at 25.000000 C, not 100 C}
 
 test sweep-3.2 {a log with no analysis fails} -body {
     ::ervolt::sweep::check_temperature "ngspice-45 done" 25 log
@@ -232,13 +249,13 @@ test sweep-4.1 {the small case reads back with its header and nine points} -body
 
 test sweep-4.2 {a garbled value fails with its line} -body {
     ::ervolt::sweep::read_sweep [::sweep_test::variant garbled {4.836860512114072e-7 4.8368O6e-7}]
-} -returnCodes error -match glob -result {ervolt: *garbled.sweep line 12: '4.8368O6e-7' is not a number}
+} -returnCodes error -match glob -result {ervolt: *garbled.sweep line 13: '4.8368O6e-7' is not a number}
 
 test sweep-4.3 {a sweep with a missing bias fails and names it} -body {
     set text [::ervolt::util::read_file [::sweep_test::case sweep_small.sweep]]
     set lines [split [string trim $text] \n]
     set path [file join $::sweep_test::folder missing.sweep]
-    ::ervolt::util::write_file $path [string map {"points 9" "points 8"} [join [lreplace $lines 15 15] \n]]
+    ::ervolt::util::write_file $path [string map {"points 9" "points 8"} [join [lreplace $lines 16 16] \n]]
     ::ervolt::sweep::read_sweep $path
 } -returnCodes error -match glob -result {ervolt: *missing.sweep misses the bias Vgs = 0.320 V, Vds = 0.320 V of its small grid}
 
@@ -256,7 +273,7 @@ test sweep-4.6 {a point count that differs from the header fails} -body {
 
 test sweep-4.7 {a short row fails} -body {
     ::ervolt::sweep::read_sweep [::sweep_test::variant short {" 3.554250363234384e-01" ""}]
-} -returnCodes error -match glob -result {ervolt: *short.sweep line 12 has 13 values, not 14}
+} -returnCodes error -match glob -result {ervolt: *short.sweep line 13 has 13 values, not 14}
 
 test sweep-4.8 {a sweep with no temperature line fails} -body {
     ::ervolt::sweep::read_sweep [::sweep_test::variant notemp {"temp 25\n" ""}]
@@ -265,6 +282,10 @@ test sweep-4.8 {a sweep with no temperature line fails} -body {
 test sweep-4.9 {a missing sweep file fails} -body {
     ::ervolt::sweep::read_sweep [file join $::sweep_test::folder none.sweep]
 } -returnCodes error -match glob -result {ervolt: cannot read *none.sweep}
+
+test sweep-4.8b {a sweep with no process line fails} -body {
+    ::ervolt::sweep::read_sweep [::sweep_test::variant noprocess {"process tt\n" ""}]
+} -returnCodes error -match glob -result {ervolt: *noprocess.sweep has no 'process' line before its data}
 
 test sweep-4.10 {a sweep of a device that is neither n nor p fails} -body {
     ::ervolt::sweep::read_sweep [::sweep_test::variant polarity {"polarity nmos" "polarity nokit"}]

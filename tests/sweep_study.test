@@ -172,9 +172,14 @@ test study-4.4 {the largest disagreements come first} -body {
 } -result {{3.0 0.5} {2.0 0.3}}
 
 test study-4.5 {a missing sweep file stops the study} -body {
-    set folder [makeDirectory study_missing]
-    ::ervolt::sweep_study::study_all $folder {R}
-} -returnCodes error -match glob -result {ervolt: cannot read *study_missing/R/nmos.training.sweep}
+    set root $::ervolt::root
+    set ::ervolt::root [makeDirectory study_missing]
+    file mkdir [file join $::ervolt::root signoff]
+    file copy -force [file join $root signoff ervolt.devices.corners.toml] [file join $::ervolt::root signoff]
+    set code [catch {::ervolt::sweep_study::study_all {ss} {R}} message]
+    set ::ervolt::root $root
+    list $code $message
+} -match glob -result {1 {ervolt: cannot read *study_missing/build/devices/ss/R/nmos.training.sweep}}
 
 cleanupTests
 namespace delete ::study_test

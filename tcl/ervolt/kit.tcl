@@ -23,6 +23,17 @@ namespace eval ::ervolt::kit {
         OAI21xp5  OA
     }
 
+    # the kit and each process's device cards, in models/ngspice
+    variable name asap7
+    variable processes {
+        tt {models 7nm_TT.pm}
+        ss {models 7nm_SS.pm}
+        ff {models 7nm_FF.pm}
+    }
+
+    # the locked file of the device corners, one for each process at its kit temperature
+    variable device_corners_file signoff/ervolt.devices.corners.toml
+
     # corners of the limits file
     variable corners {
         tt0p70  {process tt vdd 0.70  temp 25 method direct}
@@ -170,12 +181,96 @@ proc ::ervolt::kit::lef_file {flavour} {
     return [file join [env_path FLOW_HOME] platforms asap7 lef [flavour $flavour lef]]
 }
 
+proc ::ervolt::kit::process_names {} {
+    variable processes
+    return [dict keys $processes]
+}
+
 proc ::ervolt::kit::model_file {process} {
-    set file [file join [env_path PDK_ROOT] asap7 models ngspice 7nm_[string toupper $process].pm]
+    variable processes
+    set file [file join [env_path PDK_ROOT] asap7 models ngspice [lookup $processes process $process models]]
     if {![file exists $file]} {
         error "ervolt: no model file for process '$process' ($file)"
     }
     return $file
+}
+
+# Read the device corners of a sign-off file as name -> {process vdd temp},
+# failing on another kit, an unknown process or a process given twice.
+proc ::ervolt::kit::device_corners {{path ""}} {
+    variable name
+    if {$path eq ""} {
+        set path [file join $::ervolt::root $::ervolt::kit::device_corners_file]
+    }
+    set kit ""
+    set tables {}
+    set table ""
+    set number 0
+    foreach line [concat [split [::ervolt::util::read_file $path] \n] {[end]}] {
+        incr number
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {[string index $line 0] eq "\["} {
+            if {$table ne ""} {
+                lappend tables $table
+            }
+            set table [expr {$line eq "\[\[corner\]\]" ? [dict create line $number] : ""}]
+        } elseif {[regexp {^(\w+)\s*=\s*(?:"([^"]*)"|(\S+))$} $line -> key quoted bare]} {
+            set value [string cat $quoted $bare]
+            if {$table ne ""} {
+                dict set table $key $value
+            } elseif {$key eq "kit"} {
+                set kit $value
+            }
+        }
+    }
+    if {$kit ne $name} {
+        error "ervolt: $path holds the device corners of kit '$kit', and the kit table is $name's"
+    }
+    set corners [dict create]
+    foreach table $tables {
+        set corner [device_corner $path $table]
+        set process [dict get $corner process]
+        if {$process in [lmap other [dict values $corners] {dict get $other process}]} {
+            error "ervolt: $path gives process $process two device corners"
+        }
+        dict set corners [dict get $table name] $corner
+    }
+    if {![dict size $corners]} {
+        error "ervolt: $path holds no \[\[corner\]\] table"
+    }
+    return $corners
+}
+
+# Check one [[corner]] table of the device corners: {process vdd temp}.
+proc ::ervolt::kit::device_corner {path table} {
+    variable processes
+    set where "$path, the corner at line [dict get $table line]"
+    foreach key {name process vdd temp} {
+        if {![dict exists $table $key]} {
+            error "ervolt: $where has no $key"
+        }
+    }
+    if {![dict exists $processes [dict get $table process]]} {
+        error "ervolt: $where: unknown process '[dict get $table process]' (known: [join [dict keys $processes] {, }])"
+    }
+    foreach key {vdd temp} {
+        if {![::ervolt::util::is_number [dict get $table $key]]} {
+            error "ervolt: $where: $key '[dict get $table $key]' is not a number"
+        }
+    }
+    return [dict filter $table key process vdd temp]
+}
+
+# The kit temperature of a process, from its device corner.
+proc ::ervolt::kit::process_temp {process {path ""}} {
+    variable processes
+    lookup $processes process $process {}
+    dict for {name corner} [device_corners $path] {
+        if {[dict get $corner process] eq $process} {
+            return [dict get $corner temp]
+        }
+    }
+    error "ervolt: process $process has no device corner in [expr {$path eq "" ? $::ervolt::kit::device_corners_file : $path}]"
 }
 
 proc ::ervolt::kit::osdi_file {} {

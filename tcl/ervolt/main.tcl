@@ -20,14 +20,15 @@ namespace eval ::ervolt {
         pending     {{PENDING_LIST} ::ervolt::command_pending}
         cells       {{SET} ::ervolt::command_cells}
         rebuilt     {{} ::ervolt::command_rebuilt}
-        sweep       {{FLAVOUR} ::ervolt::command_sweep}
+        priors      {{} ::ervolt::command_priors}
+        sweep       {{FLAVOUR PROCESS} ::ervolt::command_sweep}
         sweep-report {{OUTPUT_MD} ::ervolt::sweep_study::command}
-        fit         {{FLAVOUR} ::ervolt::fit::command}
+        fit         {{FLAVOUR PROCESS} ::ervolt::fit::command}
         device-bench {{FLAVOUR} ::ervolt::gates::bench}
         device-report {{OUTPUT_MD} ::ervolt::device_report::command}
-        device-spice {{FLAVOUR} ::ervolt::device_spice::write}
-        playback    {{FLAVOUR} ::ervolt::playback::command}
-        fusion-study {{FLAVOUR POLARITY} ::ervolt::transfer_study::run}
+        device-spice {{FLAVOUR PROCESS} ::ervolt::device_spice::write}
+        playback    {{FLAVOUR PROCESS} ::ervolt::playback::command}
+        fusion-study {{FLAVOUR PROCESS POLARITY} ::ervolt::transfer_study::run}
         fusion-report {{OUTPUT_MD} ::ervolt::transfer_study::report}
         cv-study    {{FLAVOUR POLARITY} ::ervolt::cv_study::run}
         cv-report   {{OUTPUT_MD} ::ervolt::cv_study::report}
@@ -132,9 +133,8 @@ proc ::ervolt::command_pending {path} {
     ::ervolt::util::progress "no accuracy check stands on $path, and every corner without a library is listed"
 }
 
-proc ::ervolt::command_sweep {flavour} {
-    ::ervolt::kit::flavour $flavour
-    ::ervolt::sweep::run $flavour [::ervolt::util::build_dir devices $flavour]
+proc ::ervolt::command_sweep {flavour process} {
+    ::ervolt::sweep::run $flavour $process [::ervolt::device_model::folder $process $flavour]
 }
 
 # Print a set as FLAVOUR/CELL words, for make.
@@ -147,6 +147,17 @@ proc ::ervolt::command_cells {set} {
 
 proc ::ervolt::command_rebuilt {} {
     puts [join [::ervolt::pending::rebuilt [file join $::ervolt::root signoff ervolt.toml]]]
+}
+
+# Print every device fit as PROCESS/FLAVOUR:PRIOR, for make.
+proc ::ervolt::command_priors {} {
+    set words {}
+    foreach process [::ervolt::kit::process_names] {
+        foreach flavour [::ervolt::kit::flavour_names] {
+            lappend words $process/$flavour:[join [::ervolt::fit::prior_of $process $flavour] /]
+        }
+    }
+    puts [join $words]
 }
 
 proc ::ervolt::main {arguments} {

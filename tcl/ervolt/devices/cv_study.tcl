@@ -3,7 +3,7 @@
 namespace eval ::ervolt::cv_study {}
 
 proc ::ervolt::cv_study::path {flavour polarity} {
-    return [::ervolt::util::build_dir devices $flavour cv_study.$polarity.tcl]
+    return [file join [::ervolt::device_model::folder $::ervolt::fit::base_process $flavour] cv_study.$polarity.tcl]
 }
 
 # Score the pursuit's cross-validation of one device at every term count,
@@ -12,8 +12,9 @@ proc ::ervolt::cv_study::run {flavour polarity} {
     ::ervolt::kit::flavour $flavour
     ::ervolt::sweep::device $polarity
     set started [clock milliseconds]
-    set temperature [dict get [::ervolt::kit::corner tt0p70] temp]
-    set sweep [::ervolt::sweep::read_sweep [::ervolt::sweep::path [::ervolt::util::build_dir devices $flavour] \
+    set process $::ervolt::fit::base_process
+    set temperature [::ervolt::kit::process_temp $process]
+    set sweep [::ervolt::sweep::read_sweep [::ervolt::sweep::path [::ervolt::device_model::folder $process $flavour] \
         $polarity training]]
     set samples [::ervolt::fit::samples $sweep [::ervolt::fit::reference]]
     ::ervolt::util::progress "cross-validating every term count of $flavour $polarity on [llength $samples] training points"

@@ -13,8 +13,8 @@ proc ::ervolt::device_report::bias {vgs vds} {
 }
 
 # The samples of one device on a grid that no fit reads, and the score of its fit.
-proc ::ervolt::device_report::score {model flavour polarity {grid heldout}} {
-    set sweep [::ervolt::sweep::read_sweep [::ervolt::sweep::path [::ervolt::util::build_dir devices $flavour] \
+proc ::ervolt::device_report::score {model process flavour polarity {grid heldout}} {
+    set sweep [::ervolt::sweep::read_sweep [::ervolt::sweep::path [::ervolt::device_model::folder $process $flavour] \
         $polarity $grid]]
     set samples [::ervolt::fit::samples $sweep [dict get $model reference]]
     return [list $sweep [::ervolt::gates::score $model $polarity $samples]]
@@ -39,11 +39,11 @@ proc ::ervolt::device_report::non_channel {model polarity sweep} {
 
 proc ::ervolt::device_report::gate_lines {rows} {
     set lines [list \
-        "| Flavour | Device | Terms | Id error (%) | at Vgs, Vds (V) | log10 Id error (decades) | at Vgs, Vds (V) | gm/Id error (%) | at Vgs, Vds (V) |" \
-        "|---|---|---|---|---|---|---|---|---|"]
+        "| Process | Flavour | Device | Terms | Id error (%) | at Vgs, Vds (V) | log10 Id error (decades) | at Vgs, Vds (V) | gm/Id error (%) | at Vgs, Vds (V) |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
     foreach row $rows {
-        lassign $row flavour polarity model score
-        set cells [list $flavour $polarity [llength [dict get $model devices $polarity terms]]]
+        lassign $row process flavour polarity model score
+        set cells [list $process $flavour $polarity [llength [dict get $model devices $polarity terms]]]
         foreach name {id log gm} {
             set entry [dict get $score $name]
             lappend cells [format [expr {$name eq "log" ? "%.4f" : "%.2f"}] [dict get $entry worst]] \
@@ -91,14 +91,14 @@ proc ::ervolt::device_report::curve_lines {model} {
     return $lines
 }
 
-# The probe's misses, one text each, from rows {flavour polarity score}.
+# The probe's misses, one text each, from rows {process flavour polarity score}.
 proc ::ervolt::device_report::probe_misses {rows} {
     set misses {}
     foreach row $rows {
-        lassign $row flavour polarity score
+        lassign $row process flavour polarity score
         foreach name [::ervolt::gates::misses $score] {
             set entry [dict get $score $name]
-            lappend misses "$flavour $polarity [::ervolt::gates::figure_name $name]\
+            lappend misses "$process $flavour $polarity [::ervolt::gates::figure_name $name]\
                 [format %.4g [dict get $entry worst]] at Vgs [dict get $entry vgs] V, Vds [dict get $entry vds] V\
                 ([dict get $entry past] of [dict get $entry count] points past the bound)"
         }
@@ -120,12 +120,12 @@ proc ::ervolt::device_report::check_probe {misses pending} {
 }
 
 proc ::ervolt::device_report::probe_lines {rows} {
-    set lines [list "| Flavour | Device | Id error (%) | log10 Id error (decades) | gm/Id error (%) | at Vgs, Vds (V) | gm/Id points past 5 % |" \
-        "|---|---|---|---|---|---|---|"]
+    set lines [list "| Process | Flavour | Device | Id error (%) | log10 Id error (decades) | gm/Id error (%) | at Vgs, Vds (V) | gm/Id points past 5 % |" \
+        "|---|---|---|---|---|---|---|---|"]
     foreach row $rows {
-        lassign $row flavour polarity score
+        lassign $row process flavour polarity score
         set gm [dict get $score gm]
-        lappend lines "| $flavour | $polarity | [format %.2f [dict get $score id worst]] |\
+        lappend lines "| $process | $flavour | $polarity | [format %.2f [dict get $score id worst]] |\
             [format %.4f [dict get $score log worst]] | [format %.2f [dict get $gm worst]] |\
             [bias [dict get $gm vgs] [dict get $gm vds]] | [dict get $gm past] of [dict get $gm count] |"
     }
@@ -133,68 +133,85 @@ proc ::ervolt::device_report::probe_lines {rows} {
 }
 
 proc ::ervolt::device_report::playback_lines {rows playbacks} {
-    set lines [list "| Flavour | Device | ngspice: Id (%), log10 Id, gm/Id (%) | Tcl: Id (%), log10 Id, gm/Id (%) | Largest difference, ngspice against Tcl |" \
-        "|---|---|---|---|---|"]
+    set lines [list "| Process | Flavour | Device | ngspice: Id (%), log10 Id, gm/Id (%) | Tcl: Id (%), log10 Id, gm/Id (%) | Largest difference, ngspice against Tcl |" \
+        "|---|---|---|---|---|---|"]
     foreach row $rows {
-        lassign $row flavour polarity model score
-        set played [dict get $playbacks $flavour $polarity score]
+        lassign $row process flavour polarity model score
+        set played [dict get $playbacks $process $flavour $polarity score]
         set texts [lmap entry [list $played $score] {
             format "%.3f, %.5f, %.3f" [dict get $entry id worst] [dict get $entry log worst] [dict get $entry gm worst]
         }]
-        lassign [dict get $playbacks $flavour $polarity disagreement] share vgs vds quantity
-        lappend lines "| $flavour | $polarity | [join $texts { | }] | [format %.2g $share] ($quantity at [bias $vgs $vds] V) |"
+        lassign [dict get $playbacks $process $flavour $polarity disagreement] share vgs vds quantity
+        lappend lines "| $process | $flavour | $polarity | [join $texts { | }] | [format %.2g $share] ($quantity at [bias $vgs $vds] V) |"
     }
     return $lines
 }
 
 proc ::ervolt::device_report::swap_lines {playbacks} {
-    set lines [list "| Flavour | Device | Vg, Vds (V) | Fit forward (A) | Fit swapped (A) | Transistor forward (A) | Transistor swapped (A) |" \
-        "|---|---|---|---|---|---|---|"]
-    dict for {flavour result} $playbacks {
-        foreach row [dict get $result swaps] {
-            lassign $row polarity vg vds kit_forward kit_swapped fit_forward fit_swapped
-            lappend lines "| $flavour | $polarity | $vg, $vds | [join [lmap value [list $fit_forward $fit_swapped $kit_forward $kit_swapped] {
-                format %.6e $value}] { | }] |"
+    set lines [list "| Process | Flavour | Device | Vg, Vds (V) | Fit forward (A) | Fit swapped (A) | Transistor forward (A) | Transistor swapped (A) |" \
+        "|---|---|---|---|---|---|---|---|"]
+    dict for {process results} $playbacks {
+        dict for {flavour result} $results {
+            foreach row [dict get $result swaps] {
+                lassign $row polarity vg vds kit_forward kit_swapped fit_forward fit_swapped
+                lappend lines "| $process | $flavour | $polarity | $vg, $vds | [join [lmap value [list $fit_forward $fit_swapped $kit_forward $kit_swapped] {
+                    format %.6e $value}] { | }] |"
+            }
         }
     }
     return $lines
 }
 
 proc ::ervolt::device_report::fusion_lines {models} {
-    set lines [list "| Flavour | Device | Training points used | eta | Chosen by |" "|---|---|---|---|---|"]
-    dict for {flavour model} $models {
-        foreach polarity $::ervolt::device_model::polarities {
-            set device [dict get $model devices $polarity]
-            if {![llength [dict get $device fusion]]} {
-                continue
+    set lines [list "| Process | Flavour | Device | Prior | Training points used | eta | Chosen by |" "|---|---|---|---|---|---|---|"]
+    dict for {process byFlavour} $models {
+        dict for {flavour model} $byFlavour {
+            foreach polarity $::ervolt::device_model::polarities {
+                set device [dict get $model devices $polarity]
+                if {![llength [dict get $device fusion]]} {
+                    continue
+                }
+                lappend lines "| $process | $flavour | $polarity | [join [::ervolt::fit::prior_of $process $flavour]] |\
+                    [dict get $device points] | [dict get $device fusion eta] | [dict get $device fusion mode] cross-validation |"
             }
-            lappend lines "| $flavour | $polarity | [dict get $device points] | [dict get $device fusion eta] |\
-                [dict get $device fusion mode] cross-validation |"
         }
     }
     return $lines
 }
 
 proc ::ervolt::device_report::non_channel_lines {rows} {
-    set lines [list "| Flavour | Device | Vgs, Vds (V) | Non-channel share, ngspice | Non-channel share, fit |" \
-        "|---|---|---|---|---|"]
+    set lines [list "| Process | Flavour | Device | Vgs, Vds (V) | Non-channel share, ngspice | Non-channel share, fit |" \
+        "|---|---|---|---|---|---|"]
     foreach row $rows {
-        lassign $row flavour polarity model score sweep
+        lassign $row process flavour polarity model score sweep
         lassign [non_channel $model $polarity $sweep] share vgs vds fitted
-        lappend lines "| $flavour | $polarity | [bias $vgs $vds] | [format %.2f [expr {100.0 * $share}]] % |\
+        lappend lines "| $process | $flavour | $polarity | [bias $vgs $vds] | [format %.2f [expr {100.0 * $share}]] % |\
             [format %.2f [expr {100.0 * $fitted}]] % |"
     }
     return $lines
 }
 
+# The fit's form and how each fit was made.
+proc ::ervolt::device_report::form_lines {models} {
+    set base_process $::ervolt::fit::base_process
+    set base [dict get $models $base_process $::ervolt::fit::base_flavour]
+    set other_flavour [lindex [lsearch -all -inline -not -exact [::ervolt::kit::flavour_names] $::ervolt::fit::base_flavour] 0]
+    set other_process [lindex [lsearch -all -inline -not -exact [dict keys $models] $base_process] 0]
+    set lines [list "Each device's drain terminal current is fitted as Id = tanh(Vds / 2Vt) exp(P(v, w)), with w = sqrt(Vds^2 + (2Vt)^2) and v = Vg - (Vd + Vs) / 2 + (w - 2Vt) / 2, about the gate voltage over the lower of drain and source. A swap of drain and source keeps v and w and turns the sign of Id. P is a sum of products of Legendre polynomials in v and w, each scaled to the training range, up to degree [lindex [dict get $base devices nmos degrees] 0] in v and [lindex [dict get $base devices nmos degrees] 1] in w. Value rows fit ln Id, and gm/Id rows fit the slope of ln Id in Vgs against [dict get $base reference], each divided by its own gm/Id so that a 1 % error in either counts alike." \
+        "" \
+        "In process $base_process, the $::ervolt::fit::base_flavour terms are chosen by [dict get $base method], because the flavours differ mostly in threshold and a shift in v mixes each v degree with the lower ones. The other flavours are fitted on those terms by [dict get $models $base_process $other_flavour method], with eta chosen by cross-validation."]
+    if {$other_process ne ""} {
+        lappend lines "" "Each flavour in every other process is fitted by [dict get $models $other_process $::ervolt::fit::base_flavour method], at the kit temperature of its process. The process corners are an early model and a late one of the same devices, the case that fusion was made for."
+    }
+    return $lines
+}
+
 proc ::ervolt::device_report::report {models rows playbacks probes} {
-    set base [dict get $models $::ervolt::fit::base_flavour]
-    set other [lindex [dict values [dict remove $models $::ervolt::fit::base_flavour]] 0]
+    set base [dict get $models $::ervolt::fit::base_process $::ervolt::fit::base_flavour]
     set bounds "5 %, 0.02 decades and 5 %"
     set lines [list "# Device fits" "" \
-        "Written by `bin/ervolt device-report` from the fits in `build/devices/*/fit.tcl` and the held-out sweeps beside them. Do not edit it by hand." \
-        "" \
-        "Each device's drain terminal current is fitted as Id = tanh(Vds / 2Vt) exp(P(v, w)), with w = sqrt(Vds^2 + (2Vt)^2) and v = Vg - (Vd + Vs) / 2 + (w - 2Vt) / 2, about the gate voltage over the lower of drain and source. A swap of drain and source keeps v and w and turns the sign of Id. P is a sum of products of Legendre polynomials in v and w, each scaled to the training range, up to degree [lindex [dict get $base devices nmos degrees] 0] in v and [lindex [dict get $base devices nmos degrees] 1] in w. Value rows fit ln Id, and gm/Id rows fit the slope of ln Id in Vgs against [dict get $base reference], each divided by its own gm/Id so that a 1 % error in either counts alike. The $::ervolt::fit::base_flavour terms are chosen by [dict get $base method], because the flavours differ mostly in threshold and a shift in v mixes each v degree with the lower ones. The other flavours are fitted on those terms by [dict get $other method], with eta chosen by cross-validation." \
+        "Written by `bin/ervolt device-report` from the fits in `build/devices/PROCESS/FLAVOUR/fit.tcl` and the held-out sweeps beside them. Do not edit it by hand." \
+        "" {*}[form_lines $models] \
         "" "## Gates" "" \
         "Scored at the [::ervolt::util::thousands [::ervolt::sweep::point_count heldout]] held-out points of each device ([::ervolt::sweep::describe heldout]), which no fit reads. The Id error is relative where Id exceeds 1 % of the on-current (Vgs = Vds = 0.70 V) and in log10 below it. The bounds are $bounds." \
         "" {*}[gate_lines $rows] "" \
@@ -202,7 +219,7 @@ proc ::ervolt::device_report::report {models rows playbacks probes} {
         "Every switching edge ends with its devices at a few millivolts across. The probe scores each fit at [::ervolt::util::thousands [::ervolt::sweep::point_count probe]] points a device ([::ervolt::sweep::describe probe]) against the same bounds, gm/Id against ngspice's AC transconductance. No fit reads these points, though a few of them share a bias with the training grid. A device that misses stands on `signoff/pending` as `$::ervolt::device_report::probe_row`." \
         "" {*}[probe_lines $probes] "" \
         "## Playback" "" \
-        "Each fit is written as an ngspice subcircuit per device (`build/devices/FLAVOUR/fit.sp`), a behavioural current source in v and w that carries the fitted drain terminal current from drain to source, so it models the drain current with source and bulk at one potential. It is played back over the held-out grid in one ngspice session per flavour beside the kit's transistors, with the sweeps' tolerances. The figures below come from ngspice's currents and AC transconductances of the subcircuits, scored against the transistors' in the same session, and the device gates judge these. The Tcl evaluation of the same fit must agree with ngspice within 1e-5 at every point, for Id and for gm/Id." \
+        "Each fit is written as an ngspice subcircuit per device (`build/devices/PROCESS/FLAVOUR/fit.sp`), a behavioural current source in v and w that carries the fitted drain terminal current from drain to source, so it models the drain current with source and bulk at one potential. It is played back over the held-out grid in one ngspice session per flavour and process beside the kit's transistors, with the process's cards at its kit temperature and the sweeps' tolerances. The figures below come from ngspice's currents and AC transconductances of the subcircuits, scored against the transistors' in the same session, and the device gates judge these. The Tcl evaluation of the same fit must agree with ngspice within 1e-5 at every point, for Id and for gm/Id." \
         "" {*}[playback_lines $rows $playbacks] "" \
         "In one more run, each subcircuit and each transistor is placed forward (drain held high) and swapped (source held high), bulk at 0 V, and the current into the node held high is read. The subcircuit's must be the same in both orientations." "" \
         {*}[swap_lines $playbacks] "" \
@@ -217,16 +234,23 @@ proc ::ervolt::device_report::report {models rows playbacks probes} {
         "The weighted mean squared error of the held-out folds over all training rows, for the first terms of each matching pursuit, which stops $::ervolt::fit::patience counts past its least error." \
         "" {*}[curve_lines $base] "" \
         "## Fusion" "" \
-        "Each fused device's training points used, its eta and how eta was chosen (5 folds of at least 20 points, or leave-one-out below 100 points):" "" \
+        "Each fused device's prior, training points used, its eta and how eta was chosen (5 folds of at least 20 points, or leave-one-out below 100 points):" "" \
         {*}[fusion_lines $models] "" \
         "## Non-channel current" "" \
         "The fit follows the drain terminal current, which holds GIDL and gate current beside the channel current (the model's ids). At the held-out point where that other current is the largest share of the drain current, the table gives that share, and the share of the fitted current that is not channel current (the fit less ids)." \
         "" {*}[non_channel_lines $rows] "" \
-        "## Fit time" "" "| Flavour | Method | Seconds |" "|---|---|---|"
-    dict for {flavour model} $models {
-        lappend lines "| $flavour | [dict get $model method] | [dict get $model seconds] |"
-    }
+        "## Fit time" "" {*}[time_lines $models]
     return [join $lines \n]\n
+}
+
+proc ::ervolt::device_report::time_lines {models} {
+    set lines [list "| Process | Temperature (C) | Flavour | Method | Seconds |" "|---|---|---|---|---|"]
+    dict for {process byFlavour} $models {
+        dict for {flavour model} $byFlavour {
+            lappend lines "| $process | [dict get $model temp] | $flavour | [dict get $model method] | [dict get $model seconds] |"
+        }
+    }
+    return $lines
 }
 
 proc ::ervolt::device_report::command {output} {
@@ -234,14 +258,16 @@ proc ::ervolt::device_report::command {output} {
     set playbacks [dict create]
     set rows {}
     set probes {}
-    foreach flavour [::ervolt::kit::flavour_names] {
-        set model [::ervolt::device_model::read [::ervolt::device_model::path $flavour]]
-        dict set models $flavour $model
-        dict set playbacks $flavour [::ervolt::playback::read_result $flavour]
-        foreach polarity $::ervolt::device_model::polarities {
-            lassign [score $model $flavour $polarity] sweep score
-            lappend rows [list $flavour $polarity $model $score $sweep]
-            lappend probes [list $flavour $polarity [lindex [score $model $flavour $polarity probe] 1]]
+    foreach process [::ervolt::kit::process_names] {
+        foreach flavour [::ervolt::kit::flavour_names] {
+            set model [::ervolt::device_model::load $process $flavour]
+            dict set models $process $flavour $model
+            dict set playbacks $process $flavour [::ervolt::playback::read_result $process $flavour]
+            foreach polarity $::ervolt::device_model::polarities {
+                lassign [score $model $process $flavour $polarity] sweep score
+                lappend rows [list $process $flavour $polarity $model $score $sweep]
+                lappend probes [list $process $flavour $polarity [lindex [score $model $process $flavour $polarity probe] 1]]
+            }
         }
     }
     ::ervolt::util::write_file $output [report $models $rows $playbacks $probes]

@@ -7,8 +7,10 @@ namespace eval ::ervolt::fit {
     variable seed 1
     variable patience 50
 
-    # the flavour whose fit chooses the terms that the others reuse
+    # the flavour whose fit chooses the terms that the others reuse, and the
+    # process whose fits are the priors of the other processes
     variable base_flavour R
+    variable base_process tt
 
 }
 
@@ -195,16 +197,35 @@ proc ::ervolt::fit::reference {} {
     return $reference
 }
 
-# Fit one device of a flavour from its training sweep, by matching pursuit
-# for the base flavour and on the base flavour's terms for the others.
-proc ::ervolt::fit::device {flavour polarity temperature reference base} {
-    set path [::ervolt::sweep::path [::ervolt::util::build_dir devices $flavour] $polarity training]
+# The fit that a flavour's fit in a process takes as its prior, {process
+# flavour}, or none for the base flavour in the base process, whose pursuit
+# chooses the terms. The other flavours of the base process fuse on the base
+# flavour, and every other process fuses on the same flavour in the base process.
+proc ::ervolt::fit::prior_of {process flavour} {
+    variable base_flavour
+    variable base_process
+    ::ervolt::kit::flavour $flavour
+    ::ervolt::kit::process_temp $process
+    if {$process ne $base_process} {
+        return [list $base_process $flavour]
+    }
+    if {$flavour ne $base_flavour} {
+        return [list $base_process $base_flavour]
+    }
+    return {}
+}
+
+# Fit one device of a flavour in a process from its training sweep, by
+# matching pursuit without a base fit and by fusion on the base fit otherwise.
+proc ::ervolt::fit::device {flavour process polarity temperature reference base} {
+    set path [::ervolt::sweep::path [::ervolt::device_model::folder $process $flavour] $polarity training]
     set sweep [::ervolt::sweep::read_sweep $path]
-    if {[dict get $sweep temp] != $temperature} {
-        error "ervolt: fit: $path was swept at [dict get $sweep temp] C, not $temperature C"
+    if {[dict get $sweep process] ne $process || [dict get $sweep temp] != $temperature} {
+        error "ervolt: fit: $path was swept in process [dict get $sweep process] at [dict get $sweep temp] C,\
+            not in $process at $temperature C"
     }
     set samples [samples $sweep $reference]
-    ::ervolt::util::progress "fitting $flavour $polarity on [llength $samples] training points"
+    ::ervolt::util::progress "fitting $flavour $polarity in process $process on [llength $samples] training points"
     if {$base eq ""} {
         set device [pursue $samples $temperature]
     } else {
@@ -212,34 +233,33 @@ proc ::ervolt::fit::device {flavour polarity temperature reference base} {
         ::ervolt::util::progress "fused $flavour $polarity on [dict get $device points] of [llength $samples]\
             training points, eta [dict get $device fusion eta] by [dict get $device fusion mode] cross-validation"
     }
-    ::ervolt::util::progress "fitted $flavour $polarity with [llength [dict get $device terms]] terms"
+    ::ervolt::util::progress "fitted $flavour $polarity in process $process with [llength [dict get $device terms]] terms"
     return [dict merge [dict create model [dict get $sweep model] \
         on_current [::ervolt::sweep_study::on_current $sweep]] $device]
 }
 
-# Fit both devices of a flavour and write its model file.
-proc ::ervolt::fit::command {flavour} {
-    variable base_flavour
+# Fit both devices of a flavour in a process and write its model file.
+proc ::ervolt::fit::command {flavour process} {
     variable folds
-    ::ervolt::kit::flavour $flavour
+    set prior [prior_of $process $flavour]
     set started [clock milliseconds]
     set reference [reference]
-    if {$flavour eq $base_flavour} {
+    if {![llength $prior]} {
         set base ""
         set method "matching pursuit, term count by $folds-fold cross-validation, every lower v degree of each term added"
     } else {
-        set base [::ervolt::device_model::read [::ervolt::device_model::path $base_flavour]]
-        set method [::ervolt::transfer::method $base_flavour]
+        set base [::ervolt::device_model::load {*}$prior]
+        set method [::ervolt::transfer::method {*}$prior]
     }
-    set temperature [dict get [::ervolt::kit::corner tt0p70] temp]
+    set temperature [::ervolt::kit::process_temp $process]
     set devices [dict create]
     foreach polarity $::ervolt::device_model::polarities {
-        dict set devices $polarity [device $flavour $polarity $temperature $reference $base]
+        dict set devices $polarity [device $flavour $process $polarity $temperature $reference $base]
     }
     set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
-    set model [dict create flavour $flavour method $method temp $temperature reference $reference \
+    set model [dict create flavour $flavour process $process method $method temp $temperature reference $reference \
         seconds $seconds devices $devices]
-    set path [::ervolt::device_model::path $flavour]
-    ::ervolt::device_model::write $path $model "build/devices/$flavour/*.training.sweep"
+    set path [::ervolt::device_model::path $process $flavour]
+    ::ervolt::device_model::write $path $model "build/devices/$process/$flavour/*.training.sweep"
     ::ervolt::util::progress "wrote $path in $seconds s"
 }

@@ -114,24 +114,34 @@ proc ::ervolt::gates::print {flavour worst} {
     }
 }
 
-# Play the fitted subcircuits back beside the kit's transistors in the folder
-# that signoff gives, and score ngspice's currents of the fit that make
-# wrote. Nothing is written outside that folder.
+# The value of one of the variables that signoff sets for a bench.
+proc ::ervolt::gates::signoff_value {flavour name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "ervolt: device bench $flavour: $name is not set; signoff runs this bench at each device corner"
+    }
+    return $::env($name)
+}
+
+# Play the fitted subcircuits of the corner's process back beside the kit's
+# transistors in the folder that signoff gives, with signoff's header of the
+# corner's cards and temperature, and score ngspice's currents of the fit
+# that make wrote for that process and temperature. Nothing is written
+# outside that folder.
 proc ::ervolt::gates::bench {flavour} {
     ::ervolt::kit::flavour $flavour
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "ervolt: device bench $flavour: SIGNOFF_DIR is not set; signoff runs this bench in its own folder"
-    }
-    set folder $::env(SIGNOFF_DIR)
-    set result [::ervolt::playback::run $flavour [file join $folder playback]]
+    set folder [signoff_value $flavour SIGNOFF_DIR]
+    set process [signoff_value $flavour SIGNOFF_PROCESS]
+    set temp [signoff_value $flavour SIGNOFF_TEMP]
+    set header [signoff_value $flavour SIGNOFF_HEADER]
+    set result [::ervolt::playback::run $flavour $process $temp [file join $folder playback] $header]
     set scores {}
     foreach polarity $::ervolt::device_model::polarities {
         lappend scores $polarity [dict get $result $polarity score]
         lassign [dict get $result $polarity disagreement] share vgs vds quantity
-        ::ervolt::util::progress "$flavour $polarity: ngspice and the Tcl fit differ by at most [format %.2g $share]\
-            ($quantity at Vgs $vgs V, Vds $vds V)"
+        ::ervolt::util::progress "$flavour $polarity in process $process at $temp C: ngspice and the Tcl fit differ\
+            by at most [format %.2g $share] ($quantity at Vgs $vgs V, Vds $vds V)"
     }
-    foreach row [::ervolt::playback::swap $flavour [file join $folder swap]] {
+    foreach row [::ervolt::playback::swap $flavour $process $temp [file join $folder swap] $header] {
         lassign $row polarity vg vds kit_forward kit_swapped fit_forward fit_swapped
         ::ervolt::util::progress "$flavour $polarity swapped at Vg $vg V, Vds $vds V: fit [format %.6e $fit_forward]\
             and [format %.6e $fit_swapped] A into the high node, kit [format %.6e $kit_forward] and [format %.6e $kit_swapped] A"

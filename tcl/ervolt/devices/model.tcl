@@ -1,21 +1,34 @@
 # Fitted device model files
 
 namespace eval ::ervolt::device_model {
-    variable fields {flavour method temp reference seconds devices}
+    variable fields {flavour process method temp reference seconds devices}
     variable device_fields {model on_current range degrees terms coefficients points curve fusion}
     variable polarities {nmos pmos}
 }
 
-proc ::ervolt::device_model::path {flavour} {
-    return [::ervolt::util::build_dir devices $flavour fit.tcl]
+# The build folder of one flavour's devices in one process.
+proc ::ervolt::device_model::folder {process flavour} {
+    ::ervolt::kit::process_temp $process
+    ::ervolt::kit::flavour $flavour
+    return [::ervolt::util::build_dir devices $process $flavour]
+}
+
+proc ::ervolt::device_model::path {process flavour} {
+    return [file join [folder $process $flavour] fit.tcl]
+}
+
+# Read the fit of a flavour in a process at the kit temperature of that process.
+proc ::ervolt::device_model::load {process flavour} {
+    return [read [path $process $flavour] $flavour $process [::ervolt::kit::process_temp $process]]
 }
 
 # Write a model as a Tcl dictionary, one field a line and one device a block.
 proc ::ervolt::device_model::write {path model source} {
     variable polarities
-    set lines [list "# Ervolt device fit of the [dict get $model flavour] flavour, written by bin/ervolt fit from $source" \
+    set lines [list "# Ervolt device fit of the [dict get $model flavour] flavour in process [dict get $model process],\
+            written by bin/ervolt fit from $source" \
         "# Id = tanh(Vds / 2Vt) exp(sum of c L_i(v') L_j(w')), v and w of the magnitudes of the terminal voltages"]
-    foreach name {flavour method temp reference seconds} {
+    foreach name {flavour process method temp reference seconds} {
         lappend lines [list $name [dict get $model $name]]
     }
     lappend lines "devices \{"
@@ -31,8 +44,8 @@ proc ::ervolt::device_model::write {path model source} {
 }
 
 # Read a model file, checking every field, so that a later step never
-# evaluates a garbled fit.
-proc ::ervolt::device_model::read {path} {
+# evaluates a garbled fit or the fit of another flavour, process or temperature.
+proc ::ervolt::device_model::read {path flavour process temp} {
     variable fields
     variable polarities
     if {![file exists $path]} {
@@ -48,6 +61,7 @@ proc ::ervolt::device_model::read {path} {
             error "ervolt: $path: $name '[dict get $model $name]' is not a number"
         }
     }
+    check_asked $path $model $flavour $process $temp
     if {![string is list [dict get $model devices]] || [llength [dict get $model devices]] % 2} {
         error "ervolt: $path: devices is not a list of device types and fits"
     }
@@ -60,6 +74,17 @@ proc ::ervolt::device_model::read {path} {
     }
     dict set model devices $devices
     return $model
+}
+
+proc ::ervolt::device_model::check_asked {path model flavour process temp} {
+    if {![::ervolt::util::is_number $temp]} {
+        error "ervolt: the temperature '$temp' asked of $path is not a number"
+    }
+    if {[dict get $model flavour] ne $flavour || [dict get $model process] ne $process
+            || abs([dict get $model temp] - $temp) > 1e-9} {
+        error "ervolt: $path holds the fit of [dict get $model flavour] in process [dict get $model process]\
+            at [dict get $model temp] C, not of $flavour in process $process at $temp C"
+    }
 }
 
 proc ::ervolt::device_model::check_names {path where names expected} {

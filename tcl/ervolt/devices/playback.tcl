@@ -74,13 +74,18 @@ proc ::ervolt::playback::control {} {
     return [join $lines \n]
 }
 
-proc ::ervolt::playback::deck {flavour} {
-    set corner [::ervolt::kit::corner tt0p70]
+# The header of a process's decks as signoff writes it: the device cards and
+# the kit temperature of the process.
+proc ::ervolt::playback::header_text {process} {
+    return "* process $process, the header of bin/ervolt playback\n.include\
+        [::ervolt::kit::model_file $process]\n.temp [::ervolt::kit::process_temp $process]\n"
+}
+
+proc ::ervolt::playback::deck {flavour process header} {
     return [::ervolt::deck::render device_playback [dict create \
-        FLAVOUR $flavour \
-        MODELS [::ervolt::kit::model_file [dict get $corner process]] \
-        FITS [::ervolt::device_spice::path $flavour] \
-        TEMP [dict get $corner temp] \
+        FLAVOUR "$flavour, process $process" \
+        HEADER $header \
+        FITS [::ervolt::device_spice::path $process $flavour] \
         NMOS [::ervolt::kit::device_model $flavour nmos] \
         PMOS [::ervolt::kit::device_model $flavour pmos] \
         NFIT [::ervolt::device_spice::name $flavour nmos] \
@@ -176,16 +181,22 @@ proc ::ervolt::playback::check_agreement {flavour polarity worst} {
     }
 }
 
-# Run one flavour's playback in a folder: the gate figures from ngspice's
-# currents of the fitted subcircuits, and their agreement with the Tcl fit.
-proc ::ervolt::playback::run {flavour folder} {
-    set model [::ervolt::device_model::read [::ervolt::device_model::path $flavour]]
-    if {![file exists [::ervolt::device_spice::path $flavour]]} {
-        error "ervolt: playback: no fitted subcircuits at [::ervolt::device_spice::path $flavour]; make writes them"
+# Run the playback of a flavour's fit in a process at a temperature, in a
+# folder, with the header of the process's cards and that temperature: the
+# gate figures from ngspice's currents of the fitted subcircuits, and their
+# agreement with the Tcl fit.
+proc ::ervolt::playback::run {flavour process temp folder header} {
+    set model [::ervolt::device_model::read [::ervolt::device_model::path $process $flavour] $flavour $process $temp]
+    set fits [::ervolt::device_spice::path $process $flavour]
+    if {![file exists $fits]} {
+        error "ervolt: playback: no fitted subcircuits at $fits; make writes them"
     }
-    ::ervolt::util::progress "playing back the fitted $flavour devices beside the kit's in $folder"
-    set text [::ervolt::ngspice::run $folder [deck $flavour] "device playback $flavour" 1]
-    ::ervolt::sweep::check_temperature $text [dict get $model temp] [file join $folder ngspice.log]
+    if {![file readable $header]} {
+        error "ervolt: playback: no deck header at $header"
+    }
+    ::ervolt::util::progress "playing back the fitted $flavour devices of process $process at $temp C beside the kit's in $folder"
+    set text [::ervolt::ngspice::run $folder [deck $flavour $process $header] "device playback $flavour $process" 1]
+    ::ervolt::sweep::check_temperature $text $temp [file join $folder ngspice.log]
     set ac [read_ac $text]
     set result [dict create]
     foreach polarity $::ervolt::device_model::polarities {
@@ -202,9 +213,8 @@ proc ::ervolt::playback::run {flavour folder} {
 
 # Each device forward and swapped at each swap bias, one gate source and
 # one high-node source per instance.
-proc ::ervolt::playback::swap_deck {flavour} {
+proc ::ervolt::playback::swap_deck {flavour process header} {
     variable swaps
-    set corner [::ervolt::kit::corner tt0p70]
     set length [::ervolt::sweep::drawn_length $flavour]
     set devices {}
     set prints {}
@@ -232,10 +242,9 @@ proc ::ervolt::playback::swap_deck {flavour} {
         }
     }
     return [::ervolt::deck::render device_swap [dict create \
-        FLAVOUR $flavour \
-        MODELS [::ervolt::kit::model_file [dict get $corner process]] \
-        FITS [::ervolt::device_spice::path $flavour] \
-        TEMP [dict get $corner temp] \
+        FLAVOUR "$flavour, process $process" \
+        HEADER $header \
+        FITS [::ervolt::device_spice::path $process $flavour] \
         DEVICES [join $devices \n] \
         PRINTS [join $prints \n]]]
 }
@@ -262,10 +271,11 @@ proc ::ervolt::playback::read_swaps {text} {
 # Run the swap session and return, per polarity and bias, the forward and
 # swapped currents into the high node of the kit's and the fitted device,
 # failing where the fitted device's magnitude changes or its sign does not.
-proc ::ervolt::playback::swap {flavour folder} {
+proc ::ervolt::playback::swap {flavour process temp folder header} {
     variable swaps
     variable agreement
-    set text [::ervolt::ngspice::run $folder [swap_deck $flavour] "device swap $flavour" 1]
+    set text [::ervolt::ngspice::run $folder [swap_deck $flavour $process $header] "device swap $flavour $process" 1]
+    ::ervolt::sweep::check_temperature $text $temp [file join $folder ngspice.log]
     set currents [read_swaps $text]
     set rows {}
     foreach polarity $::ervolt::device_model::polarities {
@@ -294,23 +304,27 @@ proc ::ervolt::playback::swap {flavour folder} {
 
 # Command
 
-proc ::ervolt::playback::result_path {flavour} {
-    return [::ervolt::util::build_dir devices $flavour playback.tcl]
+proc ::ervolt::playback::result_path {process flavour} {
+    return [file join [::ervolt::device_model::folder $process $flavour] playback.tcl]
 }
 
-# Play one flavour back in its build folder and write the figures for the report.
-proc ::ervolt::playback::command {flavour} {
-    ::ervolt::kit::flavour $flavour
-    set folder [::ervolt::util::build_dir devices $flavour]
-    set result [run $flavour [file join $folder playback]]
-    dict set result swaps [swap $flavour [file join $folder swap]]
-    set path [result_path $flavour]
-    ::ervolt::util::write_file $path "# Ervolt playback of the $flavour fits, written by bin/ervolt playback\n[list {*}$result]\n"
+# Play one flavour's fit in a process back in its build folder, with a header
+# of the process's own, and write the figures for the report.
+proc ::ervolt::playback::command {flavour process} {
+    set folder [::ervolt::device_model::folder $process $flavour]
+    set temp [::ervolt::kit::process_temp $process]
+    set header [file join $folder header.spice]
+    ::ervolt::util::write_file $header [header_text $process]
+    set result [run $flavour $process $temp [file join $folder playback] $header]
+    dict set result swaps [swap $flavour $process $temp [file join $folder swap] $header]
+    set path [result_path $process $flavour]
+    ::ervolt::util::write_file $path "# Ervolt playback of the $flavour fits in process $process,\
+        written by bin/ervolt playback\n[list {*}$result]\n"
     ::ervolt::util::progress "wrote $path"
 }
 
-proc ::ervolt::playback::read_result {flavour} {
-    set path [result_path $flavour]
+proc ::ervolt::playback::read_result {process flavour} {
+    set path [result_path $process $flavour]
     if {![file exists $path]} {
         error "ervolt: no playback result at $path; make writes it"
     }

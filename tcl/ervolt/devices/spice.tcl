@@ -5,8 +5,8 @@ namespace eval ::ervolt::device_spice {
     variable ports {d g s b}
 }
 
-proc ::ervolt::device_spice::path {flavour} {
-    return [::ervolt::util::build_dir devices $flavour fit.sp]
+proc ::ervolt::device_spice::path {process flavour} {
+    return [file join [::ervolt::device_model::folder $process $flavour] fit.sp]
 }
 
 proc ::ervolt::device_spice::name {flavour polarity} {
@@ -91,21 +91,17 @@ proc ::ervolt::device_spice::subcircuit {flavour polarity model} {
     return [join $lines \n]
 }
 
-# Write both devices of a flavour's fit as subcircuits, from the built model
-# file unless another is given.
-proc ::ervolt::device_spice::write {flavour {source ""} {path ""}} {
-    ::ervolt::kit::flavour $flavour
+# Write both devices of a flavour's fit in a process as subcircuits, from the
+# built model file unless another is given.
+proc ::ervolt::device_spice::write {flavour process {source ""} {path ""}} {
     if {$source eq ""} {
-        set source [::ervolt::device_model::path $flavour]
+        set source [::ervolt::device_model::path $process $flavour]
     }
     if {$path eq ""} {
-        set path [path $flavour]
+        set path [path $process $flavour]
     }
-    set model [::ervolt::device_model::read $source]
-    if {[dict get $model flavour] ne $flavour} {
-        error "ervolt: $source holds the fit of flavour [dict get $model flavour], not $flavour"
-    }
-    set lines [list "* Ervolt fitted devices of the $flavour flavour, written by bin/ervolt device-spice from\
+    set model [::ervolt::device_model::read $source $flavour $process [::ervolt::kit::process_temp $process]]
+    set lines [list "* Ervolt fitted devices of the $flavour flavour in process $process, written by bin/ervolt device-spice from\
             [::ervolt::findings::project_path $source]" \
         "* Each subcircuit gives the fitted drain terminal current, carried from d to s, with the terminal" \
         "* voltages taken over b. It models the drain current with source and bulk at one potential: the" \

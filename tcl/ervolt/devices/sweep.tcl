@@ -163,43 +163,62 @@ proc ::ervolt::sweep::steps {polarity values} {
         [signed $polarity $step]]]
 }
 
-# The file of one drain segment of a dc or fine sweep.
+# The file of one drain segment of a dc or shifted sweep.
 proc ::ervolt::sweep::segment_file {label number kind} {
     return $label.$number.$kind
 }
 
-# Write the control lines of one device on one grid: per drain segment the
-# sweep and the fine sweep for the differences, and one AC analysis per point.
-proc ::ervolt::sweep::device_lines {polarity grid} {
+# The gate shifts of the differences in mV, below and above each grid voltage.
+proc ::ervolt::sweep::shifts {} {
     variable offsets
+    set result {}
+    foreach offset [lsort -integer $offsets] {
+        lappend result -$offset $offset
+    }
+    return $result
+}
+
+# The kind of the sweep of the grid shifted in Vgs by millivolts.
+proc ::ervolt::sweep::shift_kind {millivolts} {
+    return [expr {$millivolts < 0 ? "shift[expr {-$millivolts}]down" : "shift${millivolts}up"}]
+}
+
+# The gate voltages of a grid shifted by millivolts.
+proc ::ervolt::sweep::shifted {vgs millivolts} {
+    return [lmap value $vgs {format %.3f [expr {$value + $millivolts / 1000.0}]}]
+}
+
+# One dc sweep of a drain segment and the gate voltages, written to its file.
+proc ::ervolt::sweep::dc_lines {polarity file drainSteps gateSteps names} {
+    return [list "echo ERVOLT-BEGIN $file" \
+        "dc [device $polarity drain] $drainSteps [device $polarity gate] $gateSteps" \
+        "wrdata $file [join [vectors $polarity $names]]" \
+        "destroy all" \
+        "echo ERVOLT-END $file"]
+}
+
+# Write the control lines of one device on one grid: per drain segment the
+# sweep, and the same sweep with the gate shifted by each offset for the
+# differences, then one AC analysis per point.
+proc ::ervolt::sweep::device_lines {polarity grid} {
     variable reported
     set gate [device $polarity gate]
     set drain [device $polarity drain]
     set vgs [gate_axis $grid]
     set vds [axis $grid vds]
     set label $polarity.$grid
-    set span [expr {[lindex [lsort -integer $offsets] end] / 1000.0}]
-    set fine [list [signed $polarity [expr {[lindex $vgs 0] - $span}]] \
-        [signed $polarity [expr {[lindex $vgs end] + $span}]] [signed $polarity 0.001]]
-    set gateSteps [steps $polarity $vgs]
 
     lappend lines "* $polarity, $grid grid"
     set number 0
     foreach segment [segments $grid vds] {
         incr number
         set drainSteps [steps $polarity $segment]
-        set dc [segment_file $label $number dc]
-        set fineFile [segment_file $label $number fine]
-        lappend lines "echo ERVOLT-BEGIN $dc" \
-            "dc $drain $drainSteps $gate $gateSteps" \
-            "wrdata $dc [join [vectors $polarity $reported]]" \
-            "destroy all" \
-            "echo ERVOLT-END $dc" \
-            "echo ERVOLT-BEGIN $fineFile" \
-            "dc $gate [join $fine] $drain $drainSteps" \
-            "wrdata $fineFile [join [vectors $polarity {}]]" \
-            "destroy all" \
-            "echo ERVOLT-END $fineFile"
+        lappend lines {*}[dc_lines $polarity [segment_file $label $number dc] $drainSteps \
+            [steps $polarity $vgs] $reported]
+        foreach millivolts [shifts] {
+            lappend lines {*}[dc_lines $polarity [segment_file $label $number [shift_kind $millivolts]] \
+                $drainSteps [steps $polarity [shifted $vgs $millivolts]] {}]
+        }
     }
     lappend lines "echo ERVOLT-BEGIN $label.ac" \
         "foreach vds [lmap value $vds {signed $polarity $value}]" \
@@ -219,9 +238,8 @@ proc ::ervolt::sweep::device_lines {polarity grid} {
     return [join $lines \n]
 }
 
-proc ::ervolt::sweep::deck {flavour gridNames} {
+proc ::ervolt::sweep::deck {flavour process gridNames} {
     variable reported
-    set corner [::ervolt::kit::corner tt0p70]
     set save {}
     set sweeps {}
     foreach polarity {nmos pmos} {
@@ -231,9 +249,9 @@ proc ::ervolt::sweep::deck {flavour gridNames} {
         }
     }
     return [::ervolt::deck::render device_sweep [dict create \
-        FLAVOUR $flavour \
-        MODELS [::ervolt::kit::model_file [dict get $corner process]] \
-        TEMP [dict get $corner temp] \
+        FLAVOUR "$flavour, process $process" \
+        MODELS [::ervolt::kit::model_file $process] \
+        TEMP [::ervolt::kit::process_temp $process] \
         NMOS [::ervolt::kit::device_model $flavour nmos] \
         PMOS [::ervolt::kit::device_model $flavour pmos] \
         LENGTH [drawn_length $flavour] \
@@ -375,23 +393,21 @@ proc ::ervolt::sweep::read_segments {folder label kind names polarity grid vgs i
     return $index
 }
 
-# Build the rows of one device on one grid from its sweep, fine sweep and AC results.
+# Build the rows of one device on one grid from its sweep, shifted sweeps and AC results.
 proc ::ervolt::sweep::assemble {folder text polarity grid} {
     variable offsets
     variable reported
     set label $polarity.$grid
     set vgs [axis $grid vgs]
     set vds [axis $grid vds]
-    set span [lindex [lsort -integer $offsets] end]
-    set fineVgs {}
-    for {set millivolts [expr {round([lindex $vgs 0] * 1000) - $span}]} \
-            {$millivolts <= round([lindex $vgs end] * 1000) + $span} {incr millivolts} {
-        lappend fineVgs [expr {$millivolts / 1000.0}]
-    }
 
     set names [vectors $polarity $reported]
     set sweep [read_segments $folder $label dc $names $polarity $grid $vgs vds]
-    set fine [read_segments $folder $label fine [lrange $names 0 2] $polarity $grid $fineVgs vgs]
+    set fine [dict create]
+    foreach millivolts [shifts] {
+        set fine [dict merge $fine [read_segments $folder $label [shift_kind $millivolts] [lrange $names 0 2] \
+            $polarity $grid [shifted $vgs $millivolts] vds]]
+    }
     set ac [read_ac $text $label.ac]
 
     set sign [device $polarity sign]
@@ -455,7 +471,7 @@ proc ::ervolt::sweep::read_sweep {path {complete 1}} {
         }
         dict set sweep $name $value
     }
-    foreach name {flavour polarity model length temp grid columns points} {
+    foreach name {flavour process polarity model length temp grid columns points} {
         if {![dict exists $sweep $name]} {
             error "ervolt: $path has no '$name' line before its data"
         }
@@ -536,25 +552,26 @@ proc ::ervolt::sweep::path {folder polarity grid} {
     return [file join $folder $polarity.$grid.sweep]
 }
 
-# Run one flavour's sweeps in one ngspice session and write a sweep file per device and grid.
-proc ::ervolt::sweep::run {flavour folder {gridNames {training heldout probe}}} {
-    set corner [::ervolt::kit::corner tt0p70]
+# Run one flavour's sweeps in one process in one ngspice session and write a
+# sweep file per device and grid.
+proc ::ervolt::sweep::run {flavour process folder {gridNames {training heldout probe}}} {
+    set temp [::ervolt::kit::process_temp $process]
     set length [drawn_length $flavour]
-    ::ervolt::util::progress "sweeping the $flavour devices (L = $length m) on the [join $gridNames {, }] grids in $folder"
+    ::ervolt::util::progress "sweeping the $flavour devices (L = $length m) in process $process at $temp C\
+        on the [join $gridNames {, }] grids in $folder"
     set started [clock milliseconds]
-    set text [::ervolt::ngspice::run $folder [deck $flavour $gridNames] "device sweep $flavour" 1]
-    set analyses [check_temperature $text [dict get $corner temp] [file join $folder ngspice.log]]
+    set text [::ervolt::ngspice::run $folder [deck $flavour $process $gridNames] "device sweep $flavour $process" 1]
+    set analyses [check_temperature $text $temp [file join $folder ngspice.log]]
 
     foreach polarity {nmos pmos} {
         foreach grid $gridNames {
-            set header [dict create flavour $flavour polarity $polarity \
-                model [::ervolt::kit::device_model $flavour $polarity] length $length nfin 1 \
-                temp [dict get $corner temp] grid $grid]
+            set header [dict create flavour $flavour process $process polarity $polarity \
+                model [::ervolt::kit::device_model $flavour $polarity] length $length nfin 1 temp $temp grid $grid]
             set rows [assemble $folder $text $polarity $grid]
             write_sweep [path $folder $polarity $grid] $header $rows
             ::ervolt::util::progress "wrote [path $folder $polarity $grid] ([llength $rows] points)"
         }
     }
     set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
-    ::ervolt::util::progress "swept $flavour in $seconds s, $analyses analyses at [dict get $corner temp] C"
+    ::ervolt::util::progress "swept $flavour in process $process in $seconds s, $analyses analyses at $temp C"
 }

@@ -228,16 +228,20 @@ proc ::ervolt::sweep_study::bias {vgs vds} {
     return "[format %.2f $vgs], [format %.2f $vds]"
 }
 
-# Read each flavour's four sweeps from its build folder and study each device.
-proc ::ervolt::sweep_study::study_all {folder flavours} {
+# Read the four sweeps of each flavour in each process from its build folder
+# and study each device.
+proc ::ervolt::sweep_study::study_all {processes flavours} {
     set studies {}
-    foreach flavour $flavours {
-        foreach polarity {nmos pmos} {
-            set sweeps [lmap grid {training heldout} {
-                ::ervolt::sweep::read_sweep [::ervolt::sweep::path [file join $folder $flavour] $polarity $grid]
-            }]
-            dict set studies "$flavour $polarity" [study {*}$sweeps]
-            ::ervolt::util::progress "studied the $flavour $polarity sweeps"
+    foreach process $processes {
+        foreach flavour $flavours {
+            set folder [::ervolt::device_model::folder $process $flavour]
+            foreach polarity {nmos pmos} {
+                set sweeps [lmap grid {training heldout} {
+                    ::ervolt::sweep::read_sweep [::ervolt::sweep::path $folder $polarity $grid]
+                }]
+                dict set studies "$process $flavour $polarity" [study {*}$sweeps]
+                ::ervolt::util::progress "studied the $flavour $polarity sweeps of process $process"
+            }
         }
     }
     return $studies
@@ -245,11 +249,11 @@ proc ::ervolt::sweep_study::study_all {folder flavours} {
 
 proc ::ervolt::sweep_study::current_lines {studies} {
     set lines {
-        "| Flavour | Device | Ion (uA) | GIDL share | Gate share | Non-channel share |"
-        "|---|---|---|---|---|---|"
+        "| Process | Flavour | Device | Ion (uA) | GIDL share | Gate share | Non-channel share |"
+        "|---|---|---|---|---|---|---|"
     }
     dict for {device study} $studies {
-        set cells [list [lindex $device 0] [lindex $device 1] [format %.2f [expr {[dict get $study on] * 1e6}]]]
+        set cells [list {*}$device [format %.2f [expr {[dict get $study on] * 1e6}]]]
         foreach name {gidl gate other} {
             lassign [dict get $study leakage $name] share vds
             if {$share == 0.0} {
@@ -265,8 +269,8 @@ proc ::ervolt::sweep_study::current_lines {studies} {
 
 proc ::ervolt::sweep_study::noise_lines {studies} {
     set lines {
-        "| Flavour | Device | Reference | Noise, RMS (%) | Worst scatter (%) at Vgs, Vds (V) | Strong inversion, worst disagreement (%) |"
-        "|---|---|---|---|---|---|"
+        "| Process | Flavour | Device | Reference | Noise, RMS (%) | Worst scatter (%) at Vgs, Vds (V) | Strong inversion, worst disagreement (%) |"
+        "|---|---|---|---|---|---|---|"
     }
     dict for {device study} $studies {
         dict for {reference noise} [dict get $study noise] {
@@ -285,8 +289,8 @@ proc ::ervolt::sweep_study::noise_lines {studies} {
 
 proc ::ervolt::sweep_study::disagreement_lines {studies} {
     set lines {
-        "| Flavour | Device | Vgs, Vds (V) | gm_ac/Id (1/V) | gm_d1/Id | gm_d2/Id | gm_d5/Id | Largest difference from gm_ac (%) |"
-        "|---|---|---|---|---|---|---|---|"
+        "| Process | Flavour | Device | Vgs, Vds (V) | gm_ac/Id (1/V) | gm_d1/Id | gm_d2/Id | gm_d5/Id | Largest difference from gm_ac (%) |"
+        "|---|---|---|---|---|---|---|---|---|"
     }
     dict for {device study} $studies {
         foreach entry [lrange [dict get $study disagreements] 0 2] {
@@ -315,13 +319,18 @@ proc ::ervolt::sweep_study::choice_lines {studies chosen} {
         "|---|---|---|---|"] $lines]
 }
 
+proc ::ervolt::sweep_study::temperature_text {} {
+    return [join [lmap process [::ervolt::kit::process_names] {
+        string cat "$process at [::ervolt::kit::process_temp $process] C"}] {, }]
+}
+
 proc ::ervolt::sweep_study::report {studies chosen source} {
     variable overdrive
     variable on_bias
     set lines [list "# Device sweeps" "" \
         "Written by `bin/ervolt sweep-report` from the sweeps in `$source`. Do not edit it by hand." \
         "" \
-        "Each flavour's n and p devices (one fin, the channel length drawn in the kit's cells, source and bulk grounded) were swept in one ngspice session at 25 C with abstol 1e-16 A, reltol 1e-6 and gmin 1e-15 S. The training grid takes [::ervolt::sweep::describe training], and the held-out grid [::ervolt::sweep::describe heldout]. Voltages and currents below are magnitudes." \
+        "Each flavour's n and p devices in each process (one fin, the channel length drawn in the kit's cells, source and bulk grounded) were swept in one ngspice session with the process's cards at its kit temperature ([temperature_text]), with abstol 1e-16 A, reltol 1e-6 and gmin 1e-15 S. The training grid takes [::ervolt::sweep::describe training], and the held-out grid [::ervolt::sweep::describe heldout]. Voltages and currents below are magnitudes." \
         "" "## On-current and leakage" "" \
         "Ion is the drain current at Vgs = Vds = $on_bias V. The shares are the largest, over Vds, of each current in the drain terminal current at Vgs = 0 V: GIDL (the model's igidl), gate tunnelling at the drain (igd), and all current that is not the channel current (drain current less ids)." \
         "" {*}[current_lines $studies] "" \
@@ -342,7 +351,7 @@ proc ::ervolt::sweep_study::report {studies chosen source} {
 # Study the sweeps of every flavour, write the report and the chosen reference.
 proc ::ervolt::sweep_study::command {output} {
     set folder [::ervolt::util::build_dir devices]
-    set studies [study_all $folder [::ervolt::kit::flavour_names]]
+    set studies [study_all [::ervolt::kit::process_names] [::ervolt::kit::flavour_names]]
     set chosen [choose $studies]
     ::ervolt::util::write_file $output [report $studies $chosen build/devices/]
     ::ervolt::util::write_file [file join $folder gm_reference] $chosen\n

@@ -41,7 +41,8 @@ proc ::ervolt::transfer::fit {samples temperature base} {
     return [fuse [subset $samples [expr {round($share * [llength $samples])}] $seed] $temperature $base]
 }
 
-proc ::ervolt::transfer::method {base_flavour} {
+proc ::ervolt::transfer::method {process flavour} {
     variable share
-    return "Bayesian model fusion on [format %g [expr {100.0 * $share}]] % of the training points, prior on the $base_flavour coefficients"
+    return "Bayesian model fusion on [format %g [expr {100.0 * $share}]] % of the training points,\
+        prior on the coefficients of $flavour in process $process"
 }

@@ -5,8 +5,8 @@ namespace eval ::ervolt::transfer_study {
     variable counts {1260 945 630 315 160 80 40}
 }
 
-proc ::ervolt::transfer_study::path {flavour polarity} {
-    return [::ervolt::util::build_dir devices $flavour fusion_study.$polarity.tcl]
+proc ::ervolt::transfer_study::path {process flavour polarity} {
+    return [file join [::ervolt::device_model::folder $process $flavour] fusion_study.$polarity.tcl]
 }
 
 proc ::ervolt::transfer_study::meets {score} {
@@ -25,12 +25,18 @@ proc ::ervolt::transfer_study::study_counts {size terms} {
     return [lsort -integer -decreasing $result]
 }
 
-# Fit one device of a flavour both ways on nested subsets of its training
-# points, and score each fit on its held-out sweep.
-proc ::ervolt::transfer_study::run {flavour polarity} {
-    set base_model [::ervolt::device_model::read [::ervolt::device_model::path $::ervolt::fit::base_flavour]]
+# Fit one device of a flavour in a process both ways on nested subsets of its
+# training points, on the terms of its prior, and score each fit on its
+# held-out sweep.
+proc ::ervolt::transfer_study::run {flavour process polarity} {
+    set prior [::ervolt::fit::prior_of $process $flavour]
+    if {![llength $prior]} {
+        error "ervolt: fusion study: $flavour in process $process chooses the terms and has no prior"
+    }
+    ::ervolt::sweep::device $polarity
+    set base_model [::ervolt::device_model::load {*}$prior]
     set base [dict get $base_model devices $polarity]
-    set folder [::ervolt::util::build_dir devices $flavour]
+    set folder [::ervolt::device_model::folder $process $flavour]
     set training [::ervolt::sweep::read_sweep [::ervolt::sweep::path $folder $polarity training]]
     set temperature [dict get $training temp]
     set reference [dict get $base_model reference]
@@ -70,9 +76,9 @@ proc ::ervolt::transfer_study::run {flavour polarity} {
                 log10 Id [format %.4f [dict get $row log]], gm/Id [format %.2f [dict get $row gm]] % in $seconds s"
         }
     }
-    set path [path $flavour $polarity]
+    set path [path $process $flavour $polarity]
     ::ervolt::util::write_file $path "# Ervolt fusion against least squares, written by bin/ervolt fusion-study\n[list \
-        flavour $flavour polarity $polarity terms $terms rows $rows]\n"
+        flavour $flavour process $process prior $prior polarity $polarity terms $terms rows $rows]\n"
     ::ervolt::util::progress "wrote $path"
 }
 
@@ -132,29 +138,43 @@ proc ::ervolt::transfer_study::table_lines {study} {
     return $lines
 }
 
-proc ::ervolt::transfer_study::report {output} {
-    set lines [list "# Fusion against least squares" "" \
-        "Written by `bin/ervolt fusion-report` from the studies in `build/devices/*/fusion_study.*.tcl`, which `make fusion-study` wrote. Do not edit it by hand." \
-        "" \
-        "Each flavour other than $::ervolt::fit::base_flavour is fitted on the same nested subsets of its training points in two ways, both on the $::ervolt::fit::base_flavour terms and scaling: by Bayesian model fusion with a prior centred on the $::ervolt::fit::base_flavour coefficients, eta chosen by cross-validation, and by plain weighted least squares, which needs at least twice as many points as terms. Each fit is scored on the whole held-out sweep against the bounds of the device gates (5 %, 0.02 decades and 5 %). This is a finding and gates nothing." \
-        "" "| Flavour | Device | Terms | Least count meeting every bound, fusion | Least squares | Ratio |" "|---|---|---|---|---|---|"]
-    set studies {}
+# The summary rows of one process: a line per fused flavour and device.
+proc ::ervolt::transfer_study::summary_lines {process studiesName} {
+    upvar $studiesName studies
+    set lines {}
     foreach flavour [::ervolt::kit::flavour_names] {
-        if {$flavour eq $::ervolt::fit::base_flavour} {
+        set prior [::ervolt::fit::prior_of $process $flavour]
+        if {![llength $prior]} {
             continue
         }
         foreach polarity $::ervolt::device_model::polarities {
-            set study [read [path $flavour $polarity]]
+            set study [read [path $process $flavour $polarity]]
             lappend studies $study
             set fused [least_meeting [dict get $study rows] fusion]
             set plain [least_meeting [dict get $study rows] least_squares]
             set ratio [expr {$fused ne "none" && $plain ne "none" ? [format %.1f [expr {double($plain) / $fused}]] : "-"}]
-            lappend lines "| $flavour | $polarity | [dict get $study terms] | $fused | $plain | $ratio |"
+            lappend lines "| $process | $flavour | $polarity | [join $prior] | [dict get $study terms] | $fused | $plain | $ratio |"
         }
+    }
+    return $lines
+}
+
+proc ::ervolt::transfer_study::report {output} {
+    set base "$::ervolt::fit::base_flavour in process $::ervolt::fit::base_process"
+    set lines [list "# Fusion against least squares" "" \
+        "Written by `bin/ervolt fusion-report` from the studies in `build/devices/PROCESS/FLAVOUR/fusion_study.*.tcl`, which `make fusion-study` wrote. Do not edit it by hand." \
+        "" \
+        "Every fit by fusion is made again on the same nested subsets of its training points in two ways, both on the terms and scaling of its prior: by Bayesian model fusion with a prior centred on the prior's coefficients, eta chosen by cross-validation, and by plain weighted least squares, which needs at least twice as many points as terms. In process $::ervolt::fit::base_process the prior is $base, and in every other process it is the same flavour in process $::ervolt::fit::base_process. Each fit is scored on the whole held-out sweep of its own process against the bounds of the device gates (5 %, 0.02 decades and 5 %). This is a finding and gates nothing." \
+        "" "| Process | Flavour | Device | Prior | Terms | Least count meeting every bound, fusion | Least squares | Ratio |" \
+        "|---|---|---|---|---|---|---|---|"]
+    set studies {}
+    foreach process [::ervolt::kit::process_names] {
+        lappend lines {*}[summary_lines $process studies]
     }
     lappend lines "" "The least counts are among the counts tried, so each is an upper bound on the true least count." ""
     foreach study $studies {
-        lappend lines "## [dict get $study flavour] [dict get $study polarity]" "" {*}[table_lines $study] ""
+        lappend lines "## [dict get $study process] [dict get $study flavour] [dict get $study polarity]" "" \
+            {*}[table_lines $study] ""
     }
     ::ervolt::util::write_file $output [join $lines \n]
     ::ervolt::util::progress "wrote $output"

@@ -392,7 +392,8 @@ proc ::ervolt::findings::command {args} {
 
     # order the flavours of each entry against the fitted drive strengths
     set cells [::ervolt::flavour_order::common_cells $set]
-    set strengths [::ervolt::flavour_order::strengths [::ervolt::kit::flavour_names]]
+    set strengths [::ervolt::flavour_order::strengths [::ervolt::kit::flavour_names] \
+        [::ervolt::kit::corner $corner process]]
     dict set analysis order [::ervolt::flavour_order::compare $entries $grids $strengths $cells]
     dict set analysis strengths $strengths
     dict set analysis order_cells $cells

@@ -59,17 +59,17 @@ proc ::ervolt::flavour_order::sweep_drive {sweep supply} {
     return [expr {($full + $middle) / 2.0}]
 }
 
-# The drive strength of each flavour and device from its fit, checked against
-# its training sweep: {flavour {nmos {fit sweep} pmos {fit sweep}}}.
-proc ::ervolt::flavour_order::strengths {flavours} {
+# The drive strength of each flavour and device from its fit in a process,
+# checked against its training sweep: {flavour {nmos {fit sweep} pmos {fit sweep}}}.
+proc ::ervolt::flavour_order::strengths {flavours process} {
     variable supply
     set result [dict create]
     foreach flavour $flavours {
-        set model [::ervolt::device_model::read [::ervolt::device_model::path $flavour]]
+        set model [::ervolt::device_model::load $process $flavour]
         foreach polarity $::ervolt::device_model::polarities {
             set fitted [drive $model $polarity $supply]
             set swept [sweep_drive [::ervolt::sweep::read_sweep [::ervolt::sweep::path \
-                [::ervolt::util::build_dir devices $flavour] $polarity training]] $supply]
+                [::ervolt::device_model::folder $process $flavour] $polarity training]] $supply]
             check_agreement $flavour $polarity $fitted $swept
             dict set result $flavour $polarity [list $fitted $swept]
         }

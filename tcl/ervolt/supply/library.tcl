@@ -179,9 +179,9 @@ proc ::ervolt::supply_library::blend_cell {high low v_high v_low vdd taus corner
         points 0 transients 0]
 }
 
-# tau of each device of a flavour at the given supplies, from its fit.
-proc ::ervolt::supply_library::device_taus {flavour supplies} {
-    set model [::ervolt::device_model::read [::ervolt::device_model::path $flavour]]
+# tau of each device of a flavour at the given supplies, from its fit in a process.
+proc ::ervolt::supply_library::device_taus {flavour process supplies} {
+    set model [::ervolt::device_model::load $process $flavour]
     set result {}
     foreach name [dict keys $supplies] {
         foreach polarity {nmos pmos} {
@@ -216,7 +216,7 @@ proc ::ervolt::supply_library::write {vdd flavour set {output ""}} {
             continue
         }
         lassign $pairs high low
-        set taus [device_taus $flavour [dict create high [lindex $high 1] low [lindex $low 1] at $vdd]]
+        set taus [device_taus $flavour [::ervolt::kit::corner [lindex $high 0] process] [dict create high [lindex $high 1] low [lindex $low 1] at $vdd]]
         lappend datas [blend_cell {*}$versions [lindex $high 1] [lindex $low 1] $vdd $taus $corner]
     }
     set source [expr {[llength $pairs] == 1 ? "from its own\n   ngspice runs at [lindex $pairs 0 0]."

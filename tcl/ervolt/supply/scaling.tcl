@@ -58,12 +58,11 @@ proc ::ervolt::scaling::tau_control {supplies} {
     return [join $lines \n]
 }
 
-proc ::ervolt::scaling::tau_deck {flavour supplies} {
-    set corner [::ervolt::kit::corner tt0p70]
+proc ::ervolt::scaling::tau_deck {flavour process supplies} {
     return [::ervolt::deck::render device_tau [dict create \
-        FLAVOUR $flavour \
-        MODELS [::ervolt::kit::model_file [dict get $corner process]] \
-        TEMP [dict get $corner temp] \
+        FLAVOUR "$flavour flavour in process $process" \
+        MODELS [::ervolt::kit::model_file $process] \
+        TEMP [::ervolt::kit::process_temp $process] \
         NMOS [::ervolt::kit::device_model $flavour nmos] \
         PMOS [::ervolt::kit::device_model $flavour pmos] \
         LENGTH [::ervolt::sweep::drawn_length $flavour] \
@@ -102,28 +101,44 @@ proc ::ervolt::scaling::tau_of_currents {currents polarity vdd} {
     return [expr {$vdd / (($full + $half) / 2.0)}]
 }
 
-# tau of every flavour, device and supply, from the fit and from ngspice:
-# {flavour {polarity {vdd {fit simulated}}}}. They must agree.
-proc ::ervolt::scaling::taus {flavours supplies} {
+# Fail where tau from the fit is further from ngspice's than the agreement.
+proc ::ervolt::scaling::check_tau {what fitted simulated} {
     variable tau_agreement
+    if {abs($fitted / $simulated - 1.0) > $tau_agreement} {
+        error "ervolt: tau of $what is [format %.2f [expr {100.0 * ($fitted / $simulated - 1.0)}]] % from\
+            ngspice's (bound [format %g [expr {100.0 * $tau_agreement}]] %)"
+    }
+}
+
+# tau of every flavour, device and supply in one process, from the fit and
+# from ngspice's currents at the process's kit temperature:
+# {flavour {polarity {vdd {fit simulated}}}}. They must agree.
+proc ::ervolt::scaling::process_taus {process flavours supplies} {
     set result {}
     foreach flavour $flavours {
-        set model [::ervolt::device_model::read [::ervolt::device_model::path $flavour]]
-        set folder [::ervolt::util::build_dir scaling $flavour]
-        set log [::ervolt::ngspice::run $folder [tau_deck $flavour $supplies] "$flavour drive currents"]
+        set model [::ervolt::device_model::load $process $flavour]
+        set folder [::ervolt::util::build_dir scaling $process $flavour]
+        set log [::ervolt::ngspice::run $folder [tau_deck $flavour $process $supplies] \
+            "$flavour drive currents in process $process"]
+        ::ervolt::sweep::check_temperature $log [dict get $model temp] [file join $folder ngspice.log]
         set currents [read_currents $log $supplies]
         foreach polarity $::ervolt::device_model::polarities {
             foreach vdd $supplies {
                 set fitted [tau $model $polarity $vdd]
                 set simulated [tau_of_currents $currents $polarity $vdd]
-                if {abs($fitted / $simulated - 1.0) > $tau_agreement} {
-                    error "ervolt: tau of $flavour $polarity at $vdd V is [format %.2f \
-                        [expr {100.0 * ($fitted / $simulated - 1.0)}]] % from ngspice's\
-                        (bound [format %g [expr {100.0 * $tau_agreement}]] %)"
-                }
+                check_tau "$flavour $polarity in process $process at $vdd V" $fitted $simulated
                 dict set result $flavour $polarity $vdd [list $fitted $simulated]
             }
         }
+    }
+    return $result
+}
+
+# The same for every process: {process {flavour ...}}.
+proc ::ervolt::scaling::taus {processes flavours supplies} {
+    set result {}
+    foreach process $processes {
+        dict set result $process [process_taus $process $flavours $supplies]
     }
     return $result
 }
@@ -375,11 +390,12 @@ proc ::ervolt::scaling::study {set} {
     set supplies [lmap pair $corners {lindex $pair 1}]
     set members [::ervolt::kit::set_members $set]
     set flavours [lsort -unique [lmap member $members {lindex $member 1}]]
-    set taus [taus $flavours $supplies]
+    set process [::ervolt::kit::corner [lindex $corners 0 0] process]
+    set taus [taus [::ervolt::kit::process_names] $flavours $supplies]
     set cells {}
     foreach member $members {
         lassign $member cell flavour
-        set fitted [dict map {polarity values} [dict get $taus $flavour] {
+        set fitted [dict map {polarity values} [dict get $taus $process $flavour] {
             dict map {vdd pair} $values {lindex $pair 0}
         }]
         set entries [cell_entries $cell $flavour $corners $fitted]
@@ -391,7 +407,7 @@ proc ::ervolt::scaling::study {set} {
             [::tcl::mathop::+ 0 {*}[lmap found [dict get $cells $cell,$flavour findings] {dict get $found count}]]\
             depart from the prediction"
     }
-    return [dict create corners $corners taus $taus cells $cells]
+    return [dict create corners $corners process $process taus $taus cells $cells]
 }
 
 # Report
@@ -410,20 +426,8 @@ proc ::ervolt::scaling::report_text {study set} {
         entry of each table: input-slope dominated, where the entry's rise from the fastest slew at its load\
         exceeds its value at that slew; internal stage, where no channel path from the output to a rail passes\
         a transistor that the input drives; series stack, where the shortest such path of the edge's pull\
-        network holds two or more channels." "" "## Time constants" "" \
-        "tau in kOhm (V/mA), from the fit and from ngspice's own drain currents at the same biases." "" \
-        "| Flavour | Edge | Device | Supply (V) | tau, fit | tau, ngspice | Fit against ngspice |" \
-        "|---|---|---|---|---|---|---|"]
-    dict for {flavour devices} [dict get $study taus] {
-        foreach {polarity edge} {nmos falling pmos rising} {
-            foreach pair $corners {
-                lassign [dict get $devices $polarity [lindex $pair 1]] fitted simulated
-                lappend lines [format "| %s | %s output | %s | %s | %.4f | %.4f | %+.3f %% |" $flavour $edge \
-                    $polarity [lindex $pair 1] [expr {$fitted / 1e3}] [expr {$simulated / 1e3}] \
-                    [expr {100.0 * ($fitted / $simulated - 1.0)}]]
-            }
-        }
-    }
+        network holds two or more channels. The cells are those of process [dict get $study process]." "" \
+        "## Time constants" "" {*}[tau_lines [dict get $study taus] [lmap pair $corners {lindex $pair 1}]]
 
     lappend lines "" "## Findings per cell and flavour" "" \
         "The worst departure is the largest over every entry of the cell, finding or not, as a share of\
@@ -461,6 +465,32 @@ proc ::ervolt::scaling::report_text {study set} {
         }
     }
     return [join $lines \n]\n
+}
+
+# tau of every process side by side, each process's fit against ngspice's
+# currents at its own kit temperature.
+proc ::ervolt::scaling::tau_lines {taus supplies} {
+    set processes [dict keys $taus]
+    set heads [lmap process $processes {
+        string cat "$process at [::ervolt::kit::process_temp $process] C: fit, ngspice, difference"}]
+    set lines [list "tau in kOhm (V/mA) of each process's fit and of ngspice's own drain currents at the same\
+        biases, with that process's cards at its kit temperature. Each fit must be within\
+        [format %g [expr {100.0 * $::ervolt::scaling::tau_agreement}]] % of ngspice." "" \
+        "| Flavour | Edge | Device | Supply (V) | [join $heads { | }] |" \
+        "|---|---|---|---|[string repeat ---| [llength $processes]]"]
+    foreach flavour [dict keys [dict get $taus [lindex $processes 0]]] {
+        foreach {polarity edge} {nmos falling pmos rising} {
+            foreach vdd $supplies {
+                set cells [lmap process $processes {
+                    lassign [dict get $taus $process $flavour $polarity $vdd] fitted simulated
+                    format "%.4f, %.4f, %+.3f %%" [expr {$fitted / 1e3}] [expr {$simulated / 1e3}] \
+                        [expr {100.0 * ($fitted / $simulated - 1.0)}]
+                }]
+                lappend lines "| $flavour | $edge output | $polarity | $vdd | [join $cells { | }] |"
+            }
+        }
+    }
+    return $lines
 }
 
 # The spot check's lines for the report, failing on an entry past the bound of
