@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T7 are cases 1 to 7 of a review of the work items after the third landing. Rows G1 to G7 were found while the grid study was built, rows S1 to S4 while supply scaling and the interpolated corners were built, rows P1 to P5 while path correlation was built, and rows D1 to D4 are repairs found at review before the process corners, with D5 found while they were built. Rows C3 and C4 are cases 3 and 4 of the review of the process corners and the Kriging surrogate, and rows C6 to C9 were found while the SS and FF device fits were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it with short ngspice, OpenSTA, Tcl and numpy probes. A second review of the plan, made by reading alone, added three cases (R1 to R3), and a review of the work items after the first landing added five (W1 to W5). Rows 16 and 17 were found while FAx1 was brought up, rows 18 and 19 while the findings against the shipped tables were built, rows 20 to 23 while the device fits were built, and row 24 is the playback of the fits that the specification's CI clause asks for. Rows T1 to T7 are cases 1 to 7 of a review of the work items after the third landing. Rows G1 to G7 were found while the grid study was built, rows S1 to S4 while supply scaling and the interpolated corners were built, rows P1 to P5 while path correlation was built, and rows D1 to D4 are repairs found at review before the process corners, with D5 found while they were built. Rows C3 and C4 are cases 3 and 4 of the review of the process corners and the Kriging surrogate, and rows C6 to C10 were found while the SS and FF device fits were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and that part stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -342,3 +342,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - medium
      - The device benches include the header in their decks and read the process and temperature from ``signoff``, refuse a fit of another process or temperature, and never fall back to TT. ``signoff`` itself refuses a command that bears on corners and never reads the header: a stand-in bench that printed a figure without reading it failed ``spec`` with "the command never read $SIGNOFF_HEADER and printed the same at every corner".
      - ``tests/fit.test`` (fit-3.9b: a process with no fit, an unknown process and another temperature fail; fit-4.1b: the reader refuses another flavour, process or temperature), ``tests/playback.test`` (playback-1.8: the decks take cards and temperature from the header alone).
+   * - C10
+     - The plan runs the held-out biases on the fitted subcircuits and on the kit's transistors in one ngspice session. Every operating point of a transistor then also evaluates both subcircuits' polynomials of 143 and 175 terms, and the transistors' AC loops ran about ten times slower than alone (R nmos at tt25: 12.9 s against 1.1 s for 1,365 points). The 18 playbacks of a landing (nine in ``make``, nine in ``signoff``) took about 65 s each.
+     - medium
+     - The transistors and the subcircuits run in two sessions of one deck form, with the same header, tolerances, grid and loops. The R playback at tt25 took 24 s against 66 s, and its figures agreed to eleven digits.
+     - ``tests/playback.test`` (playback-1.9: each deck holds one kind of device and both loops), the playback of ``make`` and the device benches of ``signoff``, timed in ``.ci/run`` (README's figures).

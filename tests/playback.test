@@ -95,11 +95,21 @@ test playback-1.7 {the header of a process names its cards and the temperature o
 
 test playback-1.8 {the playback and swap decks take the cards and temperature from the header alone} -body {
     set header /somewhere/header.spice
-    lmap deck [list [::ervolt::playback::deck R ss $header] [::ervolt::playback::swap_deck R ss $header]] {
+    lmap deck [list [::ervolt::playback::deck R ss $header fit] [::ervolt::playback::swap_deck R ss $header]] {
         list [regexp -line "^\\.include \"$header\"\$" $deck] [regexp -line {^\.temp} $deck] [regexp {7nm_} $deck] \
             [regexp -line {^\.include ".*/build/devices/ss/R/fit\.sp"$} $deck]
     }
 } -result {{1 0 0 1} {1 0 0 1}}
+
+test playback-1.9 {the transistors and the subcircuits are played back in decks of their own} -body {
+    set header /somewhere/header.spice
+    lmap kind {kit fit} {
+        set deck [::ervolt::playback::deck L ff $header $kind]
+        list [regexp -all -line {^n[np] .* [np]mos_lvt l=2e-08 nfin=1$} $deck] \
+            [regexp -all -line {^x[a-z]+ .* ervolt_L_[np]mos$} $deck] [regexp -all -line {^dc } $deck] \
+            [regexp -all {ac lin 1 1 1} $deck]
+    }
+} -result {{2 0 4 2} {0 2 4 2}}
 
 # Runs
 

@@ -36,39 +36,35 @@ proc ::ervolt::playback::vectors {polarity kind} {
     return [list v([string range $gate 1 end]) v([string range $drain 1 end]) i($drain)]
 }
 
-# Control lines: a dc sweep of each device over the held-out grid, and one
-# AC analysis per point and device.
-proc ::ervolt::playback::control {} {
+# Control lines of one kind of device: a dc sweep of each over the held-out
+# grid, and one AC analysis per point and device.
+proc ::ervolt::playback::control {kind} {
     set vgs [::ervolt::sweep::gate_axis heldout]
     set vds [::ervolt::sweep::axis heldout vds]
     set lines {}
     foreach polarity $::ervolt::device_model::polarities {
-        foreach kind {kit fit} {
-            lassign [sources $polarity $kind] gate drain
-            set number 0
-            foreach segment [::ervolt::sweep::segments heldout vds] {
-                set file [::ervolt::sweep::segment_file $polarity.$kind [incr number] dc]
-                lappend lines "echo ERVOLT-BEGIN $file" \
-                    "dc $drain [::ervolt::sweep::steps $polarity $segment] $gate [::ervolt::sweep::steps $polarity $vgs]" \
-                    "wrdata $file [join [vectors $polarity $kind]]" "destroy all" "echo ERVOLT-END $file"
-            }
+        lassign [sources $polarity $kind] gate drain
+        set number 0
+        foreach segment [::ervolt::sweep::segments heldout vds] {
+            set file [::ervolt::sweep::segment_file $polarity.$kind [incr number] dc]
+            lappend lines "echo ERVOLT-BEGIN $file" \
+                "dc $drain [::ervolt::sweep::steps $polarity $segment] $gate [::ervolt::sweep::steps $polarity $vgs]" \
+                "wrdata $file [join [vectors $polarity $kind]]" "destroy all" "echo ERVOLT-END $file"
         }
     }
 
-    # Run the AC points of each device in a loop of its own, the others'
+    # Run the AC points of each device in a loop of its own, the other's
     # sources at 0 V, as the sweeps do. With all four biased at once, the
     # operating point at Vds = 1 mV failed gmin and source stepping and fell
     # back to a transient, which took minutes a point.
     lappend lines "echo ERVOLT-BEGIN playback.ac"
     foreach polarity $::ervolt::device_model::polarities {
         set sign [expr {[::ervolt::sweep::device $polarity sign] > 0 ? "" : "-"}]
-        foreach kind {kit fit} {
-            lassign [sources $polarity $kind] gate drain
-            lappend lines "foreach vds $vds" "  alter $drain dc = $sign\$vds" "  foreach vgs $vgs" \
-                "    alter $gate dc = $sign\$vgs" "    ac lin 1 1 1" "    echo ERVOLT-AC \$vgs \$vds" \
-                "    let [gm_name $polarity $kind] = -real(i($drain))" "    print [gm_name $polarity $kind]" \
-                "    destroy" "  end" "end" "alter $gate dc = 0" "alter $drain dc = 0"
-        }
+        lassign [sources $polarity $kind] gate drain
+        lappend lines "foreach vds $vds" "  alter $drain dc = $sign\$vds" "  foreach vgs $vgs" \
+            "    alter $gate dc = $sign\$vgs" "    ac lin 1 1 1" "    echo ERVOLT-AC \$vgs \$vds" \
+            "    let [gm_name $polarity $kind] = -real(i($drain))" "    print [gm_name $polarity $kind]" \
+            "    destroy" "  end" "end" "alter $gate dc = 0" "alter $drain dc = 0"
     }
     lappend lines "echo ERVOLT-END playback.ac"
     return [join $lines \n]
@@ -81,17 +77,35 @@ proc ::ervolt::playback::header_text {process} {
         [::ervolt::kit::model_file $process]\n.temp [::ervolt::kit::process_temp $process]\n"
 }
 
-proc ::ervolt::playback::deck {flavour process header} {
+# The single-fin devices of one kind, source and bulk grounded.
+proc ::ervolt::playback::devices {flavour process kind} {
+    set lines {}
+    foreach polarity $::ervolt::device_model::polarities {
+        lassign [sources $polarity $kind] gate drain
+        set gateNode [string range $gate 1 end]
+        set drainNode [string range $drain 1 end]
+        lappend lines "$drain $drainNode 0 0" "$gate $gateNode 0 0 ac 1"
+        if {$kind eq "kit"} {
+            lappend lines "[::ervolt::sweep::device $polarity instance] $drainNode $gateNode 0 0\
+                [::ervolt::kit::device_model $flavour $polarity] l=[::ervolt::sweep::drawn_length $flavour] nfin=1"
+        } else {
+            lappend lines "x$drainNode $drainNode $gateNode 0 0 [::ervolt::device_spice::name $flavour $polarity]"
+        }
+    }
+    return [join $lines \n]
+}
+
+# The deck of one kind of device. The kit's transistors and the fitted
+# subcircuits run in sessions of their own, because every operating point
+# evaluates each subcircuit's polynomial, which made the transistors' AC
+# loops ten times slower beside them.
+proc ::ervolt::playback::deck {flavour process header kind} {
     return [::ervolt::deck::render device_playback [dict create \
-        FLAVOUR "$flavour, process $process" \
+        FLAVOUR "$flavour, process $process, [expr {$kind eq "kit" ? "the kit's transistors" : "the fitted subcircuits"}]" \
         HEADER $header \
         FITS [::ervolt::device_spice::path $process $flavour] \
-        NMOS [::ervolt::kit::device_model $flavour nmos] \
-        PMOS [::ervolt::kit::device_model $flavour pmos] \
-        NFIT [::ervolt::device_spice::name $flavour nmos] \
-        PFIT [::ervolt::device_spice::name $flavour pmos] \
-        LENGTH [::ervolt::sweep::drawn_length $flavour] \
-        CONTROL [control]]]
+        DEVICES [devices $flavour $process $kind] \
+        CONTROL [control $kind]]]
 }
 
 # The AC transconductances of the log, {Vgs Vds} key to name and value.
@@ -130,7 +144,7 @@ proc ::ervolt::playback::pairs {folder polarity ac} {
     set expected [::ervolt::sweep::biases $polarity $vgs $vds vds]
     set sign [::ervolt::sweep::device $polarity sign]
     foreach kind {kit fit} {
-        set rows($kind) [::ervolt::sweep::read_segments $folder $polarity.$kind dc [vectors $polarity $kind] \
+        set rows($kind) [::ervolt::sweep::read_segments [file join $folder $kind] $polarity.$kind dc [vectors $polarity $kind] \
             $polarity heldout $vgs vds]
     }
     set result {}
@@ -195,9 +209,18 @@ proc ::ervolt::playback::run {flavour process temp folder header} {
         error "ervolt: playback: no deck header at $header"
     }
     ::ervolt::util::progress "playing back the fitted $flavour devices of process $process at $temp C beside the kit's in $folder"
-    set text [::ervolt::ngspice::run $folder [deck $flavour $process $header] "device playback $flavour $process" 1]
-    ::ervolt::sweep::check_temperature $text $temp [file join $folder ngspice.log]
-    set ac [read_ac $text]
+    set ac [dict create]
+    foreach kind {kit fit} {
+        set session [file join $folder $kind]
+        set text [::ervolt::ngspice::run $session [deck $flavour $process $header $kind] \
+            "device playback $flavour $process $kind" 1]
+        ::ervolt::sweep::check_temperature $text $temp [file join $session ngspice.log]
+        dict for {key values} [read_ac $text] {
+            dict for {name value} $values {
+                dict set ac $key $name $value
+            }
+        }
+    }
     set result [dict create]
     foreach polarity $::ervolt::device_model::polarities {
         set pairs [pairs $folder $polarity $ac]

@@ -1,6 +1,6 @@
 # Ervolt
 
-Ervolt characterises ASAP7 combinational cells below the nominal supply and tells you which entry of the kit's shipped timing tables is wrong and why. It is a Tcl application that runs inside OpenSTA (`sta`). It prepares each cell's netlist from the kit, drives ngspice in batch mode with the kit's BSIM-CMG models (`bsimcmg.osdi` and `7nm_TT.pm`), and writes Liberty that OpenSTA and Yosys read. Every number in a written library comes from Ervolt's own ngspice runs. No table is copied from a shipped library.
+Ervolt characterises ASAP7 combinational cells below the nominal supply and tells you which entry of the kit's shipped timing tables is wrong and why. It is a Tcl application that runs inside OpenSTA (`sta`). It prepares each cell's netlist from the kit, drives ngspice in batch mode with the kit's BSIM-CMG models (`bsimcmg.osdi` and `7nm_TT.pm`, with `7nm_SS.pm` and `7nm_FF.pm` for the device fits of the other processes), and writes Liberty that OpenSTA and Yosys read. Every number in a written library comes from Ervolt's own ngspice runs. No table is copied from a shipped library.
 
 The shipped NLDM tables of ASAP7 hold one corner (TT, 0.70 V, 25 C). Ervolt characterises the cells from 0.70 V down to 0.60 V, the low end of the low-Vdd range of 0.6 to 1.0 V named in "Advanced Compact Models: Gateway to Modern CMOS Design" (Introduction).
 
@@ -13,10 +13,11 @@ make
 make test
 ```
 
-`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys, proves the mapped netlist equal to the RTL, compares the adder's three worst paths in OpenSTA with ngspice (see Path correlation), and prints the run counts of the set. It also sweeps the devices of each flavour, writes their study, and fits them (see Device sweeps and Device fits). `make test` runs the tcltest suites and ends with a line `N passed, N failed`. On its first run it makes the Python environment of the numerics references in `build/venv` from `tests/requirements.txt`, which needs PyPI. To sign the libraries off, run the sign-off command on what `make` has just built, and summarise its report:
+`make` writes one library per flavour and corner under `build/lib/sample/`, maps a 4-bit adder (`designs/add4.v`) with each library in Yosys, proves the mapped netlist equal to the RTL, compares the adder's three worst paths in OpenSTA with ngspice (see Path correlation), and prints the run counts of the set. It also sweeps the devices of each flavour in each process (TT, SS and FF), writes their study, and fits them (see Device sweeps and Device fits). `make test` runs the tcltest suites and ends with a line `N passed, N failed`. On its first run it makes the Python environment of the numerics references in `build/venv` from `tests/requirements.txt`, which needs PyPI. To sign the libraries and the device fits off, run the sign-off command on each configuration of what `make` has just built, and summarise the libraries' report:
 
 ```
 signoff run signoff/ervolt.toml
+signoff run signoff/ervolt-devices.toml
 make report
 ```
 
@@ -31,14 +32,14 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | OpenSTA (`sta`) | runs Ervolt, reads the written Liberty |
 | ngspice 45 with OSDI | every simulation, one thread a session |
 | `signoff` | the project's sign-off: reads the libraries with OpenSTA and Yosys, simulates every cell again, compares with the kit's tables |
-| ASAP7 in `$PDK_ROOT/asap7` | cell netlists (`netlist/*.sp`), device models (`models/ngspice/7nm_TT.pm`, `models/osdi/bsimcmg.osdi`) |
+| ASAP7 in `$PDK_ROOT/asap7` | cell netlists (`netlist/*.sp`), device models (`models/ngspice/7nm_TT.pm`, `7nm_SS.pm`, `7nm_FF.pm`, `models/osdi/bsimcmg.osdi`) |
 | OpenROAD-flow-scripts in `$FLOW_HOME` | the shipped Liberty (`platforms/asap7/lib/NLDM`) and LEF (`platforms/asap7/lef`) |
 | Yosys with ABC | maps the adder with each written library |
 | GNU Make | runs the jobs, as many at once as there are cores |
 | gnuplot | draws the error histograms of the findings |
 | Python 3 with venv | the numerics references of the tests (numpy and scikit-learn, pinned in `tests/requirements.txt`) |
 
-`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `.ci/run` installs the Debian packages that CI uses, then runs `make test` (which makes the Python environment), `make`, `signoff run signoff/ervolt.toml` and `make findings`, prints the device sweep study and fit report, the path correlation report, the sign-off summary, the findings and the pending list, and fails if that list holds an accuracy check or misses a corner with no library.
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `.ci/run` installs the Debian packages that CI uses, then runs `make test` (which makes the Python environment), `make`, `signoff run signoff/ervolt.toml`, `signoff run signoff/ervolt-devices.toml` and `make findings`, prints the device sweep study and fit report, the path correlation report, the sign-off summary, the findings and the pending list, and fails if that list holds an accuracy check or misses a corner with no library.
 
 ## Cells, flavours and corners
 
@@ -133,7 +134,7 @@ The second command is repeated after the first until it adds no point, at most t
 
 ## Supply scaling and libraries at any supply
 
-Each flavour's time constant per edge is τ(V) = V / I_eff(V), with I_eff(V) = (Id(V, V) + Id(V, V/2)) / 2 of the fitted single-fin device: the n device for falling outputs and the p device for rising ones. `bin/ervolt scaling OUTPUT SET` (part of `make`) computes τ at every direct supply from the fit, and again from ngspice's own drain currents of the kit's devices at the same biases (`templates/device_tau.sp`). The two must agree within 1 %.
+Each flavour's time constant per edge is τ(V) = V / I_eff(V), with I_eff(V) = (Id(V, V) + Id(V, V/2)) / 2 of the fitted single-fin device: the n device for falling outputs and the p device for rising ones. `bin/ervolt scaling OUTPUT SET` (part of `make`) computes τ per flavour, edge, process and supply at the three direct supplies (0.70, 0.65 and 0.60 V) from each process's fit, and again from ngspice's own drain currents of the kit's devices at the same biases, with that process's cards at its kit temperature (`templates/device_tau.sp`). The two must agree within 1 %, or the report fails with the flavour, device, process and supply. The report gives the three processes side by side. τ is taken only on the ladder's supplies, inside the fits' range of 0 to 0.70 V, and never at ff0p77. The prediction below runs on the TT cells, whose corners are built.
 
 **Prediction.** Each delay and transition entry is a straight line in τ. The line through an entry's 0.70 V and 0.65 V values predicts its 0.60 V value, on the one index that every direct supply shares. An entry whose direct 0.60 V value departs from the prediction by more than 5 % and more than 2 ps is a finding. The findings are grouped by table, with the worst entry, its index, the values at every supply, the prediction and a likely cause. The cause is the first of these rules that fits the worst entry:
 
@@ -188,7 +189,15 @@ The acceptance of the specification is a median absolute error of 25 % or less i
 
 ## Device sweeps
 
-The device fits of the supply-scaling step start from sweeps of one n and one p device per flavour. Each device has one fin and the channel length drawn in the kit's cells (20 nm, read from the kit netlists, which must draw one length), with source and bulk grounded. One ngspice session per flavour runs both devices at 25 C with `abstol=1e-16`, `reltol=1e-6` and `gmin=1e-15`, because with the default absolute tolerance of 1e-12 A the currents near 1e-11 A in deep subthreshold are noise.
+The device fits of the supply-scaling step start from sweeps of one n and one p device per flavour and process. Each device has one fin and the channel length drawn in the kit's cells (20 nm, read from the kit netlists, which must draw one length), with source and bulk grounded. One ngspice session per flavour and process runs both devices with that process's cards at the temperature of its device corner in the locked `signoff/ervolt.devices.corners.toml`, with `abstol=1e-16`, `reltol=1e-6` and `gmin=1e-15`, because with the default absolute tolerance of 1e-12 A the currents near 1e-11 A in deep subthreshold are noise.
+
+| Process | Cards | Temperature | Device corner |
+|---|---|---|---|
+| tt | `7nm_TT.pm` | 25 C | tt25 |
+| ss | `7nm_SS.pm` | 100 C | ss100 |
+| ff | `7nm_FF.pm` | 0 C | ff0 |
+
+The kit table (`tcl/ervolt/kit.tcl`) names each process's cards, and the temperatures are read from the locked file, whose kit must be asap7. A file of another kit, an unknown process, a process given two corners or a corner with no temperature fails.
 
 | Grid | Vgs | Vds | Points | Read by |
 |---|---|---|---|---|
@@ -198,9 +207,9 @@ The device fits of the supply-scaling step start from sweeps of one n and one p 
 
 No held-out point is a training point. The rows below 10 mV are there because every switching edge ends with its devices at a few millivolts across. Without them the fit extrapolated in w below the training grid's 20 mV, and the probe found L nmos gm/Id 6.00 % off ngspice's AC gm at Vgs 0.693 V and Vds 1 mV (3 of 495 points past 5 %). The probe is the grid of that finding. It shares 8 biases with the training grid, so its figures are not held out, and `bin/ervolt device-report` scores it against the bounds of the gates. A probe that misses must stand on `signoff/pending` as `build:devices:low-vds`, and a probe that passes must not. The p device is swept with negative Vgs and Vds. Negative Vds is not swept, because the fit's form is symmetric in drain and source by construction.
 
-Each point records the drain terminal current and four references for its transconductance. The first is a low-frequency AC analysis (the real part of the drain current at 1 Hz, per volt of gate), which is the model's own derivative of the terminal current. The others are central differences over ±1, ±2 and ±5 mV, taken from a second sweep of Vgs in 1 mV steps. Each point also records the model's channel current and its gm, GIDL, the gate currents and the threshold, as the OSDI model reports them. A point that ngspice cannot solve stops the sweep with its bias, and nothing is filled in. Every analysis must have run at 25 C, as its log line says.
+Each point records the drain terminal current and four references for its transconductance. The first is a low-frequency AC analysis (the real part of the drain current at 1 Hz, per volt of gate), which is the model's own derivative of the terminal current. The others are central differences over ±1, ±2 and ±5 mV, taken from six more dc sweeps of each drain segment with the gate grid shifted by -5, -2, -1, 1, 2 and 5 mV. Each point also records the model's channel current and its gm, GIDL, the gate currents and the threshold, as the OSDI model reports them. A point that ngspice cannot solve stops the sweep with its bias, and nothing is filled in. Every analysis must have run at the process's temperature, as its log line says, or the sweep fails.
 
-`make devices` runs the three flavours at once, one thread each, and writes six sweep files per flavour, `build/devices/FLAVOUR/{nmos,pmos}.{training,heldout,probe}.sweep`. Each drain segment of a grid is one dc sweep. A sweep file is a short header (flavour, polarity, model, length, fin count, temperature, grid, columns and point count) and one row per point:
+`make devices` runs the nine sessions as make's jobs, one thread each, and writes six sweep files per flavour and process, `build/devices/PROCESS/FLAVOUR/{nmos,pmos}.{training,heldout,probe}.sweep`. Each drain segment of a grid is one dc sweep. A sweep file is a short header (flavour, process, polarity, model, length, fin count, temperature, grid, columns and point count) and one row per point:
 
 | Column | Contents |
 |---|---|
@@ -212,23 +221,29 @@ Each point records the drain terminal current and four references for its transc
 | `igidl`, `igisl`, `igs`, `igd` | GIDL, GISL and the gate tunnelling currents at source and drain |
 | `vth` | the model's threshold voltage |
 
-`bin/ervolt sweep-report` then studies the sweeps and writes `build/reports/devices-sweeps.md`. It gives each device's on-current (at Vgs = Vds = 0.70 V), the shares of GIDL, gate and all non-channel current at Vgs = 0 V, and the noise of each gm reference. The noise is the scatter of gm/Id about a cubic through each point's four neighbours along Vds, as an RMS over the points that have two neighbours on either side. The gm reference of the device fits is chosen by rule: its RMS noise must be below 1 % on every device, and in strong inversion (Vgs at least 0.2 V past the model's threshold) it must agree with each difference within 0.1 %. The least noisy of those is written to `build/devices/gm_reference`. The fits score gm/Id against that reference, and score Id and gm/Id always on the drain terminal current.
+`bin/ervolt sweep-report` then studies the sweeps of every process and writes `build/reports/devices-sweeps.md`. It gives each device's on-current (at Vgs = Vds = 0.70 V), the shares of GIDL, gate and all non-channel current at Vgs = 0 V, and the noise of each gm reference. The noise is the scatter of gm/Id about a cubic through each point's four neighbours along Vds, as an RMS over the points that have two neighbours on either side. The gm reference of the device fits is chosen by rule: its RMS noise must be below 1 % on every device of every process, and in strong inversion (Vgs at least 0.2 V past the model's threshold) it must agree with each difference within 0.1 %. The least noisy of those is written to `build/devices/gm_reference`. The fits score gm/Id against that reference, and score Id and gm/Id always on the drain terminal current.
 
 ## Device fits
 
-`make devices` fits each device's drain terminal current from its training sweep and writes one model file per flavour, `build/devices/FLAVOUR/fit.tcl`. The form keeps source-drain symmetry exactly:
+`make devices` fits each device's drain terminal current from its training sweep and writes one model file per flavour and process, `build/devices/PROCESS/FLAVOUR/fit.tcl`. The form keeps source-drain symmetry exactly:
 
     Id = tanh(Vds / 2Vt) exp(P(v, w)),   w = sqrt(Vds^2 + (2Vt)^2),   v = Vg - (Vd + Vs)/2 + (w - 2Vt)/2
 
 A swap of drain and source keeps v and w and turns the sign of Vds, so Id turns sign with the same magnitude, and every derivative at Vds = 0 is continuous. v is about the gate voltage over the lower of drain and source, so the biases of a sweep fill a rectangle in v and w. P is a sum of products of Legendre polynomials in v (degree up to 16) and w (up to 10), each scaled to the training range. A p device is fitted on the magnitudes of its voltages and current.
 
-The fit is linear in the coefficients of P. Each training point gives a value row (ln Id less ln tanh) and a gm/Id row (the slope of ln Id in Vgs against the chosen gm reference, see Device sweeps), divided by its own gm/Id so that a 1 % error in either counts alike. The R fit chooses its terms by orthogonal matching pursuit and their count by 5-fold cross-validation over the training points, with the rows of a bias kept in one fold. The five folds are scored a count at a time, and the cross-validation stops 50 counts past its least error, a patience set by `make cv-study` (see Figures). Every lower v degree of each chosen term is then added, because the flavours differ mostly in threshold, and a shift in v mixes each v degree with all lower ones, and R is fitted on those terms by weighted least squares on every training point. L and SL keep the R terms and scaling and are fitted by Bayesian model fusion (see Fusion) on three quarters of their training points.
+The fit is linear in the coefficients of P. Each training point gives a value row (ln Id less ln tanh) and a gm/Id row (the slope of ln Id in Vgs against the chosen gm reference, see Device sweeps), divided by its own gm/Id so that a 1 % error in either counts alike. The R fit chooses its terms by orthogonal matching pursuit and their count by 5-fold cross-validation over the training points, with the rows of a bias kept in one fold. The five folds are scored a count at a time, and the cross-validation stops 50 counts past its least error, a patience set by `make cv-study` (see Figures). Every lower v degree of each chosen term is then added, because the flavours differ mostly in threshold, and a shift in v mixes each v degree with all lower ones, and R is fitted on those terms by weighted least squares on every training point. L and SL keep the R terms and scaling and are fitted by Bayesian model fusion (see Fusion) on three quarters of their training points. Each flavour in SS and FF is fitted by the same fusion on the same share and draw, with the TT fit of the same flavour as its prior, at its process's temperature.
 
-A model file is a Tcl dictionary: the flavour, the method, the temperature, the gm reference, the fit time, and per device the kit model, the on-current (at Vgs = Vds = 0.70 V), the scaling range of v and w, the largest degrees, the terms, their coefficients, the training point count, the cross-validation curve of the term count (R) and the eta of a fused fit with its cross-validation curve (L and SL). `device_model::read` checks every field and fails on a garbled or missing file, and `fit::current` evaluates the drain current and gm/Id of a model at any terminal voltages.
+| Fit | Prior | Terms chosen by |
+|---|---|---|
+| R in tt | none | matching pursuit and cross-validation |
+| L and SL in tt | R in tt | R in tt |
+| R, L and SL in ss and ff | the same flavour in tt | R in tt |
+
+A model file is a Tcl dictionary: the flavour, the process, the method, the temperature, the gm reference, the fit time, and per device the kit model, the on-current (at Vgs = Vds = 0.70 V), the scaling range of v and w, the largest degrees, the terms, their coefficients, the training point count, the cross-validation curve of the term count (R) and the eta of a fused fit with its cross-validation curve (L and SL). `device_model::read` is asked for a flavour, a process and a temperature, checks every field, and fails on a garbled or missing file or on the fit of another flavour, process or temperature, and `fit::current` evaluates the drain current and gm/Id of a model at any terminal voltages.
 
 ### Gates
 
-`signoff` holds the fits to the specification's bounds through three benches, `devices_R`, `devices_L` and `devices_SL` (`bin/ervolt device-bench FLAVOUR`), whose limits are in the locked `signoff/ervolt.devices.limits.toml`. A bench plays the fitted subcircuits that `make` wrote back in ngspice, in its own `$SIGNOFF_DIR` (see Playback), and prints three figures from ngspice's currents, each the worst over the n and p devices:
+`signoff run signoff/ervolt-devices.toml` holds the fits to the specification's bounds through three benches, `devices_R`, `devices_L` and `devices_SL` (`bin/ervolt device-bench FLAVOUR`), whose limits are in the locked `signoff/ervolt.devices.limits.toml`. Each bench runs once at each locked device corner. It reads the corner's process and temperature from `signoff` (`SIGNOFF_PROCESS`, `SIGNOFF_TEMP`), plays the subcircuits of that process's fit back in ngspice in its own `$SIGNOFF_DIR` with decks that include `signoff`'s header of the corner (`$SIGNOFF_HEADER`, which holds the cards and `.temp`), see Playback, and prints three figures from ngspice's currents, each the worst over the n and p devices:
 
 | Figure | Held-out points | Bound |
 |---|---|---|
@@ -236,13 +251,13 @@ A model file is a Tcl dictionary: the flavour, the method, the temperature, the 
 | `log_id_worst_dec` | Id at or below 1 % of the on-current, error of log10 Id | 0.02 |
 | `gm_over_id_worst_pct` | every point, relative error of gm/Id against the chosen reference | 5 % |
 
-Id and gm/Id are always scored against the drain terminal current, never against the model's channel current. A bench runs once for each locked corner, because no corner bears on it, so it writes nowhere but its own folder. `bin/ervolt device-report` writes `build/reports/devices.md` with the same figures from the sweeps of `make devices`, the terms chosen, the cross-validation curve, the non-channel current that the fit carries, and the fit times.
+Id and gm/Id are always scored against the drain terminal current, never against the model's channel current. A bench writes nowhere but its own folder. A corner whose process or temperature `make` did not fit fails the bench (no fit file, an unknown process, or a fit at another temperature), and no bench falls back to TT. `signoff` refuses a bench that bears on corners and never reads the header: a stand-in bench that printed a figure without reading it failed `spec` with "the command never read $SIGNOFF_HEADER and printed the same at every corner". `bin/ervolt device-report` writes `build/reports/devices.md` with the same figures from the sweeps of `make devices`, the terms chosen, the cross-validation curve, the non-channel current that the fit carries, and the fit times.
 
 ### Playback
 
-Neither OpenSTA nor Yosys reads a device fit, so each is played back in ngspice against the transistor. `make devices` writes each flavour's fit as two subcircuits, `ervolt_FLAVOUR_nmos` and `ervolt_FLAVOUR_pmos` with ports d, g, s and b, in `build/devices/FLAVOUR/fit.sp`, which says that it is generated and by what. A behavioural current source carries the fitted drain current from d to s, in v and w of the terminal voltages over b, so drain and source are interchangeable. Internal nodes hold w and the scaled v and w, and P is written in Horner form with explicit products, because ngspice 45 takes the magnitude of a negative base in `**` and `pow()` (-0.5**3 gives +0.125). The fit is of the drain terminal current, which holds the GIDL and gate current that leave the transistor through bulk and gate, while the subcircuit carries all of it from d to s. So the subcircuit models the drain current with source and bulk at one potential.
+Neither OpenSTA nor Yosys reads a device fit, so each is played back in ngspice against the transistor. `make devices` writes each flavour's fit in each process as two subcircuits, `ervolt_FLAVOUR_nmos` and `ervolt_FLAVOUR_pmos` with ports d, g, s and b, in `build/devices/PROCESS/FLAVOUR/fit.sp`, which says that it is generated and by what. A behavioural current source carries the fitted drain current from d to s, in v and w of the terminal voltages over b, so drain and source are interchangeable. Internal nodes hold w and the scaled v and w, and P is written in Horner form with explicit products, because ngspice 45 takes the magnitude of a negative base in `**` and `pow()` (-0.5**3 gives +0.125). The fit is of the drain terminal current, which holds the GIDL and gate current that leave the transistor through bulk and gate, while the subcircuit carries all of it from d to s. So the subcircuit models the drain current with source and bulk at one potential.
 
-`bin/ervolt playback FLAVOUR` runs one ngspice session with the kit's transistors and the fitted subcircuits side by side over the held-out grid, at 25 C with the sweeps' tolerances: a dc sweep of each device, and one AC analysis per point and device, the other devices' sources at 0 V. With all four devices biased at once, the operating point at Vds = 1 mV failed gmin and source stepping and fell back to a transient op, and the R playback took 220 s against 68 s with a loop per device. The gate figures are taken from ngspice's currents and transconductances of the subcircuits against the transistors'. The Tcl evaluation of the same fit must agree with ngspice within 1e-5 of each current and gm/Id at every point, or the run fails. A second, short run places each subcircuit and each transistor forward and swapped at four biases, bulk at 0 V, and reads the current into the node held high, which must be the same for the subcircuit in both orientations. A fit evaluated far outside its training range extrapolates its polynomial, and nothing clamps it.
+`bin/ervolt playback FLAVOUR PROCESS` runs the kit's transistors and the fitted subcircuits over the held-out grid in two ngspice sessions with the same deck form, one for each kind of device. In one session every operating point of a transistor also evaluated both subcircuits' polynomials, which made the transistors' AC loops about ten times slower, and the R playback took 66 s against 24 s in two, with the same figures to eleven digits. Its deck includes a header with the process's cards and temperature, written as `signoff` writes its own (`build/devices/PROCESS/FLAVOUR/header.spice`). It runs with the sweeps' tolerances but an abstol of 1e-18 A: at 0 C the fitted current falls to 3.5e-12 A, where a dc sweep at 1e-16 A stopped 1.3e-5 short of the value that a lone operating point and the Tcl fit agree on to 3e-8. The session holds a dc sweep of each device, and one AC analysis per point and device, the other devices' sources at 0 V. With all four devices biased at once, the operating point at Vds = 1 mV failed gmin and source stepping and fell back to a transient op, and the R playback took 220 s against 68 s with a loop per device. The gate figures are taken from ngspice's currents and transconductances of the subcircuits against the transistors'. The Tcl evaluation of the same fit must agree with ngspice within 1e-5 of each current and gm/Id at every point, or the run fails. A second, short run places each subcircuit and each transistor forward and swapped at four biases, bulk at 0 V, and reads the current into the node held high, which must be the same for the subcircuit in both orientations. A fit evaluated far outside its training range extrapolates its polynomial, and nothing clamps it.
 
 
 The plan's basis, degree 10 in u = Vg - (Vd + Vs)/2 and 6 in w (77 terms), missed the bounds on the R sweep with every term. The table gives the forms tried, each fitted on the training sweeps and scored on the held-out sweeps of the run in Figures. The first rows fit every term of the basis by least squares, to find the basis, and the last rows choose the R terms by matching pursuit and cross-validation as `make` does.
@@ -401,14 +416,15 @@ On the sample's R adder at 0.70 V (the library and netlist of `make` at commit b
 | `bin/ervolt report REPORT_JSON OUTPUT SET CORNER...` | summarise a sign-off report: the worst delay and slew error per flavour and per cell, the kit median, the faults and the run counts of the set |
 | `bin/ervolt runs SET CORNER...` | print the grid points and transients of a set's jobs |
 | `bin/ervolt findings ?-set SET? ?-corner CORNER? ?-reference CSV? ?-audit set\|kit? ?-output DIR? ?-report MD?` | write the findings against the shipped tables and the audit of the shipped Liberty from the last sign-off run (defaults: `-set sample -corner tt0p70 -audit set`, output in `build/reports/`) |
-| `bin/ervolt sweep FLAVOUR` | sweep the n and p devices of one flavour into `build/devices/FLAVOUR/` |
-| `bin/ervolt sweep-report OUTPUT` | study the sweeps of every flavour, write the report and choose the gm reference |
-| `bin/ervolt fit FLAVOUR` | fit the n and p devices of one flavour into `build/devices/FLAVOUR/fit.tcl` (R first, because L and SL use its terms) |
-| `bin/ervolt device-spice FLAVOUR` | write the flavour's fit as ngspice subcircuits, `build/devices/FLAVOUR/fit.sp` |
-| `bin/ervolt playback FLAVOUR` | play the subcircuits back beside the transistors and run the swap, in `build/devices/FLAVOUR/`, and write the figures for the report |
-| `bin/ervolt device-bench FLAVOUR` | the same playback and swap in `$SIGNOFF_DIR`, printing the flavour's three gate figures; `signoff` runs it |
+| `bin/ervolt sweep FLAVOUR PROCESS` | sweep the n and p devices of one flavour in one process (tt, ss or ff) into `build/devices/PROCESS/FLAVOUR/` |
+| `bin/ervolt sweep-report OUTPUT` | study the sweeps of every flavour and process, write the report and choose the gm reference |
+| `bin/ervolt fit FLAVOUR PROCESS` | fit the n and p devices of one flavour in one process into `build/devices/PROCESS/FLAVOUR/fit.tcl`, after its prior (see Device fits) |
+| `bin/ervolt priors` | list every device fit with its prior, as PROCESS/FLAVOUR:PRIOR, for `make` |
+| `bin/ervolt device-spice FLAVOUR PROCESS` | write the fit as ngspice subcircuits, `build/devices/PROCESS/FLAVOUR/fit.sp` |
+| `bin/ervolt playback FLAVOUR PROCESS` | play the subcircuits back beside the transistors and run the swap, in `build/devices/PROCESS/FLAVOUR/`, and write the figures for the report |
+| `bin/ervolt device-bench FLAVOUR` | the same playback and swap in `$SIGNOFF_DIR` for the process and temperature of `signoff`'s corner, printing the flavour's three gate figures; `signoff` runs it |
 | `bin/ervolt device-report OUTPUT` | score every fit on the held-out sweeps of `make devices` and write the report |
-| `bin/ervolt fusion-study FLAVOUR POLARITY` | fit one fused device by fusion and by least squares on nested subsets of its training points, and score each on the held-out sweep |
+| `bin/ervolt fusion-study FLAVOUR PROCESS POLARITY` | fit one fused device by fusion and by least squares on nested subsets of its training points, on its prior's terms, and score each on the held-out sweep |
 | `bin/ervolt fusion-report OUTPUT` | compare the fusion studies of every fused device |
 | `bin/ervolt cv-study FLAVOUR POLARITY` | cross-validate one device's matching pursuit at every term count, with no stop |
 | `bin/ervolt cv-report OUTPUT` | give each study's least error, its longest wait between new least errors, and where the fit's patience stops it |
@@ -416,10 +432,10 @@ On the sample's R adder at 0.70 V (the library and netlist of `make` at commit b
 | `bin/ervolt pending LIST` | fail if the pending list holds an accuracy check, or misses a corner that has no library |
 | `bin/ervolt cells SET` | list the cells of a set as FLAVOUR/CELL |
 | `bin/ervolt rebuilt` | list the libraries that the `[[rebuilt]]` tables of `signoff/ervolt.toml` compare, as SET/CORNER/FLAVOUR |
-| `make devices` | sweep every flavour's devices, write the study, fit the devices, play them back and write their report |
+| `make devices` | sweep every flavour's devices in every process, write the study, fit the devices, play them back and write their report |
 | `make runs`, `make report`, `make findings` | print the run counts of the set, summarise the last sign-off run of the set, write its findings (`AUDIT=kit` audits the whole kit) |
 | `make fault-build CELL= FLAVOUR= CORNER=` | rebuild one cell and its library with no dependency check, for a planted fault |
-| `make fusion-study` | run the four fusion studies at once and write `build/reports/fusion-vs-ls.md` |
+| `make fusion-study` | run the sixteen fusion studies (every fused flavour, process and device) and write `build/reports/fusion-vs-ls.md` |
 | `make cv-study` | run the six cross-validation studies at once and write `build/reports/cv-study.md` |
 | `make grid-study-CORNER SET=full`, `make grid-refine SET=full`, `make grid-report SET=full` | run the grid study at one direct corner, refine the grids from the checks at every direct corner, write the study's report (`STUDY_REPORT` names the sign-off report, default `build/signoff/ervolt/report.json`) |
 | `make step-check SET=full` | check the deck's step on every side state of one flavour (`STEP_FLAVOUR`, default R) at one corner (`STEP_CORNER`, default tt0p70) |
@@ -428,9 +444,9 @@ On the sample's R adder at 0.70 V (the library and netlist of `make` at commit b
 
 ## Sign-off and the pending list
 
-`signoff/ervolt.toml` includes the locked limits, the locked device and path limits and the cell set (`signoff/cells-sample.toml` or `signoff/cells-full.toml`, chosen with `-D set=full`). `signoff` reads every library with OpenSTA and Yosys, checks the logic of each cell in ngspice, simulates each delay and slew table again on and between grid points against the 5 % or 2 ps bound, compares capacitance, leakage and energy roughly, and compares the tables with the kit's at tt0p70 against the 25 % median bound for plain netlists. Ervolt does not repeat these checks. `signoff` also runs the three device benches (see Device fits) and holds their nine figures to the device limits, and runs the path bench at every corner and holds its figure to the specification's 10 % (see Path correlation). The path figure is an accuracy check, so it never stands on the pending list.
+`signoff/ervolt.toml` includes the locked limits, the locked path limits and the cell set (`signoff/cells-sample.toml` or `signoff/cells-full.toml`, chosen with `-D set=full`). `signoff` reads every library with OpenSTA and Yosys, checks the logic of each cell in ngspice, simulates each delay and slew table again on and between grid points against the 5 % or 2 ps bound, compares capacitance, leakage and energy roughly, and compares the tables with the kit's at tt0p70 against the 25 % median bound for plain netlists. Ervolt does not repeat these checks. `signoff` also runs the path bench at every corner and holds its figure to the specification's 10 % (see Path correlation). `signoff/ervolt-devices.toml` includes the locked device corners (tt25, ss100 and ff0, one a process at its kit temperature) and the locked device limits, and writes no Liberty. `signoff` runs each of its three device benches once at each device corner and holds their figures to the device limits (see Device fits). The path figure is an accuracy check, so it never stands on the pending list.
 
-`signoff/pending` lists every figure not yet met and every part of the specification not yet built, each with its reason. Parts that `signoff` does not judge stand under the project's own keys (`build:`). Every TT corner of the locked limits has libraries. The next release's SS and FF corners (the locked `signoff/ervolt.process.limits.toml` and `signoff/ervolt.devices.corners.toml`, copied but not yet included), their device fits, grid study, scaling and temperature study, and the Kriging surrogate are not built, and each stands on the list with its reason. `signoff` fails `ervolt:liberty:CORNER/present` only while nothing at all is judged at a corner, and the device benches, which no corner bears on, are judged at every corner, so a corner with no library would pass that item. `bin/ervolt pending` stands in: it fails when a corner of `signoff/ervolt.limits.toml` or `signoff/ervolt.process.limits.toml` has no library in `signoff/ervolt.toml` and no `build:corners:CORNER` row. An accuracy check (`arcs`, `reference`, or a `spec` row) never stands on the list, and CI fails if one does. A cell whose model misses a bound is left out of the library of that corner and stands on the list as `ervolt:liberty:CELL/CORNER/present`, with its measured error, until it passes.
+`signoff/pending` lists every figure not yet met and every part of the specification not yet built, each with its reason. Parts that `signoff` does not judge stand under the project's own keys (`build:`). Every TT corner of the locked limits has libraries. The device fits of every process are built and signed off. The next release's SS and FF corners (the locked `signoff/ervolt.process.limits.toml`, copied but not yet included), their grid study, scaling and temperature study, and the Kriging surrogate are not built, and each stands on the list with its reason. `signoff` fails `ervolt:liberty:CORNER/present` only while nothing at all is judged at a corner, so a corner at which a bench is judged with no library would pass that item. `bin/ervolt pending` stands in: it fails when a corner of `signoff/ervolt.limits.toml` or `signoff/ervolt.process.limits.toml` has no library in `signoff/ervolt.toml` and no `build:corners:CORNER` row. An accuracy check (`arcs`, `reference`, or a `spec` row) never stands on the list, and CI fails if one does. A cell whose model misses a bound is left out of the library of that corner and stands on the list as `ervolt:liberty:CELL/CORNER/present`, with its measured error, until it passes.
 
 Where several side states stand behind a default arc, `report.json` gives `ngspice_ps` as a range, the least and the greatest over the states. `signoff` requires a delay to be that of the slowest state, so the summary reads a delay against the upper end of the range. The slew of a default arc is that of whichever state is slowest at that entry, so the summary reads a slew as zero error inside the range and as the distance to the nearer end outside it. On a sample run of 19 December, all 520 delay and slew items passed in `signoff` and all are within the bound by this reading. Because no item failed, that run shows only that the reading is no stricter than `signoff`. For FAx1, `signoff` also gives a range for an arc with one side state, over the loads it puts on the other output, and the summary reads it the same way.
 
