@@ -30,9 +30,10 @@ test transfer-1.2 {the least count that meets every bound, in either order of th
         [::ervolt::transfer_study::least_meeting [lrange $rows 2 3] least_squares]
 } -result {630 630 1260 none}
 
-test transfer-1.3 {the counts run down to 40 and hold twice the term count} -body {
-    list [::ervolt::transfer_study::study_counts 1260 152] [::ervolt::transfer_study::study_counts 500 146]
-} -result {{1260 945 630 315 304 160 80 40} {315 292 160 80 40}}
+test transfer-1.3 {the counts are halving shares of the points down to 40, with the fits' share and twice the term count} -body {
+    list [::ervolt::transfer_study::study_counts 1404 175] [::ervolt::transfer_study::study_counts 500 146] \
+        [lindex [::ervolt::transfer_study::study_counts 1280 175] end] [lindex [::ervolt::transfer_study::study_counts 1250 175] end]
+} -result {{1404 1053 702 351 350 176 88 44} {500 375 292 250 125 63} 40 78}
 
 test transfer-1.4 {a missing or garbled study fails} -body {
     set path [file join $::transfer_test::folder garbled.tcl]

@@ -1,8 +1,9 @@
 # Fusion against least squares
 
 namespace eval ::ervolt::transfer_study {
-    # training points per fit, from the whole sweep down to the least count
-    variable counts {1260 945 630 315 160 80 40}
+    # shares of the training points per fit, from the whole sweep halving
+    # down, with the fits' own share among them
+    variable shares {1 0.75 0.5 0.25 0.125 0.0625 0.03125}
 }
 
 proc ::ervolt::transfer_study::path {process flavour polarity} {
@@ -13,16 +14,22 @@ proc ::ervolt::transfer_study::meets {score} {
     return [expr {![llength [::ervolt::gates::misses $score]]}]
 }
 
-# The counts of a study: the fixed counts within the sweep, and twice the
-# term count, where least squares starts.
+# The counts of a study: each share of the sweep's points that is at least
+# the least subset, and twice the term count, where least squares starts.
 proc ::ervolt::transfer_study::study_counts {size terms} {
-    variable counts
-    set result [lmap count $counts {expr {$count <= $size ? $count : [continue]}}]
+    variable shares
+    set result {}
+    foreach share $shares {
+        set count [expr {round($share * $size)}]
+        if {$count >= $::ervolt::transfer::least_points} {
+            lappend result $count
+        }
+    }
     set twice [expr {2 * $terms}]
     if {$twice <= $size && $twice ni $result} {
         lappend result $twice
     }
-    return [lsort -integer -decreasing $result]
+    return [lsort -integer -decreasing -unique $result]
 }
 
 # Fit one device of a flavour in a process both ways on nested subsets of its
