@@ -17,6 +17,14 @@ cells_of = $(patsubst $(1)/%,%,$(filter $(1)/%,$(MEMBERS)))
 
 MAKEFLAGS += -j$(shell nproc) --no-print-directory
 
+# every device fit as PROCESS/FLAVOUR:PRIOR, the prior's PROCESS/FLAVOUR empty
+# for the one that chooses the terms, named before the rules that need the fits
+DEVICE_FITS := $(shell $(ERVOLT) priors)
+fit_of = $(firstword $(subst :, ,$(1)))
+prior_of = $(word 2,$(subst :, ,$(1)))
+DEVICE_FOLDERS := $(foreach entry,$(DEVICE_FITS),build/devices/$(call fit_of,$(entry)))
+FITS := $(addsuffix /fit.tcl,$(DEVICE_FOLDERS))
+
 # signoff compares the libraries of its [[rebuilt]] tables with their
 # committed copies whatever the set, so a library there of another set is
 # assembled from this set's fragments, which must hold its cells.
@@ -127,11 +135,6 @@ build/reports/paths-$(SET).md: $(PATHS) tcl/ervolt/paths/path_report.tcl
 SWEEP_SOURCES := $(addprefix tcl/ervolt/,kit.tcl util.tcl ngspice.tcl cells/netlist.tcl cells/deck.tcl \
 	devices/sweep.tcl devices/model.tcl) templates/device_sweep.sp signoff/ervolt.devices.corners.toml
 SWEEP_FILES := $(foreach polarity,nmos pmos,$(foreach grid,training heldout probe,$(polarity).$(grid).sweep))
-# every device fit as PROCESS/FLAVOUR:PRIOR, the prior's PROCESS/FLAVOUR empty for the one that chooses the terms
-DEVICE_FITS := $(shell $(ERVOLT) priors)
-fit_of = $(firstword $(subst :, ,$(1)))
-prior_of = $(word 2,$(subst :, ,$(1)))
-DEVICE_FOLDERS := $(foreach entry,$(DEVICE_FITS),build/devices/$(call fit_of,$(entry)))
 SWEEPS := $(foreach folder,$(DEVICE_FOLDERS),$(addprefix $(folder)/,$(SWEEP_FILES)))
 devices: build/reports/devices-sweeps.md build/reports/devices.md
 
@@ -141,7 +144,6 @@ build/reports/devices-sweeps.md: $(SWEEPS) tcl/ervolt/devices/sweep_study.tcl
 # device fits, each after its prior
 FIT_SOURCES := $(addprefix tcl/ervolt/,numerics.tcl devices/surface.tcl devices/fit.tcl devices/model.tcl)
 FUSION_SOURCES := tcl/ervolt/fusion.tcl tcl/ervolt/devices/transfer.tcl
-FITS := $(addsuffix /fit.tcl,$(DEVICE_FOLDERS))
 
 # each fit as ngspice subcircuits, played back beside the kit's transistors
 PLAYBACKS := $(addsuffix /playback.tcl,$(DEVICE_FOLDERS))

@@ -47,6 +47,19 @@ namespace eval ::config_test {
     }
 }
 
+# Device rules
+
+test config-3.1 {each fit follows its prior, and the scaling report and the device report wait for every fit} -body {
+    set text [::config_test::database]
+    set fits [lmap process {tt ss ff} {lmap flavour {R L SL} {string cat build/devices/$process/$flavour/fit.tcl}}]
+    set fits [concat {*}$fits]
+    list [lsearch -all -inline [::config_test::rule $text build/devices/ss/L/fit.tcl] build/devices/*/fit.tcl] \
+        [lsearch -all -inline [::config_test::rule $text build/devices/tt/SL/fit.tcl] build/devices/*/fit.tcl] \
+        [lsearch -all -inline [::config_test::rule $text build/devices/tt/R/fit.tcl] build/devices/*/fit.tcl] \
+        [expr {[lsearch -all -inline [::config_test::rule $text build/reports/scaling-findings.md] build/devices/*/fit.tcl] eq $fits}] \
+        [expr {[lsearch -all -inline [::config_test::rule $text build/reports/devices.md] build/devices/*/fit.tcl] eq $fits}]
+} -result {build/devices/tt/L/fit.tcl build/devices/tt/R/fit.tcl {} 1 1}
+
 test config-2.1 {the configuration's rebuilt library is the sample's R library at tt0p70} -body {
     ::ervolt::pending::rebuilt [file join $::ervolt::root signoff ervolt.toml]
 } -result sample/tt0p70/R
