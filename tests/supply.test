@@ -80,6 +80,18 @@ test supply-1.7 {the drive-current deck of a process takes its cards at the temp
     }
 } -result {{7nm_TT.pm {.temp 25}} {7nm_SS.pm {.temp 100}} {7nm_FF.pm {.temp 0}}}
 
+test supply-1.8 {the report gives tau of every process side by side, each fit against ngspice} -body {
+    set pair {0.7 {25000.0 25100.0} 0.65 {27000.0 27100.0} 0.6 {30000.0 30150.0}}
+    set taus [dict create]
+    foreach process {tt ss ff} {
+        dict set taus $process R [dict create nmos $pair pmos $pair]
+    }
+    set study [dict create corners {{tt0p70 0.7} {tt0p65 0.65} {tt0p60 0.6}} process tt taus $taus cells {}]
+    set text [::ervolt::scaling::report_text $study sample]
+    list [regexp -line {^\| Flavour \| Edge \| Device \| Supply \(V\) \| tt at 25 C: fit, ngspice, difference \| ss at 100 C: fit, ngspice, difference \| ff at 0 C: fit, ngspice, difference \|$} $text] \
+        [regexp -all -line {^\| R \| falling output \| nmos \| 0.6 \| 30.0000, 30.1500, -0.498 % \| 30.0000, 30.1500, -0.498 % \| 30.0000, 30.1500, -0.498 % \|$} $text]
+} -result {1 1}
+
 test supply-1.5 {rising tables scale with the p device and falling ones with the n device} -body {
     lmap table {cell_rise rise_transition cell_fall fall_transition} {::ervolt::scaling::polarity_of $table}
 } -result {pmos pmos nmos nmos}

@@ -427,7 +427,7 @@ proc ::ervolt::scaling::report_text {study set} {
         exceeds its value at that slew; internal stage, where no channel path from the output to a rail passes\
         a transistor that the input drives; series stack, where the shortest such path of the edge's pull\
         network holds two or more channels. The cells are those of process [dict get $study process]." "" \
-        "## Time constants" "" {*}[tau_lines [dict get $study taus] [lmap pair $corners {lindex $pair 1}]]
+        "## Time constants" "" {*}[tau_lines [dict get $study taus] [lmap pair $corners {lindex $pair 1}]]]
 
     lappend lines "" "## Findings per cell and flavour" "" \
         "The worst departure is the largest over every entry of the cell, finding or not, as a share of\
