@@ -82,6 +82,55 @@ proc ::numerics_test::cross_validate {name {terms {}}} {
         [dict get $case weights] [dict get $case folds] [dict get $case seed] $terms]
 }
 
+# The path of a pass in Gram space on a whole case, up to every column.
+proc ::numerics_test::gram_path {name} {
+    set case [read $name]
+    lassign [::ervolt::numerics::weighted [dict get $case columns] [dict get $case target] \
+        [dict get $case weights]] columns target
+    lassign [::ervolt::numerics::gram $columns $target] gram moment
+    ::ervolt::numerics::gram_start state $gram $moment [expr {max([llength $target], [llength $columns])}]
+    set path {}
+    while {[set step [::ervolt::numerics::gram_step state]] ne ""} {
+        lappend path $step
+    }
+    return $path
+}
+
+# Two paths' orders, then per step "within" where their coefficients agree.
+proc ::numerics_test::same_path {path reference tolerance} {
+    set results [list [indices $path] [indices $reference]]
+    foreach step $path other $reference {
+        lappend results [within [dict get $step coefficients] [dict get $other coefficients] $tolerance]
+    }
+    return $results
+}
+
+# Each fold's Gram path against the QR path of its training rows, over
+# every column, as cross_validate starts the folds.
+proc ::numerics_test::fold_paths {name tolerance} {
+    set case [read $name]
+    set columns [dict get $case columns]
+    set target [dict get $case target]
+    set weights [dict get $case weights]
+    set count [llength $target]
+    set fold_of [::ervolt::numerics::folds $count [dict get $case folds] [dict get $case seed]]
+    lassign [::ervolt::numerics::fold_rows [::ervolt::numerics::range $count] $fold_of [dict get $case folds]] held training
+    lassign [::ervolt::numerics::fold_grams $columns $target $weights $held] whole parts
+    set results {}
+    foreach train $training rows $held part $parts {
+        set size [expr {max([llength $train], [llength $columns])}]
+        ::ervolt::numerics::fold_start state [llength $results] $whole $part $size $columns $target $weights $rows
+        foreach column $columns {
+            ::ervolt::numerics::fold_advance state
+        }
+        set train_columns [lmap column $columns {::ervolt::numerics::pick_rows $column $train}]
+        set reference [::ervolt::numerics::omp $train_columns [::ervolt::numerics::pick_rows $target $train] \
+            [llength $columns] [::ervolt::numerics::pick_rows $weights $train]]
+        lappend results [same_path $state(path) $reference $tolerance]
+    }
+    return $results
+}
+
 # Least squares
 
 # The exactly solvable case is 2 - x + 0.5 x^2 at x = 0, 1, 2 and 3.
@@ -459,5 +508,56 @@ test numerics-6.1 {the reference fails when ERVOLT_PYTHON is unset or no executa
     }
     set results
 } -result {1 {ervolt: ERVOLT_PYTHON is not set, so the numpy and scikit-learn references cannot run; run the tests with make test} 1 {numerics_hand.txt' is not an executable file}}
+
+# Matching pursuit in Gram space
+
+test numerics-7.1 {the Gram path equals the QR path, in both orders of the 4e-8 near tie and past a dependent column} -body {
+    lmap name {numerics_omp_close.txt numerics_omp_close_swapped.txt numerics_omp_dependent.txt} {
+        ::numerics_test::same_path [::numerics_test::gram_path $name] [::numerics_test::path $name] 1e-12
+    }
+} -result {{{1 2 4 3} {1 2 4 3} within within within within} {{3 2 0 1} {3 2 0 1} within within within within} {{1 3 0} {1 3 0} within within within}}
+
+test numerics-7.2 {each fold's Gram path equals the QR path of its training rows} -body {
+    lmap fold [::numerics_test::fold_paths numerics_kfold.txt 1e-12] {
+        list [expr {[lindex $fold 0] eq [lindex $fold 1]}] [llength [lindex $fold 0]] [lsort -unique [lrange $fold 2 end]]
+    }
+} -result {{1 8 within} {1 8 within} {1 8 within} {1 8 within} {1 8 within}}
+
+# Column 1 is column 0 plus a part whose square is d^2 = G_11 - 1; with size
+# 3 the limit is 3 eps G_11, met by d^2 = 3 eps and passed by 4 eps.
+test numerics-7.3 {a Gram pivot at the rank limit is dependent, just above it is not} -body {
+    lmap units {3 4} {
+        set diagonal [expr {1.0 + $units * $::ervolt::numerics::epsilon}]
+        unset -nocomplain ::numerics_test::pass
+        ::ervolt::numerics::gram_start ::numerics_test::pass [list {1.0 1.0} [list 1.0 $diagonal]] {1.0 0.5} 3
+        set path {}
+        while {[set step [::ervolt::numerics::gram_step ::numerics_test::pass]] ne ""} {
+            lappend path [dict get $step index]
+        }
+        set path
+    }
+} -result {0 {0 1}}
+
+test numerics-7.4 {the larger score wins in Gram space, in both orders} -body {
+    lmap order {{0 1} {1 0}} {
+        set moment [lmap column $order {lindex {1.0 1.0000001} $column}]
+        unset -nocomplain ::numerics_test::pass
+        ::ervolt::numerics::gram_start ::numerics_test::pass {{1.0 0.0} {0.0 1.0}} $moment 2
+        dict get [::ervolt::numerics::gram_step ::numerics_test::pass] index
+    }
+} -result {1 0}
+
+test numerics-7.5 {a garbled Gram matrix or moment fails} -body {
+    set results {}
+    foreach {gram moment} {{{1 0} {0}} {1 2} {{1 0} {0 1}} {1 2 3} {{1 x} {x 1}} {1 2} {{1 0} {0 1}} {1 nan} {} {}} {
+        catch {::ervolt::numerics::gram_start ::numerics_test::pass $gram $moment 2} message
+        lappend results $message
+    }
+    join $results \n
+} -result {ervolt: matching pursuit: row 1 of the Gram matrix holds 1 entries, not 2
+ervolt: matching pursuit: a Gram matrix of 2 rows for a moment of 3 entries
+ervolt: matching pursuit: row 0 of the Gram matrix holds an entry that is not a finite number
+ervolt: matching pursuit: moment holds an entry that is not a finite number
+ervolt: matching pursuit: a Gram matrix of 0 rows for a moment of 0 entries}
 
 cleanupTests

@@ -231,6 +231,7 @@ proc ::ervolt::numerics::residual_norm {columns target coefficients {weights {}}
 proc ::ervolt::numerics::omp_start {stateName columns target} {
     upvar $stateName state
     array set state {indices {} norms {} lowers {} uppers {} products {} chosen {} rcolumns {} qty {}}
+    set state(lists) {indices norms lowers uppers products}
     set state(rest) $target
     set state(size) [expr {max([llength $target], [llength $columns])}]
     set index 0
@@ -251,7 +252,7 @@ proc ::ervolt::numerics::omp_start {stateName columns target} {
 
 proc ::ervolt::numerics::omp_drop {stateName position} {
     upvar $stateName state
-    foreach name {indices norms lowers uppers products} {
+    foreach name $state(lists) {
         set state($name) [lreplace $state($name) $position $position]
     }
 }
@@ -268,8 +269,8 @@ proc ::ervolt::numerics::omp_dependent {stateName position} {
 }
 
 # The position of the candidate of largest |a^T r| / |a| that is not
-# dependent, the lower column on a tie; -1 when none is left.
-proc ::ervolt::numerics::omp_pick {stateName} {
+# dependent by the test given, the lower column on a tie; -1 when none is left.
+proc ::ervolt::numerics::omp_pick {stateName {dependent omp_dependent}} {
     upvar $stateName state
     while {[llength $state(indices)]} {
         set best 0
@@ -283,7 +284,7 @@ proc ::ervolt::numerics::omp_pick {stateName} {
             }
             incr position
         }
-        if {![omp_dependent state $best]} {
+        if {![$dependent state $best]} {
             return $best
         }
 
@@ -351,6 +352,148 @@ proc ::ervolt::numerics::omp_step {stateName} {
     return [dict create index [lindex $state(chosen) end] \
         coefficients [back_substitute $state(rcolumns) $state(qty)] \
         residual [expr {sqrt([dot $state(rest) $state(rest)])}]]
+}
+
+# Matching pursuit in Gram space
+
+proc ::ervolt::numerics::sum_vectors {left right {scale 1.0}} {
+    return [lmap a $left b $right {expr {$a + $scale * $b}}]
+}
+
+proc ::ervolt::numerics::sum_matrices {left right {scale 1.0}} {
+    return [lmap a $left b $right {sum_vectors $a $b $scale}]
+}
+
+# The Gram matrix A^T A of columns, as a list of rows, and the moment A^T y.
+proc ::ervolt::numerics::gram {columns target} {
+    set count [llength $columns]
+    set rows [lrepeat $count [lrepeat $count 0.0]]
+    for {set i 0} {$i < $count} {incr i} {
+        set left [lindex $columns $i]
+        for {set j $i} {$j < $count} {incr j} {
+            set value [dot $left [lindex $columns $j]]
+            lset rows $i $j $value
+            lset rows $j $i $value
+        }
+    }
+    return [list $rows [lmap column $columns {dot $column $target}]]
+}
+
+# A Gram matrix square and of the moment's size, every entry a finite number.
+proc ::ervolt::numerics::check_gram {what gram moment} {
+    set count [llength $moment]
+    if {$count == 0 || [llength $gram] != $count} {
+        error "ervolt: $what: a Gram matrix of [llength $gram] rows for a moment of $count entries"
+    }
+    check_finite $what moment $moment
+    set index 0
+    foreach row $gram {
+        if {[llength $row] != $count} {
+            error "ervolt: $what: row $index of the Gram matrix holds [llength $row] entries, not $count"
+        }
+        check_finite $what "row $index of the Gram matrix" $row
+        incr index
+    }
+}
+
+# Solve L x = b with L held by rows, each from column 0 to its diagonal.
+proc ::ervolt::numerics::forward_substitute {lrows right} {
+    set solution {}
+    foreach lrow $lrows value $right {
+        foreach entry [lrange $lrow 0 end-1] known $solution {
+            set value [expr {$value - $entry * $known}]
+        }
+        lappend solution [expr {$value / [lindex $lrow end]}]
+    }
+    return $solution
+}
+
+# The state of a pass on the Gram matrix G and moment b of weighted columns:
+# candidates in rising column order, each with its weighted norm, its
+# entries of G in the chosen columns (crosses) and its product b_j - G_jS x_S
+# with the residual; and the Cholesky factor of G_SS held by rows (factor),
+# its solution of b_S (solved) and the coefficients x_S. Size is that of the
+# rank test, the larger of the rows and the columns.
+proc ::ervolt::numerics::gram_start {stateName gram moment size} {
+    upvar $stateName state
+    check_gram "matching pursuit" $gram $moment
+    array set state {indices {} norms {} crosses {} products {} chosen {} factor {} solved {} coefficients {}}
+    set state(lists) {indices norms crosses products}
+    set state(gram) $gram
+    set state(moment) $moment
+    set state(size) $size
+    set index 0
+    foreach row $gram {
+        set square [lindex $row $index]
+
+        # drop a zero column now, since it is dependent on any
+        if {$square > 0.0} {
+            lappend state(indices) $index
+            lappend state(norms) [expr {sqrt($square)}]
+            lappend state(crosses) {}
+        }
+        incr index
+    }
+}
+
+proc ::ervolt::numerics::gram_products {stateName} {
+    upvar $stateName state
+    set state(products) [lmap index $state(indices) cross $state(crosses) {
+        expr {[lindex $state(moment) $index] - [dot $cross $state(coefficients)]}
+    }]
+}
+
+# Whether a candidate depends on the columns chosen, judged on the new pivot
+# d of the factor of G. Put the rank test to d^2 = G_jj - w^T w against G_jj,
+# not to d against the norm, because d^2 carries a round-off of some eps G_jj:
+# a column then goes as dependent below sqrt(size eps) of its norm, where QR
+# resolves down to size eps. Keep the new row for gram_add, which takes the
+# position tested last.
+proc ::ervolt::numerics::gram_dependent {stateName position} {
+    upvar $stateName state
+    set index [lindex $state(indices) $position]
+    set diagonal [lindex $state(gram) $index $index]
+    set row [forward_substitute $state(factor) [lindex $state(crosses) $position]]
+    set square [expr {$diagonal - [dot $row $row]}]
+    if {$square <= [rank_tolerance $state(size) $diagonal]} {
+        return 1
+    }
+    set state(row) [linsert $row end [expr {sqrt($square)}]]
+    return 0
+}
+
+# Add a candidate to the factor: its row, the next entry of the solution of
+# b_S, and its entry of G in every candidate left.
+proc ::ervolt::numerics::gram_add {stateName position} {
+    upvar $stateName state
+    set index [lindex $state(indices) $position]
+    set row $state(row)
+    set known [dot [lrange $row 0 end-1] $state(solved)]
+    lappend state(solved) [expr {([lindex $state(moment) $index] - $known) / [lindex $row end]}]
+    lappend state(factor) $row
+    lappend state(chosen) $index
+    omp_drop state $position
+    set state(coefficients) [back_substitute $state(factor) $state(solved)]
+
+    # extend the crosses by the new column
+    set gram_row [lindex $state(gram) $index]
+    set state(crosses) [lmap candidate $state(indices) cross $state(crosses) {
+        linsert $cross end [lindex $gram_row $candidate]
+    }]
+}
+
+# Take one more column into a pass in Gram space: its step of the path
+# (the chosen column and the coefficients in order of choice), or nothing
+# where every candidate left is dependent. The criterion is that of omp_step.
+proc ::ervolt::numerics::gram_step {stateName} {
+    upvar $stateName state
+    gram_products state
+    set position [omp_pick state gram_dependent]
+    if {$position < 0} {
+        return ""
+    }
+    gram_add state $position
+    return [dict create index [lindex $state(chosen) end] coefficients $state(coefficients)]
 }
 
 # Folds
@@ -432,18 +575,16 @@ proc ::ervolt::numerics::fold_rows {points fold_of k} {
     return [list $held $training]
 }
 
-# The weighted sum of squared errors of the held rows with the first count
-# terms of a path.
-proc ::ervolt::numerics::held_error {columns target weights path count} {
-    set chosen [lmap step $path {dict get $step index}]
-    set last [expr {min($count, [llength $path]) - 1}]
-    set prediction [lrepeat [llength $target] 0.0]
-    foreach index [lrange $chosen 0 $last] coefficient [dict get [lindex $path $last] coefficients] {
-        set prediction [lmap p $prediction a [lindex $columns $index] {expr {$p + $coefficient * $a}}]
-    }
+# The weighted sum of squared errors of the held rows, each row holding the
+# entries of the chosen columns in order of choice.
+proc ::ervolt::numerics::held_error {rows target weights coefficients} {
     set sum 0.0
-    foreach p $prediction y $target weight $weights {
-        set sum [expr {$sum + $weight * ($y - $p) ** 2}]
+    foreach row $rows y $target weight $weights {
+        set prediction 0.0
+        foreach a $row coefficient $coefficients {
+            set prediction [expr {$prediction + $coefficient * $a}]
+        }
+        set sum [expr {$sum + $weight * ($y - $prediction) ** 2}]
     }
     return $sum
 }
@@ -484,45 +625,66 @@ proc ::ervolt::numerics::check_points {points rows} {
     return [llength $numbers]
 }
 
-# Start the pass of one fold on its training rows, in the array named, with
-# its held rows beside it.
-proc ::ervolt::numerics::fold_start {stateName fold columns target weights train held} {
+# The Gram matrix and moment of each fold's held rows, weighted, and of all
+# rows as their sum: {whole parts}.
+proc ::ervolt::numerics::fold_grams {columns target weights held} {
+    lassign [weighted $columns $target $weights] columns target
+    set parts [lmap rows $held {
+        gram [lmap column $columns {pick_rows $column $rows}] [pick_rows $target $rows]
+    }]
+
+    # sum the parts into the whole
+    lassign [lindex $parts 0] gram moment
+    foreach part [lrange $parts 1 end] {
+        lassign $part part_gram part_moment
+        set gram [sum_matrices $gram $part_gram]
+        set moment [sum_vectors $moment $part_moment]
+    }
+    return [list [list $gram $moment] $parts]
+}
+
+# Start the pass of one fold, in the array named, on the Gram matrix and
+# moment of its training rows, the whole's less its held rows' (part), with
+# the held rows beside it. Size is that of the rank test, as gram_start takes it.
+proc ::ervolt::numerics::fold_start {stateName fold whole part size columns target weights held} {
     upvar $stateName state
-    set what "cross-validation"
-    set trainColumns [lmap column $columns {pick_rows $column $train}]
-    set trainTarget [pick_rows $target $train]
-    set trainWeights [pick_rows $weights $train]
-    check_system $what $trainColumns $trainTarget $trainWeights
-    lassign [weighted $trainColumns $trainTarget $trainWeights] trainColumns trainTarget
-    omp_start state $trainColumns $trainTarget
+    lassign $whole gram moment
+    lassign $part held_gram held_moment
+    gram_start state [sum_matrices $gram $held_gram -1.0] [sum_vectors $moment $held_moment -1.0] $size
     set state(fold) $fold
     set state(path) {}
     set state(ended) 0
     set state(held_columns) [lmap column $columns {pick_rows $column $held}]
+    set state(held_rows) [lrepeat [llength $held] {}]
     set state(held_target) [pick_rows $target $held]
     set state(held_weights) [pick_rows $weights $held]
     set state(weight) [tcl::mathop::+ 0.0 {*}$state(held_weights)]
     if {$state(weight) == 0.0} {
-        error "ervolt: $what: fold $fold holds no weight"
+        error "ervolt: cross-validation: fold $fold holds no weight"
     }
 }
 
 # Score one fold at the next count: take one more column while any is
 # left, and give the weighted sum of squared errors of its held rows.
-proc ::ervolt::numerics::fold_advance {stateName count} {
+proc ::ervolt::numerics::fold_advance {stateName} {
     upvar $stateName state
     if {!$state(ended)} {
-        set step [omp_step state]
+        set step [gram_step state]
         if {$step eq ""} {
             set state(ended) 1
         } else {
             lappend state(path) $step
+
+            # extend the held rows by the new column
+            set column [lindex $state(held_columns) [dict get $step index]]
+            set state(held_rows) [lmap row $state(held_rows) value $column {linsert $row end $value}]
         }
     }
     if {![llength $state(path)]} {
         error "ervolt: cross-validation: the training rows of fold $state(fold) leave no independent column"
     }
-    return [held_error $state(held_columns) $state(held_target) $state(held_weights) $state(path) $count]
+    return [held_error $state(held_rows) $state(held_target) $state(held_weights) \
+        [dict get [lindex $state(path) end] coefficients]]
 }
 
 # Score k folds of the points over counts 1 to terms, all folds a count at a
@@ -548,9 +710,14 @@ proc ::ervolt::numerics::cross_validate {columns target weights k seed terms {po
     }
     set fold_of [folds [check_points $points $rows] $k $seed]
     lassign [fold_rows $points $fold_of $k] held training
+
+    # start each fold on the whole Gram matrix less its held rows'
+    lassign [fold_grams $columns $target $weights $held] whole parts
+    ::ervolt::util::progress "cross-validation: Gram matrices of $rows rows by [llength $columns] columns built in $k folds"
     set total_weight 0.0
     for {set fold 0} {$fold < $k} {incr fold} {
-        fold_start state$fold $fold $columns $target $weights [lindex $training $fold] [lindex $held $fold]
+        set size [expr {max([llength [lindex $training $fold]], [llength $columns])}]
+        fold_start state$fold $fold $whole [lindex $parts $fold] $size $columns $target $weights [lindex $held $fold]
         set total_weight [expr {$total_weight + [set state${fold}(weight)]}]
     }
 
@@ -560,7 +727,7 @@ proc ::ervolt::numerics::cross_validate {columns target weights k seed terms {po
     for {set count 1} {$count <= $terms} {incr count} {
         set total 0.0
         for {set fold 0} {$fold < $k} {incr fold} {
-            set sum [fold_advance state$fold $count]
+            set sum [fold_advance state$fold]
             lset errors $fold [linsert [lindex $errors $fold] end [expr {$sum / [set state${fold}(weight)]}]]
             set total [expr {$total + $sum}]
         }

@@ -288,7 +288,7 @@ The device fits use numerics written in plain Tcl in `tcl/ervolt/numerics.tcl`, 
 | `numerics::least_squares` | Householder QR with row weights. It fails on an empty system, on fewer rows than columns, and on a rank-deficient one, where a pivot is at most max(rows, columns) times the machine epsilon times its column's norm, and it names the dependent column. |
 | `fusion::solve`, `fusion::choose` | Bayesian model fusion with a nonzero-mean prior, by the normal equations and Cholesky factors, and the choice of η by k folds or by leave-one-out in closed form (see Fusion) |
 | `numerics::omp` | orthogonal matching pursuit. Each step takes the candidate with the largest correlation with the residual over its norm, and adds it to the QR factor by one more reflection, so a whole pass costs about one least-squares solve. A dependent column is never chosen. |
-| `numerics::folds`, `numerics::cross_validate` | k folds from a fixed seed (a Park-Miller generator driving a Fisher-Yates shuffle, cut into blocks as scikit-learn's KFold cuts them), one pass of matching pursuit per fold, the error curve over the number of terms, and the least count at its minimum. The rows of one bias point stay in one fold. |
+| `numerics::folds`, `numerics::cross_validate` | k folds from a fixed seed (a Park-Miller generator driving a Fisher-Yates shuffle, cut into blocks as scikit-learn's KFold cuts them), one pass of matching pursuit per fold, the error curve over the number of terms, and the least count at its minimum. The rows of one bias point stay in one fold. A fold's pass runs in Gram space (`numerics::gram_step`): the Gram matrix and moment of all rows are built once, each fold's are the whole less its held rows', and each step scores the candidates as `numerics::omp` does and grows a Cholesky factor of the chosen columns by one row. The held rows' error is taken on the rows themselves. The rank test is put to the square of the new pivot against the column's Gram diagonal, because that square carries the Gram's round-off, so on the R fit's 2,246 training rows a fold drops a column whose pivot is below 7e-7 of its norm, where QR drops it only below 5e-13. |
 | `surface::basis_row`, `surface::derivative_row` | products of Legendre polynomials in v and w (see Device fits), each scaled to [-1, 1] over the training grid, and their derivative in Vgs, so that gm/Id rows join the same least-squares system |
 
 The tests run each of them and numpy or scikit-learn (`tests/numerics_reference.py`, in `build/venv`) on the same data: small systems in `tests/cases/numerics_*.txt`, and a slice of the R nmos training sweep, `tests/cases/sweep_R_nmos_slice.sweep` (324 points, written by `tests/slice_sweep.tcl`). On the slice, with 77 terms and gm/Id rows, the Tcl coefficients agree with `numpy.linalg.lstsq` within 3e-12 of the largest, and matching pursuit and 5-fold cross-validation agree with scikit-learn in every chosen term and within 1e-14 in every coefficient and fold error. The tests hold these to 1e-8.
@@ -527,6 +527,8 @@ The R fit took 674 s in that `make devices` and 577 s in a `.ci/run` of the same
 | commit 24cbe3c | 1,404 | 206 s, 180 counts | 45 s, 130 terms | 32 s, 175 terms |
 
 The stop saves little because a pursuit's late steps are cheap. Each step updates every candidate that is left, so the last 37 of 187 steps cost 15 % of a pass (33.5 and 39.6 s for one fold of the earlier sweep at 150 and 187 counts), and the nmos curve of the extended sweep stops at 180. The new rows cost more than the stop saves: 11 % more rows in every pass, more terms chosen, and a least-squares fit on 175 terms where there were 152. On the earlier sweep the code of commit 24cbe3c chose 120 and 113 terms, with the old fit's coefficients bit for bit. On the extended sweep a run with no stop chose the same terms and coefficients as the stopped one, and the stopped curves are the first counts of the whole ones.
+
+The folds' pursuit now runs in Gram space (see Fitting numerics). On the same sweeps, `bin/ervolt fit R` under `taskset -c 6` took 254 s, against 841 s for the QR folds, with the same counts, the same order of choice in every fold and in the final pursuit, the same coefficients bit for bit, and curves within 1.3e-10 of each other (1.4e-9 over all 187 counts of `bin/ervolt cv-study`, 50 s against 261 s for nmos). Cross-validation of R nmos took 45 to 53 s against 324 s, of which some 15 s build the Gram matrices and 19 s score the held rows. The final pursuit on every row (47 to 63 s) and the least squares now cost the most. In a numpy replay of the folds on these sweeps, up to all 187 counts, the least pivot of a chosen column was 0.9 % of its norm, far above the Gram's limit of 7e-7, the two best scores of a step were never closer than 2e-5 of the larger, and the chosen columns' condition number reached 1.4e4, so 2e8 for their Gram matrix.
 
 The playback in ngspice gives the same figures to the digits printed. Its currents and gm/Id differ from the Tcl evaluation by at most 6.5e-6 (R pmos, Id at Vgs 0.01 V and Vds 0.15 V, about 1e-11 A, where that share is less than ngspice's absolute tolerance of 1e-16 A), against the bound of 1e-5. The subcircuits drew the same current into the node held high, forward and swapped, at all 24 swap biases.
 
