@@ -306,7 +306,7 @@ The device fits use numerics written in plain Tcl in `tcl/ervolt/numerics.tcl`, 
 | `numerics::folds`, `numerics::cross_validate` | k folds from a fixed seed (a Park-Miller generator driving a Fisher-Yates shuffle, cut into blocks as scikit-learn's KFold cuts them), one pass of matching pursuit per fold, the error curve over the number of terms, and the least count at its minimum. The rows of one bias point stay in one fold. A fold's pass runs in Gram space (`numerics::gram_step`): the Gram matrix and moment of all rows are built once, each fold's are the whole less its held rows', and each step scores the candidates as `numerics::omp` does and grows a Cholesky factor of the chosen columns by one row. The held rows' error is taken on the rows themselves. The rank test is put to the square of the new pivot against the column's Gram diagonal, because that square carries the Gram's round-off, so on the R fit's 2,246 training rows a fold drops a column whose pivot is below 7e-7 of its norm, where QR drops it only below 5e-13. |
 | `surface::basis_row`, `surface::derivative_row` | products of Legendre polynomials in v and w (see Device fits), each scaled to [-1, 1] over the training grid, and their derivative in Vgs, so that gm/Id rows join the same least-squares system |
 
-The tests run each of them and numpy or scikit-learn (`tests/numerics_reference.py`, in `build/venv`) on the same data: small systems in `tests/cases/numerics_*.txt`, and a slice of the R nmos training sweep, `tests/cases/sweep_R_nmos_slice.sweep` (324 points, written by `tests/slice_sweep.tcl`). On the slice, with 77 terms and gm/Id rows, the Tcl coefficients agree with `numpy.linalg.lstsq` within 3e-12 of the largest, and matching pursuit and 5-fold cross-validation agree with scikit-learn in every chosen term and within 1e-14 in every coefficient and fold error. The tests hold these to 1e-8.
+The tests run each of them and numpy or scikit-learn (`tests/numerics_reference.py`, in `build/venv`) on the same data: small systems in `tests/cases/numerics_*.txt`, and a slice of the R nmos training sweep, `tests/cases/sweep_R_nmos_slice.sweep` (360 points of the TT sweep, written by `tests/slice_sweep.tcl`). On the slice, with 77 terms and gm/Id rows, the Tcl coefficients agree with `numpy.linalg.lstsq` within 3e-12 of the largest, and matching pursuit and 5-fold cross-validation agree with scikit-learn in every chosen term and within 1e-14 in every coefficient and fold error. The tests hold these to 1e-8.
 
 `bin/ervolt bench numerics` times the Tcl solve and a 77-term pass against numpy and scikit-learn on the same 2,520 by 77 system. It is a benchmark, and nothing gates on it.
 
