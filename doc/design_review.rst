@@ -325,7 +325,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - C6
      - The fitted subcircuits' playback at ff0 failed its own 1e-5 agreement with the Tcl fit (R nmos, 1.3e-5 at Vgs 0.01 V, Vds 0.13 V), where the fit gives 3.5e-12 A. A dc sweep at abstol 1e-16 stops when its current changes by less than that, 4.6e-17 A short of the value that a lone operating point and the Tcl fit agree on to 3e-8. Tighter reltol and vntol changed nothing.
      - medium
-     - The playback and swap decks run at abstol 1e-18, with the sweeps' other tolerances. The worst disagreement over the nine fits is then 4.9e-6 (L nmos at tt25).
+     - The playback and swap decks run at abstol 1e-18, with the sweeps' other tolerances. The worst disagreement over the nine fits is then 5.6e-6 (SL nmos at tt25, gm/Id at Vgs 0.69 V and Vds 1 mV).
      - the playback of ``make`` and the nine device benches of ``signoff``, each of which fails past 1e-5.
    * - C7
      - The second sweep of Vgs in 1 mV steps, which gives the ±1, ±2 and ±5 mV differences, was three quarters of a sweep's time, though the differences need six gate voltages about each grid point.
@@ -335,7 +335,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - C8
      - The drain current of a sweep comes in whole steps of 2^-44 A (5.7e-14 A), and which step depends on the order of the analyses before it. Reordering the sweeps moved R nmos at ss100 by up to 9.6e-4 of 2.4e-10 A (Vgs 0.02 V, Vds 0.52 V). At 25 C the currents at Vgs = 0 are near 1e-11 A, where a step is 0.6 %.
      - low
-     - None. The step is 0.002 decades at 1e-11 A, a tenth of the log10 Id bound, and the fits pass with it.
+     - None. The step is 0.002 decades at 1e-11 A, a tenth of the log10 Id bound, and the fits pass with it. The shifted-gate sweeps (row C7) moved the TT steps too, and R pmos cross-validation chose 110 terms where it had chosen 100, as the QR folds of the earlier code do on the same sweeps.
      - the device gates, which score the fits against these currents.
    * - C9
      - A bench that bears on corners but never reads ``$SIGNOFF_HEADER`` could print the TT figures at every corner.

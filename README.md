@@ -290,6 +290,8 @@ The points used are a fixed subset drawn with a fixed seed (a Park-Miller shuffl
 
 Cross-validation chose η between 1e-8 and 1e-3 at every share, a weak prior. The R and L coefficients of the same terms differ by a median of 105 % of the R coefficient (SL: 142 %), because the threshold shift moves every low v degree, and the chapter itself prefers a weaker prior where the early and late coefficients differ that much. The figures of this table were made by short scripts that call `transfer::fuse` and `gates::score` on the sweeps of commit 40a41f5, with the training grid from 20 mV, which are not committed. The share was kept when the rows below 10 mV were added, and the fused fits meet every gate at it (see Figures). `make fusion-study` measures fusion against plain least squares at equal sample counts, which is a finding (see Figures).
 
+In SS and FF each flavour's fit takes the TT fit of the same flavour as its prior, with its terms and scaling, on the same share and draw of its own training points at its process's temperature. TT against SS or FF is an early-stage and a late-stage model of one circuit, the case that fusion was made for. Every SS and FF fit met the gates at three quarters of its points (see Figures), so no process needed a larger share.
+
 ### Symmetry
 
 `tests/fit.test` swaps drain and source in the fit at 50 biases of both devices and requires Id to turn sign with the same magnitude within 1e-12. It also runs nmos_rvt in ngspice at four biases with drain and source swapped, bulk at 0 V, and compares the current into the node held high with the fit of the committed slice of the R sweep. The transistor's gate and GIDL current leave through gate and bulk, so the current is read where it enters, at the node held high, in both orientations. `tests/playback.test` runs a subcircuit of three terms of its own in ngspice, forward and swapped, against currents worked by hand at biases where the scaled v and w are negative, and the playback's swap run does the same for every built fit (see Playback).
@@ -519,18 +521,41 @@ The old step of a 25th of the ramp, at most 2 ps, did not meet these bounds wher
 
 ### Device fits
 
-`reports/devices.md` was written by `bin/ervolt device-report` on 21 December 2026 from the fits and sweeps that `make devices` built with the code of commit 24cbe3c, which added the drain rows below 10 mV. The gates are scored on the extended held-out grid of 1,365 points a device, and the probe on its 495.
+`reports/devices.md` was written by `bin/ervolt device-report` on 21 December 2026 from the fits and sweeps that `make` built with the code of commit 0967539, which fits every process. The gates are scored on the held-out grid of 1,365 points a device and the probe on its 495, each in its own process at its kit temperature. Each figure is the worst over the n and p devices, with the device that gives it.
 
-| Flavour | Id error, worst (bias Vgs, Vds) | log10 Id error, worst | gm/Id error, worst | Probe gm/Id, worst | Fit time |
-|---|---|---|---|---|---|
-| R | 0.54 % (nmos, 0.33, 0.03 V) | 0.0043 (nmos, 0.01, 0.29 V) | 2.62 % (pmos, 0.69, 0.001 V) | 2.74 % (pmos, 0.693, 0.001 V) | 674 s |
-| L | 0.57 % (nmos, 0.27, 0.03 V) | 0.0032 (pmos, 0.17, 0.03 V) | 1.50 % (nmos, 0.69, 0.69 V) | 1.53 % (nmos, 0.693, 0.001 V) | 155 s |
-| SL | 0.52 % (nmos, 0.21, 0.03 V) | 0.0025 (pmos, 0.11, 0.03 V) | 1.64 % (nmos, 0.69, 0.69 V) | 0.90 % (pmos, 0.196, 0.005 V) | 150 s |
-| bound | 5 % | 0.02 | 5 % | 5 % | none |
+| Process | Flavour | Id error | log10 Id error | gm/Id error | Probe gm/Id | η (nmos, pmos) | Fit time |
+|---|---|---|---|---|---|---|---|
+| tt | R | 0.54 % (nmos) | 0.0043 (nmos) | 2.47 % (pmos) | 2.59 % (pmos) | none, the terms' pursuit | 227 s |
+| tt | L | 0.57 % (nmos) | 0.0031 (nmos) | 1.82 % (pmos) | 1.53 % (nmos) | 1e-6, 1e-8 | 62 s |
+| tt | SL | 0.52 % (nmos) | 0.0022 (nmos) | 1.64 % (nmos) | 0.87 % (nmos) | 1e-6, 1e-8 | 65 s |
+| ss | R | 0.33 % (nmos) | 0.0014 (nmos) | 1.66 % (nmos) | 1.49 % (nmos) | 1e-5, 1e-8 | 64 s |
+| ss | L | 0.59 % (nmos) | 0.0029 (nmos) | 1.30 % (nmos) | 0.98 % (nmos) | 1e-4, 1e-8 | 60 s |
+| ss | SL | 0.20 % (nmos) | 0.0009 (nmos) | 0.55 % (nmos) | 0.39 % (nmos) | 1e-8, 1e-8 | 58 s |
+| ff | R | 0.76 % (nmos) | 0.0166 (pmos) | 3.80 % (nmos) | 3.89 % (nmos) | 1e-8, 1e-7 | 70 s |
+| ff | L | 0.71 % (nmos) | 0.0063 (nmos) | 2.64 % (nmos) | 2.23 % (nmos) | 1e-3, 1e-8 | 59 s |
+| ff | SL | 0.65 % (nmos) | 0.0037 (nmos) | 2.23 % (nmos) | 1.31 % (nmos) | 1e-4, 1e-8 | 63 s |
+| bound | | 5 % | 0.02 | 5 % | 5 % | | |
+
+Cross-validation chose 130 terms for R nmos and 110 for R pmos in tt, and every lower v degree of each makes 175 and 148, the terms of every fit. Each fused fit used 1,053 of its 1,404 training points, the same draw in every process, and each met every gate at that share, so no process needed more. The closest figure to its bound is the log10 Id error of R pmos at ff0, 0.0166 decades at Vgs 0.01 V and Vds 0.57 V, where GIDL and the gate current are a large share of a current that 0 C makes small (on R nmos at ff0 they are 68.6 % of the drain current at Vgs = 0 and Vds = 0.70 V, against 38.2 % at tt25). The fit times are those of `make` on five cores while other jobs ran. The R fit took 817 s in the same build before its cross-validation moved to Gram space (see Fitting numerics), with the same terms. In `signoff run signoff/ervolt-devices.toml` the nine benches printed the same figures and passed all nine spec items.
+
+Against the fits of commit 06f685a, the tt sweeps' drain currents come in other whole steps of 2^-44 A below about 1e-10 A (see the design review, row C8), and the R pmos count moved from 100 to 110 terms with them. The QR folds of commit 22466fc chose the same 130 and 110 terms on these sweeps, with the same coefficients bit for bit and curves within 2.7e-10 of the Gram folds', in 699 s on one core against 227 s. Every figure of the n devices in tt is unchanged to the digits printed, and the p devices' moved with the R pmos terms (R pmos gm/Id from 2.62 % to 2.47 %, L pmos from 1.40 % to 1.82 %).
+
+τ per process, from `build/reports/scaling-findings.md` of the same build, in kΩ (V/mA), for the n device (falling outputs) and the p device (rising outputs). Every value of the fits is within 0.093 % of ngspice's own currents at the process's temperature (R nmos at ff0 and 0.70 V), against the bound of 1 %.
+
+| Flavour | Device | tt25 0.70 V | tt25 0.60 V | ss100 0.70 V | ss100 0.60 V | ff0 0.70 V | ff0 0.60 V |
+|---|---|---|---|---|---|---|---|
+| R | nmos | 20.67 | 25.77 | 27.62 | 34.31 | 15.80 | 19.66 |
+| R | pmos | 24.51 | 32.00 | 34.75 | 43.82 | 18.15 | 24.01 |
+| L | nmos | 17.28 | 19.74 | 22.86 | 26.18 | 13.33 | 15.20 |
+| L | pmos | 20.25 | 24.27 | 28.57 | 33.67 | 15.10 | 18.22 |
+| SL | nmos | 15.36 | 16.63 | 20.19 | 21.98 | 11.92 | 12.87 |
+| SL | pmos | 17.72 | 19.92 | 24.88 | 27.81 | 13.27 | 14.98 |
+
+The committed `reports/scaling-findings.md` is the full set's report of an earlier run, with the TT τ alone. τ depends on the fits and not on the cell set, so the table above is the same for both sets.
 
 Before the rows below 10 mV were added, the fits of commit 9eee538 met the gates on the held-out grid of that time, and on the extended grid they give a worst gm/Id of 4.48 % (R pmos, Vgs 0.69 V, Vds 1 mV). The probe found them past the bound on L nmos alone, 6.00 % at Vgs 0.693 V and Vds 1 mV with 3 of 495 points past 5 %, and 4.12 % on R pmos at Vds 5 mV. Those figures are the old fits scored on the new sweeps by `gates::score`, in a short script that is not committed.
 
-Cross-validation chose 130 terms for R nmos and 100 for R pmos (120 and 113 before the new rows), and every lower v degree of each makes 175 and 143, on which all three flavours are fitted. L and SL were fused on 1,053 of their 1,404 training points, with η of 1e-6 (L nmos), 1e-7 (L pmos), 1e-6 (SL nmos) and 1e-5 (SL pmos). The fit times are those of one process each on this machine's 8 cores while other jobs ran. The R fit is nearly all matching pursuit over six passes (five folds and the final fit) of 187 candidates, and a fusion fit is nearly all two Gram matrices' worth of products (one of every row and one of each fold's held rows) and 56 Cholesky factors (eleven values of η in each of five folds, and the final fit). `bin/ervolt fit L` took 56 s in that form, against 138 s with the code of commit 06f685a, which formed each fold's normal equations from its training rows; the two ran side by side on one core each while other jobs held the other cores, and gave the same η, terms and coefficients to the bit, with cross-validation errors within 3e-9 of each other. At the held-out point where GIDL and gate current are the largest share of the nmos_rvt drain current (29.3 % at Vgs 0.01 V, Vds 0.69 V), the fitted current holds 29.1 % that is not channel current.
+At commit 24cbe3c, with the second sweep of Vgs in 1 mV steps, cross-validation chose 130 terms for R nmos and 100 for R pmos (120 and 113 before the new rows), and every lower v degree of each made 175 and 143. L and SL were fused on 1,053 of their 1,404 training points, with η of 1e-6 (L nmos), 1e-7 (L pmos), 1e-6 (SL nmos) and 1e-5 (SL pmos). The R fit is nearly all matching pursuit over six passes (five folds and the final fit) of 187 candidates, and a fusion fit is nearly all two Gram matrices' worth of products (one of every row and one of each fold's held rows) and 56 Cholesky factors (eleven values of η in each of five folds, and the final fit). `bin/ervolt fit L` took 56 s in that form, against 138 s with the code of commit 06f685a, which formed each fold's normal equations from its training rows; the two ran side by side on one core each while other jobs held the other cores, and gave the same η, terms and coefficients to the bit, with cross-validation errors within 3e-9 of each other. At the held-out point where GIDL and gate current are the largest share of the nmos_rvt drain current (29.3 % at Vgs 0.01 V, Vds 0.69 V), the fitted current holds 29.1 % that is not channel current.
 
 `reports/cv-study.md` was written by `make cv-study` from the same sweeps. It scored each device's pursuit at every count up to 187, in 247 to 262 CPU s a device. The longest run of counts from one new least error to the next was 45, on L nmos, whose error fell from 4.1e-5 at 90 terms to 1.1e-5 at 144. The other waits were 9 to 33. A patience of 50 therefore chooses the least count of every one of the six curves, and the R fit stops at 180 and 150 counts. On the curves of the earlier R fit (`tests/cases/cv_curves_R_1260.tcl`, whose longest wait is 29) it chooses 120 and 113 terms, the counts of the whole curves.
 
@@ -546,20 +571,18 @@ The stop saves little because a pursuit's late steps are cheap. Each step update
 
 The folds' pursuit now runs in Gram space (see Fitting numerics). On the same sweeps, `bin/ervolt fit R` under `taskset -c 6` took 254 s, against 841 s for the QR folds, with the same counts, the same order of choice in every fold and in the final pursuit, the same coefficients bit for bit, and curves within 1.3e-10 of each other (1.4e-9 over all 187 counts of `bin/ervolt cv-study`, 50 s against 261 s for nmos). Cross-validation of R nmos took 45 to 53 s against 324 s, of which some 15 s build the Gram matrices and 19 s score the held rows. The final pursuit on every row (47 to 63 s) and the least squares now cost the most. In a numpy replay of the folds on these sweeps, up to all 187 counts, the least pivot of a chosen column was 0.9 % of its norm, far above the Gram's limit of 7e-7, the two best scores of a step were never closer than 2e-5 of the larger, and the chosen columns' condition number reached 1.4e4, so 2e8 for their Gram matrix.
 
-The playback in ngspice gives the same figures to the digits printed. Its currents and gm/Id differ from the Tcl evaluation by at most 6.5e-6 (R pmos, Id at Vgs 0.01 V and Vds 0.15 V, about 1e-11 A, where that share is less than ngspice's absolute tolerance of 1e-16 A), against the bound of 1e-5. The subcircuits drew the same current into the node held high, forward and swapped, at all 24 swap biases.
+The playback in ngspice gives the same figures to the digits printed in every process. Its currents and gm/Id differ from the Tcl evaluation by at most 5.6e-6 (SL nmos at tt25, gm/Id at Vgs 0.69 V and Vds 1 mV), against the bound of 1e-5. The subcircuits drew the same current into the node held high, forward and swapped, at all 72 swap biases.
 
 Before fusion (commit de1faa6), L and SL were fitted by least squares on every training point, and R on the terms that cross-validation chose alone. `.ci/run` then gave R 0.847 %, 0.00432 and 2.395 %, L 0.640 %, 0.00400 and 2.183 %, and SL 0.506 %, 0.00286 and 1.363 %.
 
-`reports/fusion-vs-ls.md` was written by `make fusion-study` from the fits of commit 40a41f5, on the training grid from 20 mV, and was not run again on the extended grids. Fusion and least squares were fitted on the same nested subsets (1,260, 945, 630, 315 and twice the term count for both, and 160, 80 and 40 for fusion alone) and scored on the whole held-out sweep. The least counts that meet every bound:
+`reports/fusion-vs-ls.md` was written by `make fusion-study` on 21 December 2026 from the fits of commit 0967539, in 16 min 41 s on five cores (75 CPU minutes). Every fused device was fitted by fusion and by least squares on the same nested subsets of its training points (halving shares from all 1,404 points down to 44, with the fits' own 1,053 among them, and twice the term count, where least squares starts), on its prior's terms, and scored on the whole held-out sweep of its own process. The least counts that meet every bound:
 
-| Device | Fusion | Least squares | Ratio |
-|---|---|---|---|
-| L nmos | 945 | 630 | 0.7 |
-| L pmos | 630 | 1,260 | 2.0 |
-| SL nmos | 945 | 945 | 1.0 |
-| SL pmos | 630 | 945 | 1.5 |
+| Prior | Devices | Fusion saves points | Equal | Least squares needs fewer | Largest saving |
+|---|---|---|---|---|---|
+| R in tt, for L and SL in tt | 4 | 1 (L pmos, 351 against 702) | 3 | 0 | 2.0 times |
+| the same flavour in tt, for every flavour in ss and ff | 12 | 8 | 3 | 1 (L pmos at ss100, 702 against 351) | 4.0 times (SL nmos at ss100, L and SL nmos at ff0: 176 against 702) |
 
-Fusion saved half or a third of the points on the p devices, and nothing on the n devices. No fit of 315 points or fewer met the gm/Id bound by either method: every such fit missed at the held-out corner Vgs = 0.69 V, Vds = 0.01 V. On L nmos at 630 points, fusion missed (14.5 %) where least squares met (2.70 %), because the floored prior holds coefficients that are near zero in R close to zero even at η = 1e-7. The study took about 25 CPU minutes, and CI does not run it.
+TT as a prior saved points on 8 of the 12 SS and FF devices, where R as a prior for L and SL saved them on one of four: the process corners of one flavour differ less than the flavours of one process. Fusion met every bound on every device at 702 points or fewer, half the fits' share of three quarters, and 7 of the 12 SS and FF devices at 351 or fewer. The share was not lowered, because a least count among so few tried is an upper bound and the fits' margins at 702 points are smaller (tt L nmos: gm/Id 4.97 % against 5 %). CI does not run the study.
 
 ### Findings against the shipped tables
 
@@ -576,18 +599,18 @@ The flavour order compared 37,632 pairs of entries of the 8 cells. In 2,399 the 
 
 ### Device sweeps and numerics
 
-`reports/devices-sweeps.md` was written by `bin/ervolt sweep-report` on 21 December 2026 from the sweeps that `make devices` ran with the code of commit 24cbe3c, which swept the three flavours at once in 33 to 47 s each on this machine. The figures below come from that report.
+`reports/devices-sweeps.md` was written by `bin/ervolt sweep-report` on 21 December 2026 from the sweeps that `make` ran with the code of commit 0967539, which swept the nine flavours and processes in 17 to 30 s each, on five cores while other jobs ran. With the second sweep of Vgs in 1 mV steps (commit 24cbe3c), the three TT flavours had taken 33 to 47 s each. The figures below are the TT devices of that report.
 
 | Flavour | Device | Ion (uA, one fin) | GIDL share at Vgs = 0 V | RMS noise of gm_ac / gm_d1 / gm_d5 |
 |---|---|---|---|---|
-| R | nmos | 35.87 | 36.4 % (Vds = 0.70 V) | 0.086 % / 2.528 % / 0.406 % |
-| R | pmos | 31.86 | 0 | 0.067 % / 1.023 % / 0.302 % |
-| L | nmos | 43.34 | 3.9 % (Vds = 0.70 V) | 0.023 % / 0.142 % / 0.034 % |
-| L | pmos | 38.92 | 0 | 0.018 % / 0.091 % / 0.033 % |
-| SL | nmos | 49.12 | 0.4 % (Vds = 0.70 V) | 0.021 % / 0.026 % / 0.021 % |
-| SL | pmos | 44.75 | 0 | 0.016 % / 0.021 % / 0.016 % |
+| R | nmos | 35.87 | 36.4 % (Vds = 0.70 V) | 0.084 % / 2.218 % / 0.409 % |
+| R | pmos | 31.86 | 0 | 0.067 % / 1.068 % / 0.198 % |
+| L | nmos | 43.34 | 3.9 % (Vds = 0.70 V) | 0.022 % / 0.143 % / 0.035 % |
+| L | pmos | 38.92 | 0 | 0.018 % / 0.109 % / 0.030 % |
+| SL | nmos | 49.12 | 0.4 % (Vds = 0.70 V) | 0.021 % / 0.028 % / 0.021 % |
+| SL | pmos | 44.75 | 0 | 0.016 % / 0.020 % / 0.016 % |
 
-The AC reference was chosen: its RMS noise is at most 0.086 % (limit 1 %), and in strong inversion it agrees with every difference within 0.0147 % (limit 0.1 %). The ±1 mV difference is the noisiest where GIDL is large. On nmos_rvt at Vgs = 0.01 V it gives 36.2 /V at Vds = 0.53 V and 21.0 /V at 0.55 V, where the AC reference gives 30.7 and 30.1 /V.
+At ss100 the on-currents are 24 to 29 % below TT's and at ff0 30 to 36 % above them. At ff0 GIDL is 66.4 % of the R nmos drain current at Vgs = 0 V and Vds = 0.70 V (36.4 % at tt25, 3.1 % at ss100). The AC reference was chosen over the devices of every process: its RMS noise is at most 0.230 % (R pmos at ff0, limit 1 %), and in strong inversion it agrees with every difference within 0.0130 % (limit 0.1 %). The ±1 mV difference is the noisiest where GIDL is large (R nmos at tt25, 2.218 % against 0.084 % for the AC reference).
 
 `bin/ervolt bench numerics` at commit bccad0c, on the 2,520 by 77 system:
 
