@@ -31,7 +31,7 @@ Ion is the drain current at Vgs = Vds = 0.700 V. The shares are the largest, ove
 
 ## gm references
 
-Every held-out point carries four references for the transconductance of the drain terminal current: a low-frequency AC analysis (gm_ac, the real part of the drain current at 1 Hz per volt of gate) and central differences over +-1, +-2 and +-5 mV (gm_d1, gm_d2, gm_d5) from a 1 mV sweep of Vgs. gm_ids is the model's own gm of its channel current over ids, which is not the terminal current and is listed only to compare the noise.
+Every held-out point carries four references for the transconductance of the drain terminal current: a low-frequency AC analysis (gm_ac, the real part of the drain current at 1 Hz per volt of gate) and central differences over +-1, +-2 and +-5 mV (gm_d1, gm_d2, gm_d5) from the same sweeps with the gate grid shifted by those voltages. gm_ids is the model's own gm of its channel current over ids, which is not the terminal current and is listed only to compare the noise.
 
 The noise of a reference is its scatter in gm/Id about a cubic through its four neighbours along Vds (two either side), as an RMS over every held-out point that has those neighbours. The worst scatter is listed with its bias. Part of that scatter is true curvature, where GIDL sets in at the lowest Vgs. Strong inversion is Vgs at least 0.2 V past the model's threshold, where the worst disagreement with the other differences is listed.
 
