@@ -486,7 +486,7 @@ The full set's time per corner, each corner built alone on this machine:
 | tt0p65 | 8 min 48 s (528 s) | 50 min 14 s (3,014 s) | 6, while CI ran on the other 2 |
 | tt0p60 | 10 min 56 s (656 s) | 62 min 2 s (3,722 s) | 6, while CI ran on the other 2 |
 
-`.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 39 min 2 s (2,342 s) at commit 9c61d8b, the grid study's landing, with the sample at the three direct corners (tests 2 min 36 s, `make` 31 min 40 s, `signoff` 4 min 17 s), while another run held two other cores. The supply scaling landing adds the two interpolated corners to `signoff` and the scaling report to `make`; its run's time is given in that landing's closing note. It took 36 min 28 s (2,188 s) at commit 17f6b07, with the sample at the three direct corners, the device sweeps, fits and playback, the three device benches, and the findings (bound 45 minutes). Of that, the tests took 2 min 32 s, `make` 29 min 0 s and `signoff` 4 min 20 s. In that run the R fit, about 6 minutes on one core, ran alone after the cell jobs. Listing the devices first in `make`'s default goal did not move it (commit 97147b9, 35 min 36 s, and again at commit 06ed2d4), because make dispatches the cell jobs before it comes back to the fits. At commit ffb053e, where `make` ran the device chain in a make of its own beside the direct corners' jobs, with the devices fitted on the extended grids, `.ci/run` ended green in 53 min 30 s (3,209 s), past the 45 minutes. The tests took 4 min 49 s, `make` 37 min 58 s and `signoff` 10 min 23 s (95.7 CPU minutes in all). The R fit started 5 minutes into `make` and, sharing the cores with the cell jobs, ended at 28 minutes (1,360 s). `make` was 4 minutes shorter than in the run with one make and the playback's slow operating points (commit b12ede0, 42 minutes), which is about what the playback's repair saves, so the separate make was taken out again. The figure stands on the pending list as `build:ci:time`. At one corner it took 21 min 54 s (1,314 s) at commit 1e02f13, and 9 min 0 s (540 s) at commit ae7f206, before the device fits. Every cell of the sample stays in it.
+`.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 39 min 2 s (2,342 s) at commit 9c61d8b, the grid study's landing, with the sample at the three direct corners (tests 2 min 36 s, `make` 31 min 40 s, `signoff` 4 min 17 s), while another run held two other cores. The supply scaling landing adds the two interpolated corners to `signoff` and the scaling report to `make`; its run's time is given in that landing's closing note. It took 36 min 28 s (2,188 s) at commit 17f6b07, with the sample at the three direct corners, the device sweeps, fits and playback, the three device benches, and the findings (bound 45 minutes). Of that, the tests took 2 min 32 s, `make` 29 min 0 s and `signoff` 4 min 20 s. In that run the R fit, about 6 minutes on one core, ran alone after the cell jobs. Listing the devices first in `make`'s default goal did not move it (commit 97147b9, 35 min 36 s, and again at commit 06ed2d4), because make dispatches the cell jobs before it comes back to the fits. At commit ffb053e, where `make` ran the device chain in a make of its own beside the direct corners' jobs, with the devices fitted on the extended grids, `.ci/run` ended green in 53 min 30 s (3,209 s), past the 45 minutes. The tests took 4 min 49 s, `make` 37 min 58 s and `signoff` 10 min 23 s (95.7 CPU minutes in all). The R fit started 5 minutes into `make` and, sharing the cores with the cell jobs, ended at 28 minutes (1,360 s). `make` was 4 minutes shorter than in the run with one make and the playback's slow operating points (commit b12ede0, 42 minutes), which is about what the playback's repair saves, so the separate make was taken out again. The device benches then moved to their own configuration, once a process, and the playback, the sweeps and both kinds of fit were made cheaper (see the design review, rows C7 and C10, and Fitting numerics). At commit b3a45d5, with the SS and FF sweeps, fits and playbacks added and both configurations signed off, `.ci/run` ended green in 37 min 2 s (2,222 s, 63.4 CPU minutes): the tests 3 min 27 s, `make` 29 min 22 s, `signoff run signoff/ervolt.toml` 2 min 5 s and `signoff run signoff/ervolt-devices.toml` 1 min 52 s. Five other cores ran the fusion study during its first 17 minutes. At one corner it took 21 min 54 s (1,314 s) at commit 1e02f13, and 9 min 0 s (540 s) at commit ae7f206, before the device fits. Every cell of the sample stays in it.
 
 The extra transients are nearly all step refinements, where an output edge had fewer than 40 steps at the deck's step and ran again at a shorter one. Only FAx1 R doubled any window: 106, 38 and 36 of its 1,764 edges at 0.70, 0.65 and 0.60 V, each once, at the two largest loads. Its SN output rises through three p devices in series in the state where A, B and CI are all low, 1,188 ps from 10 to 90 % into 46.08 fF at 0.70 V (1,345 ps at 0.65 V), where the settling estimate of the first window allows for about half that. The estimate was left as it is, because a longer one lengthens the step of every edge with it, and would add step refinements in every fast cell to save a second transient on 2 to 6 % of one cell's edges.
 
