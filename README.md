@@ -257,7 +257,7 @@ Id and gm/Id are always scored against the drain terminal current, never against
 
 Neither OpenSTA nor Yosys reads a device fit, so each is played back in ngspice against the transistor. `make devices` writes each flavour's fit in each process as two subcircuits, `ervolt_FLAVOUR_nmos` and `ervolt_FLAVOUR_pmos` with ports d, g, s and b, in `build/devices/PROCESS/FLAVOUR/fit.sp`, which says that it is generated and by what. A behavioural current source carries the fitted drain current from d to s, in v and w of the terminal voltages over b, so drain and source are interchangeable. Internal nodes hold w and the scaled v and w, and P is written in Horner form with explicit products, because ngspice 45 takes the magnitude of a negative base in `**` and `pow()` (-0.5**3 gives +0.125). The fit is of the drain terminal current, which holds the GIDL and gate current that leave the transistor through bulk and gate, while the subcircuit carries all of it from d to s. So the subcircuit models the drain current with source and bulk at one potential.
 
-`bin/ervolt playback FLAVOUR PROCESS` runs the kit's transistors and the fitted subcircuits over the held-out grid in two ngspice sessions with the same deck form, one for each kind of device. In one session every operating point of a transistor also evaluated both subcircuits' polynomials, which made the transistors' AC loops about ten times slower, and the R playback took 66 s against 24 s in two, with the same figures to eleven digits. Its deck includes a header with the process's cards and temperature, written as `signoff` writes its own (`build/devices/PROCESS/FLAVOUR/header.spice`). It runs with the sweeps' tolerances but an abstol of 1e-18 A: at 0 C the fitted current falls to 3.5e-12 A, where a dc sweep at 1e-16 A stopped 1.3e-5 short of the value that a lone operating point and the Tcl fit agree on to 3e-8. The session holds a dc sweep of each device, and one AC analysis per point and device, the other devices' sources at 0 V. With all four devices biased at once, the operating point at Vds = 1 mV failed gmin and source stepping and fell back to a transient op, and the R playback took 220 s against 68 s with a loop per device. The gate figures are taken from ngspice's currents and transconductances of the subcircuits against the transistors'. The Tcl evaluation of the same fit must agree with ngspice within 1e-5 of each current and gm/Id at every point, or the run fails. A second, short run places each subcircuit and each transistor forward and swapped at four biases, bulk at 0 V, and reads the current into the node held high, which must be the same for the subcircuit in both orientations. A fit evaluated far outside its training range extrapolates its polynomial, and nothing clamps it.
+`bin/ervolt playback FLAVOUR PROCESS` runs the kit's transistors and the fitted subcircuits over the held-out grid in two ngspice sessions with the same deck form, one for each kind of device. In one session every operating point of a transistor also evaluated both subcircuits' polynomials, which made the transistors' AC loops about ten times slower, and the R playback took 66 s against 24 s in two, with the same figures to eleven digits. Its deck includes a header with the process's cards and temperature, written as `signoff` writes its own (`build/devices/PROCESS/FLAVOUR/header.spice`). It runs with the sweeps' tolerances but an abstol of 1e-18 A: at 0 C the fitted current falls to 3.5e-12 A, where a dc sweep at 1e-16 A stopped 1.3e-5 short of the value that a lone operating point and the Tcl fit agree on to 3e-8. Each session holds a dc sweep of each of its two devices, and one AC analysis per point and device, the other device's sources at 0 V. With all four devices in one session and biased at once, the operating point at Vds = 1 mV failed gmin and source stepping and fell back to a transient op, and the R playback took 220 s against 68 s with a loop per device. The gate figures are taken from ngspice's currents and transconductances of the subcircuits against the transistors'. The Tcl evaluation of the same fit must agree with ngspice within 1e-5 of each current and gm/Id at every point, or the run fails. A second, short run places each subcircuit and each transistor forward and swapped at four biases, bulk at 0 V, and reads the current into the node held high, which must be the same for the subcircuit in both orientations. A fit evaluated far outside its training range extrapolates its polynomial, and nothing clamps it.
 
 
 The plan's basis, degree 10 in u = Vg - (Vd + Vs)/2 and 6 in w (77 terms), missed the bounds on the R sweep with every term. The table gives the forms tried, each fitted on the training sweeps and scored on the held-out sweeps of the run in Figures. The first rows fit every term of the basis by least squares, to find the basis, and the last rows choose the R terms by matching pursuit and cross-validation as `make` does.
@@ -486,7 +486,7 @@ The full set's time per corner, each corner built alone on this machine:
 | tt0p65 | 8 min 48 s (528 s) | 50 min 14 s (3,014 s) | 6, while CI ran on the other 2 |
 | tt0p60 | 10 min 56 s (656 s) | 62 min 2 s (3,722 s) | 6, while CI ran on the other 2 |
 
-`.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 39 min 2 s (2,342 s) at commit 9c61d8b, the grid study's landing, with the sample at the three direct corners (tests 2 min 36 s, `make` 31 min 40 s, `signoff` 4 min 17 s), while another run held two other cores. The supply scaling landing adds the two interpolated corners to `signoff` and the scaling report to `make`; its run's time is given in that landing's closing note. It took 36 min 28 s (2,188 s) at commit 17f6b07, with the sample at the three direct corners, the device sweeps, fits and playback, the three device benches, and the findings (bound 45 minutes). Of that, the tests took 2 min 32 s, `make` 29 min 0 s and `signoff` 4 min 20 s. In that run the R fit, about 6 minutes on one core, ran alone after the cell jobs. Listing the devices first in `make`'s default goal did not move it (commit 97147b9, 35 min 36 s, and again at commit 06ed2d4), because make dispatches the cell jobs before it comes back to the fits. At commit ffb053e, where `make` ran the device chain in a make of its own beside the direct corners' jobs, with the devices fitted on the extended grids, `.ci/run` ended green in 53 min 30 s (3,209 s), past the 45 minutes. The tests took 4 min 49 s, `make` 37 min 58 s and `signoff` 10 min 23 s (95.7 CPU minutes in all). The R fit started 5 minutes into `make` and, sharing the cores with the cell jobs, ended at 28 minutes (1,360 s). `make` was 4 minutes shorter than in the run with one make and the playback's slow operating points (commit b12ede0, 42 minutes), which is about what the playback's repair saves, so the separate make was taken out again. The device benches then moved to their own configuration, once a process, and the playback, the sweeps and both kinds of fit were made cheaper (see the design review, rows C7 and C10, and Fitting numerics). At commit b3a45d5, with the SS and FF sweeps, fits and playbacks added and both configurations signed off, `.ci/run` ended green in 37 min 2 s (2,222 s, 63.4 CPU minutes): the tests 3 min 27 s, `make` 29 min 22 s, `signoff run signoff/ervolt.toml` 2 min 5 s and `signoff run signoff/ervolt-devices.toml` 1 min 52 s. Five other cores ran the fusion study during its first 17 minutes. At one corner it took 21 min 54 s (1,314 s) at commit 1e02f13, and 9 min 0 s (540 s) at commit ae7f206, before the device fits. Every cell of the sample stays in it.
+`.ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 39 min 2 s (2,342 s) at commit 9c61d8b, the grid study's landing, with the sample at the three direct corners (tests 2 min 36 s, `make` 31 min 40 s, `signoff` 4 min 17 s), while another run held two other cores. The supply scaling landing adds the two interpolated corners to `signoff` and the scaling report to `make`; its run's time is given in that landing's closing note. It took 36 min 28 s (2,188 s) at commit 17f6b07, with the sample at the three direct corners, the device sweeps, fits and playback, the three device benches, and the findings (bound 45 minutes). Of that, the tests took 2 min 32 s, `make` 29 min 0 s and `signoff` 4 min 20 s. In that run the R fit, about 6 minutes on one core, ran alone after the cell jobs. Listing the devices first in `make`'s default goal did not move it (commit 97147b9, 35 min 36 s, and again at commit 06ed2d4), because make dispatches the cell jobs before it comes back to the fits. At commit ffb053e, where `make` ran the device chain in a make of its own beside the direct corners' jobs, with the devices fitted on the extended grids, `.ci/run` ended green in 53 min 30 s (3,209 s), past the 45 minutes. The tests took 4 min 49 s, `make` 37 min 58 s and `signoff` 10 min 23 s (95.7 CPU minutes in all). The R fit started 5 minutes into `make` and, sharing the cores with the cell jobs, ended at 28 minutes (1,360 s). `make` was 4 minutes shorter than in the run with one make and the playback's slow operating points (commit b12ede0, 42 minutes), which is about what the playback's repair saves, so the separate make was taken out again. The device benches then moved to their own configuration, once a process, and the playback, the sweeps and both kinds of fit were made cheaper (see the design review, rows C7 and C10, and Fitting numerics). At commit b3a45d5, with the SS and FF sweeps, fits and playbacks added and both configurations signed off, `.ci/run` ended green in 37 min 2 s (2,222 s, 63.4 CPU minutes): the tests 3 min 27 s, `make` 29 min 22 s, `signoff run signoff/ervolt.toml` 2 min 5 s and `signoff run signoff/ervolt-devices.toml` 1 min 52 s. Five other cores ran the fusion study during its first 17 minutes. At commit ea70892, with the machine otherwise idle, it ended green in 37 min 55 s (2,275 s, 64.9 CPU minutes): the tests 4 min 4 s, `make` 30 min 8 s, the TT configuration 1 min 57 s and the device configuration 1 min 33 s. At one corner it took 21 min 54 s (1,314 s) at commit 1e02f13, and 9 min 0 s (540 s) at commit ae7f206, before the device fits. Every cell of the sample stays in it.
 
 The extra transients are nearly all step refinements, where an output edge had fewer than 40 steps at the deck's step and ran again at a shorter one. Only FAx1 R doubled any window: 106, 38 and 36 of its 1,764 edges at 0.70, 0.65 and 0.60 V, each once, at the two largest loads. Its SN output rises through three p devices in series in the state where A, B and CI are all low, 1,188 ps from 10 to 90 % into 46.08 fF at 0.70 V (1,345 ps at 0.65 V), where the settling estimate of the first window allows for about half that. The estimate was left as it is, because a longer one lengthens the step of every edge with it, and would add step refinements in every fast cell to save a second transient on 2 to 6 % of one cell's edges.
 
