@@ -78,7 +78,7 @@ proc ::ervolt::playback::header_text {process} {
 }
 
 # The single-fin devices of one kind, source and bulk grounded.
-proc ::ervolt::playback::devices {flavour process kind} {
+proc ::ervolt::playback::devices {flavour kind} {
     set lines {}
     foreach polarity $::ervolt::device_model::polarities {
         lassign [sources $polarity $kind] gate drain
@@ -104,7 +104,7 @@ proc ::ervolt::playback::deck {flavour process header kind} {
         FLAVOUR "$flavour, process $process, [expr {$kind eq "kit" ? "the kit's transistors" : "the fitted subcircuits"}]" \
         HEADER $header \
         FITS [::ervolt::device_spice::path $process $flavour] \
-        DEVICES [devices $flavour $process $kind] \
+        DEVICES [devices $flavour $kind] \
         CONTROL [control $kind]]]
 }
 
