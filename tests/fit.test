@@ -371,6 +371,14 @@ test fit-4.1c {the temperature is compared as a number, and one that is no numbe
         [catch {::ervolt::device_model::read $path R tt hot} message] [regsub -all {/\S+/} $message {}]
 } -result {1 1 {ervolt: the temperature 'hot' asked of written.tcl is not a number}}
 
+test fit-4.1d {a temperature within 1e-9 C of the fit's is the same, and one just past it is not} -body {
+    set path [file join $::fit_test::folder written.tcl]
+    ::ervolt::device_model::write $path [::fit_test::small_model] test
+    lmap temp {25.0000000005 24.9999999995 25.000000002 24.999999998} {
+        catch {::ervolt::device_model::read $path R tt $temp}
+    }
+} -result {0 0 1 1}
+
 test fit-4.2 {a missing model file fails} -body {
     ::ervolt::device_model::read [file join $::fit_test::folder none.tcl] R tt 25
 } -returnCodes error -match glob -result {ervolt: no fitted device model at */none.tcl; make writes it}
