@@ -80,11 +80,7 @@ proc ::ervolt::fragment::energy_tables {plan arc spec results leakage} {
 }
 
 # Input charge of one side state at the first grid point, by input edge:
-# the charge drawn until the cell's output crosses its delay threshold. A
-# receiver draws the rest, the Miller charge of its output's swing, after its
-# driver's delay is over: a NAND2xp5 L driving its two receivers at 0.70 V
-# reached 50 % in 10.66 ps, as into 0.84 fF, where the full charges of their
-# pins add to 1.173 fF and give 12.40 ps.
+# the charge drawn until the cell's output crosses its delay threshold.
 proc ::ervolt::fragment::input_charges {spec results} {
     set positive [expr {![dict get $spec output_start]}]
     set charges {}

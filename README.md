@@ -93,7 +93,7 @@ Each job depends on its own spec file, on the prepared netlist and on the source
 4. **Decks.** One ngspice session runs one edge of the active input for one arc and side state over the whole grid (`templates/arc.sp`), so a side state takes two sessions, one with the input rising and one with it falling. Every point's transient starts from the DC operating point of the input state before its edge, so no edge inherits the charge that another edge left on internal nodes. The side inputs are tied to the rails, the active input is a straight ramp whose 10 to 90 % time is the index slew, and the output carries the index load. A second output (FAx1) carries the same load as the timed output at every grid point, because that is how the decks of `signoff`'s arcs check load it. That check also runs the other output at 0 and at 0.72 fF and accepts the range between. The SN delay of FAx1 depends strongly on the load on CON (CI to SN of FAx1 SL at 40 ps and 2.88 fF: 54.4 ps with CON loaded, 33.2 ps with CON open), which NLDM cannot express, so these tables are the pessimistic end. The window of an edge starts from the settling time of a weak cell, 100 ps plus 40 ps/fF, taken at the load's share of the largest load of the cell's own index, because the kit sizes that index to the cell's drive (BUFx8 runs to 368.64 fF).
 5. **Time step.** The largest step of a transient follows its output edge. The edge's 10 to 90 % time is first taken as a tenth of the larger of the settling estimate and the ramp, and the step is a 50th of that. An edge that ends with fewer than 40 steps on its output transition is run again at a 50th of the transition it measured, at most twice. The ramp is drawn with eight corners inside it, and ngspice restarts with a short step at each corner, so the input stays resolved however long the largest step is. The decks set `chgtol=1e-17`, because ngspice's default charge tolerance of 1e-14 C is more than a cell's internal node holds, so its truncation-error control never shortened a step. At 1e-17 C it does, where an internal stage switches inside a long output edge (XNOR2xp5 R, A to rising Y with B high at 5 ps and 23.04 fF: delay 0.162 ps from the fine step at the default, 0.047 ps at 1e-17 C). A fast ramp into a large load therefore no longer pays for thousands of steps over a slow output edge, and a slow ramp into a light load gets the steps that its fast output edge needs. `make step-check SET=full` checks the choice against a fixed step of a quarter of the old step of a 25th of the ramp (a 100th of the ramp, 0.0125 to 0.5 ps), at the four corner points and the centre of every side state of one flavour (see Figures).
 6. **Measures.** Delay runs from 50 % of the input to 50 % of the output, and transition from 10 % to 90 % of the output. Each output threshold is taken at the output's last crossing of it, on the edge that settles. With a fast CI ramp, FAx1's SN dips before its edge (R at 0.70 V, CI falling at 5 ps into 0.72 fF: to 0.608 V, 87 % of the supply, 7 ps after the ramp), and a first crossing of the 90 % threshold at the dip made the transition 46.5 ps where the edge itself takes 21.8 ps. The first-crossing transition jumped wherever the dip's depth passed the threshold (21.8 ps at 10 ps), so no index could interpolate it: the grid study found FAx1 CI to SN transitions 1.6 to 8.5 times the bound at the centres of the first cell of the grid. `signoff`'s range at those points runs from the one reading to the other (21.9 to 46.6 ps). The charge drawn from the supply and from the input since the ramp started is integrated in the deck by a capacitor (`csupply`, `cinput`), with the circuit's own integration method. A trapezoid over the supply current at the simulator's time points misses the charge stored in the cell by an amount that grows with the step (AOI22xp5 R, A1 to rising Y at 5 ps and 23.04 fF: internal energy -1.4 % at a 2.3 ps step), while the capacitor keeps it to within 0.01 % at the same step.
-7. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`), with `abstol` at 1e-15 A because the currents are a few pA. Pin capacitance is the charge drawn from the input source from the start of the ramp until the cell's output crosses its delay threshold, at the first grid point, divided by the supply. The largest value over the pin's side states is written, for rise and fall. The charge that an input draws after its cell has switched is the Miller charge of the output's swing, and it comes after the driver's delay is over. With the whole swing's charge, as the kit's libraries write it, a NAND2xp5 L driving its two receivers at 0.70 V (an INVx1 and a NAND2xp5 B input, 20 ps ramp) was timed at 12.40 ps into their 1.173 fF where ngspice gave 10.66 ps with the receivers in place, the delay of a lumped 0.84 fF, and STA read the sample's L adder 10.6 % slow. At the first grid point (5 ps into 0.72 fF, 5.76 fF for BUFx8) the charge to the output's crossing is 0.85 to 0.86 of the whole swing's for INVx1 A, 0.84 to 0.85 for NAND2xp5 B and 0.92 to 0.95 for BUFx8 A, in every flavour at 0.70 and 0.60 V (short decks of the prepared netlists), inside the factor of 1.35 to which `signoff` holds capacitance against the whole swing's charge. Internal energy is the supply energy of an edge less the energy of the charge drawn into the load of every output that rises in it (its capacitance times its measured swing, times the supply), and less the leakage over the window.
+7. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`), with `abstol` at 1e-15 A because the currents are a few pA. Pin capacitance is the charge drawn from the input source from the start of the ramp until the cell's output crosses its delay threshold, at the first grid point, divided by the supply. The largest value over the pin's side states is written, for rise and fall. The charge that an input draws after its cell has switched is the Miller charge of the output's swing, and it comes after the driver's delay is over. This holds where the receiver switches after its driver's edge. A receiver that switches within that edge, as a lightly loaded one does, draws more than the written capacitance before the driver's delay is over, so STA can time the driver early. With the whole swing's charge, as the kit's libraries write it, a NAND2xp5 L driving its two receivers at 0.70 V (an INVx1 and a NAND2xp5 B input, 20 ps ramp) was timed at 12.40 ps into their 1.173 fF where ngspice gave 10.66 ps with the receivers as a path deck holds them (see Path correlation: both outputs open, and the NAND2xp5's A input at ground, so that it never switches), the delay of a lumped 0.84 fF, and STA read the sample's L adder 10.6 % slow against its path decks. At the first grid point (5 ps into 0.72 fF, 5.76 fF for BUFx8) the charge to the output's crossing is 0.85 to 0.86 of the whole swing's for INVx1 A, 0.84 to 0.85 for NAND2xp5 B and 0.92 to 0.95 for BUFx8 A, in every flavour at 0.70 and 0.60 V (short decks of the prepared netlists), inside the factor of 1.35 to which `signoff` holds capacitance against the whole swing's charge. Internal energy is the supply energy of an edge less the energy of the charge drawn into the load of every output that rises in it (its capacitance times its measured swing, times the supply), and less the leakage over the window.
 8. **Library.** Each cell is written as a fragment under `build/cells/CORNER/FLAVOUR/`, and `bin/ervolt assemble` joins the fragments of a set under the header of the shipped Liberty, with only the supply changed. A cell that stands on the pending list as `ervolt:liberty:CELL/CORNER/present` is left out of that corner's library.
 
 Each side-state job prints, at its end, the grid points it had to produce, their edges (two a point: the input rises, the input falls) and the transients it ran, reruns after a doubled window or at a shorter step included. One transient measures one edge of a grid point from its own DC state, so the floor is 1.0 transient per edge. The fragment holds the cell's sums, and `bin/ervolt runs SET CORNER...` (or `make runs`) adds them up over a set, one row per corner.
@@ -334,11 +334,13 @@ For each path, `write_path_spice` writes a deck from the prepared flat netlists 
 | `.temp` of the corner, and the decks' options (`klu`, `method=gear`, `chgtol=1e-17`) | the deck sets no temperature, and ngspice's default is 27 C |
 | the transient in a `.control` block, with the path's delay and each gate's delay, slew and output levels as measures, and no `.print` | `write_path_spice` writes measures only for HSPICE, and `.print` would put every time point in the log |
 
+The side receivers of a path deck, the cells on a path net that are not on the path, are `write_path_spice`'s and are not corrected: their other inputs are at ground and their outputs open. A side receiver that the grounded inputs leave switching (INVx1, XNOR2xp5) switches into no load, and one that they hold (NAND2xp5, NAND3xp33) never switches. The deck's figures are therefore not those of the adder in place, where every receiver drives its load and the path runs faster than in the deck, and the path error below is STA's against these decks, not against the adder.
+
 The side state is chosen among the states of the arc that give the path's input and output edges. Where only one state does (INVx1, NAND2xp5, NAND3xp33, XNOR2xp5), it is that one. Where several do, STA timed the gate with the default arc of that sense, which holds the slowest state entry by entry, so the state is that of the `when` arc with the largest delay at the gate's slew and load. The run takes 1.25 times the stop time that `write_path_spice` writes, at a largest step of 1 ps, and fails unless every gate's output moves from rail to rail in the direction that STA timed it.
 
 The path error is STA's arrival less ngspice's path delay, as a share of ngspice's, and the specification bounds it at 10 % over the three paths of every flavour and corner. `signoff` holds it to that bound through the bench `paths` (`bin/ervolt path-bench SET`), whose limit is in the locked `signoff/ervolt.paths.limits.toml`. At each corner the bench times every flavour and mapping of the set in its own `sta`, writes and runs the corrected decks in its own `$SIGNOFF_DIR`, and prints `worst_path_pct`, the largest magnitude of the path errors.
 
-Each gate of the three paths is also run alone in ngspice with the deck of its table (`templates/arc.sp`), at the slew and load that `report_dcalc` looked up and in the side state chosen, and `report_dcalc`'s delay and slew are compared with that run. This arc error is what the table and its interpolation cost. The difference between a gate's delay in the path deck and alone is what NLDM leaves out: the real input waveform, the real receivers in place of their pin capacitance, and the slew that STA merges at a pin from every arc that reaches it.
+Each gate of the three paths is also run alone in ngspice with the deck of its table (`templates/arc.sp`), at the slew and load that `report_dcalc` looked up and in the side state chosen, and `report_dcalc`'s delay and slew are compared with that run. This arc error is what the table and its interpolation cost. The difference between a gate's delay in the path deck and alone comes from what the table's deck does not hold: the path's own input waveform in place of a ramp, the path deck's receivers (loaded as above) in place of their pin capacitance, and the slew that STA merges at a pin from every arc that reaches it.
 
 `bin/ervolt paths -set S -corner C -flavour F -mapping abc|fa` runs one library and mapping and writes `build/paths/S/C/F/MAPPING/paths.tcl`. `make` also runs the extrapolation report (see below) on every mapped adder into `extrapolation.tcl` beside it, and `bin/ervolt paths-report` writes `build/reports/paths-SET.md` from all of them. These runs add 15 path runs and 15 extrapolation reports to the sample's `make`, and the path bench to each corner of `signoff`. The time of `.ci/run` with them is given in the closing note of the landing that adds them.
 
@@ -502,7 +504,7 @@ The extra transients are nearly all step refinements, where an output edge had f
 | tt0p675 | 0.99 % | 2.54 % | 1.89 % | 3.61 % | 3.25 % | 4.10 % |
 | tt0p625 | 0.47 % | 1.78 % | 1.79 % | 3.34 % | 2.71 % | 3.85 % |
 
-Each figure is the largest magnitude of the three paths' errors. STA is slower than ngspice on every path but two, the third R path of the ABC mapping at tt0p60 (-0.78 %) and tt0p625 (-0.47 %). The largest arc error, `report_dcalc` against the gate run alone, is -2.74 % (INVx1 SL at tt0p625, on the FAx1 mapping) for delay and -1.68 % for slew. No stage of an ABC path is extrapolated. On the FAx1 mapping, 11 of the 22 stages of the three paths are, in every run, each an FAx1 whose CON or SN drives one INVx1 input (0.57 fF against a first load index of 0.72 fF), and their arc errors stay within 0.4 %. The extrapolation report lists 16 of the ABC adder's 294 arcs and 216 of the FAx1 adder's 232 arcs, for the same reason. The path decks load FAx1's side output with STA's capacitance of its net, where the gate run alone loads it as the tables do, with the load of the timed output, and the two differ by at most 1.15 ps on the FAx1 stages of these paths (FAx1 R, CI to SN at tt0p60: 50.24 ps in the path deck, 49.09 ps alone).
+Each figure is the largest magnitude of the three paths' errors against their path decks, whose side receivers drive nothing (see Path correlation above). STA is slower than ngspice on every path but two, the third R path of the ABC mapping at tt0p60 (-0.78 %) and tt0p625 (-0.47 %). The largest arc error, `report_dcalc` against the gate run alone, is -2.74 % (INVx1 SL at tt0p625, on the FAx1 mapping) for delay and -1.68 % for slew. No stage of an ABC path is extrapolated. On the FAx1 mapping, 11 of the 22 stages of the three paths are, in every run, each an FAx1 whose CON or SN drives one INVx1 input (0.57 fF against a first load index of 0.72 fF), and their arc errors stay within 0.4 %. The extrapolation report lists 16 of the ABC adder's 294 arcs and 216 of the FAx1 adder's 232 arcs, for the same reason. The path decks load FAx1's side output with STA's capacitance of its net, where the gate run alone loads it as the tables do, with the load of the timed output, and the two differ by at most 1.15 ps on the FAx1 stages of these paths (FAx1 R, CI to SN at tt0p60: 50.24 ps in the path deck, 49.09 ps alone).
 
 Before pin capacitance was taken to the cell's own switching, the full set's worst path was 9.76 % (L at tt0p70, ABC), and the sample's L adder at tt0p70 read 10.60 % and at tt0p65 10.22 %, past the bound (design review, row P4). The new definition changes only the capacitance of every pin, since the decks run the same transients, and the committed sample library differs from the last one in its 27 capacitance lines alone.
 
