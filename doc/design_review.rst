@@ -278,7 +278,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The run's largest step is 1 ps, which took 2.4 s on that path and moved its delay by 0.17 ps (0.12 %), against a bound of 10 %. The full set's path report was written at 0.5 ps (3.8 s, 0.045 ps).
      - the step comparison on that deck (a short run of it at 0.1, 0.5, 1 and 2 ps), named in ``tcl/ervolt/paths/path_deck.tcl``.
    * - P4
-     - Pin capacitance was the charge of the input's whole swing, the Miller charge of the cell's output included. A receiver draws that charge after its driver's delay is over, so STA timed the sample's L adder at 0.70 V 10.6 % slow against its path decks, past the specification's 10 %. The side receivers of those decks are ``write_path_spice``'s, with their other inputs at ground and their outputs open (NAND2xp5 L into an INVx1 and a NAND2xp5 B input: 12.40 ps into their 1.173 fF, 10.66 ps with those receivers, the INVx1 switching into no load and the NAND2xp5 held by its grounded A).
+     - Pin capacitance was the charge of the input's whole swing, the Miller charge of the cell's output included. A receiver that switches after its driver's edge draws that charge after the driver's delay is over, so STA timed the sample's L adder at 0.70 V 10.6 % slow against its path decks, past the specification's 10 %. The side receivers of those decks are ``write_path_spice``'s, with their other inputs at ground and their outputs open (NAND2xp5 L into an INVx1 and a NAND2xp5 B input: 12.40 ps into their 1.173 fF, 10.66 ps with those receivers, the INVx1 switching into no load and the NAND2xp5 held by its grounded A).
      - high
      - Pin capacitance is the charge drawn until the cell's own output crosses its delay threshold, at the first grid point. That is 0.84 to 0.95 of the whole swing's charge on INVx1, NAND2xp5 and BUFx8, inside the factor of 1.35 that ``signoff`` holds capacitance to. It holds where the receiver switches after its driver's edge. A receiver that switches within that edge, as a lightly loaded one does, draws more than the written capacitance before the driver's delay is over, so STA can time the driver early.
      - ``tests/simulate.test`` (simulate-3.2b: the behavioural inverter against a hand calculation, 0.587 against 0.58 of its input capacitance), ``tests/measure.test`` and ``tests/deck.test`` (the new measure), ``signoff``'s capacitance items, and the path bench.

@@ -93,7 +93,7 @@ Each job depends on its own spec file, on the prepared netlist and on the source
 4. **Decks.** One ngspice session runs one edge of the active input for one arc and side state over the whole grid (`templates/arc.sp`), so a side state takes two sessions, one with the input rising and one with it falling. Every point's transient starts from the DC operating point of the input state before its edge, so no edge inherits the charge that another edge left on internal nodes. The side inputs are tied to the rails, the active input is a straight ramp whose 10 to 90 % time is the index slew, and the output carries the index load. A second output (FAx1) carries the same load as the timed output at every grid point, because that is how the decks of `signoff`'s arcs check load it. That check also runs the other output at 0 and at 0.72 fF and accepts the range between. The SN delay of FAx1 depends strongly on the load on CON (CI to SN of FAx1 SL at 40 ps and 2.88 fF: 54.4 ps with CON loaded, 33.2 ps with CON open), which NLDM cannot express, so these tables are the pessimistic end. The window of an edge starts from the settling time of a weak cell, 100 ps plus 40 ps/fF, taken at the load's share of the largest load of the cell's own index, because the kit sizes that index to the cell's drive (BUFx8 runs to 368.64 fF).
 5. **Time step.** The largest step of a transient follows its output edge. The edge's 10 to 90 % time is first taken as a tenth of the larger of the settling estimate and the ramp, and the step is a 50th of that. An edge that ends with fewer than 40 steps on its output transition is run again at a 50th of the transition it measured, at most twice. The ramp is drawn with eight corners inside it, and ngspice restarts with a short step at each corner, so the input stays resolved however long the largest step is. The decks set `chgtol=1e-17`, because ngspice's default charge tolerance of 1e-14 C is more than a cell's internal node holds, so its truncation-error control never shortened a step. At 1e-17 C it does, where an internal stage switches inside a long output edge (XNOR2xp5 R, A to rising Y with B high at 5 ps and 23.04 fF: delay 0.162 ps from the fine step at the default, 0.047 ps at 1e-17 C). A fast ramp into a large load therefore no longer pays for thousands of steps over a slow output edge, and a slow ramp into a light load gets the steps that its fast output edge needs. `make step-check SET=full` checks the choice against a fixed step of a quarter of the old step of a 25th of the ramp (a 100th of the ramp, 0.0125 to 0.5 ps), at the four corner points and the centre of every side state of one flavour (see Figures).
 6. **Measures.** Delay runs from 50 % of the input to 50 % of the output, and transition from 10 % to 90 % of the output. Each output threshold is taken at the output's last crossing of it, on the edge that settles. With a fast CI ramp, FAx1's SN dips before its edge (R at 0.70 V, CI falling at 5 ps into 0.72 fF: to 0.608 V, 87 % of the supply, 7 ps after the ramp), and a first crossing of the 90 % threshold at the dip made the transition 46.5 ps where the edge itself takes 21.8 ps. The first-crossing transition jumped wherever the dip's depth passed the threshold (21.8 ps at 10 ps), so no index could interpolate it: the grid study found FAx1 CI to SN transitions 1.6 to 8.5 times the bound at the centres of the first cell of the grid. `signoff`'s range at those points runs from the one reading to the other (21.9 to 46.6 ps). The charge drawn from the supply and from the input since the ramp started is integrated in the deck by a capacitor (`csupply`, `cinput`), with the circuit's own integration method. A trapezoid over the supply current at the simulator's time points misses the charge stored in the cell by an amount that grows with the step (AOI22xp5 R, A1 to rising Y at 5 ps and 23.04 fF: internal energy -1.4 % at a 2.3 ps step), while the capacitor keeps it to within 0.01 % at the same step.
-7. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`), with `abstol` at 1e-15 A because the currents are a few pA. Pin capacitance is the charge drawn from the input source from the start of the ramp until the cell's output crosses its delay threshold, at the first grid point, divided by the supply. The largest value over the pin's side states is written, for rise and fall. The charge that an input draws after its cell has switched is the Miller charge of the output's swing, and it comes after the driver's delay is over. This holds where the receiver switches after its driver's edge. A receiver that switches within that edge, as a lightly loaded one does, draws more than the written capacitance before the driver's delay is over, so STA can time the driver early. With the whole swing's charge, as the kit's libraries write it, a NAND2xp5 L driving its two receivers at 0.70 V (an INVx1 and a NAND2xp5 B input, 20 ps ramp) was timed at 12.40 ps into their 1.173 fF where ngspice gave 10.66 ps with the receivers as a path deck holds them (see Path correlation: both outputs open, and the NAND2xp5's A input at ground, so that it never switches), the delay of a lumped 0.84 fF, and STA read the sample's L adder 10.6 % slow against its path decks. At the first grid point (5 ps into 0.72 fF, 5.76 fF for BUFx8) the charge to the output's crossing is 0.85 to 0.86 of the whole swing's for INVx1 A, 0.84 to 0.85 for NAND2xp5 B and 0.92 to 0.95 for BUFx8 A, in every flavour at 0.70 and 0.60 V (short decks of the prepared netlists), inside the factor of 1.35 to which `signoff` holds capacitance against the whole swing's charge. Internal energy is the supply energy of an edge less the energy of the charge drawn into the load of every output that rises in it (its capacitance times its measured swing, times the supply), and less the leakage over the window.
+7. **Leakage, capacitance, internal power.** Leakage is the supply current times the supply in every input state (`templates/leakage.sp`), with `abstol` at 1e-15 A because the currents are a few pA. Pin capacitance is the charge drawn from the input source from the start of the ramp until the cell's output crosses its delay threshold, at the first grid point, divided by the supply. The largest value over the pin's side states is written, for rise and fall. The charge that an input draws after its cell has switched is the Miller charge of the output's swing, and it comes after the driver's delay is over. This holds where the receiver switches after its driver's edge. A receiver that switches within that edge, as a lightly loaded one does, draws more than the written capacitance before the driver's delay is over, so STA can time the driver early. With the whole swing's charge, as the kit's libraries write it, a NAND2xp5 L driving its two receivers at 0.70 V (an INVx1 and a NAND2xp5 B input, 20 ps ramp) was timed at 12.40 ps into their 1.173 fF where ngspice gave 10.66 ps with the receivers as a path deck holds them (see Path correlation), where the NAND2xp5 never switches, the delay of a lumped 0.84 fF, and STA read the sample's L adder 10.6 % slow against its path decks. At the first grid point (5 ps into 0.72 fF, 5.76 fF for BUFx8) the charge to the output's crossing is 0.85 to 0.86 of the whole swing's for INVx1 A, 0.84 to 0.85 for NAND2xp5 B and 0.92 to 0.95 for BUFx8 A, in every flavour at 0.70 and 0.60 V (short decks of the prepared netlists), inside the factor of 1.35 to which `signoff` holds capacitance against the whole swing's charge. Internal energy is the supply energy of an edge less the energy of the charge drawn into the load of every output that rises in it (its capacitance times its measured swing, times the supply), and less the leakage over the window.
 8. **Library.** Each cell is written as a fragment under `build/cells/CORNER/FLAVOUR/`, and `bin/ervolt assemble` joins the fragments of a set under the header of the shipped Liberty, with only the supply changed. A cell that stands on the pending list as `ervolt:liberty:CELL/CORNER/present` is left out of that corner's library.
 
 Each side-state job prints, at its end, the grid points it had to produce, their edges (two a point: the input rises, the input falls) and the transients it ran, reruns after a doubled window or at a shorter step included. One transient measures one edge of a grid point from its own DC state, so the floor is 1.0 transient per edge. The fragment holds the cell's sums, and `bin/ervolt runs SET CORNER...` (or `make runs`) adds them up over a set, one row per corner.
